@@ -1,0 +1,299 @@
+Logic
+=====
+
+The logic is synthesizable SystemVerilog in ``rtl/``. The top module is ``rangecount_logic``
+(parameter ``TAPS``, 30 by default). ``rangecount_cosim`` packs it into one input and one output
+vector for d_cosim. Everything runs on the rising edge of ``ref_clk`` except the TDC hold-register
+read and the ``tdc_trim`` line, which are clocked on the falling edge, and the reference monitor
+and the divided-edge counter, which are clocked on ``div_clk``. ``rst_n`` is asserted
+asynchronously and released through a two-flop synchroniser on ``ref_clk``. The flops on ``div_clk``
+use the same synchronised reset. Their release is safe because the DCO is off during reset and
+for the first cycles after it.
+
+.. list-table:: Modules
+   :header-rows: 1
+
+   * - Module
+     - Function
+   * - ``rangecount_logic``
+     - reset synchroniser, divide-ratio sampling, divided-edge counter, code outputs
+   * - ``rangecount_sequencer``
+     - trim, seed, search, fine gain, close, tracking control, ``cal_err``
+   * - ``rangecount_divide``
+     - restoring divider, three quotient bits a clock
+   * - ``rangecount_tdc_read``
+     - falling-edge read of the TDC, decode, mid-riser phase, ``tdc_trim``
+   * - ``rangecount_loop_filter``
+     - proportional-integral filter, noise-shaped fine code
+   * - ``rangecount_lock_detect``
+     - lock and loss of lock, cycle-slip count
+   * - ``rangecount_ref_monitor``
+     - reference monitor on ``div_clk``
+   * - ``rangecount_registers``
+     - register port
+
+TDC readout
+-----------
+
+``tdc_cnt``, ``tdc_ph`` and ``tdc_lead`` are sampled on every falling edge of ``ref_clk``. The window
+in stage delays is D = 14 cnt + k, where k = popcount(ph) when ph0 = 1, k = 0 when ph = 0, and
+k = 14 - popcount(ph) otherwise. The phase is read as a mid-riser in half steps,
+p = +(2D + 1) when ``tdc_lead`` = 1 (reference edge first, divided clock late, DCO slow) and
+p = -(2D + 1) when ``tdc_lead`` = 0. It is then folded into one reference period using the trim
+count C: p - 2C when p > C, p + 2C when p < -C. The fold makes the reading independent of which
+reference edge the TDC paired with the divided edge, which is not known after a divider restart.
+
+A positive phase always lowers the fine code, because the DCO frequency falls as the code rises.
+
+Start-up
+--------
+
+The sequence after reset is as follows.
+
+#. Idle for six cycles while the first ``div_ratio`` sample is accepted. ``dco_en``,
+   ``div_restart``, ``tdc_trim``, ``lock`` and ``cal_err`` are low.
+#. Trim. ``tdc_trim`` rises after the falling edge that follows entry, so the TDC counts the
+   next full reference period. The window is read at the third falling edge and ``tdc_trim``
+   falls after that edge, between TDC trim windows. The count C must lie within 200 to 1700.
+#. Seed. The first tap is t0 = round((8C - 4 N HEAD) / (N RHO)), which is
+   round((C / 2N - h) / rho) with RHO = 16 rho and HEAD = 4 h. It is clamped to 0 to TAPS - 1.
+#. Search. The DCO is enabled at the seed tap with the fine code at 128. Each window asserts
+   ``div_restart`` for one cycle, released on the ``ref_clk`` edge two cycles after the tap
+   change. The phase is read at the 2nd to 10th falling edges after the release. The eight
+   differences between successive readings, each folded into one period, add up to the phase
+   drift over eight cycles, E (half steps). Divided edges are counted over the same eight cycles.
+   If that count is 5 or less or 11 or more, E = (8 - count) 2C is used instead. One tap moves the
+   eight-cycle drift by U = 2 RHO N half steps, so the tap moves by round(E / U) (at most 7),
+   downwards for positive E. The tap is accepted when round(E / U) = 0, which is the nearest-tap rule.
+   At tap 0 or TAPS - 1 a target outside the taps is accepted when 8 abs(E) <= 5 U, within the
+   fine range. At most four windows are run.
+#. Fine gain. A second window is run at fine code 64 (when E > 0) or 192, so that the ramp moves
+   towards zero. The difference of the two drifts gives K = N dt_fine / t_lsb, stored as
+   GAIN = 256 K = (difference + 2) / 4. GAIN must lie within 8 to 255.
+#. Solve. The divider forms R = 2^20 / GAIN. From it: the proportional gains
+   Kp = 0.30 / K and 0.20 / K, held as R x 2458 / 2^16 and R x 1638 / 2^16 (codes per 1/1024
+   half step), the codes per coarse step 32 RHO N / GAIN, and the predicted code
+   128 -/+ abs(E) R / 2^16.
+#. Close. The integrator is loaded with the predicted code, which also undoes the fine-gain step.
+   The divider is restarted on a ``ref_clk`` edge one cycle later and tracking begins.
+
+Tracking
+--------
+
+The filter uses readings from the second falling edge after the restart onwards. The reading
+taken at a falling edge is applied at the next rising edge, and the retime block passes the code
+to the DCO at the falling edge after that, so the loop latency is 1.5 reference cycles. The
+filter computes
+
+   I = I - Ki p,   code = I - Kp p
+
+with I held in codes with 16 fractional bits and the phase clamped to +/-511 half steps. For the
+first 40 updates G = Kp K = 0.30 and Ki = Kp / 8, then G = 0.20 and Ki = Kp / 64. At the switch,
+the change of the proportional term is folded into the integrator so that the code does not jump.
+The integrator holds while the output is pinned at 0 or 255, so that a large start phase does not
+wind it up. The fraction of the output is noise-shaped (first order), so the code alternates
+between two neighbouring values and the mean DCO period is not rounded to a whole code.
+
+When the integrator falls below 8 and a lower tap exists, the tap moves down one step and the
+integrator rises by the codes per step. Above 247 the tap moves up and the integrator falls by the
+same amount. Moves are at least 16 cycles apart.
+
+Lock
+----
+
+``lock`` rises after 32 consecutive readings with D = 0 (p = +/-1, an error within one TDC step).
+It falls after 4 consecutive readings above 1.5 ns, a limit of C x 154 / 1024 half steps.
+Tracking goes on through such excursions. The search is entered again, from the present tap, only
+on a cycle slip (the divided-edge count over 16 cycles is 14 or less, or 18 or more) or when the
+fine code has been pinned for 16 cycles at an end tap.
+
+Divided edges are counted on ``div_clk`` in a 3-bit Gray code and read on ``ref_clk``. Sampling
+``div_clk`` itself on ``ref_clk`` would see no edges in lock, because both clocks have the same
+frequency.
+
+Reference monitor
+-----------------
+
+A 2-bit Gray count on ``ref_clk`` is synchronised to ``div_clk``. When two successive divided
+edges see no change, the reference is declared lost. ``lock`` is gated low at once and the codes
+hold, since the logic on ``ref_clk`` is stopped. The testbench measures the drop at about three
+divided periods after the first missing reference edge. When the reference returns, the loss is
+acknowledged on ``ref_clk``, the lock count restarts, and ``cal_err`` is set with cause 6.
+
+Errors
+------
+
+``cal_err`` is set with one cause bit and holds until reset, a new divide ratio, or a CTRL write.
+For the calibration causes the sequencer stops with the DCO off.
+
+.. list-table:: Error causes (register CAUSE)
+   :header-rows: 1
+
+   * - Bit
+     - Cause
+   * - 0
+     - trim count outside 200 to 1700
+   * - 1
+     - target beyond tap 0 or TAPS - 1
+   * - 2
+     - no divided edge in a window
+   * - 3
+     - no accepted tap after four windows
+   * - 4
+     - fine gain outside 8 to 255 (measured or restored)
+   * - 5
+     - divide ratio outside 6 to 12 (the DCO is held off)
+   * - 6
+     - reference lost during tracking
+
+``div_ratio`` is accepted after two equal samples. A new valid ratio clears the integrator to code
+128, drops ``lock`` and starts again from the seed, or from the trim when none has been made.
+
+The timeout that should raise ``cal_err`` with no reference at power-up is not built. Without
+reference edges the reset synchroniser is never released, the DCO stays off, and the TDC ring runs
+only inside a window, so the logic has no clock from which to time it.
+
+Registers
+---------
+
+Writes are sampled on the rising edge of ``ref_clk`` while ``reg_wr`` is high. ``reg_rdata`` is
+combinational from ``reg_addr``. Unlisted addresses read 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Reset
+     - Description
+   * - 0x0
+     - CTRL
+     - W
+     - 0
+     - bit 0 restore: take the values written to TAP, FINE and GAIN, solve the loop gains and
+       go to the close step (divider restart, fast gear, tracking). bit 1 recalibrate from the
+       trim. Reads 0.
+   * - 0x1
+     - TAP
+     - R/W
+     - 0
+     - read: coarse tap in use. write: tap for restore
+   * - 0x2
+     - FINE
+     - R/W
+     - 0
+     - read: fine code in use. write: code for restore
+   * - 0x3
+     - GAIN
+     - R/W
+     - 0
+     - read: K in 1/256 step per fine code per reference cycle, measured or restored. write: value
+       for restore
+   * - 0x4
+     - RHO
+     - R/W
+     - 37
+     - t_cell / t_lsb in 1/16 units
+   * - 0x5
+     - HEAD
+     - R/W
+     - 60
+     - t_0 / t_lsb in 1/4 units
+   * - 0x6
+     - STATUS
+     - R
+     - 0
+     - bits 3:0 state (0 idle, 1 trim, 2 seed, 3 search, 4 fine gain, 5 solve, 6 close, 7 track,
+       8 invalid ratio, 9 error), bit 4 ``lock``, bit 5 ``cal_err``, bit 6 reference lost, bit 7
+       slow gear
+   * - 0x7
+     - CAUSE
+     - R
+     - 0
+     - error causes, one bit each
+   * - 0x8
+     - TRIM_LO
+     - R/W
+     - 0x9B
+     - trim count C, bits 7:0
+   * - 0x9
+     - TRIM_HI
+     - R/W
+     - 0x2
+     - trim count C, bits 10:8 (reset value 667)
+   * - 0xA
+     - PHASE
+     - R
+     - 0
+     - last phase reading in half steps, signed, saturated to -128 to 127
+   * - 0xB
+     - STEP
+     - R
+     - 0
+     - codes per coarse step
+   * - 0xC
+     - WINDOWS
+     - R
+     - 0
+     - search windows in the last search
+   * - 0xD
+     - SEED
+     - R
+     - 0
+     - seed tap
+
+A restore uses the trim count in TRIM_LO and TRIM_HI, which is the last measured one or the value
+written there, to fold the phase and set the loss-of-lock limit.
+
+Ports
+-----
+
+.. list-table:: ``rangecount_cosim`` vectors
+   :header-rows: 1
+
+   * - Bits
+     - Signal
+   * - din[0], din[1], din[2], din[3]
+     - ``ref_clk``, ``rst_n``, ``div_clk``, ``tdc_lead``
+   * - din[10:4], din[17:11]
+     - ``tdc_cnt[6:0]``, ``tdc_ph[6:0]``
+   * - din[21:18], din[25:22], din[33:26], din[34]
+     - ``div_ratio[3:0]``, ``reg_addr[3:0]``, ``reg_wdata[7:0]``, ``reg_wr``
+   * - dout[0], dout[1], dout[2]
+     - ``dco_en``, ``div_restart``, ``tdc_trim``
+   * - dout[5:3], dout[6]
+     - ``div_p[2:0]``, ``div_s``
+   * - dout[13:7], dout[18:14]
+     - fine thermometer ft[6:0] (ftj = code[7:5] > j), fine binary fb[4:0] = code[4:0]
+   * - dout[19], dout[20], dout[28:21]
+     - ``lock``, ``cal_err``, ``reg_rdata[7:0]``
+   * - dout[28+TAPS-1:29]
+     - tap thermometer th[TAPS-2:0] (th[i] = tap > i)
+
+``div_p`` and ``div_s`` are N / 2 and N mod 2 of the accepted ratio, and 0 when it is invalid.
+
+Verification
+------------
+
+``tests/test_rtl.py`` builds ``tests/rtl/tb_rangecount.sv`` with Verilator and runs it around a
+behavioural plant: a DCO with period 2 (t 70 ps + 450 ps) + 0.75 ps c and a seeded +/-1 ps
+white jitter, a start delay drawn from the seed, a divider with restart and 150 ps of delay, and a
+flip-flop TDC with 30 ps stages, the cnt/ph format and a hold register. The reference starts at a
+phase drawn from the seed.
+
+.. list-table:: Smoke test results
+   :header-rows: 1
+
+   * - Case
+     - Result
+   * - cold start, N = 6, seeds 1 to 3
+     - lock after 2.60, 2.48, 2.38 us, tap 17, GAIN 38 to 39
+   * - cold start, N = 12, seeds 1 to 3
+     - lock after 2.40, 2.18, 2.28 us, tap 5, GAIN 77
+   * - restore through the register port, N = 6 and 12
+     - lock 1.19 and 1.17 us after the CTRL write
+   * - ``div_ratio`` = 5
+     - ``cal_err`` high, ``dco_en`` low
+   * - reference stopped in lock, N = 6
+     - ``lock`` low 63 ns after the first missing edge, relock when the reference returns

@@ -1,0 +1,476 @@
+module rangecount_sequencer #(
+    parameter int TAPS = 30,
+    parameter logic [10:0] TRIM_DEFAULT = 11'd667
+) (
+    input  wire         ref_clk,
+    input  wire         rst_n,
+
+    input  wire  [3:0]  ratio,
+    input  wire         ratio_valid,
+    input  wire         ratio_changed,
+
+    input  wire         restore,
+    input  wire         recalibrate,
+    input  wire  [7:0]  restore_tap,
+    input  wire  [7:0]  restore_fine,
+    input  wire  [7:0]  restore_gain,
+    input  wire  [7:0]  rho,
+    input  wire  [7:0]  head,
+    input  wire         trim_write,
+    input  wire  [10:0] trim_value,
+
+    input  wire  [10:0] window,
+    input  wire signed [12:0] phase,
+    input  wire  [2:0]  divided_edges,
+    input  wire         lost_seen,
+    input  wire         slip,
+    input  wire  [7:0]  level,
+
+    output logic        dco_en,
+    output logic        div_restart,
+    output logic        trim_request,
+    output logic [7:0]  tap,
+    output logic [10:0] trim_count,
+    output logic [7:0]  gain,
+    output logic [12:0] gain_fast,
+    output logic [12:0] gain_slow,
+    output logic [7:0]  step_codes,
+    output logic        cal_err,
+    output logic [7:0]  cause,
+    output logic [3:0]  state,
+    output logic [2:0]  windows,
+    output logic [7:0]  seed,
+
+    output logic        preload,
+    output logic [7:0]  preload_code,
+    output logic        update,
+    output logic        slow_gear,
+    output logic        gear_change,
+    output logic        step_down,
+    output logic        step_up,
+    output logic        tracking,
+    output logic        lock_clear
+);
+
+    localparam logic [3:0] IDLE   = 4'd0;
+    localparam logic [3:0] TRIM   = 4'd1;
+    localparam logic [3:0] SEED   = 4'd2;
+    localparam logic [3:0] SEARCH = 4'd3;
+    localparam logic [3:0] RAMP   = 4'd4;
+    localparam logic [3:0] SOLVE  = 4'd5;
+    localparam logic [3:0] CLOSE  = 4'd6;
+    localparam logic [3:0] TRACK  = 4'd7;
+    localparam logic [3:0] HOLD   = 4'd8;
+    localparam logic [3:0] FAULT  = 4'd9;
+
+    localparam logic [7:0] LAST_TAP = 8'(TAPS - 1);
+    localparam logic [7:0] MID_CODE = 8'd128;
+    localparam logic [7:0] RAMP_STEP = 8'd64;
+
+    localparam int TRIM_MIN = 200;
+    localparam int TRIM_MAX = 1700;
+    localparam int FAST_CYCLES = 40;
+    localparam int FIRST_READ = 2;
+
+    // error causes
+    localparam int CAUSE_TRIM      = 0;
+    localparam int CAUSE_RANGE     = 1;
+    localparam int CAUSE_EDGES     = 2;
+    localparam int CAUSE_CONVERGE  = 3;
+    localparam int CAUSE_GAIN      = 4;
+    localparam int CAUSE_RATIO     = 5;
+    localparam int CAUSE_REFERENCE = 6;
+
+    logic [4:0]  cycle;
+    logic [7:0]  track_cycle;
+    logic [6:0]  edges;
+    logic signed [12:0] previous;
+    logic signed [16:0] drift;
+    logic signed [19:0] ramp_start;
+    logic        trimmed;
+    logic        restoring;
+    logic        seeding;
+    logic [3:0]  hold_off;
+    logic [4:0]  pinned;
+
+    // window measurement: eight wrapped phase differences after a divider restart
+    logic signed [13:0] difference;
+    logic signed [13:0] period;
+    logic signed [16:0] drift_total;
+    logic [6:0]         edges_total;
+    always_comb begin
+        period     = $signed({3'b000, trim_count});
+        difference = 14'(phase) - 14'(previous);
+        if (difference > period)
+            difference = difference - 14'sd2 * period;
+        else if (difference < -period)
+            difference = difference + 14'sd2 * period;
+        drift_total = drift + 17'(difference);
+        edges_total = edges + 7'(divided_edges);
+    end
+
+    // frequency error of the window in half steps over eight cycles
+    logic signed [19:0] error;
+    logic [19:0]        error_size;
+    logic [12:0]        tap_size;
+    logic [2:0]         tap_steps;
+    logic               end_accept;
+    always_comb begin
+        if (edges_total <= 7'd5 || edges_total >= 7'd11)
+            error = (20'sd8 - $signed({13'd0, edges_total})) * $signed({8'd0, trim_count, 1'b0});
+        else
+            error = 20'(drift_total);
+        error_size = error < 0 ? 20'(-error) : 20'(error);
+        tap_size   = 13'(rho) * 13'(ratio) * 13'd2;
+        tap_steps  = '0;
+        for (int k = 1; k < 8; k++)
+            if ({error_size, 1'b0} >= 21'(2 * k - 1) * 21'(tap_size))
+                tap_steps = 3'(k);
+        end_accept = 23'({error_size, 3'b000}) <= 23'(tap_size) * 23'd5;
+    end
+
+    // fine gain in 1/256 step per code per cycle from two ramps 64 codes apart
+    logic signed [19:0] ramp_change;
+    logic [19:0]        gain_raw;
+    always_comb begin
+        if (ramp_start > 0)
+            ramp_change = ramp_start - 20'(drift_total);
+        else
+            ramp_change = 20'(drift_total) - ramp_start;
+        gain_raw = 20'(ramp_change + 20'sd2) >> 2;
+    end
+
+    // seed tap, (8C - 4 N head) / (N rho) rounded
+    logic [15:0] seed_denominator;
+    logic [23:0] seed_offset;
+    logic [23:0] seed_numerator;
+    always_comb begin
+        seed_denominator = 16'(rho) * 16'(ratio);
+        seed_offset      = 24'(head) * 24'(ratio) * 24'd4;
+        if ({10'd0, trim_count, 3'b000} > seed_offset)
+            seed_numerator = {10'd0, trim_count, 3'b000} - seed_offset + 24'(seed_denominator >> 1);
+        else
+            seed_numerator = '0;
+    end
+
+    logic        divide_start;
+    logic [23:0] divide_numerator;
+    logic [15:0] divide_denominator;
+    logic        divide_busy;
+    logic [17:0] quotient;
+
+    rangecount_divide divide (
+        .ref_clk     (ref_clk),
+        .rst_n       (rst_n),
+        .start       (divide_start),
+        .numerator   (divide_numerator),
+        .denominator (divide_denominator),
+        .busy        (divide_busy),
+        .quotient    (quotient)
+    );
+
+    // loop coefficients from the reciprocal 2^20 / gain
+    logic [31:0] fast_product;
+    logic [31:0] slow_product;
+    logic [35:0] step_product;
+    logic [35:0] offset_product;
+    logic [19:0] ramp_size;
+    logic [8:0]  code_offset;
+    logic signed [10:0] predicted;
+    always_comb begin
+        fast_product   = 32'(quotient) * 32'd2458;
+        slow_product   = 32'(quotient) * 32'd1638;
+        step_product   = 36'(rho) * 36'(ratio) * 36'(quotient);
+        ramp_size      = ramp_start < 0 ? 20'(-ramp_start) : 20'(ramp_start);
+        offset_product = 36'(ramp_size) * 36'(quotient);
+        code_offset    = (offset_product >> 16) > 36'd255 ? 9'd255 : 9'(offset_product >> 16);
+        if (ramp_start > 0)
+            predicted = 11'sd128 - $signed({2'b00, code_offset});
+        else
+            predicted = 11'sd128 + $signed({2'b00, code_offset});
+    end
+
+    logic [7:0] restore_tap_clamped;
+    assign restore_tap_clamped = restore_tap > LAST_TAP ? LAST_TAP : restore_tap;
+
+    // tracking controls
+    assign tracking    = state == TRACK && track_cycle >= 8'(FIRST_READ);
+    assign update      = tracking;
+    assign slow_gear   = track_cycle >= 8'(FIRST_READ + FAST_CYCLES);
+    assign gear_change = tracking && track_cycle == 8'(FIRST_READ + FAST_CYCLES);
+    assign step_down   = tracking && hold_off == 4'd0 && level < 8'd8 && tap != 8'd0;
+    assign step_up     = tracking && hold_off == 4'd0 && level > 8'd247 && tap != LAST_TAP;
+
+    logic pinned_now;
+    assign pinned_now = (level == 8'd0 && tap == 8'd0) || (level == 8'd255 && tap == LAST_TAP);
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state              <= IDLE;
+            cycle              <= '0;
+            track_cycle        <= '0;
+            edges              <= '0;
+            previous           <= '0;
+            drift              <= '0;
+            ramp_start         <= '0;
+            trimmed            <= 1'b0;
+            restoring          <= 1'b0;
+            seeding            <= 1'b0;
+            hold_off           <= '0;
+            pinned             <= '0;
+            dco_en             <= 1'b0;
+            div_restart        <= 1'b0;
+            trim_request       <= 1'b0;
+            tap                <= '0;
+            trim_count         <= TRIM_DEFAULT;
+            gain               <= '0;
+            gain_fast          <= '0;
+            gain_slow          <= '0;
+            step_codes         <= '0;
+            cal_err            <= 1'b0;
+            cause              <= '0;
+            windows            <= '0;
+            seed               <= '0;
+            preload            <= 1'b0;
+            preload_code       <= MID_CODE;
+            divide_start       <= 1'b0;
+            divide_numerator   <= '0;
+            divide_denominator <= '0;
+            lock_clear         <= 1'b0;
+        end else begin
+            cycle        <= cycle == 5'd31 ? cycle : cycle + 5'd1;
+            preload      <= 1'b0;
+            divide_start <= 1'b0;
+            lock_clear   <= 1'b0;
+
+            if (trim_write)
+                trim_count <= trim_value;
+
+            if (ratio_changed) begin
+                cal_err      <= !ratio_valid;
+                cause        <= ratio_valid ? 8'd0 : 8'd1 << CAUSE_RATIO;
+                dco_en       <= 1'b0;
+                div_restart  <= 1'b0;
+                trim_request <= 1'b0;
+                lock_clear   <= 1'b1;
+                preload      <= 1'b1;
+                preload_code <= MID_CODE;
+                cycle        <= '0;
+                state        <= !ratio_valid ? HOLD : trimmed ? SEED : TRIM;
+            end else if (restore && ratio_valid) begin
+                cal_err            <= 1'b0;
+                cause              <= '0;
+                restoring          <= 1'b1;
+                seeding            <= 1'b0;
+                tap                <= restore_tap_clamped;
+                gain               <= restore_gain;
+                dco_en             <= 1'b1;
+                div_restart        <= 1'b0;
+                trim_request       <= 1'b0;
+                lock_clear         <= 1'b1;
+                preload            <= 1'b1;
+                preload_code       <= restore_fine;
+                divide_start       <= 1'b1;
+                divide_numerator   <= 24'd1 << 20;
+                divide_denominator <= 16'(restore_gain);
+                cycle              <= '0;
+                if (restore_gain < 8'd8) begin
+                    cal_err <= 1'b1;
+                    cause   <= 8'd1 << CAUSE_GAIN;
+                    dco_en  <= 1'b0;
+                    state   <= FAULT;
+                end else begin
+                    state   <= SOLVE;
+                end
+            end else if (recalibrate && ratio_valid) begin
+                cal_err      <= 1'b0;
+                cause        <= '0;
+                dco_en       <= 1'b0;
+                div_restart  <= 1'b0;
+                lock_clear   <= 1'b1;
+                cycle        <= '0;
+                state        <= TRIM;
+            end else begin
+                case (state)
+                    // the first ratio is accepted a few cycles after reset
+                    IDLE: begin
+                        if (cycle == 5'd6) begin
+                            cycle <= '0;
+                            state <= ratio_valid ? TRIM : HOLD;
+                            if (!ratio_valid) begin
+                                cal_err <= 1'b1;
+                                cause   <= 8'd1 << CAUSE_RATIO;
+                            end
+                        end
+                    end
+
+                    // one reference period counted on the TDC ring
+                    TRIM: begin
+                        trim_request <= cycle < 5'd2;
+                        if (cycle == 5'd3) begin
+                            trim_count <= window;
+                            if (window < 11'(TRIM_MIN) || window > 11'(TRIM_MAX)) begin
+                                cal_err <= 1'b1;
+                                cause   <= 8'd1 << CAUSE_TRIM;
+                                state   <= FAULT;
+                            end else begin
+                                trimmed <= 1'b1;
+                                cycle   <= '0;
+                                state   <= SEED;
+                            end
+                        end
+                    end
+
+                    SEED: begin
+                        seeding            <= 1'b1;
+                        restoring          <= 1'b0;
+                        divide_start       <= 1'b1;
+                        divide_numerator   <= seed_numerator;
+                        divide_denominator <= seed_denominator;
+                        cycle              <= '0;
+                        state              <= SOLVE;
+                    end
+
+                    SEARCH, RAMP: begin
+                        div_restart <= cycle == 5'd0;
+                        if (cycle == 5'd4) begin
+                            previous <= phase;
+                            drift    <= '0;
+                            edges    <= '0;
+                        end else if (cycle > 5'd4) begin
+                            previous <= phase;
+                            drift    <= drift_total;
+                            edges    <= edges_total;
+                        end
+
+                        if (cycle == 5'd12) begin
+                            cycle <= '0;
+                            if (edges_total == 7'd0) begin
+                                cal_err <= 1'b1;
+                                cause   <= 8'd1 << CAUSE_EDGES;
+                                dco_en  <= 1'b0;
+                                state   <= FAULT;
+                            end else if (state == RAMP) begin
+                                gain <= gain_raw > 20'd255 ? 8'd255 : 8'(gain_raw);
+                                if (ramp_change < 20'sd32 || gain_raw > 20'd255) begin
+                                    cal_err <= 1'b1;
+                                    cause   <= 8'd1 << CAUSE_GAIN;
+                                    dco_en  <= 1'b0;
+                                    state   <= FAULT;
+                                end else begin
+                                    divide_start       <= 1'b1;
+                                    divide_numerator   <= 24'd1 << 20;
+                                    divide_denominator <= 16'(gain_raw);
+                                    state              <= SOLVE;
+                                end
+                            end else begin
+                                windows <= windows + 3'd1;
+                                if (tap_steps == 3'd0
+                                        || (error > 0 && tap == 8'd0 && end_accept)
+                                        || (error < 0 && tap == LAST_TAP && end_accept)) begin
+                                    ramp_start   <= error;
+                                    preload      <= 1'b1;
+                                    preload_code <= error > 0 ? MID_CODE - RAMP_STEP : MID_CODE + RAMP_STEP;
+                                    state        <= RAMP;
+                                end else if ((error > 0 && tap == 8'd0) || (error < 0 && tap == LAST_TAP)) begin
+                                    cal_err <= 1'b1;
+                                    cause   <= 8'd1 << CAUSE_RANGE;
+                                    dco_en  <= 1'b0;
+                                    state   <= FAULT;
+                                end else if (windows == 3'd3) begin
+                                    cal_err <= 1'b1;
+                                    cause   <= 8'd1 << CAUSE_CONVERGE;
+                                    dco_en  <= 1'b0;
+                                    state   <= FAULT;
+                                end else if (error > 0) begin
+                                    tap <= tap > 8'(tap_steps) ? tap - 8'(tap_steps) : 8'd0;
+                                end else begin
+                                    tap <= tap + 8'(tap_steps) > LAST_TAP ? LAST_TAP : tap + 8'(tap_steps);
+                                end
+                            end
+                        end
+                    end
+
+                    SOLVE: begin
+                        if (cycle >= 5'd2 && !divide_busy) begin
+                            cycle <= '0;
+                            if (seeding) begin
+                                seeding      <= 1'b0;
+                                seed         <= quotient > 18'(LAST_TAP) ? LAST_TAP : 8'(quotient);
+                                tap          <= quotient > 18'(LAST_TAP) ? LAST_TAP : 8'(quotient);
+                                windows      <= '0;
+                                dco_en       <= 1'b1;
+                                preload      <= 1'b1;
+                                preload_code <= MID_CODE;
+                                state        <= SEARCH;
+                            end else begin
+                                gain_fast  <= fast_product[31:16] > 16'd8191 ? 13'd8191 : 13'(fast_product >> 16);
+                                gain_slow  <= slow_product[31:16] > 16'd8191 ? 13'd8191 : 13'(slow_product >> 16);
+                                step_codes <= (step_product >> 15) > 36'd255 ? 8'd255 : 8'(step_product >> 15);
+                                preload    <= 1'b1;
+                                if (restoring)
+                                    preload_code <= restore_fine;
+                                else if (predicted < 0)
+                                    preload_code <= 8'd0;
+                                else if (predicted > 11'sd255)
+                                    preload_code <= 8'd255;
+                                else
+                                    preload_code <= 8'(predicted);
+                                restoring <= 1'b0;
+                                state     <= CLOSE;
+                            end
+                        end
+                    end
+
+                    // preloaded code, then the divider restarts on a reference edge
+                    CLOSE: begin
+                        div_restart <= cycle == 5'd0;
+                        if (cycle == 5'd1) begin
+                            track_cycle <= '0;
+                            hold_off    <= '0;
+                            pinned      <= '0;
+                            state       <= TRACK;
+                        end
+                    end
+
+                    TRACK: begin
+                        track_cycle <= track_cycle == 8'd255 ? track_cycle : track_cycle + 8'd1;
+                        if (step_down || step_up) begin
+                            tap      <= step_down ? tap - 8'd1 : tap + 8'd1;
+                            hold_off <= 4'd15;
+                        end else if (hold_off != 4'd0) begin
+                            hold_off <= hold_off - 4'd1;
+                        end
+                        pinned <= tracking && pinned_now ? (pinned == 5'd31 ? pinned : pinned + 5'd1) : 5'd0;
+
+                        if (lost_seen) begin
+                            cal_err    <= 1'b1;
+                            cause      <= cause | (8'd1 << CAUSE_REFERENCE);
+                            lock_clear <= 1'b1;
+                        end
+
+                        // re-search only on a cycle slip or a pinned code at an end tap
+                        if (slip || pinned == 5'd16) begin
+                            lock_clear   <= 1'b1;
+                            windows      <= '0;
+                            preload      <= 1'b1;
+                            preload_code <= MID_CODE;
+                            cycle        <= '0;
+                            state        <= SEARCH;
+                        end
+                    end
+
+                    HOLD: begin
+                        dco_en <= 1'b0;
+                    end
+
+                    default: begin
+                        dco_en      <= 1'b0;
+                        div_restart <= 1'b0;
+                    end
+                endcase
+            end
+        end
+    end
+
+endmodule
