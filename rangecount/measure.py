@@ -1,0 +1,145 @@
+from pathlib import Path
+
+import numpy as np
+
+
+def read_wrdata(path, columns, header=False, until=None, min_rows=2):
+    """Rows of a wrdata file as an array of the given column count.
+
+    header skips one line of vector names (set wr_vecnames). until is the time that
+    the first column must reach, so that a run cut short fails here.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"no waveform file {path}")
+    lines = path.read_text().splitlines()
+    if header:
+        lines = lines[1:]
+    rows = []
+    for number, line in enumerate(lines, start=2 if header else 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != columns:
+            raise ValueError(f"{path}:{number}: {len(fields)} columns, expected {columns}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise ValueError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+    data = np.array(rows, dtype=float).reshape(-1, columns)
+    if len(data) < min_rows:
+        raise ValueError(f"{path}: {len(data)} rows, at least {min_rows} needed")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: non-finite value")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise ValueError(f"{path}: time goes backwards")
+    if until is not None and data[-1, 0] < until:
+        raise ValueError(f"{path}: ends at {data[-1, 0]:.4g} s, before {until:.4g} s")
+    return data
+
+
+def _waveform(times, values):
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.ndim != 1 or times.shape != values.shape:
+        raise ValueError("times and values must be one-dimensional and of equal length")
+    if len(times) < 2:
+        raise ValueError("a waveform needs at least two points")
+    if np.any(np.diff(times) < 0):
+        raise ValueError("times must not decrease")
+    return times, values
+
+
+def crossings(times, values, threshold, edge="rising"):
+    """Times at which the waveform crosses threshold, linearly interpolated."""
+    times, values = _waveform(times, values)
+    before, after = values[:-1], values[1:]
+    if edge == "rising":
+        index = np.nonzero((before < threshold) & (after >= threshold))[0]
+    elif edge == "falling":
+        index = np.nonzero((before > threshold) & (after <= threshold))[0]
+    else:
+        raise ValueError(f"edge must be rising or falling, got {edge!r}")
+    fraction = (threshold - before[index]) / (after[index] - before[index])
+    return times[index] + fraction * (times[index + 1] - times[index])
+
+
+def period_jitter_pp(times, values, threshold, t_from, edge="rising"):
+    """Peak-to-peak spread of the periods between edges after t_from (seconds)."""
+    edges = crossings(times, values, threshold, edge)
+    edges = edges[edges >= t_from]
+    if len(edges) < 3:
+        raise ValueError(f"{len(edges)} {edge} edges after {t_from:.4g} s, at least 3 needed")
+    periods = np.diff(edges)
+    return float(periods.max() - periods.min())
+
+
+def _fourier(times, values, frequency):
+    """Exact Fourier integral of the piecewise-linear waveform, divided by its length."""
+    if frequency == 0:
+        return complex(np.trapezoid(values, times) / (times[-1] - times[0]))
+    alpha = 2j * np.pi * frequency
+    start, step = times[:-1], np.diff(times)
+    slope = np.divide(np.diff(values), step, out=np.zeros_like(step), where=step > 0)
+    decay = np.exp(-alpha * step)
+    flat = (1 - decay) / alpha
+    ramp = (1 - decay * (1 + alpha * step)) / alpha ** 2
+    total = np.sum(np.exp(-alpha * start) * (values[:-1] * flat + slope * ramp))
+    return complex(total / (times[-1] - times[0]))
+
+
+def _window(times, values, t_start, t_stop):
+    inside = (times > t_start) & (times < t_stop)
+    ends = np.interp([t_start, t_stop], times, values)
+    return (np.concatenate(([t_start], times[inside], [t_stop])),
+            np.concatenate(([ends[0]], values[inside], [ends[1]])))
+
+
+def ref_spur_dbc(times, values, f_carrier, f_offset, t_from):
+    """Worse of the two sidebands at f_carrier +/- f_offset relative to the carrier (dBc).
+
+    The window holds a whole number of offset periods from t_from, and f_carrier must be
+    a whole multiple of f_offset, so every tone of a periodic signal falls on its own bin.
+    """
+    times, values = _waveform(times, values)
+    ratio = f_carrier / f_offset
+    if f_offset <= 0 or abs(ratio - round(ratio)) > 1e-9 or round(ratio) < 2:
+        raise ValueError("f_carrier must be a multiple (2 or more) of f_offset")
+    periods = int(np.floor((times[-1] - t_from) * f_offset * (1 + 1e-9)))
+    if t_from < times[0] or periods < 1:
+        raise ValueError(f"no whole period of {f_offset:.4g} Hz between {t_from:.4g} s and the end")
+    window = _window(times, values, t_from, t_from + periods / f_offset)
+    carrier = abs(_fourier(*window, f_carrier))
+    if carrier == 0:
+        raise ValueError("no carrier in the window")
+    sidebands = [abs(_fourier(*window, f_carrier + sign * f_offset)) for sign in (-1, 1)]
+    return float(20 * np.log10(max(max(sidebands), 1e-300) / carrier))
+
+
+def lock_detect(times, lock_values, threshold):
+    """Time the flag last rises, and whether it stays high to the end.
+
+    A flag already high at the first point counts as rising there. The time is None
+    when the flag never rises.
+    """
+    times, lock_values = _waveform(times, lock_values)
+    rises = crossings(times, lock_values, threshold, "rising")
+    if lock_values[0] >= threshold:
+        rises = np.concatenate(([times[0]], rises))
+    if len(rises) == 0:
+        return None, False
+    last = float(rises[-1])
+    falls = crossings(times, lock_values, threshold, "falling")
+    stays_high = bool(np.all(falls < last) and lock_values[-1] >= threshold)
+    return last, stays_high
+
+
+def mid_riser(x, lsb):
+    """(count + 1/2) LSB with the sign of x: no zero code, so no dead zone."""
+    return lsb * (np.floor(np.asarray(x) / lsb) + 0.5)
+
+
+def sign_and_count(x, lsb):
+    """Sign times whole LSB counted: the zero code spans -1 to +1 LSB."""
+    x = np.asarray(x)
+    return lsb * np.sign(x) * np.floor(np.abs(x) / lsb)
