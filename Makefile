@@ -14,11 +14,17 @@ setup:
 
 build: cosim osdi netlist
 
-# d_cosim library of the logic; vlnggen names its output after a .v source, so with .sv
-# sources it writes a bare .so, renamed here; -- keeps Verilator's options from ngspice
+# d_cosim library of the logic. ngspice 45's Verilator shim shifts a 32-bit int to reach a bit
+# of a vector, which corrupts bits 32 and up of the 58-bit output vector, so a copy with 64-bit
+# shifts is placed in the build folder, where vlnggen looks first. vlnggen names its output after
+# a .v source, so with .sv sources it writes a bare .so, renamed here; -- keeps Verilator's
+# options from ngspice.
+NGSPICE_SRC := /usr/local/share/ngspice/scripts/src
 cosim: $(COSIM)
 $(COSIM): $(RTL)
 	rm -rf build/cosim && mkdir -p build/cosim
+	cp -r $(NGSPICE_SRC)/verilator_main.cpp $(NGSPICE_SRC)/ngspice build/cosim/
+	sed 's/(1 << /((uint64_t)1 << /g' $(NGSPICE_SRC)/verilator_shim.cpp > build/cosim/verilator_shim.cpp
 	cd build/cosim && ngspice -b -- vlnggen -Wno-fatal --top-module rangecount_cosim $(abspath $(RTL)) > vlnggen.log 2>&1
 	test -f build/cosim/.so || { tail -20 build/cosim/vlnggen.log; exit 1; }
 	mv build/cosim/.so $@

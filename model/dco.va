@@ -1,0 +1,67 @@
+`include "disciplines.vams"
+`include "constants.vams"
+
+module dco(en, th0, th1, th2, th3, th4, th5, th6, th7, th8, th9,
+           th10, th11, th12, th13, th14, th15, th16, th17, th18, th19,
+           th20, th21, th22, th23, th24, th25, th26, th27, th28,
+           ft0, ft1, ft2, ft3, ft4, ft5, ft6, fb0, fb1, fb2, fb3, fb4, ck);
+    input en, th0, th1, th2, th3, th4, th5, th6, th7, th8, th9,
+          th10, th11, th12, th13, th14, th15, th16, th17, th18, th19,
+          th20, th21, th22, th23, th24, th25, th26, th27, th28,
+          ft0, ft1, ft2, ft3, ft4, ft5, ft6, fb0, fb1, fb2, fb3, fb4;
+    output ck;
+    electrical en, th0, th1, th2, th3, th4, th5, th6, th7, th8, th9,
+               th10, th11, th12, th13, th14, th15, th16, th17, th18, th19,
+               th20, th21, th22, th23, th24, th25, th26, th27, th28,
+               ft0, ft1, ft2, ft3, ft4, ft5, ft6, fb0, fb1, fb2, fb3, fb4, ck;
+    electrical phase;
+
+    // period law: T = 2 (t t_cell + t_0) + c dt_fine + tap2 t^2 + tap3 t^3 + fine2 c^2 + tapfine t c
+    parameter real t_cell = 70e-12 from (0:inf);
+    parameter real t_0 = 450e-12 from (0:inf);
+    parameter real dt_fine = 0.75e-12 from [0:inf);
+    parameter real tap2 = 0.0;
+    parameter real tap3 = 0.0;
+    parameter real fine2 = 0.0;
+    parameter real tapfine = 0.0;
+    parameter real vdd = 1.8 from (0:inf);
+    parameter real sharpness = 4.0 from (0:inf);
+    parameter real edge_guard = 1e-4 from (0:0.25);
+    parameter real phase0 = 0.0 from [0:1);
+
+    // phase is held in cycles on a capacitor-like state of cscale farads a volt
+    real cscale, gleak;
+    real tap, code, run, period, position, cycles, ahead, target;
+
+    analog begin
+        cscale = 1e-12;
+        gleak = 1e-16;
+
+        tap = (V(th0) + V(th1) + V(th2) + V(th3) + V(th4) + V(th5) + V(th6) + V(th7)
+             + V(th8) + V(th9) + V(th10) + V(th11) + V(th12) + V(th13) + V(th14)
+             + V(th15) + V(th16) + V(th17) + V(th18) + V(th19) + V(th20) + V(th21)
+             + V(th22) + V(th23) + V(th24) + V(th25) + V(th26) + V(th27) + V(th28)) / vdd;
+        code = 32.0 * (V(ft0) + V(ft1) + V(ft2) + V(ft3) + V(ft4) + V(ft5) + V(ft6)) / vdd
+             + (V(fb0) + 2.0 * V(fb1) + 4.0 * V(fb2) + 8.0 * V(fb3) + 16.0 * V(fb4)) / vdd;
+        run = min(max(V(en) / vdd, 0.0), 1.0);
+
+        period = 2.0 * (tap * t_cell + t_0) + code * dt_fine
+               + tap2 * tap * tap + tap3 * tap * tap * tap + fine2 * code * code + tapfine * tap * code;
+
+        I(phase) <+ cscale * ddt(V(phase)) + gleak * V(phase) - cscale * run / period;
+
+        // rising edges sit at phase k + 1/4, falling at k + 3/4
+        position = V(phase) + phase0;
+        V(ck) <+ 0.5 * vdd * (1.0 - tanh(sharpness * cos(2.0 * `M_PI * position)));
+
+        // land a time point on the next edge, so the bridge sees it without a step of delay
+        cycles = position - 0.25;
+        ahead = 0.5 * floor(2.0 * cycles) + 0.5 - cycles;
+        if (ahead < edge_guard)
+            ahead = ahead + 0.5;
+        if (run > 0.5) begin
+            target = ahead * period / run;
+            $bound_step(target);
+        end
+    end
+endmodule

@@ -1,0 +1,191 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import deck, fit, records  # noqa: E402
+from rangecount.spice import run  # noqa: E402
+
+KNOWN = {"t_cell": 82e-12, "t_0": 510e-12, "dt_fine": 0.9e-12, "tap2": 0.15e-12, "tap3": -2e-15,
+         "fine2": 1.2e-15, "tapfine": -3e-15}
+
+
+def known_table(law=KNOWN, taps=range(0, 30, 2), codes=(0, 40, 96, 160, 255)):
+    return [(tap, code, float(fit.period_law(law, tap, code))) for tap in taps for code in codes]
+
+
+@pytest.fixture(scope="module")
+def osdi(tmp_path_factory):
+    target = tmp_path_factory.mktemp("osdi") / "dco.osdi"
+    subprocess.run(["openvaf", str(deck.ROOT / "model" / "dco.va"), "-o", str(target)],
+                   check=True, capture_output=True)
+    return target
+
+
+def test_fit_recovers_law():
+    params = fit.fit(known_table(), {"t_lsb": 33e-12}, {"delay": 140e-12})
+    for name, value in KNOWN.items():
+        assert params[name] == pytest.approx(value, rel=1e-6, abs=1e-18), name
+    assert params["t_lsb"] == 33e-12 and params["div_delay"] == 140e-12
+    assert params["fit_residual"] < 1e-15
+
+
+def test_fit_accepts_mapping_and_plan():
+    table = {(tap, code): period for tap, code, period in known_table()}
+    assert fit.fit(table, {"t_lsb": 30e-12}, {"delay": 1e-10})["t_cell"] == pytest.approx(82e-12)
+    plan = fit.plan_parameters()
+    assert plan["t_cell"] == pytest.approx(70e-12) and plan["t_0"] == pytest.approx(450e-12)
+    assert fit.gain_code(plan, 12) == 77
+
+
+@pytest.mark.parametrize("garble", ["nan", "swap", "units", "few_taps", "repeat", "kink", "text"])
+def test_fit_rejects_garbled_table(garble):
+    table = known_table()
+    if garble == "nan":
+        table[7] = (table[7][0], table[7][1], math.nan)
+    elif garble == "swap":
+        table[3], table[8] = (table[3][0], table[3][1], table[8][2]), (table[8][0], table[8][1], table[3][2])
+    elif garble == "units":
+        table = [(tap, code, period * 1e12) for tap, code, period in table]
+    elif garble == "few_taps":
+        table = [row for row in table if row[0] in (0, 2)]
+    elif garble == "repeat":
+        table.append(table[0])
+    elif garble == "kink":
+        table = [(tap, code, period + (6e-12 if tap == 14 else 0.0)) for tap, code, period in table]
+    elif garble == "text":
+        table[2] = (table[2][0], table[2][1], "2.1n")
+    with pytest.raises(fit.FitError):
+        fit.fit(table, {"t_lsb": 30e-12}, {"delay": 1e-10})
+
+
+def test_tdc_decode_and_phase_pairing():
+    # window of 3 stages, of 10 stages and of 2 ring cycles plus 5 stages
+    assert records.tdc_stages([0] * 7, [1, 1, 1, 0, 0, 0, 0]) == 3
+    assert records.tdc_stages([0] * 7, [0, 0, 0, 1, 1, 1, 1]) == 10
+    assert records.tdc_stages([0, 1, 0, 0, 0, 0, 0], [1, 1, 1, 1, 1, 0, 0]) == 33
+    assert records.tdc_stages([0] * 7, [0] * 7) == 0
+    errors = records.phase_errors([0.0, 20e-9, 40e-9], [20.5e-9, 39.8e-9], 20e-9)
+    assert errors[0][1] == pytest.approx(0.5e-9) and errors[1][1] == pytest.approx(-0.2e-9)
+
+
+def open_run(tmp_path, name, osdi, params, rising, lines, probes, stop, div_rising=None):
+    stimulus = deck.Stimulus(n=8, rising=rising, period=20e-9, release=0.0, stop=stop)
+    text = deck.open_loop_deck(params, stimulus, tmp_path / name, lines, probes, osdi=osdi,
+                               div_rising=div_rising)
+    values, folder = run(SimpleNamespace(workdir=tmp_path), name, text, required=["t_end"])
+    assert values["t_end"] == pytest.approx(stop)
+    return folder
+
+
+def steady_lines(tap, code, enable=1, restart=1, trim=0, n=8):
+    p, s = deck.ratio_lines(n)
+    lines = {"dco_en": enable, "restart": restart, "trim": trim, "s": s}
+    lines.update({f"p{j}": (p >> j) & 1 for j in range(3)})
+    lines.update({line: int(tap > i) for i, line in enumerate(deck.THERMO)})
+    lines.update({f"ft{j}": int((code >> 5) > j) for j in range(deck.FINE_THERMO)})
+    lines.update({f"fb{j}": (code >> j) & 1 for j in range(deck.FINE_BINARY)})
+    return lines
+
+
+def test_dco_period_follows_law(tmp_path, osdi):
+    params = fit.plan_parameters()
+    params.update({"tap2": 0.1e-12, "fine2": 2e-15})
+    tap, code = 9, 177
+    rising = deck.reference_edges(20e-9, 2e-9, 400e-9)
+    events = [(0.0, steady_lines(tap, code))]
+    folder = open_run(tmp_path, "dco", osdi, params, rising, events, {"clock": ["dck"]}, 400e-9)
+    edges = records.rising(records.read_table(folder / "clock.txt", ["dck"]), "dck")
+    late = [edge for edge in edges if edge > 60e-9]
+    assert len(late) > 50
+    period = (late[-1] - late[0]) / (len(late) - 1)
+    expected = float(fit.period_law(params, tap, code))
+    assert period == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("lag", [0.47e-9, -0.22e-9, 2.11e-9])
+def test_tdc_reads_time_difference(tmp_path, osdi, lag):
+    params = fit.plan_parameters()
+    rising = deck.reference_edges(20e-9, 5e-9, 120e-9)
+    div_rising = [edge + lag for edge in rising[:5]]
+    probes = {"tdc": ["lead"] + deck.COUNT + deck.PHASE}
+    folder = open_run(tmp_path, f"tdc{lag:+.2e}", osdi, params, rising, [(0.0, steady_lines(0, 0, enable=0))],
+                      probes, 120e-9, div_rising=div_rising)
+    rows = records.read_table(folder / "tdc.txt", probes["tdc"])
+
+    # the table holds changes only, so a single row after reset means every window read the same
+    assert len(rows) == 2 and rows[-1][0] < rising[1]
+    last = rows[-1][1]
+    stages = records.tdc_stages([last[c] for c in deck.COUNT], [last[p] for p in deck.PHASE])
+    assert last["lead"] == (1 if lag > 0 else 0)
+    assert abs(stages + 0.5 - abs(lag) / params["t_lsb"]) <= 1.0
+
+
+def test_tdc_trim_window_is_one_period(tmp_path, osdi):
+    params = fit.plan_parameters()
+    rising = deck.reference_edges(20e-9, 5e-9, 160e-9)
+    events = [(0.0, steady_lines(0, 0, enable=0)), (rising[2] + 10e-9, {"trim": 1})]
+    probes = {"tdc": ["lead"] + deck.COUNT + deck.PHASE}
+    folder = open_run(tmp_path, "trim", osdi, params, rising, events, probes, 160e-9)
+    rows = records.read_table(folder / "tdc.txt", probes["tdc"])
+    readings = [records.tdc_stages([v[c] for c in deck.COUNT], [v[p] for p in deck.PHASE])
+                for time, v in rows if time > rising[4]]
+    assert readings == [int(20e-9 / params["t_lsb"])]
+
+
+def test_divider_restart_and_ratio(tmp_path, osdi):
+    params = fit.plan_parameters()
+    rising = deck.reference_edges(20e-9, 5e-9, 300e-9)
+    release = 101e-9
+    events = [(0.0, steady_lines(10, 0, n=11)), (release, {"restart": 0})]
+    folder = open_run(tmp_path, "divider", osdi, params, rising, events, {"clock": ["dck", "div"]}, 300e-9)
+    rows = records.read_table(folder / "clock.txt", ["dck", "div"])
+    clock = [edge for edge in records.rising(rows, "dck") if edge > release]
+    divided = records.rising(rows, "div")
+    assert divided[0] == pytest.approx(clock[10] + params["div_delay"], abs=1e-12)
+    assert np.allclose(np.diff(divided), 11 * np.diff(clock[:12]).mean(), rtol=1e-3)
+
+
+def flag_rows(changes):
+    rows, state = [], {"lock": 0, "cal_err": 0, "restart": 0, "trim": 0, "dco_en": 0}
+    for time, values in [(0.0, {})] + changes:
+        state = {**state, **values}
+        rows.append((time, dict(state)))
+    return rows
+
+
+@pytest.mark.parametrize("changes, divided, reason", [
+    ([(2.1e-6, {"lock": 1}), (2.3e-6, {"lock": 0}), (2.9e-6, {"lock": 1})], [1e-7], ""),
+    ([(2.1e-6, {"lock": 1}), (4.0e-6, {"lock": 0})], [1e-7], "fell"),
+    ([], [1e-7], "never"),
+    ([(4.9e-6, {"lock": 1})], [1e-7], "too late"),
+    ([(1.0e-6, {"cal_err": 1}), (2.0e-6, {"lock": 1})], [1e-7], "cal_err"),
+    ([(2.0e-6, {"lock": 1})], [], "no divided"),
+])
+def test_lock_judgement(changes, divided, reason):
+    from model.run import judge_lock
+
+    found, lock_time = judge_lock(flag_rows(changes), divided, 0.1e-6, 5.1e-6)
+    if reason:
+        assert reason in found and lock_time == math.inf
+    else:
+        assert found == "" and lock_time == pytest.approx(2.8e-6)
+
+
+def test_reference_step_and_cosim_packing():
+    edges = deck.reference_edges(20e-9, 5e-9, 1e-6, step_time=400e-9, step_pct=1.0)
+    spacing = np.diff(edges)
+    assert spacing[0] == pytest.approx(20e-9) and spacing[-1] == pytest.approx(20e-9 / 1.01)
+    assert np.all(spacing[np.array(edges[:-1]) >= 400e-9] < 19.9e-9)
+
+    line = next(text for text in deck.logic_part(fit.plan_parameters()).splitlines() if text.startswith("alogic"))
+    din, dout = [group.split() for group in line[line.index("[") + 1:line.rindex("]")].split("] [")]
+    assert len(din) == 35 and din[0] == "wr" and din[-1] == "ref" and din[-4:] == ["lead", "div", "rst_n", "ref"]
+    assert len(dout) == 58 and dout[0] == "th28" and dout[-1] == "dco_en"
+    assert dout[::-1][19] == "lock" and dout[::-1][7] == "ft0" and dout[::-1][14] == "fb0"
