@@ -1,0 +1,95 @@
+import numpy as np
+import pytest
+
+from rangecount.div_bench import period_errors, rising_edges, setup_time
+
+PERIOD = 1e-9
+CLOCK = np.arange(1, 200) * PERIOD
+RELEASE = 4.5 * PERIOD
+END = 150 * PERIOD
+
+
+COUNTED = 144  # clock edges from 5 ns to 148 ns, each can show its divided edge before END
+
+
+def divided(ratio, count=None, delay=0.3 * PERIOD):
+    # the first clock edge after release is CLOCK[4], so CLOCK[3 + ratio] is edge number ratio
+    count = COUNTED // ratio if count is None else count
+    return np.array([CLOCK[3 + ratio * j] + delay for j in range(1, count + 1)])
+
+
+def test_rising_edges_interpolates():
+    time = np.linspace(0, 4e-9, 401)
+    wave = np.where((time % 1e-9) < 0.5e-9, 0.0, 1.8)
+    wave = np.convolve(wave, np.ones(5) / 5, mode="same")
+    edges = rising_edges(time, wave, 0.9)
+    assert np.allclose(edges[:3], [0.5e-9, 1.5e-9, 2.5e-9], atol=2e-11)
+
+
+def test_rising_edges_rejects_garbled_input():
+    with pytest.raises(ValueError):
+        rising_edges([0, 2, 1], [0, 1, 0], 0.5)
+    with pytest.raises(ValueError):
+        rising_edges([0, 1, 2], [0, 1], 0.5)
+    with pytest.raises(ValueError):
+        rising_edges([0, 1, 2], [0, np.nan, 1], 0.5)
+
+
+@pytest.mark.parametrize("ratio", [6, 7, 12])
+def test_clean_division_has_no_error(ratio):
+    edges = divided(ratio)
+    assert period_errors(CLOCK, edges, RELEASE, END, ratio) == 0
+
+
+def test_missing_edge_counts():
+    edges = np.delete(divided(8), 5)
+    assert period_errors(CLOCK, edges, RELEASE, END, 8) == 2
+
+
+def test_missing_last_edge_counts():
+    edges = divided(8)[:-1]
+    assert period_errors(CLOCK, edges, RELEASE, END, 8) == 1
+
+
+def test_extra_edge_counts():
+    edges = np.sort(np.append(divided(8), CLOCK[30] + 0.3 * PERIOD))
+    assert period_errors(CLOCK, edges, RELEASE, END, 8) == 2
+
+
+def test_long_period_counts():
+    edges = divided(9)
+    edges[4:] += PERIOD
+    assert period_errors(CLOCK, edges, RELEASE, END, 9) == 1
+
+
+def test_late_first_edge_counts():
+    edges = divided(7) + PERIOD
+    assert period_errors(CLOCK, edges, RELEASE, END, 7) == 1
+
+
+def test_edge_during_restart_counts():
+    edges = np.concatenate(([2.3 * PERIOD], divided(10)))
+    assert period_errors(CLOCK, edges, RELEASE, END, 10) == 1
+
+
+def test_garbled_period_input_fails():
+    with pytest.raises(ValueError):
+        period_errors(CLOCK[::-1], divided(6), RELEASE, END, 6)
+    with pytest.raises(ValueError):
+        period_errors(CLOCK, divided(6)[::-1], RELEASE, END, 6)
+    with pytest.raises(ValueError):
+        period_errors(CLOCK, divided(6), RELEASE, END, 6.5)
+    with pytest.raises(ValueError):
+        period_errors(CLOCK, divided(6), 300 * PERIOD, 310 * PERIOD, 6)
+    with pytest.raises(ValueError):
+        period_errors(CLOCK[:5], divided(6), RELEASE, END, 6)
+
+
+def test_setup_time_takes_the_boundary_in_either_order():
+    offsets = [-50, 100, 0, 50]
+    assert setup_time(offsets, [False, True, True, True]) == 0
+    assert setup_time(offsets, [False, True, False, True]) == 50
+    assert setup_time(offsets[::-1], [True, True, True, False]) == 0
+    assert setup_time(offsets, [False, False, False, False]) is None
+    with pytest.raises(ValueError):
+        setup_time([], [])
