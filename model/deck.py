@@ -47,6 +47,7 @@ class Stimulus:
     writes: list = field(default_factory=list)
     edge: float = 200e-12
     dco_phase: float = 0.0
+    read_address: int = REGISTERS["gain"]
 
 
 def ratio_lines(n):
@@ -238,7 +239,9 @@ a{model} [{' '.join(names)}] {model}
 def port_events(stimulus):
     p, s = ratio_lines(stimulus.n)
     n_bits = {name: (stimulus.n >> j) & 1 for j, name in enumerate(RATIO)}
-    events = [(0.0, {"rst_n": 0, **n_bits}), (stimulus.release, {"rst_n": 1})]
+    # between writes the port addresses one register, whose value the run records
+    read = {name: (stimulus.read_address >> j) & 1 for j, name in enumerate(ADDRESS)}
+    events = [(0.0, {"rst_n": 0, **n_bits, **read}), (stimulus.release, {"rst_n": 1})]
     for edge_time, address, data in stimulus.writes:
         setup = {name: (address >> j) & 1 for j, name in enumerate(ADDRESS)}
         setup.update({name: (data >> j) & 1 for j, name in enumerate(WDATA)})
@@ -267,7 +270,7 @@ print t_end
 LOOP_PROBES = {
     "edges": ["ref", "div"],
     "flags": ["lock", "cal_err", "restart", "trim", "dco_en"],
-    "codes": THERMO + FINE,
+    "codes": THERMO + FINE + RDATA,
 }
 
 

@@ -34,11 +34,12 @@ class ColdStart:
     seconds: float
     folder: str = ""
     dco_phase: float = 0.0
+    gain: int = 0
 
     def describe(self):
         state = f"lock {self.lock_time * 1e6:.3f} us" if self.locked else f"NO LOCK ({self.reason})"
         return (f"{self.corner} N={self.n:2d} phase {self.start_phase_ns:5.2f} ns ring {self.dco_phase:.3f}: "
-                f"{state}, tap {self.tap} fine {self.fine}, {self.seconds:.1f} s")
+                f"{state}, tap {self.tap} fine {self.fine} gain {self.gain}, {self.seconds:.1f} s")
 
 
 @dataclass
@@ -77,6 +78,11 @@ def codes_of(values):
     return tap, fine
 
 
+def register_of(values):
+    """The register that the port addresses between writes (GAIN in a cold start)."""
+    return sum((values[f"rdata{j}"] or 0) << j for j in range(8))
+
+
 def read_loop(folder, stimulus):
     folder = Path(folder)
     edges = records.read_table(folder / "edges.txt", deck.LOOP_PROBES["edges"])
@@ -106,13 +112,14 @@ def cold_start(params, corner_name, n, start_phase_ns, workdir=WORKDIR, stop=COL
 
     edges, flags, codes, ref_edges = read_loop(folder, stimulus)
     tap, fine = codes_of(records.final(codes))
+    gain = register_of(records.final(codes))
     div_edges = records.rising(edges, "div")
     errors = records.phase_errors(ref_edges, div_edges, REF_PERIOD)
     final_error = errors[-1][1] if errors else math.nan
     cal_err = any(values["cal_err"] == 1 for _, values in flags)
     reason, lock_time = judge_lock(flags, div_edges, RELEASE, stimulus.stop)
     return ColdStart(corner_name, n, start_phase_ns, not reason, lock_time, reason, tap, fine, cal_err,
-                     final_error, time.time() - began, str(folder), dco_phase)
+                     final_error, time.time() - began, str(folder), dco_phase, gain)
 
 
 def judge_lock(flags, div_edges, release, stop):
