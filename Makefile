@@ -4,6 +4,8 @@ RTL := $(sort $(wildcard rtl/*.sv))
 COSIM := build/cosim/rangecount_cosim.so
 OSDI := build/model/dco.osdi
 ANALOG := spice/levels/rangecount_analog.spice
+# coarse taps, read from the DCO level's thermometer ports
+TAPS = $(shell $(PYTHON) -m rangecount.netlist --taps)
 
 .PHONY: all setup build cosim osdi netlist lint test blocks loop main signoff clean
 
@@ -21,11 +23,11 @@ build: cosim osdi netlist
 # options from ngspice.
 NGSPICE_SRC := /usr/local/share/ngspice/scripts/src
 cosim: $(COSIM)
-$(COSIM): $(RTL)
+$(COSIM): $(RTL) spice/levels/dco.spice
 	rm -rf build/cosim && mkdir -p build/cosim
 	cp -r $(NGSPICE_SRC)/verilator_main.cpp $(NGSPICE_SRC)/ngspice build/cosim/
 	sed 's/(1 << /((uint64_t)1 << /g' $(NGSPICE_SRC)/verilator_shim.cpp > build/cosim/verilator_shim.cpp
-	cd build/cosim && ngspice -b -- vlnggen -Wno-fatal --top-module rangecount_cosim $(abspath $(RTL)) > vlnggen.log 2>&1
+	cd build/cosim && ngspice -b -- vlnggen -Wno-fatal -GTAPS=$(TAPS) --top-module rangecount_cosim $(abspath $(RTL)) > vlnggen.log 2>&1
 	test -f build/cosim/.so || { tail -20 build/cosim/vlnggen.log; exit 1; }
 	mv build/cosim/.so $@
 
@@ -36,7 +38,7 @@ $(OSDI): model/dco.va
 
 # the analog top level is generated from the tap count
 netlist: $(ANALOG)
-$(ANALOG): rangecount/netlist.py
+$(ANALOG): rangecount/netlist.py spice/levels/dco.spice
 	$(PYTHON) -m rangecount.netlist
 
 lint:

@@ -1,19 +1,11 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module dco(en, th0, th1, th2, th3, th4, th5, th6, th7, th8, th9,
-           th10, th11, th12, th13, th14, th15, th16, th17, th18, th19,
-           th20, th21, th22, th23, th24, th25, th26, th27, th28,
-           ft0, ft1, ft2, ft3, ft4, ft5, ft6, fb0, fb1, fb2, fb3, fb4, ck);
-    input en, th0, th1, th2, th3, th4, th5, th6, th7, th8, th9,
-          th10, th11, th12, th13, th14, th15, th16, th17, th18, th19,
-          th20, th21, th22, th23, th24, th25, th26, th27, th28,
-          ft0, ft1, ft2, ft3, ft4, ft5, ft6, fb0, fb1, fb2, fb3, fb4;
+// tap is the thermometer's count of high lines, one volt a line, summed in the deck
+module dco(en, tap_count, ft0, ft1, ft2, ft3, ft4, ft5, ft6, fb0, fb1, fb2, fb3, fb4, ck);
+    input en, tap_count, ft0, ft1, ft2, ft3, ft4, ft5, ft6, fb0, fb1, fb2, fb3, fb4;
     output ck;
-    electrical en, th0, th1, th2, th3, th4, th5, th6, th7, th8, th9,
-               th10, th11, th12, th13, th14, th15, th16, th17, th18, th19,
-               th20, th21, th22, th23, th24, th25, th26, th27, th28,
-               ft0, ft1, ft2, ft3, ft4, ft5, ft6, fb0, fb1, fb2, fb3, fb4, ck;
+    electrical en, tap_count, ft0, ft1, ft2, ft3, ft4, ft5, ft6, fb0, fb1, fb2, fb3, fb4, ck;
     electrical phase;
 
     // period law: T = 2 (t t_cell + t_0) + c dt_fine + tap2 t^2 + tap3 t^3 + fine2 c^2 + tapfine t c
@@ -37,10 +29,7 @@ module dco(en, th0, th1, th2, th3, th4, th5, th6, th7, th8, th9,
         cscale = 1e-12;
         gleak = 1e-16;
 
-        tap = (V(th0) + V(th1) + V(th2) + V(th3) + V(th4) + V(th5) + V(th6) + V(th7)
-             + V(th8) + V(th9) + V(th10) + V(th11) + V(th12) + V(th13) + V(th14)
-             + V(th15) + V(th16) + V(th17) + V(th18) + V(th19) + V(th20) + V(th21)
-             + V(th22) + V(th23) + V(th24) + V(th25) + V(th26) + V(th27) + V(th28)) / vdd;
+        tap = V(tap_count);
         code = 32.0 * (V(ft0) + V(ft1) + V(ft2) + V(ft3) + V(ft4) + V(ft5) + V(ft6)) / vdd
              + (V(fb0) + 2.0 * V(fb1) + 4.0 * V(fb2) + 8.0 * V(fb3) + 16.0 * V(fb4)) / vdd;
         run = min(max(V(en) / vdd, 0.0), 1.0);

@@ -1,11 +1,13 @@
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from rangecount.netlist import tap_count
+
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "dco.osdi"
 COSIM = ROOT / "build" / "cosim" / "rangecount_cosim.so"
 
-TAPS = 30
+TAPS = tap_count()
 RING = 7
 COUNT_BITS = 7
 FINE_THERMO = 7
@@ -117,10 +119,13 @@ def dco_part(params, dco_phase=0.0):
     law += f" phase0={dco_phase % 1.0:.6f}"
     controls = ["dco_en"] + THERMO + [f"{line}r" for line in FINE]
     analog = [f"{line}_a" for line in controls]
+    therm = [f"{line}_a" for line in THERMO]
+    total = " + ".join(f"v({line})" for line in therm)
     return f"""\
 .model dco_law dco {law} vdd={params['vdd']}
 adac [{' '.join(controls)}] [{' '.join(analog)}] code_dac
-ndco {' '.join(analog)} ck_a dco_law
+btap tap_count 0 v = ({total}) / {params['vdd']}
+ndco {analog[0]} tap_count {' '.join(analog[1 + len(THERMO):])} ck_a dco_law
 """
 
 
@@ -177,7 +182,7 @@ apull one pullup
 aup one ref NULL pfd_reset up up_n pfd_ff
 adn one div NULL pfd_reset dn dn_n pfd_ff
 aboth [up dn] both pfd_and
-apfd_reset [both trim] pfd_reset or_fast
+apfd_reset [both trim restart] pfd_reset or_fast
 apfd_window [up dn] pfd_window xor_fast
 atrim_n trim trim_n inverter_fast
 atrim one ref NULL trim_n trim_window trim_window_n trim_tff

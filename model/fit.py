@@ -2,7 +2,9 @@ import math
 
 import numpy as np
 
-TAPS = 30
+from rangecount.netlist import tap_count
+
+TAPS = tap_count()
 CODES = 256
 
 # block figures of the architecture at tt, used until the block benches hand over their own

@@ -9,6 +9,7 @@ from rangecount.spice import ROOT
 LIBRARY = ROOT / "build" / "cosim" / "rangecount_cosim.so"
 
 REG_CTRL, REG_TAP, REG_FINE, REG_GAIN, REG_RHO, REG_HEAD = range(6)
+REG_TRIM_LOW, REG_TRIM_HIGH = 0x8, 0x9
 CTRL_RESTORE = 0x01
 
 # clock-to-output of the registered logic, a kit flip-flop and one gate at the typical corner
@@ -61,9 +62,14 @@ def register_writes(writes, period, vdd):
                 start = (write[0] - 0.5) * period
                 changes += [(start, (pick(write) >> index) & 1)]
             lines.append(bit_source(f"{bit}{index}", f"{bit}{index}", changes, vdd))
+    # back-to-back writes keep the strobe high
     strobe = []
-    for cycle, _, _ in writes:
-        strobe += [((cycle - 0.5) * period, 1), ((cycle + 0.5) * period, 0)]
+    for cycle, _, _ in sorted(writes):
+        start, end = (cycle - 0.5) * period, (cycle + 0.5) * period
+        if strobe and abs(strobe[-1][0] - start) < 1e-15:
+            strobe[-1] = (end, 0)
+        else:
+            strobe += [(start, 1), (end, 0)]
     lines.append(bit_source("wr", "wr", strobe, vdd))
     return lines
 

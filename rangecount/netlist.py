@@ -4,12 +4,20 @@ Run as `python3 -m rangecount.netlist` (make netlist). The level only connects t
 levels and the kit cells of the logic boundary, so it is generated from the tap count.
 """
 
+import re
 import sys
-from pathlib import Path
 
 from rangecount.spice import LEVELS
 
-TAPS = 30
+
+def tap_count():
+    """Coarse taps of the DCO, from the thermometer ports of its level."""
+    text = (LEVELS / "dco.spice").read_text()
+    ports = re.search(r"^\.subckt\s+dco\s+(.*?)$", text, re.M | re.I).group(1).split()
+    return sum(1 for port in ports if re.fullmatch(r"th\d+", port)) + 1
+
+
+TAPS = tap_count()
 FINE_THERMOMETER = 7
 FINE_BINARY = 5
 TDC_BITS = 7
@@ -68,7 +76,7 @@ def analog_top(taps=TAPS):
         "",
         "* divider and time-to-digital converter",
         "xdiv ck_div restart p0 p1 p2 s div vdd vss divider",
-        wrap(["xtdc", "ref", "div", "trim"] + counts + phases + ["lead", "vdd", "vss", "tdc"]),
+        wrap(["xtdc", "ref", "div", "trim", "restart"] + counts + phases + ["lead", "vdd", "vss", "tdc"]),
         "",
         "* wire estimates",
         "cw_ref ref vss 20f",
@@ -84,9 +92,11 @@ def analog_top(taps=TAPS):
 
 
 def main(argv):
-    taps = int(argv[1]) if len(argv) > 1 else TAPS
+    if argv[1:] == ["--taps"]:
+        print(TAPS)
+        return
     path = LEVELS / "rangecount_analog.spice"
-    path.write_text(analog_top(taps))
+    path.write_text(analog_top(TAPS))
     print(path)
 
 

@@ -85,6 +85,9 @@ class Corner:
                                    for leaf in LEAVES if (SPICE / f"{leaf}.spice").exists()))
         return cls(name, vdd, temp, header, netlist, Path(workdir or dev))
 
+    def with_workdir(self, workdir):
+        return Corner(self.name, self.vdd, self.temp, self.header, self.netlist, Path(workdir))
+
     def includes(self, levels=(), kit=False):
         lines = [f".include {self.header}", f".include {self.netlist}"]
         if kit:

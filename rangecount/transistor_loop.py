@@ -29,6 +29,7 @@ class LoopRun:
     frequency_step_pct: float = 0.0
     step_cycle: int = 8
     steps_per_dco_cycle: int = 50
+    trim: int | None = None
     rho: int | None = None
     head: int | None = None
     extra: list = field(default_factory=list)
@@ -56,13 +57,16 @@ def deck(corner, run_spec):
     edges = reference_edges(run_spec, t_stop)
     writes = [(3, cosim.REG_TAP, run_spec.tap), (4, cosim.REG_FINE, run_spec.fine),
               (5, cosim.REG_GAIN, run_spec.gain)]
-    if run_spec.rho is not None:
-        writes.append((6, cosim.REG_RHO, run_spec.rho))
-    if run_spec.head is not None:
-        writes.append((7, cosim.REG_HEAD, run_spec.head))
+    optional = [(cosim.REG_RHO, run_spec.rho), (cosim.REG_HEAD, run_spec.head)]
+    if run_spec.trim is not None:
+        optional += [(cosim.REG_TRIM_LOW, run_spec.trim & 0xFF), (cosim.REG_TRIM_HIGH, run_spec.trim >> 8)]
+    for address, value in optional:
+        if value is not None:
+            writes.append((writes[-1][0] + 1, address, value))
     writes.append((writes[-1][0] + 1, cosim.REG_CTRL, cosim.CTRL_RESTORE))
-    # reset released between reference edges, clear of the synchroniser's sampling edge
-    release = edges[0] + 0.5 * REF_PERIOD
+    # refbuf inverts, so ref_clk rises on the falling edges of ref_in; reset and register
+    # lines change on the rising edges of ref_in, half a cycle clear of the logic's clock
+    release = edges[1]
     lines = [
         f"* rangecount transistor loop: {run_spec.name} at {corner.name}",
         corner.includes(levels=LEVELS, kit=True).rstrip(),
@@ -91,7 +95,6 @@ def deck(corner, run_spec):
         "set num_threads=1",
         "save v(clk_out) v(l_ref) v(l_div) v(lock) v(cal_err) i(vdd)",
         "run",
-        "set wr_singlescale",
         "wrdata waves.txt v(clk_out) v(l_ref) v(l_div) v(lock) i(vdd)",
         "rusage all",
         ".endc",
@@ -106,8 +109,9 @@ def _analog_ports():
 
 
 def _cycles_to_edges(writes, edges):
-    # write cycles count from the first reference edge; register_writes works in periods from 0
-    offset = edges[0] / REF_PERIOD
+    # register_writes changes lines half a period before a cycle; here that is the rising
+    # edge of ref_in numbered by the write's cycle
+    offset = edges[0] / REF_PERIOD + 0.5
     return [(cycle + offset, address, data) for cycle, address, data in writes]
 
 
@@ -115,7 +119,8 @@ def simulate(corner, run_spec, timeout=3600):
     start = time.time()
     values, folder = run(corner, f"loop_{run_spec.name}", deck(corner, run_spec), timeout=timeout)
     log = (folder / f"loop_{run_spec.name}.log").read_text()
-    waves = measure.read_wrdata(folder / "waves.txt", 5)
+    # wrdata writes a time and a value column for each vector
+    waves = measure.read_wrdata(folder / "waves.txt", 10)
     result = {"folder": folder, "wall_s": time.time() - start, "waves": waves}
     match = re.search(r"Total analysis time \(seconds\)\s*=\s*([\d.eE+-]+)", log)
     result["cpu_s"] = float(match.group(1)) if match else float("nan")

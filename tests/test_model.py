@@ -16,7 +16,7 @@ KNOWN = {"t_cell": 82e-12, "t_0": 510e-12, "dt_fine": 0.9e-12, "tap2": 0.15e-12,
          "fine2": 1.2e-15, "tapfine": -3e-15}
 
 
-def known_table(law=KNOWN, taps=range(0, 30, 2), codes=(0, 40, 96, 160, 255)):
+def known_table(law=KNOWN, taps=range(0, fit.TAPS, 2), codes=(0, 40, 96, 160, 255)):
     return [(tap, code, float(fit.period_law(law, tap, code))) for tap in taps for code in codes]
 
 
@@ -115,7 +115,7 @@ def test_tdc_reads_time_difference(tmp_path, osdi, lag):
     rising = deck.reference_edges(20e-9, 5e-9, 120e-9)
     div_rising = [edge + lag for edge in rising[:5]]
     probes = {"tdc": ["lead"] + deck.COUNT + deck.PHASE}
-    folder = open_run(tmp_path, f"tdc{lag:+.2e}", osdi, params, rising, [(0.0, steady_lines(0, 0, enable=0))],
+    folder = open_run(tmp_path, f"tdc{lag:+.2e}", osdi, params, rising, [(0.0, steady_lines(0, 0, enable=0, restart=0))],
                       probes, 120e-9, div_rising=div_rising)
     rows = records.read_table(folder / "tdc.txt", probes["tdc"])
 
@@ -130,7 +130,7 @@ def test_tdc_reads_time_difference(tmp_path, osdi, lag):
 def test_tdc_trim_window_is_one_period(tmp_path, osdi):
     params = fit.plan_parameters()
     rising = deck.reference_edges(20e-9, 5e-9, 160e-9)
-    events = [(0.0, steady_lines(0, 0, enable=0)), (rising[2] + 10e-9, {"trim": 1})]
+    events = [(0.0, steady_lines(0, 0, enable=0, restart=0)), (rising[2] + 10e-9, {"trim": 1})]
     probes = {"tdc": ["lead"] + deck.COUNT + deck.PHASE}
     folder = open_run(tmp_path, "trim", osdi, params, rising, events, probes, 160e-9)
     rows = records.read_table(folder / "tdc.txt", probes["tdc"])
@@ -187,5 +187,5 @@ def test_reference_step_and_cosim_packing():
     line = next(text for text in deck.logic_part(fit.plan_parameters()).splitlines() if text.startswith("alogic"))
     din, dout = [group.split() for group in line[line.index("[") + 1:line.rindex("]")].split("] [")]
     assert len(din) == 35 and din[0] == "wr" and din[-1] == "ref" and din[-4:] == ["lead", "div", "rst_n", "ref"]
-    assert len(dout) == 58 and dout[0] == "th28" and dout[-1] == "dco_en"
+    assert len(dout) == 28 + deck.TAPS and dout[0] == f"th{deck.TAPS - 2}" and dout[-1] == "dco_en"
     assert dout[::-1][19] == "lock" and dout[::-1][7] == "ft0" and dout[::-1][14] == "fb0"

@@ -1,0 +1,178 @@
+"""Benches blocks and loop at one corner.
+
+blocks: every leaf on transistors, the behavioural model fitted to them, its cold starts,
+loop dynamics from the gains that the logic calibrates, and the model's reference steps.
+loop: the same, then the whole loop on transistors, started from the model's codes.
+Each figure is printed as 'name = number'; a simulation that fails makes the command exit 1.
+"""
+
+import argparse
+import json
+import math
+import sys
+import traceback
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from model import fit as model_fit
+from model import loop as model_loop
+from model import run as model_run
+from rangecount.dco_bench import dco_figures
+from rangecount.div_bench import div_figures
+from rangecount.io_bench import io_figures
+from rangecount.spice import Corner
+from rangecount.tdc_bench import tdc_figures
+
+RATIOS = range(6, 13)
+
+
+class Report:
+    """Figures in print order; failures are kept and make the command fail at the end."""
+
+    def __init__(self):
+        self.figures = {}
+        self.failures = []
+
+    def add(self, name, value):
+        self.figures[name] = float(value)
+        print(f"{name} = {float(value):.6g}", flush=True)
+
+    def note(self, text):
+        print(f"# {text}", flush=True)
+
+    def attempt(self, label, function, *args):
+        try:
+            return function(*args)
+        except Exception as error:  # every failure is reported and fails the bench
+            self.failures.append(f"{label}: {error}")
+            self.note(f"{label} FAILED: {error}")
+            traceback.print_exc(file=sys.stderr)
+            return None
+
+
+def block_benches(corner, report):
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        jobs = {name: pool.submit(report.attempt, name, function, corner)
+                for name, function in (("dco", dco_figures), ("tdc", tdc_figures), ("io", io_figures))}
+        results = {name: job.result() for name, job in jobs.items()}
+    dco, tdc, io = results["dco"], results["tdc"], results["io"]
+    for figures in (dco, tdc, io):
+        for name, value in (figures or {}).items():
+            if name != "table":
+                report.add(name, value)
+    div = None
+    if dco:
+        div = report.attempt("divider", div_figures, corner, dco["dco_f_max_mhz"])
+        for name, value in (div or {}).items():
+            report.add(name, value)
+    return dco, tdc, div
+
+
+def fitted_parameters(corner, dco, tdc, div):
+    table = [(int(tap), int(code), period * 1e-12) for tap, code, period in dco["table"]]
+    params = model_fit.fit(table, {"t_lsb": tdc["tdc_lsb_ps"] * 1e-12}, {"delay": div["div_delay_ps"] * 1e-12})
+    params["vdd"] = corner.vdd
+    return params
+
+
+def k_true(params, n, tap, code):
+    """Phase step per fine code per reference cycle, in LSB, of the fitted DCO at a setting."""
+    code = min(max(code, 1), 254)
+    step = (model_fit.period_law(params, tap, code + 1) - model_fit.period_law(params, tap, code - 1)) / 2
+    return n * float(step) / params["t_lsb"]
+
+
+def model_figures(corner, params, report, workdir):
+    cold = model_run.lock_time_worst(params, corner.name, workdir / "cold", ratios=(6, 12), phases=8,
+                                     processes=3)
+    for item in cold["runs"]:
+        report.note("model " + item.describe())
+    if math.isfinite(cold["lock_time"]):
+        report.add("lock_time_us", cold["lock_time"] * 1e6)
+    else:
+        # no lock within the run: the run length is a lower bound, and fails the row
+        report.note(f"{len(cold['failures'])} cold starts did not lock; lock_time_us is the run length")
+        report.add("lock_time_us", (model_run.COLD_STOP + model_run.RELEASE) * 1e6)
+    report.add("model_cold_failures", len(cold["failures"]))
+
+    # calibrated gains at every ratio: the cold starts above at 6 and 12, one more each between
+    calibrated = {run.n: run for run in cold["runs"] if run.locked and run.start_phase_ns == 0}
+    for n in RATIOS:
+        if n not in calibrated:
+            run = model_run.cold_start(params, corner.name, n, 0.0, workdir / "ratios")
+            report.note("model " + run.describe())
+            if run.locked:
+                calibrated[n] = run
+    missing = [n for n in RATIOS if n not in calibrated]
+    if missing:
+        raise RuntimeError(f"no calibration at N = {missing}")
+    measured = []
+    for n in RATIOS:
+        run = calibrated[n]
+        measured.append((n, run.gain / 256, k_true(params, n, run.tap, run.fine)))
+        report.note(f"N={n}: GAIN {run.gain} measured K {run.gain / 256:.4f}, fitted K {measured[-1][2]:.4f}")
+    dynamics = model_loop.worst_dynamics(measured)
+    report.add("bandwidth_min_mhz", dynamics["bandwidth_min_mhz"])
+    report.add("bandwidth_max_mhz", dynamics["bandwidth_max_mhz"])
+    report.add("peaking_db", dynamics["peaking_max_db"])
+    return cold, calibrated
+
+
+def model_steps(corner, params, calibrated, report, workdir):
+    """Reference steps of +1% and -1% at N = 6 and 12: the loop must keep tracking."""
+    failures = 0
+    for n in (6, 12):
+        run = calibrated[n]
+        for step in (1.0, -1.0):
+            response = model_run.restore_step(params, n, {"tap": run.tap, "fine": run.fine, "gain": run.gain},
+                                              step, workdir / "steps")
+            peak = max(abs(error) for cycle, error in zip(response.cycles, response.errors) if cycle >= 0)
+            report.note(f"model N={n} step {step:+g}%: tracking {response.tracking}, peak {peak * 1e9:.3f} ns")
+            failures += 0 if response.tracking and response.locked_before else 1
+    report.add("model_step_failures", failures)
+
+
+def blocks(corner, report, workdir):
+    dco, tdc, div = block_benches(corner, report)
+    if not (dco and tdc and div):
+        raise RuntimeError("the model is not fitted, because a block bench failed")
+    params = fitted_parameters(corner, dco, tdc, div)
+    report.note("fitted " + json.dumps({k: v for k, v in params.items() if isinstance(v, float)}))
+    cold, calibrated = model_figures(corner, params, report, workdir)
+    report.attempt("model steps", model_steps, corner, params, calibrated, report, workdir)
+    return {"dco": dco, "tdc": tdc, "div": div, "params": params, "calibrated": calibrated}
+
+
+def loop(corner, report, workdir, plots=None):
+    state = blocks(corner, report, workdir)
+    from rangecount import loop_bench
+    loop_bench.transistor_runs(corner, state, report, workdir, plots)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="rangecount benches at one corner")
+    parser.add_argument("bench", choices=["blocks", "loop"])
+    parser.add_argument("--corner", help="development corner name; signoff sets the corner otherwise")
+    parser.add_argument("--plots", help="folder for the plots of the main job")
+    args = parser.parse_args(argv)
+    corner = Corner.from_environment(args.corner)
+    workdir = Path(corner.workdir) / args.bench
+    report = Report()
+    try:
+        if args.bench == "blocks":
+            blocks(corner, report, workdir)
+        else:
+            loop(corner, report, workdir, args.plots)
+    except Exception as error:
+        report.failures.append(str(error))
+        report.note(f"FAILED: {error}")
+        traceback.print_exc(file=sys.stderr)
+    if report.failures:
+        for failure in report.failures:
+            print(f"# failure: {failure}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

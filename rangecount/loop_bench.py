@@ -1,0 +1,114 @@
+"""Transistor runs of the loop bench, started from the codes of the model's cold start."""
+
+import math
+
+import numpy as np
+
+from rangecount import measure
+from rangecount.transistor_loop import REF_PERIOD, LoopRun, simulate
+
+# a run ends once lock has held this many reference cycles
+LOCK_HELD_CYCLES = 8
+# reference cycles spent on reset, synchroniser and register writes before the restore
+SETUP_CYCLES = 12
+
+
+def lock_run_spec(state, cycles):
+    run = state["calibrated"][12]
+    params = state["params"]
+    return LoopRun(
+        name="lock", n=12, tap=run.tap, fine=run.fine, gain=run.gain, cycles=cycles,
+        phase_step_ns=0.5, step_cycle=SETUP_CYCLES + 2,
+        trim=int(round(state["tdc"]["tdc_trim_count"])),
+        rho=int(round(16 * params["t_cell"] / params["t_lsb"])),
+    )
+
+
+def edge_times(times, values, threshold, t_from=0.0):
+    edges = measure.crossings(times, values, threshold, "rising")
+    return edges[edges >= t_from]
+
+
+def phase_errors(ref_edges, div_edges):
+    """Divided edge minus the nearest reference edge, one value a reference edge."""
+    errors = []
+    for edge in ref_edges:
+        if len(div_edges) == 0:
+            break
+        nearest = div_edges[np.argmin(np.abs(div_edges - edge))]
+        if abs(nearest - edge) < REF_PERIOD / 2:
+            errors.append((edge, nearest - edge))
+    return errors
+
+
+def lock_figures(result, vdd, n):
+    """Lock flag, power, period jitter and spur of a lock run over its last locked cycles."""
+    waves = result["waves"]
+    times = waves[:, 0]
+    clk, ref, div, lock, current = (waves[:, k] for k in (1, 3, 5, 7, 9))
+    half = vdd / 2
+    rise, high_to_end = measure.lock_detect(times, lock, half)
+    figures = {"cpu_s": result["cpu_s"], "timepoints": result["timepoints"]}
+    held = (times[-1] - rise) / REF_PERIOD if rise is not None else 0.0
+    figures["lock"] = 1.0 if (rise is not None and high_to_end and held >= LOCK_HELD_CYCLES) else 0.0
+    figures["lock_rise_us"] = rise * 1e6 if rise is not None else math.nan
+    figures["lock_held_cycles"] = held
+    errors = phase_errors(edge_times(times, ref, half), edge_times(times, div, half))
+    figures["errors"] = errors
+
+    if figures["lock"]:
+        # whole reference cycles in lock, counted back from the last reference edge
+        ref_edges = edge_times(times, ref, half)
+        t_stop = ref_edges[-1]
+        t_start = ref_edges[-1 - LOCK_HELD_CYCLES]
+        inside = (times >= t_start) & (times <= t_stop)
+        energy = np.trapezoid(-current[inside] * vdd, times[inside])
+        figures["power_mw"] = energy / (t_stop - t_start) * 1e3
+        figures["period_jitter_pp_ps"] = measure.period_jitter_pp(
+            times[inside], clk[inside], half, t_start) * 1e12
+        figures["ref_spur_dbc"] = measure.ref_spur_dbc(times, clk, n / REF_PERIOD, 1 / REF_PERIOD, t_start)
+    return figures
+
+
+def plot_lock(figures, path, corner_name):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    errors = figures["errors"]
+    fig, axis = plt.subplots(figsize=(7, 3.2), dpi=100)
+    axis.plot([t * 1e6 for t, _ in errors], [e * 1e9 for _, e in errors], ".-", label="divided minus reference edge")
+    if not math.isnan(figures["lock_rise_us"]):
+        axis.axvline(figures["lock_rise_us"], color="tab:red", linestyle="--", label="lock flag rises")
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("phase error (ns)")
+    axis.set_title(f"Transistor loop, N = 12, {corner_name} (schematic)")
+    axis.grid(True, alpha=0.3)
+    axis.legend(loc="best", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
+def transistor_runs(corner, state, report, workdir, plots=None):
+    # restore, settling of the restart and the 0.5 ns step, 32 locked cycles, then 8 held
+    cycles = SETUP_CYCLES + 70
+    spec = lock_run_spec(state, cycles)
+    report.note(f"transistor lock run: N = 12, tap {spec.tap}, fine {spec.fine}, gain {spec.gain}, "
+                f"trim {spec.trim}, rho {spec.rho}, {cycles} reference cycles")
+    result = simulate(corner.with_workdir(workdir), spec)
+    figures = lock_figures(result, corner.vdd, spec.n)
+    report.add("lock", figures["lock"])
+    report.add("lock_held_cycles", figures["lock_held_cycles"])
+    report.add("lock_cpu_s", figures["cpu_s"])
+    report.add("lock_timepoints", figures["timepoints"])
+    if figures["timepoints"]:
+        report.add("lock_step_ms", 1e3 * figures["cpu_s"] / figures["timepoints"])
+    for name in ("power_mw", "period_jitter_pp_ps", "ref_spur_dbc"):
+        if name in figures:
+            report.add(name, figures[name])
+    if plots:
+        from pathlib import Path
+        Path(plots).mkdir(parents=True, exist_ok=True)
+        plot_lock(figures, Path(plots) / "lock_transient.png", corner.name)
+    return figures
