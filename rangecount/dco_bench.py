@@ -1,0 +1,285 @@
+"""DCO code table: ring period at every coarse tap and fine code, and the range figures."""
+
+import numpy as np
+
+from .measure import crossings, read_wrdata
+from .netlist import tap_count
+from .spice import SimulationError, run
+
+FINE_MAX = 255
+# every binary carry and every unit boundary, so a heavy low bit shows as a falling step
+SWEEP_CODES = (0, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 128, 255)
+BAND_LOW_MHZ, BAND_HIGH_MHZ = 300.0, 600.0
+
+# the step must resolve the gate edges, not only the period: at 20 ps one fine code reads
+# 30% light, at 10 ps within 2% of the 5 ps value
+MAX_STEP = 10e-12
+SETTLE_PERIODS, MEASURED_PERIODS = 1.0, 1.6
+LINE_EDGE = 50e-12
+START = 1.5e-9
+RESTART = 1.5e-9
+SETTLE_TOLERANCE = 0.005
+
+# period law used only to size the windows of the first run; generous, so that a slower
+# ring still fits a whole period of each sense into each window
+GUESS = {"t_cell": 85e-12, "t_0": 560e-12, "dt_fine": 1.0e-12}
+GUESS_SCALE = {"tt": 1.0, "ss": 1.5, "ff": 0.75}
+GUESS_MARGIN = 1.3
+
+
+def fine_lines(code):
+    thermometer = [int((code >> 5) > j) for j in range(7)]
+    binary = [(code >> k) & 1 for k in range(5)]
+    return thermometer + binary
+
+
+def line_names(taps):
+    return [f"th{i}" for i in range(taps - 1)] + [f"ft{j}" for j in range(7)] + [f"fb{k}" for k in range(5)]
+
+
+def line_levels(taps, tap, code):
+    return [int(tap > i) for i in range(taps - 1)] + fine_lines(code)
+
+
+def guessed_period(corner_name, tap, code):
+    scale = GUESS_SCALE.get(corner_name[:2].lower(), max(GUESS_SCALE.values()))
+    law = 2 * (tap * GUESS["t_cell"] + GUESS["t_0"]) + code * GUESS["dt_fine"]
+    return law * scale * GUESS_MARGIN
+
+
+def restarts(points):
+    """Points entered by a jump of more than one tap.
+
+    A jump while the ring runs can leave extra edge pairs circulating for hundreds of
+    periods, so the ring is stopped across it and restarted from rest.
+    """
+    return [number > 0 and abs(tap - points[number - 1][0]) > 1 for number, (tap, _) in enumerate(points)]
+
+
+def windows(periods, stopped):
+    """Start, end and settling end of each point's window, from its expected period."""
+    spans, start = [], START
+    for period, stop in zip(periods, stopped):
+        settled = start + SETTLE_PERIODS * period + (RESTART if stop else 0.0)
+        end = settled + MEASURED_PERIODS * period
+        spans.append((start, end, settled))
+        start = end
+    return spans
+
+
+def enable_pwl(spans, stopped, vdd):
+    pairs = [(0.0, 0.0), (200e-12, 0.0), (250e-12, vdd)]
+    for (start, _, _), stop in zip(spans, stopped):
+        if stop:
+            pairs += [(start - LINE_EDGE, vdd), (start, 0.0), (start + RESTART / 2, 0.0),
+                      (start + RESTART / 2 + LINE_EDGE, vdd)]
+    return " ".join(f"{time:.6g} {level:g}" for time, level in pairs)
+
+
+def pwl(levels, spans, vdd):
+    """PWL text for one line that takes levels[i] during window i."""
+    pairs = [(0.0, levels[0])]
+    for (start, _, _), before, after in zip(spans[1:], levels, levels[1:]):
+        if after != before:
+            pairs += [(start, before), (start + LINE_EDGE, after)]
+    return " ".join(f"{time:.6g} {vdd * level:g}" for time, level in pairs)
+
+
+def deck(corner, taps, points, spans, stopped, max_step):
+    vdd = corner.vdd
+    names = line_names(taps)
+    lines = [f"* dco periods at {len(points)} codes in one run", corner.includes(levels=("dco",), kit=True),
+             ".options method=trap klu", f"vdd vdd 0 {vdd}", "vss vss 0 0", ""]
+
+    # code lines step at each window start, through kit buffers as from the logic
+    lines.append(f"ven len 0 pwl({enable_pwl(spans, stopped, vdd)})")
+    lines.append("xb_en len vss vss vdd vdd en sky130_fd_sc_hd__buf_1")
+    levels = [line_levels(taps, tap, code) for tap, code in points]
+    for index, name in enumerate(names):
+        lines.append(f"v{name} l{name} 0 pwl({pwl([row[index] for row in levels], spans, vdd)})")
+        lines.append(f"xb_{name} l{name} vss vss vdd vdd {name} sky130_fd_sc_hd__buf_1")
+    lines += ["", f"xdco en {' '.join(names)} ck_div ck_out vdd vss dco", ""]
+
+    # loads as in the loop: prescaler input on ck_div, outbuf input on ck_out
+    lines += [
+        "cw_ckdiv ck_div vss 5f",
+        "xdiv_n div_x ck_div vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        "xdiv_p div_x ck_div vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        "cdiv_x div_x vss 2f",
+        "cw_ckout ck_out vss 3f",
+        "xout_n out_x ck_out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42",
+        "xout_p out_x ck_out vdd vdd sky130_fd_pr__pfet_01v8 w=0.92 l=0.15 ad=0.27 as=0.27 pd=2.42 ps=2.42",
+        "cout_x out_x vss 5f",
+        "",
+        ".control",
+        "set num_threads=1",
+        "save ck_div",
+        f"tran {max_step:.4g} {spans[-1][1]:.6g} 0 {max_step:.4g}",
+        "wrdata ck_div.dat v(ck_div)",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def window_periods(times, values, threshold, spans):
+    """Mean period in each window, from the edges of both senses after the settling time.
+
+    Each window must hold at least one whole period, and every period found in it must
+    agree within SETTLE_TOLERANCE.
+    """
+    edges = [crossings(times, values, threshold, sense) for sense in ("rising", "falling")]
+    found = []
+    for number, (_, end, settled) in enumerate(spans):
+        each = []
+        for times_of in edges:
+            each += list(np.diff(times_of[(times_of >= settled) & (times_of <= end)]))
+        if not each:
+            raise SimulationError(f"point {number}: no whole period in its window")
+        mean = float(np.mean(each))
+        if np.ptp(each) > SETTLE_TOLERANCE * mean:
+            raise SimulationError(f"point {number}: period still moving ({np.ptp(each) * 1e12:.2f} ps spread)")
+        found.append(mean)
+    return found
+
+
+def periods(corner, name, taps, points, expected, max_step):
+    """Period in ps of each (tap, code) point, from one transient in one ngspice run."""
+    stopped = restarts(points)
+    spans = windows(expected, stopped)
+    _, folder = run(corner, name, deck(corner, taps, points, spans, stopped, max_step))
+    try:
+        data = read_wrdata(folder / "ck_div.dat", 2, until=spans[-1][1] * 0.999)
+    except (OSError, ValueError) as error:
+        raise SimulationError(f"{name}: {error}") from error
+    found = window_periods(data[:, 0], data[:, 1], corner.vdd / 2, spans)
+    return [value * 1e12 for value in found]
+
+
+def band_overlap(low_code, high_code, low_mhz=BAND_LOW_MHZ, high_mhz=BAND_HIGH_MHZ):
+    """Least overlap of adjacent coarse bands, as a share of the narrower band.
+
+    low_code and high_code are the periods in ps at fine codes 0 and 255, by tap. A
+    pair counts when the span between its facing band edges touches low_mhz to
+    high_mhz. A gap gives a negative share.
+    """
+    fast = 1e6 / np.asarray(low_code, dtype=float)
+    slow = 1e6 / np.asarray(high_code, dtype=float)
+    check_table(fast, slow)
+    shares = []
+    for tap in range(len(fast) - 1):
+        edges = sorted((slow[tap], fast[tap + 1]))
+        if edges[1] < low_mhz or edges[0] > high_mhz:
+            continue
+        narrower = min(fast[tap] - slow[tap], fast[tap + 1] - slow[tap + 1])
+        shares.append((fast[tap + 1] - slow[tap]) / narrower)
+    if not shares:
+        raise ValueError("no adjacent bands between the range limits")
+    return min(shares)
+
+
+def fine_span_steps(low_code, high_code, low_mhz=BAND_LOW_MHZ, high_mhz=BAND_HIGH_MHZ):
+    """Least fine span over the coarse period step, on the taps whose band meets the range."""
+    low = np.asarray(low_code, dtype=float)
+    high = np.asarray(high_code, dtype=float)
+    check_table(1e6 / low, 1e6 / high)
+    ratios = []
+    for tap in range(len(low)):
+        if 1e6 / high[tap] > high_mhz or 1e6 / low[tap] < low_mhz:
+            continue
+        step = low[tap + 1] - low[tap] if tap + 1 < len(low) else low[tap] - low[tap - 1]
+        ratios.append((high[tap] - low[tap]) / step)
+    if not ratios:
+        raise ValueError("no tap reaches the range")
+    return min(ratios)
+
+
+def check_table(fast, slow):
+    if fast.ndim != 1 or fast.shape != slow.shape or len(fast) < 2:
+        raise ValueError("band table needs two equal rows of at least two taps")
+    if not (np.all(np.isfinite(fast)) and np.all(np.isfinite(slow)) and np.all(slow > 0)):
+        raise ValueError("band table holds a missing or non-positive period")
+    if np.any(slow >= fast) or np.any(np.diff(fast) >= 0):
+        raise ValueError("periods must rise with the fine code and with the tap")
+
+
+def taps_in_use(low_code, high_code, low_mhz=BAND_LOW_MHZ, high_mhz=BAND_HIGH_MHZ):
+    used = [tap for tap in range(len(low_code))
+            if 1e6 / high_code[tap] <= high_mhz and 1e6 / low_code[tap] >= low_mhz]
+    if not used:
+        raise SimulationError("no tap reaches the range")
+    return used[0], used[-1]
+
+
+def sweep_steps(codes, swept, tap):
+    """Period change per code between adjacent sweep codes; a fall or a flat step fails."""
+    rises = np.diff(np.asarray(swept, dtype=float))
+    if np.any(rises <= 0):
+        worst = int(np.argmin(rises))
+        raise SimulationError(f"fine sweep at tap {tap} is not monotonic "
+                              f"(code {codes[worst]} to {codes[worst + 1]}: {rises[worst]:+.3f} ps)")
+    return rises / np.diff(codes)
+
+
+def predicted_taps(taps, ends):
+    """First and last taps whose band meets the range, by the law through the ends.
+
+    ends holds the periods in ps at (0, 0), (0, 255), (K-1, 0) and (K-1, 255); the
+    period is close to linear in the tap and in the code.
+    """
+    (low_first, high_first, low_last, high_last) = ends
+    taps_range = np.arange(taps)
+    low = low_first + (low_last - low_first) * taps_range / (taps - 1)
+    high = high_first + (high_last - high_first) * taps_range / (taps - 1)
+    return taps_in_use(list(low), list(high))
+
+
+def dco_figures(corner):
+    taps = tap_count()
+    max_step = MAX_STEP
+
+    # both ends of the range; the law through them picks the taps in use
+    ends = [(0, 0), (0, FINE_MAX), (taps - 1, 0), (taps - 1, FINE_MAX)]
+    guesses = [guessed_period(corner.name, tap, code) for tap, code in ends]
+    measured = dict(zip(ends, periods(corner, "dco_ends", taps, ends, guesses, max_step)))
+    swept = predicted_taps(taps, [measured[point] for point in ends])
+    first, last = max(swept[0] - 1, 0), min(swept[1] + 1, taps - 1)
+
+    # the taps in use and their neighbours at both codes, with the fine sweeps at the
+    # first and last taps in use put in place; only single-tap steps, so no restart
+    points = []
+    for tap in range(first, last + 1):
+        codes = SWEEP_CODES if tap in swept else (0, FINE_MAX)
+        points += [(tap, code) for code in codes]
+    low_first = measured[(0, 0)] + (measured[(taps - 1, 0)] - measured[(0, 0)]) * first / (taps - 1)
+    fine_step = (measured[(0, FINE_MAX)] - measured[(0, 0)]) / FINE_MAX
+    slope = (measured[(taps - 1, 0)] - measured[(0, 0)]) / (taps - 1)
+    expected = [1.1e-12 * (low_first + slope * (tap - first) + fine_step * code) for tap, code in points]
+    middle = dict(zip(points, periods(corner, "dco_table", taps, points, expected, max_step)))
+
+    low_code = [middle[(tap, 0)] for tap in range(first, last + 1)]
+    high_code = [middle[(tap, FINE_MAX)] for tap in range(first, last + 1)]
+    used_first, used_last = taps_in_use(low_code, high_code)
+    if used_first == 0 and first > 0 or used_last == last - first and last < taps - 1:
+        raise SimulationError(f"taps in use reach the edge of the measured taps {first} to {last}")
+    per_code = []
+    for tap in (first + used_first, first + used_last):
+        if tap not in swept:
+            raise SimulationError(f"tap {tap} is in use but was not swept")
+        per_code += list(sweep_steps(SWEEP_CODES, [middle[(tap, code)] for code in SWEEP_CODES], tap))
+
+    slope, intercept = np.polyfit(np.arange(first, last + 1), low_code, 1)
+    fine = (np.asarray(high_code) - np.asarray(low_code)) / FINE_MAX
+    rows = [[tap, code, value] for (tap, code), value in sorted({**measured, **middle}.items())]
+    return {
+        "dco_f_min_mhz": 1e6 / measured[(taps - 1, FINE_MAX)],
+        "dco_f_max_mhz": 1e6 / measured[(0, 0)],
+        "dco_overlap_min": band_overlap(low_code, high_code),
+        "dco_fine_span_steps": fine_span_steps(low_code, high_code),
+        "t_cell_ps": slope / 2,
+        "t0_ps": intercept / 2,
+        "dt_fine_ps": float(np.mean(fine[used_first:used_last + 1])),
+        "dt_fine_max_ps": float(np.max(per_code)),
+        "table": rows,
+    }

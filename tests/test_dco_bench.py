@@ -1,0 +1,194 @@
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from rangecount import dco_bench
+from rangecount.spice import SimulationError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def periods_ps(mhz):
+    return list(1e6 / np.asarray(mhz, dtype=float))
+
+
+def bands(fast, slow):
+    return periods_ps(fast), periods_ps(slow)
+
+
+def test_fine_lines_split_the_code():
+    assert dco_bench.fine_lines(0) == [0] * 12
+    assert dco_bench.fine_lines(255) == [1] * 12
+    assert dco_bench.fine_lines(181) == [1, 1, 1, 1, 1, 0, 0] + [1, 0, 1, 0, 1]
+
+
+def test_overlap_least_pair_in_the_middle():
+    low, high = bands([700, 550, 430, 350], [500, 400, 300, 250])
+    assert dco_bench.band_overlap(low, high) == pytest.approx(30 / 130)
+
+
+@pytest.mark.parametrize("fast, slow, least", [
+    ([700, 520, 450, 350], [500, 400, 300, 250], 20 / 120),
+    ([700, 550, 450, 310], [500, 400, 300, 250], 10 / 60),
+])
+def test_overlap_least_pair_either_end(fast, slow, least):
+    assert dco_bench.band_overlap(*bands(fast, slow)) == pytest.approx(least)
+
+
+def test_overlap_gap_is_negative():
+    low, high = bands([700, 480, 400], [500, 380, 300])
+    assert dco_bench.band_overlap(low, high) == pytest.approx(-20 / 100)
+
+
+def test_overlap_ignores_pairs_outside_the_range():
+    # the first pair leaves a gap above 600 MHz, which no target needs
+    low, high = bands([1000, 800, 640, 520], [900, 610, 500, 350])
+    assert dco_bench.band_overlap(low, high) == pytest.approx(20 / 140)
+
+
+def test_fine_span_least_tap_both_orders():
+    low = [1700, 1900, 2100]
+    assert dco_bench.fine_span_steps(low, [2000, 2150, 2380]) == pytest.approx(1.25)
+    assert dco_bench.fine_span_steps(low, [1950, 2200, 2340]) == pytest.approx(1.2)
+
+
+def test_fine_span_skips_taps_out_of_range():
+    # tap 0 stays above 600 MHz at both codes
+    low = [1000, 1700, 1900, 2100]
+    assert dco_bench.fine_span_steps(low, [1100, 2000, 2200, 2400]) == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("low, high", [
+    ([1700, 1900], [2000]),
+    ([1700, float("nan")], [2000, 2200]),
+    ([1700, 1900], [1600, 2200]),
+    ([1900, 1700], [2200, 2000]),
+    ([1700], [2000]),
+])
+def test_garbled_tables_fail(low, high):
+    with pytest.raises(ValueError):
+        dco_bench.band_overlap(low, high)
+    with pytest.raises(ValueError):
+        dco_bench.fine_span_steps(low, high)
+
+
+def test_no_band_in_range_fails():
+    low, high = bands([1200, 1000], [1100, 900])
+    with pytest.raises(ValueError):
+        dco_bench.band_overlap(low, high)
+
+
+def fake_run(tmp_path, source):
+    def run(corner, name, deck, **options):
+        folder = tmp_path / name
+        folder.mkdir(exist_ok=True)
+        (folder / f"{name}.cir").write_text(deck)
+        if source is not None:
+            shutil.copy(source, folder / "ck_div.dat")
+        return {}, folder
+    return run
+
+
+class FakeCorner:
+    vdd = 1.8
+    name = "tt_027C_1v80"
+
+    def includes(self, **options):
+        return ""
+
+
+def square(rises, periods, stop):
+    """Clock of 20 ps edges and even duty, rising at rises, each period given after it."""
+    times, values = [0.0], [0.0]
+    for rise, period in zip(rises, periods):
+        times += [rise - 10e-12, rise + 10e-12, rise + period / 2 - 10e-12, rise + period / 2 + 10e-12]
+        values += [0.0, 1.8, 1.8, 0.0]
+    return np.array(times + [stop]), np.array(values + [0.0])
+
+
+def test_window_periods_known_answer_both_orders():
+    spans = [(0.0, 10e-9, 2e-9), (10e-9, 20e-9, 12e-9)]
+    for first, second in ((2.0e-9, 2.5e-9), (2.5e-9, 2.0e-9)):
+        rises = list(np.arange(0.5e-9, 10e-9, first)) + list(np.arange(10.5e-9, 20e-9, second))
+        periods = [first if rise < 10e-9 else second for rise in rises]
+        found = dco_bench.window_periods(*square(rises, periods, 21e-9), 0.9, spans)
+        assert found == pytest.approx([first, second], rel=1e-6)
+
+
+def test_window_without_a_whole_period_fails():
+    times, values = square([0.5e-9, 2.5e-9], [2e-9, 2e-9], 5e-9)
+    with pytest.raises(SimulationError):
+        dco_bench.window_periods(times, values, 0.9, [(0.0, 2.2e-9, 1.2e-9)])
+
+
+def test_window_still_moving_fails():
+    rises = [0.5e-9, 2.5e-9, 4.5e-9, 6.6e-9]
+    times, values = square(rises, [2e-9, 2e-9, 2.1e-9, 2.1e-9], 9e-9)
+    with pytest.raises(SimulationError):
+        dco_bench.window_periods(times, values, 0.9, [(0.0, 8.8e-9, 1e-9)])
+
+
+def test_periods_read_from_the_waveform(tmp_path, monkeypatch):
+    # ring at 1.8 ns in the first window and 2.3 ns in the second
+    monkeypatch.setattr(dco_bench, "run", fake_run(tmp_path, CASES / "dco_ck_div.dat"))
+    found = dco_bench.periods(FakeCorner(), "table", 6, [(4, 0), (4, 255)], [2.0e-9, 2.5e-9], 10e-12)
+    assert found == pytest.approx([1800.0, 2300.0], abs=1e-3)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda lines: lines[:len(lines) // 2],
+    lambda lines: lines[:5] + [lines[5].replace("e-09", "e-09 1.0")] + lines[6:],
+    lambda lines: [line.replace("1.800000e+00", "0.000000e+00") for line in lines],
+])
+def test_periods_fail_on_a_bad_waveform(tmp_path, monkeypatch, edit):
+    lines = (CASES / "dco_ck_div.dat").read_text().splitlines()
+    bad = tmp_path / "bad.dat"
+    bad.write_text("\n".join(edit(lines)) + "\n")
+    monkeypatch.setattr(dco_bench, "run", fake_run(tmp_path, bad))
+    with pytest.raises(SimulationError):
+        dco_bench.periods(FakeCorner(), "table", 6, [(4, 0), (4, 255)], [2.0e-9, 2.5e-9], 10e-12)
+
+
+def test_missing_waveform_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(dco_bench, "run", fake_run(tmp_path, None))
+    with pytest.raises(SimulationError):
+        dco_bench.periods(FakeCorner(), "table", 6, [(4, 0)], [2.0e-9], 10e-12)
+
+
+def test_sweep_steps_per_code():
+    steps = dco_bench.sweep_steps((0, 31, 32, 255), [1000.0, 1031.0, 1031.5, 1254.5], 5)
+    assert list(steps) == pytest.approx([1.0, 0.5, 1.0])
+
+
+@pytest.mark.parametrize("swept", [[1000.0, 1031.0, 1030.5, 1254.5], [1000.0, 1031.0, 1031.0, 1254.5]])
+def test_sweep_fall_or_flat_fails(swept):
+    with pytest.raises(SimulationError):
+        dco_bench.sweep_steps((0, 31, 32, 255), swept, 5)
+
+
+def test_restart_only_on_a_jump():
+    points = [(0, 0), (0, 255), (1, 0), (3, 0), (2, 255)]
+    assert dco_bench.restarts(points) == [False, False, False, True, False]
+
+
+def test_predicted_taps_cover_the_range():
+    # 1000 ps at tap 0 rising 200 ps a tap, fine span 300 ps: taps 2 to 11 reach
+    # 300 to 600 MHz
+    first, last = dco_bench.predicted_taps(21, [1000.0, 1300.0, 5000.0, 5300.0])
+    assert (first, last) == (2, 11)
+
+
+def test_deck_steps_each_code_line():
+    points = [(0, 0), (2, 37)]
+    spans = dco_bench.windows([1e-9, 2e-9], [False, False])
+    text = dco_bench.deck(FakeCorner(), 4, points, spans, [False, False], 10e-12)
+    start = spans[1][0]
+    edge = f"{start:.6g} 0 {start + dco_bench.LINE_EDGE:.6g} 1.8"
+    for name in ("th0", "th1", "ft0", "fb0", "fb2"):
+        assert f"v{name} l{name} 0 pwl(0 0 {edge})" in text
+    for name in ("th2", "ft1", "fb1", "fb3"):
+        assert f"v{name} l{name} 0 pwl(0 0)" in text
+    assert "xb_th0 lth0 vss vss vdd vdd th0 sky130_fd_sc_hd__buf_1" in text
+    assert "tran 1e-11" in text
