@@ -8,14 +8,19 @@ module dco(en, tap_count, ft0, ft1, ft2, ft3, ft4, ft5, ft6, fb0, fb1, fb2, fb3,
     electrical en, tap_count, ft0, ft1, ft2, ft3, ft4, ft5, ft6, fb0, fb1, fb2, fb3, fb4, ck;
     electrical phase;
 
-    // period law: T = 2 (t t_cell + t_0) + c dt_fine + tap2 t^2 + tap3 t^3 + fine2 c^2 + tapfine t c
+    // period law: T = 2 (t t_cell + t_0) + tap2 t^2 + tap3 t^3 + (1 + tapfine t) F,
+    // with F the sum of the fine lines' own weights, as the bank is built
     parameter real t_cell = 70e-12 from (0:inf);
     parameter real t_0 = 450e-12 from (0:inf);
-    parameter real dt_fine = 0.75e-12 from [0:inf);
     parameter real tap2 = 0.0;
     parameter real tap3 = 0.0;
-    parameter real fine2 = 0.0;
     parameter real tapfine = 0.0;
+    parameter real w_unit = 24e-12 from [0:inf);
+    parameter real w_b0 = 0.75e-12 from [0:inf);
+    parameter real w_b1 = 1.5e-12 from [0:inf);
+    parameter real w_b2 = 3e-12 from [0:inf);
+    parameter real w_b3 = 6e-12 from [0:inf);
+    parameter real w_b4 = 12e-12 from [0:inf);
     parameter real vdd = 1.8 from (0:inf);
     parameter real sharpness = 4.0 from (0:inf);
     parameter real edge_guard = 1e-4 from (0:0.25);
@@ -23,19 +28,19 @@ module dco(en, tap_count, ft0, ft1, ft2, ft3, ft4, ft5, ft6, fb0, fb1, fb2, fb3,
 
     // phase is held in cycles on a capacitor-like state of cscale farads a volt
     real cscale, gleak;
-    real tap, code, run, period, position, cycles, ahead, target;
+    real tap, load, run, period, position, cycles, ahead, target;
 
     analog begin
         cscale = 1e-12;
         gleak = 1e-16;
 
         tap = V(tap_count);
-        code = 32.0 * (V(ft0) + V(ft1) + V(ft2) + V(ft3) + V(ft4) + V(ft5) + V(ft6)) / vdd
-             + (V(fb0) + 2.0 * V(fb1) + 4.0 * V(fb2) + 8.0 * V(fb3) + 16.0 * V(fb4)) / vdd;
+        load = (w_unit * (V(ft0) + V(ft1) + V(ft2) + V(ft3) + V(ft4) + V(ft5) + V(ft6))
+              + w_b0 * V(fb0) + w_b1 * V(fb1) + w_b2 * V(fb2) + w_b3 * V(fb3) + w_b4 * V(fb4)) / vdd;
         run = min(max(V(en) / vdd, 0.0), 1.0);
 
-        period = 2.0 * (tap * t_cell + t_0) + code * dt_fine
-               + tap2 * tap * tap + tap3 * tap * tap * tap + fine2 * code * code + tapfine * tap * code;
+        period = 2.0 * (tap * t_cell + t_0) + tap2 * tap * tap + tap3 * tap * tap * tap
+               + (1.0 + tapfine * tap) * load;
 
         I(phase) <+ cscale * ddt(V(phase)) + gleak * V(phase) - cscale * run / period;
 

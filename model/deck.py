@@ -113,9 +113,18 @@ ack [ck_a] [dck] dco_adc
 """
 
 
+def fine_weights(params):
+    """Each fine line's weight; a law with one step a code gives the binary weights."""
+    if "w_unit" in params:
+        return {name: params[name] for name in ("w_unit", "w_b0", "w_b1", "w_b2", "w_b3", "w_b4")}
+    step = params["dt_fine"]
+    return {"w_unit": 32 * step, **{f"w_b{j}": step * (1 << j) for j in range(5)}}
+
+
 def dco_part(params, dco_phase=0.0):
-    law = " ".join(f"{name}={params[name]:.6e}" for name in
-                   ("t_cell", "t_0", "dt_fine", "tap2", "tap3", "fine2", "tapfine"))
+    weights = fine_weights(params)
+    law = " ".join(f"{name}={params.get(name, 0.0):.6e}" for name in ("t_cell", "t_0", "tap2", "tap3", "tapfine"))
+    law += " " + " ".join(f"{name}={value:.6e}" for name, value in weights.items())
     law += f" phase0={dco_phase % 1.0:.6f}"
     controls = ["dco_en"] + THERMO + [f"{line}r" for line in FINE]
     analog = [f"{line}_a" for line in controls]

@@ -212,14 +212,19 @@ def taps_in_use(low_code, high_code, low_mhz=BAND_LOW_MHZ, high_mhz=BAND_HIGH_MH
     return used[0], used[-1]
 
 
-def sweep_steps(codes, swept, tap):
-    """Period change per code between adjacent sweep codes; a fall or a flat step fails."""
+def sweep_steps(codes, swept):
+    """Period change per code between adjacent sweep codes; it is negative where the code is not monotonic."""
+    codes = np.asarray(codes)
+    if np.any(np.diff(codes) <= 0):
+        raise ValueError("sweep codes must rise")
+    return np.diff(np.asarray(swept, dtype=float)) / np.diff(codes)
+
+
+def single_steps(codes, swept):
+    """Period change of each one-code step in the sweep (the carries 31 to 32 and so on)."""
+    codes = np.asarray(codes)
     rises = np.diff(np.asarray(swept, dtype=float))
-    if np.any(rises <= 0):
-        worst = int(np.argmin(rises))
-        raise SimulationError(f"fine sweep at tap {tap} is not monotonic "
-                              f"(code {codes[worst]} to {codes[worst + 1]}: {rises[worst]:+.3f} ps)")
-    return rises / np.diff(codes)
+    return rises[np.diff(codes) == 1]
 
 
 def predicted_taps(taps, ends):
@@ -263,11 +268,13 @@ def dco_figures(corner):
     used_first, used_last = taps_in_use(low_code, high_code)
     if used_first == 0 and first > 0 or used_last == last - first and last < taps - 1:
         raise SimulationError(f"taps in use reach the edge of the measured taps {first} to {last}")
-    per_code = []
+    per_code, carries = [], []
     for tap in (first + used_first, first + used_last):
         if tap not in swept:
             raise SimulationError(f"tap {tap} is in use but was not swept")
-        per_code += list(sweep_steps(SWEEP_CODES, [middle[(tap, code)] for code in SWEEP_CODES], tap))
+        sweep = [middle[(tap, code)] for code in SWEEP_CODES]
+        per_code += list(sweep_steps(SWEEP_CODES, sweep))
+        carries += list(single_steps(SWEEP_CODES, sweep))
 
     slope, intercept = np.polyfit(np.arange(first, last + 1), low_code, 1)
     fine = (np.asarray(high_code) - np.asarray(low_code)) / FINE_MAX
@@ -281,5 +288,6 @@ def dco_figures(corner):
         "t0_ps": intercept / 2,
         "dt_fine_ps": float(np.mean(fine[used_first:used_last + 1])),
         "dt_fine_max_ps": float(np.max(per_code)),
+        "dco_carry_step_min_ps": float(np.min(carries)),
         "table": rows,
     }

@@ -1,6 +1,6 @@
 module rangecount_registers #(
-    parameter logic [7:0] RHO_DEFAULT  = 8'd37,
-    parameter logic [7:0] HEAD_DEFAULT = 8'd60
+    parameter logic [7:0] RHO_DEFAULT  = 8'd42,
+    parameter logic [7:0] HEAD_DEFAULT = 8'd73
 ) (
     input  wire         ref_clk,
     input  wire         rst_n,

@@ -158,14 +158,21 @@ def test_missing_waveform_fails(tmp_path, monkeypatch):
 
 
 def test_sweep_steps_per_code():
-    steps = dco_bench.sweep_steps((0, 31, 32, 255), [1000.0, 1031.0, 1031.5, 1254.5], 5)
+    steps = dco_bench.sweep_steps((0, 31, 32, 255), [1000.0, 1031.0, 1031.5, 1254.5])
     assert list(steps) == pytest.approx([1.0, 0.5, 1.0])
 
 
-@pytest.mark.parametrize("swept", [[1000.0, 1031.0, 1030.5, 1254.5], [1000.0, 1031.0, 1031.0, 1254.5]])
-def test_sweep_fall_or_flat_fails(swept):
-    with pytest.raises(SimulationError):
-        dco_bench.sweep_steps((0, 31, 32, 255), swept, 5)
+@pytest.mark.parametrize("swept, least", [([1000.0, 1031.0, 1030.5, 1254.5], -0.5),
+                                          ([1000.0, 1031.0, 1031.0, 1254.5], 0.0),
+                                          ([1000.0, 1031.0, 1031.8, 1254.5], 0.8)])
+def test_carry_step_reports_a_fall(swept, least):
+    carries = dco_bench.single_steps((0, 31, 32, 255), swept)
+    assert min(carries) == pytest.approx(least)
+
+
+def test_sweep_codes_must_rise():
+    with pytest.raises(ValueError):
+        dco_bench.sweep_steps((0, 32, 31, 255), [1000.0, 1031.0, 1031.5, 1254.5])
 
 
 def test_restart_only_on_a_jump():

@@ -12,11 +12,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import deck, fit, records  # noqa: E402
 from rangecount.spice import run  # noqa: E402
 
-KNOWN = {"t_cell": 82e-12, "t_0": 510e-12, "dt_fine": 0.9e-12, "tap2": 0.15e-12, "tap3": -2e-15,
-         "fine2": 1.2e-15, "tapfine": -3e-15}
+KNOWN = {"t_cell": 82e-12, "t_0": 510e-12, "tap2": 0.15e-12, "tap3": -2e-15, "tapfine": 4e-3,
+         "w_unit": 31.2e-12, "w_b0": 1.1e-12, "w_b1": 1.9e-12, "w_b2": 3.8e-12, "w_b3": 7.9e-12, "w_b4": 15.4e-12}
 
 
-def known_table(law=KNOWN, taps=range(0, fit.TAPS, 2), codes=(0, 40, 96, 160, 255)):
+def known_table(law=KNOWN, taps=range(2, fit.TAPS - 2), codes=(0, 1, 2, 4, 8, 16, 32, 96, 255)):
     return [(tap, code, float(fit.period_law(law, tap, code))) for tap in taps for code in codes]
 
 
