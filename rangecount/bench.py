@@ -51,15 +51,14 @@ class Report:
 
 
 def block_benches(corner, report):
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        jobs = {name: pool.submit(report.attempt, name, function, corner)
-                for name, function in (("dco", dco_figures), ("tdc", tdc_figures), ("io", io_figures))}
-        results = {name: job.result() for name, job in jobs.items()}
-    dco, tdc, io = results["dco"], results["tdc"], results["io"]
-    for figures in (dco, tdc, io):
-        for name, value in (figures or {}).items():
-            if name != "table":
-                report.add(name, value)
+    # one at a time: at sign-off every corner's benches run side by side on the same cores
+    results = {}
+    for name, function in (("dco", dco_figures), ("tdc", tdc_figures), ("io", io_figures)):
+        results[name] = report.attempt(name, function, corner)
+        for figure, value in (results[name] or {}).items():
+            if figure != "table":
+                report.add(figure, value)
+    dco, tdc = results["dco"], results["tdc"]
     div = None
     if dco:
         div = report.attempt("divider", div_figures, corner, dco["dco_f_max_mhz"])
@@ -82,7 +81,7 @@ def k_true(params, n, tap, code):
     return n * float(step) / params["t_lsb"]
 
 
-def model_figures(corner, params, report, workdir):
+def model_cold_starts(corner, params, report, workdir):
     cold = model_run.lock_time_worst(params, corner.name, workdir / "cold", ratios=(6, 12), phases=8,
                                      processes=3)
     for item in cold["runs"]:
@@ -94,9 +93,11 @@ def model_figures(corner, params, report, workdir):
         report.note(f"{len(cold['failures'])} cold starts did not lock; lock_time_us is the run length")
         report.add("lock_time_us", (model_run.COLD_STOP + model_run.RELEASE) * 1e6)
     report.add("model_cold_failures", len(cold["failures"]))
+    return {run.n: run for run in cold["runs"] if run.locked and run.start_phase_ns == 0}
 
-    # calibrated gains at every ratio: the cold starts above at 6 and 12, one more each between
-    calibrated = {run.n: run for run in cold["runs"] if run.locked and run.start_phase_ns == 0}
+
+def model_dynamics(corner, params, calibrated, report, workdir):
+    """Bandwidth and peaking from the gains the logic calibrates at every N from 6 to 12."""
     for n in RATIOS:
         if n not in calibrated:
             run = model_run.cold_start(params, corner.name, n, 0.0, workdir / "ratios")
@@ -115,7 +116,6 @@ def model_figures(corner, params, report, workdir):
     report.add("bandwidth_min_mhz", dynamics["bandwidth_min_mhz"])
     report.add("bandwidth_max_mhz", dynamics["bandwidth_max_mhz"])
     report.add("peaking_db", dynamics["peaking_max_db"])
-    return cold, calibrated
 
 
 def model_steps(corner, params, calibrated, report, workdir):
@@ -132,24 +132,35 @@ def model_steps(corner, params, calibrated, report, workdir):
     report.add("model_step_failures", failures)
 
 
-def blocks(corner, report, workdir):
+def blocks(corner, report, workdir, transistors=False, plots=None):
     dco, tdc, div = block_benches(corner, report)
+    if plots and dco:
+        from rangecount.plots import tuning_curves
+        tuning_curves(dco["table"], Path(plots) / "tuning_curves.png", corner.name)
     if not (dco and tdc and div):
         raise RuntimeError("the model is not fitted, because a block bench failed")
     params = fitted_parameters(corner, dco, tdc, div)
     report.note("fitted " + json.dumps({k: v for k, v in params.items() if isinstance(v, float)}))
-    cold, calibrated = model_figures(corner, params, report, workdir)
+    calibrated = model_cold_starts(corner, params, report, workdir)
+
+    # the transistor run starts from the model's codes at N = 12 and runs beside the rest
+    lock_run = None
+    if transistors:
+        if 12 not in calibrated:
+            raise RuntimeError("the model did not lock at N = 12, so no codes to restore")
+        from rangecount import loop_bench
+        state = {"calibrated": calibrated, "tdc": tdc, "params": params}
+        pool = ThreadPoolExecutor(max_workers=1)
+        lock_run = pool.submit(loop_bench.transistor_runs, corner, state, report, workdir, plots)
+
+    report.attempt("model dynamics", model_dynamics, corner, params, calibrated, report, workdir)
     report.attempt("model steps", model_steps, corner, params, calibrated, report, workdir)
-    return {"dco": dco, "tdc": tdc, "div": div, "params": params, "calibrated": calibrated}
+    if lock_run is not None:
+        lock_run.result()
+        pool.shutdown()
 
 
-def loop(corner, report, workdir, plots=None):
-    state = blocks(corner, report, workdir)
-    from rangecount import loop_bench
-    loop_bench.transistor_runs(corner, state, report, workdir, plots)
-
-
-def main(argv=None):
+def main(argv=None):def main(argv=None):
     parser = argparse.ArgumentParser(description="rangecount benches at one corner")
     parser.add_argument("bench", choices=["blocks", "loop"])
     parser.add_argument("--corner", help="development corner name; signoff sets the corner otherwise")
@@ -159,10 +170,7 @@ def main(argv=None):
     workdir = Path(corner.workdir) / args.bench
     report = Report()
     try:
-        if args.bench == "blocks":
-            blocks(corner, report, workdir)
-        else:
-            loop(corner, report, workdir, args.plots)
+        blocks(corner, report, workdir, transistors=args.bench == "loop", plots=args.plots)
     except Exception as error:
         report.failures.append(str(error))
         report.note(f"FAILED: {error}")

@@ -9,18 +9,16 @@ from rangecount.transistor_loop import REF_PERIOD, LoopRun, simulate
 
 # a run ends once lock has held this many reference cycles
 LOCK_HELD_CYCLES = 8
-# reference cycles spent on reset, synchroniser and register writes before the restore
-SETUP_CYCLES = 12
+# reference cycles of reset, synchroniser and register writes; the restore is written in the last
+SETUP_CYCLES = 8
 
 
 def lock_run_spec(state, cycles):
     run = state["calibrated"][12]
-    params = state["params"]
     return LoopRun(
         name="lock", n=12, tap=run.tap, fine=run.fine, gain=run.gain, cycles=cycles,
         phase_step_ns=0.5, step_cycle=SETUP_CYCLES + 2,
         trim=int(round(state["tdc"]["tdc_trim_count"])),
-        rho=int(round(16 * params["t_cell"] / params["t_lsb"])),
     )
 
 
@@ -92,7 +90,7 @@ def plot_lock(figures, path, corner_name):
 
 def transistor_runs(corner, state, report, workdir, plots=None):
     # restore, settling of the restart and the 0.5 ns step, 32 locked cycles, then 8 held
-    cycles = SETUP_CYCLES + 70
+    cycles = SETUP_CYCLES + 62
     spec = lock_run_spec(state, cycles)
     report.note(f"transistor lock run: N = 12, tap {spec.tap}, fine {spec.fine}, gain {spec.gain}, "
                 f"trim {spec.trim}, rho {spec.rho}, {cycles} reference cycles")

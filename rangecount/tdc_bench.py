@@ -1,0 +1,310 @@
+"""TDC transfer, trim count, restart and hold-register timing from one transistor-level run of the tdc level."""
+
+import numpy as np
+
+from rangecount.spice import SimulationError, run
+
+STAGES = 7
+CYCLE = 2 * STAGES
+PERIOD = 20e-9
+START = 5e-9
+DIV_WIDTH = 2.5e-9
+OUTPUTS = [f"cnt{j}" for j in range(7)] + [f"ph{j}" for j in range(STAGES)] + ["lead"]
+
+# divided clock ahead of ref in lock (seconds); each must read back right at the falling ref edge
+LOCK_LEADS = (20e-12, 0.5e-9, 2e-9)
+
+# div after ref is positive; small and large of both signs, the lock cases, and a fine
+# staircase that puts window ends at every point of the ring cycle
+SWEEP = ([10e-12, -10e-12, 50e-12, -50e-12, 150e-12, -150e-12, 1.3e-9, -1.3e-9, 3.7e-9, -3.7e-9,
+          6.1e-9, -6.1e-9] + [-lead for lead in LOCK_LEADS]
+         + [sign * (0.35e-9 + 0.0173e-9 * k) for k in range(20) for sign in (1, -1)])
+
+# reference edges: one under restart at start-up, two trim windows (edges 1 to 2 and 3 to 4),
+# one edge while restart is high, then the sweep
+TRIM_ENDS = (2, 4)
+RESTART_EDGE = 5
+FIRST_WINDOW = 6
+
+
+def phase_code(ph):
+    """Stage delays past the last whole ring cycle, from the seven phase samples (ph[0] first)."""
+    bits = [int(b) for b in ph]
+    if len(bits) != STAGES or any(b not in (0, 1) for b in bits):
+        raise ValueError(f"phase samples must be {STAGES} bits, got {ph!r}")
+    ones = sum(bits)
+    if bits[0]:
+        return ones
+    return 0 if ones == 0 else CYCLE - ones
+
+
+def decode(cnt, ph):
+    """Window length in stage delays, D = 14 cnt + k."""
+    bits = [int(b) for b in cnt]
+    if len(bits) != 7 or any(b not in (0, 1) for b in bits):
+        raise ValueError(f"count must be 7 bits, LSB first, got {cnt!r}")
+    count = sum(b << j for j, b in enumerate(bits))
+    return CYCLE * count + phase_code(ph)
+
+
+def signed_code(cnt, ph, lead):
+    """Decoded window with the lead sign: positive when ref came first."""
+    if lead not in (0, 1):
+        raise ValueError(f"lead must be 0 or 1, got {lead!r}")
+    value = decode(cnt, ph)
+    return value if lead else -value
+
+
+def logic_level(volts, vdd):
+    """0 or 1 from a buffered output; a level between 20% and 80% of vdd is an error."""
+    if not np.isfinite(volts):
+        raise ValueError(f"output level {volts!r} is not a number")
+    if volts < 0.2 * vdd:
+        return 0
+    if volts > 0.8 * vdd:
+        return 1
+    raise ValueError(f"output at {volts:.3f} V is neither low nor high")
+
+
+def lsb_from_trim(count, window=PERIOD):
+    """Stage delay in seconds from the trim count over one reference period."""
+    if not count > 0:
+        raise ValueError(f"trim count must be positive, got {count!r}")
+    return window / count
+
+
+def lsb_from_slope(delays, codes):
+    """Stage delay in seconds from a least-squares line of signed codes against signed input delays."""
+    delays = np.asarray(delays, float)
+    codes = np.asarray(codes, float)
+    if delays.size < 3 or delays.size != codes.size or np.ptp(delays) <= 0:
+        raise ValueError("slope fit needs at least three windows of differing delay")
+    slope = np.polyfit(delays, codes, 1)[0]
+    if slope <= 0:
+        raise ValueError(f"codes fall with the input delay (slope {slope:.3g}), sign swapped")
+    return 1.0 / slope
+
+
+def code_errors(delays, codes, lsb):
+    """Decoded minus ideal, in LSB, for each window; ideal is the signed delay over the LSB."""
+    delays = np.asarray(delays, float)
+    codes = np.asarray(codes, float)
+    if delays.size != codes.size:
+        raise ValueError("one code is needed for every window")
+    return codes - delays / lsb
+
+
+def bad_windows(delays, codes, leads, lsb):
+    """Windows off by more than one LSB, unreadable, or with the wrong lead beyond one LSB."""
+    delays = np.asarray(delays, float)
+    errors = code_errors(delays, codes, lsb)
+    leads = np.asarray(leads)
+    wrong_lead = (leads != (delays > 0)) & (np.abs(delays) > lsb)
+    return ~np.isfinite(errors) | (np.abs(np.nan_to_num(errors, nan=99.0)) > 1.0) | wrong_lead
+
+
+def pwl(points):
+    return " ".join(f"{t * 1e9:.6g}n {v:.4g}" for t, v in points)
+
+
+def clock_points(rises, width, edge, vdd, stop):
+    """Corner points of a clock that rises at the given times (10-90% edges of 'edge')."""
+    ramp = edge / 0.8
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        points += [(rise - ramp / 2, 0.0), (rise + ramp / 2, vdd),
+                   (rise + width - ramp / 2, vdd), (rise + width + ramp / 2, 0.0)]
+    points.append((stop, 0.0))
+    return points
+
+
+def level_points(changes, vdd, stop, edge=0.2e-9):
+    """A logic line that toggles at the given times, starting low."""
+    points, value = [(0.0, 0.0)], 0.0
+    for time in changes:
+        points += [(time, value), (time + edge, vdd - value)]
+        value = vdd - value
+    points.append((stop, value))
+    return points
+
+
+def schedule():
+    """Reference edges, divided edges, trim and restart changes, and the windows to score."""
+    ref = [START + k * PERIOD for k in range(FIRST_WINDOW + len(SWEEP))]
+    div = [ref[FIRST_WINDOW + k] + delay for k, delay in enumerate(SWEEP)]
+    # the logic moves trim just after a falling ref edge and releases restart just after a rising one
+    trim = [ref[0] + PERIOD / 2 + 0.5e-9, ref[TRIM_ENDS[1]] + PERIOD / 2 + 0.5e-9]
+    restart = [0.1e-9, ref[0] + 0.3e-9, trim[1], ref[RESTART_EDGE] + 0.3e-9]
+    return ref, div, trim, restart
+
+
+def deck(corner, measures, control=""):
+    vdd = corner.vdd
+    ref, div, trim, restart = schedule()
+    stop = ref[-1] + PERIOD / 2 + 1e-9
+    outputs = " ".join(OUTPUTS)
+    loads = "\n".join(f"xl_{name} {name} vss vss vdd vdd l_{name} sky130_fd_sc_hd__buf_1\n"
+                      f"cl_{name} l_{name} vss 2f" for name in OUTPUTS)
+    return f"""* tdc transfer, trim and restart
+{corner.includes(levels=("tdc",), kit=True)}
+vsupply vdd 0 {vdd}
+vground vss 0 0
+
+* ref and the divided clock through 50 ohm and the same kit buffer, so their edges match
+vref ref_src vss pwl({pwl(clock_points(ref, PERIOD / 2, 1e-9, vdd, stop))})
+rref ref_src ref_in 50
+xref_buf ref_in vss vss vdd vdd ref sky130_fd_sc_hd__buf_2
+cw_ref ref vss 20f
+xb_ref ref vss vss vdd vdd l_ref sky130_fd_sc_hd__buf_1
+
+* trim and restart from the logic
+vdiv div_src vss pwl({pwl(clock_points(div, DIV_WIDTH, 0.2e-9, vdd, stop))})
+rdiv div_src div_in 50
+xdiv_buf div_in vss vss vdd vdd div sky130_fd_sc_hd__buf_2
+cw_div div vss 8f
+xb_div div vss vss vdd vdd l_div sky130_fd_sc_hd__buf_1
+vtrim trim_src vss pwl({pwl(level_points(trim, vdd, stop))})
+rtrim trim_src trim_in 50
+xtrim_buf trim_in vss vss vdd vdd trim sky130_fd_sc_hd__buf_1
+vrestart restart_src vss pwl({pwl(level_points(restart, vdd, stop))})
+rrestart restart_src restart_in 50
+xrestart_buf restart_in vss vss vdd vdd restart sky130_fd_sc_hd__buf_1
+
+xtdc ref div trim restart {outputs} vdd vss tdc
+
+* logic boundary
+{loads}
+
+.options method=trap
+.tran 10p {stop * 1e9:.6g}n 0 100p
+{measures}
+.control
+set num_threads=1
+run
+{control}
+.endc
+.end
+"""
+
+
+def measures(corner):
+    """Every read (all outputs at each falling edge of the buffered ref), every input edge, and the
+    load, clear and counter timing around the end of the first trim window."""
+    half = corner.vdd / 2
+    ref, div, trim, restart = schedule()
+    lines, required = [], []
+    for k in range(len(ref)):
+        for out in OUTPUTS:
+            lines.append(f".meas tran r{k}_{out} find v(l_{out}) when v(l_ref)={half:.4g} fall={k + 1}")
+            required.append(f"r{k}_{out}")
+        lines.append(f".meas tran ref{k} when v(ref)={half:.4g} rise={k + 1}")
+        required.append(f"ref{k}")
+    for k in range(len(div)):
+        lines.append(f".meas tran div{k} when v(div)={half:.4g} rise={k + 1}")
+        required.append(f"div{k}")
+    end = ref[TRIM_ENDS[0]] - 1e-9
+    spans = {"load_rise": ("load", "rise"), "load_fall": ("load", "fall"), "clear_rise": ("clrb", "fall"),
+             "sample_fall": ("sample", "fall"), "run_fall": ("run", "fall")}
+    for name, (node, edge) in spans.items():
+        lines.append(f".meas tran {name} when v(xtdc.{node})={half:.4g} {edge}=1 from={end * 1e9:.6g}n")
+        required.append(name)
+    # clear released as the next trim window opens
+    lines.append(f".meas tran clear_release when v(xtdc.clrb)={half:.4g} rise=1 from={ref[3] * 1e9 - 1:.6g}n")
+    lines.append(f".meas tran sample_rise when v(xtdc.sample)={half:.4g} rise=1 from={ref[3] * 1e9 - 1:.6g}n")
+    required += ["clear_release", "sample_rise"]
+    # the counter's last bit change before the clear (bits 0 to 4 toggle in any trim window),
+    # run after the others because it needs the clear's time
+    control = [f"meas tran clear_at when v(xtdc.clrb)={half:.4g} fall=1 from={end * 1e9:.6g}n"]
+    for j in range(5):
+        control.append(f"meas tran settle{j} when v(xtdc.xcounter.bit{j})={half:.4g} cross=last "
+                       f"from={ref[1] * 1e9:.6g}n to=$&clear_at")
+        required.append(f"settle{j}")
+    # detector reset: up pulse in a ref-first window
+    first_positive = next(k for k, delay in enumerate(SWEEP) if delay > 0.5e-9)
+    start = ref[FIRST_WINDOW + first_positive]
+    lines.append(f".meas tran up_rise when v(xtdc.xwindow.up)={half:.4g} rise=1 from={start * 1e9 - 1:.6g}n")
+    lines.append(f".meas tran up_fall when v(xtdc.xwindow.up)={half:.4g} fall=1 from={start * 1e9 - 1:.6g}n")
+    lines.append(f".meas tran dn_rise when v(xtdc.xwindow.dn)={half:.4g} rise=1 from={start * 1e9 - 1:.6g}n")
+    required += ["up_rise", "up_fall", "dn_rise"]
+    return "\n".join(lines), "\n".join(control), required
+
+
+def reading(values, k, vdd):
+    bits = {out: logic_level(values[f"r{k}_{out}"], vdd) for out in OUTPUTS}
+    cnt = [bits[f"cnt{j}"] for j in range(7)]
+    ph = [bits[f"ph{j}"] for j in range(STAGES)]
+    return cnt, ph, bits["lead"]
+
+
+def simulate(corner):
+    text, control, required = measures(corner)
+    values, _ = run(corner, "tdc", deck(corner, text, control), required=required)
+    return values
+
+
+def tdc_figures(corner):
+    values = simulate(corner)
+    vdd = corner.vdd
+
+    # trim: two windows of one reference period, read after each
+    trim = [decode(*reading(values, k, vdd)[:2]) for k in TRIM_ENDS]
+    # two windows of one period agree to the quantiser's step and a little ring jitter; the logic
+    # uses C to a percent, so half a percent marks a broken count rather than noise
+    if abs(trim[0] - trim[1]) > max(1, 0.005 * max(trim)):
+        raise SimulationError(f"trim windows disagree: {trim[0]} and {trim[1]}")
+    trim_count = trim[0]
+    lsb = lsb_from_trim(trim_count)
+
+    # sweep, read at the falling edge after each window
+    delays, codes, leads = [], [], []
+    for k in range(len(SWEEP)):
+        delays.append(values[f"div{k}"] - values[f"ref{FIRST_WINDOW + k}"])
+        try:
+            cnt, ph, lead = reading(values, FIRST_WINDOW + k, vdd)
+            codes.append(signed_code(cnt, ph, lead))
+            leads.append(lead)
+        except ValueError:
+            codes.append(np.nan)
+            leads.append(-1)
+    delays, codes, leads = np.array(delays), np.array(codes, float), np.array(leads)
+    bad = bad_windows(delays, codes, leads, lsb)
+    usable = np.isfinite(codes)
+    if usable.sum() < 3:
+        raise SimulationError("too few windows decoded for a slope fit")
+    errors = code_errors(delays[usable], codes[usable], lsb)
+
+    lock = [k for k, delay in enumerate(SWEEP) if any(abs(delay + lead) < 1e-15 for lead in LOCK_LEADS)]
+
+    # the ref edge under restart opens no window: the register still holds the second trim window,
+    # and the first window after restart is the short one, not a period longer
+    restart_errors = 0
+    try:
+        held = decode(*reading(values, RESTART_EDGE, vdd)[:2])
+    except ValueError:
+        held = None
+    restart_errors += held is None or abs(held - trim[1]) > 1
+    restart_errors += bool(bad[0])
+
+    window_end = values[f"ref{TRIM_ENDS[0]}"]
+    settled = max(values[f"settle{j}"] for j in range(5))
+    figures = {
+        "tdc_lsb_ps": lsb * 1e12,
+        "tdc_lsb_fit_ps": lsb_from_slope(delays[usable], codes[usable]) * 1e12,
+        "tdc_trim_count": float(trim_count),
+        "tdc_errors": float(bad.sum()),
+        "tdc_windows": float(len(SWEEP)),
+        "tdc_max_error_lsb": float(np.max(np.abs(errors))),
+        "tdc_mean_error_lsb": float(np.mean(errors)),
+        "tdc_lock_read_errors": float(sum(bool(bad[k]) or leads[k] != 0 for k in lock)),
+        "tdc_restart_errors": float(restart_errors),
+        "tdc_range_cycles": float(trim_count * 1.25 / CYCLE),
+        "tdc_sample_close_ns": (values["sample_fall"] - window_end) * 1e9,
+        "tdc_counter_settled_ns": (settled - window_end) * 1e9,
+        "tdc_load_start_ns": (values["load_rise"] - window_end) * 1e9,
+        "tdc_load_end_ns": (values["load_fall"] - window_end) * 1e9,
+        "tdc_clear_start_ns": (values["clear_rise"] - window_end) * 1e9,
+        "tdc_clear_release_ns": (values["clear_release"] - values["ref3"]) * 1e9,
+        "tdc_sampler_open_ns": (values["sample_rise"] - values["ref3"]) * 1e9,
+        "tdc_detector_pulse_ns": (values["up_fall"] - values["dn_rise"]) * 1e9,
+    }
+    return figures
