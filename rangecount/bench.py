@@ -160,7 +160,7 @@ def blocks(corner, report, workdir, transistors=False, plots=None):
         pool.shutdown()
 
 
-def main(argv=None):def main(argv=None):
+def main(argv=None):
     parser = argparse.ArgumentParser(description="rangecount benches at one corner")
     parser.add_argument("bench", choices=["blocks", "loop"])
     parser.add_argument("--corner", help="development corner name; signoff sets the corner otherwise")
