@@ -90,7 +90,7 @@ def plot_lock(figures, path, corner_name):
 
 def transistor_runs(corner, state, report, workdir, plots=None):
     # restore, settling of the restart and the 0.5 ns step, 32 locked cycles, then 8 held
-    cycles = SETUP_CYCLES + 62
+    cycles = SETUP_CYCLES + 74
     spec = lock_run_spec(state, cycles)
     report.note(f"transistor lock run: N = 12, tap {spec.tap}, fine {spec.fine}, gain {spec.gain}, "
                 f"trim {spec.trim}, rho {spec.rho}, {cycles} reference cycles")

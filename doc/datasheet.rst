@@ -1,0 +1,203 @@
+rangecount datasheet
+====================
+
+rangecount is an integer-N all-digital PLL for SKY130 at 1.8 V (sky130A, sky130_fd_pr devices).
+It multiplies a 50 MHz reference by N = 6 to 12 and drives 300 to 600 MHz into a stated
+sky130_fd_sc_hd clock-tree load. The loop is a ring DCO with coarse taps and switched fine loads,
+a gated counting ring-oscillator TDC with a lead flag, a TSPC divider, and synthesizable logic
+that runs a proportional-integral filter at the reference rate. Before the loop closes, the TDC
+ring counts one reference period, which measures the corner's stage delay and seeds the coarse
+tap; counts of divided edges then size each search step. Every figure below names its source
+(schematic or model) and the run that produced it. Nothing has been laid out yet, so no figure
+comes from an extracted layout.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Description
+   * - vdd, vss
+     - supply
+     -
+     - 1.8 V within 5%
+   * - ref_in
+     - in
+     - 1
+     - 50 MHz from a 50 ohm source, 1 ns 10-90% edges; the internal reference clock rises on the
+       falling edge of ref_in, because the Schmitt input stage inverts
+   * - div_ratio
+     - in
+     - 4
+     - N, 6 to 12; other values raise cal_err and keep the DCO off
+   * - rst_n
+     - in
+     - 1
+     - asserted asynchronously, released through two flops on the reference clock
+   * - reg_addr, reg_wdata, reg_wr
+     - in
+     - 4, 8, 1
+     - register port, sampled on the rising edge of the reference clock
+   * - reg_rdata
+     - out
+     - 8
+     - register read data (registers in the logic reference)
+   * - clk_out
+     - out
+     - 1
+     - N x 50 MHz into the stated load
+   * - lock
+     - out
+     - 1
+     - high after 32 reference cycles with the phase error within one TDC step
+   * - cal_err
+     - out
+     - 1
+     - calibration could not succeed, or the reference was lost
+
+The stated load is a 400 um trunk of 1 um met2 (40 fF, the kit's met2 resistor of 1 x 400 um,
+40 fF) into four sky130_fd_sc_hd__clkbuf_16, each driving a 100 fF kit MIM capacitor from its own
+supply. The kit's netlist gives the clkbuf_16 about 7 fF of input capacitance, not the 30 fF that
+the plan assumed.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - Design
+     - Devices
+   * - refbuf
+     - 6-transistor Schmitt stage and two inverters
+     - 10
+   * - dco_cell
+     - one coarse tap of an out-and-back gate chain: forward, turn and return gates
+     - 14 a tap, 25 taps
+   * - dco_head
+     - enable NAND, five fixed stages, last turn, output taps to the divider and outbuf
+     - 48
+   * - dco_fine
+     - 7 thermometer units of a low-threshold switch into a pfet gate capacitor, binary bits as
+       scaled units (16, 8, 4) and bare switches (2, 1)
+     - 22
+   * - tdc_window
+     - static phase detector held in reset by restart, trim toggle, lead flip-flop, load and
+       clear timing
+     - about 140
+   * - tdc_frontend
+     - NAND-gated ring of seven low-threshold stages and seven transmission-gate samplers reset to
+       rest during the clear
+     - 83
+   * - tdc_counter
+     - 7-bit ripple counter clocked by the stage-6 sample, 15-bit hold register
+     - 246
+   * - div_prescaler
+     - TSPC 2/3 prescaler with restart
+     - 34
+   * - div_counter
+     - programmable counter, N = 2P + S, separate output flop
+     - 72
+   * - retime
+     - 12 static master-slave flops on the falling reference edge
+     - 100
+   * - outbuf
+     - four tapered inverters
+     - 8
+
+The whole loop deck holds 1,495 transistors: the eleven leaves, 60 sky130_fd_sc_hd__buf_1 cells at
+the logic boundary and the four clkbuf_16 of the load.
+
+Measured at the typical corner (schematic)
+------------------------------------------
+
+Development runs at tt_027C_1v80 of the block benches in ``rangecount/``, each named by its
+function:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - DCO range, shortest tap at code 0 and longest at code 255
+     - 1031 to 192 MHz
+     - ``dco_figures``
+   * - least band overlap between 300 and 600 MHz
+     - 0.50 of a band
+     - ``dco_figures``
+   * - fine span
+     - 1.88 coarse steps
+     - ``dco_figures``
+   * - t_cell, fine step (mean)
+     - 82.0 ps, 1.22 ps of period
+     - ``dco_figures``
+   * - least carry step of the fine code (31 to 32 and so on)
+     - +0.20 ps
+     - ``dco_figures``
+   * - divider errors, N = 6 to 12 at 1190 MHz
+     - 0
+     - ``div_figures``
+   * - divider clock-to-output
+     - 313 ps
+     - ``div_figures``
+   * - refbuf duty and delay
+     - 49.8%, 0.264 ns
+     - ``io_figures``
+   * - outbuf edges into the stated load
+     - 92 ps rise, 82 ps fall
+     - ``io_figures``
+   * - TDC stage delay and trim count
+     - 31 ps, C = 641
+     - ``tdc_figures``
+
+The sign-off figures at the three corners are those of the last ``signoff run``, listed with
+their sources in the README.
+
+Changes from the sub-threshold original
+---------------------------------------
+
+The design carries the ADPLL of the course project "All-Digital PLL (ADPLL)", ECE 7332, Spring
+2011, which locked a 500 kHz sensor clock from a 50 kHz reference at 0.4 V, to SKY130 at 1.8 V and
+300 to 600 MHz.
+
+Supply and rate
+   The original ran its gates below threshold at 0.4 V, where a stage takes nanoseconds. At 1.8 V a
+   stage takes tens of picoseconds, so the DCO runs a thousand times faster and the loop closes at
+   50 MHz. The corners now span a delay ratio of about 2.2, so the coarse range is set by taps and
+   the seeded search finds the tap at each corner instead of a fixed table.
+
+Fine tuning
+   The original tuned its fine stage with shunt-capacitor delay cells. Here the fine bank is a
+   segmented 8-bit bank of switched MOS capacitors on nodes that are in the ring at every tap,
+   sized to span more than 1.25 coarse bands at every corner, so adjacent bands overlap.
+
+TDC readout
+   The original counted ring pulses between two rising edges with a 9-bit counter and a
+   leading/lagging flag. Here the ring's every phase is also sampled at the window's end, which
+   refines the count to one stage delay, and the reading is taken as a mid-riser,
+   (count + 1/2) LSB with the lead sign, so that the loop has no dead zone in principle. A hold
+   register keeps the reading until the next window ends, and the logic reads it on the falling
+   reference edge.
+
+Device choice
+   The original used the process's standard-threshold devices below threshold. Here
+   nfet_01v8_lvt serves where speed sets the range or the resolution (the DCO's gates, the fine
+   switches, the TDC ring), and standard devices elsewhere.
+
+What was run and what was not
+-----------------------------
+
+Run: every leaf bench at tt during design, the code-table, divider, TDC, buffer benches and the
+behavioural model inside the sign-off run at tt, ss and ff, and the transistor lock run at each
+corner that gets codes from its model. Not run yet: the mismatch bench of the DCO, ring phase
+noise from .noise and the impulse sensitivity function (so no random-jitter figure is given), a
+transistor step run for the model comparison, a separate 200-steps-a-cycle jitter run, the
+logic's self-checking bench, reset test and flow, any layout or extraction, and the block benches
+at the crossings of the specification's ranges. Area is not reported, because nothing is drawn.
+Each open item is in ``signoff/pending``.
