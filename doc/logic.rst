@@ -193,14 +193,14 @@ combinational from ``reg_addr``. Unlisted addresses read 0.
    * - 0x4
      - RHO
      - R/W
-     - 42
-     - t_cell / t_lsb in 1/16 units (default from the DCO and TDC benches at tt: 82.1 ps / 31 ps)
+     - 40
+     - t_cell / t_lsb in 1/16 units (default from the DCO and TDC benches at tt: 76.6 ps / 31 ps)
    * - 0x5
      - HEAD
      - R/W
-     - 73
+     - 64
      - (t_0 + half the fine load at code 128) / t_lsb in 1/4 units, since the search starts at
-       code 128 (default from the benches at tt: 562 ps / 31 ps)
+       code 128 (default from the benches at tt: 494 ps / 31 ps)
    * - 0x6
      - STATUS
      - R

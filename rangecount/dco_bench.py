@@ -8,22 +8,28 @@ from .spice import SimulationError, run
 
 FINE_MAX = 255
 # every binary carry and every unit boundary, so a heavy low bit shows as a falling step
-SWEEP_CODES = (0, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 128, 255)
+SWEEP_CODES = (0, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127, 128, 159, 160, 223, 224, 255)
+# the bank sits on a node that is in the ring at every tap, so the full sweep runs on the
+# shortest ring in use, where a code is the largest share of the period; the longest
+# ring in use repeats the first carries only
+LAST_CODES = (0, 31, 32, 255)
 BAND_LOW_MHZ, BAND_HIGH_MHZ = 300.0, 600.0
 
 # the step must resolve the gate edges, not only the period: at 20 ps one fine code reads
 # 30% light, at 10 ps within 2% of the 5 ps value
 MAX_STEP = 10e-12
-SETTLE_PERIODS, MEASURED_PERIODS = 1.0, 1.6
+SETTLE_PERIODS, MEASURED_PERIODS = 0.5, 1.5
 LINE_EDGE = 50e-12
+# the line sources drive the kit buffers through a resistor; a bare source stalled the step at a code change
+SOURCE_OHMS = 100
 START = 1.5e-9
 RESTART = 1.5e-9
 SETTLE_TOLERANCE = 0.005
 
 # period law used only to size the windows of the first run; generous, so that a slower
 # ring still fits a whole period of each sense into each window
-GUESS = {"t_cell": 85e-12, "t_0": 560e-12, "dt_fine": 1.0e-12}
-GUESS_SCALE = {"tt": 1.0, "ss": 1.5, "ff": 0.75}
+GUESS = {"t_cell": 75e-12, "t_0": 400e-12, "dt_fine": 1.0e-12}
+GUESS_SCALE = {"tt": 1.0, "ss": 1.45, "ff": 0.8}
 GUESS_MARGIN = 1.3
 
 
@@ -92,11 +98,13 @@ def deck(corner, taps, points, spans, stopped, max_step):
              ".options method=trap klu", f"vdd vdd 0 {vdd}", "vss vss 0 0", ""]
 
     # code lines step at each window start, through kit buffers as from the logic
-    lines.append(f"ven len 0 pwl({enable_pwl(spans, stopped, vdd)})")
+    lines.append(f"ven sen 0 pwl({enable_pwl(spans, stopped, vdd)})")
+    lines.append(f"rsen sen len {SOURCE_OHMS}")
     lines.append("xb_en len vss vss vdd vdd en sky130_fd_sc_hd__buf_1")
     levels = [line_levels(taps, tap, code) for tap, code in points]
     for index, name in enumerate(names):
-        lines.append(f"v{name} l{name} 0 pwl({pwl([row[index] for row in levels], spans, vdd)})")
+        lines.append(f"v{name} s{name} 0 pwl({pwl([row[index] for row in levels], spans, vdd)})")
+        lines.append(f"rs{name} s{name} l{name} {SOURCE_OHMS}")
         lines.append(f"xb_{name} l{name} vss vss vdd vdd {name} sky130_fd_sc_hd__buf_1")
     lines += ["", f"xdco en {' '.join(names)} ck_div ck_out vdd vss dco", ""]
 
@@ -244,19 +252,16 @@ def dco_figures(corner):
     taps = tap_count()
     max_step = MAX_STEP
 
-    # both ends of the range; the law through them picks the taps in use
+    # both ends of the range; the law through them picks the taps in use, give or take
+    # two, because the first steps of a short ring are a little longer than the mean
     ends = [(0, 0), (0, FINE_MAX), (taps - 1, 0), (taps - 1, FINE_MAX)]
     guesses = [guessed_period(corner.name, tap, code) for tap, code in ends]
     measured = dict(zip(ends, periods(corner, "dco_ends", taps, ends, guesses, max_step)))
-    swept = predicted_taps(taps, [measured[point] for point in ends])
-    first, last = max(swept[0] - 1, 0), min(swept[1] + 1, taps - 1)
+    predicted = predicted_taps(taps, [measured[point] for point in ends])
+    first, last = max(predicted[0] - 2, 0), min(predicted[1] + 2, taps - 1)
 
-    # the taps in use and their neighbours at both codes, with the fine sweeps at the
-    # first and last taps in use put in place; only single-tap steps, so no restart
-    points = []
-    for tap in range(first, last + 1):
-        codes = SWEEP_CODES if tap in swept else (0, FINE_MAX)
-        points += [(tap, code) for code in codes]
+    # the candidate taps at both codes; only single-tap steps, so no restart
+    points = [(tap, code) for tap in range(first, last + 1) for code in (0, FINE_MAX)]
     low_first = measured[(0, 0)] + (measured[(taps - 1, 0)] - measured[(0, 0)]) * first / (taps - 1)
     fine_step = (measured[(0, FINE_MAX)] - measured[(0, 0)]) / FINE_MAX
     slope = (measured[(taps - 1, 0)] - measured[(0, 0)]) / (taps - 1)
@@ -268,17 +273,23 @@ def dco_figures(corner):
     used_first, used_last = taps_in_use(low_code, high_code)
     if used_first == 0 and first > 0 or used_last == last - first and last < taps - 1:
         raise SimulationError(f"taps in use reach the edge of the measured taps {first} to {last}")
+
+    # fine sweeps at the first and last taps in use, in a run of their own
+    ends_in_use = ((first + used_first, SWEEP_CODES), (first + used_last, LAST_CODES))
+    sweep_points = [(tap, code) for tap, codes in ends_in_use for code in codes]
+    expected = [1.1e-12 * (middle[(tap, 0)] + code * (middle[(tap, FINE_MAX)] - middle[(tap, 0)]) / FINE_MAX)
+                for tap, code in sweep_points]
+    swept = dict(zip(sweep_points, periods(corner, "dco_sweep", taps, sweep_points, expected, max_step)))
     per_code, carries = [], []
-    for tap in (first + used_first, first + used_last):
-        if tap not in swept:
-            raise SimulationError(f"tap {tap} is in use but was not swept")
-        sweep = [middle[(tap, code)] for code in SWEEP_CODES]
-        per_code += list(sweep_steps(SWEEP_CODES, sweep))
-        carries += list(single_steps(SWEEP_CODES, sweep))
+    for tap, codes in ends_in_use:
+        sweep = [swept[(tap, code)] for code in codes]
+        per_code += list(sweep_steps(codes, sweep))
+        carries += list(single_steps(codes, sweep))
 
     slope, intercept = np.polyfit(np.arange(first, last + 1), low_code, 1)
     fine = (np.asarray(high_code) - np.asarray(low_code)) / FINE_MAX
     rows = [[tap, code, value] for (tap, code), value in sorted({**measured, **middle}.items())]
+    rows += [[tap, code, value] for (tap, code), value in sorted(swept.items())]
     return {
         "dco_f_min_mhz": 1e6 / measured[(taps - 1, FINE_MAX)],
         "dco_f_max_mhz": 1e6 / measured[(0, 0)],

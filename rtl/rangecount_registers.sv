@@ -1,6 +1,6 @@
 module rangecount_registers #(
-    parameter logic [7:0] RHO_DEFAULT  = 8'd42,
-    parameter logic [7:0] HEAD_DEFAULT = 8'd73
+    parameter logic [7:0] RHO_DEFAULT  = 8'd40,
+    parameter logic [7:0] HEAD_DEFAULT = 8'd64
 ) (
     input  wire         ref_clk,
     input  wire         rst_n,

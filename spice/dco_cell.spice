@@ -1,30 +1,33 @@
-* dco_cell: forward gate, turn gate and return gate of one coarse tap
+* dco_cell: one coarse tap, two inverters on a switched rail and its tap gate
 
-.subckt dco_cell fin fout rin rout th vdd vss
+.subckt dco_cell in out tap thp thbp th thb hdr vdd vss
 
-* inverted tap line
-Xin thb th vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ static line, minimum
-Xip thb th vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ static line, minimum
+* tap line, inverted for the next cell and for the header three cells on
+Xtn thb th vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ static line, minimum
+Xtp thb th vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ static line, minimum
 
-* forward gate, passes while th is high
-Xfn1 fout fin fx vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=1.3 $ ring input next to the output
-Xfn2 fx th vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.15 as=0.29 pd=1.3 ps=2.58 $ stack
-Xfp1 fout fin vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ring input next to the output
-Xfp2 fout th vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parallel pull-up
+* header
+Xh rail hdr vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ wider than the output pull-up, small drop at the peak current
 
-* turn gate, sends the forward edge back while th is low
-Xtn1 turn fin tx vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.72 $ small, loads the forward node
-Xtn2 tx thb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.063 as=0.122 pd=0.72 ps=1.42 $ stack
-Xtp1 turn fin vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ small, loads the forward node
-Xtp2 turn thb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ parallel pull-up
+* two inverters
+Xan mid in vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sets t_cell
+Xap mid in rail vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ sets t_cell
+Xbn out mid vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ sets t_cell, drives the tap gate
+Xbp out mid rail vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets t_cell, drives the tap gate
 
-* return gate
-Xrn1 rout rin rx vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=1.3 $ return edge next to the output
-Xrn2 rx turn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.15 as=0.29 pd=1.3 ps=2.58 $ stack
-Xrp1 rout rin vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ return edge next to the output
-Xrp2 rout turn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parallel pull-up
+* one-hot select, th[i-1] high and th[i] low
+Xdn1 sel thbp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ static line, minimum
+Xdn2 sel th vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ static line, minimum
+Xdp1 sel th dx vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.72 $ static line, minimum
+Xdp2 dx thbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.122 pd=0.72 ps=1.42 $ static line, minimum
+Xqn selb sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ static line, minimum
+Xqp selb sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ static line, minimum
 
-cw_f fout vss 1f $ wire estimate, forward node
-cw_r rout vss 1f $ wire estimate, return node
+* tap gate
+Xsn tap sel out vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.0609 as=0.122 pd=0.71 ps=1.42 $ small, drain shared with the neighbour on the tap node
+Xsp tap selb out vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.244 pd=1.13 ps=2.26 $ small, drain shared with the neighbour on the tap node
+
+cw_mid mid vss 0.5f $ wire estimate
+cw_out out vss 1f $ wire estimate, to the next cell and the tap gate
 
 .ends dco_cell

@@ -194,8 +194,9 @@ def test_deck_steps_each_code_line():
     start = spans[1][0]
     edge = f"{start:.6g} 0 {start + dco_bench.LINE_EDGE:.6g} 1.8"
     for name in ("th0", "th1", "ft0", "fb0", "fb2"):
-        assert f"v{name} l{name} 0 pwl(0 0 {edge})" in text
+        assert f"v{name} s{name} 0 pwl(0 0 {edge})" in text
+        assert f"rs{name} s{name} l{name} {dco_bench.SOURCE_OHMS}" in text
     for name in ("th2", "ft1", "fb1", "fb3"):
-        assert f"v{name} l{name} 0 pwl(0 0)" in text
+        assert f"v{name} s{name} 0 pwl(0 0)" in text
     assert "xb_th0 lth0 vss vss vdd vdd th0 sky130_fd_sc_hd__buf_1" in text
     assert "tran 1e-11" in text

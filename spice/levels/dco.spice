@@ -1,33 +1,34 @@
-* dco: coarse taps with a return path, enable head and fine bank
+* dco: ring of tappable cells closed by the enable nand through the tap node
+* 24 taps: the longest ring at code 255 is about 282 MHz at ff, below 300 MHz with 5% margin
 
-.subckt dco en th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 th16 th17 th18 th19 th20 th21 th22 th23 ft0 ft1 ft2 ft3 ft4 ft5 ft6 fb0 fb1 fb2 fb3 fb4 ck_div ck_out vdd vss
+.subckt dco en th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 th16 th17 th18 th19 th20 th21 th22 ft0 ft1 ft2 ft3 ft4 ft5 ft6 fb0 fb1 fb2 fb3 fb4 ck_div ck_out vdd vss
 
-xhead en bank f0 r0 f24 r24 ck_div ck_out vdd vss dco_head
+xhead en tap bank c0 c24 ck_div ck_out vdd vss dco_head
 xfine bank ft0 ft1 ft2 ft3 ft4 ft5 ft6 fb0 fb1 fb2 fb3 fb4 vdd vss dco_fine
 
-xc0 f0 f1 r1 r0 th0 vdd vss dco_cell
-xc1 f1 f2 r2 r1 th1 vdd vss dco_cell
-xc2 f2 f3 r3 r2 th2 vdd vss dco_cell
-xc3 f3 f4 r4 r3 th3 vdd vss dco_cell
-xc4 f4 f5 r5 r4 th4 vdd vss dco_cell
-xc5 f5 f6 r6 r5 th5 vdd vss dco_cell
-xc6 f6 f7 r7 r6 th6 vdd vss dco_cell
-xc7 f7 f8 r8 r7 th7 vdd vss dco_cell
-xc8 f8 f9 r9 r8 th8 vdd vss dco_cell
-xc9 f9 f10 r10 r9 th9 vdd vss dco_cell
-xc10 f10 f11 r11 r10 th10 vdd vss dco_cell
-xc11 f11 f12 r12 r11 th11 vdd vss dco_cell
-xc12 f12 f13 r13 r12 th12 vdd vss dco_cell
-xc13 f13 f14 r14 r13 th13 vdd vss dco_cell
-xc14 f14 f15 r15 r14 th14 vdd vss dco_cell
-xc15 f15 f16 r16 r15 th15 vdd vss dco_cell
-xc16 f16 f17 r17 r16 th16 vdd vss dco_cell
-xc17 f17 f18 r18 r17 th17 vdd vss dco_cell
-xc18 f18 f19 r19 r18 th18 vdd vss dco_cell
-xc19 f19 f20 r20 r19 th19 vdd vss dco_cell
-xc20 f20 f21 r21 r20 th20 vdd vss dco_cell
-xc21 f21 f22 r22 r21 th21 vdd vss dco_cell
-xc22 f22 f23 r23 r22 th22 vdd vss dco_cell
-xc23 f23 f24 r24 r23 th23 vdd vss dco_cell
+xc0 c0 c1 tap vdd vss th0 thb0 vss vdd vss dco_cell
+xc1 c1 c2 tap th0 thb0 th1 thb1 vss vdd vss dco_cell
+xc2 c2 c3 tap th1 thb1 th2 thb2 vss vdd vss dco_cell
+xc3 c3 c4 tap th2 thb2 th3 thb3 thb0 vdd vss dco_cell
+xc4 c4 c5 tap th3 thb3 th4 thb4 thb1 vdd vss dco_cell
+xc5 c5 c6 tap th4 thb4 th5 thb5 thb2 vdd vss dco_cell
+xc6 c6 c7 tap th5 thb5 th6 thb6 thb3 vdd vss dco_cell
+xc7 c7 c8 tap th6 thb6 th7 thb7 thb4 vdd vss dco_cell
+xc8 c8 c9 tap th7 thb7 th8 thb8 thb5 vdd vss dco_cell
+xc9 c9 c10 tap th8 thb8 th9 thb9 thb6 vdd vss dco_cell
+xc10 c10 c11 tap th9 thb9 th10 thb10 thb7 vdd vss dco_cell
+xc11 c11 c12 tap th10 thb10 th11 thb11 thb8 vdd vss dco_cell
+xc12 c12 c13 tap th11 thb11 th12 thb12 thb9 vdd vss dco_cell
+xc13 c13 c14 tap th12 thb12 th13 thb13 thb10 vdd vss dco_cell
+xc14 c14 c15 tap th13 thb13 th14 thb14 thb11 vdd vss dco_cell
+xc15 c15 c16 tap th14 thb14 th15 thb15 thb12 vdd vss dco_cell
+xc16 c16 c17 tap th15 thb15 th16 thb16 thb13 vdd vss dco_cell
+xc17 c17 c18 tap th16 thb16 th17 thb17 thb14 vdd vss dco_cell
+xc18 c18 c19 tap th17 thb17 th18 thb18 thb15 vdd vss dco_cell
+xc19 c19 c20 tap th18 thb18 th19 thb19 thb16 vdd vss dco_cell
+xc20 c20 c21 tap th19 thb19 th20 thb20 thb17 vdd vss dco_cell
+xc21 c21 c22 tap th20 thb20 th21 thb21 thb18 vdd vss dco_cell
+xc22 c22 c23 tap th21 thb21 th22 thb22 thb19 vdd vss dco_cell
+xc23 c23 c24 tap th22 thb22 vss thb23 thb20 vdd vss dco_cell
 
 .ends dco
