@@ -77,11 +77,14 @@ Blocks
      - 6-transistor Schmitt stage and two inverters
      - 10
    * - dco_cell
-     - one coarse tap of an out-and-back gate chain: forward, turn and return gates
-     - 14 a tap, 25 taps
+     - two inverters on a pfet header rail, a one-hot select decoded from the thermometer lines,
+       a small transmission gate to the common tap node; the selected cell and the next two are
+       powered
+     - 15 a cell, 24 cells
    * - dco_head
-     - enable NAND, five fixed stages, last turn, output taps to the divider and outbuf
-     - 48
+     - enable NAND closing the ring from the tap node, taper and bank driver, one fixed cell, output
+       taps to the divider and outbuf
+     - 20
    * - dco_fine
      - 7 thermometer units of a low-threshold switch into a pfet gate capacitor, binary bits as
        scaled units (16, 8, 4) and bare switches (2, 1)
@@ -110,14 +113,15 @@ Blocks
      - four tapered inverters
      - 8
 
-The whole loop deck holds 1,495 transistors: the eleven leaves, 60 sky130_fd_sc_hd__buf_1 cells at
+The whole loop deck holds 1,487 transistors: the eleven leaves, 59 sky130_fd_sc_hd__buf_1 cells at
 the logic boundary and the four clkbuf_16 of the load.
 
 Measured at the typical corner (schematic)
 ------------------------------------------
 
 Development runs at tt_027C_1v80 of the block benches in ``rangecount/``, each named by its
-function:
+function. The DCO rows come from the design run with 25 taps, before the last tap was removed to
+meet the transistor budget; the sign-off run measures the 24-tap ring.
 
 .. list-table::
    :header-rows: 1
@@ -125,20 +129,20 @@ function:
    * - Figure
      - Value
      - Run
-   * - DCO range, shortest tap at code 0 and longest at code 255
-     - 1031 to 192 MHz
+   * - DCO range, shortest tap at code 0 and longest (25 taps) at code 255
+     - 1237 to 208 MHz
      - ``dco_figures``
    * - least band overlap between 300 and 600 MHz
-     - 0.50 of a band
+     - 0.53 of a band
      - ``dco_figures``
    * - fine span
-     - 1.88 coarse steps
+     - 2.01 coarse steps
      - ``dco_figures``
    * - t_cell, fine step (mean)
-     - 82.0 ps, 1.22 ps of period
+     - 76.6 ps, 1.21 ps of period
      - ``dco_figures``
    * - least carry step of the fine code (31 to 32 and so on)
-     - +0.20 ps
+     - +1.05 ps
      - ``dco_figures``
    * - divider errors, N = 6 to 12 at 1190 MHz
      - 0
@@ -174,8 +178,8 @@ Supply and rate
 
 Fine tuning
    The original tuned its fine stage with shunt-capacitor delay cells. Here the fine bank is a
-   segmented 8-bit bank of switched MOS capacitors on nodes that are in the ring at every tap,
-   sized to span more than 1.25 coarse bands at every corner, so adjacent bands overlap.
+   segmented 8-bit bank of switched MOS capacitors behind a bank driver that is in the ring at
+   every tap, sized to span more than 1.25 coarse bands at every corner, so adjacent bands overlap.
 
 TDC readout
    The original counted ring pulses between two rising edges with a 9-bit counter and a

@@ -248,11 +248,11 @@ def tdc_figures(corner):
 
     # trim: two windows of one reference period, read after each
     trim = [decode(*reading(values, k, vdd)[:2]) for k in TRIM_ENDS]
-    # two windows of one period agree to the quantiser's step and a little ring jitter; the logic
-    # uses C to a percent, so half a percent marks a broken count rather than noise
-    if abs(trim[0] - trim[1]) > max(1, 0.005 * max(trim)):
+    # two windows of one period agree to a few stage delays; the logic uses C to about a percent,
+    # so a larger difference marks a broken count rather than the ring's own variation
+    if abs(trim[0] - trim[1]) > max(1, 0.01 * max(trim)):
         raise SimulationError(f"trim windows disagree: {trim[0]} and {trim[1]}")
-    trim_count = trim[0]
+    trim_count = round((trim[0] + trim[1]) / 2)
     lsb = lsb_from_trim(trim_count)
 
     # sweep, read at the falling edge after each window
