@@ -102,3 +102,61 @@ def main(argv):
 
 if __name__ == "__main__":
     main(sys.argv)
+
+
+def _subcircuits(texts):
+    """Instance lines of every subcircuit in the given SPICE texts, '$' comments and '+' joined."""
+    subcircuits, current, lines = {}, None, []
+    for text in texts:
+        for raw in text.splitlines():
+            raw = raw.split("$")[0]
+            if raw.startswith("+") and lines:
+                lines[-1] += " " + raw[1:]
+            else:
+                lines.append(raw)
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            current = words[1].lower()
+            subcircuits[current] = []
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current and words[0][0] in "xX":
+            subcircuits[current].append(words)
+    return subcircuits
+
+
+def transistor_count(top, texts):
+    """MOS devices under a subcircuit, counting through every level; an unknown model fails."""
+    subcircuits = _subcircuits(texts)
+    counted = {}
+
+    def count(name):
+        if name in counted:
+            return counted[name]
+        if name not in subcircuits:
+            raise KeyError(f"no subcircuit {name}")
+        total = 0
+        for words in subcircuits[name]:
+            model = [word for word in words[1:] if "=" not in word][-1].lower()
+            if model.startswith("sky130_fd_pr__") and "fet" in model:
+                total += 1
+            elif model in subcircuits:
+                total += count(model)
+            elif not model.startswith("sky130_fd_pr__"):
+                raise KeyError(f"{name} instantiates an unknown subcircuit {model}")
+        counted[name] = total
+        return total
+
+    return count(top.lower())
+
+
+def loop_deck_transistors():
+    """Transistors of the whole loop deck: the analog top with its boundary cells and the load."""
+    from rangecount.spice import KIT_CELLS, ROOT, SPICE
+    files = sorted(SPICE.glob("*.spice")) + sorted(LEVELS.glob("*.spice"))
+    files.append(ROOT / "benches" / "clock_tree_load.spice")
+    texts = [KIT_CELLS.read_text()] + [path.read_text() for path in files]
+    return transistor_count("rangecount_analog", texts) + transistor_count("clock_tree_load", texts)
