@@ -19,6 +19,7 @@ def lock_run_spec(state, cycles):
         name="lock", n=12, tap=run.tap, fine=run.fine, gain=run.gain, cycles=cycles,
         phase_step_ns=0.5, step_cycle=SETUP_CYCLES + 2,
         trim=int(round(state["tdc"]["tdc_trim_count"])),
+        stop_after_lock=LOCK_HELD_CYCLES + 1,
     )
 
 
@@ -102,9 +103,13 @@ def transistor_runs(corner, state, report, workdir, plots=None):
     report.add("lock_timepoints", figures["timepoints"])
     if figures["timepoints"]:
         report.add("lock_step_ms", 1e3 * figures["cpu_s"] / figures["timepoints"])
-    for name in ("power_mw", "period_jitter_pp_ps", "ref_spur_dbc"):
+    if "power_mw" in figures:
+        report.add("power_mw", figures["power_mw"])
+    # jitter and spur belong to the separate jitter run at 200 steps a cycle; the lock run's
+    # tail at 50 steps a cycle is only noted
+    for name in ("period_jitter_pp_ps", "ref_spur_dbc"):
         if name in figures:
-            report.add(name, figures[name])
+            report.note(f"lock run tail, 50 steps a DCO cycle: {name} {figures[name]:.4g}")
     if plots:
         from pathlib import Path
         Path(plots).mkdir(parents=True, exist_ok=True)

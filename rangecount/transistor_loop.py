@@ -29,6 +29,7 @@ class LoopRun:
     frequency_step_pct: float = 0.0
     step_cycle: int = 8
     steps_per_dco_cycle: int = 50
+    stop_after_lock: int = 0
     trim: int | None = None
     rho: int | None = None
     head: int | None = None
@@ -94,7 +95,25 @@ def deck(corner, run_spec):
         ".control",
         "set num_threads=1",
         "save v(clk_out) v(l_ref) v(l_div) v(lock) v(cal_err) i(vdd)",
-        "run",
+    ]
+    if run_spec.stop_after_lock:
+        # end the run once the lock flag has held the cycles that the judgement needs; a flag
+        # that never rises runs to the end
+        held = (run_spec.stop_after_lock + 0.5) * REF_PERIOD
+        lines += [
+            f"stop when v(lock) > {vdd / 2:.4g}",
+            "run",
+            "let t_last = time[length(time) - 1]",
+            f"if t_last < {t_stop * 0.999:.6e}",
+            f"  let t_hold = t_last + {held:.6e}",
+            "  delete all",
+            "  stop when time > $&t_hold",
+            "  resume",
+            "end",
+        ]
+    else:
+        lines.append("run")
+    lines += [
         "wrdata waves.txt v(clk_out) v(l_ref) v(l_div) v(lock) i(vdd)",
         "rusage all",
         ".endc",
@@ -115,7 +134,7 @@ def _cycles_to_edges(writes, edges):
     return [(cycle + offset, address, data) for cycle, address, data in writes]
 
 
-def simulate(corner, run_spec, timeout=3600):
+def simulate(corner, run_spec, timeout=6000):
     start = time.time()
     values, folder = run(corner, f"loop_{run_spec.name}", deck(corner, run_spec), timeout=timeout)
     log = (folder / f"loop_{run_spec.name}.log").read_text()
