@@ -2,7 +2,8 @@
 
 blocks: every leaf on transistors, the behavioural model fitted to them, its cold starts,
 loop dynamics from the gains that the logic calibrates, and the model's reference steps.
-loop: the same, then the whole loop on transistors, started from the model's codes.
+loop: the benches and the model again as far as the codes need, then the whole loop on
+transistors, started from the model's codes.
 Each figure is printed as 'name = number'; a simulation that fails makes the command exit 1.
 """
 
@@ -142,7 +143,44 @@ def model_steps(corner, params, calibrated, report, workdir):
     report.add("model_step_failures", failures)
 
 
-def blocks(corner, report, workdir, transistors=False, plots=None):
+def loop(corner, report, workdir, plots=None):
+    """The transistor lock run, from the codes of the model's cold start at N = 12.
+
+    The block benches and the model are run again here, since benches share no results, but
+    only as far as the codes need: the DCO and TDC benches side by side, the divider, the fit and
+    one cold start. The block rows are judged on bench blocks.
+    """
+    if corner.name not in TRANSISTOR_CORNERS:
+        report.note(f"no transistor loop run at {corner.name}: the first loop is closed at "
+                    f"{', '.join(TRANSISTOR_CORNERS)} only")
+        report.add("transistor_runs", 0)
+        return
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        dco_job = pool.submit(report.attempt, "dco", dco_figures, corner)
+        tdc_job = pool.submit(report.attempt, "tdc", tdc_figures, corner)
+        dco, tdc = dco_job.result(), tdc_job.result()
+    if plots and dco:
+        from rangecount.plots import tuning_curves
+        tuning_curves(dco["table"], Path(plots) / "tuning_curves.png", corner.name)
+    div = report.attempt("divider", div_figures, corner, dco["dco_f_max_mhz"]) if dco else None
+    if not (dco and tdc and div):
+        report.note("no transistor loop run: a block bench gave no figures")
+        return
+    params = report.attempt("fit", fitted_parameters, corner, dco, tdc, div)
+    if params is None:
+        return
+    run = model_run.cold_start(params, corner.name, 12, 0.0, workdir / "cold")
+    report.note("model " + run.describe())
+    if not run.locked:
+        report.note("no transistor loop run: the model did not lock at N = 12, so there are no codes to restore")
+        return
+    from rangecount import loop_bench
+    state = {"calibrated": {12: run}, "tdc": tdc, "params": params}
+    loop_bench.transistor_runs(corner, state, report, workdir, plots)
+    report.add("transistor_runs", 1)
+
+
+def blocks(corner, report, workdir, plots=None):
     dco, tdc, div = block_benches(corner, report)
     if plots and dco:
         from rangecount.plots import tuning_curves
@@ -157,26 +195,8 @@ def blocks(corner, report, workdir, transistors=False, plots=None):
     calibrated = report.attempt("model cold starts", model_cold_starts, corner, params, report, workdir)
     if calibrated is None:
         return
-
-    # the transistor run starts from the model's codes at N = 12 and runs beside the rest; it
-    # takes about an hour of CPU, and the first loop is closed at the typical corner only
-    lock_run = None
-    if transistors and corner.name not in TRANSISTOR_CORNERS:
-        report.note(f"no transistor loop run at {corner.name}: the first loop is closed at "
-                    f"{', '.join(TRANSISTOR_CORNERS)} only")
-    elif transistors and 12 not in calibrated:
-        report.note("no transistor loop run: the model did not lock at N = 12, so there are no codes to restore")
-    elif transistors:
-        from rangecount import loop_bench
-        state = {"calibrated": calibrated, "tdc": tdc, "params": params}
-        pool = ThreadPoolExecutor(max_workers=1)
-        lock_run = pool.submit(loop_bench.transistor_runs, corner, state, report, workdir, plots)
-
     report.attempt("model dynamics", model_dynamics, corner, params, calibrated, report, workdir)
     report.attempt("model steps", model_steps, corner, params, calibrated, report, workdir)
-    if lock_run is not None:
-        report.attempt("transistor lock run", lock_run.result)
-        pool.shutdown()
 
 
 def main(argv=None):
@@ -189,7 +209,10 @@ def main(argv=None):
     workdir = Path(corner.workdir) / args.bench
     report = Report()
     try:
-        blocks(corner, report, workdir, transistors=args.bench == "loop", plots=args.plots)
+        if args.bench == "loop":
+            loop(corner, report, workdir, args.plots)
+        else:
+            blocks(corner, report, workdir, plots=args.plots)
     except Exception as error:
         report.failures.append(str(error))
         report.note(f"FAILED: {error}")
