@@ -32,7 +32,26 @@ DCO tuning curves to `doc/plots/`. `make test` runs the unit tests. Sign-off is 
 
 ## Results
 
+The figures below come from development runs of the benches that sign-off runs,
+`python3 -m rangecount.bench blocks --corner CORNER`, made at each corner just before this
+revision; the source of each is the schematic (transistor-level leaves with junction areas and
+wire estimates) or the behavioural model fitted to those benches. No figure comes from an
+extracted layout, because nothing is drawn yet. A whole `signoff run` of this revision was not
+completed here; CI runs it on every landing.
+
 RESULTS_TABLE
+
+The transistor loop at the typical corner (bench loop) starts from the codes of the model's cold
+start at N = 12 with a 0.5 ns reference phase step, and must show the lock flag rising after 32
+cycles within one TDC step and holding to the end. The whole loop deck holds 1,487 transistors
+(`tests/test_netlist.py`). One accepted time step of the whole deck took about 60 ms at tt with the
+DCO stopped (60 ns development run, 1,997 accepted steps in 120 s), so the lock run, about
+48,000 steps at 50 steps a DCO cycle, takes about an hour of CPU. For that reason the transistor
+loop runs at tt only so far, and the lock run ends once the flag has held for nine cycles. The
+lock run's CPU time and its time a step are printed by the loop bench (lock_cpu_s, lock_step_ms);
+no lock run of this revision finished within the development session, so none is recorded here.
+`doc/plots/tuning_curves.png` shows the DCO bands and fine sweeps at tt (schematic, DCO bench).
+`make main` writes the lock transient to `doc/plots/lock_transient.png`.
 
 Figures not yet met, and every part of the specification not yet built, are listed with their
 reasons in `signoff/pending`, which CI prints.
