@@ -45,20 +45,19 @@ completed here; CI runs it on every landing.
 | Highest frequency (shortest tap, code 0) | >= 600 MHz | 1244 MHz | 902 MHz | 1696 MHz | schematic |
 | Least band overlap, 300 to 600 MHz | >= 0.25 | 0.53 | 0.47 | 0.55 | schematic |
 | Least fine span over the coarse step | >= 1.25 | 2.01 | 1.74 | 2.13 | schematic |
-| Divider errors at 1.15 x top frequency | 0 | 0 | 0 | not measured | schematic |
+| Divider errors at 1.15 x top frequency | 0 | 0 | 0 | 0 | schematic |
 | TDC stage delay |  | 31.3 ps | 41.3 ps | 23.8 ps | schematic |
 | TDC transfer errors | 0 (own row) | 54 | 54 | 54 | schematic |
-| Lock time, worst of 16 cold starts | <= 4 us | 2.37 us | not measured | not measured | model |
-| Closed-loop bandwidth, least over N | >= 2 MHz | 1.79 MHz | not measured | not measured | model |
-| Closed-loop bandwidth, greatest over N | <= 4 MHz | 4.68 MHz | not measured | not measured | model |
-| Peaking, greatest over N | <= 2 dB | 0.77 dB | not measured | not measured | model |
+| Lock time, worst of 16 cold starts | <= 4 us | 2.37 us | not measured | 3.05 us | model |
+| Closed-loop bandwidth, least over N | >= 2 MHz | 1.79 MHz | not measured | 1.79 MHz | model |
+| Closed-loop bandwidth, greatest over N | <= 4 MHz | 4.68 MHz | not measured | 5.55 MHz | model |
+| Peaking, greatest over N | <= 2 dB | 0.77 dB | not measured | 1.10 dB | model |
 | Model reference steps leaving tracking | 0 (own row) | not measured | not measured | not measured | model |
 | refbuf delay | < 0.3 ns (plan) | 0.264 ns | 0.306 ns | 0.245 ns | schematic |
 | outbuf rise into the stated load | < 150 ps (plan) | 92 ps | 110 ps | 77 ps | schematic |
 
 A "not measured" cell has a reason. At ss the model's fit missed the DCO table by 9.4 ps, so no
-model ran there. At ff the model's runs had not finished when this table was written. The model's
-reference steps at tt stopped on a check of the run's end time that was too strict for the seven
+model ran there. The model's reference steps at tt and ff stopped on a check of the run's end time that was too strict for the seven
 digits that ngspice prints; the check is mended and a single step run since passes. The TDC reads
 about four stage delays short on reference-first windows and has a dead zone of about 130 ps, so
 most windows of its sweep are more than one LSB off.
