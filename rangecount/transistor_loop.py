@@ -4,7 +4,6 @@ import re
 import time
 from dataclasses import dataclass, field
 
-
 from rangecount import cosim, measure
 from rangecount.netlist import TAPS
 from rangecount.spice import ROOT, run
