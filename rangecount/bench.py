@@ -143,6 +143,20 @@ def model_steps(corner, params, calibrated, report, workdir):
     report.add("model_step_failures", failures)
 
 
+def fit_model(corner, dco, tdc, div, report, plots=None):
+    """The tuning-curve plot and the model fitted to the block benches, or None with a note."""
+    if plots and dco:
+        from rangecount.plots import tuning_curves
+        tuning_curves(dco["table"], Path(plots) / "tuning_curves.png", corner.name)
+    if not (dco and tdc and div):
+        report.note("the model is not fitted, because a block bench gave no figures")
+        return None
+    params = report.attempt("fit", fitted_parameters, corner, dco, tdc, div)
+    if params is not None:
+        report.note("fitted " + json.dumps({k: v for k, v in params.items() if isinstance(v, float)}))
+    return params
+
+
 def loop(corner, report, workdir, plots=None):
     """The transistor lock run, from the codes of the model's cold start at N = 12.
 
@@ -159,14 +173,8 @@ def loop(corner, report, workdir, plots=None):
         dco_job = pool.submit(report.attempt, "dco", dco_figures, corner)
         tdc_job = pool.submit(report.attempt, "tdc", tdc_figures, corner)
         dco, tdc = dco_job.result(), tdc_job.result()
-    if plots and dco:
-        from rangecount.plots import tuning_curves
-        tuning_curves(dco["table"], Path(plots) / "tuning_curves.png", corner.name)
     div = report.attempt("divider", div_figures, corner, dco["dco_f_max_mhz"]) if dco else None
-    if not (dco and tdc and div):
-        report.note("no transistor loop run: a block bench gave no figures")
-        return
-    params = report.attempt("fit", fitted_parameters, corner, dco, tdc, div)
+    params = fit_model(corner, dco, tdc, div, report, plots)
     if params is None:
         return
     run = model_run.cold_start(params, corner.name, 12, 0.0, workdir / "cold")
@@ -182,16 +190,9 @@ def loop(corner, report, workdir, plots=None):
 
 def blocks(corner, report, workdir, plots=None):
     dco, tdc, div = block_benches(corner, report)
-    if plots and dco:
-        from rangecount.plots import tuning_curves
-        tuning_curves(dco["table"], Path(plots) / "tuning_curves.png", corner.name)
-    if not (dco and tdc and div):
-        report.note("the model is not fitted, because a block bench gave no figures")
-        return
-    params = report.attempt("fit", fitted_parameters, corner, dco, tdc, div)
+    params = fit_model(corner, dco, tdc, div, report, plots)
     if params is None:
         return
-    report.note("fitted " + json.dumps({k: v for k, v in params.items() if isinstance(v, float)}))
     calibrated = report.attempt("model cold starts", model_cold_starts, corner, params, report, workdir)
     if calibrated is None:
         return
