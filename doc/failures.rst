@@ -118,6 +118,14 @@ Trim windows compared too tightly
    within one count. The logic uses the trim count to about a percent, so the bench now requires
    them within a percent and takes their mean.
 
+Trim disagreement stopped every figure at a corner
+   On the CI machine the same tt deck read 640 and 632 (1.25%), where this machine reads 640 and
+   636: the second window's phase read moves by a few stage delays between machines. The bench
+   stopped on it, so the DCO, divider and loop figures at tt were lost as well. A disagreement
+   over a percent now counts as a TDC error under tdc_transfer (which is open), and only one over
+   a tenth, which leaves no usable count, stops the bench. Why the reads differ by up to eight
+   stage delays is open with the dead zone above.
+
 Phase detector paired the wrong edges after a divider restart
    The reference edge that releases the divider opened a window with no divided edge to close it.
    When the first divided edge then came just ahead of the next reference edge, every window paired
@@ -126,6 +134,13 @@ Phase detector paired the wrong edges after a divider restart
 
 Logic
 -----
+
+TDC ring running while the DCO was off
+   Before the restored codes were written, the DCO was off and the divider gave no edges, so each
+   reference edge opened a TDC window that only the clear ended, and the ring ran for most of
+   every period. The transistor loop took about 6.5 s of CPU a nanosecond there, against about
+   1 s for the DCO and divider alone, and the first lock runs did not finish within an hour (tt).
+   The logic now holds the divider and the phase detector in restart whenever the DCO is off.
 
 No divided edges counted
    Sampling div_clk on ref_clk sees no edges once both clocks share a frequency, so the search

@@ -51,7 +51,8 @@ Start-up
 The sequence after reset is as follows.
 
 #. Idle for six cycles while the first ``div_ratio`` sample is accepted. ``dco_en``,
-   ``div_restart``, ``tdc_trim``, ``lock`` and ``cal_err`` are low.
+   ``tdc_trim``, ``lock`` and ``cal_err`` are low. ``div_restart`` is high here and whenever
+   ``dco_en`` is low, so that with no divided clock the phase detector opens no TDC window.
 #. Trim. ``tdc_trim`` rises after the falling edge that follows entry, so the TDC counts the
    next full reference period. The window is read at the third falling edge and ``tdc_trim``
    falls after that edge, between TDC trim windows. The count C must lie within 200 to 1700.

@@ -23,6 +23,10 @@ SWEEP = ([10e-12, -10e-12, 50e-12, -50e-12, 150e-12, -150e-12, 1.3e-9, -1.3e-9, 
 # reference edges: one under restart at start-up, two trim windows (edges 1 to 2 and 3 to 4),
 # one edge while restart is high, then the sweep
 TRIM_ENDS = (2, 4)
+# trim windows that differ by more than this fraction are a TDC error; by more than the
+# second, a broken count that leaves no C to judge by
+TRIM_AGREE = 0.01
+TRIM_BROKEN = 0.1
 RESTART_EDGE = 5
 FIRST_WINDOW = 6
 
@@ -229,6 +233,21 @@ def measures(corner):
     return "\n".join(lines), "\n".join(control), required
 
 
+def trim_judgement(trim):
+    """C from two trim windows: their mean, 1 error if they differ by over TRIM_AGREE, and the spread.
+
+    Two windows of one period should agree to a stage delay or two. The logic uses C to about a
+    percent, so a larger difference is a TDC error (counted under tdc_transfer); one over
+    TRIM_BROKEN leaves no usable C, and the bench stops.
+    """
+    first, second = trim
+    spread = abs(first - second)
+    if min(trim) <= 0 or spread > TRIM_BROKEN * max(trim):
+        raise SimulationError(f"trim windows disagree: {first} and {second}")
+    errors = int(spread > max(1, TRIM_AGREE * max(trim)))
+    return round((first + second) / 2), errors, spread
+
+
 def reading(values, k, vdd):
     bits = {out: logic_level(values[f"r{k}_{out}"], vdd) for out in OUTPUTS}
     cnt = [bits[f"cnt{j}"] for j in range(7)]
@@ -248,11 +267,7 @@ def tdc_figures(corner):
 
     # trim: two windows of one reference period, read after each
     trim = [decode(*reading(values, k, vdd)[:2]) for k in TRIM_ENDS]
-    # two windows of one period agree to a few stage delays; the logic uses C to about a percent,
-    # so a larger difference marks a broken count rather than the ring's own variation
-    if abs(trim[0] - trim[1]) > max(1, 0.01 * max(trim)):
-        raise SimulationError(f"trim windows disagree: {trim[0]} and {trim[1]}")
-    trim_count = round((trim[0] + trim[1]) / 2)
+    trim_count, trim_errors, spread = trim_judgement(trim)
     lsb = lsb_from_trim(trim_count)
 
     # sweep, read at the falling edge after each window
@@ -291,7 +306,8 @@ def tdc_figures(corner):
         "tdc_lsb_ps": lsb * 1e12,
         "tdc_lsb_fit_ps": lsb_from_slope(delays[usable], codes[usable]) * 1e12,
         "tdc_trim_count": float(trim_count),
-        "tdc_errors": float(bad.sum()),
+        "tdc_errors": float(bad.sum() + trim_errors),
+        "tdc_trim_spread_lsb": float(spread),
         "tdc_windows": float(len(SWEEP)),
         "tdc_max_error_lsb": float(np.max(np.abs(errors))),
         "tdc_mean_error_lsb": float(np.mean(errors)),

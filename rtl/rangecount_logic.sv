@@ -38,6 +38,12 @@ module rangecount_logic #(
     end
     assign reset_n = reset_sync[1];
 
+    // The divider and the phase detector are held in restart whenever the DCO is off: with no
+    // divided clock, a reference edge would open a TDC window that only the clear ends, and the
+    // ring would run for most of each period.
+    logic restart_request;
+    assign div_restart = restart_request | !dco_en;
+
     // divide ratio, accepted after two equal samples
     logic [3:0] ratio_meta;
     logic [3:0] ratio_sync;
@@ -178,7 +184,7 @@ module rangecount_logic #(
         .slip          (slip),
         .level         (level),
         .dco_en        (dco_en),
-        .div_restart   (div_restart),
+        .div_restart   (restart_request),
         .trim_request  (trim_request),
         .tap           (tap),
         .trim_count    (trim_count),

@@ -72,6 +72,24 @@ def test_lsb_from_trim():
         tdc_bench.lsb_from_trim(0)
 
 
+def test_trim_judgement_means_agreeing_windows():
+    assert tdc_bench.trim_judgement((640, 636)) == (638, 0, 4)
+    assert tdc_bench.trim_judgement((636, 640)) == (638, 0, 4)
+
+
+def test_trim_judgement_counts_a_disagreement_over_a_percent_in_either_order():
+    # 640 and 632 differ by 1.25%, 640 and 634 by 0.94%
+    assert tdc_bench.trim_judgement((640, 632)) == (636, 1, 8)
+    assert tdc_bench.trim_judgement((632, 640)) == (636, 1, 8)
+    assert tdc_bench.trim_judgement((634, 640))[1] == 0
+
+
+def test_trim_judgement_stops_on_a_broken_or_missing_count():
+    for trim in ((22, 470), (470, 22), (0, 0), (640, 0)):
+        with pytest.raises(tdc_bench.SimulationError):
+            tdc_bench.trim_judgement(trim)
+
+
 def test_lsb_from_slope_recovers_the_step():
     lsb = 30e-12
     delays = np.linspace(-5e-9, 5e-9, 41)

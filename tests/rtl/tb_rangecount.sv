@@ -323,6 +323,18 @@ module tb_rangecount;
         $finish;
     end
 
+    // with the DCO off there is no divided clock, so the divider and phase detector stay in restart
+    int restart_misses = 0;
+    always @(posedge ref_clk) begin
+        if (rst_n && !dco_en && !div_restart) begin
+            if (restart_misses == 0) begin
+                failures++;
+                $display("FAIL DCO off with the divider released at %0t", $realtime);
+            end
+            restart_misses++;
+        end
+    end
+
     initial begin
         #(30000000.0);
         $display("FAIL timeout");
