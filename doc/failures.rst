@@ -141,6 +141,13 @@ TDC ring running while the DCO was off
    every period. The transistor loop took about 6.5 s of CPU a nanosecond there, against about
    1 s for the DCO and divider alone, and the first lock runs did not finish within an hour (tt).
    The logic now holds the divider and the phase detector in restart whenever the DCO is off.
+   A restore now also solves its gains with the DCO off and starts it as the loop closes.
+
+Reference monitor read a lost reference as the DCO started
+   With the DCO started at loop closure, the monitor's divided-clock side compared reset or stale
+   reference counts on its first edges and flagged a lost reference, so cal_err rose after a
+   restore (logic bench, restore at N = 6 and 12). That side is now reset while the DCO is off and
+   judges only from its fourth divided edge.
 
 No divided edges counted
    Sampling div_clk on ref_clk sees no edges once both clocks share a frequency, so the search

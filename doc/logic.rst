@@ -119,7 +119,9 @@ A 2-bit Gray count on ``ref_clk`` is synchronised to ``div_clk``. When two succe
 edges see no change, the reference is declared lost. ``lock`` is gated low at once and the codes
 hold, since the logic on ``ref_clk`` is stopped. The testbench measures the drop at about three
 divided periods after the first missing reference edge. When the reference returns, the loss is
-acknowledged on ``ref_clk``, the lock count restarts, and ``cal_err`` is set with cause 6.
+acknowledged on ``ref_clk``, the lock count restarts, and ``cal_err`` is set with cause 6. The
+monitor's ``div_clk`` side is held reset while ``dco_en`` is low and judges from its fourth
+divided edge after the DCO starts, once its samples are all reference counts.
 
 Errors
 ------
@@ -172,8 +174,9 @@ combinational from ``reg_addr``. Unlisted addresses read 0.
      - CTRL
      - W
      - 0
-     - bit 0 restore: take the values written to TAP, FINE and GAIN, solve the loop gains and
-       go to the close step (divider restart, fast gear, tracking). bit 1 recalibrate from the
+     - bit 0 restore: take the values written to TAP, FINE and GAIN, solve the loop gains with
+       the DCO off, then start the DCO and go to the close step (divider restart, fast gear,
+       tracking). bit 1 recalibrate from the
        trim. Reads 0.
    * - 0x1
      - TAP

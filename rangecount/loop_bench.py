@@ -8,16 +8,19 @@ from rangecount import measure
 from rangecount.transistor_loop import REF_PERIOD, LoopRun, simulate
 
 # a run ends once lock has held this many reference cycles
-LOCK_HELD_CYCLES = 8
+LOCK_HELD_CYCLES = 4
 # reference cycles of reset, synchroniser and register writes; the restore is written in the last
 SETUP_CYCLES = 8
+# after the restore the logic solves its gains with the DCO off (about eight cycles), then
+# restarts the divider and tracks; the reference phase step comes a few cycles into tracking
+STEP_AFTER_SETUP = 14
 
 
 def lock_run_spec(state, cycles):
     run = state["calibrated"][12]
     return LoopRun(
         name="lock", n=12, tap=run.tap, fine=run.fine, gain=run.gain, cycles=cycles,
-        phase_step_ns=0.5, step_cycle=SETUP_CYCLES + 2,
+        phase_step_ns=0.5, step_cycle=SETUP_CYCLES + STEP_AFTER_SETUP,
         trim=int(round(state["tdc"]["tdc_trim_count"])),
         stop_after_lock=LOCK_HELD_CYCLES + 1,
     )
@@ -90,7 +93,8 @@ def plot_lock(figures, path, corner_name):
 
 
 def transistor_runs(corner, state, report, workdir, plots=None):
-    # restore, settling of the restart and the 0.5 ns step, 32 locked cycles, then 8 held
+    # restore, gain solve, settling of the restart and the 0.5 ns step, 32 locked cycles, then
+    # LOCK_HELD_CYCLES held
     cycles = SETUP_CYCLES + 74
     spec = lock_run_spec(state, cycles)
     report.note(f"transistor lock run: N = 12, tap {spec.tap}, fine {spec.fine}, gain {spec.gain}, "

@@ -242,6 +242,7 @@ module rangecount_logic #(
         .ref_clk        (ref_clk),
         .div_clk        (div_clk),
         .rst_n          (reset_n),
+        .dco_en         (dco_en),
         .reference_lost (reference_lost),
         .lost_seen      (lost_seen)
     );

@@ -2,6 +2,7 @@ module rangecount_ref_monitor (
     input  wire  ref_clk,
     input  wire  div_clk,
     input  wire  rst_n,
+    input  wire  dco_en,
     output logic reference_lost,
     output logic lost_seen
 );
@@ -14,6 +15,13 @@ module rangecount_ref_monitor (
     logic [1:0] ack_sync;
     logic [1:0] lost_sync;
     logic       ack;
+    logic [1:0] warm;
+    logic       div_rst_n;
+
+    // the divided-clock side restarts with the DCO, and judges only once its synchroniser and
+    // last sample hold reference counts taken on divided edges (three edges), so a DCO that
+    // starts after a stop reads no stale count as a lost reference
+    assign div_rst_n = rst_n & dco_en;
 
     // a Gray count rather than a toggle, so two reference edges between divided edges still read as a change
     always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -24,8 +32,9 @@ module rangecount_ref_monitor (
     end
 
     // divided-clock domain
-    always_ff @(posedge div_clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge div_clk or negedge div_rst_n) begin
+        if (!div_rst_n) begin
+            warm           <= '0;
             gray_meta      <= '0;
             gray_sync      <= '0;
             gray_last      <= '0;
@@ -37,7 +46,8 @@ module rangecount_ref_monitor (
             gray_sync <= gray_meta;
             gray_last <= gray_sync;
             ack_sync  <= {ack_sync[0], ack};
-            missed    <= gray_sync == gray_last;
+            warm      <= warm == 2'd3 ? warm : warm + 2'd1;
+            missed    <= warm == 2'd3 && gray_sync == gray_last;
             if (missed && gray_sync == gray_last)
                 reference_lost <= 1'b1;
             else if (ack_sync[1])

@@ -264,7 +264,8 @@ module rangecount_sequencer #(
                 seeding            <= 1'b0;
                 tap                <= restore_tap_clamped;
                 gain               <= restore_gain;
-                dco_en             <= 1'b1;
+                // the DCO starts when the loop closes, after the gains are solved
+                dco_en             <= 1'b0;
                 div_restart        <= 1'b0;
                 trim_request       <= 1'b0;
                 lock_clear         <= 1'b1;
@@ -417,6 +418,7 @@ module rangecount_sequencer #(
                                 else
                                     preload_code <= 8'(predicted);
                                 restoring <= 1'b0;
+                                dco_en    <= 1'b1;
                                 state     <= CLOSE;
                             end
                         end
