@@ -101,23 +101,17 @@ def parse_measures(log):
     return {name.lower(): float(value) for name, value in MEASURE.findall(log)}
 
 
-def run(corner, name, deck, timeout=1800, required=(), init=()):
+def run(corner, name, deck, timeout=1800, required=()):
     """Run one deck in its own folder and return its measures.
 
     A deck that ngspice rejects, a time-out or a measure listed in required that
     failed or never printed raises SimulationError, so no figure comes from a
-    simulation that did not finish. Lines in init go to a .spiceinit in the run's
-    folder, which ngspice reads before the deck.
+    simulation that did not finish.
     """
     folder = corner.workdir / name
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.cir"
     path.write_text(deck)
-    spiceinit = folder / ".spiceinit"
-    if init:
-        spiceinit.write_text("".join(line + "\n" for line in init))
-    elif spiceinit.exists():
-        spiceinit.unlink()
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
                               text=True, timeout=timeout)

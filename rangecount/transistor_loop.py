@@ -6,14 +6,9 @@ from dataclasses import dataclass, field
 
 from rangecount import cosim, measure
 from rangecount.netlist import TAPS
-from rangecount.spice import ROOT, SimulationError, run
+from rangecount.spice import ROOT, run
 
 REF_PERIOD = 20e-9
-# ngspice cuts trtol from 7 to 1 in a deck with XSPICE devices, unless xtrtol is set. The block
-# benches, whose DCO table the model is fitted to, run at the default 7, so the loop deck does
-# too. The logic reads the TDC's held outputs on ref_clk edges, so a longer step moves only the
-# instant within a cycle at which the logic's outputs change.
-TRTOL = 7
 LOAD = ROOT / "benches" / "clock_tree_load.spice"
 LEVELS = ("dco", "tdc", "divider", "rangecount_analog")
 
@@ -137,18 +132,10 @@ def _cycles_to_edges(writes, edges):
     return [(cycle + offset, address, data) for cycle, address, data in writes]
 
 
-def check_trtol(log):
-    """The run's log must show ngspice taking TRTOL for the XSPICE deck."""
-    if f"Override trtol to {TRTOL} for xspice" not in log:
-        raise SimulationError(f"the loop deck did not run at trtol {TRTOL}: ngspice printed no override")
-
-
 def simulate(corner, run_spec, timeout=6000):
     start = time.time()
-    values, folder = run(corner, f"loop_{run_spec.name}", deck(corner, run_spec), timeout=timeout,
-                         init=[f"set xtrtol={TRTOL}"])
+    values, folder = run(corner, f"loop_{run_spec.name}", deck(corner, run_spec), timeout=timeout)
     log = (folder / f"loop_{run_spec.name}.log").read_text()
-    check_trtol(log)
     # wrdata writes a time and a value column for each vector
     waves = measure.read_wrdata(folder / "waves.txt", 10)
     result = {"folder": folder, "wall_s": time.time() - start, "waves": waves}
