@@ -190,6 +190,26 @@ Linear fine law did not fit the bank
 Tools and benches
 -----------------
 
+Transistor lock run too long for CI
+   With the TDC ring stopped while the DCO is off, the lock run costs about 0.8 s of CPU a
+   simulated nanosecond before the loop closes and about 4 s after, where the DCO's edges hold
+   the time step near 9 ps (tt). Closure comes about 18 cycles after reset, and the flag needs 32
+   settled cycles after the loop has pulled in, so a whole run is about 80 cycles and 90 minutes
+   of CPU, which with the benches' preparation does not fit CI's 120 minutes. Sign-off makes the
+   first 30 cycles; the main job makes the whole run. A development run with reltol 2e-3 and
+   bypass (whose DCO runs about 1% slow, see below) did not lock in 82 cycles: after closure the
+   phase error rose to 650 ps, fell to 100 to 170 ps within about 17 cycles, stayed there for 24
+   cycles and drifted through zero to -60 ps by the end (tt, N = 12). The TDC's dead zone and
+   short ref-first reads (above) leave the loop little signal within about 150 ps. Open.
+
+Faster loop settings moved the DCO period
+   ngspice cuts trtol from 7 to 1 in a deck with XSPICE devices, so the loop deck takes about
+   two and a half times the time steps of the same DCO without them. A 60 ns run of the DCO,
+   divider and load at tap 4, code 187 (tt) gave a period of 1.675 ns at trtol 1, 1.692 ns with
+   reltol 2e-3 and bypass, and 1.711 ns at trtol 7 with the loop's 33 ps step limit. The model is
+   fitted to a table made at a fixed 10 ps step, so the faster settings would start the loop a
+   1 to 2% frequency error away from its restored code. The loop deck keeps ngspice's settings.
+
 Co-simulation bits above 31 corrupted
    ngspice 45's Verilator shim shifts a 32-bit int to reach a vector bit, so din[34] (reg_wr) and
    the tap lines above dout[31] were read and written wrongly. The build places a copy of the

@@ -157,7 +157,7 @@ def fit_model(corner, dco, tdc, div, report, plots=None):
     return params
 
 
-def loop(corner, report, workdir, plots=None):
+def loop(corner, report, workdir, plots=None, closure_only=False):
     """The transistor lock run, from the codes of the model's cold start at N = 12.
 
     The block benches and the model are run again here, since benches share no results, but
@@ -184,7 +184,10 @@ def loop(corner, report, workdir, plots=None):
         return
     from rangecount import loop_bench
     state = {"calibrated": {12: run}, "tdc": tdc, "params": params}
-    loop_bench.transistor_runs(corner, state, report, workdir, plots)
+    if closure_only:
+        loop_bench.closure_run(corner, state, report, workdir)
+    else:
+        loop_bench.transistor_runs(corner, state, report, workdir, plots)
     report.add("transistor_runs", 1)
 
 
@@ -205,13 +208,15 @@ def main(argv=None):
     parser.add_argument("bench", choices=["blocks", "loop"])
     parser.add_argument("--corner", help="development corner name; signoff sets the corner otherwise")
     parser.add_argument("--plots", help="folder for the plots of the main job")
+    parser.add_argument("--closure-only", action="store_true",
+                        help="loop: run only the first cycles of the transistor lock run (sign-off)")
     args = parser.parse_args(argv)
     corner = Corner.from_environment(args.corner)
     workdir = Path(corner.workdir) / args.bench
     report = Report()
     try:
         if args.bench == "loop":
-            loop(corner, report, workdir, args.plots)
+            loop(corner, report, workdir, args.plots, args.closure_only)
         else:
             blocks(corner, report, workdir, plots=args.plots)
     except Exception as error:

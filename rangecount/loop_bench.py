@@ -14,6 +14,8 @@ SETUP_CYCLES = 8
 # after the restore the logic solves its gains with the DCO off (about eight cycles), then
 # restarts the divider and tracks; the reference phase step comes a few cycles into tracking
 STEP_AFTER_SETUP = 14
+# the closure run that sign-off makes: the lock run's first cycles, about 12 of them tracking
+CLOSURE_CYCLES = 30
 
 
 def lock_run_spec(state, cycles):
@@ -90,6 +92,32 @@ def plot_lock(figures, path, corner_name):
     fig.tight_layout()
     fig.savefig(path)
     plt.close(fig)
+
+
+def closure_run(corner, state, report, workdir):
+    """The first CLOSURE_CYCLES of the lock run: restore, loop closure and early tracking.
+
+    The whole lock run takes about 90 minutes of CPU at tt, more than CI can give it beside the
+    other benches, so sign-off runs this part: it checks that the whole deck simulates, times its
+    steps, and prints the phase error at the run's last reference edge.
+    """
+    spec = lock_run_spec(state, CLOSURE_CYCLES)
+    spec.name, spec.stop_after_lock = "closure", 0
+    report.note(f"transistor closure run: N = 12, tap {spec.tap}, fine {spec.fine}, gain {spec.gain}, "
+                f"trim {spec.trim}, {spec.cycles} reference cycles")
+    result = simulate(corner.with_workdir(workdir), spec)
+    waves = result["waves"]
+    half = corner.vdd / 2
+    errors = phase_errors(edge_times(waves[:, 0], waves[:, 3], half), edge_times(waves[:, 0], waves[:, 5], half))
+    if not errors:
+        raise ValueError("the closure run shows no divided edge near a reference edge")
+    report.add("closure_cpu_s", result["cpu_s"])
+    report.add("closure_timepoints", result["timepoints"])
+    if result["timepoints"]:
+        report.add("closure_step_ms", 1e3 * result["cpu_s"] / result["timepoints"])
+    report.add("closure_last_error_ps", errors[-1][1] * 1e12)
+    report.note("closure run phase errors (us, ps): "
+                + ", ".join(f"{t * 1e6:.3f} {e * 1e12:.0f}" for t, e in errors))
 
 
 def transistor_runs(corner, state, report, workdir, plots=None):

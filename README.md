@@ -26,15 +26,19 @@ make test
 ```
 
 `make main` installs the Python packages, builds the logic's co-simulation library and the
-Verilog-A DCO, and runs the loop bench at the typical corner, writing the lock transient and the
-DCO tuning curves to `doc/plots/`. `make test` runs the unit tests. Sign-off is `make signoff`
-(`signoff run signoff/rangecount.toml`), which runs every bench at the three corners.
+Verilog-A DCO, and runs the loop bench at the typical corner with the whole transistor lock run,
+writing the lock transient and the DCO tuning curves to `doc/plots/`; it takes about 100 minutes
+of CPU. `make test` runs the unit tests. Sign-off is `make signoff`
+(`signoff run signoff/rangecount.toml`), which runs every bench at the three corners; its loop
+bench makes only the first 30 cycles of the transistor lock run (see below).
 
 ## Results
 
 The figures below come from development runs of the benches that sign-off runs,
-`python3 -m rangecount.bench blocks --corner CORNER`, made at each corner just before this
-revision; the source of each is the schematic (transistor-level leaves with junction areas and
+`python3 -m rangecount.bench blocks --corner CORNER`: at tt with this revision's logic, at ss and
+ff with the logic before its last changes (the divider held in restart while the DCO is off, the
+DCO kept off during a restore's gain solve, and the reference monitor's restart with the DCO);
+ss and ff were not run again after them; the source of each is the schematic (transistor-level leaves with junction areas and
 wire estimates) or the behavioural model fitted to those benches. No figure comes from an
 extracted layout, because nothing is drawn yet. A whole `signoff run` of this revision was not
 completed here; CI runs it on every landing.
@@ -52,27 +56,49 @@ completed here; CI runs it on every landing.
 | Closed-loop bandwidth, least over N | >= 2 MHz | 1.79 MHz | not measured | 1.79 MHz | model |
 | Closed-loop bandwidth, greatest over N | <= 4 MHz | 4.68 MHz | not measured | 5.55 MHz | model |
 | Peaking, greatest over N | <= 2 dB | 0.77 dB | not measured | 1.10 dB | model |
-| Model reference steps leaving tracking | 0 (own row) | not measured | not measured | not measured | model |
+| Model reference steps leaving tracking | 0 (own row) | 0 of 4 | not measured | not measured | model |
 | refbuf delay | < 0.3 ns (plan) | 0.264 ns | 0.306 ns | 0.245 ns | schematic |
 | outbuf rise into the stated load | < 150 ps (plan) | 92 ps | 110 ps | 77 ps | schematic |
 
 A "not measured" cell has a reason. At ss the model's fit missed the DCO table by 9.4 ps, so no
-model ran there. The model's reference steps at tt and ff stopped on a check of the run's end time that was too strict for the seven
-digits that ngspice prints; the check is mended and a single step run since passes. The TDC reads
+model ran there. The model's reference steps at ff stopped on a check of the run's end time that
+was too strict for the seven digits that ngspice prints; the check is mended, and at tt all four
+step runs now keep tracking. The TDC reads
 about four stage delays short on reference-first windows and has a dead zone of about 130 ps, so
 most windows of its sweep are more than one LSB off.
 
-The transistor loop at the typical corner (bench loop) starts from the codes of the model's cold
-start at N = 12 with a 0.5 ns reference phase step, and must show the lock flag rising after 32
-cycles within one TDC step and holding to the end. The whole loop deck holds 1,487 transistors
-(`tests/test_netlist.py`). One accepted time step of the whole deck took about 60 ms at tt with the
-DCO stopped (60 ns development run, 1,997 accepted steps in 120 s), so the lock run, about
-48,000 steps at 50 steps a DCO cycle, takes about an hour of CPU. For that reason the transistor
-loop runs at tt only so far, and the lock run ends once the flag has held for nine cycles. The
-lock run's CPU time and its time a step are printed by the loop bench (lock_cpu_s, lock_step_ms);
-no lock run of this revision finished within the development session, so none is recorded here.
+### Transistor loop
+
+The transistor loop at the typical corner starts from the codes of the model's cold start at
+N = 12 (tap 4, code 187, GAIN 119, trim count 638 at tt): six register writes and a restore,
+the gain solve with the DCO off, the divider restart that closes the loop about 18 cycles after
+reset, and a 0.5 ns reference phase step 22 cycles after reset. It must show the lock flag rising
+after 32 cycles within one TDC step and holding to the end. The whole loop deck holds 1,487
+transistors (`tests/test_netlist.py`).
+
+With the DCO running, a simulated nanosecond takes about 4.4 s of CPU (one step is held near
+9 ps by the ring's edges, since ngspice cuts trtol to 1 in a deck with XSPICE devices), against
+about 0.8 s before the loop closes. A whole lock run of about 80 cycles therefore takes about 90
+minutes of CPU, which with the benches' preparation does not fit CI's 120 minutes. Sign-off's
+loop bench (`python3 -m rangecount.bench loop --closure-only`) makes the first 30 cycles of the
+lock run, the closure run, and prints its CPU time and time a step; `make main` makes the whole
+lock run and plots its transient. The row lock_transistors_typical stays open until a whole run
+locks within CI's time (`signoff/pending`).
+
+CPU time of each transistor run (R8), development runs on this machine, one ngspice thread:
+
+| Run | Corner | Reference cycles | CPU | Time points | CPU a step | Outcome |
+|---|---|---|---|---|---|---|
+| closure (`bench loop --closure-only`) | tt_027C_1v80 | 30 | 1,876 s | 39,261 | 47.8 ms | phase error 475 ps at the last reference edge, still swinging |
+| lock (`make main`) | tt_027C_1v80 | up to 82 | running when this was written | | | |
+| closure and lock | ss_125C_1v71, ff_n40C_1v89 | | not run | | | first loop is closed at tt only |
+| step (+1%) and jitter runs | all | | not built | | | listed in `signoff/pending` |
+
+In the closure run the phase error at each reference edge after closure was -422, -305, -242,
+-684 (the 0.5 ns step), -611, -438, -164, +107, +291, +404 and +475 ps: the loop swings by
+more than the model predicts (peaking 0.77 dB). The TDC's dead zone of about 130 ps and its
+short ref-first reads (TDC transfer errors above) are the first suspects; that is not yet shown.
 `doc/plots/tuning_curves.png` shows the DCO bands and fine sweeps at tt (schematic, DCO bench).
-`make main` writes the lock transient to `doc/plots/lock_transient.png`.
 
 Figures not yet met, and every part of the specification not yet built, are listed with their
 reasons in `signoff/pending`, which CI prints.
