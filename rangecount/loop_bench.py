@@ -14,6 +14,8 @@ SETUP_CYCLES = 8
 # after the restore the logic solves its gains with the DCO off (about eight cycles), then
 # restarts the divider and tracks; the reference phase step comes a few cycles into tracking
 STEP_AFTER_SETUP = 14
+# edges before this are the buffers settling at power-up, not clock edges
+POWER_UP = REF_PERIOD / 2
 # the closure run that sign-off makes: the lock run's first cycles, about 12 of them tracking
 CLOSURE_CYCLES = 30
 
@@ -57,7 +59,7 @@ def lock_figures(result, vdd, n):
     figures["lock"] = 1.0 if (rise is not None and high_to_end and held >= LOCK_HELD_CYCLES) else 0.0
     figures["lock_rise_us"] = rise * 1e6 if rise is not None else math.nan
     figures["lock_held_cycles"] = held
-    errors = phase_errors(edge_times(times, ref, half), edge_times(times, div, half))
+    errors = phase_errors(edge_times(times, ref, half, POWER_UP), edge_times(times, div, half, POWER_UP))
     figures["errors"] = errors
 
     if figures["lock"]:
@@ -74,7 +76,7 @@ def lock_figures(result, vdd, n):
     return figures
 
 
-def plot_lock(figures, path, corner_name):
+def plot_lock(figures, path, corner_name, run_name="lock"):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -86,7 +88,7 @@ def plot_lock(figures, path, corner_name):
         axis.axvline(figures["lock_rise_us"], color="tab:red", linestyle="--", label="lock flag rises")
     axis.set_xlabel("time (us)")
     axis.set_ylabel("phase error (ns)")
-    axis.set_title(f"Transistor loop, N = 12, {corner_name} (schematic)")
+    axis.set_title(f"Transistor loop, {run_name} run, N = 12, {corner_name} (schematic)")
     axis.grid(True, alpha=0.3)
     axis.legend(loc="best", fontsize=8)
     fig.tight_layout()
@@ -108,7 +110,8 @@ def closure_run(corner, state, report, workdir):
     result = simulate(corner.with_workdir(workdir), spec)
     waves = result["waves"]
     half = corner.vdd / 2
-    errors = phase_errors(edge_times(waves[:, 0], waves[:, 3], half), edge_times(waves[:, 0], waves[:, 5], half))
+    errors = phase_errors(edge_times(waves[:, 0], waves[:, 3], half, POWER_UP),
+                          edge_times(waves[:, 0], waves[:, 5], half, POWER_UP))
     if not errors:
         raise ValueError("the closure run shows no divided edge near a reference edge")
     report.add("closure_cpu_s", result["cpu_s"])
@@ -147,3 +150,28 @@ def transistor_runs(corner, state, report, workdir, plots=None):
         Path(plots).mkdir(parents=True, exist_ok=True)
         plot_lock(figures, Path(plots) / "lock_transient.png", corner.name)
     return figures
+
+
+def main(argv=None):
+    """Plot the transient of a finished transistor run from the waves.txt in its folder."""
+    import argparse
+    from pathlib import Path
+
+    from rangecount.transistor_loop import WAVE_COLUMNS
+
+    parser = argparse.ArgumentParser(description="plot a transistor loop run from its waves")
+    parser.add_argument("waves", help="waves.txt written by a lock or closure run")
+    parser.add_argument("png")
+    parser.add_argument("--corner", default="tt_027C_1v80")
+    parser.add_argument("--run", default="lock", help="run name for the title")
+    parser.add_argument("--vdd", type=float, default=1.8)
+    args = parser.parse_args(argv)
+    waves = measure.read_wrdata(Path(args.waves), WAVE_COLUMNS)
+    figures = lock_figures({"waves": waves, "cpu_s": math.nan, "timepoints": 0}, args.vdd, 12)
+    plot_lock(figures, Path(args.png), args.corner, args.run)
+    print(f"lock = {figures['lock']:g}, last phase error = {figures['errors'][-1][1] * 1e12:.0f} ps")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -9,6 +9,8 @@ from rangecount.netlist import TAPS
 from rangecount.spice import ROOT, run
 
 REF_PERIOD = 20e-9
+# wrdata writes a time and a value column for each of clk_out, l_ref, l_div, lock and i(vdd)
+WAVE_COLUMNS = 10
 LOAD = ROOT / "benches" / "clock_tree_load.spice"
 LEVELS = ("dco", "tdc", "divider", "rangecount_analog")
 
@@ -136,8 +138,7 @@ def simulate(corner, run_spec, timeout=6000):
     start = time.time()
     values, folder = run(corner, f"loop_{run_spec.name}", deck(corner, run_spec), timeout=timeout)
     log = (folder / f"loop_{run_spec.name}.log").read_text()
-    # wrdata writes a time and a value column for each vector
-    waves = measure.read_wrdata(folder / "waves.txt", 10)
+    waves = measure.read_wrdata(folder / "waves.txt", WAVE_COLUMNS)
     result = {"folder": folder, "wall_s": time.time() - start, "waves": waves}
     match = re.search(r"Total analysis time \(seconds\)\s*=\s*([\d.eE+-]+)", log)
     result["cpu_s"] = float(match.group(1)) if match else float("nan")

@@ -82,3 +82,13 @@ def test_closure_run_fails_without_divided_edges(monkeypatch):
     state = {"calibrated": {12: SimpleNamespace(tap=4, fine=187, gain=120)}, "tdc": {"tdc_trim_count": 638.0}}
     with pytest.raises(ValueError):
         loop_bench.closure_run(FakeCorner(), state, Report(), ".")
+
+
+def test_plot_command_reads_a_waves_file_and_refuses_a_missing_one(tmp_path, capsys):
+    path = tmp_path / "waves.txt"
+    np.savetxt(path, fake_waves(-80e-12))
+    assert loop_bench.main([str(path), str(tmp_path / "run.png"), "--run", "closure"]) == 0
+    assert (tmp_path / "run.png").stat().st_size > 1000
+    assert "last phase error = -80 ps" in capsys.readouterr().out
+    with pytest.raises(Exception):
+        loop_bench.main([str(tmp_path / "none.txt"), str(tmp_path / "none.png")])

@@ -27,7 +27,7 @@ make test
 
 `make main` installs the Python packages, builds the logic's co-simulation library and the
 Verilog-A DCO, and runs the loop bench at the typical corner with the whole transistor lock run,
-writing the lock transient and the DCO tuning curves to `doc/plots/`; it takes about 100 minutes
+writing the lock transient and the DCO tuning curves to `doc/plots/`; by the rates below it takes about 100 minutes
 of CPU. `make test` runs the unit tests. Sign-off is `make signoff`
 (`signoff run signoff/rangecount.toml`), which runs every bench at the three corners; its loop
 bench makes only the first 30 cycles of the transistor lock run (see below).
@@ -78,8 +78,8 @@ transistors (`tests/test_netlist.py`).
 
 With the DCO running, a simulated nanosecond takes about 4.4 s of CPU (one step is held near
 9 ps by the ring's edges, since ngspice cuts trtol to 1 in a deck with XSPICE devices), against
-about 0.8 s before the loop closes. A whole lock run of about 80 cycles therefore takes about 90
-minutes of CPU, which with the benches' preparation does not fit CI's 120 minutes. Sign-off's
+about 0.8 s before the loop closes. A whole lock run of about 80 cycles would therefore take
+about 90 minutes of CPU (an estimate from these rates), which with the benches' preparation does not fit CI's 120 minutes. Sign-off's
 loop bench (`python3 -m rangecount.bench loop --closure-only`) makes the first 30 cycles of the
 lock run, the closure run, and prints its CPU time and time a step; `make main` makes the whole
 lock run and plots its transient. The row lock_transistors_typical stays open until a whole run
@@ -90,7 +90,8 @@ CPU time of each transistor run (R8), development runs on this machine, one ngsp
 | Run | Corner | Reference cycles | CPU | Time points | CPU a step | Outcome |
 |---|---|---|---|---|---|---|
 | closure (`bench loop --closure-only`) | tt_027C_1v80 | 30 | 1,876 s | 39,261 | 47.8 ms | phase error 475 ps at the last reference edge, still swinging |
-| lock (`make main`) | tt_027C_1v80 | up to 82 | running when this was written | | | |
+| lock (`make main`) | tt_027C_1v80 | up to 82 | not finished here | | | stopped after 68 minutes of CPU to free the cores for CI |
+| lock, reltol 2e-3 and bypass (development) | tt_027C_1v80 | 82 | about 73 minutes of wall time on a loaded machine; CPU not recorded | | | no lock; its DCO runs about 1% slow (`doc/failures.rst`) |
 | closure and lock | ss_125C_1v71, ff_n40C_1v89 | | not run | | | first loop is closed at tt only |
 | step (+1%) and jitter runs | all | | not built | | | listed in `signoff/pending` |
 
@@ -98,7 +99,9 @@ In the closure run the phase error at each reference edge after closure was -422
 -684 (the 0.5 ns step), -611, -438, -164, +107, +291, +404 and +475 ps: the loop swings by
 more than the model predicts (peaking 0.77 dB). The TDC's dead zone of about 130 ps and its
 short ref-first reads (TDC transfer errors above) are the first suspects; that is not yet shown.
-`doc/plots/tuning_curves.png` shows the DCO bands and fine sweeps at tt (schematic, DCO bench).
+`doc/plots/closure_transient.png` plots these errors; it was drawn from that run's waves by
+`python3 -m rangecount.loop_bench WAVES doc/plots/closure_transient.png --run closure`. No lock
+transient is shown, because no whole lock run of this revision finished. `doc/plots/tuning_curves.png` shows the DCO bands and fine sweeps at tt (schematic, DCO bench).
 
 Figures not yet met, and every part of the specification not yet built, are listed with their
 reasons in `signoff/pending`, which CI prints.
