@@ -40,8 +40,12 @@ ff with the logic before its last changes (the divider held in restart while the
 DCO kept off during a restore's gain solve, and the reference monitor's restart with the DCO);
 ss and ff were not run again after them; the source of each is the schematic (transistor-level leaves with junction areas and
 wire estimates) or the behavioural model fitted to those benches. No figure comes from an
-extracted layout, because nothing is drawn yet. A whole `signoff run` of this revision was not
-completed here; CI runs it on every landing.
+extracted layout, because nothing is drawn yet. `.ci/run` in a fresh clone of commit 5f74d8a
+(61 minutes) ended SIGNOFF OPEN. Its figures at tt differ from the table's in the TDC: the two trim
+windows read 640 and 632, so one more TDC error (55) and a trim count of 636, from which the logic's
+calibrated gains gave a bandwidth of 1.79 to 6.31 MHz and 2.09 dB of peaking over N (model). At ff
+it gave 2.37 us, 1.78 to 4.70 MHz and 0.77 dB. Its loop bench reached its 60-minute limit during
+the closure run, so no closure figures were printed there.
 
 | Figure | Limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Source |
 |---|---|---|---|---|---|
