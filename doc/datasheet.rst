@@ -198,7 +198,9 @@ What was run and what was not
 -----------------------------
 
 Run: every leaf bench at tt during design, the code-table, divider, TDC, buffer benches and the
-behavioural model inside the sign-off run at tt, ss and ff, and the transistor lock run at tt. Not run yet: the mismatch bench of the DCO, ring phase
+behavioural model inside the sign-off run at tt, ss and ff, and the first cycles of the
+transistor lock run at tt (the closure run). No whole transistor lock run has finished, so no
+lock figure, power or jitter from transistors is given. Not run yet: the mismatch bench of the DCO, ring phase
 noise from .noise and the impulse sensitivity function (so no random-jitter figure is given), a
 transistor step run for the model comparison, a separate 200-steps-a-cycle jitter run, the
 logic's self-checking bench, reset test and flow, any layout or extraction, and the block benches

@@ -71,7 +71,7 @@ covers it. Where the covering part is not built yet, the row names the entry in
      - breaks CI's time limit
      - Deck within 1,500 transistors, separate short transistor runs, one accepted step timed.
      - loop: CPU time and time a step of each transistor run, recorded in the README. The whole
-       lock run still takes about 90 minutes of CPU at tt, so sign-off makes its first 30 cycles
+       lock run still takes about 90 minutes of CPU at tt, so sign-off makes its first 24 cycles
        (closure_cpu_s, closure_step_ms) and the main job makes it whole; the row
        lock_transistors_typical is open (``signoff/pending``).
    * - R9

@@ -196,9 +196,10 @@ Transistor lock run too long for CI
    the time step near 9 ps (tt). Closure comes about 18 cycles after reset, and the flag needs 32
    settled cycles after the loop has pulled in, so a whole run is about 80 cycles and 90 minutes
    of CPU, which with the benches' preparation does not fit CI's 120 minutes. Sign-off makes the
-   first 30 cycles; the main job makes the whole run. In the first sign-off run with it, beside
-   the block benches at three corners, even the closure run did not finish within the loop
-   bench's 60 minutes (open). A development run with reltol 2e-3 and
+   first cycles; the main job makes the whole run. In the first sign-off run with 30 of them,
+   beside the block benches at three corners, even this closure run did not finish within the
+   loop bench's 60 minutes (over 41 minutes of CPU, against 31 alone), so it now stops at 24
+   cycles, two after the phase step. A development run with reltol 2e-3 and
    bypass (whose DCO runs about 1% slow, see below) did not lock in 82 cycles: after closure the
    phase error rose to 650 ps, fell to 100 to 170 ps within about 17 cycles, stayed there for 24
    cycles and drifted through zero to -60 ps by the end (tt, N = 12). The TDC's dead zone and

@@ -16,8 +16,10 @@ SETUP_CYCLES = 8
 STEP_AFTER_SETUP = 14
 # edges before this are the buffers settling at power-up, not clock edges
 POWER_UP = REF_PERIOD / 2
-# the closure run that sign-off makes: the lock run's first cycles, about 12 of them tracking
-CLOSURE_CYCLES = 30
+# the closure run that sign-off makes: the lock run's first cycles, through the closure (about
+# cycle 18) and the phase step (cycle 22). 30 cycles took 31 minutes of CPU alone and over 41
+# beside the block benches, past the bench's 60 minutes, so sign-off stops at 24
+CLOSURE_CYCLES = 24
 
 
 def lock_run_spec(state, cycles):
@@ -47,6 +49,13 @@ def phase_errors(ref_edges, div_edges):
     return errors
 
 
+def run_errors(waves, half):
+    """Phase errors of a run's waves (columns of transistor_loop.WAVE_COLUMNS) after power-up."""
+    times = waves[:, 0]
+    return phase_errors(edge_times(times, waves[:, 3], half, POWER_UP),
+                        edge_times(times, waves[:, 5], half, POWER_UP))
+
+
 def lock_figures(result, vdd, n):
     """Lock flag, power, period jitter and spur of a lock run over its last locked cycles."""
     waves = result["waves"]
@@ -59,7 +68,7 @@ def lock_figures(result, vdd, n):
     figures["lock"] = 1.0 if (rise is not None and high_to_end and held >= LOCK_HELD_CYCLES) else 0.0
     figures["lock_rise_us"] = rise * 1e6 if rise is not None else math.nan
     figures["lock_held_cycles"] = held
-    errors = phase_errors(edge_times(times, ref, half, POWER_UP), edge_times(times, div, half, POWER_UP))
+    errors = run_errors(waves, half)
     figures["errors"] = errors
 
     if figures["lock"]:
@@ -108,10 +117,7 @@ def closure_run(corner, state, report, workdir):
     report.note(f"transistor closure run: N = 12, tap {spec.tap}, fine {spec.fine}, gain {spec.gain}, "
                 f"trim {spec.trim}, {spec.cycles} reference cycles")
     result = simulate(corner.with_workdir(workdir), spec)
-    waves = result["waves"]
-    half = corner.vdd / 2
-    errors = phase_errors(edge_times(waves[:, 0], waves[:, 3], half, POWER_UP),
-                          edge_times(waves[:, 0], waves[:, 5], half, POWER_UP))
+    errors = run_errors(result["waves"], corner.vdd / 2)
     if not errors:
         raise ValueError("the closure run shows no divided edge near a reference edge")
     report.add("closure_cpu_s", result["cpu_s"])

@@ -30,7 +30,7 @@ Verilog-A DCO, and runs the loop bench at the typical corner with the whole tran
 writing the lock transient and the DCO tuning curves to `doc/plots/`; by the rates below it takes about 100 minutes
 of CPU. `make test` runs the unit tests. Sign-off is `make signoff`
 (`signoff run signoff/rangecount.toml`), which runs every bench at the three corners; its loop
-bench makes only the first 30 cycles of the transistor lock run (see below).
+bench makes only the first 24 cycles of the transistor lock run (see below).
 
 ## Results
 
@@ -84,8 +84,8 @@ With the DCO running, a simulated nanosecond takes about 4.4 s of CPU (one step 
 9 ps by the ring's edges, since ngspice cuts trtol to 1 in a deck with XSPICE devices), against
 about 0.8 s before the loop closes. A whole lock run of about 80 cycles would therefore take
 about 90 minutes of CPU (an estimate from these rates), which with the benches' preparation does not fit CI's 120 minutes. Sign-off's
-loop bench (`python3 -m rangecount.bench loop --closure-only`) makes the first 30 cycles of the
-lock run, the closure run, and prints its CPU time and time a step; `make main` makes the whole
+loop bench (`python3 -m rangecount.bench loop --closure-only`) makes the first 24 cycles of the
+lock run, the closure run (30 cycles until the sign-off run of 5f74d8a passed the bench's 60 minutes), and prints its CPU time and time a step; `make main` makes the whole
 lock run and plots its transient. The row lock_transistors_typical stays open until a whole run
 locks within CI's time (`signoff/pending`).
 
@@ -93,7 +93,7 @@ CPU time of each transistor run (R8), development runs on this machine, one ngsp
 
 | Run | Corner | Reference cycles | CPU | Time points | CPU a step | Outcome |
 |---|---|---|---|---|---|---|
-| closure (`bench loop --closure-only`) | tt_027C_1v80 | 30 | 1,876 s | 39,261 | 47.8 ms | phase error 475 ps at the last reference edge, still swinging |
+| closure, 30 cycles (`bench loop --closure-only` at 5f74d8a) | tt_027C_1v80 | 30 | 1,876 s | 39,261 | 47.8 ms | phase error 475 ps at the last reference edge, still swinging |
 | lock (`make main`) | tt_027C_1v80 | up to 82 | not finished here | | | stopped after 68 minutes of CPU to free the cores for CI |
 | lock, reltol 2e-3 and bypass (development) | tt_027C_1v80 | 82 | about 73 minutes of wall time on a loaded machine; CPU not recorded | | | no lock; its DCO runs about 1% slow (`doc/failures.rst`) |
 | closure and lock | ss_125C_1v71, ff_n40C_1v89 | | not run | | | first loop is closed at tt only |
