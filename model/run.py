@@ -35,6 +35,7 @@ class ColdStart:
     folder: str = ""
     dco_phase: float = 0.0
     gain: int = 0
+    lock_codes: list = field(default_factory=list)
 
     def describe(self):
         state = f"lock {self.lock_time * 1e6:.3f} us" if self.locked else f"NO LOCK ({self.reason})"
@@ -119,8 +120,22 @@ def cold_start(params, corner_name, n, start_phase_ns, workdir=WORKDIR, stop=COL
     final_error = errors[-1][1] if errors else math.nan
     cal_err = any(values["cal_err"] == 1 for _, values in flags)
     reason, lock_time = judge_lock(flags, div_edges, RELEASE, stimulus.stop)
+    lock_codes = [] if reason else locked_codes(codes, ref_edges, RELEASE + lock_time)
     return ColdStart(corner_name, n, start_phase_ns, not reason, lock_time, reason, tap, fine, cal_err,
-                     final_error, time.time() - began, str(folder), dco_phase, gain)
+                     final_error, time.time() - began, str(folder), dco_phase, gain, lock_codes)
+
+
+def locked_codes(codes, ref_edges, lock_rise):
+    """Fine code at each reference edge from the lock flag's rise to the end of the run."""
+    sampled = []
+    for edge in ref_edges:
+        if edge < lock_rise:
+            continue
+        values = {line: records.value_at(codes, line, edge) for line in deck.FINE}
+        if any(value is None for value in values.values()):
+            raise SimulationError(f"fine code unknown at {edge:.4g} s")
+        sampled.append(codes_of({**values, **{line: 0 for line in deck.THERMO}})[1])
+    return sampled
 
 
 def judge_lock(flags, div_edges, release, stop):

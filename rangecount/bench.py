@@ -15,6 +15,8 @@ import traceback
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 from model import fit as model_fit
 from model import loop as model_loop
 from model import run as model_run
@@ -92,6 +94,33 @@ def k_true(params, n, tap, code):
     return n * float(step) / params["t_lsb"]
 
 
+def _period_step(params, tap, low, high):
+    return float(model_fit.period_law(params, tap, high) - model_fit.period_law(params, tap, low)) / (high - low)
+
+
+def visited_k(params, n, tap, codes):
+    """K over the fine-code changes of a locked run, in LSB per code per reference cycle.
+
+    Each change between successive reference cycles contributes the period step per code of
+    the fitted law across it, so a loop that dithers across a carry sees that carry's step. A
+    code that never moves gives the mean of the two steps around it.
+    """
+    codes = [int(code) for code in codes]
+    if not codes:
+        raise ValueError("no locked fine codes to weight K by")
+    if any(not 0 <= code <= 255 for code in codes):
+        raise ValueError(f"fine code outside 0 to 255 in {codes}")
+    steps = []
+    for before, after in zip(codes, codes[1:]):
+        if before != after:
+            low, high = sorted((before, after))
+            steps.append(_period_step(params, tap, low, high))
+    if not steps:
+        low, high = max(codes[-1] - 1, 0), min(codes[-1] + 1, 255)
+        steps.append(_period_step(params, tap, low, high))
+    return n * float(np.mean(steps)) / params["t_lsb"]
+
+
 def model_cold_starts(corner, params, report, workdir):
     cold = model_run.lock_time_worst(params, corner.name, workdir / "cold", ratios=(6, 12), phases=8,
                                      processes=3)
@@ -121,8 +150,10 @@ def model_dynamics(corner, params, calibrated, report, workdir):
     measured = []
     for n in RATIOS:
         run = calibrated[n]
-        measured.append((n, run.gain / 256, k_true(params, n, run.tap, run.fine)))
-        report.note(f"N={n}: GAIN {run.gain} measured K {run.gain / 256:.4f}, fitted K {measured[-1][2]:.4f}")
+        measured.append((n, run.gain / 256, visited_k(params, n, run.tap, run.lock_codes)))
+        report.note(f"N={n}: GAIN {run.gain} measured K {run.gain / 256:.4f}, K over the locked codes "
+                    f"{measured[-1][2]:.4f} (codes {min(run.lock_codes)} to {max(run.lock_codes)}), "
+                    f"K at the final code {k_true(params, n, run.tap, run.fine):.4f}")
     dynamics = model_loop.worst_dynamics(measured)
     report.add("bandwidth_min_mhz", dynamics["bandwidth_min_mhz"])
     report.add("bandwidth_max_mhz", dynamics["bandwidth_max_mhz"])

@@ -1,0 +1,66 @@
+import pytest
+
+from model import deck
+from model import fit as model_fit
+from model.run import locked_codes
+from rangecount.bench import visited_k
+from rangecount.spice import SimulationError
+
+# a bank whose carry at 31 to 32 steps three times the binary step
+PARAMS = {"t_cell": 70e-12, "t_0": 450e-12, "tapfine": 0.0, "w_unit": 36e-12, "w_b0": 1e-12,
+          "w_b1": 2e-12, "w_b2": 4e-12, "w_b3": 8e-12, "w_b4": 16e-12, "t_lsb": 30e-12}
+
+
+def test_visited_k_takes_the_carry_that_the_loop_dithers_across():
+    carry = visited_k(PARAMS, 12, 4, [31, 32, 31, 32])
+    plain = visited_k(PARAMS, 12, 4, [40, 41, 40, 41])
+    assert carry == pytest.approx(12 * 5e-12 / 30e-12)
+    assert plain == pytest.approx(12 * 1e-12 / 30e-12)
+
+
+def test_visited_k_weights_each_change_and_ignores_order():
+    mixed = visited_k(PARAMS, 6, 4, [31, 32, 33, 32])
+    assert mixed == pytest.approx(6 * (5e-12 + 1e-12 + 1e-12) / 3 / 30e-12)
+    assert visited_k(PARAMS, 6, 4, [32, 33, 32, 31]) == pytest.approx(mixed)
+
+
+def test_visited_k_of_a_still_code_uses_the_steps_around_it():
+    assert visited_k(PARAMS, 12, 4, [32, 32, 32]) == pytest.approx(12 * 3e-12 / 30e-12)
+
+
+def test_visited_k_scales_with_the_tap_term():
+    scaled = dict(PARAMS, tapfine=0.01)
+    assert visited_k(scaled, 12, 10, [40, 41]) == pytest.approx(1.1 * visited_k(PARAMS, 12, 10, [40, 41]))
+
+
+@pytest.mark.parametrize("codes", [[], [12, 256], [-1, 3]])
+def test_visited_k_rejects_missing_or_garbled_codes(codes):
+    with pytest.raises(ValueError):
+        visited_k(PARAMS, 12, 4, codes)
+
+
+def _code_row(time, code):
+    values = {line: 0 for line in deck.THERMO + deck.RDATA}
+    for j in range(deck.FINE_THERMO):
+        values[f"ft{j}"] = int((code >> 5) > j)
+    for j in range(deck.FINE_BINARY):
+        values[f"fb{j}"] = (code >> j) & 1
+    return time, values
+
+
+def test_locked_codes_samples_each_edge_after_the_rise():
+    rows = [_code_row(0.0, 100), _code_row(35e-9, 101), _code_row(75e-9, 99)]
+    edges = [20e-9, 40e-9, 60e-9, 80e-9]
+    assert locked_codes(rows, edges, 30e-9) == [101, 101, 99]
+    assert locked_codes(rows, edges, 0.0) == [100, 101, 101, 99]
+
+
+def test_locked_codes_fails_on_an_unknown_line():
+    time, values = _code_row(0.0, 100)
+    values["fb2"] = None
+    with pytest.raises(SimulationError):
+        locked_codes([(time, values)], [20e-9], 0.0)
+
+
+def test_fine_load_of_the_test_bank():
+    assert model_fit.fine_load(PARAMS, 32) - model_fit.fine_load(PARAMS, 31) == pytest.approx(5e-12)
