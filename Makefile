@@ -21,9 +21,10 @@ build: cosim osdi netlist
 # shifts is placed in the build folder, where vlnggen looks first. vlnggen names its output after
 # a .v source, so with .sv sources it writes a bare .so, renamed here; -- keeps Verilator's
 # options from ngspice.
-NGSPICE_SRC := /usr/local/share/ngspice/scripts/src
+NGSPICE_SRC := $(abspath $(dir $(shell command -v ngspice))../share/ngspice/scripts/src)
 cosim: $(COSIM)
 $(COSIM): $(RTL) spice/levels/dco.spice
+	@test -f $(NGSPICE_SRC)/verilator_shim.cpp || { echo "ngspice's d_cosim sources not found in $(NGSPICE_SRC); ngspice 45 with vlnggen is needed"; exit 1; }
 	rm -rf build/cosim && mkdir -p build/cosim
 	cp -r $(NGSPICE_SRC)/verilator_main.cpp $(NGSPICE_SRC)/ngspice build/cosim/
 	sed 's/(1 << /((uint64_t)1 << /g' $(NGSPICE_SRC)/verilator_shim.cpp > build/cosim/verilator_shim.cpp

@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 SPICE = ROOT / "spice"
 LEVELS = SPICE / "levels"
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+CELLS_NETLIST = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 LEAVES = [
     "refbuf", "dco_cell", "dco_head", "dco_fine", "tdc_window", "tdc_frontend",
@@ -28,8 +28,26 @@ DEV_CORNERS = {
 }
 
 
+def kit_path(relative):
+    """A file or folder of the sky130A kit under $PDK_ROOT; a missing kit fails here, not in ngspice."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set; the benches need the sky130A kit")
+    path = Path(root) / "sky130A" / relative
+    if not path.exists():
+        raise SimulationError(f"{path} not found; PDK_ROOT must hold the sky130A kit")
+    return path
+
+
+def __getattr__(name):
+    # resolved on use, so importing the benches needs no kit
+    if name == "KIT_CELLS":
+        return kit_path(CELLS_NETLIST)
+    raise AttributeError(name)
+
+
 def dev_header(name, process, vdd, temp, rescap):
-    combined = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+    combined = kit_path("libs.tech/combined")
     res, cap, res_param, cap_param = rescap
     lines = [f"* {name} (development copy)", ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0",
              ".param corner_factor=1", ".param process_mc_factor=1", ".param mismatch_factor=1"]
@@ -91,7 +109,7 @@ class Corner:
     def includes(self, levels=(), kit=False):
         lines = [f".include {self.header}", f".include {self.netlist}"]
         if kit:
-            lines.append(f".include {KIT_CELLS}")
+            lines.append(f".include {kit_path(CELLS_NETLIST)}")
         lines += [f".include {LEVELS / (level + '.spice')}" for level in levels]
         return "\n".join(lines) + "\n"
 
