@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it, working concrete
 cases through it by hand and by z-domain calculation. A second review of the revised plan added
-cases S1 to S4. Each row gives the failing case, its severity, the fix, and the test or run that
-covers it. Where the covering part is not built yet, the row names the entry in
-``signoff/pending`` that holds it open.
+cases S1 to S4. The first loop as built was then reviewed against its own sign-off run (F1 to
+F12), and the revised plan once more through a cycle model of the loop (F13 to F17). Each row
+gives the failing case, its severity, the fix, and the test or run that covers it. Where the
+covering part is not built yet, the row names the entry in ``signoff/pending`` that holds it
+open.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +32,7 @@ covers it. Where the covering part is not built yet, the row names the entry in
      - misses fine_span, band_overlap
      - Span of 1.34 coarse steps at the slow corner, step at most t_lsb/24, segmented 8-bit bank.
      - blocks: fine sweeps at the shortest and longest taps in use (dco_fine_span_steps,
-       dco_overlap_min) at every corner. Mismatch bench: pending (``dco_match``).
+       dco_overlap_min) at every corner. Mismatch bench: pending (``rangecount:spec:band_overlap_mismatch``).
    * - R3
      - A 1% reference step peaks near 1 ns, so "4 cycles above 8 LSB" threw the loop back to the
        search.
@@ -58,7 +60,7 @@ covers it. Where the covering part is not built yet, the row names the entry in
      - misses random_jitter
      - Mid-riser readout; TDC ring of minimum-length lvt inverters.
      - pytest: an ideal TDC gives the ring term alone; sign-and-count reads at least 1.8 times
-       the mid-riser. rj_ps from .noise and the impulse sensitivity: pending (``ring_noise``).
+       the mid-riser. rj_ps from .noise and the impulse sensitivity: pending (``rangecount:spec:random_jitter``).
    * - R7
      - Ending the search only in the middle half of a band leaves a third of each step to no tap.
      - breaks calibration
@@ -70,10 +72,9 @@ covers it. Where the covering part is not built yet, the row names the entry in
        minutes a corner.
      - breaks CI's time limit
      - Deck within 1,500 transistors, separate short transistor runs, one accepted step timed.
-     - loop: CPU time and time a step of each transistor run, recorded in the README. The whole
-       lock run still takes about 90 minutes of CPU at tt, so sign-off makes its first 24 cycles
-       (closure_cpu_s, closure_step_ms) and the main job makes it whole; the row
-       lock_transistors_typical is open (``signoff/pending``).
+     - loop: CPU time and time points of the settling, held and step runs at every corner
+       (settling_cpu_s, held_cpu_s, step_cpu_s), recorded in the README; the whole loop deck's
+       transistor count is held by ``tests/test_netlist.py``.
    * - R9
      - With the reference lost, the logic on ref_clk froze with lock high; with no reference at
        power-up, cal_err never rose.
@@ -110,3 +111,115 @@ covers it. Where the covering part is not built yet, the row names the entry in
      - Analog configuration of the drawn block with a t_lsb row; model fitted to the extracted
        netlist; a transistor loop run with it.
      - Not built: the front end is not drawn yet (``tdc_frontend_layout``).
+   * - F1
+     - TDC windows up to about 150 ps read zero: the sampler and counter clear was released 140
+       to 200 ps after the ring started.
+     - breaks tdc_transfer and the lock flag
+     - The clear is a fixed pulse after the load that ends before the next window can open; the
+       samplers wait at rest behind closed gates and open with the window.
+     - blocks: TDC sweep of both signs from 0 to 2 ns with points at 20, 50 and 100 ps, every
+       corner (tdc_errors, row tdc_transfer).
+   * - F2
+     - A +68 ps reference-first window read lead = 0: the lead flop sampled ref through a minimum
+       pass gate on div's edge.
+     - the loop sits off zero
+     - Lead flag from an arbiter on the two detector outputs.
+     - The same sweep checks the flag on every window (tdc_errors).
+   * - F3
+     - Reference-first windows read about 47 ps short, because ref and div met different input
+       stages and loads, and the bench drove both from kit buffers unlike the loop.
+     - tdc_transfer, model_agreement
+     - Identical input stages with equal loads; the bench drives ref from refbuf and div from the
+       divider's output stage.
+     - blocks: TDC offset at zero phase, every corner (tdc_offset_ps).
+   * - F4
+     - Fine-bank carries stepped up to 2.6 times the mean step (code 31 to 32 at tt), so a loop
+       dithering across a carry ran at twice its gain.
+     - bandwidth_high, peaking
+     - Every single-code step within 0.9 to 1.1 of the mean at every corner.
+     - blocks: largest and smallest single-code step over the mean (dco_step_max_ratio,
+       dco_step_min_ratio, rows fine_step_max and fine_step_min), every corner.
+   * - F5
+     - The DCO bench never set fine bits 0 and 1 apart, so the fit gave them equal weights, and
+       the bandwidth rows took K from a one-code slope at one snapshot of a dithering code.
+     - bandwidth_low, bandwidth_high, peaking
+     - Codes that set every bit apart; the fit fails below full rank and prints its residual; K
+       is the mean step over the code changes of each N's locked model run.
+     - blocks: bandwidth and peaking over N = 6 to 12 with the calibrated gains, every corner;
+       pytest of the weighting (``tests/test_bench.py``) and the rank check.
+   * - F6
+     - The filter path from the falling-edge TDC read to the code needs about 81 ns of kit
+       logic in a 10 ns half period.
+     - logic_setup_slow, logic_setup_fast
+     - A whole period for the filter; Kp and Ki as short sums of shifts.
+     - Not built: pending (``rangecount:spec:logic_setup_slow``, ``filter_timing``).
+   * - F7
+     - A tap step in tracking reached the DCO on the rising edge while its compensating fine code
+       waited for the falling edge, so six periods ran 153 ps short.
+     - period_jitter, reference_spur
+     - Taps and fine code through the retime register together.
+     - Not built (``tap_change_in_lock``).
+   * - F8
+     - With no reference at power-up every flop stays in reset, so cal_err never rises; a
+       reference lost during the search is acted on only in tracking.
+     - the cal_err port
+     - rst_n alone starts the DCO at its longest tap, and a timeout on the divided clock raises
+       cal_err.
+     - Not built (``no_reference_timeout``).
+   * - F9
+     - TRIM_LO and TRIM_HI written on consecutive cycles left 667 instead of 638.
+     - wrong phase fold in a restored run
+     - Written bytes kept in their own register.
+     - Not built (``register_back_to_back``).
+   * - F10
+     - TRACK had no exit but a cycle slip, so a loop that never held 32 cycles stayed there with
+       lock and cal_err both low.
+     - a silent failure
+     - Re-search after 256 cycles without lock, then cal_err.
+     - Not built (``track_timeout``).
+   * - F11
+     - The whole transistor lock run takes about 90 minutes of CPU a corner, so sign-off ran a
+       24-cycle closure run that ended inside the fast gear.
+     - lock_transistors_typical, lock_transistors, power, period_jitter, reference_spur,
+       model_agreement
+     - The specification's two runs: settling (dco.va and the XSPICE divider fitted to the
+       corner's benches, every other block on transistors) and ten held cycles on transistors
+       alone started in lock; a separate 12-cycle transistor step run.
+     - loop: settling, held and step runs at every corner (loop.lock, held_count_errors,
+       held_sign_errors, model_error_pct).
+   * - F12
+     - The shortest ring reaches 902 MHz at ss on the schematic, while extracted rings run at
+       0.45 to 0.8 of it.
+     - range_high once the DCO is drawn
+     - Shorten the head or the tap-node load before the DCO is drawn.
+     - Not built: the DCO is not drawn (``dco_layout_range``).
+   * - F13
+     - Inside one LSB an integer fine code moves too seldom, so the phase drifts out of the lock
+       window.
+     - lock_time
+     - First-order noise shaping of the integrator's fraction into the fine code.
+     - blocks: model cold starts from eight phases at N = 6 and 12, every corner (lock_time_us,
+       model_cold_failures).
+   * - F14
+     - A fine step of 1.5 times the mean at the lock code gives G = 0.30; 0.5 times gives 0.10.
+     - bandwidth_low, bandwidth_high, peaking
+     - Single-code steps within 0.9 to 1.1 of the mean; G centred at 0.19.
+     - As F4; the centring of G is pending with the filter (``filter_timing``).
+   * - F15
+     - Codes per step taken from K can miss by 19 codes at ss, a 1.9% frequency step at each tap
+       step in tracking.
+     - lock flag
+     - Codes per step measured to 5% from adjacent taps; fast gear for 40 cycles after a step.
+     - Not built (``tap_change_in_lock``).
+   * - F16
+     - A tap change landing while the wavefront is between the old and new taps gives a runt or
+       an uncompensated period.
+     - period_jitter, cycle slip
+     - Taps and fine code clocked by a gated edge of the ring itself.
+     - Not built (``tap_change_in_lock``).
+   * - F17
+     - With ref_in idle at power-up the DCO is off, so a timeout on the divided clock never
+       counts.
+     - the cal_err port
+     - rst_n alone enables the DCO; the timeout's only reset is rst_n.
+     - Not built (``no_reference_timeout``).
