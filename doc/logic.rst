@@ -176,8 +176,9 @@ combinational from ``reg_addr``. Unlisted addresses read 0.
      - 0
      - bit 0 restore: take the values written to TAP, FINE and GAIN, solve the loop gains with
        the DCO off, then start the DCO and go to the close step (divider restart, fast gear,
-       tracking). bit 1 recalibrate from the
-       trim. Reads 0.
+       tracking). bit 1 with bit 0 (0x03): the same restore, but tracking runs in the slow gear
+       (G = 0.20, Ki = Kp / 64) from its first update, with no gear change, until a new ratio, a
+       recalibration or a search. bit 1 alone: recalibrate from the trim. Reads 0.
    * - 0x1
      - TAP
      - R/W

@@ -11,6 +11,8 @@ LIBRARY = ROOT / "build" / "cosim" / "rangecount_cosim.so"
 REG_CTRL, REG_TAP, REG_FINE, REG_GAIN, REG_RHO, REG_HEAD = range(6)
 REG_TRIM_LOW, REG_TRIM_HIGH = 0x8, 0x9
 CTRL_RESTORE = 0x01
+# with CTRL_RESTORE, tracking starts in the slow gear; alone it would recalibrate
+CTRL_SLOW = 0x02
 
 # clock-to-output of the registered logic, a kit flip-flop and one gate at the typical corner
 LOGIC_DELAY = 300e-12

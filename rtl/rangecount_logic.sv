@@ -104,6 +104,7 @@ module rangecount_logic #(
     assign divided_edges = seen_binary - seen_last;
 
     logic        restore;
+    logic        restore_slow;
     logic        recalibrate;
     logic [7:0]  restore_tap;
     logic [7:0]  restore_fine;
@@ -169,6 +170,7 @@ module rangecount_logic #(
         .ratio_valid   (ratio_valid),
         .ratio_changed (ratio_changed),
         .restore       (restore),
+        .restore_slow  (restore_slow),
         .recalibrate   (recalibrate),
         .restore_tap   (restore_tap),
         .restore_fine  (restore_fine),
@@ -258,6 +260,7 @@ module rangecount_logic #(
         .reg_wr         (reg_wr),
         .reg_rdata      (reg_rdata),
         .restore        (restore),
+        .restore_slow   (restore_slow),
         .recalibrate    (recalibrate),
         .restore_tap    (restore_tap),
         .restore_fine   (restore_fine),

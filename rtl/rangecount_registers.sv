@@ -10,6 +10,7 @@ module rangecount_registers #(
     output logic [7:0]  reg_rdata,
 
     output logic        restore,
+    output logic        restore_slow,
     output logic        recalibrate,
     output logic [7:0]  restore_tap,
     output logic [7:0]  restore_fine,
@@ -53,6 +54,7 @@ module rangecount_registers #(
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             restore      <= 1'b0;
+            restore_slow <= 1'b0;
             recalibrate  <= 1'b0;
             restore_tap  <= '0;
             restore_fine <= '0;
@@ -62,9 +64,11 @@ module rangecount_registers #(
             trim_write   <= 1'b0;
             trim_value   <= '0;
         end else begin
-            restore     <= reg_wr && reg_addr == CTRL && reg_wdata[0];
-            recalibrate <= reg_wr && reg_addr == CTRL && reg_wdata[1] && !reg_wdata[0];
-            trim_write  <= 1'b0;
+            // bit 1 with bit 0 starts tracking in the slow gear, bit 1 alone recalibrates
+            restore      <= reg_wr && reg_addr == CTRL && reg_wdata[0];
+            restore_slow <= reg_wr && reg_addr == CTRL && reg_wdata[0] && reg_wdata[1];
+            recalibrate  <= reg_wr && reg_addr == CTRL && reg_wdata[1] && !reg_wdata[0];
+            trim_write   <= 1'b0;
             if (reg_wr) begin
                 case (reg_addr)
                     TAP:     restore_tap  <= reg_wdata;

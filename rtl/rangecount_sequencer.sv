@@ -10,6 +10,7 @@ module rangecount_sequencer #(
     input  wire         ratio_changed,
 
     input  wire         restore,
+    input  wire         restore_slow,
     input  wire         recalibrate,
     input  wire  [7:0]  restore_tap,
     input  wire  [7:0]  restore_fine,
@@ -89,6 +90,7 @@ module rangecount_sequencer #(
     logic signed [19:0] ramp_start;
     logic        trimmed;
     logic        restoring;
+    logic        slow_start;
     logic        seeding;
     logic [3:0]  hold_off;
     logic [4:0]  pinned;
@@ -196,8 +198,8 @@ module rangecount_sequencer #(
     // tracking controls
     assign tracking    = state == TRACK && track_cycle >= 8'(FIRST_READ);
     assign update      = tracking;
-    assign slow_gear   = track_cycle >= 8'(FIRST_READ + FAST_CYCLES);
-    assign gear_change = tracking && track_cycle == 8'(FIRST_READ + FAST_CYCLES);
+    assign slow_gear   = slow_start || track_cycle >= 8'(FIRST_READ + FAST_CYCLES);
+    assign gear_change = tracking && !slow_start && track_cycle == 8'(FIRST_READ + FAST_CYCLES);
     assign step_down   = tracking && hold_off == 4'd0 && level < 8'd8 && tap != 8'd0;
     assign step_up     = tracking && hold_off == 4'd0 && level > 8'd247 && tap != LAST_TAP;
 
@@ -215,6 +217,7 @@ module rangecount_sequencer #(
             ramp_start         <= '0;
             trimmed            <= 1'b0;
             restoring          <= 1'b0;
+            slow_start         <= 1'b0;
             seeding            <= 1'b0;
             hold_off           <= '0;
             pinned             <= '0;
@@ -255,12 +258,14 @@ module rangecount_sequencer #(
                 lock_clear   <= 1'b1;
                 preload      <= 1'b1;
                 preload_code <= MID_CODE;
+                slow_start   <= 1'b0;
                 cycle        <= '0;
                 state        <= !ratio_valid ? HOLD : trimmed ? SEED : TRIM;
             end else if (restore && ratio_valid) begin
                 cal_err            <= 1'b0;
                 cause              <= '0;
                 restoring          <= 1'b1;
+                slow_start         <= restore_slow;
                 seeding            <= 1'b0;
                 tap                <= restore_tap_clamped;
                 gain               <= restore_gain;
@@ -289,6 +294,7 @@ module rangecount_sequencer #(
                 dco_en       <= 1'b0;
                 div_restart  <= 1'b0;
                 lock_clear   <= 1'b1;
+                slow_start   <= 1'b0;
                 cycle        <= '0;
                 state        <= TRIM;
             end else begin
@@ -332,7 +338,9 @@ module rangecount_sequencer #(
                         state              <= SOLVE;
                     end
 
+                    // a search closes the loop in the fast gear, even after a slow restore
                     SEARCH, RAMP: begin
+                        slow_start  <= 1'b0;
                         div_restart <= cycle == 5'd0;
                         if (cycle == 5'd4) begin
                             previous <= phase;

@@ -188,6 +188,25 @@ module tb_rangecount;
                 dut.logic_top.sequencer.tap_steps, lock, cal_err, dut.logic_top.sequencer.cause);
     end
 
+    // gear of the loop filter at each update after a CTRL write, sampled mid-cycle
+    int updates = 0;
+    bit first_slow = 1'b0;
+    bit every_slow = 1'b1;
+    always @(negedge ref_clk) begin
+        if (dut.logic_top.update) begin
+            if (updates == 0)
+                first_slow = dut.logic_top.slow_gear;
+            every_slow = every_slow & dut.logic_top.slow_gear;
+            updates++;
+        end
+    end
+
+    task automatic watch_gear();
+        updates    = 0;
+        first_slow = 1'b0;
+        every_slow = 1'b1;
+    endtask
+
     // cases
     int    failures = 0;
     int    seed = 1;
@@ -309,12 +328,34 @@ module tb_rangecount;
                 write_register(4'h1, saved_tap);
                 write_register(4'h2, saved_fine);
                 write_register(4'h3, saved_gain);
+                watch_gear();
                 write_register(4'h0, 8'h01);
                 released = $realtime;
                 wait_lock(4000000.0, locked_at);
                 check(locked_at > 0.0, "no lock after restore");
                 check(cal_err == 1'b0, "cal_err raised after restore");
-                $display("RESULT test=restore ratio=%0d lock_ns=%0.1f", ratio, (locked_at - released) / 1000.0);
+                check(updates > 0 && !first_slow, "restore did not start tracking in the fast gear");
+                $display("RESULT test=restore ratio=%0d lock_ns=%0.1f first_slow=%0d", ratio,
+                         (locked_at - released) / 1000.0, first_slow);
+                report_codes("CODES");
+
+                // the same codes restored with the slow gear from the first update
+                #(3333.0);
+                release_reset();
+                repeat (3) @(posedge ref_clk);
+                write_register(4'h1, saved_tap);
+                write_register(4'h2, saved_fine);
+                write_register(4'h3, saved_gain);
+                watch_gear();
+                write_register(4'h0, 8'h03);
+                released = $realtime;
+                wait_lock(10000000.0, locked_at);
+                check(locked_at > 0.0, "no lock after a slow restore");
+                check(cal_err == 1'b0, "cal_err raised after a slow restore");
+                check(updates > 0 && first_slow, "slow restore did not start tracking in the slow gear");
+                check(every_slow, "slow restore left the slow gear");
+                $display("RESULT test=restore_slow ratio=%0d lock_ns=%0.1f first_slow=%0d updates=%0d every_slow=%0d",
+                         ratio, (locked_at - released) / 1000.0, first_slow, updates, every_slow);
                 report_codes("CODES");
             end
         end
