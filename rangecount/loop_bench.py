@@ -1,11 +1,14 @@
-"""Transistor runs of the loop bench, started from the codes of the model's cold start."""
+"""Transistor runs of the loop bench: the held and step runs that sign-off makes, and the whole lock run."""
 
 import math
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
-from rangecount import measure
-from rangecount.transistor_loop import REF_PERIOD, LoopRun, simulate
+from rangecount import cosim, measure
+from rangecount.tdc_bench import logic_level, signed_code
+from rangecount.transistor_loop import CYCLE_PROBES, REF_PERIOD, LoopRun, simulate
 
 # a run ends once lock has held this many reference cycles
 LOCK_HELD_CYCLES = 4
@@ -156,6 +159,424 @@ def transistor_runs(corner, state, report, workdir, plots=None):
         Path(plots).mkdir(parents=True, exist_ok=True)
         plot_lock(figures, Path(plots) / "lock_transient.png", corner.name)
     return figures
+
+
+# held and step runs, both at N = 12 and started in lock in the slow gear
+HELD_N = 12
+STEPS_PER_DCO_CYCLE = 200
+# The register writes and the gain solve run with the DCO off, where every step costs almost as
+# much as with the ring running, so the reference runs at 200 MHz until a few cycles before the
+# DCO starts. Nothing that it clocks then is timed: the DCO is off and the divider and TDC are in
+# restart.
+SETUP_PERIOD = 5e-9
+FAST_PULSES = 16
+# TAP, FINE, GAIN, TRIM_LO and TRIM_HI are written on ref_in pulses 3 to 7 and CTRL on pulse 8,
+# taken on the ref_clk edge at its fall. The restore, the six cycles of the gain division and the
+# close step put the divider's release on the ref_clk edge 11 cycles later.
+CTRL_PULSE = 8
+RELEASE_PULSE = CTRL_PULSE + 11
+# the filter uses readings from the second window after the release; that window is tracked
+# cycle 1, and the first is printed as cycle 0
+FIRST_TRACKED_WINDOW = 2
+HELD_CYCLES = 10
+HELD_STEP_CYCLE = 4
+HELD_STEP_NS = 0.3
+STEP_CYCLES = 12
+STEP_CYCLE = 2
+STEP_PCT = 1.0
+# cycles before the held run's step that jitter, spur and power are taken over
+QUIET_CYCLES = 3
+# the ring must run at 50 MHz reference for at least this long before the DCO starts
+SETTLED_REFERENCE = REF_PERIOD
+
+
+def pulse_of_cycle(cycle):
+    """ref_in pulse whose fall (a rising ref_clk edge) is the reference edge of a tracked cycle;
+    the windows after the release are pulses RELEASE_PULSE + 1 on."""
+    return RELEASE_PULSE + FIRST_TRACKED_WINDOW - 1 + cycle
+
+
+def schedule(cycles, latency=0.0, phase_step=0.0, phase_cycle=None, frequency_pct=0.0, frequency_cycle=None):
+    """ref_in pulses (rise, fall) of a held or step run, through tracked cycle 'cycles'.
+
+    refbuf inverts, so the falls are the reference edges. Every fall after the release is moved
+    by the restart latency, a phase step moves those from its cycle on, and a frequency step
+    shortens the periods from its cycle on.
+    """
+    last = pulse_of_cycle(cycles) + 2
+    falls, fall = [], 10e-9 + SETUP_PERIOD / 2
+    shifted = pulse_of_cycle(0)
+    period = REF_PERIOD
+    for pulse in range(last + 1):
+        if pulse:
+            if pulse < FAST_PULSES:
+                gap = SETUP_PERIOD
+            else:
+                if frequency_cycle is not None and pulse >= pulse_of_cycle(frequency_cycle):
+                    period = REF_PERIOD / (1 + frequency_pct / 100)
+                gap = period
+            fall += gap
+            if pulse == shifted:
+                fall += latency
+            if phase_cycle is not None and pulse == pulse_of_cycle(phase_cycle):
+                fall += phase_step
+        high = SETUP_PERIOD / 2 if pulse < FAST_PULSES else period / 2
+        falls.append((fall - high, fall))
+    return falls
+
+
+def run_spec(name, codes, trim, pulses, t_stop):
+    return LoopRun(name=name, n=HELD_N, tap=int(codes["tap"]), fine=int(codes["fine"]), gain=int(codes["gain"]),
+                   cycles=0, trim=int(round(trim)), ctrl=cosim.CTRL_RESTORE | cosim.CTRL_SLOW,
+                   steps_per_dco_cycle=STEPS_PER_DCO_CYCLE, reference=pulses, t_stop=t_stop,
+                   probes=CYCLE_PROBES)
+
+
+def fine_code(thermometer, binary):
+    """Fine code from the logic's outputs: 32 per thermometer line (ft0 first) and the binary bits."""
+    thermometer, binary = [int(bit) for bit in thermometer], [int(bit) for bit in binary]
+    if len(thermometer) != 7 or len(binary) != 5 or any(bit not in (0, 1) for bit in thermometer + binary):
+        raise ValueError(f"fine outputs must be 7 and 5 bits, got {thermometer!r} {binary!r}")
+    ones = sum(thermometer)
+    if thermometer != [1] * ones + [0] * (7 - ones):
+        raise ValueError(f"fine thermometer {thermometer!r} is not a thermometer code")
+    return 32 * ones + sum(bit << j for j, bit in enumerate(binary))
+
+
+def level_at(waves, name, time, vdd):
+    return logic_level(float(np.interp(time, waves["time"], waves[name])), vdd)
+
+
+def cycle_values(waves, vdd, t_lsb):
+    """Per window after the divider's release: reference edge, true phase error at the TDC
+    inputs, TDC read at the next falling ref_clk edge, DCO periods in the divided period ending
+    in that window, and the fine code at the read. Window 1 is the first after the release."""
+    times, half = waves["time"], vdd / 2
+    releases = measure.crossings(times, waves["restart"], half, "falling")
+    if releases.size == 0:
+        raise ValueError("the divider restart is never released")
+    release = releases[-1]
+    ref_edges = measure.crossings(times, waves["ref"], half, "rising")
+    before = ref_edges[ref_edges < release]
+    if before.size == 0:
+        raise ValueError("no reference edge before the release")
+    windows = ref_edges[ref_edges > release]
+    reads = measure.crossings(times, waves["l_ref"], half, "falling")
+    div_edges = measure.crossings(times, waves["div"], half, "rising")
+    ring_edges = measure.crossings(times, waves["ring"], half, "rising")
+    div_after = div_edges[div_edges > release]
+
+    cycles = []
+    errors = measure.edge_errors(windows, div_after, REF_PERIOD) if windows.size else []
+    for index, edge in enumerate(windows):
+        later = reads[(reads > edge) & (reads < edge + REF_PERIOD)]
+        if later.size == 0:
+            break
+        read = later[0]
+        cnt = [level_at(waves, f"l_cnt{j}", read, vdd) for j in range(7)]
+        ph = [level_at(waves, f"l_ph{j}", read, vdd) for j in range(7)]
+        lead = level_at(waves, "l_lead", read, vdd)
+        code = signed_code(cnt, ph, lead)
+        fine = fine_code([level_at(waves, f"l_ft{j}", read, vdd) for j in range(7)],
+                         [level_at(waves, f"l_fb{j}", read, vdd) for j in range(5)])
+        cycles.append({"window": index + 1, "ref": float(edge), "error": float(errors[index]), "read": read,
+                       "code": code, "lead": lead, "read_s": (abs(code) + 0.5) * t_lsb * (1 if lead else -1),
+                       "fine": fine, "periods": math.nan})
+
+    # DCO periods of each divided period after the release, placed in the window it ends in
+    if div_after.size >= 2:
+        for end, count in zip(div_after[1:], measure.periods_counted(ring_edges, div_after)):
+            for cycle in cycles:
+                if abs(end - cycle["ref"]) < REF_PERIOD / 2:
+                    cycle["periods"] = int(count)
+    return {"release": float(release), "release_edge": float(before[-1]), "cycles": cycles,
+            "div_edges": div_after, "ring_edges": ring_edges}
+
+
+def check_start(waves, vdd, pulses):
+    """The DCO must start after the reference has returned to 50 MHz, and the release must fall
+    on the ref_clk edge that the schedule expects."""
+    times, half = waves["time"], vdd / 2
+    starts = measure.crossings(times, waves["l_en"], half, "rising")
+    if starts.size != 1:
+        raise ValueError(f"the DCO enable rose {starts.size} times, once expected")
+    slow_from = pulses[FAST_PULSES - 1][1]
+    if starts[0] < slow_from + SETTLED_REFERENCE:
+        raise ValueError(f"the DCO started at {starts[0] * 1e9:.2f} ns, before the 50 MHz reference had "
+                         f"run a whole period (from {slow_from * 1e9:.2f} ns)")
+    releases = measure.crossings(times, waves["restart"], half, "falling")
+    expected = pulses[RELEASE_PULSE][1]
+    if releases.size == 0 or not expected < releases[-1] < expected + REF_PERIOD / 2:
+        raise ValueError(f"the divider was not released on the ref_clk edge at {expected * 1e9:.2f} ns")
+    return float(starts[0])
+
+
+def run_figures(result, prefix):
+    figures = {f"{prefix}_cpu_s": result["cpu_s"], f"{prefix}_timepoints": float(result["timepoints"])}
+    if result["timepoints"]:
+        figures[f"{prefix}_step_ms"] = 1e3 * result["cpu_s"] / result["timepoints"]
+    return figures
+
+
+def measure_latency(corner, codes, trim, workdir, name="latency"):
+    """Restart latency of the divider in the loop deck: a short run of the same deck to the first
+    divided edge after the release, from the release's ref_clk edge at the TDC input, less N DCO
+    periods counted on the ring."""
+    pulses = schedule(0)
+    t_stop = pulses[pulse_of_cycle(0)][1] + 6e-9
+    spec = run_spec(name, codes, trim, pulses, t_stop)
+    result = simulate(corner.with_workdir(workdir), spec, timeout=4000)
+    waves = result["waves"]
+    check_start(waves, corner.vdd, pulses)
+    values = cycle_values(waves, corner.vdd, REF_PERIOD / trim)
+    latency = measure.restart_latency(values["release_edge"], values["ring_edges"], values["div_edges"], HELD_N)
+    figures = run_figures(result, name)
+    figures[f"{name}_ps"] = latency * 1e12
+    return latency, figures
+
+
+def cycle_table(cycles, first_tracked=FIRST_TRACKED_WINDOW):
+    lines = ["| Cycle | Reference edge (ns) | Phase error (ps) | TDC read (stages, lead) | TDC read (ps) "
+             "| DCO periods | Fine code |",
+             "|---|---|---|---|---|---|---|"]
+    for cycle in cycles:
+        periods = "" if math.isnan(cycle["periods"]) else f"{cycle['periods']:d}"
+        lines.append(f"| {cycle['window'] - first_tracked + 1} | {cycle['ref'] * 1e9:.3f} | {cycle['error'] * 1e12:+.1f} "
+                     f"| {cycle['code']:+d}, {cycle['lead']} | {cycle['read_s'] * 1e12:+.0f} | {periods} "
+                     f"| {cycle['fine']} |")
+    return lines
+
+
+def tracked(values, cycles):
+    """Cycles 0 to 'cycles' of the tracking numbering; a cycle missing from the run fails."""
+    rows = [cycle for cycle in values["cycles"] if 0 <= cycle["window"] - FIRST_TRACKED_WINDOW + 1 <= cycles]
+    if len(rows) != cycles + 1:
+        raise ValueError(f"the run shows {len(rows)} of the {cycles + 1} tracked cycles 0 to {cycles}")
+    return rows
+
+
+def held_figures(corner, state, codes, workdir, latency=None, note=print):
+    """The held run: ten tracked cycles on transistors alone from restored codes in the slow gear,
+    with a phase step of HELD_STEP_NS at cycle HELD_STEP_CYCLE."""
+    workdir = Path(workdir)
+    trim = float(state["tdc"]["tdc_trim_count"])
+    figures = {}
+    if latency is None:
+        latency, measured = measure_latency(corner, codes, trim, workdir, "held_latency")
+        figures.update(measured)
+    figures["held_shift_ps"] = latency * 1e12
+    pulses = schedule(HELD_CYCLES, latency, HELD_STEP_NS * 1e-9, HELD_STEP_CYCLE)
+    t_stop = pulses[pulse_of_cycle(HELD_CYCLES)][1] + REF_PERIOD / 2 + 3e-9
+    spec = run_spec("held", codes, trim, pulses, t_stop)
+    note(f"held run: N = {HELD_N}, tap {spec.tap}, fine {spec.fine}, gain {spec.gain}, trim {spec.trim}, "
+         f"slow gear, reference shifted {latency * 1e12:.1f} ps after the release, "
+         f"{HELD_STEP_NS} ns phase step at cycle {HELD_STEP_CYCLE}, {STEPS_PER_DCO_CYCLE} steps a DCO cycle")
+    result = simulate(corner.with_workdir(workdir), spec, timeout=7200)
+    figures.update(run_figures(result, "held"))
+    waves = result["waves"]
+    vdd = corner.vdd
+    check_start(waves, vdd, pulses)
+    values = cycle_values(waves, vdd, REF_PERIOD / trim)
+    rows = tracked(values, HELD_CYCLES)
+    table = cycle_table(rows)
+    for line in table:
+        note(line)
+    _write_table(result["folder"], table)
+
+    errors = [row["error"] for row in rows]
+    codes_seen = [row["fine"] for row in rows]
+    periods = [row["periods"] for row in rows[1:]]
+    figures["held_count_errors"] = float(sum(1 for count in periods if count != HELD_N))
+    figures["held_sign_errors"] = float(measure.sign_errors(errors, codes_seen, HELD_STEP_CYCLE))
+    figures["held_first_error_ps"] = errors[0] * 1e12
+
+    # the cycles before the step, from the reference edge of cycle 1
+    t_start = rows[1]["ref"]
+    t_end = t_start + QUIET_CYCLES * REF_PERIOD
+    figures.update(quiet_figures(waves, vdd, t_start, t_end))
+    figures["held_steps_per_dco_cycle"] = steps_per_cycle(waves["time"], values["ring_edges"], t_start, rows[-1]["ref"])
+    return figures
+
+
+def quiet_figures(waves, vdd, t_start, t_end):
+    """Period jitter, reference spur and supply power between two times."""
+    times = waves["time"]
+    if times[-1] < t_end:
+        raise ValueError("the run ends inside the cycles before the step")
+    stop = int(np.searchsorted(times, t_end)) + 1
+    inside = (times >= t_start) & (times <= t_end)
+    clock = waves["clk_out"]
+    energy = np.trapezoid(-waves["i_vdd"][inside] * vdd, times[inside])
+    return {
+        "period_jitter_pp_ps": measure.period_jitter_pp(times[:stop], clock[:stop], vdd / 2, t_start) * 1e12,
+        "ref_spur_dbc": measure.ref_spur_dbc(times[:stop], clock[:stop], HELD_N / REF_PERIOD, 1 / REF_PERIOD, t_start),
+        "power_mw": energy / (times[inside][-1] - times[inside][0]) * 1e3,
+    }
+
+
+def steps_per_cycle(times, ring_edges, t_start, t_end):
+    ring = ring_edges[(ring_edges >= t_start) & (ring_edges <= t_end)]
+    if ring.size < 2:
+        raise ValueError("no whole DCO cycle to count time steps in")
+    points = np.sum((times > ring[0]) & (times <= ring[-1]))
+    return float(points / (ring.size - 1))
+
+
+def _write_table(folder, table):
+    Path(folder, "cycles.md").write_text("\n".join(table) + "\n")
+
+
+# the model's step run: reference edges from 20 ns, reset released at 100 ns, writes from the
+# fourth edge after it; its ref_clk is not inverted, so the rising edges are the reference edges
+MODEL_FIRST = 20e-9
+MODEL_CTRL_EDGE = 13
+MODEL_RELEASE_EDGE = MODEL_CTRL_EDGE + 11
+
+
+def model_edge_of_cycle(cycle):
+    return MODEL_RELEASE_EDGE + FIRST_TRACKED_WINDOW - 1 + cycle
+
+
+def model_schedule(cycles, latency=0.0, frequency_pct=0.0, frequency_cycle=None):
+    edges, edge, period = [], MODEL_FIRST, REF_PERIOD
+    for index in range(model_edge_of_cycle(cycles) + 3):
+        if index:
+            if frequency_cycle is not None and index >= model_edge_of_cycle(frequency_cycle):
+                period = REF_PERIOD / (1 + frequency_pct / 100)
+            edge += period
+            if index == model_edge_of_cycle(0):
+                edge += latency
+        edges.append(edge)
+    return edges
+
+
+def model_cycles(params, codes, cycles, workdir, name, latency=0.0, frequency_pct=0.0, frequency_cycle=None):
+    """The behavioural loop from the same restore in the slow gear: the reference edge of each window
+    after the release and the divided edges after it."""
+    from model import deck as model_deck
+    from model import records
+    from model import run as model_run
+
+    edges = model_schedule(cycles, latency, frequency_pct, frequency_cycle)
+    trim = int(round(REF_PERIOD / params["t_lsb"]))
+    values = [(cosim.REG_TAP, int(codes["tap"])), (cosim.REG_FINE, int(codes["fine"])),
+              (cosim.REG_GAIN, int(codes["gain"])), (cosim.REG_TRIM_LOW, trim & 0xFF),
+              (cosim.REG_TRIM_HIGH, trim >> 8), (cosim.REG_CTRL, cosim.CTRL_RESTORE | cosim.CTRL_SLOW)]
+    first = MODEL_CTRL_EDGE - len(values) + 1
+    writes = [(edges[first + k], address, data) for k, (address, data) in enumerate(values)]
+    stop = edges[model_edge_of_cycle(cycles)] + 5e-9
+    stimulus = model_deck.Stimulus(n=HELD_N, rising=edges, period=REF_PERIOD, release=model_run.RELEASE,
+                                   stop=stop, writes=writes)
+    folder = Path(workdir) / name
+    text = model_deck.loop_deck(params, stimulus, folder)
+    model_run.checked_run(workdir, name, text, stop)
+    _, flags, _, ref_edges = model_run.read_loop(folder, stimulus)
+    table = records.read_table(folder / "edges.txt", model_deck.LOOP_PROBES["edges"])
+    releases = records.falling(flags, "restart")
+    if not releases:
+        raise ValueError(f"{name}: the divider restart is never released")
+    release = releases[-1]
+    expected = edges[MODEL_RELEASE_EDGE]
+    if not expected <= release < expected + REF_PERIOD / 2:
+        raise ValueError(f"{name}: the release came at {release * 1e9:.2f} ns, not on the edge at {expected * 1e9:.2f} ns")
+    ref_edges = np.array(ref_edges)
+    div_edges = np.array([edge for edge in records.rising(table, "div") if edge > release])
+    return ref_edges[ref_edges <= release][-1], ref_edges[ref_edges > release], div_edges
+
+
+def model_step(params, codes, workdir):
+    """Phase error of the model in tracked cycles 0 to STEP_CYCLES around the +1% step, and the
+    restart latency that shifted its reference."""
+    # windows 1 and 2: the first divided edge and the divided period after it
+    release_edge, _, div_edges = model_cycles(params, codes, 1, workdir, "model_latency")
+    if div_edges.size < 2:
+        raise ValueError("the model shows fewer than two divided edges after the release")
+    latency = float(div_edges[0] - release_edge - (div_edges[1] - div_edges[0]))
+    _, windows, div_edges = model_cycles(params, codes, STEP_CYCLES, workdir, "model_step", latency,
+                                         STEP_PCT, STEP_CYCLE)
+    if windows.size < STEP_CYCLES + 1:
+        raise ValueError(f"the model's step run shows {windows.size} windows, {STEP_CYCLES + 1} needed")
+    return measure.edge_errors(windows[:STEP_CYCLES + 1], div_edges, REF_PERIOD), latency
+
+
+def step_figures(corner, state, codes, workdir, latency=None, note=print):
+    """The step run: twelve tracked cycles on transistors alone from restored codes in the slow gear,
+    with a +1% reference step at cycle STEP_CYCLE, against the model's same run."""
+    workdir = Path(workdir)
+    trim = float(state["tdc"]["tdc_trim_count"])
+    figures = {}
+    model_errors, model_latency = model_step(state["params"], codes, workdir / "model")
+    figures["step_model_shift_ps"] = model_latency * 1e12
+    if latency is None:
+        latency, measured = measure_latency(corner, codes, trim, workdir, "step_latency")
+        figures.update(measured)
+    figures["step_shift_ps"] = latency * 1e12
+    pulses = schedule(STEP_CYCLES, latency, frequency_pct=STEP_PCT, frequency_cycle=STEP_CYCLE)
+    t_stop = pulses[pulse_of_cycle(STEP_CYCLES)][1] + REF_PERIOD / 2 + 3e-9
+    spec = run_spec("step", codes, trim, pulses, t_stop)
+    note(f"step run: N = {HELD_N}, tap {spec.tap}, fine {spec.fine}, gain {spec.gain}, trim {spec.trim}, "
+         f"slow gear, reference shifted {latency * 1e12:.1f} ps after the release, {STEP_PCT:+g}% "
+         f"reference step at cycle {STEP_CYCLE}, {STEPS_PER_DCO_CYCLE} steps a DCO cycle")
+    result = simulate(corner.with_workdir(workdir), spec, timeout=7200)
+    figures.update(run_figures(result, "step"))
+    waves = result["waves"]
+    check_start(waves, corner.vdd, pulses)
+    values = cycle_values(waves, corner.vdd, REF_PERIOD / trim)
+    rows = tracked(values, STEP_CYCLES)
+    errors = [row["error"] for row in rows]
+    table = ["| Cycle | Transistors (ps) | Model (ps) | Difference (ps) | DCO periods | Fine code |",
+             "|---|---|---|---|---|---|"]
+    for k, (row, model) in enumerate(zip(rows, model_errors)):
+        periods = "" if math.isnan(row["periods"]) else f"{row['periods']:d}"
+        table.append(f"| {k} | {row['error'] * 1e12:+.1f} | {model * 1e12:+.1f} | {(row['error'] - model) * 1e12:+.1f} "
+                     f"| {periods} | {row['fine']} |")
+    for line in table:
+        note(line)
+    _write_table(result["folder"], table)
+    figures["step_count_errors"] = float(sum(1 for row in rows[1:] if row["periods"] != HELD_N))
+    figures["step_peak_ps"] = float(np.max(np.abs(errors[STEP_CYCLE:]))) * 1e12
+    figures["step_model_peak_ps"] = float(np.max(np.abs(model_errors[STEP_CYCLE:]))) * 1e12
+    figures["model_error_pct"] = measure.worst_difference_pct(errors, model_errors, STEP_CYCLE)
+    return figures
+
+
+def signoff_runs(corner, state, codes, report, workdir, settled=None):
+    """The held and step runs side by side after one latency run, their figures, and loop.lock
+    when the settling run's result is given."""
+    workdir = Path(workdir)
+    trim = float(state["tdc"]["tdc_trim_count"])
+    measured = report.attempt("latency run", measure_latency, corner, codes, trim, workdir, "held_latency")
+    if measured is None:
+        return
+    latency, figures = measured
+    for name, value in figures.items():
+        report.add(name, value)
+    # each run's lines are printed once both have ended, so the two tables do not interleave
+    notes = {"held": [], "step": []}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        held = pool.submit(report.attempt, "held run", held_figures, corner, state, codes, workdir, latency,
+                           notes["held"].append)
+        step = pool.submit(report.attempt, "step run", step_figures, corner, state, codes, workdir, latency,
+                           notes["step"].append)
+        held, step = held.result(), step.result()
+    for lines, result in ((notes["held"], held), (notes["step"], step)):
+        for line in lines:
+            report.note(line)
+        for name, value in (result or {}).items():
+            report.add(name, value)
+    if held and settled is not None:
+        report.add("lock", transistor_lock(settled, held["held_count_errors"], held["held_sign_errors"]))
+
+
+def transistor_lock(settled, count_errors, sign_errors):
+    """loop.lock: the settling run held lock to its end, and the held run counted N DCO periods in
+    every divided period and kept the code on the correcting side after its step."""
+    if not isinstance(settled, (bool, np.bool_)) and settled not in (0, 1):
+        raise ValueError(f"settling result must be true or false, got {settled!r}")
+    for name, value in (("count errors", count_errors), ("sign errors", sign_errors)):
+        if value is None or not np.isfinite(value) or value < 0 or int(value) != value:
+            raise ValueError(f"held run {name} must be a whole number of zero or more, got {value!r}")
+    return 1.0 if (settled and count_errors == 0 and sign_errors == 0) else 0.0
 
 
 def main(argv=None):

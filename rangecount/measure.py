@@ -143,3 +143,130 @@ def sign_and_count(x, lsb):
     """Sign times whole LSB counted: the zero code spans -1 to +1 LSB."""
     x = np.asarray(x)
     return lsb * np.sign(x) * np.floor(np.abs(x) / lsb)
+
+
+def _edges(edges, name):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise ValueError(f"{name} must be a one-dimensional list of finite times")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError(f"{name} must rise strictly")
+    return edges
+
+
+def edge_errors(ref_edges, div_edges, period):
+    """Divided edge minus reference edge for every reference edge, in seconds.
+
+    The nearest divided edge is taken, and NaN is given where none lies within half a
+    period, so a missing divided edge shows in the cycle where it is missing.
+    """
+    ref_edges = _edges(ref_edges, "reference edges")
+    div_edges = _edges(div_edges, "divided edges")
+    if not period > 0:
+        raise ValueError(f"period must be positive, got {period!r}")
+    if ref_edges.size == 0:
+        raise ValueError("no reference edge")
+    errors = np.full(ref_edges.size, np.nan)
+    for k, edge in enumerate(ref_edges):
+        position = np.searchsorted(div_edges, edge)
+        candidates = div_edges[max(position - 1, 0):position + 1]
+        if candidates.size:
+            nearest = candidates[np.argmin(np.abs(candidates - edge))]
+            if abs(nearest - edge) < period / 2:
+                errors[k] = nearest - edge
+    return errors
+
+
+def periods_counted(clock_edges, div_edges):
+    """Clock edges in each divided period, from one divided edge (excluded) to the next (included).
+
+    The clock record must start before the first divided edge and run past the last one.
+    """
+    clock_edges = _edges(clock_edges, "clock edges")
+    div_edges = _edges(div_edges, "divided edges")
+    if div_edges.size < 2:
+        raise ValueError("at least two divided edges are needed for one divided period")
+    if clock_edges.size == 0 or clock_edges[0] >= div_edges[0] or clock_edges[-1] <= div_edges[-1]:
+        raise ValueError("the clock record does not span the divided edges")
+    counts = np.searchsorted(clock_edges, div_edges[1:], "right") - np.searchsorted(clock_edges, div_edges[:-1], "right")
+    return counts.astype(int)
+
+
+def count_errors(counts, n):
+    """Divided periods that do not hold exactly n clock periods."""
+    counts = np.asarray(counts)
+    if counts.ndim != 1 or counts.size == 0:
+        raise ValueError("no divided period to judge")
+    if int(n) != n or n < 2:
+        raise ValueError(f"ratio {n!r} is not a whole number of two or more")
+    return int(np.sum(counts != n))
+
+
+def restart_latency(release_edge, clock_edges, div_edges, n):
+    """First divided edge after a restart released at release_edge, less n clock periods.
+
+    The clock period is the mean over the clock edges between the release and that divided
+    edge, of which there must be at least n.
+    """
+    clock_edges = _edges(clock_edges, "clock edges")
+    div_edges = _edges(div_edges, "divided edges")
+    if int(n) != n or n < 2:
+        raise ValueError(f"ratio {n!r} is not a whole number of two or more")
+    later = div_edges[div_edges > release_edge]
+    if later.size == 0:
+        raise ValueError("no divided edge after the release")
+    first = later[0]
+    inside = clock_edges[(clock_edges > release_edge) & (clock_edges <= first)]
+    if inside.size < n:
+        raise ValueError(f"{inside.size} clock edges between the release and the first divided edge, "
+                         f"at least {n} needed")
+    period = float(np.mean(np.diff(inside)))
+    return float(first - release_edge - n * period)
+
+
+def sign_errors(errors, codes, step_index, latency=1, slower_with_code=True):
+    """Cycles after a step whose code is not on the side that corrects the error.
+
+    codes[k] is the code in cycle k, formed from the reading of cycle k - latency, so the
+    error it must correct is errors[k - latency]. It is compared with the last code that the
+    step cannot reach, codes[step_index + latency - 1], not with the cycle before, because a PI
+    code can turn back while the error keeps its sign. A positive error is a late divided edge,
+    which a faster DCO corrects. A code that has not moved, or a missing value, is an error.
+    """
+    errors = np.asarray(errors, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if errors.ndim != 1 or errors.shape != codes.shape:
+        raise ValueError("one error and one code are needed for every cycle")
+    if int(latency) != latency or latency < 1:
+        raise ValueError(f"latency must be a whole number of cycles, got {latency!r}")
+    first = step_index + latency
+    if step_index < 0 or first >= errors.size:
+        raise ValueError(f"no cycle after the step at {step_index} with {errors.size} cycles")
+    before = codes[first - 1]
+    faster = -1.0 if slower_with_code else 1.0
+    count = 0
+    for k in range(first, errors.size):
+        error, change = errors[k - latency], codes[k] - before
+        if not (np.isfinite(error) and np.isfinite(change)):
+            count += 1
+        elif error != 0 and np.sign(change) != np.sign(error) * faster:
+            count += 1
+    return count
+
+
+def worst_difference_pct(measured, reference, start):
+    """Greatest difference of two per-cycle responses from cycle start on, in percent of the
+    reference's peak over the same cycles."""
+    measured = np.asarray(measured, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    if measured.ndim != 1 or measured.shape != reference.shape:
+        raise ValueError("both responses need one value for every cycle")
+    if not 0 <= start < measured.size:
+        raise ValueError(f"start {start!r} is outside the {measured.size} cycles")
+    measured, reference = measured[start:], reference[start:]
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(reference))):
+        raise ValueError("a response holds a missing cycle")
+    peak = float(np.max(np.abs(reference)))
+    if peak == 0:
+        raise ValueError("the reference response is zero")
+    return float(100 * np.max(np.abs(measured - reference)) / peak)

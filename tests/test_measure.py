@@ -139,3 +139,148 @@ def test_quantisers():
     assert measure.sign_and_count(x, 1.0) == pytest.approx([-1.0, 0.0, 0.0, 1.0])
     assert measure.mid_riser(np.array([70.0]), 30.0) == pytest.approx([75.0])
     assert measure.sign_and_count(np.array([-70.0]), 30.0) == pytest.approx([-60.0])
+
+
+def test_edge_errors_known_signs_and_a_missing_divided_edge():
+    ref = np.arange(5) * 20e-9
+    div = ref + np.array([120e-12, -250e-12, 0.0, 40e-12, 3e-9])
+    errors = measure.edge_errors(ref, np.delete(div, 2), 20e-9)
+    assert errors[0] == pytest.approx(120e-12)
+    assert errors[1] == pytest.approx(-250e-12)
+    assert np.isnan(errors[2])
+    assert errors[3] == pytest.approx(40e-12)
+    assert errors[4] == pytest.approx(3e-9)
+    # a divided edge more than half a period away belongs to no reference edge
+    assert np.isnan(measure.edge_errors([0.0], [11e-9], 20e-9)[0])
+    assert np.all(np.isnan(measure.edge_errors(ref, [], 20e-9)))
+
+
+def test_edge_errors_reject_garbled_edges():
+    with pytest.raises(ValueError):
+        measure.edge_errors([0.0, 20e-9, 10e-9], [0.0], 20e-9)
+    with pytest.raises(ValueError):
+        measure.edge_errors([0.0, np.nan], [0.0], 20e-9)
+    with pytest.raises(ValueError):
+        measure.edge_errors([], [0.0], 20e-9)
+    with pytest.raises(ValueError):
+        measure.edge_errors([0.0], [0.0], 0.0)
+
+
+def divided(clock, n, offset=0.15e-9, first=5):
+    """Divided edges a fixed delay after every n-th clock edge from the given one."""
+    return clock[first::n] + offset
+
+
+def test_periods_counted_holds_n_and_finds_a_missing_edge():
+    clock = np.arange(200) * 1.6e-9
+    div = divided(clock, 12)
+    counts = measure.periods_counted(clock, div)
+    assert list(counts) == [12] * (len(div) - 1)
+    assert measure.count_errors(counts, 12) == 0
+    short = measure.periods_counted(clock, np.delete(div, 4))
+    assert list(short).count(24) == 1
+    assert measure.count_errors(short, 12) == 1
+    # a divider that swallows one clock edge in one period
+    uneven = div.copy()
+    uneven[6:] += 1.6e-9
+    counts = measure.periods_counted(clock, uneven)
+    assert list(counts).count(13) == 1 and measure.count_errors(counts, 12) == 1
+
+
+def test_periods_counted_rejects_short_or_garbled_records():
+    clock = np.arange(100) * 1.6e-9
+    with pytest.raises(ValueError):
+        measure.periods_counted(clock, [10e-9])
+    with pytest.raises(ValueError):
+        measure.periods_counted(clock[20:], divided(clock, 12))
+    with pytest.raises(ValueError):
+        measure.periods_counted(clock[:60], divided(clock, 12))
+    with pytest.raises(ValueError):
+        measure.periods_counted(clock[::-1], divided(clock, 12))
+    with pytest.raises(ValueError):
+        measure.count_errors([], 12)
+    with pytest.raises(ValueError):
+        measure.count_errors([12], 12.5)
+
+
+def test_restart_latency_known_answer():
+    release = 10e-9
+    # the ring's first edge 0.4 ns after the release, the divided edge 0.35 ns after its 12th:
+    # 0.4 + 11 x 1.65 + 0.35 - 12 x 1.65
+    clock = release + 0.4e-9 + np.arange(40) * 1.65e-9
+    div = [clock[11] + 0.35e-9, clock[23] + 0.35e-9]
+    assert measure.restart_latency(release, clock, div, 12) == pytest.approx(-0.9e-9, abs=1e-15)
+    # the ring period enters once, not N times
+    slow = release + 0.4e-9 + np.arange(40) * 1.70e-9
+    assert measure.restart_latency(release, slow, [slow[11] + 0.35e-9], 12) == pytest.approx(-0.95e-9, abs=1e-15)
+    late = release + 1.5e-9 + np.arange(40) * 1.65e-9
+    assert measure.restart_latency(release, late, [late[11] + 0.35e-9], 12) == pytest.approx(0.2e-9, abs=1e-15)
+
+
+def test_restart_latency_needs_its_edges():
+    clock = 10e-9 + np.arange(40) * 1.65e-9
+    with pytest.raises(ValueError):
+        measure.restart_latency(10e-9, clock, [5e-9], 12)
+    with pytest.raises(ValueError):
+        measure.restart_latency(10e-9, clock, [clock[5] + 0.1e-9], 12)
+    with pytest.raises(ValueError):
+        measure.restart_latency(10e-9, clock[::-1], [clock[20]], 12)
+
+
+def test_sign_errors_on_a_late_reference():
+    # a late reference makes the divided edge early (negative error): a correcting code rises
+    errors = [5e-12, -3e-12, 2e-12, 0.0, -300e-12, -260e-12, -200e-12, -150e-12, -110e-12, -80e-12]
+    codes = [187, 188, 187, 187, 188, 192, 191, 190, 190, 189]
+    assert measure.sign_errors(errors, codes, 4) == 0
+    # the code falls back from its peak while the error keeps its sign: still correct
+    assert measure.sign_errors(errors, [187, 188, 187, 187, 188, 195, 192, 189, 189, 189], 4) == 0
+    # a code on the wrong side, and one that has not moved, are errors
+    assert measure.sign_errors(errors, [187, 188, 187, 187, 188, 184, 185, 188, 190, 189], 4) == 3
+    # the same code with a swapped sign of the error fails every cycle
+    assert measure.sign_errors([-e for e in errors], codes, 4) == 5
+    # a DCO that speeds up with the code wants the opposite side
+    assert measure.sign_errors(errors, codes, 4, slower_with_code=False) == 5
+
+
+def test_sign_errors_on_an_early_reference_and_latency_two():
+    errors = [0.0, 0.0, 250e-12, 240e-12, 200e-12, 150e-12, 100e-12]
+    codes = [190, 190, 190, 190, 185, 186, 187]
+    assert measure.sign_errors(errors, codes, 2, latency=2) == 0
+    assert measure.sign_errors(errors, codes, 2, latency=1) == 1
+
+
+def test_sign_errors_fail_on_missing_or_garbled_cycles():
+    errors = [0.0, 0.0, -300e-12, -250e-12, -200e-12]
+    assert measure.sign_errors(errors, [187, 187, 187, 190, np.nan], 2) == 1
+    assert measure.sign_errors([0.0, 0.0, np.nan, -250e-12, -200e-12], [187, 187, 187, 190, 191], 2) == 1
+    with pytest.raises(ValueError):
+        measure.sign_errors(errors, [187, 187, 187], 2)
+    with pytest.raises(ValueError):
+        measure.sign_errors(errors, [187] * 5, 4)
+    with pytest.raises(ValueError):
+        measure.sign_errors(errors, [187] * 5, 1, latency=0)
+
+
+def test_worst_difference_pct_picks_the_worst_cycle_in_either_order():
+    model = [0.0, 0.0, 200e-12, 400e-12, 500e-12, 450e-12]
+    early = [0.0, 0.0, 300e-12, 400e-12, 500e-12, 450e-12]
+    late = [0.0, 0.0, 200e-12, 400e-12, 500e-12, 350e-12]
+    assert measure.worst_difference_pct(early, model, 2) == pytest.approx(20.0)
+    assert measure.worst_difference_pct(late, model, 2) == pytest.approx(20.0)
+    both = [0.0, 0.0, 250e-12, 400e-12, 500e-12, 300e-12]
+    assert measure.worst_difference_pct(both, model, 2) == pytest.approx(30.0)
+    # cycles before the start are not compared, and the peak is the model's
+    assert measure.worst_difference_pct([900e-12] + early[1:], model, 2) == pytest.approx(20.0)
+    assert measure.worst_difference_pct(model, [-v for v in model], 2) == pytest.approx(200.0)
+
+
+def test_worst_difference_pct_rejects_missing_cycles():
+    model = [0.0, 200e-12, 400e-12]
+    with pytest.raises(ValueError):
+        measure.worst_difference_pct([0.0, np.nan, 400e-12], model, 1)
+    with pytest.raises(ValueError):
+        measure.worst_difference_pct([0.0, 200e-12], model, 1)
+    with pytest.raises(ValueError):
+        measure.worst_difference_pct(model, [0.0, 0.0, 0.0], 1)
+    with pytest.raises(ValueError):
+        measure.worst_difference_pct(model, model, 3)
