@@ -4,6 +4,7 @@ RTL := $(sort $(wildcard rtl/*.sv))
 COSIM := build/cosim/rangecount_cosim.so
 OSDI := build/model/dco.osdi
 ANALOG := spice/levels/rangecount_analog.spice
+SETTLING := spice/levels/rangecount_settling.spice
 # coarse taps, read from the DCO level's thermometer ports
 TAPS = $(shell $(PYTHON) -m rangecount.netlist --taps)
 
@@ -36,9 +37,10 @@ $(OSDI): model/dco.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-# the analog top level is generated from the tap count
-netlist: $(ANALOG)
-$(ANALOG): rangecount/netlist.py spice/levels/dco.spice
+# the analog top levels are generated from the tap count; the settling run's level also copies
+# sections of dco_head and div_counter and takes gate loads from the ring and divider
+netlist: $(ANALOG) $(SETTLING)
+$(ANALOG) $(SETTLING) &: rangecount/netlist.py spice/levels/dco.spice spice/levels/divider.spice $(wildcard spice/*.spice)
 	$(PYTHON) -m rangecount.netlist
 
 lint:

@@ -138,6 +138,26 @@ ndco {analog[0]} tap_count {' '.join(analog[1 + len(THERMO):])} ck_a dco_law
 """
 
 
+def dco_law(params, dco_phase=0.0):
+    """Parameters of dco.va's period law, as dco_part writes them."""
+    weights = fine_weights(params)
+    law = " ".join(f"{name}={params.get(name, 0.0):.6e}" for name in ("t_cell", "t_0", "tap2", "tap3", "tapfine"))
+    law += " " + " ".join(f"{name}={value:.6e}" for name, value in weights.items())
+    return law + f" phase0={dco_phase % 1.0:.6f}"
+
+
+def dco_analog_part(params, enable, thermometer, fine, clock, dco_phase=0.0):
+    """dco.va on analog nets: enable, thermometer and fine lines driven by cells, not bridges."""
+    if len(thermometer) != len(THERMO) or len(fine) != len(FINE):
+        raise ValueError(f"dco.va takes {len(THERMO)} thermometer and {len(FINE)} fine lines")
+    total = " + ".join(f"v({line})" for line in thermometer)
+    return f"""\
+.model dco_law dco {dco_law(params, dco_phase)} vdd={params['vdd']}
+btap tap_count 0 v = ({total}) / {params['vdd']}
+ndco {enable} tap_count {' '.join(fine)} {clock} dco_law
+"""
+
+
 def retime_part(params):
     lines = [f".model retime_ff d_dff(clk_delay={params['retime_delay'] - TICK:.4e} set_delay={TICK} "
              f"reset_delay={TICK} rise_delay={TICK} fall_delay={TICK} ic=0)",

@@ -91,17 +91,168 @@ def analog_top(taps=TAPS):
     return "\n".join(out)
 
 
+# gate capacitance of the kit's 1.8 V devices: oxide per square micron and both overlaps per
+# micron of width, used for the gate loads of blocks that a run leaves out
+GATE_OXIDE_FF = 8.3
+GATE_OVERLAP_FF = 0.5
+
+# the leaf sections that the settling run keeps on transistors around its behavioural ring and
+# divider, with the nets that each section may use besides its ports
+CLOCK_TAPS = ("dco_head", "* clock taps from the second fixed cell", ["m1", "ck_div", "ck_out"], ["tapped"])
+DIVIDER_OUTPUT = ("div_counter", "* output buffer", ["q3", "div"], ["q3b"])
+
+
+def leaf_section(leaf, heading, ports, internal, text=None):
+    """Device lines under a heading comment of a leaf, up to the next blank line.
+
+    A section that is missing, empty or that reaches a net outside its ports and internal nets
+    fails, so that a change in the leaf cannot pass into the copy unseen.
+    """
+    from rangecount.spice import SPICE
+    text = (SPICE / f"{leaf}.spice").read_text() if text is None else text
+    lines = text.splitlines()
+    if heading not in lines:
+        raise ValueError(f"{leaf}: no section '{heading}'")
+    section = []
+    for line in lines[lines.index(heading) + 1:]:
+        if not line.strip():
+            break
+        section.append(line)
+    if not section:
+        raise ValueError(f"{leaf}: section '{heading}' is empty")
+    allowed = set(ports) | set(internal) | {"vdd", "vss"}
+    for line in section:
+        nets = line.split("$")[0].split()[1:5]
+        if len(nets) != 4 or not set(nets) <= allowed:
+            raise ValueError(f"{leaf}: '{line.split('$')[0].strip()}' reaches a net outside {sorted(allowed)}")
+    return section
+
+
+def gate_loads(top, texts):
+    """Gate capacitance in farads on each port of a subcircuit, through every level below it."""
+    definitions = _definitions(texts)
+    found = {}
+
+    def loads(name):
+        if name in found:
+            return found[name]
+        if name not in definitions:
+            raise KeyError(f"no subcircuit {name}")
+        ports, instances = definitions[name]
+        total = {}
+        for words in instances:
+            model = [word for word in words[1:] if "=" not in word][-1].lower()
+            values = dict(word.lower().split("=", 1) for word in words if "=" in word)
+            if model.startswith("sky130_fd_pr__") and "fet" in model:
+                width, length = float(values["w"]), float(values["l"])
+                capacitance = (width * length * GATE_OXIDE_FF + width * GATE_OVERLAP_FF) * 1e-15
+                total[words[2]] = total.get(words[2], 0.0) + capacitance
+            elif model in definitions:
+                nets = [word for word in words[1:] if "=" not in word][:-1]
+                for port, net in zip(definitions[model][0], nets):
+                    total[net] = total.get(net, 0.0) + loads(model).get(port, 0.0)
+        found[name] = {port: total.get(port, 0.0) for port in ports}
+        return found[name]
+
+    return loads(top.lower())
+
+
+# ngspice puts a .param of the same name (the corner header's vdd) in place of a subcircuit
+# port beyond the hundredth, so a level must stay within 100 ports
+MAX_PORTS = 100
+
+
+def settling_ports(taps=TAPS):
+    """Ports of rangecount_settling: rangecount_analog's without the tap lines, then the nets of the
+    behavioural ring and divider."""
+    fine = [f"ft{i}" for i in range(FINE_THERMOMETER)] + [f"fb{i}" for i in range(FINE_BINARY)]
+    analog = [port for port in ports(taps)[:-2] if not re.fullmatch(r"l_th\d+", port)]
+    return (analog + ["ring", "q3", "en"] + [f"{name}_q" for name in fine]
+            + ["restart", "p0", "p1", "p2", "s", "vdd", "vss"])
+
+
+def tap_line_ports(taps=TAPS):
+    return [f"l_th{i}" for i in range(taps - 1)] + [f"th{i}" for i in range(taps - 1)] + ["vdd", "vss"]
+
+
+def settling_top(taps=TAPS, texts=None):
+    """The analog top of the settling run: rangecount_analog with the ring and divider core left out.
+
+    A behavioural ring drives the copy of the head's clock taps in place of ring node m1, and a
+    behavioural divider drives the copy of the divider's output buffer in place of its flop
+    node q3. The lines that went to the ring and the divider keep their gate loads. The tap
+    lines reach only the ring, so their boundary cells form a subcircuit of their own.
+    """
+    from rangecount.spice import SPICE
+    if texts is None:
+        texts = [path.read_text() for path in sorted(SPICE.glob("*.spice")) + sorted(LEVELS.glob("*.spice"))
+                 if path.name != "rangecount_settling.spice"]
+    for port_list in (settling_ports(taps), tap_line_ports(taps)):
+        if len(port_list) > MAX_PORTS:
+            raise ValueError(f"{len(port_list)} ports, more than ngspice's {MAX_PORTS}")
+    fine = [f"ft{i}" for i in range(FINE_THERMOMETER)] + [f"fb{i}" for i in range(FINE_BINARY)]
+    retimed = [f"{name}_q" for name in fine]
+    therm = [f"th{i}" for i in range(taps - 1)]
+    counts = [f"cnt{i}" for i in range(TDC_BITS)]
+    phases = [f"ph{i}" for i in range(TDC_BITS)]
+    ring_loads = gate_loads("dco", texts)
+    prescaler_loads = gate_loads("divider", texts)
+
+    out = [f"* generated by rangecount/netlist.py for {taps} taps; edit the generator, not this file", ""]
+    for (leaf, heading, section_ports, internal), name in ((CLOCK_TAPS, "settling_clock_taps"),
+                                                          (DIVIDER_OUTPUT, "settling_div_output")):
+        out += [f"* {heading[2:]}, copied from {leaf}",
+                f".subckt {name} {' '.join(section_ports)} vdd vss"]
+        out += leaf_section(leaf, heading, section_ports, internal)
+        out += [f".ends {name}", ""]
+
+    out += ["* tap lines, kit cells with the ring's gate loads", wrap([".subckt settling_tap_lines"] + tap_line_ports(taps))]
+    out += [buffer(name, f"l_{name}", name) for name in therm]
+    out += [f"cg_{name} {name} vss {ring_loads[name] * 1e15:.2f}f" for name in therm]
+    out += [".ends settling_tap_lines", ""]
+
+    out += [
+        wrap([".subckt rangecount_settling"] + settling_ports(taps)),
+        "",
+        "* clock path, the ring's node m1 driven from outside",
+        "xref ref_in ref vdd vss refbuf",
+        "xtaps ring ck_div ck_out vdd vss settling_clock_taps",
+        "xout ck_out clk_out vdd vss outbuf",
+        "",
+        "* fine code register",
+        wrap(["xretime", "ref"] + fine + retimed + ["vdd", "vss", "retime"]),
+        "",
+        "* divider output buffer from q3, and time-to-digital converter",
+        "xdivout q3 div vdd vss settling_div_output",
+        wrap(["xtdc", "ref", "div", "trim", "restart"] + counts + phases + ["lead", "vdd", "vss", "tdc"]),
+        "",
+        "* wire estimates",
+        "cw_ref ref vss 20f",
+        "cw_div div vss 8f",
+        "cw_ckdiv ck_div vss 5f",
+        "",
+        "* gate loads of the left-out ring and prescaler",
+        f"cg_ckdiv ck_div vss {prescaler_loads['ck'] * 1e15:.2f}f",
+        f"cg_en en vss {ring_loads['en'] * 1e15:.2f}f",
+    ]
+    out += [f"cg_{net} {net} vss {ring_loads[line] * 1e15:.2f}f" for line, net in zip(fine, retimed)]
+    out += [f"cg_{line} {line} vss {prescaler_loads[line] * 1e15:.2f}f"
+            for line in ("restart", "p0", "p1", "p2", "s")]
+    out += ["", "* logic boundary, kit cells"]
+    out += [buffer(name, name, f"l_{name}") for name in TO_LOGIC]
+    out += [buffer(name, f"l_{name}", name) for name in from_logic(taps) if not re.fullmatch(r"th\d+", name)]
+    out += [".ends rangecount_settling", ""]
+    return "\n".join(out)
+
+
 def main(argv):
     if argv[1:] == ["--taps"]:
         print(TAPS)
         return
-    path = LEVELS / "rangecount_analog.spice"
-    path.write_text(analog_top(TAPS))
-    print(path)
-
-
-if __name__ == "__main__":
-    main(sys.argv)
+    for name, text in (("rangecount_analog", analog_top(TAPS)), ("rangecount_settling", settling_top(TAPS))):
+        path = LEVELS / f"{name}.spice"
+        path.write_text(text)
+        print(path)
 
 
 def _subcircuits(texts):
@@ -126,6 +277,30 @@ def _subcircuits(texts):
         elif current and words[0][0] in "xX":
             subcircuits[current].append(words)
     return subcircuits
+
+
+def _definitions(texts):
+    """Ports and instance lines of every subcircuit, '$' comments and '+' joined."""
+    definitions, current, lines = {}, None, []
+    for text in texts:
+        for raw in text.splitlines():
+            raw = raw.split("$")[0]
+            if raw.startswith("+") and lines:
+                lines[-1] += " " + raw[1:]
+            else:
+                lines.append(raw)
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            current = words[1].lower()
+            definitions[current] = ([word.lower() for word in words[2:] if "=" not in word], [])
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current and words[0][0] in "xX":
+            definitions[current][1].append([word.lower() for word in words])
+    return definitions
 
 
 def transistor_count(top, texts):
@@ -160,3 +335,7 @@ def loop_deck_transistors():
     files.append(ROOT / "benches" / "clock_tree_load.spice")
     texts = [KIT_CELLS.read_text()] + [path.read_text() for path in files]
     return transistor_count("rangecount_analog", texts) + transistor_count("clock_tree_load", texts)
+
+
+if __name__ == "__main__":
+    main(sys.argv)
