@@ -1,13 +1,14 @@
-"""Generator of the analog top level, spice/levels/rangecount_analog.spice.
+"""Generator of the analog top levels in spice/levels: rangecount_analog and the settling run's
+rangecount_settling.
 
-Run as `python3 -m rangecount.netlist` (make netlist). The level only connects the leaves'
-levels and the kit cells of the logic boundary, so it is generated from the tap count.
+Run as `python3 -m rangecount.netlist` (make netlist). A level only connects the leaves' levels
+and the kit cells of the logic boundary, so it is generated from the tap count.
 """
 
 import re
 import sys
 
-from rangecount.spice import LEVELS
+from rangecount.spice import LEVELS, SPICE
 
 
 def tap_count():
@@ -108,7 +109,6 @@ def leaf_section(leaf, heading, ports, internal, text=None):
     A section that is missing, empty or that reaches a net outside its ports and internal nets
     fails, so that a change in the leaf cannot pass into the copy unseen.
     """
-    from rangecount.spice import SPICE
     text = (SPICE / f"{leaf}.spice").read_text() if text is None else text
     lines = text.splitlines()
     if heading not in lines:
@@ -183,7 +183,6 @@ def settling_top(taps=TAPS, texts=None):
     node q3. The lines that went to the ring and the divider keep their gate loads. The tap
     lines reach only the ring, so their boundary cells form a subcircuit of their own.
     """
-    from rangecount.spice import SPICE
     if texts is None:
         texts = [path.read_text() for path in sorted(SPICE.glob("*.spice")) + sorted(LEVELS.glob("*.spice"))
                  if path.name != "rangecount_settling.spice"]
