@@ -8,15 +8,16 @@ TAPS = tap_count()
 CODES = 256
 
 # block figures of the architecture at tt, used until the block benches hand over their own
-PLAN = {"t_cell": 70e-12, "t_0": 15 * 30e-12, "dt_fine": 0.75e-12, "t_lsb": 30e-12, "div_delay": 150e-12}
+PLAN = {"t_cell": 70e-12, "t_0": 15 * 30e-12, "dt_fine": 0.75e-12, "t_lsb": 30e-12, "div_delay": 150e-12,
+        "retime_delay": 120e-12}
 
 # delay scale of the other corners against tt, from the 2.2 spread between ss and ff in the architecture
 PLAN_SCALE = {"tt_027C_1v80": 1.0, "ss_125C_1v71": 1.48, "ff_n40C_1v89": 0.67}
 
+# no bench measures the logic's clock-to-output, so logic_delay stays a constant
 FIXED = {
     "vdd": 1.8,
     "tdc_reset": 40e-12,
-    "retime_delay": 120e-12,
     "logic_delay": 200e-12,
     "edge": 50e-12,
     "max_step": 100e-12,
@@ -27,7 +28,9 @@ BINARY = 5
 
 
 class FitError(ValueError):
-    pass
+    def __init__(self, message, residual=None):
+        super().__init__(message)
+        self.residual = residual
 
 
 def fine_lines(code):
@@ -110,7 +113,11 @@ def contiguous_taps(array):
 
 
 def _linear_law(array, tapfine):
-    """Tap terms and fine-line weights by least squares, with the fine load's tap scaling given."""
+    """Tap terms and fine-line weights by least squares, with the fine load's tap scaling given.
+
+    Every line gets its own column, so a table whose codes never set two lines apart, or never
+    set one at all, leaves the matrix short of full rank and fails.
+    """
     taps, codes, periods = array.T
     units, *bits = fine_lines(codes)
     scale_fine = 1.0 + tapfine * taps
@@ -122,11 +129,15 @@ def _linear_law(array, tapfine):
         columns["tap3"] = taps ** 3
     columns["w_unit"] = units * scale_fine
     for j, bit in enumerate(bits):
-        if np.any(bit) and not np.all(bit):
-            columns[f"w_b{j}"] = bit * scale_fine
+        columns[f"w_b{j}"] = bit * scale_fine
     names = list(columns)
     matrix = np.column_stack([columns[name] for name in names])
     scale = np.max(np.abs(matrix), axis=0)
+    scale[scale == 0] = 1.0
+    rank = np.linalg.matrix_rank(matrix / scale)
+    if rank < len(names):
+        raise FitError(f"DCO table sets only {rank} of the {len(names)} terms {', '.join(names)} apart; "
+                       "its codes must switch every fine line on its own")
     solution, *_ = np.linalg.lstsq(matrix / scale, periods, rcond=None)
     law = {name: 0.0 for name in LAW}
     law.update(dict(zip(names, solution / scale)))
@@ -156,10 +167,11 @@ def fit_law(array):
 def fit(dco_table, tdc, div):
     """Model parameters from the DCO code table, the TDC figures and the divider figures.
 
-    dco_table holds (tap, code, period in s) rows, tdc needs t_lsb and div needs delay.
-    The law must reproduce every row of the contiguous taps to two fine steps, or the fit
-    fails. The bench's periods scatter by about one fine step (1 ps at tt), so a tighter bound
-    would reject the bench rather than the law; the residual is kept as fit_residual.
+    dco_table holds (tap, code, period in s) rows, tdc needs t_lsb, and div needs delay and
+    retime_delay (the retime register's clock-to-q). The law must reproduce every row of the
+    contiguous taps to two fine steps, or the fit fails. The bench's periods scatter by about
+    one fine step (1 ps at tt), so a tighter bound would reject the bench rather than the law;
+    the residual is kept as fit_residual, and a FitError for the bound carries it too.
     """
     array = table_rows(dco_table)
     check_table(array)
@@ -173,22 +185,29 @@ def fit(dco_table, tdc, div):
     step = float(min(law["w_b0"], law["dt_fine"]))
     if worst > 2.0 * step:
         raise FitError(f"DCO law misses the table by {worst * 1e12:.3f} ps, "
-                       f"more than two {step * 1e12:.3f} ps fine steps")
+                       f"more than two {step * 1e12:.3f} ps fine steps", residual=worst)
 
-    t_lsb = float(tdc["t_lsb"])
-    delay = float(div["delay"])
+    try:
+        t_lsb = float(tdc["t_lsb"])
+        delay = float(div["delay"])
+        retime = float(div["retime_delay"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise FitError(f"TDC or divider figure missing or not a number: {error}") from error
     if not 5e-12 < t_lsb < 200e-12 or not math.isfinite(t_lsb):
         raise FitError(f"TDC stage delay {t_lsb} s is not plausible")
     if not 1e-12 < delay < 2e-9:
         raise FitError(f"divider delay {delay} s is not plausible")
+    if not 10e-12 < retime < 2e-9:
+        raise FitError(f"retime clock-to-q {retime} s is not plausible")
 
     params = dict(FIXED)
     params.update({name: float(value) for name, value in law.items()})
-    params.update({"t_lsb": t_lsb, "div_delay": delay, "fit_residual": worst, "fine_step": step})
+    params.update({"t_lsb": t_lsb, "div_delay": delay, "retime_delay": retime, "fit_residual": worst,
+                   "fine_step": step})
     return params
 
 
-def plan_table(corner_name="tt_027C_1v80", taps=range(TAPS), codes=(0, 64, 128, 192, 255)):
+def plan_table(corner_name="tt_027C_1v80", taps=range(TAPS), codes=(0, 1, 2, 4, 8, 16, 32, 64, 255)):
     scale = PLAN_SCALE[corner_name]
     law = {"t_cell": PLAN["t_cell"] * scale, "t_0": PLAN["t_0"] * scale, "dt_fine": PLAN["dt_fine"] * scale}
     return [(tap, code, float(period_law(law, tap, code))) for tap in taps for code in codes]
@@ -198,7 +217,7 @@ def plan_parameters(corner_name="tt_027C_1v80"):
     """Parameters from the plan's numbers, scaled to the corner, until the block benches exist."""
     scale = PLAN_SCALE[corner_name]
     return fit(plan_table(corner_name), {"t_lsb": PLAN["t_lsb"] * scale},
-               {"delay": PLAN["div_delay"] * scale})
+               {"delay": PLAN["div_delay"] * scale, "retime_delay": PLAN["retime_delay"] * scale})
 
 
 def gain_code(params, n):

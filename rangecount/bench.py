@@ -80,7 +80,8 @@ def fitted_parameters(corner, dco, tdc, div):
     for tap, code, period in dco["table"]:
         points.setdefault((int(tap), int(code)), []).append(period * 1e-12)
     table = [(tap, code, sum(values) / len(values)) for (tap, code), values in sorted(points.items())]
-    params = model_fit.fit(table, {"t_lsb": tdc["tdc_lsb_ps"] * 1e-12}, {"delay": div["div_delay_ps"] * 1e-12})
+    delays = {"delay": div["div_delay_ps"] * 1e-12, "retime_delay": div["retime_clock_to_q_ps"] * 1e-12}
+    params = model_fit.fit(table, {"t_lsb": tdc["tdc_lsb_ps"] * 1e-12}, delays)
     params["vdd"] = corner.vdd
     return params
 
@@ -151,8 +152,19 @@ def fit_model(corner, dco, tdc, div, report, plots=None):
     if not (dco and tdc and div):
         report.note("the model is not fitted, because a block bench gave no figures")
         return None
-    params = report.attempt("fit", fitted_parameters, corner, dco, tdc, div)
+
+    # a law that misses the table by more than its bound still prints its residual
+    def fit_with_residual():
+        try:
+            return fitted_parameters(corner, dco, tdc, div)
+        except model_fit.FitError as error:
+            if error.residual is not None:
+                report.add("dco_fit_residual_ps", error.residual * 1e12)
+            raise
+
+    params = report.attempt("fit", fit_with_residual)
     if params is not None:
+        report.add("dco_fit_residual_ps", params["fit_residual"] * 1e12)
         report.note("fitted " + json.dumps({k: v for k, v in params.items() if isinstance(v, float)}))
     return params
 

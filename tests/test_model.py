@@ -28,8 +28,11 @@ def osdi(tmp_path_factory):
     return target
 
 
+DELAYS = {"delay": 140e-12, "retime_delay": 223e-12}
+
+
 def test_fit_recovers_law():
-    params = fit.fit(known_table(), {"t_lsb": 33e-12}, {"delay": 140e-12})
+    params = fit.fit(known_table(), {"t_lsb": 33e-12}, DELAYS)
     for name, value in KNOWN.items():
         assert params[name] == pytest.approx(value, rel=1e-6, abs=1e-18), name
     assert params["t_lsb"] == 33e-12 and params["div_delay"] == 140e-12
@@ -38,7 +41,7 @@ def test_fit_recovers_law():
 
 def test_fit_accepts_mapping_and_plan():
     table = {(tap, code): period for tap, code, period in known_table()}
-    assert fit.fit(table, {"t_lsb": 30e-12}, {"delay": 1e-10})["t_cell"] == pytest.approx(82e-12)
+    assert fit.fit(table, {"t_lsb": 30e-12}, DELAYS)["t_cell"] == pytest.approx(82e-12)
     plan = fit.plan_parameters()
     assert plan["t_cell"] == pytest.approx(70e-12) and plan["t_0"] == pytest.approx(450e-12)
     assert fit.gain_code(plan, 12) == 77
@@ -62,7 +65,77 @@ def test_fit_rejects_garbled_table(garble):
     elif garble == "text":
         table[2] = (table[2][0], table[2][1], "2.1n")
     with pytest.raises(fit.FitError):
-        fit.fit(table, {"t_lsb": 30e-12}, {"delay": 1e-10})
+        fit.fit(table, {"t_lsb": 30e-12}, DELAYS)
+
+
+# the sweep of the first DCO bench, which never switched bits 0 and 1 apart
+TIED_CODES = (0, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127, 128, 159, 160, 223, 224, 255)
+
+
+@pytest.mark.parametrize("codes", [TIED_CODES, (0, 1, 2, 4, 8, 32, 96, 224), (0, 32, 64, 96, 224)])
+def test_fit_fails_when_lines_are_not_set_apart(codes):
+    # bits 0 and 1 tied, bit 4 never set, and no binary bit set
+    with pytest.raises(fit.FitError, match="apart"):
+        fit.fit(known_table(codes=codes), {"t_lsb": 30e-12}, DELAYS)
+
+
+def test_fit_sets_the_two_lowest_bits_apart():
+    from rangecount.dco_bench import SWEEP_CODES
+
+    params = fit.fit(known_table(codes=SWEEP_CODES), {"t_lsb": 30e-12}, DELAYS)
+    assert params["w_b0"] == pytest.approx(1.1e-12, rel=1e-6)
+    assert params["w_b1"] == pytest.approx(1.9e-12, rel=1e-6)
+    # bit 0 above half of bit 1 there, below it here
+    light = {**KNOWN, "w_b0": 0.7e-12, "w_b1": 2.2e-12}
+    params = fit.fit(known_table(light, codes=SWEEP_CODES), {"t_lsb": 30e-12}, DELAYS)
+    assert params["w_b0"] == pytest.approx(0.7e-12, rel=1e-6)
+    assert params["w_b1"] == pytest.approx(2.2e-12, rel=1e-6)
+
+
+def test_fit_takes_the_retime_delay_given():
+    for retime in (281e-12, 158e-12):
+        params = fit.fit(known_table(), {"t_lsb": 30e-12}, {"delay": 140e-12, "retime_delay": retime})
+        assert params["retime_delay"] == retime
+    assert params["logic_delay"] == fit.FIXED["logic_delay"]
+
+
+@pytest.mark.parametrize("div", [{"delay": 140e-12}, {"delay": 140e-12, "retime_delay": None},
+                                 {"delay": 140e-12, "retime_delay": 223.0}])
+def test_fit_fails_without_a_plausible_retime_delay(div):
+    with pytest.raises(fit.FitError):
+        fit.fit(known_table(), {"t_lsb": 30e-12}, div)
+
+
+def bench_figures(law=KNOWN, retime_ps=281.0):
+    dco = {"table": [[tap, code, period * 1e12] for tap, code, period in known_table(law)]}
+    div = {"div_delay_ps": 140.0, "retime_clock_to_q_ps": retime_ps}
+    return dco, {"tdc_lsb_ps": 41.0}, div
+
+
+def test_bench_fit_takes_the_retime_clock_to_q():
+    from rangecount import bench
+
+    for retime_ps in (223.0, 158.0):
+        dco, tdc, div = bench_figures(retime_ps=retime_ps)
+        params = bench.fitted_parameters(SimpleNamespace(vdd=1.71), dco, tdc, div)
+        assert params["retime_delay"] == pytest.approx(retime_ps * 1e-12)
+        assert params["t_lsb"] == pytest.approx(41e-12) and params["vdd"] == 1.71
+
+
+def test_bench_prints_the_fit_residual(capsys):
+    from rangecount import bench
+
+    report = bench.Report()
+    assert bench.fit_model(SimpleNamespace(vdd=1.8), *bench_figures(), report) is not None
+    assert report.figures["dco_fit_residual_ps"] < 1e-3
+
+    # a kink of 6 ps at one tap passes the bound, so the fit fails and still prints its residual
+    dco, tdc, div = bench_figures()
+    dco["table"] = [[tap, code, period + (6.0 if tap == 14 else 0.0)] for tap, code, period in dco["table"]]
+    report = bench.Report()
+    assert bench.fit_model(SimpleNamespace(vdd=1.8), dco, tdc, div, report) is None
+    assert 2.0 < report.figures["dco_fit_residual_ps"] < 6.0
+    assert "dco_fit_residual_ps" in capsys.readouterr().out
 
 
 def test_tdc_decode_and_phase_pairing():
