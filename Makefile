@@ -8,7 +8,7 @@ SETTLING := spice/levels/rangecount_settling.spice
 # coarse taps, read from the DCO level's thermometer ports
 TAPS = $(shell $(PYTHON) -m rangecount.netlist --taps)
 
-.PHONY: all setup build cosim osdi netlist lint test blocks loop main signoff clean
+.PHONY: all setup build cosim osdi netlist lint test blocks loop main lock-whole signoff clean
 
 all: build
 
@@ -57,6 +57,10 @@ blocks loop: build
 # the main job: the loop at the typical corner with its plots
 main: setup build
 	$(PYTHON) -m rangecount.bench loop --corner tt_027C_1v80 --plots doc/plots
+
+# the whole transistor lock run in place of the two runs, about 90 minutes of CPU a corner
+lock-whole: build
+	$(PYTHON) -m rangecount.bench loop --whole --corner $(CORNER) --plots build/plots/$(CORNER)
 
 signoff: build
 	signoff run signoff/rangecount.toml

@@ -2,8 +2,8 @@
 
 blocks: every leaf on transistors, the behavioural model fitted to them, its cold starts,
 loop dynamics from the gains that the logic calibrates, and the model's reference steps.
-loop: the benches and the model again as far as the codes need, then the whole loop on
-transistors, started from the model's codes.
+loop: the benches and the model again as far as the codes need, then the settling, step and
+held runs of the loop on transistors, started from the model's codes.
 Each figure is printed as 'name = number'; a simulation that fails makes the command exit 1.
 """
 
@@ -27,7 +27,6 @@ from rangecount.spice import Corner, SimulationError
 from rangecount.tdc_bench import tdc_figures
 
 RATIOS = range(6, 13)
-TRANSISTOR_CORNERS = ("tt_027C_1v80",)
 
 
 class Report:
@@ -200,18 +199,12 @@ def fit_model(corner, dco, tdc, div, report, plots=None):
     return params
 
 
-def loop(corner, report, workdir, plots=None, closure_only=False):
-    """The transistor lock run, from the codes of the model's cold start at N = 12.
+def loop_inputs(corner, report, workdir, plots=None):
+    """Fitted parameters and the model's cold-start codes at N = 12 for the transistor runs.
 
-    The block benches and the model are run again here, since benches share no results, but
-    only as far as the codes need: the DCO and TDC benches side by side, the divider, the fit and
-    one cold start. The block rows are judged on bench blocks.
+    Benches share no results, so the DCO, TDC and divider benches run again here, the DCO and
+    TDC side by side; their rows are judged on bench blocks.
     """
-    if corner.name not in TRANSISTOR_CORNERS:
-        report.note(f"no transistor loop run at {corner.name}: the first loop is closed at "
-                    f"{', '.join(TRANSISTOR_CORNERS)} only")
-        report.add("transistor_runs", 0)
-        return
     with ThreadPoolExecutor(max_workers=2) as pool:
         dco_job = pool.submit(report.attempt, "dco", dco_figures, corner)
         tdc_job = pool.submit(report.attempt, "tdc", tdc_figures, corner)
@@ -219,19 +212,75 @@ def loop(corner, report, workdir, plots=None, closure_only=False):
     div = report.attempt("divider", div_figures, corner, dco["dco_f_max_mhz"]) if dco else None
     params = fit_model(corner, dco, tdc, div, report, plots)
     if params is None:
-        return
+        return None
     run = model_run.cold_start(params, corner.name, 12, 0.0, workdir / "cold")
     report.note("model " + run.describe())
     if not run.locked:
         report.note("no transistor loop run: the model did not lock at N = 12, so there are no codes to restore")
-        return
-    from rangecount import loop_bench
+        return None
+    codes = {"tap": run.tap, "fine": run.fine, "gain": run.gain, "trim": int(round(tdc["tdc_trim_count"]))}
     state = {"calibrated": {12: run}, "tdc": tdc, "params": params}
-    if closure_only:
-        loop_bench.closure_run(corner, state, report, workdir)
-    else:
+    return state, codes
+
+
+def _add_all(report, figures, skip=()):
+    for name, value in (figures or {}).items():
+        if name not in skip and isinstance(value, (int, float)):
+            report.add(name, value)
+
+
+def loop(corner, report, workdir, plots=None, whole=False):
+    """The loop on transistors in the specification's two runs, and the step run.
+
+    The settling run (dco.va and the XSPICE divider fitted to this corner, every other block on
+    transistors) and the step run (transistors alone, from the model's codes) run side by side;
+    the held run (transistors alone) then starts from the codes that the settling run locked at.
+    With whole, the whole transistor lock run is made instead, which takes about 90 minutes of CPU.
+    """
+    from rangecount import loop_bench, settling_run
+
+    inputs = loop_inputs(corner, report, workdir, plots)
+    if inputs is None:
+        return
+    state, codes = inputs
+    if whole:
         loop_bench.transistor_runs(corner, state, report, workdir, plots)
-    report.add("transistor_runs", 1)
+        return
+
+    measured = report.attempt("latency run", loop_bench.measure_latency, corner, codes, codes["trim"], workdir,
+                              "held_latency")
+    if measured is None:
+        return
+    latency, figures = measured
+    _add_all(report, figures)
+
+    notes = []
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        settling_job = pool.submit(report.attempt, "settling run", settling_run.settling_figures, corner,
+                                   state["params"], codes, workdir / "settling")
+        step_job = pool.submit(report.attempt, "step run", loop_bench.step_figures, corner, state, codes, workdir,
+                               latency, notes.append)
+        settling, step = settling_job.result(), step_job.result()
+    for line in notes:
+        report.note(line)
+    _add_all(report, step)
+    if settling is None:
+        return
+    _add_all(report, settling)
+    report.note("settling run phase errors (us, ps): "
+                + ", ".join(f"{t * 1e6:.3f} {e * 1e12:.0f}" for t, e in settling["errors"]))
+    if plots:
+        Path(plots).mkdir(parents=True, exist_ok=True)
+        settling_run.plot_settling(settling, Path(plots) / "settling_transient.png", corner.name)
+
+    held_codes = dict(codes, tap=int(settling["settling_final_tap"]), fine=int(settling["settling_final_fine"]))
+    held = report.attempt("held run", loop_bench.held_figures, corner, state, held_codes, workdir, latency,
+                          report.note)
+    if held is None:
+        return
+    _add_all(report, held)
+    report.add("lock", loop_bench.transistor_lock(bool(settling["settling_lock"]), held["held_count_errors"],
+                                                  held["held_sign_errors"]))
 
 
 def blocks(corner, report, workdir, plots=None):
@@ -251,15 +300,15 @@ def main(argv=None):
     parser.add_argument("bench", choices=["blocks", "loop"])
     parser.add_argument("--corner", help="development corner name; signoff sets the corner otherwise")
     parser.add_argument("--plots", help="folder for the plots of the main job")
-    parser.add_argument("--closure-only", action="store_true",
-                        help="loop: run only the first cycles of the transistor lock run (sign-off)")
+    parser.add_argument("--whole", action="store_true",
+                        help="loop: the whole transistor lock run (about 90 minutes of CPU) in place of the two runs")
     args = parser.parse_args(argv)
     corner = Corner.from_environment(args.corner)
     workdir = Path(corner.workdir) / args.bench
     report = Report()
     try:
         if args.bench == "loop":
-            loop(corner, report, workdir, args.plots, args.closure_only)
+            loop(corner, report, workdir, args.plots, args.whole)
         else:
             blocks(corner, report, workdir, plots=args.plots)
     except Exception as error:
