@@ -19,10 +19,6 @@ SETUP_CYCLES = 8
 STEP_AFTER_SETUP = 14
 # edges before this are the buffers settling at power-up, not clock edges
 POWER_UP = REF_PERIOD / 2
-# the closure run that sign-off makes: the lock run's first cycles, through the closure (about
-# cycle 18) and the phase step (cycle 22). 30 cycles took 31 minutes of CPU alone and over 41
-# beside the block benches, past the bench's 60 minutes, so sign-off stops at 24
-CLOSURE_CYCLES = 24
 
 
 def lock_run_spec(state, cycles):
@@ -108,30 +104,6 @@ def plot_lock(figures, path, corner_name, run_name="lock"):
     plt.close(fig)
 
 
-def closure_run(corner, state, report, workdir):
-    """The first CLOSURE_CYCLES of the lock run: restore, loop closure and early tracking.
-
-    The whole lock run takes about 90 minutes of CPU at tt, more than CI can give it beside the
-    other benches, so sign-off runs this part: it checks that the whole deck simulates, times its
-    steps, and prints the phase error at the run's last reference edge.
-    """
-    spec = lock_run_spec(state, CLOSURE_CYCLES)
-    spec.name, spec.stop_after_lock = "closure", 0
-    report.note(f"transistor closure run: N = 12, tap {spec.tap}, fine {spec.fine}, gain {spec.gain}, "
-                f"trim {spec.trim}, {spec.cycles} reference cycles")
-    result = simulate(corner.with_workdir(workdir), spec)
-    errors = run_errors(result["waves"], corner.vdd / 2)
-    if not errors:
-        raise ValueError("the closure run shows no divided edge near a reference edge")
-    report.add("closure_cpu_s", result["cpu_s"])
-    report.add("closure_timepoints", result["timepoints"])
-    if result["timepoints"]:
-        report.add("closure_step_ms", 1e3 * result["cpu_s"] / result["timepoints"])
-    report.add("closure_last_error_ps", errors[-1][1] * 1e12)
-    report.note("closure run phase errors (us, ps): "
-                + ", ".join(f"{t * 1e6:.3f} {e * 1e12:.0f}" for t, e in errors))
-
-
 def transistor_runs(corner, state, report, workdir, plots=None):
     # restore, gain solve, settling of the restart and the 0.5 ns step, 32 locked cycles, then
     # LOCK_HELD_CYCLES held
@@ -164,12 +136,15 @@ def transistor_runs(corner, state, report, workdir, plots=None):
 # held and step runs, both at N = 12 and started in lock in the slow gear
 HELD_N = 12
 STEPS_PER_DCO_CYCLE = 200
-# The register writes and the gain solve run with the DCO off, where every step costs almost as
-# much as with the ring running, so the reference runs at 200 MHz until a few cycles before the
-# DCO starts. Nothing that it clocks then is timed: the DCO is off and the divider and TDC are in
-# restart.
-SETUP_PERIOD = 5e-9
-FAST_PULSES = 16
+# The register writes and the gain solve run with the DCO off, where a step at the limit that the
+# ring needs costs almost as much as with the ring running (half the time points of a run went
+# there at 50 MHz). The reference therefore runs at 400 MHz, with 0.4 ns edges, until one period
+# before the DCO starts. Nothing that it clocks then is timed: the DCO is off and the divider
+# and TDC are held in restart.
+SETUP_PERIOD = 2.5e-9
+SETUP_RAMP = 0.5e-9
+FIRST_PULSE = 5e-9
+FAST_PULSES = 17
 # TAP, FINE, GAIN, TRIM_LO and TRIM_HI are written on ref_in pulses 3 to 7 and CTRL on pulse 8,
 # taken on the ref_clk edge at its fall. The restore, the six cycles of the gain division and the
 # close step put the divider's release on the ref_clk edge 11 cycles later.
@@ -204,7 +179,7 @@ def schedule(cycles, latency=0.0, phase_step=0.0, phase_cycle=None, frequency_pc
     shortens the periods from its cycle on.
     """
     last = pulse_of_cycle(cycles) + 2
-    falls, fall = [], 10e-9 + SETUP_PERIOD / 2
+    falls, fall = [], FIRST_PULSE + SETUP_PERIOD / 2
     shifted = pulse_of_cycle(0)
     period = REF_PERIOD
     for pulse in range(last + 1):
@@ -220,8 +195,10 @@ def schedule(cycles, latency=0.0, phase_step=0.0, phase_cycle=None, frequency_pc
                 fall += latency
             if phase_cycle is not None and pulse == pulse_of_cycle(phase_cycle):
                 fall += phase_step
-        high = SETUP_PERIOD / 2 if pulse < FAST_PULSES else period / 2
-        falls.append((fall - high, fall))
+        if pulse < FAST_PULSES:
+            falls.append((fall - SETUP_PERIOD / 2, fall, SETUP_RAMP))
+        else:
+            falls.append((fall - period / 2, fall))
     return falls
 
 
@@ -426,9 +403,10 @@ def _write_table(folder, table):
     Path(folder, "cycles.md").write_text("\n".join(table) + "\n")
 
 
-# the model's step run: reference edges from 20 ns, reset released at 100 ns, writes from the
-# fourth edge after it; its ref_clk is not inverted, so the rising edges are the reference edges
-MODEL_FIRST = 20e-9
+# the model's step run: reference edges from 10 ns, reset released at 100 ns between two of them,
+# writes from the fourth edge after it; its ref_clk is not inverted, so the rising edges are the
+# reference edges
+MODEL_FIRST = 10e-9
 MODEL_CTRL_EDGE = 13
 MODEL_RELEASE_EDGE = MODEL_CTRL_EDGE + 11
 

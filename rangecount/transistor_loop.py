@@ -49,8 +49,8 @@ class LoopRun:
     head: int | None = None
     extra: list = field(default_factory=list)
     ctrl: int = cosim.CTRL_RESTORE
-    # (rise, fall) of every ref_in pulse, in place of the steps above; the register writes
-    # then fall on its first edges, which must be evenly spaced
+    # (rise, fall) or (rise, fall, ramp) of every ref_in pulse, in place of the steps above; the
+    # register writes then fall on its first edges, which must be evenly spaced
     reference: list | None = None
     t_stop: float | None = None
     # named probes; waves.txt then holds one time column and a header
@@ -71,10 +71,12 @@ def reference_edges(run_spec, t_stop, t_first=10e-9):
     return edges
 
 
-def reference_pwl(pulses, t_stop, vdd, ramp=RAMP):
-    """ref_in from (rise, fall) pairs, each edge a full ramp of the given length."""
+def reference_pwl(pulses, t_stop, vdd):
+    """ref_in from (rise, fall) pairs, each edge a full ramp of RAMP, or (rise, fall, ramp)."""
     points = [(0.0, 0.0)]
-    for rise, fall in pulses:
+    for pulse in pulses:
+        rise, fall = pulse[:2]
+        ramp = pulse[2] if len(pulse) > 2 else RAMP
         if rise + ramp >= t_stop:
             break
         if not points[-1][0] < rise < rise + ramp < fall:
@@ -89,7 +91,7 @@ def deck(corner, run_spec):
     f_dco = run_spec.n / REF_PERIOD
     t_max = 1 / f_dco / run_spec.steps_per_dco_cycle
     if run_spec.reference:
-        edges = [rise for rise, _ in run_spec.reference]
+        edges = [pulse[0] for pulse in run_spec.reference]
         source = reference_pwl(run_spec.reference, t_stop, vdd)
         write_period = edges[1] - edges[0]
     else:

@@ -62,28 +62,6 @@ def fake_waves(div_offset, with_div=True):
     return np.column_stack(columns)
 
 
-@pytest.mark.parametrize("offset", [100e-12, -250e-12])
-def test_closure_run_reads_the_last_phase_error_with_its_sign(monkeypatch, offset):
-    waves = fake_waves(offset)
-    monkeypatch.setattr(loop_bench, "simulate", lambda corner, spec: {"waves": waves, "cpu_s": 60.0,
-                                                                      "timepoints": 3000})
-    report = Report()
-    state = {"calibrated": {12: SimpleNamespace(tap=4, fine=187, gain=120)}, "tdc": {"tdc_trim_count": 638.0}}
-    loop_bench.closure_run(FakeCorner(), state, report, ".")
-    assert report.figures["closure_last_error_ps"] == pytest.approx(offset * 1e12, abs=12)
-    assert report.figures["closure_step_ms"] == pytest.approx(20.0)
-    assert "lock" not in report.figures and "power_mw" not in report.figures
-
-
-def test_closure_run_fails_without_divided_edges(monkeypatch):
-    waves = fake_waves(0.0, with_div=False)
-    monkeypatch.setattr(loop_bench, "simulate", lambda corner, spec: {"waves": waves, "cpu_s": 1.0,
-                                                                      "timepoints": 10})
-    state = {"calibrated": {12: SimpleNamespace(tap=4, fine=187, gain=120)}, "tdc": {"tdc_trim_count": 638.0}}
-    with pytest.raises(ValueError):
-        loop_bench.closure_run(FakeCorner(), state, Report(), ".")
-
-
 def test_plot_command_reads_a_waves_file_and_refuses_a_missing_one(tmp_path, capsys):
     path = tmp_path / "waves.txt"
     np.savetxt(path, fake_waves(-80e-12))
@@ -99,13 +77,13 @@ def test_plot_command_reads_a_waves_file_and_refuses_a_missing_one(tmp_path, cap
 def test_schedule_fast_setup_then_50_mhz_with_shift_and_phase_step():
     plain = loop_bench.schedule(10)
     shifted = loop_bench.schedule(10, latency=0.7e-9, phase_step=0.3e-9, phase_cycle=4)
-    falls = np.array([fall for _, fall in plain])
+    falls = np.array([pulse[1] for pulse in plain])
     gaps = np.diff(falls)
     assert gaps[:loop_bench.FAST_PULSES - 1] == pytest.approx(loop_bench.SETUP_PERIOD)
     assert gaps[loop_bench.FAST_PULSES - 1:] == pytest.approx(REF_PERIOD)
-    assert [fall - rise for rise, fall in plain[loop_bench.FAST_PULSES:]] == pytest.approx(
+    assert [pulse[1] - pulse[0] for pulse in plain[loop_bench.FAST_PULSES:]] == pytest.approx(
         [REF_PERIOD / 2] * (len(plain) - loop_bench.FAST_PULSES))
-    moved = np.array([fall for _, fall in shifted]) - falls
+    moved = np.array([pulse[1] for pulse in shifted]) - falls
     first = loop_bench.pulse_of_cycle(0)
     step = loop_bench.pulse_of_cycle(4)
     assert first == loop_bench.RELEASE_PULSE + 1 and step == first + 4
@@ -117,7 +95,7 @@ def test_schedule_fast_setup_then_50_mhz_with_shift_and_phase_step():
 
 def test_schedule_frequency_step_shortens_periods_from_its_cycle():
     pulses = loop_bench.schedule(12, frequency_pct=1.0, frequency_cycle=2)
-    falls = np.array([fall for _, fall in pulses])
+    falls = np.array([pulse[1] for pulse in pulses])
     step = loop_bench.pulse_of_cycle(2)
     assert falls[step - 1] - falls[step - 2] == pytest.approx(REF_PERIOD)
     assert falls[step] - falls[step - 1] == pytest.approx(REF_PERIOD / 1.01)
@@ -135,7 +113,7 @@ def test_deck_writes_the_slow_restore_on_the_fast_edges():
     strobe = next(line for line in text.splitlines() if line.startswith("vwr "))
     assert f"{pulses[3][0]:.6e} 0" in strobe and f"{pulses[9][0]:.6e} 1.8" in strobe
     with pytest.raises(ValueError):
-        uneven = [(rise + (0.3e-9 if k == 5 else 0.0), fall) for k, (rise, fall) in enumerate(pulses)]
+        uneven = [(pulse[0] + (0.3e-9 if k == 5 else 0.0),) + pulse[1:] for k, pulse in enumerate(pulses)]
         transistor_loop.deck(SimpleNamespace(vdd=1.8, name="tt", includes=lambda **_: ""),
                              loop_bench.run_spec("t", {"tap": 4, "fine": 187, "gain": 119}, 638.0, uneven, 300e-9))
 
@@ -184,8 +162,8 @@ def held_world(errors, codes, latency=0.5e-9, step_ns=0.3, start_pulse=None, dro
     errors, 12 ring edges in each divided period, TDC bits of the error and fine codes per cycle."""
     if pulses is None:
         pulses = loop_bench.schedule(loop_bench.HELD_CYCLES, latency, step_ns * 1e-9, loop_bench.HELD_STEP_CYCLE)
-    ref = np.array([fall for _, fall in pulses]) + REF_DELAY
-    falls = np.array([rise for rise, _ in pulses[1:]]) + REF_DELAY
+    ref = np.array([pulse[1] for pulse in pulses]) + REF_DELAY
+    falls = np.array([pulse[0] for pulse in pulses[1:]]) + REF_DELAY
     release_pulse = loop_bench.RELEASE_PULSE
     start = ref[start_pulse or release_pulse - 2] + 0.4e-9
     release = ref[release_pulse] + 0.5e-9
