@@ -161,7 +161,7 @@ STEP_CYCLE = 2
 STEP_PCT = 1.0
 # cycles before the held run's step that jitter, spur and power are taken over
 QUIET_CYCLES = 3
-# the ring must run at 50 MHz reference for at least this long before the DCO starts
+# the reference must run at 50 MHz for at least this long before the DCO starts
 SETTLED_REFERENCE = REF_PERIOD
 
 
@@ -448,8 +448,7 @@ def model_cycles(params, codes, cycles, workdir, name, latency=0.0, frequency_pc
     folder = Path(workdir) / name
     text = model_deck.loop_deck(params, stimulus, folder)
     model_run.checked_run(workdir, name, text, stop)
-    _, flags, _, ref_edges = model_run.read_loop(folder, stimulus)
-    table = records.read_table(folder / "edges.txt", model_deck.LOOP_PROBES["edges"])
+    seen, flags, _, ref_edges = model_run.read_loop(folder, stimulus)
     releases = records.falling(flags, "restart")
     if not releases:
         raise ValueError(f"{name}: the divider restart is never released")
@@ -458,7 +457,7 @@ def model_cycles(params, codes, cycles, workdir, name, latency=0.0, frequency_pc
     if not expected <= release < expected + REF_PERIOD / 2:
         raise ValueError(f"{name}: the release came at {release * 1e9:.2f} ns, not on the edge at {expected * 1e9:.2f} ns")
     ref_edges = np.array(ref_edges)
-    div_edges = np.array([edge for edge in records.rising(table, "div") if edge > release])
+    div_edges = np.array([edge for edge in records.rising(seen, "div") if edge > release])
     return ref_edges[ref_edges <= release][-1], ref_edges[ref_edges > release], div_edges
 
 
