@@ -1,24 +1,48 @@
-"""TDC transfer, trim count, restart and hold-register timing from one transistor-level run of the tdc level."""
+"""TDC transfer, lead flag, trim count, restart and hold-register timing from one transistor-level run
+of the tdc level, with ref from refbuf and div from the divider's output stage as in the loop."""
+
+import re
 
 import numpy as np
 
-from rangecount.spice import SimulationError, run
+from rangecount.spice import SPICE, SimulationError, run
 
 STAGES = 7
 CYCLE = 2 * STAGES
 PERIOD = 20e-9
 START = 5e-9
+REF_EDGE = 1e-9
+# the divider's output stage is fed by a TSPC node with a fast edge
+DIV_EDGE = 50e-12
 DIV_WIDTH = 2.5e-9
+# at ngspice's default trtol of 7 the first trim window counted 656 against 696 at 5 ps steps, and
+# refbuf's output edge came 25 ps early (tt); at trtol 1 both agree with 5 ps steps to 0.2%
+TRTOL = 1
+STEP_LIMIT = 0.5e-9
 OUTPUTS = [f"cnt{j}" for j in range(7)] + [f"ph{j}" for j in range(STAGES)] + ["lead"]
+
+# stages copied from the leaves that drive and load the TDC inputs in the loop
+DIV_STAGE = ("div_counter", ("Xn32", "Xp26", "Xn33", "Xp27"), "q3 div vdd vss")
+RETIME_CLOCK = ("retime", ("Xnck1", "Xpck1", "Xnck2", "Xpck2", "Cckb", "Cckd"), "ck vdd vss")
 
 # divided clock ahead of ref in lock (seconds); each must read back right at the falling ref edge
 LOCK_LEADS = (20e-12, 0.5e-9, 2e-9)
 
-# div after ref is positive; small and large of both signs, the lock cases, and a fine
-# staircase that puts window ends at every point of the ring cycle
-SWEEP = ([10e-12, -10e-12, 50e-12, -50e-12, 150e-12, -150e-12, 1.3e-9, -1.3e-9, 3.7e-9, -3.7e-9,
-          6.1e-9, -6.1e-9] + [-lead for lead in LOCK_LEADS]
-         + [sign * (0.35e-9 + 0.0173e-9 * k) for k in range(20) for sign in (1, -1)])
+# every window at least this long must carry the right lead flag
+LEAD_CHECKED = 15e-12
+
+# the staircase: window ends at every point of the ring cycle, the negative side offset by half
+# a step so that the two signs together sample the cycle at half the step
+STAIR_POINTS = 12
+STAIR_START = 0.2e-9
+STAIR_STEP = 50e-12
+
+# div after ref is positive, delays at the TDC pins; small windows of both signs and the lock
+# cases first, each short window after a long one of the other sign
+SWEEP = ([20e-12, -2e-9, 50e-12, -0.5e-9, 100e-12, -1.2e-9, 0.0, 2e-9, -20e-12, 0.5e-9, -50e-12,
+          1.2e-9, -100e-12]
+         + [delay for k in range(STAIR_POINTS)
+            for delay in (STAIR_START + k * STAIR_STEP, -(STAIR_START + (k + 0.5) * STAIR_STEP))])
 
 # reference edges: one under restart at start-up, two trim windows (edges 1 to 2 and 3 to 4),
 # one edge while restart is high, then the sweep
@@ -52,10 +76,10 @@ def decode(cnt, ph):
 
 
 def signed_code(cnt, ph, lead):
-    """Decoded window with the lead sign: positive when ref came first."""
+    """Mid-riser reading in LSB, (D + 1/2) with the lead sign: positive when ref came first."""
     if lead not in (0, 1):
         raise ValueError(f"lead must be 0 or 1, got {lead!r}")
-    value = decode(cnt, ph)
+    value = decode(cnt, ph) + 0.5
     return value if lead else -value
 
 
@@ -77,20 +101,33 @@ def lsb_from_trim(count, window=PERIOD):
     return window / count
 
 
-def lsb_from_slope(delays, codes):
-    """Stage delay in seconds from a least-squares line of signed codes against signed input delays."""
+def _line(delays, codes):
     delays = np.asarray(delays, float)
     codes = np.asarray(codes, float)
     if delays.size < 3 or delays.size != codes.size or np.ptp(delays) <= 0:
         raise ValueError("slope fit needs at least three windows of differing delay")
-    slope = np.polyfit(delays, codes, 1)[0]
+    if not (np.all(np.isfinite(delays)) and np.all(np.isfinite(codes))):
+        raise ValueError("slope fit needs finite delays and codes")
+    slope, intercept = np.polyfit(delays, codes, 1)
     if slope <= 0:
         raise ValueError(f"codes fall with the input delay (slope {slope:.3g}), sign swapped")
+    return slope, intercept
+
+
+def lsb_from_slope(delays, codes):
+    """Stage delay in seconds from a least-squares line of signed codes against signed input delays."""
+    slope, _ = _line(delays, codes)
     return 1.0 / slope
 
 
+def offset_from_slope(delays, codes):
+    """Code at zero phase from the same line, in seconds: positive reads as ref first."""
+    slope, intercept = _line(delays, codes)
+    return intercept / slope
+
+
 def code_errors(delays, codes, lsb):
-    """Decoded minus ideal, in LSB, for each window; ideal is the signed delay over the LSB."""
+    """Reading minus ideal, in LSB, for each window; ideal is the signed delay over the LSB."""
     delays = np.asarray(delays, float)
     codes = np.asarray(codes, float)
     if delays.size != codes.size:
@@ -98,27 +135,68 @@ def code_errors(delays, codes, lsb):
     return codes - delays / lsb
 
 
-def bad_windows(delays, codes, leads, lsb):
-    """Windows off by more than one LSB, unreadable, or with the wrong lead beyond one LSB."""
+def wrong_leads(delays, leads, shortest=LEAD_CHECKED):
+    """Windows of at least the shortest checked length whose lead flag is not ref-first for div late."""
     delays = np.asarray(delays, float)
-    errors = code_errors(delays, codes, lsb)
     leads = np.asarray(leads)
-    wrong_lead = (leads != (delays > 0)) & (np.abs(delays) > lsb)
-    return ~np.isfinite(errors) | (np.abs(np.nan_to_num(errors, nan=99.0)) > 1.0) | wrong_lead
+    if delays.size != leads.size:
+        raise ValueError("one lead flag is needed for every window")
+    return (np.abs(delays) >= shortest) & (leads != (delays > 0))
+
+
+def bad_windows(delays, codes, leads, lsb):
+    """Windows off by more than one LSB, unreadable, or with the wrong lead."""
+    errors = code_errors(delays, codes, lsb)
+    return (~np.isfinite(errors) | (np.abs(np.nan_to_num(errors, nan=99.0)) > 1.0)
+            | wrong_leads(delays, leads))
+
+
+def cleared_at_open(levels, vdd):
+    """Windows that opened with the clear still asserted (clrb low) or half released."""
+    errors = []
+    for volts in levels:
+        try:
+            errors.append(logic_level(volts, vdd) == 0)
+        except ValueError:
+            errors.append(True)
+    return np.array(errors, bool)
+
+
+def leaf_stage(text, devices, ports, name):
+    """A subcircuit of the named devices of a leaf, copied from its text, so the bench follows the leaf."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() in {d.lower() for d in devices}:
+            found[words[0].lower()] = line
+    missing = [d for d in devices if d.lower() not in found]
+    if missing:
+        raise SimulationError(f"{name}: no device {', '.join(missing)} in the leaf")
+    body = [found[d.lower()] for d in devices]
+    return "\n".join([f".subckt {name} {ports}"] + body + [f".ends {name}"])
+
+
+def stage(spec, name):
+    leaf, devices, ports = spec
+    return leaf_stage((SPICE / f"{leaf}.spice").read_text(), devices, ports, name)
 
 
 def pwl(points):
     return " ".join(f"{t * 1e9:.6g}n {v:.4g}" for t, v in points)
 
 
-def clock_points(rises, width, edge, vdd, stop):
-    """Corner points of a clock that rises at the given times (10-90% edges of 'edge')."""
+def clock_points(rises, width, edge, vdd, stop, invert=False):
+    """Corner points of a clock whose rising edges cross half way at the given times (10-90% edges
+    of 'edge'); inverted, the same edges fall."""
     ramp = edge / 0.8
     points = [(0.0, 0.0)]
     for rise in rises:
         points += [(rise - ramp / 2, 0.0), (rise + ramp / 2, vdd),
                    (rise + width - ramp / 2, vdd), (rise + width + ramp / 2, 0.0)]
-    points.append((stop, 0.0))
+    points = [point for point in points if point[0] < stop]
+    points.append((stop, points[-1][1]))
+    if invert:
+        points = [(t, vdd - v) for t, v in points]
     return points
 
 
@@ -132,45 +210,60 @@ def level_points(changes, vdd, stop, edge=0.2e-9):
     return points
 
 
-def schedule():
-    """Reference edges, divided edges, trim and restart changes, and the windows to score."""
+def schedule(ref_delay=0.0, div_delay=0.0):
+    """Reference and divided edges at the TDC pins, their source edges ahead by the input path
+    delays, trim and restart changes, and the end of the run."""
     ref = [START + k * PERIOD for k in range(FIRST_WINDOW + len(SWEEP))]
     div = [ref[FIRST_WINDOW + k] + delay for k, delay in enumerate(SWEEP)]
     # the logic moves trim just after a falling ref edge and releases restart just after a rising one
     trim = [ref[0] + PERIOD / 2 + 0.5e-9, ref[TRIM_ENDS[1]] + PERIOD / 2 + 0.5e-9]
     restart = [0.1e-9, ref[0] + 0.3e-9, trim[1], ref[RESTART_EDGE] + 0.3e-9]
-    return ref, div, trim, restart
+    return {"ref": ref, "div": div, "ref_source": [t - ref_delay for t in ref],
+            "div_source": [t - div_delay for t in div], "trim": trim, "restart": restart,
+            "stop": ref[-1] + PERIOD / 2 + 1e-9}
 
 
-def deck(corner, measures, control=""):
+def probe_schedule():
+    """One ref and one div edge with restart held high, for the input path delays."""
+    ref, div = [2e-9], [6e-9]
+    return {"ref": ref, "div": div, "ref_source": ref, "div_source": div, "trim": [],
+            "restart": [0.1e-9], "stop": 9e-9}
+
+
+def deck(corner, plan, measures, control=""):
     vdd = corner.vdd
-    ref, div, trim, restart = schedule()
-    stop = ref[-1] + PERIOD / 2 + 1e-9
+    stop = plan["stop"]
     outputs = " ".join(OUTPUTS)
     loads = "\n".join(f"xl_{name} {name} vss vss vdd vdd l_{name} sky130_fd_sc_hd__buf_1\n"
                       f"cl_{name} l_{name} vss 2f" for name in OUTPUTS)
+    ref_wave = clock_points(plan["ref_source"], PERIOD / 2, REF_EDGE, vdd, stop, invert=True)
     return f"""* tdc transfer, trim and restart
 {corner.includes(levels=("tdc",), kit=True)}
+{stage(DIV_STAGE, "div_output_stage")}
+{stage(RETIME_CLOCK, "retime_clock_input")}
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
-* ref and the divided clock through 50 ohm and the same kit buffer, so their edges match
-vref ref_src vss pwl({pwl(clock_points(ref, PERIOD / 2, 1e-9, vdd, stop))})
+* ref through 50 ohm and refbuf, which inverts; its loads in the loop
+vref ref_src vss pwl({pwl(ref_wave)})
 rref ref_src ref_in 50
-xref_buf ref_in vss vss vdd vdd ref sky130_fd_sc_hd__buf_2
+xrefbuf ref_in ref vdd vss refbuf
+xretime_ck ref vdd vss retime_clock_input
 cw_ref ref vss 20f
 xb_ref ref vss vss vdd vdd l_ref sky130_fd_sc_hd__buf_1
 
-* trim and restart from the logic
-vdiv div_src vss pwl({pwl(clock_points(div, DIV_WIDTH, 0.2e-9, vdd, stop))})
-rdiv div_src div_in 50
-xdiv_buf div_in vss vss vdd vdd div sky130_fd_sc_hd__buf_2
+* div from the divider's output stage
+vdiv div_src vss pwl({pwl(clock_points(plan["div_source"], DIV_WIDTH, DIV_EDGE, vdd, stop))})
+rdiv div_src q3 50
+xdiv_stage q3 div vdd vss div_output_stage
 cw_div div vss 8f
 xb_div div vss vss vdd vdd l_div sky130_fd_sc_hd__buf_1
-vtrim trim_src vss pwl({pwl(level_points(trim, vdd, stop))})
+
+* trim and restart from the logic
+vtrim trim_src vss pwl({pwl(level_points(plan["trim"], vdd, stop))})
 rtrim trim_src trim_in 50
 xtrim_buf trim_in vss vss vdd vdd trim sky130_fd_sc_hd__buf_1
-vrestart restart_src vss pwl({pwl(level_points(restart, vdd, stop))})
+vrestart restart_src vss pwl({pwl(level_points(plan["restart"], vdd, stop))})
 rrestart restart_src restart_in 50
 xrestart_buf restart_in vss vss vdd vdd restart sky130_fd_sc_hd__buf_1
 
@@ -179,8 +272,8 @@ xtdc ref div trim restart {outputs} vdd vss tdc
 * logic boundary
 {loads}
 
-.options method=trap
-.tran 10p {stop * 1e9:.6g}n 0 100p
+.options method=trap trtol={TRTOL}
+.tran 10p {stop * 1e9:.6g}n 0 {STEP_LIMIT * 1e12:.6g}p
 {measures}
 .control
 set num_threads=1
@@ -191,11 +284,30 @@ run
 """
 
 
-def measures(corner):
-    """Every read (all outputs at each falling edge of the buffered ref), every input edge, and the
-    load, clear and counter timing around the end of the first trim window."""
+def input_delays(corner):
+    """Source to pin delays of the rising ref and div edges (seconds), with restart holding the
+    detector, so the sweep can place its windows at the pins."""
     half = corner.vdd / 2
-    ref, div, trim, restart = schedule()
+    plan = probe_schedule()
+    text = "\n".join([f".meas tran ref_pin when v(ref)={half:.4g} rise=1",
+                      f".meas tran div_pin when v(div)={half:.4g} rise=1"])
+    values, _ = run(corner, "tdc_inputs", deck(corner, plan, text), required=["ref_pin", "div_pin"])
+    return values["ref_pin"] - plan["ref_source"][0], values["div_pin"] - plan["div_source"][0]
+
+
+def window_openings(plan):
+    """Times at which each trim window and each sweep window opens at the pins."""
+    trims = [plan["ref"][end - 1] for end in TRIM_ENDS]
+    sweeps = [min(plan["ref"][FIRST_WINDOW + k], plan["div"][k]) for k in range(len(SWEEP))]
+    return trims, sweeps
+
+
+def measures(corner, plan):
+    """Every read (all outputs at each falling edge of the buffered ref), every input edge, the clear
+    at every window opening, and the load, clear and counter timing around the end of the first
+    trim window."""
+    half = corner.vdd / 2
+    ref = plan["ref"]
     lines, required = [], []
     for k in range(len(ref)):
         for out in OUTPUTS:
@@ -203,19 +315,22 @@ def measures(corner):
             required.append(f"r{k}_{out}")
         lines.append(f".meas tran ref{k} when v(ref)={half:.4g} rise={k + 1}")
         required.append(f"ref{k}")
-    for k in range(len(div)):
+    for k in range(len(plan["div"])):
         lines.append(f".meas tran div{k} when v(div)={half:.4g} rise={k + 1}")
         required.append(f"div{k}")
+    trims, sweeps = window_openings(plan)
+    for name, times in (("trim_open", trims), ("open", sweeps)):
+        for k, time in enumerate(times):
+            lines.append(f".meas tran {name}{k} find v(xtdc.clrb) at={time * 1e9:.6g}n")
+            required.append(f"{name}{k}")
     end = ref[TRIM_ENDS[0]] - 1e-9
     spans = {"load_rise": ("load", "rise"), "load_fall": ("load", "fall"), "clear_rise": ("clrb", "fall"),
-             "sample_fall": ("sample", "fall"), "run_fall": ("run", "fall")}
+             "clear_end": ("clrb", "rise"), "sample_fall": ("sample", "fall"), "run_fall": ("run", "fall")}
     for name, (node, edge) in spans.items():
         lines.append(f".meas tran {name} when v(xtdc.{node})={half:.4g} {edge}=1 from={end * 1e9:.6g}n")
         required.append(name)
-    # clear released as the next trim window opens
-    lines.append(f".meas tran clear_release when v(xtdc.clrb)={half:.4g} rise=1 from={ref[3] * 1e9 - 1:.6g}n")
     lines.append(f".meas tran sample_rise when v(xtdc.sample)={half:.4g} rise=1 from={ref[3] * 1e9 - 1:.6g}n")
-    required += ["clear_release", "sample_rise"]
+    required.append("sample_rise")
     # the counter's last bit change before the clear (bits 0 to 4 toggle in any trim window),
     # run after the others because it needs the clear's time
     control = [f"meas tran clear_at when v(xtdc.clrb)={half:.4g} fall=1 from={end * 1e9:.6g}n"]
@@ -224,7 +339,7 @@ def measures(corner):
                        f"from={ref[1] * 1e9:.6g}n to=$&clear_at")
         required.append(f"settle{j}")
     # detector reset: up pulse in a ref-first window
-    first_positive = next(k for k, delay in enumerate(SWEEP) if delay > 0.5e-9)
+    first_positive = next(k for k, delay in enumerate(SWEEP) if delay > 0.5e-9 - 1e-15)
     start = ref[FIRST_WINDOW + first_positive]
     lines.append(f".meas tran up_rise when v(xtdc.xwindow.up)={half:.4g} rise=1 from={start * 1e9 - 1:.6g}n")
     lines.append(f".meas tran up_fall when v(xtdc.xwindow.up)={half:.4g} fall=1 from={start * 1e9 - 1:.6g}n")
@@ -256,8 +371,11 @@ def reading(values, k, vdd):
 
 
 def simulate(corner):
-    text, control, required = measures(corner)
-    values, _ = run(corner, "tdc", deck(corner, text, control), required=required)
+    ref_delay, div_delay = input_delays(corner)
+    plan = schedule(ref_delay, div_delay)
+    text, control, required = measures(corner, plan)
+    values, _ = run(corner, "tdc", deck(corner, plan, text, control), required=required)
+    values["ref_path"], values["div_path"] = ref_delay, div_delay
     return values
 
 
@@ -282,7 +400,9 @@ def tdc_figures(corner):
             codes.append(np.nan)
             leads.append(-1)
     delays, codes, leads = np.array(delays), np.array(codes, float), np.array(leads)
-    bad = bad_windows(delays, codes, leads, lsb)
+    cleared = cleared_at_open([values[f"open{k}"] for k in range(len(SWEEP))], vdd)
+    trim_cleared = cleared_at_open([values[f"trim_open{k}"] for k in range(len(TRIM_ENDS))], vdd)
+    bad = bad_windows(delays, codes, leads, lsb) | cleared
     usable = np.isfinite(codes)
     if usable.sum() < 3:
         raise SimulationError("too few windows decoded for a slope fit")
@@ -305,21 +425,26 @@ def tdc_figures(corner):
     figures = {
         "tdc_lsb_ps": lsb * 1e12,
         "tdc_lsb_fit_ps": lsb_from_slope(delays[usable], codes[usable]) * 1e12,
+        "tdc_offset_ps": offset_from_slope(delays[usable], codes[usable]) * 1e12,
         "tdc_trim_count": float(trim_count),
-        "tdc_errors": float(bad.sum() + trim_errors),
+        "tdc_errors": float(bad.sum() + trim_errors + trim_cleared.sum()),
         "tdc_trim_spread_lsb": float(spread),
         "tdc_windows": float(len(SWEEP)),
         "tdc_max_error_lsb": float(np.max(np.abs(errors))),
         "tdc_mean_error_lsb": float(np.mean(errors)),
+        "tdc_lead_errors": float(wrong_leads(delays, leads).sum()),
+        "tdc_clear_at_open": float(cleared.sum() + trim_cleared.sum()),
         "tdc_lock_read_errors": float(sum(bool(bad[k]) or leads[k] != 0 for k in lock)),
         "tdc_restart_errors": float(restart_errors),
         "tdc_range_cycles": float(trim_count * 1.25 / CYCLE),
+        "tdc_ref_path_ps": values["ref_path"] * 1e12,
+        "tdc_div_path_ps": values["div_path"] * 1e12,
         "tdc_sample_close_ns": (values["sample_fall"] - window_end) * 1e9,
         "tdc_counter_settled_ns": (settled - window_end) * 1e9,
         "tdc_load_start_ns": (values["load_rise"] - window_end) * 1e9,
         "tdc_load_end_ns": (values["load_fall"] - window_end) * 1e9,
         "tdc_clear_start_ns": (values["clear_rise"] - window_end) * 1e9,
-        "tdc_clear_release_ns": (values["clear_release"] - values["ref3"]) * 1e9,
+        "tdc_clear_end_ns": (values["clear_end"] - window_end) * 1e9,
         "tdc_sampler_open_ns": (values["sample_rise"] - values["ref3"]) * 1e9,
         "tdc_detector_pulse_ns": (values["up_fall"] - values["dn_rise"]) * 1e9,
     }

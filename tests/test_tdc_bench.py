@@ -36,10 +36,18 @@ def test_count_is_lsb_first():
     assert tdc_bench.decode([0, 0, 0, 0, 0, 0, 1], [0] * 7) == 14 * 64
 
 
-def test_lead_sign():
+def test_reading_is_mid_riser_with_the_lead_sign():
     cnt, ph = count_bits(2), phases_after(3)
-    assert tdc_bench.signed_code(cnt, ph, 1) == 31
-    assert tdc_bench.signed_code(cnt, ph, 0) == -31
+    assert tdc_bench.signed_code(cnt, ph, 1) == 31.5
+    assert tdc_bench.signed_code(cnt, ph, 0) == -31.5
+    # an empty window reads half a step, never zero
+    assert tdc_bench.signed_code([0] * 7, [0] * 7, 1) == 0.5
+    assert tdc_bench.signed_code([0] * 7, [0] * 7, 0) == -0.5
+
+
+def mid_riser(delays, lsb):
+    delays = np.asarray(delays, float)
+    return np.where(delays > 0, 1, -1) * (np.floor(np.abs(delays) / lsb) + 0.5)
 
 
 @pytest.mark.parametrize("cnt, ph", [
@@ -110,46 +118,179 @@ def test_lsb_from_slope_rejects_swapped_sign_and_short_input():
 def test_code_errors_flag_a_fourteen_step_bubble():
     lsb = 30e-12
     delays = np.array([0.6e-9, -0.6e-9, 0.84e-9])
-    codes = np.round(delays / lsb)
+    codes = mid_riser(delays, lsb)
     codes[2] += 14
     errors = tdc_bench.code_errors(delays, codes, lsb)
-    assert np.abs(errors[:2]).max() < 0.5
+    assert np.abs(errors[:2]).max() <= 0.5
     assert errors[2] == pytest.approx(14, abs=0.5)
 
 
 def test_code_errors_catch_a_swapped_sign():
     lsb = 30e-12
     delays = np.array([1e-9, -1e-9])
-    errors = tdc_bench.code_errors(delays, -np.round(delays / lsb), lsb)
+    errors = tdc_bench.code_errors(delays, -mid_riser(delays, lsb), lsb)
     assert np.abs(errors).min() > 60
 
 
-def test_bad_windows_flag_a_wrong_lead_only_beyond_one_lsb():
+def test_code_errors_need_one_code_a_window():
+    with pytest.raises(ValueError):
+        tdc_bench.code_errors([1e-9, 2e-9], [33.5], 30e-12)
+
+
+def test_wrong_leads_are_checked_down_to_the_shortest_window():
+    delays = np.array([20e-12, -20e-12, 15e-12, 10e-12, -10e-12, 0.0, 2e-9, -2e-9])
+    right = np.array([1, 0, 1, 1, 0, 0, 1, 0])
+    assert not tdc_bench.wrong_leads(delays, right).any()
+    # every flag swapped: only windows under 15 ps are excused
+    assert list(tdc_bench.wrong_leads(delays, 1 - right)) == [True, True, True, False, False, False, True, True]
+
+
+def test_wrong_leads_need_one_flag_a_window():
+    with pytest.raises(ValueError):
+        tdc_bench.wrong_leads([20e-12, -20e-12], [1])
+
+
+def test_bad_windows_flag_a_wrong_lead_at_twenty_picoseconds():
     lsb = 30e-12
-    delays = np.array([1e-9, 20e-12, -1e-9])
-    codes = np.round(delays / lsb)
-    leads = np.array([1, 0, 0])
-    assert list(tdc_bench.bad_windows(delays, codes, leads, lsb)) == [False, False, False]
-    leads = np.array([0, 0, 1])
-    assert list(tdc_bench.bad_windows(delays, codes, leads, lsb)) == [True, False, True]
+    delays = np.array([20e-12, -20e-12, 1e-9, -1e-9])
+    leads = np.array([1, 0, 1, 0])
+    codes = mid_riser(delays, lsb)
+    assert not tdc_bench.bad_windows(delays, codes, leads, lsb).any()
+    # each flag swapped in turn, with the reading it gives
+    for k in range(4):
+        swapped = leads.copy()
+        swapped[k] = 1 - swapped[k]
+        flipped = codes.copy()
+        flipped[k] = -flipped[k]
+        assert list(tdc_bench.bad_windows(delays, flipped, swapped, lsb)) == [j == k for j in range(4)]
 
 
 def test_bad_windows_flag_unreadable_and_doubled_codes():
     lsb = 30e-12
     delays = np.array([0.6e-9, 0.6e-9, 0.6e-9])
-    codes = np.array([20.0, np.nan, 40.0])
+    codes = np.array([20.5, np.nan, 40.5])
     leads = np.array([1, -1, 1])
     assert list(tdc_bench.bad_windows(delays, codes, leads, lsb)) == [False, True, True]
 
 
+def test_bad_windows_allow_one_lsb_and_no_more():
+    lsb = 30e-12
+    delays = np.array([0.3e-9, 0.3e-9, -0.3e-9, -0.3e-9])
+    codes = np.array([10.9, 11.1, -10.9, -11.1])
+    leads = np.array([1, 1, 0, 0])
+    assert list(tdc_bench.bad_windows(delays, codes, leads, lsb)) == [False, True, False, True]
+
+
+def test_offset_from_slope_reads_a_shift_of_either_sign():
+    lsb = 30e-12
+    delays = np.linspace(-2e-9, 2e-9, 801)
+    for shift in (12e-12, -12e-12):
+        codes = mid_riser(delays + shift, lsb)
+        assert tdc_bench.offset_from_slope(delays, codes) == pytest.approx(shift, abs=2e-12)
+    assert abs(tdc_bench.offset_from_slope(delays, mid_riser(delays, lsb))) < 1e-12
+
+
+def test_offset_from_slope_rejects_garbled_input():
+    delays = np.linspace(-2e-9, 2e-9, 9)
+    codes = delays / 30e-12
+    with pytest.raises(ValueError):
+        tdc_bench.offset_from_slope(delays, -codes)
+    with pytest.raises(ValueError):
+        tdc_bench.offset_from_slope(delays[:2], codes[:2])
+    codes[3] = np.nan
+    with pytest.raises(ValueError):
+        tdc_bench.offset_from_slope(delays, codes)
+
+
+def test_cleared_at_open_flags_low_and_half_released_clears():
+    levels = [1.79, 0.01, 0.9, float("nan"), 1.6]
+    expected = [False, True, True, True, False]
+    assert list(tdc_bench.cleared_at_open(levels, 1.8)) == expected
+    assert list(tdc_bench.cleared_at_open(levels[::-1], 1.8)) == expected[::-1]
+
+
+LEAF = """* a leaf
+.subckt leaf a y vdd vss
+Xn1 m a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ first
+Xp1 m a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 $ first
+Xn2 y m vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ second
+Cm m vss 1f $ wire
+.ends leaf
+"""
+
+
+def test_leaf_stage_copies_the_named_devices_in_order():
+    lines = tdc_bench.leaf_stage(LEAF, ("Xn2", "xn1"), "a y vdd vss", "part").splitlines()
+    assert lines[0] == ".subckt part a y vdd vss" and lines[-1] == ".ends part"
+    assert [line.split()[0] for line in lines[1:-1]] == ["Xn2", "Xn1"]
+    assert "w=1 " in lines[1]
+
+
+def test_leaf_stage_fails_on_a_missing_device():
+    with pytest.raises(tdc_bench.SimulationError):
+        tdc_bench.leaf_stage(LEAF, ("Xn1", "Xp9"), "a y vdd vss", "part")
+
+
+def test_the_loop_stages_are_found_in_their_leaves():
+    divider = tdc_bench.stage(tdc_bench.DIV_STAGE, "div_output_stage").splitlines()
+    assert [line.split()[:3] for line in divider[1:-1]][-2:] == [["Xn33", "div", "q3b"], ["Xp27", "div", "q3b"]]
+    assert len(tdc_bench.stage(tdc_bench.RETIME_CLOCK, "retime_clock_input").splitlines()) == 8
+
+
 def test_schedule_holds_restart_over_one_edge_and_trim_over_two_windows():
-    ref, div, trim, restart = tdc_bench.schedule()
+    plan = tdc_bench.schedule()
+    ref, trim, restart = plan["ref"], plan["trim"], plan["restart"]
     edge = ref[tdc_bench.RESTART_EDGE]
     assert restart[2] < edge < restart[3] < edge + 1e-9
     first, last = tdc_bench.TRIM_ENDS
     assert trim[0] < ref[first - 1] and ref[last] < trim[1] < ref[last + 1]
-    assert len(div) == len(tdc_bench.SWEEP)
-    assert all(b - a > tdc_bench.DIV_WIDTH for a, b in zip(div, div[1:]))
+    assert len(plan["div"]) == len(tdc_bench.SWEEP)
+    assert all(b - a > tdc_bench.DIV_WIDTH for a, b in zip(plan["div"], plan["div"][1:]))
+
+
+def test_schedule_moves_the_sources_ahead_by_their_path_delays():
+    plan = tdc_bench.schedule(ref_delay=220e-12, div_delay=100e-12)
+    k = tdc_bench.FIRST_WINDOW
+    assert plan["ref_source"][k] == pytest.approx(plan["ref"][k] - 220e-12)
+    assert plan["div_source"][0] == pytest.approx(plan["div"][0] - 100e-12)
+    assert plan["div"][0] - plan["ref"][k] == pytest.approx(tdc_bench.SWEEP[0])
+
+
+def test_sweep_covers_both_signs_the_small_windows_and_the_ring_cycle():
+    sweep = np.array(tdc_bench.SWEEP)
+    for size in (20e-12, 50e-12, 100e-12, 0.5e-9, 2e-9):
+        assert np.isclose(sweep, size, rtol=0, atol=1e-15).any()
+        assert np.isclose(sweep, -size, rtol=0, atol=1e-15).any()
+    assert all(np.isclose(sweep, -lead, rtol=0, atol=1e-15).any() for lead in tdc_bench.LOCK_LEADS)
+    assert np.abs(sweep).max() == pytest.approx(2e-9)
+    # both signs together step through more than one ring cycle of 40 ps stages in 25 ps steps
+    stair = np.abs(sweep)
+    stair = np.sort(stair[(stair >= tdc_bench.STAIR_START) & (stair < 1e-9)])
+    assert np.diff(stair).max() < 26e-12 and stair[-1] - stair[0] > 14 * 40e-12
+    # every short window follows a long one of the other sign
+    for before, after in zip(sweep, sweep[1:]):
+        if 0 < abs(after) <= 100e-12:
+            assert abs(before) >= 0.5e-9 and np.sign(before) != np.sign(after)
+
+
+def test_clock_points_cross_half_way_at_the_edge_times_and_stop_in_order():
+    points = tdc_bench.clock_points([2e-9], 3e-9, 1e-9, 1.8, 8e-9)
+    times = [t for t, _ in points]
+    assert times == sorted(times) and times[-1] == 8e-9
+    ramp = [t for t, _ in points if 1e-9 < t < 2.9e-9]
+    assert (ramp[0] + ramp[1]) / 2 == pytest.approx(2e-9)
+    assert ramp[1] - ramp[0] == pytest.approx(1.25e-9)
+    inverted = tdc_bench.clock_points([2e-9], 3e-9, 1e-9, 1.8, 8e-9, invert=True)
+    assert [v for _, v in inverted] == [1.8 - v for _, v in points]
+
+
+def test_window_openings_take_the_first_edge():
+    plan = tdc_bench.schedule()
+    trims, sweeps = tdc_bench.window_openings(plan)
+    assert trims == [plan["ref"][1], plan["ref"][3]]
+    k = tdc_bench.FIRST_WINDOW
+    for j, delay in enumerate(tdc_bench.SWEEP):
+        assert sweeps[j] == pytest.approx(plan["ref"][k + j] + min(delay, 0.0))
 
 
 def test_missing_reading_fails(monkeypatch):
@@ -162,3 +303,4 @@ def test_missing_reading_fails(monkeypatch):
     monkeypatch.setattr(tdc_bench, "simulate", partial)
     with pytest.raises(KeyError):
         tdc_bench.tdc_figures(Corner())
+
