@@ -7,8 +7,10 @@ from .netlist import tap_count
 from .spice import SimulationError, run
 
 FINE_MAX = 255
-# every binary carry and every unit boundary, so a heavy low bit shows as a falling step
-SWEEP_CODES = (0, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127, 128, 159, 160, 223, 224, 255)
+# codes 1, 2, 5 and 6 switch the two lowest bits apart, so the fit can weigh each line on
+# its own, and every carry and unit boundary gives a single-code step
+SWEEP_CODES = (0, 1, 2, 3, 4, 5, 6, 7, 8, 15, 16, 31, 32, 63, 64, 95, 96, 127, 128, 159, 160,
+               191, 192, 223, 224, 254, 255)
 # the bank sits on a node that is in the ring at every tap, so the full sweep runs on the
 # shortest ring in use, where a code is the largest share of the period; the longest
 # ring in use repeats the first carries only
@@ -19,6 +21,19 @@ BAND_LOW_MHZ, BAND_HIGH_MHZ = 300.0, 600.0
 # 30% light, at 10 ps within 2% of the 5 ps value
 MAX_STEP = 10e-12
 SETTLE_PERIODS, MEASURED_PERIODS = 0.5, 1.5
+
+# single-code steps need a finer step: with the phase of the time points against the edges
+# a period moves by up to 0.3 ps at 10 ps, a quarter of a code, by 0.05 ps at 5 ps and by
+# 0.01 ps at 3 ps, so one whole period in a window is enough there. The 3 ps periods are
+# about 0.25% shorter, so the sweep enters the table mapped onto the 10 ps periods of its
+# tap at codes 0 and 255. Windows are sized from the table's periods, which are close, so
+# their margin is small; a window of 1.5 periods holds a whole one.
+SWEEP_STEP = 3e-12
+SWEEP_SETTLE_PERIODS, SWEEP_MEASURED_PERIODS = 0.25, 1.5
+SWEEP_MARGIN = 1.03
+# after power-up the period still moves by up to 0.2 ps at ss for a few ns, so the first
+# sweep point runs this much longer before it is measured
+SWEEP_WARM_UP = 2e-9
 LINE_EDGE = 50e-12
 # the line sources drive the kit buffers through a resistor; a bare source stalled the step at a code change
 SOURCE_OHMS = 100
@@ -62,12 +77,12 @@ def restarts(points):
     return [number > 0 and abs(tap - points[number - 1][0]) > 1 for number, (tap, _) in enumerate(points)]
 
 
-def windows(periods, stopped):
+def windows(periods, stopped, settle=SETTLE_PERIODS, measured=MEASURED_PERIODS, warm_up=0.0):
     """Start, end and settling end of each point's window, from its expected period."""
     spans, start = [], START
-    for period, stop in zip(periods, stopped):
-        settled = start + SETTLE_PERIODS * period + (RESTART if stop else 0.0)
-        end = settled + MEASURED_PERIODS * period
+    for number, (period, stop) in enumerate(zip(periods, stopped)):
+        settled = start + settle * period + (RESTART if stop else 0.0) + (warm_up if number == 0 else 0.0)
+        end = settled + measured * period
         spans.append((start, end, settled))
         start = end
     return spans
@@ -152,10 +167,11 @@ def window_periods(times, values, threshold, spans):
     return found
 
 
-def periods(corner, name, taps, points, expected, max_step):
+def periods(corner, name, taps, points, expected, max_step, settle=SETTLE_PERIODS, measured=MEASURED_PERIODS,
+            warm_up=0.0):
     """Period in ps of each (tap, code) point, from one transient in one ngspice run."""
     stopped = restarts(points)
-    spans = windows(expected, stopped)
+    spans = windows(expected, stopped, settle, measured, warm_up)
     _, folder = run(corner, name, deck(corner, taps, points, spans, stopped, max_step))
     try:
         data = read_wrdata(folder / "ck_div.dat", 2, until=spans[-1][1] * 0.999)
@@ -235,6 +251,42 @@ def single_steps(codes, swept):
     return rises[np.diff(codes) == 1]
 
 
+def step_ratios(codes, swept):
+    """Largest and smallest single-code step over the mean step, which is the span from code 0
+    to code 255 over 255."""
+    codes = np.asarray(codes)
+    swept = np.asarray(swept, dtype=float)
+    if codes.ndim != 1 or codes.shape != swept.shape or len(codes) < 3:
+        raise ValueError("step ratios need equal rows of at least three codes and periods")
+    if np.any(np.diff(codes) <= 0) or codes[0] != 0 or codes[-1] != FINE_MAX:
+        raise ValueError("sweep codes must rise from 0 to 255")
+    if not np.all(np.isfinite(swept)) or np.any(swept <= 0):
+        raise ValueError("sweep holds a missing or non-positive period")
+    mean = (swept[-1] - swept[0]) / FINE_MAX
+    if not mean > 0:
+        raise ValueError("period does not rise over the fine span")
+    ratios = single_steps(codes, swept) / mean
+    if ratios.size == 0:
+        raise ValueError("sweep holds no single-code step")
+    return float(np.max(ratios)), float(np.min(ratios))
+
+
+def sweep_rows(swept, table):
+    """Table rows of the sweep, each tap's periods mapped onto the table by the straight line
+    through the two runs' periods at codes 0 and 255."""
+    rows = []
+    for (tap, code), value in sorted(swept.items()):
+        ends = [(tap, 0), (tap, FINE_MAX)]
+        if not all(end in swept and end in table for end in ends):
+            raise ValueError(f"tap {tap} lacks code 0 or 255 in the sweep or the table")
+        low, high = (swept[end] for end in ends)
+        if not high > low:
+            raise ValueError(f"tap {tap}: the sweep does not rise from code 0 to 255")
+        share = (value - low) / (high - low)
+        rows.append([tap, code, table[ends[0]] + share * (table[ends[1]] - table[ends[0]])])
+    return rows
+
+
 def predicted_taps(taps, ends):
     """First and last taps whose band meets the range, by the law through the ends.
 
@@ -277,19 +329,23 @@ def dco_figures(corner):
     # fine sweeps at the first and last taps in use, in a run of their own
     ends_in_use = ((first + used_first, SWEEP_CODES), (first + used_last, LAST_CODES))
     sweep_points = [(tap, code) for tap, codes in ends_in_use for code in codes]
-    expected = [1.1e-12 * (middle[(tap, 0)] + code * (middle[(tap, FINE_MAX)] - middle[(tap, 0)]) / FINE_MAX)
-                for tap, code in sweep_points]
-    swept = dict(zip(sweep_points, periods(corner, "dco_sweep", taps, sweep_points, expected, max_step)))
-    per_code, carries = [], []
+    span = {tap: (middle[(tap, FINE_MAX)] - middle[(tap, 0)]) / FINE_MAX for tap, _ in ends_in_use}
+    expected = [SWEEP_MARGIN * 1e-12 * (middle[(tap, 0)] + code * span[tap]) for tap, code in sweep_points]
+    swept = dict(zip(sweep_points, periods(corner, "dco_sweep", taps, sweep_points, expected, SWEEP_STEP,
+                                           SWEEP_SETTLE_PERIODS, SWEEP_MEASURED_PERIODS, SWEEP_WARM_UP)))
+    per_code, carries, largest, smallest = [], [], [], []
     for tap, codes in ends_in_use:
         sweep = [swept[(tap, code)] for code in codes]
         per_code += list(sweep_steps(codes, sweep))
         carries += list(single_steps(codes, sweep))
+        ratios = step_ratios(codes, sweep)
+        largest.append(ratios[0])
+        smallest.append(ratios[1])
 
     slope, intercept = np.polyfit(np.arange(first, last + 1), low_code, 1)
     fine = (np.asarray(high_code) - np.asarray(low_code)) / FINE_MAX
     rows = [[tap, code, value] for (tap, code), value in sorted({**measured, **middle}.items())]
-    rows += [[tap, code, value] for (tap, code), value in sorted(swept.items())]
+    rows += sweep_rows(swept, middle)
     return {
         "dco_f_min_mhz": 1e6 / measured[(taps - 1, FINE_MAX)],
         "dco_f_max_mhz": 1e6 / measured[(0, 0)],
@@ -300,5 +356,7 @@ def dco_figures(corner):
         "dt_fine_ps": float(np.mean(fine[used_first:used_last + 1])),
         "dt_fine_max_ps": float(np.max(per_code)),
         "dco_carry_step_min_ps": float(np.min(carries)),
+        "dco_step_max_ratio": max(largest),
+        "dco_step_min_ratio": min(smallest),
         "table": rows,
     }

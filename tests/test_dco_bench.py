@@ -200,3 +200,80 @@ def test_deck_steps_each_code_line():
         assert f"v{name} s{name} 0 pwl(0 0)" in text
     assert "xb_th0 lth0 vss vss vdd vdd th0 sky130_fd_sc_hd__buf_1" in text
     assert "tran 1e-11" in text
+
+
+def sweep_periods(steps):
+    """Periods at codes 0, 1, 2, 3, 4 and 255 from four single steps, with the rest of the span
+    making the mean step 1 ps."""
+    codes = (0, 1, 2, 3, 4, 255)
+    periods = list(1000.0 + np.concatenate([[0.0], np.cumsum(steps)])) + [1255.0]
+    return codes, periods
+
+
+@pytest.mark.parametrize("steps, largest, smallest", [
+    ([1.2, 0.8, 1.0, 1.05], 1.2, 0.8),
+    ([0.8, 1.05, 1.0, 1.2], 1.2, 0.8),
+    ([1.0, 1.0, 2.6, 0.9], 2.6, 0.9),
+])
+def test_step_ratios_known_answer_both_orders(steps, largest, smallest):
+    assert dco_bench.step_ratios(*sweep_periods(steps)) == pytest.approx((largest, smallest))
+
+
+def test_step_ratios_over_the_whole_span():
+    # a span of 510 ps doubles the mean step, so the ratios halve
+    codes, periods = sweep_periods([1.2, 0.8, 1.0, 1.0])
+    periods[-1] = 1510.0
+    assert dco_bench.step_ratios(codes, periods) == pytest.approx((0.6, 0.4))
+
+
+def test_step_ratio_of_a_falling_carry_is_negative():
+    codes = (0, 31, 32, 255)
+    assert dco_bench.step_ratios(codes, [1000.0, 1031.0, 1030.5, 1255.0])[1] == pytest.approx(-0.5)
+
+
+@pytest.mark.parametrize("codes, periods", [
+    ((0, 2, 1, 255), [1000.0, 1002.0, 1001.0, 1255.0]),
+    ((0, 1, 2, 254), [1000.0, 1001.0, 1002.0, 1254.0]),
+    ((1, 2, 3, 255), [1001.0, 1002.0, 1003.0, 1255.0]),
+    ((0, 1, 2, 255), [1000.0, 1001.0, float("nan"), 1255.0]),
+    ((0, 1, 2, 255), [1000.0, 1001.0, 1002.0]),
+    ((0, 1, 2, 255), [1000.0, 1001.0, 1002.0, 990.0]),
+    ((0, 64, 128, 255), [1000.0, 1064.0, 1128.0, 1255.0]),
+    ((0, 1, 2, 255), [0.0, 1.0, 2.0, 255.0]),
+])
+def test_step_ratios_garbled_sweep_fails(codes, periods):
+    with pytest.raises(ValueError):
+        dco_bench.step_ratios(codes, periods)
+
+
+def test_sweep_sets_every_fine_line_apart():
+    lines = np.array([dco_bench.fine_lines(code) for code in dco_bench.SWEEP_CODES])
+    # rank of the lines with a constant column: 7 units counted as one level, 5 bits
+    levels = np.column_stack([lines[:, :7].sum(axis=1), lines[:, 7:], np.ones(len(lines))])
+    assert np.linalg.matrix_rank(levels) == 7
+    codes = dco_bench.SWEEP_CODES
+    for low in (0, 1, 3, 7, 15, 31, 63, 95, 127, 159, 191, 223, 254):
+        assert low in codes and low + 1 in codes
+
+
+def test_sweep_rows_meet_the_table_at_both_ends():
+    # the sweep runs 1 ps short at code 0 and 3 ps short at 255
+    swept = {(4, 0): 1000.0, (4, 128): 1128.5, (4, 255): 1257.0, (9, 0): 2000.0, (9, 255): 2250.0}
+    table = {(4, 0): 1001.0, (4, 255): 1260.0, (9, 0): 2005.0, (9, 255): 2260.0}
+    rows = dco_bench.sweep_rows(swept, table)
+    assert rows == [[4, 0, 1001.0], [4, 128, pytest.approx(1130.5)], [4, 255, 1260.0],
+                    [9, 0, 2005.0], [9, 255, 2260.0]]
+
+
+@pytest.mark.parametrize("swept", [{(4, 1): 1001.0, (4, 255): 1257.0}, {(4, 0): 1000.0, (4, 1): 1001.0},
+                                   {(4, 0): 1000.0, (4, 255): 990.0}])
+def test_sweep_rows_need_both_ends(swept):
+    with pytest.raises(ValueError):
+        dco_bench.sweep_rows(swept, {(4, 0): 1001.0, (4, 255): 1260.0})
+
+
+def test_warm_up_delays_the_first_window_only():
+    plain = dco_bench.windows([1e-9, 1e-9], [False, False])
+    warm = dco_bench.windows([1e-9, 1e-9], [False, False], warm_up=3e-9)
+    assert warm[0][0] == plain[0][0] and warm[0][2] == pytest.approx(plain[0][2] + 3e-9)
+    assert warm[1][2] - warm[1][0] == pytest.approx(plain[1][2] - plain[1][0])
