@@ -174,8 +174,12 @@ def closure_time(rows, before=math.inf):
     return falls[-1]
 
 
-def settling_measure(waves, rows, vdd, t_stop):
-    """Figures of a settling run from its waves (columns of WAVES) and the logic's event rows."""
+def settling_measure(waves, rows, vdd, t_stop, step_time=None):
+    """Figures of a settling run from its waves (columns of WAVES) and the logic's event rows.
+
+    A phase step (at step_time) that comes before the loop closes fails, because the run would
+    then start from the restart's own error instead.
+    """
     times = waves[:, 0]
     half = vdd / 2
     ref, div, lock, clock = (waves[:, 2 * k + 1] for k in range(len(WAVES)))
@@ -189,6 +193,8 @@ def settling_measure(waves, rows, vdd, t_stop):
     if not errors:
         raise ValueError("no divided edge near a reference edge")
     closure = closure_time(rows, rise if rise is not None else math.inf)
+    if step_time is not None and closure > step_time:
+        raise ValueError(f"the loop closed at {closure * 1e6:.3f} us, after the phase step at {step_time * 1e6:.3f} us")
     figures = {
         "settling_lock": 1.0 if locked else 0.0,
         # without a lock the cycles run to the end, a lower bound
@@ -230,7 +236,8 @@ def settling_figures(corner, params, codes, workdir, osdi=model_deck.OSDI, timeo
     if not cpu or not points:
         raise SimulationError("settling: no CPU time or time point count in the log")
     waves = measure.read_wrdata(folder / "waves.txt", 2 * len(WAVES))
-    figures = settling_measure(waves, read_events(folder / "events.txt"), corner.vdd, t_stop)
+    step_time = reference_edges(spec, t_stop)[spec.step_cycle]
+    figures = settling_measure(waves, read_events(folder / "events.txt"), corner.vdd, t_stop, step_time)
     figures["settling_cpu_s"] = float(cpu.group(1))
     figures["settling_timepoints"] = float(points.group(1))
     figures["wall_s"] = time.time() - began

@@ -97,6 +97,19 @@ def test_final_error_keeps_its_sign(offset):
     assert all(error == pytest.approx(offset, abs=1e-12) for _, error in figures["errors"])
 
 
+@pytest.mark.parametrize("closure, step, fails", [(12, 14, False), (14, 12, True)])
+def test_a_phase_step_before_the_closure_fails(closure, step, fails):
+    stop = 60 * REF_PERIOD
+    rise = stop - 9 * REF_PERIOD
+    rows = events([closure * REF_PERIOD], steady(60), lock_rise=rise)
+    data = waves(stop, 0.0, rise)
+    if fails:
+        with pytest.raises(ValueError, match="after the phase step"):
+            settling_run.settling_measure(data, rows, VDD, stop, step * REF_PERIOD)
+    else:
+        assert settling_run.settling_measure(data, rows, VDD, stop, step * REF_PERIOD)["settling_lock"] == 1.0
+
+
 def test_a_flag_held_too_few_cycles_is_no_lock():
     stop = 60 * REF_PERIOD
     rise = stop - (HELD_CYCLES - 3) * REF_PERIOD
