@@ -24,7 +24,7 @@ from rangecount.dco_bench import dco_figures
 from rangecount.div_bench import div_figures
 from rangecount.io_bench import io_figures
 from rangecount.spice import Corner, SimulationError
-from rangecount.tdc_bench import tdc_figures
+from rangecount.tdc_bench import tdc_figures, tdc_trim_figures
 
 RATIOS = range(6, 13)
 
@@ -202,13 +202,15 @@ def fit_model(corner, dco, tdc, div, report, plots=None):
 def loop_inputs(corner, report, workdir, plots=None):
     """Fitted parameters and the model's cold-start codes at N = 12 for the transistor runs.
 
-    Benches share no results, so the DCO, TDC and divider benches run again here, the DCO and
-    TDC side by side; their rows are judged on bench blocks.
+    Benches share no results, so the DCO and divider benches and the TDC's two trim windows run
+    again here, the DCO and TDC side by side; their rows are judged on bench blocks.
     """
     with ThreadPoolExecutor(max_workers=2) as pool:
         dco_job = pool.submit(report.attempt, "dco", dco_figures, corner)
-        tdc_job = pool.submit(report.attempt, "tdc", tdc_figures, corner)
+        tdc_job = pool.submit(report.attempt, "tdc trim", tdc_trim_figures, corner)
         dco, tdc = dco_job.result(), tdc_job.result()
+    for name, value in (tdc or {}).items():
+        report.add(name, value)
     div = report.attempt("divider", div_figures, corner, dco["dco_f_max_mhz"]) if dco else None
     params = fit_model(corner, dco, tdc, div, report, plots)
     if params is None:

@@ -284,6 +284,33 @@ run
 """
 
 
+def trim_schedule():
+    """The two trim windows alone: reference edges 1 to 2 and 3 to 4, read at the falls after them."""
+    ref = [START + k * PERIOD for k in range(TRIM_ENDS[1] + 1)]
+    trim = [ref[0] + PERIOD / 2 + 0.5e-9, ref[TRIM_ENDS[1]] + PERIOD / 2 + 0.5e-9]
+    return {"ref": ref, "div": [], "ref_source": ref, "div_source": [], "trim": trim,
+            "restart": [0.1e-9, ref[0] + 0.3e-9], "stop": ref[-1] + PERIOD / 2 + 1e-9}
+
+
+def tdc_trim_figures(corner):
+    """Trim count and stage delay from the two trim windows alone, for the loop bench's fit."""
+    half = corner.vdd / 2
+    plan = trim_schedule()
+    lines, required = [], []
+    for k in TRIM_ENDS:
+        for out in OUTPUTS:
+            lines.append(f".meas tran r{k}_{out} find v(l_{out}) when v(l_ref)={half:.4g} fall={k + 1}")
+            required.append(f"r{k}_{out}")
+    values, _ = run(corner, "tdc_trim", deck(corner, plan, "\n".join(lines)), required=required)
+    try:
+        trim = [decode(*reading(values, k, corner.vdd)[:2]) for k in TRIM_ENDS]
+    except ValueError as error:
+        raise SimulationError(f"tdc_trim: {error}") from error
+    trim_count, errors, spread = trim_judgement(trim)
+    return {"tdc_trim_count": float(trim_count), "tdc_lsb_ps": lsb_from_trim(trim_count) * 1e12,
+            "tdc_trim_spread_lsb": float(spread), "tdc_trim_errors": float(errors)}
+
+
 def input_delays(corner):
     """Source to pin delays of the rising ref and div edges (seconds), with restart holding the
     detector, so the sweep can place its windows at the pins."""

@@ -304,3 +304,12 @@ def test_missing_reading_fails(monkeypatch):
     with pytest.raises(KeyError):
         tdc_bench.tdc_figures(Corner())
 
+
+
+def test_trim_schedule_opens_two_windows_of_one_period():
+    plan = tdc_bench.trim_schedule()
+    first, last = plan["trim"]
+    inside = [edge for edge in plan["ref"] if first < edge < last]
+    assert len(inside) == 4 and inside[1] - inside[0] == pytest.approx(tdc_bench.PERIOD)
+    assert plan["div"] == [] and plan["stop"] > last
+    assert plan["ref"][tdc_bench.TRIM_ENDS[1]] < last
