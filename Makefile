@@ -51,8 +51,11 @@ test: build
 	$(PYTHON) -m pytest -q
 
 # one bench at one corner, outside signoff
-blocks loop: build
-	$(PYTHON) -m rangecount.bench $@ --corner $(CORNER)
+blocks: build
+	$(PYTHON) -m rangecount.bench blocks --corner $(CORNER)
+
+loop: build
+	$(PYTHON) -m rangecount.bench loop --every-corner --corner $(CORNER)
 
 # the main job: the loop at the typical corner with its plots
 main: setup build

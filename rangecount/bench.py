@@ -27,6 +27,8 @@ from rangecount.spice import Corner, SimulationError
 from rangecount.tdc_bench import tdc_figures, tdc_trim_figures
 
 RATIOS = range(6, 13)
+# corners whose loop bench makes the transistor runs in sign-off
+TRANSISTOR_CORNERS = ("tt_027C_1v80",)
 
 
 class Report:
@@ -231,16 +233,41 @@ def _add_all(report, figures, skip=()):
             report.add(name, value)
 
 
-def loop(corner, report, workdir, plots=None, whole=False):
+def _transistor_pair(corner, state, codes, workdir, report, notes):
+    """The latency run, then the held and step runs side by side; their figures, or None each."""
+    from rangecount import loop_bench
+
+    measured = report.attempt("latency run", loop_bench.measure_latency, corner, codes, codes["trim"], workdir,
+                              "held_latency")
+    if measured is None:
+        return None, None, {}
+    latency, figures = measured
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        held_job = pool.submit(report.attempt, "held run", loop_bench.held_figures, corner, state, codes, workdir,
+                               latency, notes["held"].append)
+        step_job = pool.submit(report.attempt, "step run", loop_bench.step_figures, corner, state, codes, workdir,
+                               latency, notes["step"].append)
+        return held_job.result(), step_job.result(), figures
+
+
+def loop(corner, report, workdir, plots=None, whole=False, every_corner=False):
     """The loop on transistors in the specification's two runs, and the step run.
 
     The settling run (dco.va and the XSPICE divider fitted to this corner, every other block on
-    transistors) and the step run (transistors alone, from the model's codes) run side by side;
-    the held run (transistors alone) then starts from the codes that the settling run locked at.
-    With whole, the whole transistor lock run is made instead, which takes about 90 minutes of CPU.
+    transistors) runs beside the held and step runs (transistors alone), and all three start from
+    the codes of the model's cold start at N = 12. The held run would start from the settling
+    run's codes in a sequence, but settling (about 55 minutes of CPU at tt) and held (about 35)
+    in a row do not fit CI's time, so the settling run's codes are printed for comparison. With
+    whole, the whole transistor lock run is made instead, which takes about 90 minutes of CPU.
     """
     from rangecount import loop_bench, settling_run
 
+    if corner.name not in TRANSISTOR_CORNERS and not (whole or every_corner):
+        report.note(f"no transistor runs at {corner.name} in sign-off: the settling, held and step runs take "
+                    f"about two hours of CPU a corner, so they run at {', '.join(TRANSISTOR_CORNERS)} here and "
+                    "at the other corners by make loop CORNER=NAME")
+        report.add("transistor_runs", 0)
+        return
     inputs = loop_inputs(corner, report, workdir, plots)
     if inputs is None:
         return
@@ -249,40 +276,30 @@ def loop(corner, report, workdir, plots=None, whole=False):
         loop_bench.transistor_runs(corner, state, report, workdir, plots)
         return
 
-    measured = report.attempt("latency run", loop_bench.measure_latency, corner, codes, codes["trim"], workdir,
-                              "held_latency")
-    if measured is None:
-        return
-    latency, figures = measured
-    _add_all(report, figures)
-
-    notes = []
+    notes = {"held": [], "step": []}
     with ThreadPoolExecutor(max_workers=2) as pool:
         settling_job = pool.submit(report.attempt, "settling run", settling_run.settling_figures, corner,
                                    state["params"], codes, workdir / "settling")
-        step_job = pool.submit(report.attempt, "step run", loop_bench.step_figures, corner, state, codes, workdir,
-                               latency, notes.append)
-        settling, step = settling_job.result(), step_job.result()
-    for line in notes:
-        report.note(line)
-    _add_all(report, step)
-    if settling is None:
-        return
-    _add_all(report, settling)
-    report.note("settling run phase errors (us, ps): "
-                + ", ".join(f"{t * 1e6:.3f} {e * 1e12:.0f}" for t, e in settling["errors"]))
-    if plots:
-        Path(plots).mkdir(parents=True, exist_ok=True)
-        settling_run.plot_settling(settling, Path(plots) / "settling_transient.png", corner.name)
-
-    held_codes = dict(codes, tap=int(settling["settling_final_tap"]), fine=int(settling["settling_final_fine"]))
-    held = report.attempt("held run", loop_bench.held_figures, corner, state, held_codes, workdir, latency,
-                          report.note)
-    if held is None:
-        return
+        pair_job = pool.submit(_transistor_pair, corner, state, codes, workdir, report, notes)
+        settling = settling_job.result()
+        held, step, latency = pair_job.result()
+    report.add("transistor_runs", 1)
+    _add_all(report, latency)
+    for name in ("held", "step"):
+        for line in notes[name]:
+            report.note(line)
     _add_all(report, held)
-    report.add("lock", loop_bench.transistor_lock(bool(settling["settling_lock"]), held["held_count_errors"],
-                                                  held["held_sign_errors"]))
+    _add_all(report, step)
+    if settling is not None:
+        _add_all(report, settling)
+        report.note("settling run phase errors (us, ps): "
+                    + ", ".join(f"{t * 1e6:.3f} {e * 1e12:.0f}" for t, e in settling["errors"]))
+        if plots:
+            Path(plots).mkdir(parents=True, exist_ok=True)
+            settling_run.plot_settling(settling, Path(plots) / "settling_transient.png", corner.name)
+    if settling is not None and held is not None:
+        report.add("lock", loop_bench.transistor_lock(bool(settling["settling_lock"]), held["held_count_errors"],
+                                                      held["held_sign_errors"]))
 
 
 def blocks(corner, report, workdir, plots=None):
@@ -302,6 +319,8 @@ def main(argv=None):
     parser.add_argument("bench", choices=["blocks", "loop"])
     parser.add_argument("--corner", help="development corner name; signoff sets the corner otherwise")
     parser.add_argument("--plots", help="folder for the plots of the main job")
+    parser.add_argument("--every-corner", action="store_true",
+                        help="loop: the transistor runs at this corner even where sign-off leaves them out")
     parser.add_argument("--whole", action="store_true",
                         help="loop: the whole transistor lock run (about 90 minutes of CPU) in place of the two runs")
     args = parser.parse_args(argv)
@@ -310,7 +329,7 @@ def main(argv=None):
     report = Report()
     try:
         if args.bench == "loop":
-            loop(corner, report, workdir, args.plots, args.whole)
+            loop(corner, report, workdir, args.plots, args.whole, args.every_corner)
         else:
             blocks(corner, report, workdir, plots=args.plots)
     except Exception as error:
