@@ -257,7 +257,7 @@ def cycle_values(waves, vdd, t_lsb):
         fine = fine_code([level_at(waves, f"l_ft{j}", read, vdd) for j in range(7)],
                          [level_at(waves, f"l_fb{j}", read, vdd) for j in range(5)])
         cycles.append({"window": index + 1, "ref": float(edge), "error": float(errors[index]), "read": read,
-                       "code": code, "lead": lead, "read_s": (abs(code) + 0.5) * t_lsb * (1 if lead else -1),
+                       "code": code, "lead": lead, "read_s": code * t_lsb,
                        "fine": fine, "periods": math.nan})
 
     # DCO periods of each divided period after the release, placed in the window it ends in
@@ -313,13 +313,13 @@ def measure_latency(corner, codes, trim, workdir, name="latency"):
 
 
 def cycle_table(cycles, first_tracked=FIRST_TRACKED_WINDOW):
-    lines = ["| Cycle | Reference edge (ns) | Phase error (ps) | TDC read (stages, lead) | TDC read (ps) "
+    lines = ["| Cycle | Reference edge (ns) | Phase error (ps) | TDC read (LSB, lead) | TDC read (ps) "
              "| DCO periods | Fine code |",
              "|---|---|---|---|---|---|---|"]
     for cycle in cycles:
         periods = "" if math.isnan(cycle["periods"]) else f"{cycle['periods']:d}"
         lines.append(f"| {cycle['window'] - first_tracked + 1} | {cycle['ref'] * 1e9:.3f} | {cycle['error'] * 1e12:+.1f} "
-                     f"| {cycle['code']:+d}, {cycle['lead']} | {cycle['read_s'] * 1e12:+.0f} | {periods} "
+                     f"| {cycle['code']:+.1f}, {cycle['lead']} | {cycle['read_s'] * 1e12:+.0f} | {periods} "
                      f"| {cycle['fine']} |")
     return lines
 

@@ -261,9 +261,9 @@ def test_held_figures_of_an_ideal_run(monkeypatch, corner):
     assert figures["ref_spur_dbc"] < -20
     rows = [line for line in lines if line.startswith("| ") and not line.startswith("| Cycle")]
     assert len(rows) == 11
-    # cycle 4 holds the step; cycle 5 reads -250 ps as 7 stages early, with code 191
+    # cycle 4 holds the step; cycle 5 reads -250 ps as 7 stages early, -7.5 LSB mid-riser, with code 191
     assert rows[4].split("|")[3].strip() == "-300.0"
-    assert rows[5].split("|")[4].strip() == "-7, 0" and rows[5].split("|")[7].strip() == "191"
+    assert rows[5].split("|")[4].strip() == "-7.5, 0" and rows[5].split("|")[7].strip() == "191"
     assert (corner.folder / "cycles.md").read_text().count("\n") == 13
 
 
