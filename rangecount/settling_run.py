@@ -37,7 +37,8 @@ TRACK_CAP = 200
 # the TDC bench's step cap; dco.va lands a time point on each of its own edges, so its period
 # follows the fitted law at any cap (the model's period test runs at this one)
 MAX_STEP = 100e-12
-OPTIONS = "method=trap"
+# KLU as in the TDC bench; device bypass is left out, because no TDC bench has measured it
+OPTIONS = "method=trap klu"
 # q3's own edge, a TSPC output stage on one inverter's gate
 Q3_EDGE = 50e-12
 

@@ -13,6 +13,9 @@ REF_PERIOD = 20e-9
 WAVE_COLUMNS = 10
 LOAD = ROOT / "benches" / "clock_tree_load.spice"
 LEVELS = ("dco", "tdc", "divider", "rangecount_analog")
+# KLU and device bypass cut the CPU a time step of this deck by about 1.4 times, and a DCO deck at
+# the same settings (trtol 1, 8.3 ps step limit) gives the DCO bench's periods within 0.11%
+OPTIONS = "method=trap klu bypass=1"
 # reference input: 1 ns 10-90% edges
 RAMP = 1.25e-9
 
@@ -133,7 +136,7 @@ def deck(corner, run_spec):
     lines += [
         "",
         f".tran {t_max:.4e} {t_stop:.4e} 0 {t_max:.4e} uic",
-        ".options method=trap",
+        f".options {OPTIONS}",
         ".control",
         "set num_threads=1",
     ]
