@@ -195,23 +195,36 @@ Transistor lock run too long for CI
    simulated nanosecond before the loop closes and about 4 s after, where the DCO's edges hold
    the time step near 9 ps (tt). Closure comes about 18 cycles after reset, and the flag needs 32
    settled cycles after the loop has pulled in, so a whole run is about 80 cycles and 90 minutes
-   of CPU, which with the benches' preparation does not fit CI's 120 minutes. Sign-off makes the
-   first cycles; the main job makes the whole run. In the first sign-off run with 30 of them,
-   beside the block benches at three corners, even this closure run did not finish within the
-   loop bench's 60 minutes (over 41 minutes of CPU, against 31 alone), so it now stops at 24
-   cycles, two after the phase step. A development run with reltol 2e-3 and
-   bypass (whose DCO runs about 1% slow, see below) did not lock in 82 cycles: after closure the
-   phase error rose to 650 ps, fell to 100 to 170 ps within about 17 cycles, stayed there for 24
-   cycles and drifted through zero to -60 ps by the end (tt, N = 12). The TDC's dead zone and
-   short ref-first reads (above) leave the loop little signal within about 150 ps. Open.
+   of CPU, which with the benches' preparation does not fit CI's 120 minutes. A 24-cycle closure
+   run in its place ended inside the fast gear and showed the gear's designed overshoot, not a
+   settled loop. Sign-off now makes the specification's two runs (settling, and ten held cycles
+   on transistors alone) and a separate step run; the whole run is ``make lock-whole``. A
+   development run with reltol 2e-3 and bypass did not lock in 82 cycles, with the old TDC's dead
+   zone leaving the loop little signal within about 150 ps.
 
 Faster loop settings moved the DCO period
    ngspice cuts trtol from 7 to 1 in a deck with XSPICE devices, so the loop deck takes about
    two and a half times the time steps of the same DCO without them. A 60 ns run of the DCO,
    divider and load at tap 4, code 187 (tt) gave a period of 1.675 ns at trtol 1, 1.692 ns with
-   reltol 2e-3 and bypass, and 1.711 ns at trtol 7 with the loop's 33 ps step limit. The model is
-   fitted to a table made at a fixed 10 ps step, so the faster settings would start the loop a
-   1 to 2% frequency error away from its restored code. The loop deck keeps ngspice's settings.
+   reltol 2e-3 and bypass, and 1.711 ns at trtol 7 with the loop's 33 ps step limit. The step
+   limit, not the solver, moved it: a DCO deck at tap 4 (codes 0, 128 and 255) and tap 12 (code
+   128) with trtol 1 and the held run's 8.3 ps limit gives the DCO bench's periods within 0.11%
+   with SPARSE, with KLU, with device bypass and with both, and a 33 ps limit moves them by 0.33
+   to 0.79%. KLU and bypass took the whole held deck from about 45 to 31 ms of CPU a time step,
+   so the held, step and latency runs use them, at reltol 1e-3.
+
+Setup of the held deck at the ring's step
+   ngspice keeps one step limit for a whole run, so with the DCO off the register writes and the
+   gain solve at a 50 MHz reference still stepped at the 8.3 ps that the ring needs, and took half
+   the time points of a short run. The reference runs at 400 MHz with 0.4 ns edges until one
+   period before the DCO starts, and every run checks that the DCO started and the divider was
+   released on the expected edges. The DCO-off part fell from 129 to 66 ns of simulated time.
+
+Held run corrected the wrong way with the old TDC
+   In the first held run at tt, real errors of +15 to +30 ps read as zero stages with the lag
+   flag, and the -261 ps step read as -3 stages, so the code returned to its value before the step
+   within three cycles and five of six cycles after the step failed the sign check. The cause was
+   the TDC's dead zone and short reads (above), which the repaired TDC removes.
 
 Co-simulation bits above 31 corrupted
    ngspice 45's Verilator shim shifts a 32-bit int to reach a vector bit, so din[34] (reg_wr) and
