@@ -272,7 +272,7 @@ xtdc ref div trim restart {outputs} vdd vss tdc
 * logic boundary
 {loads}
 
-.options method=trap trtol={TRTOL}
+.options method=trap trtol={TRTOL} klu
 .tran 10p {stop * 1e9:.6g}n 0 {STEP_LIMIT * 1e12:.6g}p
 {measures}
 .control

@@ -1,6 +1,6 @@
 * tdc_frontend: gated ring and phase samplers
 
-.subckt tdc_frontend run clrb sample sampleb phase0b phase1b phase2b phase3b phase4b phase5b phase6b sample6b vdd vss
+.subckt tdc_frontend run clr clrb sample sampleb phase0b phase1b phase2b phase3b phase4b phase5b phase6b sample6b vdd vss
 * ring, stage 0 is the gating nand, rest state 1 0 1 0 1 0 1
 xr0n1 stage0 stage6 r0_n vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ stacked, twice the inverter width
 xr0n2 r0_n run vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ stacked, twice the inverter width
@@ -81,8 +81,6 @@ xicyp phase6b sample6b vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 a
 
 * samplers held at the ring's rest state during the clear, so a window opens on rest values
 * and a window too short to open them reads zero
-xiclrn clr clrb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xiclrp clr clrb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
 xrs0 phase0b clrb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ beats the minimum feedback stack
 xrs1 sample1 clr vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ beats the minimum feedback stack
 xrs2 phase2b clrb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ beats the minimum feedback stack
