@@ -5,7 +5,9 @@ The behavioural parts replace the transistor ring and the divider's prescaler an
 dco.va stands in for the ring up to node m1 of dco_head, which drives a copy of the head's clock
 taps, so outbuf and the clock-tree load see a real edge. The XSPICE divider counts the ring's own
 edges and stands in for the divider up to its flop node q3, which a bridge drives into a copy of
-the divider's output buffer, so the TDC window sees the divider's own edge and wire load.
+the divider's output buffer, so the TDC window sees the divider's own edge and wire load. The
+divider bench's delay already holds that buffer, so the divided edge comes late by the buffer's
+own delay, a fixed offset that the loop takes out.
 """
 
 import argparse
