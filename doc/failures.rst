@@ -210,8 +210,10 @@ Faster loop settings moved the DCO period
    limit, not the solver, moved it: a DCO deck at tap 4 (codes 0, 128 and 255) and tap 12 (code
    128) with trtol 1 and the held run's 8.3 ps limit gives the DCO bench's periods within 0.11%
    with SPARSE, with KLU, with device bypass and with both, and a 33 ps limit moves them by 0.33
-   to 0.79%. KLU and bypass took the whole held deck from about 45 to 31 ms of CPU a time step,
-   so the held, step and latency runs use them, at reltol 1e-3.
+   to 0.79%. On the held deck (tt), KLU took the CPU a time step from about 55 to 35 ms with the
+   DCO running and from 39 to 33 ms before it starts; device bypass saved about 20% more before
+   the DCO starts and nothing measurable after. The held, step and latency runs use both, at
+   reltol 1e-3.
 
 Setup of the held deck at the ring's step
    ngspice keeps one step limit for a whole run, so with the DCO off the register writes and the

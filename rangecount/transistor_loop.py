@@ -13,8 +13,9 @@ REF_PERIOD = 20e-9
 WAVE_COLUMNS = 10
 LOAD = ROOT / "benches" / "clock_tree_load.spice"
 LEVELS = ("dco", "tdc", "divider", "rangecount_analog")
-# KLU and device bypass cut the CPU a time step of this deck by about 1.4 times, and a DCO deck at
-# the same settings (trtol 1, 8.3 ps step limit) gives the DCO bench's periods within 0.11%
+# KLU cuts the CPU a time step with the DCO running by about 1.6 times and bypass the DCO-off
+# setup by a further fifth; a DCO deck at these settings (trtol 1, 8.3 ps step limit) gives the
+# DCO bench's periods within 0.11%
 OPTIONS = "method=trap klu bypass=1"
 # reference input: 1 ns 10-90% edges
 RAMP = 1.25e-9
