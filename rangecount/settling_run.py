@@ -294,6 +294,16 @@ PRINTED = ("settling_lock", "settling_lock_cycles", "settling_cpu_s", "settling_
            "settling_final_tap", "settling_final_fine", "settling_final_error_ps", "settling_clk_out_ratio")
 
 
+def replot(folder, png, corner_name, vdd):
+    """The settling plot of a finished run, from the files its deck wrote."""
+    waves = measure.read_wrdata(folder / "waves.txt", 2 * len(WAVES))
+    figures = settling_measure(waves, read_events(folder / "events.txt"), vdd, waves[-1, 0])
+    plot_settling(figures, png, corner_name)
+    for name in ("settling_lock", "settling_lock_cycles", "settling_final_error_ps"):
+        print(f"{name} = {figures[name]:.6g}")
+    return 0
+
+
 def main(argv=None):
     from rangecount.spice import Corner
 
@@ -302,7 +312,14 @@ def main(argv=None):
     parser.add_argument("--inputs", help="JSON with params and codes; the block benches run without it")
     parser.add_argument("--save", help="write the benches' params and codes to this JSON")
     parser.add_argument("--plot", help="PNG of the phase error")
+    parser.add_argument("--replot", metavar="FOLDER",
+                        help="draw --plot from a finished run's folder (waves.txt and events.txt) and simulate nothing")
+    parser.add_argument("--vdd", type=float, default=1.8, help="supply of the run that --replot reads")
     args = parser.parse_args(argv)
+    if args.replot:
+        if not args.plot:
+            parser.error("--replot needs --plot")
+        return replot(Path(args.replot), Path(args.plot), args.corner or "tt_027C_1v80", args.vdd)
     corner = Corner.from_environment(args.corner)
     workdir = Path(corner.workdir) / "settling"
     if args.inputs:

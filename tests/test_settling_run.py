@@ -356,3 +356,8 @@ def test_plot_writes_a_png(tmp_path):
                                             VDD, stop)
     settling_run.plot_settling(figures, tmp_path / "settling.png", "tt_027C_1v80")
     assert (tmp_path / "settling.png").stat().st_size > 1000
+
+
+def test_replot_needs_a_finished_run(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        settling_run.replot(tmp_path, tmp_path / "plot.png", "tt_027C_1v80", 1.8)
