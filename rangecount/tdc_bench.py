@@ -1,8 +1,6 @@
 """TDC transfer, lead flag, trim count, restart and hold-register timing from one transistor-level run
 of the tdc level, with ref from refbuf and div from the divider's output stage as in the loop."""
 
-import re
-
 import numpy as np
 
 from rangecount.spice import SPICE, SimulationError, run
@@ -15,8 +13,8 @@ REF_EDGE = 1e-9
 # the divider's output stage is fed by a TSPC node with a fast edge
 DIV_EDGE = 50e-12
 DIV_WIDTH = 2.5e-9
-# at ngspice's default trtol of 7 the first trim window counted 656 against 696 at 5 ps steps, and
-# refbuf's output edge came 25 ps early (tt); at trtol 1 both agree with 5 ps steps to 0.2%
+# at ngspice's default trtol of 7 a trim window counted 40 stages (5%) fewer than at 5 ps steps and
+# refbuf's output edge came 25 ps early (tt); at trtol 1 they agree within 2 stages and 0.2 ps
 TRTOL = 1
 STEP_LIMIT = 0.5e-9
 OUTPUTS = [f"cnt{j}" for j in range(7)] + [f"ph{j}" for j in range(STAGES)] + ["lead"]
