@@ -27,16 +27,18 @@ SETTLE_PERIODS, MEASURED_PERIODS = 0.5, 1.5
 # 0.01 ps at 3 ps, so one whole period in a window is enough there. The 3 ps periods are
 # about 0.25% shorter, so the sweep enters the table mapped onto the 10 ps periods of its
 # tap at codes 0 and 255. Windows are sized from the table's periods, which are close, so
-# their margin is small; a window of 1.5 periods holds a whole one.
+# their margin is small; 1.7 periods hold a whole one of one sense at any duty cycle from
+# 30 to 70%.
 SWEEP_STEP = 3e-12
-SWEEP_SETTLE_PERIODS, SWEEP_MEASURED_PERIODS = 0.25, 1.5
+SWEEP_SETTLE_PERIODS, SWEEP_MEASURED_PERIODS = 0.5, 1.65
 SWEEP_MARGIN = 1.03
-# after power-up the period still moves by up to 0.2 ps at ss for a few ns, so the first
+# after power-up the period still moves by up to 0.2 ps at ss for about 5 ns, so the first
 # sweep point runs this much longer before it is measured
-SWEEP_WARM_UP = 2e-9
+SWEEP_WARM_UP = 5e-9
 LINE_EDGE = 50e-12
-# the line sources drive the kit buffers through a resistor; a bare source stalled the step at a code change
-SOURCE_OHMS = 100
+# the line sources drive the kit buffers through a resistor; a bare source stalled the step at a
+# code change, and so did 100 ohms now and then at the sweep's 3 ps step
+SOURCE_OHMS = 1000
 START = 1.5e-9
 RESTART = 1.5e-9
 SETTLE_TOLERANCE = 0.005
