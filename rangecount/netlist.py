@@ -145,7 +145,8 @@ def gate_loads(top, texts):
             values = dict(word.lower().split("=", 1) for word in words if "=" in word)
             if model.startswith("sky130_fd_pr__") and "fet" in model:
                 width, length = float(values["w"]), float(values["l"])
-                capacitance = (width * length * GATE_OXIDE_FF + width * GATE_OVERLAP_FF) * 1e-15
+                copies = float(values.get("m", 1))
+                capacitance = copies * (width * length * GATE_OXIDE_FF + width * GATE_OVERLAP_FF) * 1e-15
                 total[words[2]] = total.get(words[2], 0.0) + capacitance
             elif model in definitions:
                 nets = [word for word in words[1:] if "=" not in word][:-1]

@@ -35,4 +35,12 @@ def test_unknown_subcircuit_fails():
 
 def test_loop_deck_within_budget():
     count = netlist.loop_deck_transistors()
-    assert 1000 < count <= 1500
+    # the plan's budget, which holds about 200 for the retime register's taps
+    assert 1000 < count <= 1700
+
+
+def test_gate_loads_count_every_copy_of_a_device():
+    text = (".subckt one a y vdd vss\nxn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends one\n"
+            ".subckt four a y vdd vss\nxn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4\n.ends four\n")
+    single = netlist.gate_loads("one", [text])["a"]
+    assert single > 0 and netlist.gate_loads("four", [text])["a"] == pytest.approx(4 * single)
