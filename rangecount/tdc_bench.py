@@ -373,17 +373,22 @@ def measures(corner, plan):
     return "\n".join(lines), "\n".join(control), required
 
 
+class TrimError(ValueError):
+    """Two trim windows too far apart to give a count: the TDC's figures cannot be formed, so
+    their rows and the model that needs the count are not measured at that corner."""
+
+
 def trim_judgement(trim):
     """C from two trim windows: their mean, 1 error if they differ by over TRIM_AGREE, and the spread.
 
     Two windows of one period should agree to a stage delay or two. The logic uses C to about a
     percent, so a larger difference is a TDC error (counted under tdc_transfer); one over
-    TRIM_BROKEN leaves no usable C, and the bench stops.
+    TRIM_BROKEN leaves no usable C and no TDC figure at all.
     """
     first, second = trim
     spread = abs(first - second)
     if min(trim) <= 0 or spread > TRIM_BROKEN * max(trim):
-        raise SimulationError(f"trim windows disagree: {first} and {second}")
+        raise TrimError(f"trim windows disagree: {first} and {second}")
     errors = int(spread > max(1, TRIM_AGREE * max(trim)))
     return round((first + second) / 2), errors, spread
 
@@ -430,7 +435,7 @@ def tdc_figures(corner):
     bad = bad_windows(delays, codes, leads, lsb) | cleared
     usable = np.isfinite(codes)
     if usable.sum() < 3:
-        raise SimulationError("too few windows decoded for a slope fit")
+        raise ValueError("too few windows decoded for a slope fit")
     errors = code_errors(delays[usable], codes[usable], lsb)
 
     lock = [k for k, delay in enumerate(SWEEP) if any(abs(delay + lead) < 1e-15 for lead in LOCK_LEADS)]

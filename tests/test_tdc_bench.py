@@ -92,9 +92,9 @@ def test_trim_judgement_counts_a_disagreement_over_a_percent_in_either_order():
     assert tdc_bench.trim_judgement((634, 640))[1] == 0
 
 
-def test_trim_judgement_stops_on_a_broken_or_missing_count():
+def test_trim_judgement_gives_no_count_when_broken_or_missing():
     for trim in ((22, 470), (470, 22), (0, 0), (640, 0)):
-        with pytest.raises(tdc_bench.SimulationError):
+        with pytest.raises(tdc_bench.TrimError):
             tdc_bench.trim_judgement(trim)
 
 
