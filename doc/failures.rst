@@ -108,10 +108,44 @@ Short windows read six stage delays
    now reset to the ring's rest state during the clear and open only for the window, so such
    windows read zero.
 
-Dead zone and offset (open)
-   With the samplers reset, windows up to about 130 ps read zero and ref-first windows read about
-   4 stage delays short, because the ring starts later after the first edge than the samplers
-   close after the second. The ring's start path and the sampler's close path must be matched.
+Clear released after the ring started
+   The sampler and counter clear, clr = NOR(delay2b, run), was released 140 to 200 ps after the
+   ring started, so windows up to about 150 ps read zero and every window of the sign-off sweep
+   (55 of 55 at tt) was more than one LSB off. The clear is now a pulse from the end of the load
+   to a third delay, and restart holds it too, because without it the counter carried its
+   power-up state into the first trim window (782 instead of about 680).
+
+Lead flag wrong on short windows
+   The lead flop sampled ref through a minimum pass gate on div's edge, so a +68 ps ref-first
+   window read lag. An arbiter, a cross-coupled NAND pair on up and dn, with a NAND latch that
+   holds its decision until the next window, replaced it. It has no separate metastability
+   filter, because the transistor budget left no room.
+
+Window reopened after the detector reset
+   The detector flops' slave nodes were reset only while their clock was high. With div falling
+   0.5 ns after ref, dnb stayed low, the XOR reopened for about 150 ps and the -2 ns window read 72
+   against 68. pfets on upb and dnb, gated by rstb, now reset the slaves directly. The XOR's
+   pull-ups went from 1.26 to 1.68 um, because short windows had closed before its output rose.
+
+Unequal input stages on ref and div
+   ref and div met different stages and loads in the window, and the bench drove both from kit
+   buffers unlike the loop. Both now pass two equal inverters, dummy gates on the div side carry
+   the trim flop's clock load, and the bench drives ref from refbuf and div from the divider's
+   own output stage. About 9 ps an edge of offset remains from the pins' edge rates (ref 39 ps,
+   div 87 ps 10-90% at tt); a stronger divider output stage would remove most of it.
+
+Samplers read in pairs and ref-first windows long (open)
+   The nfet side of each sampler's pass gate closes about one LSB before the pfet side, so codes
+   come in pairs, and ref-first windows of 454 to 554 ps and 2 ns read 1.06 to 1.66 LSB long at
+   tt (7 of 37 windows off, against 54 before), 19 at ss. Widening stage 6's sampler broke the
+   count (trim windows 664 and 888 at tt) and was taken back. At ff the two trim windows read
+   890 and 1786, which fits a counter left uncleared after the first window; not yet verified.
+   Three attempts are recorded in the TDC bench's history.
+
+TDC bench's numerical trim error
+   At ngspice's default trtol of 7 a trim window counted 40 stage delays (5%) fewer than at 5 ps
+   steps, and refbuf's edge came 25 ps early, so the earlier trim count of 638 at tt was largely
+   numerical. The bench runs at trtol 1 with KLU, as the loop decks do (count 680 at tt).
 
 Trim windows compared too tightly
    Two trim windows of one run read 640 and 642, and later 640 and 636, and the bench required them
@@ -187,6 +221,26 @@ Linear fine law did not fit the bank
    scatter of about one step (1 ps at tt), so the bound is two steps and the residual is kept in
    the parameters.
 
+Fine bank of copies of one cell did not fit the law (open)
+   A bank whose every bit above bit 0 was m copies of one two-code cell (an lvt switch and an
+   lvt channel load), each line with its own inverter pair, held every single-code step within
+   0.943 to 1.085 of the mean at tt, 0.945 to 1.064 at ss and 0.899 to 1.099 at ff (DCO bench,
+   schematic). Its period curves with the load by about 2 ps at middle codes, and the law, which
+   gives all seven units one weight, then missed the table by more than two fine steps at every
+   corner (2.38 against 2.31 ps at tt), so no model could be fitted and no transistor run could
+   start. The first bank is back in place, with carries of up to 2.6 times the mean step, until
+   the law gains a weight for each unit. On the way: copies driven straight from the code lines
+   (31 to 32 read -1.6 ps at tt, because a line with 16 gates moved further with the ring swing
+   than a line with one), a pfet gate-capacitor load (0.92 to 1.02 from ss to ff against bit 0), a
+   pfet switch (conducting above about 1 V only), clearing devices on off cells (no help, 12 more
+   lines), and one minimum inverter a line (about 1 ns to switch a unit at ss).
+
+DCO bench sweep on the time grid
+   At a 10 ps step a period moved by 0.3 ps with the phase of the time grid, a quarter of a fine
+   step. The fine sweep runs at a 3 ps step, 1.65 periods a window after a 5 ns warm-up, and its
+   rows enter the fit mapped onto the 10 ps table at codes 0 and 255. 100 ohm line sources
+   stalled a code change ("Timestep too small"); they are 1 kohm.
+
 Tools and benches
 -----------------
 
@@ -227,6 +281,20 @@ Held run corrected the wrong way with the old TDC
    flag, and the -261 ps step read as -3 stages, so the code returned to its value before the step
    within three cycles and five of six cycles after the step failed the sign check. The cause was
    the TDC's dead zone and short reads (above), which the repaired TDC removes.
+
+Settling level past ngspice's port limit
+   The first settling level had 107 ports, and every pfet in it stayed off: ngspice put the
+   corner header's .param vdd in place of the port vdd, which stood past the hundredth port. The
+   tap lines' boundary cells moved to a subcircuit of their own, and the generator refuses a level
+   of over 100 ports.
+
+Settling run slower than planned
+   The settling run takes about 56 minutes of CPU a corner (tt and ff), not the few minutes the
+   plan expected of a behavioural ring: every DCO edge still crosses outbuf and the clock-tree
+   load at 10 to 20 ps steps, the TDC's 478 transistors are half of those evaluated at every time
+   point, and about 30% of the attempted points are rejected. Without the load a short run took a
+   third less CPU. Sign-off therefore runs the settling run beside the held and step runs, all
+   from the model's codes, and only at tt.
 
 Co-simulation bits above 31 corrupted
    ngspice 45's Verilator shim shifts a 32-bit int to reach a vector bit, so din[34] (reg_wr) and
