@@ -35,8 +35,7 @@ def test_unknown_subcircuit_fails():
 
 def test_loop_deck_within_budget():
     count = netlist.loop_deck_transistors()
-    # the plan's budget, which holds about 200 for the retime register's taps
-    assert 1000 < count <= 1700
+    assert 1000 < count <= 1500
 
 
 def test_gate_loads_count_every_copy_of_a_device():
