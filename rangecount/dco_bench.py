@@ -1,5 +1,8 @@
 """DCO code table: ring period at every coarse tap and fine code, and the range figures."""
 
+import re
+from pathlib import Path
+
 import numpy as np
 
 from .measure import crossings, read_wrdata
@@ -40,7 +43,9 @@ LINE_EDGE = 50e-12
 # code change, and so did 100 ohms now and then at the sweep's 3 ps step
 SOURCE_OHMS = 1000
 START = 1.5e-9
+COLLAPSE_SHIFT = 1.3e-12
 RESTART = 1.5e-9
+COLLAPSE_SHIFT = 1.3e-12
 SETTLE_TOLERANCE = 0.005
 
 # period law used only to size the windows of the first run; generous, so that a slower
@@ -79,9 +84,9 @@ def restarts(points):
     return [number > 0 and abs(tap - points[number - 1][0]) > 1 for number, (tap, _) in enumerate(points)]
 
 
-def windows(periods, stopped, settle=SETTLE_PERIODS, measured=MEASURED_PERIODS, warm_up=0.0):
+def windows(periods, stopped, settle=SETTLE_PERIODS, measured=MEASURED_PERIODS, warm_up=0.0, start=START):
     """Start, end and settling end of each point's window, from its expected period."""
-    spans, start = [], START
+    spans = []
     for number, (period, stop) in enumerate(zip(periods, stopped)):
         settled = start + settle * period + (RESTART if stop else 0.0) + (warm_up if number == 0 else 0.0)
         end = settled + measured * period
@@ -174,13 +179,31 @@ def periods(corner, name, taps, points, expected, max_step, settle=SETTLE_PERIOD
     """Period in ps of each (tap, code) point, from one transient in one ngspice run."""
     stopped = restarts(points)
     spans = windows(expected, stopped, settle, measured, warm_up)
-    _, folder = run(corner, name, deck(corner, taps, points, spans, stopped, max_step))
+    try:
+        _, folder = run(corner, name, deck(corner, taps, points, spans, stopped, max_step))
+    except SimulationError:
+        # ngspice's step can collapse at a code change ("Timestep too small" on a line
+        # source) where an edge lands on an unlucky time point; the same points, every line
+        # change moved by a fraction of a step, are run once more
+        if not step_collapsed(corner.workdir / name / f"{name}.log"):
+            raise
+        spans = windows(expected, stopped, settle, measured, warm_up, START + COLLAPSE_SHIFT)
+        _, folder = run(corner, name, deck(corner, taps, points, spans, stopped, max_step))
     try:
         data = read_wrdata(folder / "ck_div.dat", 2, until=spans[-1][1] * 0.999)
     except (OSError, ValueError) as error:
         raise SimulationError(f"{name}: {error}") from error
     found = window_periods(data[:, 0], data[:, 1], corner.vdd / 2, spans)
     return [value * 1e12 for value in found]
+
+
+def step_collapsed(log_path):
+    """True when an ngspice log ends in a collapsed time step rather than a deck or model error."""
+    try:
+        text = Path(log_path).read_text()
+    except OSError:
+        return False
+    return "Timestep too small" in text and not re.search(r"^\s*Error: (?!incomplete or empty netlist)", text, re.M)
 
 
 def band_overlap(low_code, high_code, low_mhz=BAND_LOW_MHZ, high_mhz=BAND_HIGH_MHZ):

@@ -277,3 +277,20 @@ def test_warm_up_delays_the_first_window_only():
     warm = dco_bench.windows([1e-9, 1e-9], [False, False], warm_up=3e-9)
     assert warm[0][0] == plain[0][0] and warm[0][2] == pytest.approx(plain[0][2] + 3e-9)
     assert warm[1][2] - warm[1][0] == pytest.approx(plain[1][2] - plain[1][0])
+
+
+def test_step_collapse_is_told_from_a_deck_error(tmp_path):
+    collapsed = tmp_path / "collapsed.log"
+    collapsed.write_text('doAnalyses: TRAN:  Timestep too small; time = 4.2e-08: trouble with node "vfb4#branch"\n'
+                         "tran simulation(s) aborted\nError: incomplete or empty netlist\n")
+    broken = tmp_path / "broken.log"
+    broken.write_text("Error: unknown subckt: x1 a b nosuch\nTimestep too small\n")
+    assert dco_bench.step_collapsed(collapsed)
+    assert not dco_bench.step_collapsed(broken)
+    assert not dco_bench.step_collapsed(tmp_path / "missing.log")
+
+
+def test_windows_move_with_their_start():
+    first = dco_bench.windows([1e-9, 1e-9], [False, False])
+    moved = dco_bench.windows([1e-9, 1e-9], [False, False], start=dco_bench.START + 1e-12)
+    assert [round((b[0] - a[0]) * 1e12, 6) for a, b in zip(first, moved)] == [1.0, 1.0]
