@@ -191,12 +191,18 @@ def _cycles_to_edges(writes, edges, period=REF_PERIOD):
     return [(cycle + offset, address, data) for cycle, address, data in writes]
 
 
+def written_stop(t_stop):
+    """The stop time as the deck's .tran line writes it."""
+    return float(f"{t_stop:.4e}")
+
+
 def simulate(corner, run_spec, timeout=6000):
     start = time.time()
     values, folder = run(corner, f"loop_{run_spec.name}", deck(corner, run_spec), timeout=timeout)
     log = (folder / f"loop_{run_spec.name}.log").read_text()
     if run_spec.probes:
-        until = run_spec.t_stop * (1 - 1e-6) if run_spec.t_stop else None
+        # the deck gives ngspice the stop time to five digits, so the run ends there
+        until = written_stop(run_spec.t_stop) * (1 - 1e-6) if run_spec.t_stop else None
         waves = read_probes(folder / "waves.txt", run_spec.probes, until)
     else:
         waves = measure.read_wrdata(folder / "waves.txt", WAVE_COLUMNS)

@@ -383,3 +383,9 @@ def test_signoff_runs_print_no_lock_when_the_held_run_fails(monkeypatch, corner)
     loop_bench.signoff_runs(corner, {"tdc": {"tdc_trim_count": 638.0}}, {"tap": 4, "fine": 187, "gain": 119},
                             report, ".", True)
     assert "lock" not in report.figures and report.figures["model_error_pct"] == 12.0
+
+
+def test_written_stop_matches_the_tran_line():
+    stop = 3.390304e-07
+    assert transistor_loop.written_stop(stop) == pytest.approx(3.3903e-07, rel=1e-12)
+    assert transistor_loop.written_stop(stop) < stop
