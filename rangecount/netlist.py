@@ -256,27 +256,8 @@ def main(argv):
 
 
 def _subcircuits(texts):
-    """Instance lines of every subcircuit in the given SPICE texts, '$' comments and '+' joined."""
-    subcircuits, current, lines = {}, None, []
-    for text in texts:
-        for raw in text.splitlines():
-            raw = raw.split("$")[0]
-            if raw.startswith("+") and lines:
-                lines[-1] += " " + raw[1:]
-            else:
-                lines.append(raw)
-    for line in lines:
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            current = words[1].lower()
-            subcircuits[current] = []
-        elif words[0].lower() == ".ends":
-            current = None
-        elif current and words[0][0] in "xX":
-            subcircuits[current].append(words)
-    return subcircuits
+    """Instance lines of every subcircuit in the given SPICE texts."""
+    return {name: instances for name, (_, instances) in _definitions(texts).items()}
 
 
 def _definitions(texts):
