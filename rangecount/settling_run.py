@@ -25,7 +25,7 @@ from rangecount import cosim, measure
 from rangecount.loop_bench import POWER_UP, SETUP_CYCLES, STEP_AFTER_SETUP, edge_times, phase_errors
 from rangecount.netlist import TAPS, settling_ports, tap_line_ports
 from rangecount.spice import SimulationError, run
-from rangecount.transistor_loop import LOAD, REF_PERIOD, LoopRun, _cycles_to_edges, reference_edges
+from rangecount.transistor_loop import LOAD, REF_PERIOD, LoopRun, _cycles_to_edges, hold_after_lock, reference_edges
 
 N = 12
 LEVEL = "rangecount_settling"
@@ -132,15 +132,7 @@ def deck(corner, params, codes, osdi=model_deck.OSDI):
         "save " + " ".join(f"v({name})" for name in WAVES),
         # stop once the flag has held the cycles that the judgement needs; a flag that never
         # rises runs to the cap
-        f"stop when v(lock) > {vdd / 2:.4g}",
-        "run",
-        "let t_last = time[length(time) - 1]",
-        f"if t_last < {t_stop * 0.999:.6e}",
-        f"  let t_hold = t_last + {held:.6e}",
-        "  delete all",
-        "  stop when time > $&t_hold",
-        "  resume",
-        "end",
+        *hold_after_lock(vdd, t_stop, held),
         "wrdata waves.txt " + " ".join(f"v({name})" for name in WAVES),
         "eprint " + " ".join(f"d_{name}" for name in EVENTS) + " > events.txt",
         "rusage all",

@@ -149,18 +149,7 @@ def deck(corner, run_spec):
     if run_spec.stop_after_lock:
         # end the run once the lock flag has held the cycles that the judgement needs; a flag
         # that never rises runs to the end
-        held = (run_spec.stop_after_lock + 0.5) * REF_PERIOD
-        lines += [
-            f"stop when v(lock) > {vdd / 2:.4g}",
-            "run",
-            "let t_last = time[length(time) - 1]",
-            f"if t_last < {t_stop * 0.999:.6e}",
-            f"  let t_hold = t_last + {held:.6e}",
-            "  delete all",
-            "  stop when time > $&t_hold",
-            "  resume",
-            "end",
-        ]
+        lines += hold_after_lock(vdd, t_stop, (run_spec.stop_after_lock + 0.5) * REF_PERIOD)
     else:
         lines.append("run")
     if run_spec.probes:
@@ -173,6 +162,21 @@ def deck(corner, run_spec):
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def hold_after_lock(vdd, t_stop, held):
+    """Control lines that run until the lock flag rises, then for held seconds more."""
+    return [
+        f"stop when v(lock) > {vdd / 2:.4g}",
+        "run",
+        "let t_last = time[length(time) - 1]",
+        f"if t_last < {t_stop * 0.999:.6e}",
+        f"  let t_hold = t_last + {held:.6e}",
+        "  delete all",
+        "  stop when time > $&t_hold",
+        "  resume",
+        "end",
+    ]
 
 
 def _analog_ports():
