@@ -90,13 +90,15 @@ Blocks
        scaled units (16, 8, 4) and bare switches (2, 1)
      - 22
    * - tdc_window
-     - static phase detector held in reset by restart, trim toggle, lead flip-flop, load and
-       clear timing
-     - about 140
+     - ref and div through equal two-inverter input stages, static phase detector with directly
+       reset slaves, held in reset by restart, trim toggle, lead arbiter (cross-coupled NAND pair)
+       with a holding latch, load pulse, and a clear pulse from the end of the load that restart
+       also holds
+     - 151
    * - tdc_frontend
-     - NAND-gated ring of seven low-threshold stages and seven transmission-gate samplers reset to
-       rest during the clear
-     - 83
+     - NAND-gated ring of seven low-threshold stages and seven transmission-gate samplers held
+       at rest by the window's clear
+     - 81
    * - tdc_counter
      - 7-bit ripple counter clocked by the stage-6 sample, 15-bit hold register
      - 246
@@ -113,55 +115,64 @@ Blocks
      - four tapered inverters
      - 8
 
-The whole loop deck holds 1,487 transistors: the eleven leaves, 59 sky130_fd_sc_hd__buf_1 cells at
+The whole loop deck holds 1,500 transistors: the eleven leaves, 59 sky130_fd_sc_hd__buf_1 cells at
 the logic boundary and the four clkbuf_16 of the load.
 
-Measured at the typical corner (schematic)
-------------------------------------------
+Results
+-------
 
-Development runs at tt_027C_1v80 of the block benches in ``rangecount/``, each named by its
-function. The DCO rows come from the design run with 25 taps, before the last tap was removed to
-meet the transistor budget; the sign-off run measures the 24-tap ring.
+The figures at the three corners, each with its source, are those of the README's Results
+table, from one sign-off run (``.ci/run`` in a fresh clone of commit 4af7916). At the typical
+corner that run gave:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Value
-     - Run
-   * - DCO range, shortest tap at code 0 and longest (25 taps) at code 255
-     - 1237 to 208 MHz
-     - ``dco_figures``
-   * - least band overlap between 300 and 600 MHz
-     - 0.53 of a band
-     - ``dco_figures``
-   * - fine span
-     - 2.01 coarse steps
-     - ``dco_figures``
-   * - t_cell, fine step (mean)
-     - 76.6 ps, 1.21 ps of period
-     - ``dco_figures``
-   * - least carry step of the fine code (31 to 32 and so on)
-     - +1.05 ps
-     - ``dco_figures``
-   * - divider errors, N = 6 to 12 at 1190 MHz
+     - Run and source
+   * - DCO range, shortest tap at code 0 and longest (24 taps) at code 255
+     - 1243.6 to 214.8 MHz
+     - DCO bench, schematic
+   * - least band overlap between 300 and 600 MHz, least fine span
+     - 0.53 of a band, 2.00 coarse steps
+     - DCO bench, schematic
+   * - mean fine step, largest and smallest single-code step over the mean
+     - 1.21 ps, 2.25 and 0.70
+     - DCO bench, schematic
+   * - divider errors, N = 6 to 12 at 1.15 times the top frequency
      - 0
-     - ``div_figures``
-   * - divider clock-to-output
-     - 313 ps
-     - ``div_figures``
-   * - refbuf duty and delay
-     - 49.8%, 0.264 ns
-     - ``io_figures``
-   * - outbuf edges into the stated load
-     - 92 ps rise, 82 ps fall
-     - ``io_figures``
-   * - TDC stage delay and trim count
-     - 31 ps, C = 641
-     - ``tdc_figures``
-
-The sign-off figures at the three corners are those of the last ``signoff run``, listed with
-their sources in the README.
+     - divider bench, schematic
+   * - retime clock-to-output
+     - 223 ps
+     - retime bench, schematic
+   * - TDC stage delay, trim count, offset at zero phase
+     - 29.4 ps, C = 680, 12.5 ps
+     - TDC bench, schematic
+   * - TDC windows more than one LSB off, of 37
+     - 7
+     - TDC bench, schematic
+   * - refbuf duty and delay, outbuf rise into the stated load
+     - 50%, 0.264 ns, 92 ps
+     - buffer benches, schematic
+   * - lock time, worst of 16 cold starts at N = 6 and 12
+     - 2.48 us
+     - model fitted to the benches above
+   * - bandwidth over N = 6 to 12, peaking
+     - 2.50 to 3.25 MHz, 0.66 dB
+     - model, with the logic's calibrated gains
+   * - held run at N = 12: period jitter, reference spur, power (cycles before its step)
+     - 0.65 ps pp, -65.1 dBc, 1.05 mW
+     - held run, schematic
+   * - step run against the model, +1% reference step
+     - 5.3% (greatest per-cycle difference over the model's peak)
+     - step run, schematic and model
+   * - settling run at N = 12 (dco.va and XSPICE divider, other blocks on transistors)
+     - lock flag 54 cycles after closure, held to the end
+     - settling run
+   * - lock on transistors (settling and held runs)
+     - 1
+     - settling and held runs
 
 Changes from the sub-threshold original
 ---------------------------------------
@@ -185,7 +196,8 @@ TDC readout
    The original counted ring pulses between two rising edges with a 9-bit counter and a
    leading/lagging flag. Here the ring's every phase is also sampled at the window's end, which
    refines the count to one stage delay, and the reading is taken as a mid-riser,
-   (count + 1/2) LSB with the lead sign, so that the loop has no dead zone in principle. A hold
+   (count + 1/2) LSB with the lead sign, so that the loop has no dead zone. The flag comes from
+   an arbiter on the two detector outputs, which resolves windows of a few picoseconds. A hold
    register keeps the reading until the next window ends, and the logic reads it on the falling
    reference edge.
 
@@ -197,12 +209,13 @@ Device choice
 What was run and what was not
 -----------------------------
 
-Run: every leaf bench at tt during design, the code-table, divider, TDC, buffer benches and the
-behavioural model inside the sign-off run at tt, ss and ff, and the first cycles of the
-transistor lock run at tt (the closure run). No whole transistor lock run has finished, so no
-lock figure, power or jitter from transistors is given. Not run yet: the mismatch bench of the DCO, ring phase
-noise from .noise and the impulse sensitivity function (so no random-jitter figure is given), a
-transistor step run for the model comparison, a separate 200-steps-a-cycle jitter run, the
-logic's self-checking bench, reset test and flow, any layout or extraction, and the block benches
-at the crossings of the specification's ranges. Area is not reported, because nothing is drawn.
-Each open item is in ``signoff/pending``.
+Run: every leaf bench at tt during design; the DCO, divider, retime, TDC and buffer benches and
+the behavioural model inside the sign-off run at tt, ss and ff; the settling, held and step runs
+of the loop at tt (each figure above names its run). Not run: the transistor runs at ss and ff
+(about two hours of CPU a corner, make targets), the whole transistor lock run for this revision
+(``make lock-whole``), the mismatch bench of the DCO, ring phase noise from .noise and the
+impulse sensitivity function (so no random-jitter figure is given), the logic's self-checking
+bench around the model, reset test and flow, any layout or extraction, and the block benches at
+the crossings of the specification's ranges. The model is not fitted at ss (the law misses the
+DCO table at the shortest taps in use) or at ff (the TDC gives no trim count there). Area is not
+reported, because nothing is drawn. Each open item is in ``signoff/pending``.

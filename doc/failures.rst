@@ -276,6 +276,12 @@ Setup of the held deck at the ring's step
    period before the DCO starts, and every run checks that the DCO started and the divider was
    released on the expected edges. The DCO-off part fell from 129 to 66 ns of simulated time.
 
+Held run's figures lost to a rounded stop time
+   The held deck gives ngspice its stop time to five digits, and the check of the waves' end
+   compared it with the unrounded time, so in the sign-off run of 4af7916 the finished held run
+   (3.3903e-07 s) was rejected and loop.lock was not printed. The check now takes the stop time as
+   the deck writes it; the same waves, measured again, give 0 count errors and 0 sign errors.
+
 Held run corrected the wrong way with the old TDC
    In the first held run at tt, real errors of +15 to +30 ps read as zero stages with the lag
    flag, and the -261 ps step read as -3 stages, so the code returned to its value before the step
