@@ -116,7 +116,7 @@ Clear released after the ring started
    power-up state into the first trim window (782 instead of about 680).
 
 Lead flag wrong on short windows
-   The lead flop sampled ref through a minimum pass gate on div's edge, so a +68 ps ref-first
+   The lead-flag flop sampled ref through a minimum pass gate on div's edge, so a +68 ps ref-first
    window read lag. An arbiter, a cross-coupled NAND pair on up and dn, with a NAND latch that
    holds its decision until the next window, replaced it. It has no separate metastability
    filter, because the transistor budget left no room.
