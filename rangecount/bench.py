@@ -256,7 +256,7 @@ def loop(corner, report, workdir, plots=None, whole=False, every_corner=False):
     The settling run (dco.va and the XSPICE divider fitted to this corner, every other block on
     transistors) runs beside the held and step runs (transistors alone), and all three start from
     the codes of the model's cold start at N = 12. The held run would start from the settling
-    run's codes in a sequence, but settling (about 55 minutes of CPU at tt) and held (about 35)
+    run's codes in a sequence, but settling (about 60 minutes of CPU at tt) and held (about 27)
     in a row do not fit CI's time, so the settling run's codes are printed for comparison. With
     whole, the whole transistor lock run is made instead, which takes about 90 minutes of CPU.
     """

@@ -93,7 +93,7 @@ through the register port:
 loop.lock is 1 when the settling run holds lock to its end, the held run counts N DCO periods in
 every divided period, and every cycle after its step holds the fine code, against its value
 before the step, on the side that corrects the error. The held run would start from the settling
-run's final codes, but settling (about 55 minutes of CPU) and held (about 25) in a row do not
+run's final codes, but settling (about 60 minutes of CPU at tt) and held (about 27) in a row do not
 fit CI's time beside the other benches, so the three runs start together from the model's codes,
 and the settling run's final codes are printed beside them. The held and step runs solve with
 KLU and device bypass at 200 time steps a DCO cycle; a DCO deck at these settings gives the DCO
