@@ -241,6 +241,17 @@ DCO bench sweep on the time grid
    rows enter the fit mapped onto the 10 ps table at codes 0 and 255. 100 ohm line sources
    stalled a code change ("Timestep too small"); they are 1 kohm.
 
+Time step collapsed at a code change at ss
+   The sweep at ss stopped on "Timestep too small" at a code change in sign-off runs, once after
+   its retry with the changes moved by 1.3 ps. A development deck at ss reproduced it at a bit 0
+   change with the ring on tap 3 (trouble reported at a line source's branch with KLU and at a
+   ring node of a powered-off cell with the sparse solver). Gear integration, the sparse solver and
+   rshunt=1e12 each failed at the same time point, and moving that change by 1.3 ps passed it, so
+   the time grid and not the circuit decides it. With cshunt=1e-18 (1 aF on every node) the deck
+   passed, and the period moved by 0.01% on average against the moved run, so every DCO bench
+   deck uses it. A collapse is still run again twice, moved by 1.3 and 2.9 ps, and the runner's
+   error names the line of the log that stopped it.
+
 Tools and benches
 -----------------
 

@@ -43,9 +43,13 @@ LINE_EDGE = 50e-12
 # code change, and so did 100 ohms now and then at the sweep's 3 ps step
 SOURCE_OHMS = 1000
 START = 1.5e-9
-COLLAPSE_SHIFT = 1.3e-12
 RESTART = 1.5e-9
-COLLAPSE_SHIFT = 1.3e-12
+# a collapsed step is run again with every line change moved by a fraction of a step
+RETRIES = (1.3e-12, 2.9e-12)
+# 1 aF on every node: at ss a code change could leave a node with no capacitance, whose
+# matrix row went singular as the step shrank (Timestep too small, under gear too); it moves
+# the period by 0.01%
+OPTIONS = ".options method=trap klu cshunt=1e-18"
 SETTLE_TOLERANCE = 0.005
 
 # period law used only to size the windows of the first run; generous, so that a slower
@@ -117,7 +121,7 @@ def deck(corner, taps, points, spans, stopped, max_step):
     vdd = corner.vdd
     names = line_names(taps)
     lines = [f"* dco periods at {len(points)} codes in one run", corner.includes(levels=("dco",), kit=True),
-             ".options method=trap klu", f"vdd vdd 0 {vdd}", "vss vss 0 0", ""]
+             OPTIONS, f"vdd vdd 0 {vdd}", "vss vss 0 0", ""]
 
     # code lines step at each window start, through kit buffers as from the logic
     lines.append(f"ven sen 0 pwl({enable_pwl(spans, stopped, vdd)})")
@@ -178,17 +182,20 @@ def periods(corner, name, taps, points, expected, max_step, settle=SETTLE_PERIOD
             warm_up=0.0):
     """Period in ps of each (tap, code) point, from one transient in one ngspice run."""
     stopped = restarts(points)
-    spans = windows(expected, stopped, settle, measured, warm_up)
-    try:
-        _, folder = run(corner, name, deck(corner, taps, points, spans, stopped, max_step))
-    except SimulationError:
-        # ngspice's step can collapse at a code change ("Timestep too small" on a line
-        # source) where an edge lands on an unlucky time point; the same points, every line
-        # change moved by a fraction of a step, are run once more
-        if not step_collapsed(corner.workdir / name / f"{name}.log"):
-            raise
-        spans = windows(expected, stopped, settle, measured, warm_up, START + COLLAPSE_SHIFT)
-        _, folder = run(corner, name, deck(corner, taps, points, spans, stopped, max_step))
+    collapses = []
+    for shift in (0.0,) + RETRIES:
+        spans = windows(expected, stopped, settle, measured, warm_up, START + shift)
+        try:
+            _, folder = run(corner, name, deck(corner, taps, points, spans, stopped, max_step))
+            break
+        except SimulationError as error:
+            # ngspice's step can collapse at a code change ("Timestep too small" on a line
+            # source) where an edge lands on an unlucky time point
+            if not step_collapsed(corner.workdir / name / f"{name}.log"):
+                raise
+            collapses.append(str(error))
+    else:
+        raise SimulationError(f"{name}: time step collapsed in all {len(collapses)} tries: " + "; ".join(collapses))
     try:
         data = read_wrdata(folder / "ck_div.dat", 2, until=spans[-1][1] * 0.999)
     except (OSError, ValueError) as error:

@@ -138,7 +138,9 @@ def run(corner, name, deck, timeout=1800, required=()):
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0 or re.search(r"^\s*Error[: ]", log, re.M | re.I):
-        raise SimulationError(f"{name}: ngspice failed, see {folder / (name + '.log')}")
+        cause = re.search(r"^.*(Timestep too small|Error[: ]).*$", log, re.M | re.I)
+        told = f" ({cause.group(0).strip()[:160]})" if cause else ""
+        raise SimulationError(f"{name}: ngspice failed{told}, see {folder / (name + '.log')}")
     values = parse_measures(log)
     for key in required:
         if key.lower() not in values or re.search(rf"\b{re.escape(key)}\b.*failed", log, re.I):

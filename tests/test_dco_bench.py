@@ -294,3 +294,54 @@ def test_windows_move_with_their_start():
     first = dco_bench.windows([1e-9, 1e-9], [False, False])
     moved = dco_bench.windows([1e-9, 1e-9], [False, False], start=dco_bench.START + 1e-12)
     assert [round((b[0] - a[0]) * 1e12, 6) for a, b in zip(first, moved)] == [1.0, 1.0]
+
+
+def collapsing_run(tmp_path, collapses, log_text):
+    """A run whose first collapses tries end in log_text, and whose next try reads the test waveform."""
+    decks = []
+
+    def run(corner, name, deck, **options):
+        folder = tmp_path / name
+        folder.mkdir(exist_ok=True)
+        decks.append(deck)
+        if len(decks) <= collapses:
+            (folder / f"{name}.log").write_text(log_text)
+            raise SimulationError(f"{name}: ngspice failed")
+        shutil.copy(CASES / "dco_ck_div.dat", folder / "ck_div.dat")
+        return {}, folder
+    return run, decks
+
+
+COLLAPSE_LOG = ('doAnalyses: TRAN:  Timestep too small; time = 4.2e-08: trouble with node "vfb4#branch"\n'
+                "tran simulation(s) aborted\nError: incomplete or empty netlist\n")
+
+
+def test_collapsed_step_is_run_again_with_the_code_changes_moved(tmp_path, monkeypatch):
+    corner = FakeCorner()
+    corner.workdir = tmp_path
+    run, decks = collapsing_run(tmp_path, 2, COLLAPSE_LOG)
+    monkeypatch.setattr(dco_bench, "run", run)
+    found = dco_bench.periods(corner, "table", 6, [(4, 0), (4, 255)], [2.0e-9, 2.5e-9], 10e-12)
+    assert found == pytest.approx([1800.0, 2300.0], abs=1e-3)
+    assert len(decks) == 3 and len(set(decks)) == 3
+    assert all("cshunt=1e-18" in deck for deck in decks)
+
+
+def test_step_collapsing_in_every_try_fails(tmp_path, monkeypatch):
+    corner = FakeCorner()
+    corner.workdir = tmp_path
+    run, decks = collapsing_run(tmp_path, 9, COLLAPSE_LOG)
+    monkeypatch.setattr(dco_bench, "run", run)
+    with pytest.raises(SimulationError, match="collapsed in all 3 tries"):
+        dco_bench.periods(corner, "table", 6, [(4, 0), (4, 255)], [2.0e-9, 2.5e-9], 10e-12)
+    assert len(decks) == 3
+
+
+def test_deck_error_is_not_run_again(tmp_path, monkeypatch):
+    corner = FakeCorner()
+    corner.workdir = tmp_path
+    run, decks = collapsing_run(tmp_path, 1, "Error: unknown subckt: x1 a b nosuch\n")
+    monkeypatch.setattr(dco_bench, "run", run)
+    with pytest.raises(SimulationError):
+        dco_bench.periods(corner, "table", 6, [(4, 0), (4, 255)], [2.0e-9, 2.5e-9], 10e-12)
+    assert len(decks) == 1

@@ -32,8 +32,9 @@ def test_run_fails_on_a_name_that_was_never_printed(tmp_path):
 
 def test_run_fails_on_an_error_line(tmp_path):
     deck = (CASES / "rc_delay.cir").read_text().replace("r1 in out 1k", "x1 in out no_such_subcircuit")
-    with pytest.raises(SimulationError, match="ngspice failed"):
+    with pytest.raises(SimulationError, match="ngspice failed") as failure:
         run(_workdir(tmp_path), "rc", deck)
+    assert "error" in str(failure.value).lower().split("ngspice failed")[1]
 
 
 def test_parse_measures_keeps_the_last_value_and_skips_words():
