@@ -9,13 +9,20 @@ module dco(en, tap_count, ft0, ft1, ft2, ft3, ft4, ft5, ft6, fb0, fb1, fb2, fb3,
     electrical phase;
 
     // period law: T = 2 (t t_cell + t_0) + tap2 t^2 + tap3 t^3 + (1 + tapfine t) F,
-    // with F the sum of the fine lines' own weights, as the bank is built
+    // with F the sum of the fine lines' own weights; each thermometer unit has its own,
+    // because the period curves with the load across the span
     parameter real t_cell = 70e-12 from (0:inf);
     parameter real t_0 = 450e-12 from (0:inf);
     parameter real tap2 = 0.0;
     parameter real tap3 = 0.0;
     parameter real tapfine = 0.0;
-    parameter real w_unit = 24e-12 from [0:inf);
+    parameter real w_u0 = 24e-12 from [0:inf);
+    parameter real w_u1 = 24e-12 from [0:inf);
+    parameter real w_u2 = 24e-12 from [0:inf);
+    parameter real w_u3 = 24e-12 from [0:inf);
+    parameter real w_u4 = 24e-12 from [0:inf);
+    parameter real w_u5 = 24e-12 from [0:inf);
+    parameter real w_u6 = 24e-12 from [0:inf);
     parameter real w_b0 = 0.75e-12 from [0:inf);
     parameter real w_b1 = 1.5e-12 from [0:inf);
     parameter real w_b2 = 3e-12 from [0:inf);
@@ -35,7 +42,8 @@ module dco(en, tap_count, ft0, ft1, ft2, ft3, ft4, ft5, ft6, fb0, fb1, fb2, fb3,
         gleak = 1e-16;
 
         tap = V(tap_count);
-        load = (w_unit * (V(ft0) + V(ft1) + V(ft2) + V(ft3) + V(ft4) + V(ft5) + V(ft6))
+        load = (w_u0 * V(ft0) + w_u1 * V(ft1) + w_u2 * V(ft2) + w_u3 * V(ft3) + w_u4 * V(ft4)
+              + w_u5 * V(ft5) + w_u6 * V(ft6)
               + w_b0 * V(fb0) + w_b1 * V(fb1) + w_b2 * V(fb2) + w_b3 * V(fb3) + w_b4 * V(fb4)) / vdd;
         run = min(max(V(en) / vdd, 0.0), 1.0);
 

@@ -115,10 +115,12 @@ ack [ck_a] [dck] dco_adc
 
 def fine_weights(params):
     """Each fine line's weight; a law with one step a code gives the binary weights."""
-    if "w_unit" in params:
-        return {name: params[name] for name in ("w_unit", "w_b0", "w_b1", "w_b2", "w_b3", "w_b4")}
+    units = [f"w_u{k}" for k in range(FINE_THERMO)]
+    bits = [f"w_b{j}" for j in range(FINE_BINARY)]
+    if any(name in params for name in units + bits):
+        return {name: params[name] for name in units + bits}
     step = params["dt_fine"]
-    return {"w_unit": 32 * step, **{f"w_b{j}": step * (1 << j) for j in range(5)}}
+    return {**{name: 32 * step for name in units}, **{name: step * (1 << j) for j, name in enumerate(bits)}}
 
 
 def dco_part(params, dco_phase=0.0):

@@ -23,8 +23,11 @@ FIXED = {
     "max_step": 100e-12,
 }
 
-LAW = ("t_cell", "t_0", "tap2", "tap3", "tapfine", "w_unit", "w_b0", "w_b1", "w_b2", "w_b3", "w_b4")
+THERMOMETER = 7
 BINARY = 5
+UNITS = tuple(f"w_u{k}" for k in range(THERMOMETER))
+BITS = tuple(f"w_b{j}" for j in range(BINARY))
+LAW = ("t_cell", "t_0", "tap2", "tap3", "tapfine") + UNITS + BITS
 
 
 class FitError(ValueError):
@@ -40,11 +43,15 @@ def fine_lines(code):
 
 
 def fine_load(params, code):
-    """Period added by the fine code at tap 0: each line's own weight, as the bank is built."""
-    if "w_unit" not in params:
+    """Period added by the fine code at tap 0: each line's own weight, as the bank is built.
+
+    Unit k is on from code 32 (k + 1) up, so the units come in the order of the lines ft0 to ft6.
+    """
+    if UNITS[0] not in params:
         return np.asarray(code, dtype=float) * params["dt_fine"]
     units, *bits = fine_lines(code)
-    return params["w_unit"] * units + sum(params[f"w_b{j}"] * bit for j, bit in enumerate(bits))
+    return (sum(params[name] * (units > k) for k, name in enumerate(UNITS))
+            + sum(params[name] * bit for name, bit in zip(BITS, bits)))
 
 
 def period_law(params, tap, code):
@@ -127,9 +134,10 @@ def _linear_law(array, tapfine):
         columns["tap2"] = taps ** 2
     if distinct_taps >= 7:
         columns["tap3"] = taps ** 3
-    columns["w_unit"] = units * scale_fine
-    for j, bit in enumerate(bits):
-        columns[f"w_b{j}"] = bit * scale_fine
+    for k, name in enumerate(UNITS):
+        columns[name] = (units > k) * scale_fine
+    for name, bit in zip(BITS, bits):
+        columns[name] = bit * scale_fine
     names = list(columns)
     matrix = np.column_stack([columns[name] for name in names])
     scale = np.max(np.abs(matrix), axis=0)
@@ -178,7 +186,7 @@ def fit(dco_table, tdc, div):
     array = contiguous_taps(array)
     law = fit_law(array)
 
-    if not law["dt_fine"] > 0 or not law["t_cell"] > 0 or not law["t_0"] > 0 or not law["w_unit"] > 0:
+    if not law["dt_fine"] > 0 or not law["t_cell"] > 0 or not law["t_0"] > 0 or not min(law[name] for name in UNITS) > 0:
         raise FitError(f"fitted law is not physical: {law}")
     residual = array[:, 2] - period_law(law, array[:, 0], array[:, 1])
     worst = float(np.max(np.abs(residual)))
@@ -207,7 +215,8 @@ def fit(dco_table, tdc, div):
     return params
 
 
-def plan_table(corner_name="tt_027C_1v80", taps=range(TAPS), codes=(0, 1, 2, 4, 8, 16, 32, 64, 255)):
+def plan_table(corner_name="tt_027C_1v80", taps=range(TAPS),
+               codes=(0, 1, 2, 4, 8, 16, 32, 64, 96, 128, 160, 192, 224, 255)):
     scale = PLAN_SCALE[corner_name]
     law = {"t_cell": PLAN["t_cell"] * scale, "t_0": PLAN["t_0"] * scale, "dt_fine": PLAN["dt_fine"] * scale}
     return [(tap, code, float(period_law(law, tap, code))) for tap in taps for code in codes]

@@ -6,8 +6,9 @@ from model.run import locked_codes
 from rangecount.bench import visited_k
 from rangecount.spice import SimulationError
 
-# a bank whose carry at 31 to 32 steps three times the binary step
-PARAMS = {"t_cell": 70e-12, "t_0": 450e-12, "tapfine": 0.0, "w_unit": 36e-12, "w_b0": 1e-12,
+# a bank whose carry at 31 to 32 steps five times the binary step, its other carries one step
+PARAMS = {"t_cell": 70e-12, "t_0": 450e-12, "tapfine": 0.0, "w_u0": 36e-12,
+          **{f"w_u{k}": 32e-12 for k in range(1, 7)}, "w_b0": 1e-12,
           "w_b1": 2e-12, "w_b2": 4e-12, "w_b3": 8e-12, "w_b4": 16e-12, "t_lsb": 30e-12}
 
 

@@ -12,11 +12,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import deck, fit, records  # noqa: E402
 from rangecount.spice import run  # noqa: E402
 
+# unit weights that curve over the span as the bank's do, and bit 4 light against unit 0
+UNIT_WEIGHTS = (31.2e-12, 31.9e-12, 32.3e-12, 32.4e-12, 32.2e-12, 31.6e-12, 30.7e-12)
 KNOWN = {"t_cell": 82e-12, "t_0": 510e-12, "tap2": 0.15e-12, "tap3": -2e-15, "tapfine": 4e-3,
-         "w_unit": 31.2e-12, "w_b0": 1.1e-12, "w_b1": 1.9e-12, "w_b2": 3.8e-12, "w_b3": 7.9e-12, "w_b4": 15.4e-12}
+         **dict(zip(fit.UNITS, UNIT_WEIGHTS)),
+         "w_b0": 1.1e-12, "w_b1": 1.9e-12, "w_b2": 3.8e-12, "w_b3": 7.9e-12, "w_b4": 15.4e-12}
+# every count of units from none to seven
+CODES = (0, 1, 2, 4, 8, 16, 32, 64, 96, 128, 160, 192, 224, 255)
 
 
-def known_table(law=KNOWN, taps=range(2, fit.TAPS - 2), codes=(0, 1, 2, 4, 8, 16, 32, 96, 255)):
+def known_table(law=KNOWN, taps=range(2, fit.TAPS - 2), codes=CODES):
     return [(tap, code, float(fit.period_law(law, tap, code))) for tap in taps for code in codes]
 
 
@@ -90,6 +95,37 @@ def test_fit_sets_the_two_lowest_bits_apart():
     params = fit.fit(known_table(light, codes=SWEEP_CODES), {"t_lsb": 30e-12}, DELAYS)
     assert params["w_b0"] == pytest.approx(0.7e-12, rel=1e-6)
     assert params["w_b1"] == pytest.approx(2.2e-12, rel=1e-6)
+
+
+def test_fit_gives_back_each_unit_weight_in_either_order():
+    for weights in (UNIT_WEIGHTS, UNIT_WEIGHTS[::-1]):
+        law = {**KNOWN, **dict(zip(fit.UNITS, weights))}
+        params = fit.fit(known_table(law), {"t_lsb": 30e-12}, DELAYS)
+        assert [params[name] for name in fit.UNITS] == pytest.approx(list(weights), rel=1e-6)
+
+
+@pytest.mark.parametrize("missing", [1, 3, 6])
+def test_fit_fails_when_a_unit_is_not_set_apart(missing):
+    # no code with this many units on, so two neighbouring units always switch together
+    codes = [code for code in CODES if code >> 5 != missing]
+    with pytest.raises(fit.FitError, match="apart"):
+        fit.fit(known_table(codes=codes), {"t_lsb": 30e-12}, DELAYS)
+
+
+def test_fine_load_takes_each_unit_on_its_own_line():
+    bits = sum(KNOWN[name] for name in fit.BITS)
+    assert fit.fine_load(KNOWN, 96) - fit.fine_load(KNOWN, 64) == pytest.approx(UNIT_WEIGHTS[2])
+    assert fit.fine_load(KNOWN, 32) - fit.fine_load(KNOWN, 31) == pytest.approx(UNIT_WEIGHTS[0] - bits)
+    assert fit.fine_load(KNOWN, 255) == pytest.approx(sum(UNIT_WEIGHTS) + bits)
+
+
+def test_deck_passes_every_fine_weight():
+    law = deck.dco_law(KNOWN)
+    for name in fit.UNITS + fit.BITS:
+        assert f" {name}={KNOWN[name]:.6e}" in law
+    assert "w_unit" not in law
+    # a law with one step a code gives 32 steps a unit
+    assert "w_u6=3.200000e-11" in deck.dco_law({"t_cell": 70e-12, "t_0": 450e-12, "dt_fine": 1e-12})
 
 
 def test_fit_takes_the_retime_delay_given():
@@ -170,6 +206,8 @@ def steady_lines(tap, code, enable=1, restart=1, trim=0, n=8):
 def test_dco_period_follows_law(tmp_path, osdi):
     params = fit.plan_parameters()
     params.update({"tap2": 0.1e-12, "fine2": 2e-15})
+    # units weighed apart, so a unit on the wrong line moves the period by more than 1%
+    params.update(dict(zip(fit.UNITS, (20e-12, 22e-12, 24e-12, 26e-12, 28e-12, 30e-12, 40e-12))))
     tap, code = 9, 177
     rising = deck.reference_edges(20e-9, 2e-9, 400e-9)
     events = [(0.0, steady_lines(tap, code))]
