@@ -8,7 +8,7 @@ module dco(en, tap_count, ft0, ft1, ft2, ft3, ft4, ft5, ft6, fb0, fb1, fb2, fb3,
     electrical en, tap_count, ft0, ft1, ft2, ft3, ft4, ft5, ft6, fb0, fb1, fb2, fb3, fb4, ck;
     electrical phase;
 
-    // period law: T = 2 (t t_cell + t_0) + tap2 t^2 + tap3 t^3 + (1 + tapfine t) F,
+    // period law: T = 2 (t t_cell + t_0) + tap2 t^2 + tap3 t^3 + (1 + tapfine t + tapfine2 t^2) F,
     // with F the sum of the fine lines' own weights; each thermometer unit has its own,
     // because the period curves with the load across the span
     parameter real t_cell = 70e-12 from (0:inf);
@@ -16,6 +16,7 @@ module dco(en, tap_count, ft0, ft1, ft2, ft3, ft4, ft5, ft6, fb0, fb1, fb2, fb3,
     parameter real tap2 = 0.0;
     parameter real tap3 = 0.0;
     parameter real tapfine = 0.0;
+    parameter real tapfine2 = 0.0;
     parameter real w_u0 = 24e-12 from [0:inf);
     parameter real w_u1 = 24e-12 from [0:inf);
     parameter real w_u2 = 24e-12 from [0:inf);
@@ -48,7 +49,7 @@ module dco(en, tap_count, ft0, ft1, ft2, ft3, ft4, ft5, ft6, fb0, fb1, fb2, fb3,
         run = min(max(V(en) / vdd, 0.0), 1.0);
 
         period = 2.0 * (tap * t_cell + t_0) + tap2 * tap * tap + tap3 * tap * tap * tap
-               + (1.0 + tapfine * tap) * load;
+               + (1.0 + tapfine * tap + tapfine2 * tap * tap) * load;
 
         I(phase) <+ cscale * ddt(V(phase)) + gleak * V(phase) - cscale * run / period;
 

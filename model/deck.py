@@ -125,7 +125,8 @@ def fine_weights(params):
 
 def dco_part(params, dco_phase=0.0):
     weights = fine_weights(params)
-    law = " ".join(f"{name}={params.get(name, 0.0):.6e}" for name in ("t_cell", "t_0", "tap2", "tap3", "tapfine"))
+    law = " ".join(f"{name}={params.get(name, 0.0):.6e}"
+                   for name in ("t_cell", "t_0", "tap2", "tap3", "tapfine", "tapfine2"))
     law += " " + " ".join(f"{name}={value:.6e}" for name, value in weights.items())
     law += f" phase0={dco_phase % 1.0:.6f}"
     controls = ["dco_en"] + THERMO + [f"{line}r" for line in FINE]
@@ -143,7 +144,8 @@ ndco {analog[0]} tap_count {' '.join(analog[1 + len(THERMO):])} ck_a dco_law
 def dco_law(params, dco_phase=0.0):
     """Parameters of dco.va's period law, as dco_part writes them."""
     weights = fine_weights(params)
-    law = " ".join(f"{name}={params.get(name, 0.0):.6e}" for name in ("t_cell", "t_0", "tap2", "tap3", "tapfine"))
+    law = " ".join(f"{name}={params.get(name, 0.0):.6e}"
+                   for name in ("t_cell", "t_0", "tap2", "tap3", "tapfine", "tapfine2"))
     law += " " + " ".join(f"{name}={value:.6e}" for name, value in weights.items())
     return law + f" phase0={dco_phase % 1.0:.6f}"
 

@@ -27,7 +27,7 @@ THERMOMETER = 7
 BINARY = 5
 UNITS = tuple(f"w_u{k}" for k in range(THERMOMETER))
 BITS = tuple(f"w_b{j}" for j in range(BINARY))
-LAW = ("t_cell", "t_0", "tap2", "tap3", "tapfine") + UNITS + BITS
+LAW = ("t_cell", "t_0", "tap2", "tap3", "tapfine", "tapfine2") + UNITS + BITS
 
 
 class FitError(ValueError):
@@ -58,7 +58,14 @@ def period_law(params, tap, code):
     tap = np.asarray(tap, dtype=float)
     return (2.0 * (tap * params["t_cell"] + params["t_0"])
             + params.get("tap2", 0.0) * tap ** 2 + params.get("tap3", 0.0) * tap ** 3
-            + (1.0 + params.get("tapfine", 0.0) * tap) * fine_load(params, code))
+            + fine_scale(params, tap) * fine_load(params, code))
+
+
+def fine_scale(params, tap):
+    """The fine load's scaling with the tap, quadratic because the shortest rings in use carry a
+    larger fine span than the rest (at ss 374 ps at tap 1 against 366 to 368 ps from tap 3 on)."""
+    tap = np.asarray(tap, dtype=float)
+    return 1.0 + params.get("tapfine", 0.0) * tap + params.get("tapfine2", 0.0) * tap ** 2
 
 
 def table_rows(dco_table):
@@ -119,7 +126,7 @@ def contiguous_taps(array):
     return array[np.isin(array[:, 0].astype(int), keep)]
 
 
-def _linear_law(array, tapfine):
+def _linear_law(array, tapfine, tapfine2=0.0):
     """Tap terms and fine-line weights by least squares, with the fine load's tap scaling given.
 
     Every line gets its own column, so a table whose codes never set two lines apart, or never
@@ -127,7 +134,7 @@ def _linear_law(array, tapfine):
     """
     taps, codes, periods = array.T
     units, *bits = fine_lines(codes)
-    scale_fine = 1.0 + tapfine * taps
+    scale_fine = fine_scale({"tapfine": tapfine, "tapfine2": tapfine2}, taps)
     distinct_taps = len(set(taps))
     columns = {"t_cell": 2.0 * taps, "t_0": 2.0 * np.ones_like(taps)}
     if distinct_taps >= 5:
@@ -149,30 +156,38 @@ def _linear_law(array, tapfine):
     solution, *_ = np.linalg.lstsq(matrix / scale, periods, rcond=None)
     law = {name: 0.0 for name in LAW}
     law.update(dict(zip(names, solution / scale)))
-    law["tapfine"] = tapfine
+    law["tapfine"], law["tapfine2"] = tapfine, tapfine2
     return law
 
 
 def fit_law(array):
     """Least squares for the tap terms and the fine lines' weights, with the fine load's scaling
-    with the tap (tapfine) found by a bounded search around the linear solve."""
-    from scipy.optimize import minimize_scalar
+    with the tap (tapfine, and tapfine2 on five taps or more) found by a search around the
+    linear solve."""
+    from scipy.optimize import minimize, minimize_scalar
 
     if len(set(array[:, 1])) < 2:
         raise FitError("DCO table needs at least two fine codes")
 
-    def cost(tapfine):
-        law = _linear_law(array, tapfine)
+    def cost(tapfine, tapfine2=0.0):
+        law = _linear_law(array, tapfine, tapfine2)
         return float(np.sum((array[:, 2] - period_law(law, array[:, 0], array[:, 1])) ** 2))
 
     best = minimize_scalar(cost, bounds=(-0.05, 0.05), method="bounded",
                            options={"xatol": 1e-9, "maxiter": 200})
-    law = _linear_law(array, float(best.x))
+    tapfine, tapfine2 = float(best.x), 0.0
+    if len(set(array[:, 0])) >= 5:
+        # tapfine2 searched in units of 1e-4, so both terms move a span by similar amounts
+        curved = minimize(lambda x: cost(x[0], x[1] * 1e-4), [tapfine, 0.0], method="Nelder-Mead",
+                          options={"xatol": 1e-9, "fatol": 0.0, "maxiter": 2000})
+        if curved.fun < best.fun:
+            tapfine, tapfine2 = float(curved.x[0]), float(curved.x[1]) * 1e-4
+    law = _linear_law(array, tapfine, tapfine2)
     law["dt_fine"] = float(fine_load(law, 255) / 255)
     return law
 
 
-def fit(dco_table, tdc, div):
+def fit(dco_table, tdc, div, taps=None):
     """Model parameters from the DCO code table, the TDC figures and the divider figures.
 
     dco_table holds (tap, code, period in s) rows, tdc needs t_lsb, and div needs delay and
@@ -180,9 +195,18 @@ def fit(dco_table, tdc, div):
     contiguous taps to two fine steps, or the fit fails. The bench's periods scatter by about
     one fine step (1 ps at tt), so a tighter bound would reject the bench rather than the law;
     the residual is kept as fit_residual, and a FitError for the bound carries it too.
+
+    taps, the first and last tap whose band meets the range, limits the fit and its bound to
+    the taps that the loop locks at. The shortest ring follows the cubic in the tap poorly: at ss
+    a law through taps 0 to 12 missed tap 0 by 7.4 ps and bent away from the taps in use.
     """
     array = table_rows(dco_table)
     check_table(array)
+    if taps is not None:
+        first, last = taps
+        if not 0 <= first < last < TAPS or not {first, last} <= set(array[:, 0].astype(int)):
+            raise FitError(f"taps in use {first} to {last} are not in the DCO table")
+        array = array[(array[:, 0] >= first) & (array[:, 0] <= last)]
     array = contiguous_taps(array)
     law = fit_law(array)
 

@@ -83,8 +83,20 @@ def fitted_parameters(corner, dco, tdc, div):
     for tap, code, period in dco["table"]:
         points.setdefault((int(tap), int(code)), []).append(period * 1e-12)
     table = [(tap, code, sum(values) / len(values)) for (tap, code), values in sorted(points.items())]
+
+    # the law is fitted on the taps in use, found from the table's own band edges
+    from rangecount.dco_bench import taps_in_use
+
+    periods = {(tap, code): period for tap, code, period in table}
+    banded = [tap for tap, code, _ in table if code == 0 and (tap, model_fit.CODES - 1) in periods]
+    if not banded:
+        raise model_fit.FitError("DCO table has no tap with both codes 0 and 255")
+    first, last = taps_in_use([periods[(tap, 0)] * 1e12 for tap in banded],
+                              [periods[(tap, model_fit.CODES - 1)] * 1e12 for tap in banded])
+
     delays = {"delay": div["div_delay_ps"] * 1e-12, "retime_delay": div["retime_clock_to_q_ps"] * 1e-12}
-    params = model_fit.fit(table, {"t_lsb": tdc["tdc_lsb_ps"] * 1e-12}, delays)
+    params = model_fit.fit(table, {"t_lsb": tdc["tdc_lsb_ps"] * 1e-12}, delays, (banded[first], banded[last]))
+    params["fit_first_tap"], params["fit_last_tap"] = float(banded[first]), float(banded[last])
     params["vdd"] = corner.vdd
     return params
 

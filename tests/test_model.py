@@ -14,7 +14,7 @@ from rangecount.spice import run  # noqa: E402
 
 # unit weights that curve over the span as the bank's do, and bit 4 light against unit 0
 UNIT_WEIGHTS = (31.2e-12, 31.9e-12, 32.3e-12, 32.4e-12, 32.2e-12, 31.6e-12, 30.7e-12)
-KNOWN = {"t_cell": 82e-12, "t_0": 510e-12, "tap2": 0.15e-12, "tap3": -2e-15, "tapfine": 4e-3,
+KNOWN = {"t_cell": 82e-12, "t_0": 510e-12, "tap2": 0.15e-12, "tap3": -2e-15, "tapfine": 4e-3, "tapfine2": -6e-5,
          **dict(zip(fit.UNITS, UNIT_WEIGHTS)),
          "w_b0": 1.1e-12, "w_b1": 1.9e-12, "w_b2": 3.8e-12, "w_b3": 7.9e-12, "w_b4": 15.4e-12}
 # every count of units from none to seven
@@ -165,13 +165,39 @@ def test_bench_prints_the_fit_residual(capsys):
     assert bench.fit_model(SimpleNamespace(vdd=1.8), *bench_figures(), report) is not None
     assert report.figures["dco_fit_residual_ps"] < 1e-3
 
-    # a kink of 6 ps at one tap passes the bound, so the fit fails and still prints its residual
+    # a kink of 6 ps at a tap in use passes the bound, so the fit fails and still prints its residual
     dco, tdc, div = bench_figures()
-    dco["table"] = [[tap, code, period + (6.0 if tap == 14 else 0.0)] for tap, code, period in dco["table"]]
+    dco["table"] = [[tap, code, period + (6.0 if tap == 8 else 0.0)] for tap, code, period in dco["table"]]
     report = bench.Report()
     assert bench.fit_model(SimpleNamespace(vdd=1.8), dco, tdc, div, report) is None
     assert 2.0 < report.figures["dco_fit_residual_ps"] < 6.0
     assert "dco_fit_residual_ps" in capsys.readouterr().out
+
+
+def test_bench_fits_the_taps_in_use_alone():
+    from rangecount import bench
+
+    # the known law's bands meet 300 to 600 MHz from tap 3 to tap 13
+    dco, tdc, div = bench_figures()
+    params = bench.fitted_parameters(SimpleNamespace(vdd=1.8), dco, tdc, div)
+    assert (params["fit_first_tap"], params["fit_last_tap"]) == (3.0, 13.0)
+
+    # the shortest measured ring 7 ps off the law, as at ss, is left out of the fit and its bound
+    dco["table"] = [[tap, code, period + (7.0 if tap == 2 else 0.0)] for tap, code, period in dco["table"]]
+    params = bench.fitted_parameters(SimpleNamespace(vdd=1.8), dco, tdc, div)
+    assert params["fit_residual"] < 1e-15 and params["t_cell"] == pytest.approx(KNOWN["t_cell"])
+    with pytest.raises(fit.FitError, match="misses"):
+        fit.fit([(tap, code, period * 1e-12) for tap, code, period in dco["table"]], tdc_lsb(), DELAYS)
+
+
+def tdc_lsb():
+    return {"t_lsb": 41e-12}
+
+
+@pytest.mark.parametrize("taps", [(3, 3), (0, 20), (13, 3)])
+def test_fit_fails_on_taps_in_use_outside_the_table(taps):
+    with pytest.raises(fit.FitError):
+        fit.fit(known_table(), tdc_lsb(), DELAYS, taps)
 
 
 def test_tdc_decode_and_phase_pairing():
@@ -208,6 +234,7 @@ def test_dco_period_follows_law(tmp_path, osdi):
     params.update({"tap2": 0.1e-12, "fine2": 2e-15})
     # units weighed apart, so a unit on the wrong line moves the period by more than 1%
     params.update(dict(zip(fit.UNITS, (20e-12, 22e-12, 24e-12, 26e-12, 28e-12, 30e-12, 40e-12))))
+    params.update({"tapfine": 2e-3, "tapfine2": 1e-3})
     tap, code = 9, 177
     rising = deck.reference_edges(20e-9, 2e-9, 400e-9)
     events = [(0.0, steady_lines(tap, code))]
