@@ -262,6 +262,16 @@ def test_deck_holds_the_transistor_blocks_and_no_transistor_ring_or_divider(tmp_
     assert spec.cycles >= 200 and t_stop == pytest.approx((spec.cycles + 1) * REF_PERIOD)
 
 
+def test_deck_takes_each_unit_weight_of_the_fit(tmp_path):
+    params = fit.plan_parameters()
+    weights = dict(zip(fit.UNITS, (31e-12, 33e-12, 35e-12, 37e-12, 39e-12, 41e-12, 43e-12)))
+    params.update({**weights, "tapfine2": -5e-5})
+    text, _, _ = settling_run.deck(corner(tmp_path), params, CODES)
+    model = next(line for line in text.splitlines() if line.startswith(".model dco_law"))
+    for name, value in {**weights, "tapfine2": -5e-5}.items():
+        assert f" {name}={value:.6e}" in model
+
+
 def test_deck_writes_the_codes_and_the_phase_step(tmp_path):
     text, spec, _ = settling_run.deck(corner(tmp_path), fit.plan_parameters(), CODES)
     assert (spec.tap, spec.fine, spec.gain, spec.trim) == (4, 187, 120, 640)
