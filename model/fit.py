@@ -63,7 +63,8 @@ def period_law(params, tap, code):
 
 def fine_scale(params, tap):
     """The fine load's scaling with the tap, quadratic because the shortest rings in use carry a
-    larger fine span than the rest (at ss 374 ps at tap 1 against 366 to 368 ps from tap 3 on)."""
+    larger fine span than the rest (at ss 374 ps at tap 1 against 366 to 368 ps from tap 3 on,
+    DCO bench on the schematic)."""
     tap = np.asarray(tap, dtype=float)
     return 1.0 + params.get("tapfine", 0.0) * tap + params.get("tapfine2", 0.0) * tap ** 2
 
@@ -198,7 +199,8 @@ def fit(dco_table, tdc, div, taps=None):
 
     taps, the first and last tap whose band meets the range, limits the fit and its bound to
     the taps that the loop locks at. The shortest ring follows the cubic in the tap poorly: at ss
-    a law through taps 0 to 12 missed tap 0 by 7.4 ps and bent away from the taps in use.
+    a law through taps 0 to 12 missed tap 0 by 7.4 ps and bent away from the taps in use (DCO
+    bench on the schematic).
     """
     array = table_rows(dco_table)
     check_table(array)
@@ -210,7 +212,8 @@ def fit(dco_table, tdc, div, taps=None):
     array = contiguous_taps(array)
     law = fit_law(array)
 
-    if not law["dt_fine"] > 0 or not law["t_cell"] > 0 or not law["t_0"] > 0 or not min(law[name] for name in UNITS) > 0:
+    if (not law["dt_fine"] > 0 or not law["t_cell"] > 0 or not law["t_0"] > 0
+            or not min(law[name] for name in UNITS) > 0):
         raise FitError(f"fitted law is not physical: {law}")
     residual = array[:, 2] - period_law(law, array[:, 0], array[:, 1])
     worst = float(np.max(np.abs(residual)))

@@ -89,10 +89,11 @@ def fitted_parameters(corner, dco, tdc, div):
 
     periods = {(tap, code): period for tap, code, period in table}
     banded = [tap for tap, code, _ in table if code == 0 and (tap, model_fit.CODES - 1) in periods]
-    if not banded:
-        raise model_fit.FitError("DCO table has no tap with both codes 0 and 255")
-    first, last = taps_in_use([periods[(tap, 0)] * 1e12 for tap in banded],
-                              [periods[(tap, model_fit.CODES - 1)] * 1e12 for tap in banded])
+    try:
+        first, last = taps_in_use([periods[(tap, 0)] * 1e12 for tap in banded],
+                                  [periods[(tap, model_fit.CODES - 1)] * 1e12 for tap in banded])
+    except SimulationError as error:
+        raise model_fit.FitError(f"DCO table: {error}") from error
 
     delays = {"delay": div["div_delay_ps"] * 1e-12, "retime_delay": div["retime_clock_to_q_ps"] * 1e-12}
     params = model_fit.fit(table, {"t_lsb": tdc["tdc_lsb_ps"] * 1e-12}, delays, (banded[first], banded[last]))

@@ -190,6 +190,16 @@ def test_bench_fits_the_taps_in_use_alone():
         fit.fit([(tap, code, period * 1e-12) for tap, code, period in dco["table"]], tdc_lsb(), DELAYS)
 
 
+def test_bench_fit_fails_on_a_table_without_a_tap_in_use():
+    from rangecount import bench
+
+    dco, tdc, div = bench_figures()
+    # every period eight times too long: no band meets 300 to 600 MHz
+    dco["table"] = [[tap, code, 8 * period] for tap, code, period in dco["table"]]
+    with pytest.raises(fit.FitError, match="range"):
+        bench.fitted_parameters(SimpleNamespace(vdd=1.8), dco, tdc, div)
+
+
 def tdc_lsb():
     return {"t_lsb": 41e-12}
 
