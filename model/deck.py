@@ -115,15 +115,18 @@ ack [ck_a] [dck] dco_adc
 
 def fine_weights(params):
     """Each fine line's weight; a law with one step a code gives the binary weights."""
-    if "w_unit" in params:
-        return {name: params[name] for name in ("w_unit", "w_b0", "w_b1", "w_b2", "w_b3", "w_b4")}
+    units = [f"w_u{k}" for k in range(FINE_THERMO)]
+    bits = [f"w_b{j}" for j in range(FINE_BINARY)]
+    if any(name in params for name in units + bits):
+        return {name: params[name] for name in units + bits}
     step = params["dt_fine"]
-    return {"w_unit": 32 * step, **{f"w_b{j}": step * (1 << j) for j in range(5)}}
+    return {**{name: 32 * step for name in units}, **{name: step * (1 << j) for j, name in enumerate(bits)}}
 
 
 def dco_part(params, dco_phase=0.0):
     weights = fine_weights(params)
-    law = " ".join(f"{name}={params.get(name, 0.0):.6e}" for name in ("t_cell", "t_0", "tap2", "tap3", "tapfine"))
+    law = " ".join(f"{name}={params.get(name, 0.0):.6e}"
+                   for name in ("t_cell", "t_0", "tap2", "tap3", "tapfine", "tapfine2"))
     law += " " + " ".join(f"{name}={value:.6e}" for name, value in weights.items())
     law += f" phase0={dco_phase % 1.0:.6f}"
     controls = ["dco_en"] + THERMO + [f"{line}r" for line in FINE]
@@ -141,7 +144,8 @@ ndco {analog[0]} tap_count {' '.join(analog[1 + len(THERMO):])} ck_a dco_law
 def dco_law(params, dco_phase=0.0):
     """Parameters of dco.va's period law, as dco_part writes them."""
     weights = fine_weights(params)
-    law = " ".join(f"{name}={params.get(name, 0.0):.6e}" for name in ("t_cell", "t_0", "tap2", "tap3", "tapfine"))
+    law = " ".join(f"{name}={params.get(name, 0.0):.6e}"
+                   for name in ("t_cell", "t_0", "tap2", "tap3", "tapfine", "tapfine2"))
     law += " " + " ".join(f"{name}={value:.6e}" for name, value in weights.items())
     return law + f" phase0={dco_phase % 1.0:.6f}"
 
