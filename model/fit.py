@@ -2,6 +2,7 @@ import math
 
 import numpy as np
 
+from rangecount.cosim import LOGIC_DELAY
 from rangecount.netlist import tap_count
 
 TAPS = tap_count()
@@ -14,11 +15,12 @@ PLAN = {"t_cell": 70e-12, "t_0": 15 * 30e-12, "dt_fine": 0.75e-12, "t_lsb": 30e-
 # delay scale of the other corners against tt, from the 2.2 spread between ss and ff in the architecture
 PLAN_SCALE = {"tt_027C_1v80": 1.0, "ss_125C_1v71": 1.48, "ff_n40C_1v89": 0.67}
 
-# no bench measures the logic's clock-to-output, so logic_delay stays a constant
+# no bench measures the logic's clock-to-output; the model takes the delay that the
+# transistor decks give the co-simulated logic, so both loops see one latency
 FIXED = {
     "vdd": 1.8,
     "tdc_reset": 40e-12,
-    "logic_delay": 200e-12,
+    "logic_delay": LOGIC_DELAY,
     "edge": 50e-12,
     "max_step": 100e-12,
 }

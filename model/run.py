@@ -62,6 +62,9 @@ def checked_run(folder, name, text, stop):
     log = (path / f"{name}.log").read_text()
     if re.search(r"cannot open shared|could not load|cannot find", log, re.I):
         raise SimulationError(f"{name}: a library did not load, see {path / (name + '.log')}")
+    # a dco.va built before a change of its law takes the new parameters with a warning only
+    if re.search(r"unrecognized parameter", log, re.I):
+        raise SimulationError(f"{name}: a model parameter was not recognised (stale build?), see {path / (name + '.log')}")
     # ngspice prints seven significant digits, so the end is compared to a part in a million
     if values["t_end"] < stop * (1 - 1e-6):
         raise SimulationError(f"{name}: transient stopped at {values['t_end']:.4g} s of {stop:.4g} s")

@@ -337,3 +337,17 @@ def test_reference_step_and_cosim_packing():
     assert len(din) == 35 and din[0] == "wr" and din[-1] == "ref" and din[-4:] == ["lead", "div", "rst_n", "ref"]
     assert len(dout) == 28 + deck.TAPS and dout[0] == f"th{deck.TAPS - 2}" and dout[-1] == "dco_en"
     assert dout[::-1][19] == "lock" and dout[::-1][7] == "ft0" and dout[::-1][14] == "fb0"
+
+
+def test_model_run_fails_on_an_ignored_parameter(tmp_path):
+    from model.run import checked_run
+    from rangecount.spice import SimulationError
+    text = (Path(__file__).parent / "cases" / "model_unknown_parameter.cir").read_text()
+    with pytest.raises(SimulationError, match="not recognised"):
+        checked_run(tmp_path, "unknown", text, 5e-12)
+    checked_run(tmp_path, "known", text.replace(" nosuch=1", ""), 5e-12)
+
+
+def test_model_logic_delay_is_the_transistor_decks_own():
+    from rangecount.cosim import LOGIC_DELAY
+    assert fit.FIXED["logic_delay"] == LOGIC_DELAY
