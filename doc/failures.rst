@@ -221,19 +221,48 @@ Linear fine law did not fit the bank
    scatter of about one step (1 ps at tt), so the bound is two steps and the residual is kept in
    the parameters.
 
-Fine bank of copies of one cell did not fit the law (open)
+Fine bank of copies of one cell did not fit the law
    A bank whose every bit above bit 0 was m copies of one two-code cell (an lvt switch and an
    lvt channel load), each line with its own inverter pair, held every single-code step within
    0.943 to 1.085 of the mean at tt, 0.945 to 1.064 at ss and 0.899 to 1.099 at ff (DCO bench,
    schematic). Its period curves with the load by about 2 ps at middle codes, and the law, which
-   gives all seven units one weight, then missed the table by more than two fine steps at every
-   corner (2.38 against 2.31 ps at tt), so no model could be fitted and no transistor run could
-   start. The first bank is back in place, with carries of up to 2.6 times the mean step, until
-   the law gains a weight for each unit. On the way: copies driven straight from the code lines
+   gave all seven units one weight, then missed the table by more than two fine steps at every
+   corner (2.38 against 2.31 ps at tt). On the way: copies driven straight from the code lines
    (31 to 32 read -1.6 ps at tt, because a line with 16 gates moved further with the ring swing
    than a line with one), a pfet gate-capacitor load (0.92 to 1.02 from ss to ff against bit 0), a
    pfet switch (conducting above about 1 V only), clearing devices on off cells (no help, 12 more
-   lines), and one minimum inverter a line (about 1 ns to switch a unit at ss).
+   lines), and one minimum inverter a line (about 1 ns to switch a unit at ss). The law now has a
+   weight for each unit, but that bank has 71 device lines against the first bank's 22, which
+   puts the loop deck over its bound of 1,500, so the first bank stays.
+
+Fine bank within the device budget (open)
+   Four banks of 12 to 22 device lines were tried on the DCO bench (schematic, tt at tap 3 unless
+   stated). A MOS load whose node is switched to ground floats with the bank node while off, so
+   its off load depends on history (steps -12.4 to 2.9 times the mean). One bare switch a code
+   makes the switch channel the load, and a line of 32 gates behind one kit buffer moves with the
+   ring far more than a line of one, so a unit weighs about 27% less than its copies (carries
+   down to -11.1); MIM capacitors decoupling the gates mend it (0.63 to 1.10) only by slowing the
+   lines past the bench's settling. A 1 um MIM a code switched to ground matches, but about
+   0.6 pF on the bank node curves the period with the code (best 0.69 to 1.29 at tt, 0.78 to 1.20
+   at ss, 0.69 to 1.37 at ff, with a three-inverter chain as bank driver). A MIM behind a series
+   switch is quiet when off, but the line couples to the switch channel again (0.92 to 1.47 with
+   decoupled gates). Copies match only when each line's driver scales with its copy count, as in
+   the bank above, and no per-line driver fits in 22 lines. The retime register's output
+   inverters, sized with each line's copy count, could serve as those drivers (not simulated).
+   fine_step_max and fine_step_min stay open with the first bank's figures.
+
+Period law missed the shortest ring at ss
+   The law's cubic in the tap missed the shortest ring at ss by 7.4 ps when fitted through taps 0
+   to 12, and the fine span falls from 374 ps at tap 1 to 366 to 368 ps from tap 3 on, which a
+   linear tap scaling of the fine load cannot follow, so the fit missed the table by 9.3 ps and
+   no model ran at ss. The law is now fitted and judged on the taps in use, found from the
+   table's band edges, with a quadratic term in the fine load's tap scaling (tapfine2); the ss
+   residual is 2.0 ps against a bound of 2.6 ps (development run).
+
+Stale model build
+   After the law gained its unit weights, a dco.va compiled before the change took them with
+   ngspice's "unrecognized parameter - ignored" warning and ran on its defaults. Model runs now
+   fail on that warning.
 
 DCO bench sweep on the time grid
    At a 10 ps step a period moved by 0.3 ps with the phase of the time grid, a quarter of a fine
