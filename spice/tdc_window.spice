@@ -154,7 +154,9 @@ xrgp1 run busy_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3
 
 * load pulse and then the clear, timed from the end of run; the clear ends long before the next
 * window can open, so the samplers and the counter wait at rest behind closed gates. restart also
-* clears, because nothing else clears the counter after power-up.
+* clears, because nothing else clears the counter after power-up. A bit whose slave is closed is
+* cleared only when the bit below it falls, so the clear must last until the stage 6 sampler has
+* returned to rest and that ripple has crossed every set bit.
 xid1n delay1 run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the load start
 xid1p delay1 run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the load start
 xid1bn delay1b delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
@@ -172,7 +174,7 @@ xildbp loadb load vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4
 xid3n delay3 delay2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ falls at once as a window starts
 xid3r delay3 restart vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xid3q id3_p restart vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xid3p delay3 delay2b id3_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the clear width
+xid3p delay3 delay2b id3_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clear outlasts the stage 6 sampler reset and a ripple through six set bits
 xclgn0 clr delay2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xclgn1 clr delay3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xclgp0 clr delay2b clg_p0 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ series pull-up
