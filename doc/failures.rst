@@ -134,13 +134,35 @@ Unequal input stages on ref and div
    own output stage. About 9 ps an edge of offset remains from the pins' edge rates (ref 39 ps,
    div 87 ps 10-90% at tt); a stronger divider output stage would remove most of it.
 
-Samplers read in pairs and ref-first windows long (open)
-   The nfet side of each sampler's pass gate closes about one LSB before the pfet side, so codes
-   come in pairs, and ref-first windows of 454 to 554 ps and 2 ns read 1.06 to 1.66 LSB long at
-   tt (7 of 37 windows off, against 54 before), 19 at ss. Widening stage 6's sampler broke the
-   count (trim windows 664 and 888 at tt) and was taken back. At ff the two trim windows read
-   890 and 1786, which fits a counter left uncleared after the first window; not yet verified.
-   Three attempts are recorded in the TDC bench's history.
+Samplers read in pairs
+   sampleb, made by an inverter from sample, rose 42 ps after sample fell, so a falling ring edge
+   had to cross half supply about 48 ps before sample's fall to be caught and a rising edge only
+   about 24 ps (characterisation deck at tt, 40 windows). Codes came in pairs, and ref-first
+   windows of 454 to 554 ps and 2 ns read up to 1.66 LSB long (7 of 37 windows off at tt, 19 at
+   ss). Stage 6's sampler, whose node also carries the counter's clock inverter, caught edges
+   about 20 ps earlier than the others. sample is now one inverter from the window's XOR output
+   and sampleb two, the trim signal moved into the XOR so that the two closing stacks became one,
+   and stage 6's pass gate is 1.0 um. sampleb now trails by 27 ps, and the two senses are caught
+   10 ps apart. Taking sampleb from the XOR and sample from the next stage instead led by 57 ps or
+   caught rising edges early, with stage 6 reading 12 to 13 LSB off, and widening the old sampleb
+   driver left the senses 14 ps apart.
+
+Counter not cleared at ff
+   At ff the two trim windows read 890 and 1786. A counter bit whose slave latch is shut is
+   cleared only when the bit below it falls, and stage 6's sampler reset took 0.33 ns, after which
+   the ripple through six set bits took about 0.65 ns, so the 0.4 ns clear ended first and the
+   second window counted on from the first. The clear's pfet is now 4 um long, for a clear of
+   1.58 ns that ends 0.65 ns after the ripple, and the trim windows read 875 and 875.
+
+Reading depended on the sign (open)
+   ref-first windows read longer than div-first ones, because refbuf's edge at the pin is faster
+   than the divider's output stage (39 against 87 ps 10-90% at tt). A weaker ring-start pull-up,
+   weaker busy NOR nfets or a wider closing stack each made div-first windows read 1.35 to 2.8 LSB
+   short. Lower-threshold input inverters on both inputs took the offset from 12.8 to 11.1 ps, and
+   div's detector output on top of the busy NOR's pull-up stack took it to 7.1 ps at tt, 7.5 at ss
+   and 1.4 at ff (development bench runs). One window at tt (div first by 47 ps, reads 0) and one
+   at ss (ref first by 755 ps, 1.13 LSB long) remain off; ff meets every window. A stronger
+   divider output stage would remove most of the rest.
 
 TDC bench's numerical trim error
    At ngspice's default trtol of 7 a trim window counted 40 stage delays (5%) fewer than at 5 ps
