@@ -138,13 +138,16 @@ open.
      - bandwidth_high, peaking
      - Every single-code step within 0.9 to 1.1 of the mean at every corner.
      - blocks: largest and smallest single-code step over the mean (dco_step_max_ratio,
-       dco_step_min_ratio, rows fine_step_max and fine_step_min), every corner.
+       dco_step_min_ratio), every corner. No bank within the device bound meets it yet, so the
+       first bank stays: pending (``rangecount:spec:fine_step_max``,
+       ``rangecount:spec:fine_step_min``).
    * - F5
      - The DCO bench never set fine bits 0 and 1 apart, so the fit gave them equal weights, and
        the bandwidth rows took K from a one-code slope at one snapshot of a dithering code.
      - bandwidth_low, bandwidth_high, peaking
-     - Codes that set every bit apart; the fit fails below full rank and prints its residual; K
-       is the mean step over the code changes of each N's locked model run.
+     - Codes that set every bit apart; a law with a weight for each unit and bit, fitted on the
+       taps in use; the fit fails below full rank and prints its residual; K is the mean step
+       over the code changes of each N's locked model run.
      - blocks: bandwidth and peaking over N = 6 to 12 with the calibrated gains, every corner;
        pytest of the weighting (``tests/test_bench.py``) and the rank check.
    * - F6
