@@ -122,7 +122,7 @@ Results
 -------
 
 The figures at the three corners, each with its source, are those of the README's Results
-table, from one sign-off run (``.ci/run`` in a fresh clone of commit 4af7916). At the typical
+table, from one sign-off run (``.ci/run`` in a fresh clone of commit 19a7c08). At the typical
 corner that run gave:
 
 .. list-table::
@@ -132,13 +132,13 @@ corner that run gave:
      - Value
      - Run and source
    * - DCO range, shortest tap at code 0 and longest (24 taps) at code 255
-     - 1243.6 to 214.8 MHz
+     - 1243.4 to 214.8 MHz
      - DCO bench, schematic
    * - least band overlap between 300 and 600 MHz, least fine span
      - 0.53 of a band, 2.00 coarse steps
      - DCO bench, schematic
    * - mean fine step, largest and smallest single-code step over the mean
-     - 1.21 ps, 2.25 and 0.70
+     - 1.21 ps, 2.25 and 0.69
      - DCO bench, schematic
    * - divider errors, N = 6 to 12 at 1.15 times the top frequency
      - 0
@@ -147,28 +147,28 @@ corner that run gave:
      - 223 ps
      - retime bench, schematic
    * - TDC stage delay, trim count, offset at zero phase
-     - 29.4 ps, C = 680, 12.5 ps
+     - 29.9 ps, C = 668, 7.1 ps
      - TDC bench, schematic
    * - TDC windows more than one LSB off, of 37
-     - 7
+     - 1 (1.07 LSB)
      - TDC bench, schematic
    * - refbuf duty and delay, outbuf rise into the stated load
      - 50%, 0.264 ns, 92 ps
      - buffer benches, schematic
    * - lock time, worst of 16 cold starts at N = 6 and 12
-     - 2.48 us
+     - 2.44 us
      - model fitted to the benches above
    * - bandwidth over N = 6 to 12, peaking
-     - 2.50 to 3.25 MHz, 0.66 dB
+     - 2.05 to 3.09 MHz, 0.72 dB
      - model, with the logic's calibrated gains
    * - held run at N = 12: period jitter, reference spur, power (cycles before its step)
-     - 0.65 ps pp, -65.1 dBc, 1.05 mW
+     - 0.45 ps pp, -41.4 dBc, 1.05 mW
      - held run, schematic
    * - step run against the model, +1% reference step
-     - 5.3% (greatest per-cycle difference over the model's peak)
+     - 4.7% (greatest per-cycle difference over the model's peak)
      - step run, schematic and model
    * - settling run at N = 12 (dco.va and XSPICE divider, other blocks on transistors)
-     - lock flag 54 cycles after closure, held to the end
+     - lock flag 49 cycles after closure, held to the end
      - settling run
    * - lock on transistors (settling and held runs)
      - 1
@@ -216,6 +216,5 @@ of the loop at tt (each figure above names its run). Not run: the transistor run
 (``make lock-whole``), the mismatch bench of the DCO, ring phase noise from .noise and the
 impulse sensitivity function (so no random-jitter figure is given), the logic's self-checking
 bench around the model, reset test and flow, any layout or extraction, and the block benches at
-the crossings of the specification's ranges. The model is not fitted at ss (the law misses the
-DCO table at the shortest taps in use) or at ff (the TDC gives no trim count there). Area is not
+the crossings of the specification's ranges. Area is not
 reported, because nothing is drawn. Each open item is in ``signoff/pending``.
