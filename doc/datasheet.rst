@@ -4,7 +4,7 @@ rangecount datasheet
 rangecount is an integer-N all-digital PLL for SKY130 at 1.8 V (sky130A, sky130_fd_pr devices).
 It multiplies a 50 MHz reference by N = 6 to 12 and drives 300 to 600 MHz into a stated
 sky130_fd_sc_hd clock-tree load. The loop is a ring DCO with coarse taps and switched fine loads,
-a gated counting ring-oscillator TDC with a lead flag, a TSPC divider, and synthesizable logic
+a gated counting ring-oscillator TDC with a leading/lagging flag, a TSPC divider, and synthesizable logic
 that runs a proportional-integral filter at the reference rate. Before the loop closes, the TDC
 ring counts one reference period, which measures the corner's stage delay and seeds the coarse
 tap; counts of divided edges then size each search step. Every figure below names its source
@@ -91,7 +91,7 @@ Blocks
      - 22
    * - tdc_window
      - ref and div through equal two-inverter input stages, static phase detector with directly
-       reset slaves, held in reset by restart, trim toggle, lead arbiter (cross-coupled NAND pair)
+       reset slaves, held in reset by restart, trim toggle, leading-flag arbiter (cross-coupled NAND pair)
        with a holding latch, load pulse, and a clear pulse from the end of the load that restart
        also holds
      - 151
@@ -196,7 +196,7 @@ TDC readout
    The original counted ring pulses between two rising edges with a 9-bit counter and a
    leading/lagging flag. Here the ring's every phase is also sampled at the window's end, which
    refines the count to one stage delay, and the reading is taken as a mid-riser,
-   (count + 1/2) LSB with the lead sign, so that the loop has no dead zone. The flag comes from
+   (count + 1/2) LSB with the leading/lagging sign, so that the loop has no dead zone. The flag comes from
    an arbiter on the two detector outputs, which resolves windows of a few picoseconds. A hold
    register keeps the reading until the next window ends, and the logic reads it on the falling
    reference edge.

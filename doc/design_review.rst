@@ -120,10 +120,10 @@ open.
      - blocks: TDC sweep of both signs from 0 to 2 ns with points at 20, 50 and 100 ps, every
        corner (tdc_errors, row tdc_transfer).
    * - F2
-     - A +68 ps reference-first window read lead = 0: the lead-flag flop sampled ref through a minimum
+     - A +68 ps reference-first window read as lagging: the leading-flag flop sampled ref through a minimum
        pass gate on div's edge.
      - the loop sits off zero
-     - Lead flag from an arbiter on the two detector outputs.
+     - Leading flag from an arbiter on the two detector outputs.
      - The same sweep checks the flag on every window (tdc_errors).
    * - F3
      - Reference-first windows read about 47 ps short, because ref and div met different input

@@ -115,8 +115,8 @@ Clear released after the ring started
    to a third delay, and restart holds it too, because without it the counter carried its
    power-up state into the first trim window (782 instead of about 680).
 
-Lead flag wrong on short windows
-   The lead-flag flop sampled ref through a minimum pass gate on div's edge, so a +68 ps ref-first
+Leading flag wrong on short windows
+   The leading-flag flop sampled ref through a minimum pass gate on div's edge, so a +68 ps ref-first
    window read lag. An arbiter, a cross-coupled NAND pair on up and dn, with a NAND latch that
    holds its decision until the next window, replaced it. It has no separate metastability
    filter, because the transistor budget left no room.

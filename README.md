@@ -26,7 +26,7 @@ make test
 ```
 
 `make main` installs the Python packages, builds the logic's co-simulation library and the
-Verilog-A DCO, and runs the loop bench at the typical corner (about 70 minutes on three cores). It
+Verilog-A DCO, and runs the loop bench at the typical corner (about 80 minutes on three cores in the sign-off run of 19a7c08). It
 writes the settling run's lock transient and the DCO tuning curves to `doc/plots/`. `make test`
 runs the unit tests. Sign-off is `make signoff` (`signoff run signoff/rangecount.toml`), which
 runs the block and loop benches at the three corners. `make loop CORNER=NAME` makes the
@@ -49,7 +49,7 @@ them). No figure comes from an extracted layout, because nothing is drawn yet.
 | Smallest single-code fine step over the mean | >= 0.9 (own row) | 0.69 | 0.73 | 0.72 | schematic |
 | Divider errors at 1.15 x top frequency | 0 | 0 | 0 | 0 | schematic |
 | TDC stage delay (trim count) | <= 40 ps at ss (plan) | 29.9 ps (668) | 39.0 ps (513) | 22.9 ps (874) | schematic |
-| TDC windows more than one LSB off or with the wrong lead, of 37 | 0 (own row) | 1 (1.07 LSB) | 1 (1.13 LSB) | 0 | schematic |
+| TDC windows more than one LSB off or with the wrong leading flag, of 37 | 0 (own row) | 1 (1.07 LSB) | 1 (1.13 LSB) | 0 | schematic |
 | TDC reads in the three lock cases that are wrong | 0 (own row) | 0 | 0 | 0 | schematic |
 | TDC offset at zero phase | | 7.1 ps | 7.5 ps | 1.6 ps | schematic |
 | Lock time, worst of 16 cold starts | <= 4 us | 2.44 us | 3.05 us | 2.56 us | model |
@@ -105,7 +105,7 @@ GAIN 124 and trim count 668 (the model's cold start at N = 12). The measured res
 
 Held run, each tracked cycle (schematic; the 0.3 ns reference step lands at cycle 4):
 
-| Cycle | Reference edge (ns) | Phase error (ps) | TDC read (LSB, lead) | TDC read (ps) | DCO periods | Fine code |
+| Cycle | Reference edge (ns) | Phase error (ps) | TDC read (LSB, leading) | TDC read (ps) | DCO periods | Fine code |
 |---|---|---|---|---|---|---|
 | 0 | 126.587 | -12.8 | -0.5, 0 | -15 |  | 185 |
 | 1 | 146.587 | -26.8 | -0.5, 0 | -15 | 12 | 185 |
