@@ -14,6 +14,20 @@ PFET = "sky130_fd_pr__pfet_01v8"
 SETUP_OFFSETS_PS = [-300, -200, -150, -120, -100, -80, -60, -40, -20, 0, 50, 300]
 REF_PERIOD = 20e-9
 
+# q3's 10-90% edge (mean of rise and fall) on the TSPC output node under the output stage of
+# this revision, from development runs of divider_deck at 1.2 GHz, N = 9 (tt 75/79, ss 94/125,
+# ff 65/59 ps rise/fall); the TDC bench and the settling run drive their copy of the output
+# stage with it
+Q3_EDGES = {"tt": 77e-12, "ss": 110e-12, "ff": 62e-12}
+
+
+def q3_edge(corner_name):
+    """q3's 10-90% edge at the corner's process; a corner with no measured edge fails."""
+    process = corner_name.split("_")[0]
+    if process not in Q3_EDGES:
+        raise SimulationError(f"no measured q3 edge for corner {corner_name}")
+    return Q3_EDGES[process]
+
 
 def rising_edges(time, wave, threshold):
     """Times where wave crosses threshold upwards, linearly interpolated."""

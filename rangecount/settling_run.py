@@ -22,6 +22,7 @@ import numpy as np
 
 from model import deck as model_deck
 from rangecount import cosim, measure
+from rangecount.div_bench import q3_edge
 from rangecount.loop_bench import POWER_UP, SETUP_CYCLES, STEP_AFTER_SETUP, edge_times, phase_errors
 from rangecount.netlist import TAPS, settling_ports, tap_line_ports
 from rangecount.spice import SimulationError, run
@@ -41,8 +42,6 @@ TRACK_CAP = 200
 MAX_STEP = 100e-12
 # KLU as in the TDC bench; device bypass is left out, because no TDC bench has measured it
 OPTIONS = "method=trap klu"
-# q3's own edge, a TSPC output stage on one inverter's gate
-Q3_EDGE = 50e-12
 
 # wrdata columns: time and value of l_ref, l_div, lock and clk_out
 WAVES = ("l_ref", "l_div", "lock", "clk_out")
@@ -63,8 +62,9 @@ def run_spec(codes, phase_step_ns=0.5):
                    stop_after_lock=HELD_CYCLES)
 
 
-def behavioural_part(params, vdd):
-    """dco.va on the cells' lines, and the XSPICE divider from the ring to the q3 bridge."""
+def behavioural_part(params, vdd, q3_rise):
+    """dco.va on the cells' lines, and the XSPICE divider from the ring to the q3 bridge, whose
+    ramp gives q3_rise (10-90%)."""
     retimed = [f"{name}_q" for name in FINE_LINES]
     thermometer = [f"th{i}" for i in range(TAPS - 1)]
     controls = ["restart", "p0", "p1", "p2", "s"]
@@ -78,7 +78,7 @@ def behavioural_part(params, vdd):
         f".model control_adc adc_bridge(in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} "
         f"rise_delay={model_deck.TICK} fall_delay={model_deck.TICK})",
         f".model q3_dac dac_bridge(out_low=0 out_high={vdd:.4g} out_undef={vdd / 2:.4g} "
-        f"t_rise={Q3_EDGE:.3e} t_fall={Q3_EDGE:.3e})",
+        f"t_rise={q3_rise / 0.8:.3e} t_fall={q3_rise / 0.8:.3e})",
         "aring [ring] [dck] ring_adc",
         f"acontrol [{' '.join(name + '_a' for name in controls)}] [{' '.join(controls)}] control_adc",
         model_deck.divider_part(params).rstrip(),
@@ -121,7 +121,7 @@ def deck(corner, params, codes, osdi=model_deck.OSDI):
     lines += [f"vratio{k} ratio{k} 0 {((spec.n >> k) & 1) * vdd}" for k in range(4)]
     lines += cosim.register_writes(_cycles_to_edges(writes, edges), REF_PERIOD, vdd)
     lines += cosim.logic_block(TAPS, vdd)
-    lines += [""] + behavioural_part(params, vdd)
+    lines += [""] + behavioural_part(params, vdd, q3_edge(corner.name))
     lines += [
         "",
         f".tran {MAX_STEP:.4e} {t_stop:.4e} 0 {MAX_STEP:.4e} uic",

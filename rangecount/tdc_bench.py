@@ -3,6 +3,7 @@ of the tdc level, with ref from refbuf and div from the divider's output stage a
 
 import numpy as np
 
+from rangecount.div_bench import q3_edge
 from rangecount.spice import SPICE, SimulationError, run
 
 STAGES = 7
@@ -10,8 +11,6 @@ CYCLE = 2 * STAGES
 PERIOD = 20e-9
 START = 5e-9
 REF_EDGE = 1e-9
-# the divider's output stage is fed by a TSPC node with a fast edge
-DIV_EDGE = 50e-12
 DIV_WIDTH = 2.5e-9
 # at ngspice's default trtol of 7 a trim window counted 40 stages (5%) fewer than at 5 ps steps and
 # refbuf's output edge came 25 ps early (tt); at trtol 1 they agree within 2 stages and 0.2 ps
@@ -250,8 +249,8 @@ xretime_ck ref vdd vss retime_clock_input
 cw_ref ref vss 20f
 xb_ref ref vss vss vdd vdd l_ref sky130_fd_sc_hd__buf_1
 
-* div from the divider's output stage
-vdiv div_src vss pwl({pwl(clock_points(plan["div_source"], DIV_WIDTH, DIV_EDGE, vdd, stop))})
+* div from the divider's output stage, driven with q3's measured edge
+vdiv div_src vss pwl({pwl(clock_points(plan["div_source"], DIV_WIDTH, q3_edge(corner.name), vdd, stop))})
 rdiv div_src q3 50
 xdiv_stage q3 div vdd vss div_output_stage
 cw_div div vss 8f

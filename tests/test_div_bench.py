@@ -1,7 +1,9 @@
 import numpy as np
 import pytest
 
+from rangecount import div_bench
 from rangecount.div_bench import period_errors, rising_edges, setup_time
+from rangecount.spice import SimulationError
 
 PERIOD = 1e-9
 CLOCK = np.arange(1, 200) * PERIOD
@@ -93,3 +95,10 @@ def test_setup_time_takes_the_boundary_in_either_order():
     assert setup_time(offsets, [False, False, False, False]) is None
     with pytest.raises(ValueError):
         setup_time([], [])
+
+
+def test_q3_edge_by_process_and_unknown_corner_fails():
+    assert div_bench.q3_edge("tt_027C_1v80") == 77e-12
+    assert div_bench.q3_edge("ss_n40C_1v71") > div_bench.q3_edge("tt_027C_1v80") > div_bench.q3_edge("ff_n40C_1v89")
+    with pytest.raises(SimulationError):
+        div_bench.q3_edge("xx_027C_1v80")
