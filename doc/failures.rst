@@ -131,8 +131,8 @@ Unequal input stages on ref and div
    ref and div met different stages and loads in the window, and the bench drove both from kit
    buffers unlike the loop. Both now pass two equal inverters, dummy gates on the div side carry
    the trim flop's clock load, and the bench drives ref from refbuf and div from the divider's
-   own output stage. About 9 ps an edge of offset remains from the pins' edge rates (ref 39 ps,
-   div 87 ps 10-90% at tt); a stronger divider output stage would remove most of it.
+   own output stage. About 9 ps an edge of offset remained from the pins' edge rates (ref 39 ps,
+   div 87 ps 10-90% at tt) until the divider's output stage was made stronger (below).
 
 Samplers read in pairs
    sampleb, made by an inverter from sample, rose 42 ps after sample fell, so a falling ring edge
@@ -154,15 +154,23 @@ Counter not cleared at ff
    second window counted on from the first. The clear's pfet is now 4 um long, for a clear of
    1.58 ns that ends 0.65 ns after the ripple, and the trim windows read 875 and 875.
 
-Reading depended on the sign (open)
-   ref-first windows read longer than div-first ones, because refbuf's edge at the pin is faster
+Reading depended on the sign
+   ref-first windows read longer than div-first ones, because refbuf's edge at the pin was faster
    than the divider's output stage (39 against 87 ps 10-90% at tt). A weaker ring-start pull-up,
    weaker busy NOR nfets or a wider closing stack each made div-first windows read 1.35 to 2.8 LSB
    short. Lower-threshold input inverters on both inputs took the offset from 12.8 to 11.1 ps, and
    div's detector output on top of the busy NOR's pull-up stack took it to 7.1 ps at tt, 7.5 at ss
    and 1.4 at ff (development bench runs). One window at tt (div first by 47 ps, reads 0) and one
-   at ss (ref first by 755 ps, 1.13 LSB long) remain off; ff meets every window. A stronger
-   divider output stage would remove most of the rest.
+   at ss (ref first by 755 ps, 1.13 LSB long) remained off, ff meeting every window. The
+   divider's output stage then went from 0.42/0.84 and 1.0/2.0 um to 1.26/1.26 and 3.5/7.0 um,
+   a taper of about 4 with the same device count, and div's edge at the pin became 42 ps at tt
+   (refbuf 40), 51 at ss (50) and 37 at ff (34). The busy stack's compensation now over-corrects,
+   to an offset of -4.0 ps at tt, -4.2 at ss and -3.2 at ff, but every one of the 37 windows
+   reads within one LSB (worst 0.72, 0.89 and 0.95 LSB) and the lock reads are right
+   (development bench runs). Putting up back on top of the stack instead broke the ss sweep.
+   The bench had driven the copied output stage from a 50 ps q3 edge, but the larger first
+   inverter slows q3 to 77 ps at tt, 110 at ss and 62 at ff (divider bench, mean of rise and
+   fall), so the TDC bench and the settling run now take q3's edge for the corner's process.
 
 TDC bench's numerical trim error
    At ngspice's default trtol of 7 a trim window counted 40 stage delays (5%) fewer than at 5 ps
@@ -178,7 +186,7 @@ Trim disagreement stopped every figure at a corner
    On the CI machine the same tt deck read 640 and 632 (1.25%), where this machine reads 640 and
    636: the second window's phase read moves by a few stage delays between machines. The bench
    stopped on it, so the DCO, divider and loop figures at tt were lost as well. A disagreement
-   over a percent now counts as a TDC error under tdc_transfer (which is open), and only one over
+   over a percent now counts as a TDC error under tdc_transfer, and only one over
    a tenth, which leaves no usable count, stops the bench. Why the reads differ by up to eight
    stage delays is open with the dead zone above.
 
@@ -269,9 +277,14 @@ Fine bank within the device budget (open)
    at ss, 0.69 to 1.37 at ff, with a three-inverter chain as bank driver). A MIM behind a series
    switch is quiet when off, but the line couples to the switch channel again (0.92 to 1.47 with
    decoupled gates). Copies match only when each line's driver scales with its copy count, as in
-   the bank above, and no per-line driver fits in 22 lines. The retime register's output
-   inverters, sized with each line's copy count, could serve as those drivers (not simulated).
-   fine_step_max and fine_step_min stay open with the first bank's figures.
+   the bank above, and no per-line driver fits in 22 lines. A third attempt used the retime
+   register's output inverters, sized with each line's copy count, as those drivers, with
+   low-threshold copies in the bank (1,490 device lines in the loop deck). On the DCO bench it
+   held 0.946 to 1.060 at tt and 0.917 to 1.080 at ss, and at ff 0.958 to 1.10001 after one more
+   resize, a hair over the bound, but the larger output inverters load the register and raise its
+   clock-to-q from 223 to 571 ps at tt and 811 ps at ss, which adds that much to the loop's
+   latency. It was not put into the loop (development runs on a branch only). fine_step_max and
+   fine_step_min stay open with the first bank's figures.
 
 Period law missed the shortest ring at ss
    The law's cubic in the tap missed the shortest ring at ss by 7.4 ps when fitted through taps 0
