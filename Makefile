@@ -8,7 +8,7 @@ SETTLING := spice/levels/rangecount_settling.spice
 # coarse taps, read from the DCO level's thermometer ports
 TAPS = $(shell $(PYTHON) -m rangecount.netlist --taps)
 
-.PHONY: all setup build cosim osdi netlist lint test blocks loop main lock-whole signoff clean
+.PHONY: all setup build cosim osdi netlist lint test logic-reset blocks loop main lock-whole signoff clean
 
 all: build
 
@@ -49,6 +49,10 @@ lint:
 
 test: build
 	$(PYTHON) -m pytest -q
+
+# the logic's reset test in Icarus, as sign-off runs it
+logic-reset:
+	$(PYTHON) -m rangecount.logic_reset
 
 # one bench at one corner, outside signoff
 blocks: build
