@@ -144,14 +144,10 @@ module tb_reset #(
         rest   = stages % 14;
         for (int j = 0; j < 7; j++)
             phases[j] = rest <= 7 ? (j < rest) : (j >= rest - 7);
-        fork
-            begin
-                #(TDC_DELAY);
-                tdc_cnt  = 7'(cycles);
-                tdc_ph   = phases;
-                tdc_lead = lead;
-            end
-        join_none
+        // delayed nonblocking updates, because Icarus 12 aborts on join_none in an automatic task
+        tdc_cnt  <= #(TDC_DELAY) 7'(cycles);
+        tdc_ph   <= #(TDC_DELAY) phases;
+        tdc_lead <= #(TDC_DELAY) lead;
     endtask
 
     always @(tdc_trim) begin
