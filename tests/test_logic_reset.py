@@ -132,3 +132,15 @@ def test_missing_icarus_prints_no_figure(tmp_path, monkeypatch, capsys):
     captured = capsys.readouterr()
     assert "unknown_outputs" not in captured.out
     assert "iverilog is not installed" in captured.err
+
+
+def test_simulator_that_aborts_fails(tmp_path, monkeypatch):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    (tools / "iverilog").symlink_to(shutil.which("iverilog"))
+    aborting = tools / "vvp"
+    aborting.write_text("#!/bin/sh\necho 'OUT reset 0 lock 0'\nexit 134\n")
+    aborting.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{Path(shutil.which('python3')).parent}")
+    with pytest.raises(ResetTestError, match="vvp exited with 134"):
+        logic_reset.count(tmp_path)
