@@ -127,6 +127,7 @@ def simulate(folder, rtl=RTL, tap_count=None):
     if not sources:
         raise ResetTestError(f"no RTL in {rtl}")
     compiled = folder / "tb_reset.vvp"
+    compiled.unlink(missing_ok=True)
     tap_count = taps() if tap_count is None else tap_count
 
     built = subprocess.run(["iverilog", "-g2012", "-P", f"tb_reset.TAPS={tap_count}", "-s", "tb_reset",
