@@ -38,11 +38,31 @@ module rangecount_logic #(
     end
     assign reset_n = reset_sync[1];
 
+    // a copy of the released reset, for the divided-clock timeout to sample as data
+    logic started;
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            started <= 1'b0;
+        else
+            started <= reset_sync[0];
+    end
+
+    // Until the first synchronised reference edges release reset_n, rst_n alone runs the DCO at
+    // its longest tap and N = 8, so the divided clock can time a missing reference. tdc_trim holds
+    // the phase detector clear meanwhile, because a divided edge would otherwise open a TDC window
+    // that only a reference edge could close.
+    logic free_run;
+    assign free_run = rst_n & ~reset_n;
+
     // The divider and the phase detector are held in restart whenever the DCO is off: with no
     // divided clock, a reference edge would open a TDC window that only the clear ends, and the
     // ring would run for most of each period.
+    logic dco_on;
     logic restart_request;
+    logic trim_line;
+    assign dco_en      = dco_on | free_run;
     assign div_restart = restart_request | !dco_en;
+    assign tdc_trim    = trim_line | free_run;
 
     // divide ratio, accepted after two equal samples
     logic [3:0] ratio_meta;
@@ -111,10 +131,9 @@ module rangecount_logic #(
     logic [7:0]  restore_gain;
     logic [7:0]  rho;
     logic [7:0]  head;
-    logic        trim_write;
-    logic [10:0] trim_value;
 
     logic        trim_request;
+    logic        trim_load;
     logic [10:0] trim_count;
     logic [10:0] window;
     logic signed [12:0] phase;
@@ -146,6 +165,7 @@ module rangecount_logic #(
     logic        slip;
     logic        reference_lost;
     logic        lost_seen;
+    logic        no_reference;
 
     rangecount_tdc_read tdc_read (
         .ref_clk      (ref_clk),
@@ -155,15 +175,12 @@ module rangecount_logic #(
         .tdc_lead     (tdc_lead),
         .tdc_cnt      (tdc_cnt),
         .tdc_ph       (tdc_ph),
-        .tdc_trim     (tdc_trim),
+        .tdc_trim     (trim_line),
         .window       (window),
         .phase        (phase)
     );
 
-    rangecount_sequencer #(
-        .TAPS         (TAPS),
-        .TRIM_DEFAULT (TRIM_DEFAULT)
-    ) sequencer (
+    rangecount_sequencer #(.TAPS(TAPS)) sequencer (
         .ref_clk       (ref_clk),
         .rst_n         (reset_n),
         .ratio         (ratio),
@@ -177,19 +194,19 @@ module rangecount_logic #(
         .restore_gain  (restore_gain),
         .rho           (rho),
         .head          (head),
-        .trim_write    (trim_write),
-        .trim_value    (trim_value),
+        .trim_count    (trim_count),
         .window        (window),
         .phase         (phase),
         .divided_edges (divided_edges),
         .lost_seen     (lost_seen),
         .slip          (slip),
+        .locked        (locked),
         .level         (level),
-        .dco_en        (dco_en),
+        .dco_en        (dco_on),
         .div_restart   (restart_request),
         .trim_request  (trim_request),
+        .trim_load     (trim_load),
         .tap           (tap),
-        .trim_count    (trim_count),
         .gain          (gain),
         .gain_fast     (gain_fast),
         .gain_slow     (gain_slow),
@@ -244,14 +261,22 @@ module rangecount_logic #(
         .ref_clk        (ref_clk),
         .div_clk        (div_clk),
         .rst_n          (reset_n),
-        .dco_en         (dco_en),
+        .dco_en         (dco_on),
         .reference_lost (reference_lost),
         .lost_seen      (lost_seen)
     );
 
+    rangecount_ref_timeout ref_timeout (
+        .div_clk      (div_clk),
+        .rst_n        (rst_n),
+        .started      (started),
+        .no_reference (no_reference)
+    );
+
     rangecount_registers #(
         .RHO_DEFAULT  (RHO_DEFAULT),
-        .HEAD_DEFAULT (HEAD_DEFAULT)
+        .HEAD_DEFAULT (HEAD_DEFAULT),
+        .TRIM_DEFAULT (TRIM_DEFAULT)
     ) registers (
         .ref_clk        (ref_clk),
         .rst_n          (reset_n),
@@ -267,8 +292,9 @@ module rangecount_logic #(
         .restore_gain   (restore_gain),
         .rho            (rho),
         .head           (head),
-        .trim_write     (trim_write),
-        .trim_value     (trim_value),
+        .trim_count     (trim_count),
+        .trim_load      (trim_load),
+        .window         (window),
         .tap            (tap),
         .fine           (code),
         .gain           (gain),
@@ -277,8 +303,7 @@ module rangecount_logic #(
         .cal_err        (cal_err),
         .reference_lost (reference_lost),
         .slow_gear      (slow_gear),
-        .cause          (cause),
-        .trim_count     (trim_count),
+        .cause          (cause | {1'b0, no_reference, 6'd0}),
         .phase          (phase),
         .step_codes     (step_codes),
         .windows        (windows),
@@ -288,15 +313,15 @@ module rangecount_logic #(
     // codes to the DCO and divider
     always_comb begin
         for (int i = 0; i < TAPS - 1; i++)
-            tap_therm[i] = tap > 8'(i);
+            tap_therm[i] = free_run | tap > 8'(i);
         for (int j = 0; j < 7; j++)
             fine_therm[j] = code[7:5] > 3'(j);
     end
     assign fine_bin = code[4:0];
-    assign div_p    = ratio_valid ? ratio[3:1] : 3'd0;
-    assign div_s    = ratio_valid & ratio[0];
+    assign div_p    = free_run ? 3'd4 : ratio_valid ? ratio[3:1] : 3'd0;
+    assign div_s    = !free_run & ratio_valid & ratio[0];
 
     assign lock    = locked & ~reference_lost;
-    assign cal_err = calibration_error;
+    assign cal_err = calibration_error | no_reference;
 
 endmodule

@@ -1,6 +1,7 @@
 module rangecount_registers #(
-    parameter logic [7:0] RHO_DEFAULT  = 8'd40,
-    parameter logic [7:0] HEAD_DEFAULT = 8'd64
+    parameter logic [7:0]  RHO_DEFAULT  = 8'd40,
+    parameter logic [7:0]  HEAD_DEFAULT = 8'd64,
+    parameter logic [10:0] TRIM_DEFAULT = 11'd667
 ) (
     input  wire         ref_clk,
     input  wire         rst_n,
@@ -17,8 +18,10 @@ module rangecount_registers #(
     output logic [7:0]  restore_gain,
     output logic [7:0]  rho,
     output logic [7:0]  head,
-    output logic        trim_write,
-    output logic [10:0] trim_value,
+    output logic [10:0] trim_count,
+
+    input  wire         trim_load,
+    input  wire  [10:0] window,
 
     input  wire  [7:0]  tap,
     input  wire  [7:0]  fine,
@@ -29,7 +32,6 @@ module rangecount_registers #(
     input  wire         reference_lost,
     input  wire         slow_gear,
     input  wire  [7:0]  cause,
-    input  wire  [10:0] trim_count,
     input  wire signed [12:0] phase,
     input  wire  [7:0]  step_codes,
     input  wire  [2:0]  windows,
@@ -61,14 +63,12 @@ module rangecount_registers #(
             restore_gain <= '0;
             rho          <= RHO_DEFAULT;
             head         <= HEAD_DEFAULT;
-            trim_write   <= 1'b0;
-            trim_value   <= '0;
+            trim_count   <= TRIM_DEFAULT;
         end else begin
             // bit 1 with bit 0 starts tracking in the slow gear, bit 1 alone recalibrates
             restore      <= reg_wr && reg_addr == CTRL && reg_wdata[0];
             restore_slow <= reg_wr && reg_addr == CTRL && reg_wdata[0] && reg_wdata[1];
             recalibrate  <= reg_wr && reg_addr == CTRL && reg_wdata[1] && !reg_wdata[0];
-            trim_write   <= 1'b0;
             if (reg_wr) begin
                 case (reg_addr)
                     TAP:     restore_tap  <= reg_wdata;
@@ -76,17 +76,15 @@ module rangecount_registers #(
                     GAIN:    restore_gain <= reg_wdata;
                     RHO:     rho          <= reg_wdata;
                     HEAD:    head         <= reg_wdata;
-                    TRIM_LO: begin
-                        trim_value <= {trim_count[10:8], reg_wdata};
-                        trim_write <= 1'b1;
-                    end
-                    TRIM_HI: begin
-                        trim_value <= {reg_wdata[2:0], trim_count[7:0]};
-                        trim_write <= 1'b1;
-                    end
+                    TRIM_LO: trim_count[7:0]  <= reg_wdata;
+                    TRIM_HI: trim_count[10:8] <= reg_wdata[2:0];
                     default: ;
                 endcase
             end
+
+            // a trim measurement overrides a write in the same cycle
+            if (trim_load)
+                trim_count <= window;
         end
     end
 

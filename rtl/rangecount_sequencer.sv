@@ -1,6 +1,5 @@
 module rangecount_sequencer #(
-    parameter int TAPS = 30,
-    parameter logic [10:0] TRIM_DEFAULT = 11'd667
+    parameter int TAPS = 30
 ) (
     input  wire         ref_clk,
     input  wire         rst_n,
@@ -17,21 +16,21 @@ module rangecount_sequencer #(
     input  wire  [7:0]  restore_gain,
     input  wire  [7:0]  rho,
     input  wire  [7:0]  head,
-    input  wire         trim_write,
-    input  wire  [10:0] trim_value,
+    input  wire  [10:0] trim_count,
 
     input  wire  [10:0] window,
     input  wire signed [12:0] phase,
     input  wire  [2:0]  divided_edges,
     input  wire         lost_seen,
     input  wire         slip,
+    input  wire         locked,
     input  wire  [7:0]  level,
 
     output logic        dco_en,
     output logic        div_restart,
     output logic        trim_request,
+    output logic        trim_load,
     output logic [7:0]  tap,
-    output logic [10:0] trim_count,
     output logic [7:0]  gain,
     output logic [12:0] gain_fast,
     output logic [12:0] gain_slow,
@@ -81,6 +80,10 @@ module rangecount_sequencer #(
     localparam int CAUSE_GAIN      = 4;
     localparam int CAUSE_RATIO     = 5;
     localparam int CAUSE_REFERENCE = 6;
+    localparam int CAUSE_TRACK     = 7;
+
+    // cycles from closure to lock before the search runs again
+    localparam int TRACK_LIMIT = 256;
 
     logic [4:0]  cycle;
     logic [7:0]  track_cycle;
@@ -94,6 +97,13 @@ module rangecount_sequencer #(
     logic        seeding;
     logic [3:0]  hold_off;
     logic [4:0]  pinned;
+    logic [7:0]  unlocked;
+    logic        settled;
+    logic        timed_out;
+    logic        window_ended;
+    logic [3:0]  window_state;
+    logic [7:0]  window_tap;
+    logic [2:0]  window_count;
 
     // window measurement: eight wrapped phase differences after a divider restart
     logic signed [13:0] difference;
@@ -206,6 +216,13 @@ module rangecount_sequencer #(
     logic pinned_now;
     assign pinned_now = (level == 8'd0 && tap == 8'd0) || (level == 8'd255 && tap == LAST_TAP);
 
+    logic track_timeout;
+    assign track_timeout = !settled && !locked && unlocked == 8'(TRACK_LIMIT - 1);
+
+    // the trim count lives in the register block, which takes the window at the end of the trim
+    assign trim_load = state == TRIM && cycle == 5'd3 && !ratio_changed
+                    && !(restore && ratio_valid) && !(recalibrate && ratio_valid);
+
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             state              <= IDLE;
@@ -221,11 +238,17 @@ module rangecount_sequencer #(
             seeding            <= 1'b0;
             hold_off           <= '0;
             pinned             <= '0;
+            unlocked           <= '0;
+            settled            <= 1'b0;
+            timed_out          <= 1'b0;
+            window_ended       <= 1'b0;
+            window_state       <= SEARCH;
+            window_tap         <= '0;
+            window_count       <= '0;
             dco_en             <= 1'b0;
             div_restart        <= 1'b0;
             trim_request       <= 1'b0;
             tap                <= '0;
-            trim_count         <= TRIM_DEFAULT;
             gain               <= '0;
             gain_fast          <= '0;
             gain_slow          <= '0;
@@ -245,9 +268,7 @@ module rangecount_sequencer #(
             preload      <= 1'b0;
             divide_start <= 1'b0;
             lock_clear   <= 1'b0;
-
-            if (trim_write)
-                trim_count <= trim_value;
+            window_ended <= 1'b0;
 
             if (ratio_changed) begin
                 cal_err      <= !ratio_valid;
@@ -259,6 +280,7 @@ module rangecount_sequencer #(
                 preload      <= 1'b1;
                 preload_code <= MID_CODE;
                 slow_start   <= 1'b0;
+                timed_out    <= 1'b0;
                 cycle        <= '0;
                 state        <= !ratio_valid ? HOLD : trimmed ? SEED : TRIM;
             end else if (restore && ratio_valid) begin
@@ -266,6 +288,7 @@ module rangecount_sequencer #(
                 cause              <= '0;
                 restoring          <= 1'b1;
                 slow_start         <= restore_slow;
+                timed_out          <= 1'b0;
                 seeding            <= 1'b0;
                 tap                <= restore_tap_clamped;
                 gain               <= restore_gain;
@@ -295,8 +318,25 @@ module rangecount_sequencer #(
                 div_restart  <= 1'b0;
                 lock_clear   <= 1'b1;
                 slow_start   <= 1'b0;
+                timed_out    <= 1'b0;
                 cycle        <= '0;
                 state        <= TRIM;
+            end else if (lost_seen && (state == SEARCH || state == RAMP || window_ended)) begin
+                // A window that ended in the cycle before may have used a phase read across the
+                // gap, so its decision is undone and that window is run again.
+                cal_err <= 1'b1;
+                cause   <= 8'd1 << CAUSE_REFERENCE;
+                cycle   <= '0;
+                if (window_ended) begin
+                    dco_en  <= 1'b1;
+                    tap     <= window_tap;
+                    windows <= window_count;
+                    state   <= window_state;
+                    if (window_state == SEARCH) begin
+                        preload      <= 1'b1;
+                        preload_code <= MID_CODE;
+                    end
+                end
             end else begin
                 case (state)
                     // the first ratio is accepted a few cycles after reset
@@ -315,7 +355,6 @@ module rangecount_sequencer #(
                     TRIM: begin
                         trim_request <= cycle < 5'd2;
                         if (cycle == 5'd3) begin
-                            trim_count <= window;
                             if (window < 11'(TRIM_MIN) || window > 11'(TRIM_MAX)) begin
                                 cal_err <= 1'b1;
                                 cause   <= 8'd1 << CAUSE_TRIM;
@@ -342,6 +381,11 @@ module rangecount_sequencer #(
                     SEARCH, RAMP: begin
                         slow_start  <= 1'b0;
                         div_restart <= cycle == 5'd0;
+                        if (cycle == 5'd0) begin
+                            window_state <= state;
+                            window_tap   <= tap;
+                            window_count <= windows;
+                        end
                         if (cycle == 5'd4) begin
                             previous <= phase;
                             drift    <= '0;
@@ -353,7 +397,8 @@ module rangecount_sequencer #(
                         end
 
                         if (cycle == 5'd12) begin
-                            cycle <= '0;
+                            cycle        <= '0;
+                            window_ended <= 1'b1;
                             if (edges_total == 7'd0) begin
                                 cal_err <= 1'b1;
                                 cause   <= 8'd1 << CAUSE_EDGES;
@@ -401,6 +446,10 @@ module rangecount_sequencer #(
                     end
 
                     SOLVE: begin
+                        if (lost_seen) begin
+                            cal_err <= 1'b1;
+                            cause   <= cause | (8'd1 << CAUSE_REFERENCE);
+                        end
                         if (cycle >= 5'd2 && !divide_busy) begin
                             cycle <= '0;
                             if (seeding) begin
@@ -435,10 +484,16 @@ module rangecount_sequencer #(
                     // preloaded code, then the divider restarts on a reference edge
                     CLOSE: begin
                         div_restart <= cycle == 5'd0;
+                        if (lost_seen) begin
+                            cal_err <= 1'b1;
+                            cause   <= cause | (8'd1 << CAUSE_REFERENCE);
+                        end
                         if (cycle == 5'd1) begin
                             track_cycle <= '0;
                             hold_off    <= '0;
                             pinned      <= '0;
+                            unlocked    <= '0;
+                            settled     <= 1'b0;
                             state       <= TRACK;
                         end
                     end
@@ -453,14 +508,28 @@ module rangecount_sequencer #(
                         end
                         pinned <= tracking && pinned_now ? (pinned == 5'd31 ? pinned : pinned + 5'd1) : 5'd0;
 
+                        // the first timeout without lock searches again, the second is an error
+                        if (locked) begin
+                            settled   <= 1'b1;
+                            timed_out <= 1'b0;
+                        end
+                        if (!settled)
+                            unlocked <= unlocked + 8'd1;
+
                         if (lost_seen) begin
                             cal_err    <= 1'b1;
                             cause      <= cause | (8'd1 << CAUSE_REFERENCE);
                             lock_clear <= 1'b1;
                         end
 
-                        // re-search only on a cycle slip or a pinned code at an end tap
-                        if (slip || pinned == 5'd16) begin
+                        if (track_timeout && timed_out) begin
+                            cal_err    <= 1'b1;
+                            cause      <= cause | (8'd1 << CAUSE_TRACK);
+                            lock_clear <= 1'b1;
+                            dco_en     <= 1'b0;
+                            state      <= FAULT;
+                        end else if (slip || pinned == 5'd16 || track_timeout) begin
+                            timed_out    <= timed_out | track_timeout;
                             lock_clear   <= 1'b1;
                             windows      <= '0;
                             preload      <= 1'b1;

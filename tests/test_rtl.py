@@ -17,7 +17,7 @@ def bench(tmp_path_factory):
     folder = tmp_path_factory.mktemp("rtl")
     command = [
         "verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-        "-CFLAGS", "-O0", "-j", "4", "--top-module", "tb_rangecount",
+        "-CFLAGS", "-O0", "-j", "2", "--top-module", "tb_rangecount",
         "-Mdir", str(folder), "-o", "tb", str(BENCH), *map(str, RTL),
     ]
     built = subprocess.run(command, capture_output=True, text=True)
@@ -25,16 +25,21 @@ def bench(tmp_path_factory):
     return folder / "tb"
 
 
-def simulate(bench, test, ratio, seed=1):
-    done = subprocess.run([str(bench), f"+test={test}", f"+ratio={ratio}", f"+seed={seed}"],
-                          capture_output=True, text=True, timeout=60)
+def run_bench(bench, test, ratio, seed=1, **options):
+    arguments = [f"+test={test}", f"+ratio={ratio}", f"+seed={seed}"]
+    arguments += [f"+{name}={value}" for name, value in options.items()]
+    done = subprocess.run([str(bench), *arguments], capture_output=True, text=True, timeout=60)
     text = done.stdout
     print(text)
     found = re.search(r"DONE failures=(\d+)", text)
     assert found, text
     assert int(found.group(1)) == 0, text
-    return {(m.group(1), int(m.group(2))): dict(re.findall(r"(\w+)=(-?[\d.]+)", m.group(0)))
-            for m in re.finditer(r"RESULT test=(\w+) ratio=(\d+).*", text)}
+    return [(m.group(1), int(m.group(2)), dict(re.findall(r"(\w+)=(-?[\d.]+)", m.group(0))))
+            for m in re.finditer(r"RESULT test=(\w+) ratio=(\d+).*", text)]
+
+
+def simulate(bench, test, ratio, seed=1, **options):
+    return {(name, n): values for name, n, values in run_bench(bench, test, ratio, seed, **options)}
 
 
 @pytest.mark.parametrize("ratio", [6, 12])
@@ -64,6 +69,54 @@ def test_lost_reference_drops_lock(bench):
     results = simulate(bench, "ref_loss", 6, seed=2)
     assert float(results[("ref_loss", 6)]["drop_ns"]) <= 81.0
     assert results[("ref_return", 6)]["cal_err"] == "1"
+
+
+@pytest.mark.parametrize("ratio, seed", [(6, 3), (12, 1)])
+def test_back_to_back_register_writes_read_back(bench, ratio, seed):
+    bursts = [values for name, _, values in run_bench(bench, "registers", ratio, seed) if name == "registers"]
+    # low byte first, then high byte first; the trim counts are 29 and 200 below the measured one
+    assert [burst["order"] for burst in bursts] == ["1", "9"]
+    # the plant's trim count, 20 ns over 30 ps stages
+    measured = 666
+    assert [int(burst["trim"]) for burst in bursts] == [measured - 29, measured - 200]
+    assert all(0 < float(burst["lock_ns"]) < 2000 for burst in bursts)
+
+
+@pytest.mark.parametrize("ratio", [6, 12])
+def test_no_reference_raises_cal_err(bench, ratio):
+    results = simulate(bench, "no_ref", ratio, seed=ratio)
+    no_reference = results[("no_ref", ratio)]
+    # 29 divided edges at the plant's longest tap, 8 x 4.96 ns each, from reset release
+    assert no_reference["edges"] == "29"
+    assert 1.1 < float(no_reference["cal_err_ns"]) / 1000 < 1.2
+    assert abs(float(no_reference["cal_err_ns"]) - float(no_reference["expected_ns"])) < 0.2
+    assert results[("late_ref", ratio)]["cal_err"] == "1"
+    assert results[("reset_ref", ratio)]["cal_err"] == "0"
+
+
+@pytest.mark.parametrize("ratio, seed, cycle", [(6, 1, 3), (6, 1, 7), (6, 1, 11), (6, 1, 12), (12, 2, 7), (12, 2, 11)])
+def test_reference_lost_in_search_restarts_window(bench, ratio, seed, cycle):
+    results = simulate(bench, "search_loss", ratio, seed, loss_cycle=cycle)
+    loss = results[("search_loss", ratio)]
+    assert 0 < int(loss["restart_cycles"]) <= 4
+    if cycle < 12:
+        assert loss["tap_restart"] == loss["tap_lost"]
+    assert 0 < float(results[("cold", ratio)]["lock_ns"]) < 4000 + 20 * int(loss["gap"])
+
+
+@pytest.mark.parametrize("ratio", [6, 12])
+def test_track_timeout_raises_cal_err(bench, ratio):
+    results = simulate(bench, "track_timeout", ratio, seed=ratio // 6, boosted=2)
+    timeout = results[("track_timeout", ratio)]
+    assert timeout["closures"] == "2" and timeout["unlocked"] == "256"
+    assert timeout["cal_err"] == "1" and timeout["cause"] == "128" and timeout["state"] == "9"
+    assert timeout["dco_en"] == "0" and timeout["lock"] == "0"
+
+
+def test_track_timeout_searches_again(bench):
+    results = simulate(bench, "track_timeout", 6, seed=1, boosted=1)
+    timeout = results[("track_timeout", 6)]
+    assert timeout["closures"] == "2" and timeout["lock"] == "1" and timeout["cal_err"] == "0"
 
 
 def test_lint_is_clean():

@@ -60,10 +60,11 @@ module tb_rangecount;
     always @(negedge ref_clk)
         code = 32 * $countones(ft) + int'(fb);
 
-    // ring oscillator
+    // ring oscillator; fine_gain scales the fine step about code 128
     logic dco = 1'b0;
     real  dco_period;
     real  start_delay = 100.0;
+    real  fine_gain = 1.0;
     int   jitter;
     initial begin
         forever begin
@@ -74,7 +75,7 @@ module tb_rangecount;
             end
             // period with a seeded +/-1 ps white jitter
             jitter = $urandom_range(0, 2000);
-            dco_period = 2.0 * ($countones(th) * T_CELL + T_HEAD) + code * DT_FINE
+            dco_period = 2.0 * ($countones(th) * T_CELL + T_HEAD) + (128.0 + fine_gain * (code - 128)) * DT_FINE
                        + (jitter - 1000) / 1000.0;
             dco = 1'b1;
             #(dco_period / 2.0);
@@ -177,6 +178,25 @@ module tb_rangecount;
         value = reg_rdata;
     endtask
 
+    // reg_rdata is combinational, so it can be read with no reference
+    task automatic peek_register(input logic [3:0] address, output logic [7:0] value);
+        reg_addr = address;
+        #1000;
+        value = reg_rdata;
+    endtask
+
+    // writes on consecutive cycles, reg_wr held high throughout
+    task automatic write_burst(input logic [3:0] addresses[], input logic [7:0] values[]);
+        @(negedge ref_clk);
+        reg_wr = 1'b1;
+        foreach (addresses[k]) begin
+            reg_addr  = addresses[k];
+            reg_wdata = values[k];
+            @(negedge ref_clk);
+        end
+        reg_wr = 1'b0;
+    endtask
+
     // trace of the sequencer, +trace
     bit trace = 1'b0;
     always @(posedge ref_clk) begin
@@ -187,6 +207,37 @@ module tb_rangecount;
                 dut.logic_top.sequencer.drift, dut.logic_top.sequencer.edges, dut.logic_top.sequencer.error,
                 dut.logic_top.sequencer.tap_steps, lock, cal_err, dut.logic_top.sequencer.cause);
     end
+
+    // closures and TRACK cycles without lock; the timeout case raises the plant's fine gain in
+    // tracking for the first boosted_closures closures
+    localparam int TRACK = 7;
+    int  closures = 0;
+    int  unlocked_cycles = 0;
+    int  boosted_closures = 0;
+    real boost = 1.0;
+    logic [3:0] last_state = '0;
+    always @(negedge ref_clk) begin
+        if (dut.logic_top.sequencer.state == 4'(TRACK) && last_state != 4'(TRACK)) begin
+            closures++;
+            unlocked_cycles = 0;
+        end
+        if (dut.logic_top.sequencer.state == 4'(TRACK) && !lock)
+            unlocked_cycles++;
+        fine_gain = dut.logic_top.sequencer.state == 4'(TRACK) && closures <= boosted_closures ? boost : 1.0;
+        last_state = dut.logic_top.sequencer.state;
+    end
+
+    // lock's first fall after lock_fell is cleared; lock changes on divided edges, which a
+    // check on ring edges would see up to one ring period late
+    real lock_fell = 0.0;
+    always @(negedge lock)
+        if (lock_fell < 0.0)
+            lock_fell = $realtime;
+
+    // divided edges since reset release
+    int divided = 0;
+    always @(posedge div_clk)
+        divided++;
 
     // gear of the loop filter at each update after a CTRL write, sampled mid-cycle
     int updates = 0;
@@ -265,28 +316,210 @@ module tb_rangecount;
         $display("%s tap=%0d fine=%0d gain=%0d windows=%0d seed=%0d", label, t, f, g, w, s);
     endtask
 
+    // no reference from power-up: the DCO runs at its longest tap and N = 8 until the timeout
+    task automatic no_reference_case();
+        localparam int LIMIT = 29;
+        real started, raised, expected, ring_period;
+        int  edges_at_rise;
+        logic [7:0] cause, status;
+        reference_on = 1'b0;
+        release_reset();
+        divided = 0;
+        #(5000.0);
+        check(dco_en && !div_restart, "DCO not running or divider held with no reference");
+        check(&th, "DCO not at its longest tap with no reference");
+        check(div_p == 3'd4 && !div_s, "divider not at N = 8 with no reference");
+        check(tdc_trim, "phase detector not held clear with no reference");
+        check(!cal_err, "cal_err raised at reset release");
+
+        // the plant divides by counting ring edges from the first, and holds code 0
+        started = $realtime;
+        raised = -1.0;
+        while ($realtime - started < 3000000.0) begin
+            @(posedge div_clk);
+            #1;
+            if (cal_err) begin
+                raised = $realtime - 1.0;
+                break;
+            end
+        end
+        edges_at_rise = divided;
+        ring_period = 2.0 * ((TAPS - 1) * T_CELL + T_HEAD);
+        expected = released + start_delay + (8 * LIMIT - 1) * ring_period + DIV_DELAY;
+        $display("RESULT test=no_ref ratio=%0d cal_err_ns=%0.1f edges=%0d expected_ns=%0.1f",
+                 ratio, (raised - released) / 1000.0, edges_at_rise, (expected - released) / 1000.0);
+        check(raised > 0.0, "cal_err not raised with no reference");
+        check(edges_at_rise == LIMIT, $sformatf("cal_err after %0d divided edges, not %0d", edges_at_rise, LIMIT));
+        check(raised > 0.0 && raised - expected < 100.0 && expected - raised < 3000.0,
+              "cal_err not at the expected time");
+
+        // the plant keeps running and the error reads back with no clock
+        divided = 0;
+        #(200000.0);
+        check(divided >= 4 && dco_en, "DCO stopped after the timeout");
+        peek_register(4'h7, cause);
+        peek_register(4'h6, status);
+        check(cause == 8'h40, $sformatf("CAUSE reads %02h with no reference", cause));
+        check(status[5], "STATUS does not show cal_err with no reference");
+
+        // a late reference hands over to the sequencer, cal_err holding until rst_n
+        reference_on = 1'b1;
+        wait_lock(8000000.0, locked_at);
+        check(locked_at > 0.0, "no lock once the reference arrived");
+        check(cal_err, "cal_err cleared without a reset");
+        $display("RESULT test=late_ref ratio=%0d lock_ns=%0.1f cal_err=%0d", ratio,
+                 (locked_at - released) / 1000.0, cal_err);
+        release_reset();
+        wait_lock(8000000.0, locked_at);
+        check(locked_at > 0.0 && !cal_err, "no clean lock after a reset with the reference present");
+        $display("RESULT test=reset_ref ratio=%0d lock_ns=%0.1f cal_err=%0d", ratio,
+                 (locked_at - released) / 1000.0, cal_err);
+    endtask
+
+    // reference stopped for gap cycles after the rising edge of window cycle loss_cycle
+    task automatic search_loss_case(input int loss_cycle, input int loss_window, input int gap);
+        real stopped, returned, restarted;
+        logic [7:0] tap_lost, tap_restart, cause;
+        bit   seen_lost;
+        forever begin
+            @(posedge ref_clk);
+            #1;
+            if (dut.logic_top.sequencer.state == 4'd3 && dut.logic_top.sequencer.cycle == 5'(loss_cycle)
+                    && dut.logic_top.sequencer.windows == 3'(loss_window))
+                break;
+        end
+        tap_lost = dut.logic_top.sequencer.tap;
+        @(negedge ref_clk);
+        reference_on = 1'b0;
+        stopped = $realtime;
+        seen_lost = 1'b0;
+        repeat (gap) begin
+            #(REF_PERIOD);
+            seen_lost |= dut.logic_top.reference_lost;
+        end
+        reference_on = 1'b1;
+        @(posedge ref_clk);
+        returned = $realtime;
+        restarted = -1.0;
+        repeat (6) begin
+            @(posedge ref_clk);
+            #1;
+            if (div_restart && restarted < 0.0) begin
+                restarted = $realtime;
+                tap_restart = dut.logic_top.sequencer.tap;
+            end
+        end
+        check(seen_lost, "reference loss not seen during the search");
+        check(restarted > 0.0, "search window not restarted after the reference returned");
+        // a window whose last cycle is the first after the gap ends on readings taken before it,
+        // so its decision stands; any earlier window is run again at its own tap
+        if (loss_cycle < 12)
+            check(restarted < 0.0 || tap_restart == tap_lost,
+                  $sformatf("window restarted at tap %0d, lost at tap %0d", tap_restart, tap_lost));
+        $display("RESULT test=search_loss ratio=%0d cycle=%0d gap=%0d restart_cycles=%0d tap_lost=%0d tap_restart=%0d",
+                 ratio, loss_cycle, gap, restarted < 0.0 ? -1 : int'((restarted - returned) / REF_PERIOD) + 1,
+                 tap_lost, tap_restart);
+    endtask
+
+    // back-to-back writes of every writable register, then each read back
+    task automatic register_case(input logic [3:0] addresses[], input logic [7:0] values[]);
+        logic [7:0] value;
+        logic [7:0] expected[16];
+        foreach (addresses[k])
+            expected[addresses[k]] = values[k];
+        // the first write on the third reference edge after release, as in the transistor runs
+        #(3333.0);
+        release_reset();
+        repeat (2) @(posedge ref_clk);
+        write_burst(addresses, values);
+        // every read is done before tracking moves the restored fine code
+        foreach (addresses[k]) begin
+            if (addresses[k] == 4'h0)
+                continue;
+            read_register(addresses[k], value);
+            check(value == values[k], $sformatf("register %0h reads %02h after writing %02h", addresses[k], value, values[k]));
+        end
+        check(dut.logic_top.trim_count == {expected[9][2:0], expected[8]},
+              $sformatf("trim count in use %0d", dut.logic_top.trim_count));
+        watch_gear();
+        released = $realtime;
+        wait_lock(4000000.0, locked_at);
+        check(locked_at > 0.0 && !cal_err, "no lock after the burst restore");
+        check(dut.logic_top.trim_count == {expected[9][2:0], expected[8]}, "trim count lost after the restore");
+        $display("RESULT test=registers ratio=%0d order=%0h lock_ns=%0.1f trim=%0d", ratio, addresses[0],
+                 (locked_at - released) / 1000.0, dut.logic_top.trim_count);
+    endtask
+
     initial begin
         int drops, slips;
+        int loss_cycle = 7;
+        int loss_window = 0;
+        int gap = 12;
         void'($value$plusargs("seed=%d", seed));
         void'($value$plusargs("ratio=%d", ratio));
         void'($value$plusargs("test=%s", test));
+        void'($value$plusargs("loss_cycle=%d", loss_cycle));
+        void'($value$plusargs("loss_window=%d", loss_window));
+        void'($value$plusargs("gap=%d", gap));
+        void'($value$plusargs("boosted=%d", boosted_closures));
         trace = $test$plusargs("trace");
         void'($urandom(seed));
         ref_offset = 1000.0 + $urandom_range(0, 18000);
         start_delay = 100.0 + $urandom_range(0, 3000);
         div_ratio = 4'(ratio);
 
-        release_reset();
-
-        if (test == "bad_ratio") begin
+        if (test == "no_ref") begin
+            no_reference_case();
+        end else if (test == "bad_ratio") begin
+            release_reset();
             #(2000000.0);
             $display("RESULT test=%s ratio=%0d cal_err=%0d dco_en=%0d lock=%0d", test, ratio, cal_err, dco_en, lock);
             check(cal_err == 1'b1, "cal_err not raised for an invalid ratio");
             check(dco_en == 1'b0, "DCO enabled with an invalid ratio");
+        end else if (test == "track_timeout") begin
+            // fine gain three times the calibrated one in tracking, for boosted_closures closures
+            logic [7:0] cause, status;
+            real first_search;
+            release_reset();
+            boost = 3.0;
+            first_search = -1.0;
+            forever begin
+                @(posedge ref_clk);
+                #1;
+                if (closures == 1 && dut.logic_top.sequencer.state == 4'd3 && first_search < 0.0) begin
+                    first_search = $realtime;
+                    check(unlocked_cycles == 256, $sformatf("first search after %0d cycles without lock", unlocked_cycles));
+                    check(!cal_err, "cal_err raised at the first timeout");
+                end
+                if (cal_err || lock || $realtime - released > 20000000.0)
+                    break;
+            end
+            read_register(4'h7, cause);
+            read_register(4'h6, status);
+            $display("RESULT test=track_timeout ratio=%0d boosted=%0d closures=%0d unlocked=%0d lock=%0d cal_err=%0d cause=%0d state=%0d dco_en=%0d at_ns=%0.1f",
+                     ratio, boosted_closures, closures, unlocked_cycles, lock, cal_err, cause, status[3:0], dco_en,
+                     ($realtime - released) / 1000.0);
+            check(first_search > 0.0, "no search after the first timeout");
+            if (boosted_closures >= 2) begin
+                check(cal_err && cause == 8'h80, $sformatf("cal_err %0d with cause %02h after two timeouts", cal_err, cause));
+                check(closures == 2 && unlocked_cycles == 256, "cal_err not at the second timeout");
+                check(status[3:0] == 4'd9 && status[5] && !dco_en, "sequencer not stopped after two timeouts");
+            end else begin
+                check(lock && !cal_err, "no lock after the search that followed a timeout");
+            end
         end else begin
+            release_reset();
+            if (test == "search_loss")
+                search_loss_case(loss_cycle, loss_window, gap);
             wait_lock(8000000.0, locked_at);
             check(locked_at > 0.0, "no lock from cold start");
-            check(cal_err == 1'b0, "cal_err raised in a cold start");
+            if (test == "search_loss") begin
+                logic [7:0] cause;
+                read_register(4'h7, cause);
+                check(cal_err && cause == 8'h40, $sformatf("cal_err %0d with cause %02h after a loss in the search", cal_err, cause));
+            end else begin
+                check(cal_err == 1'b0, "cal_err raised in a cold start");
+            end
             $display("RESULT test=cold ratio=%0d lock_ns=%0.1f", ratio, (locked_at - released) / 1000.0);
             report_codes("CODES");
             if (locked_at > 0.0) begin
@@ -294,18 +527,16 @@ module tb_rangecount;
                 check(drops == 0, $sformatf("lock dropped %0d times", drops));
                 check(slips == 0, "left tracking while locked");
             end
-
             if (test == "ref_loss") begin
                 real stopped;
                 real dropped;
                 @(negedge ref_clk);
                 reference_on = 1'b0;
                 stopped = $realtime + REF_PERIOD / 2.0;
-                dropped = -1.0;
-                while ($realtime - stopped < 2000000.0) begin
+                lock_fell = -1.0;
+                while ($realtime - stopped < 2000000.0)
                     @(posedge dco);
-                    if (!lock && dropped < 0.0) dropped = $realtime;
-                end
+                dropped = lock_fell;
                 check(dropped > 0.0 && dropped - stopped <= 4.0 * REF_PERIOD + 1000.0,
                       "lock not dropped within four divided periods of a lost reference");
                 $display("RESULT test=ref_loss ratio=%0d drop_ns=%0.1f", ratio, (dropped - stopped) / 1000.0);
@@ -357,6 +588,24 @@ module tb_rangecount;
                 $display("RESULT test=restore_slow ratio=%0d lock_ns=%0.1f first_slow=%0d updates=%0d every_slow=%0d",
                          ratio, (locked_at - released) / 1000.0, first_slow, updates, every_slow);
                 report_codes("CODES");
+            end
+
+            if (test == "registers") begin
+                logic [7:0] lo, hi;
+                logic [10:0] trim;
+                read_register(4'h1, saved_tap);
+                read_register(4'h2, saved_fine);
+                read_register(4'h3, saved_gain);
+                read_register(4'h8, lo);
+                read_register(4'h9, hi);
+                // low bytes differ from those of the reset value 667 and the measured count, and
+                // the second high byte too, so a byte merged with a stale count shows in either order
+                trim = {hi[2:0], lo} - 11'd29;
+                register_case('{4'h1, 4'h2, 4'h3, 4'h4, 4'h5, 4'h8, 4'h9, 4'h0},
+                              '{saved_tap, saved_fine, saved_gain, 8'd37, 8'd61, trim[7:0], {5'd0, trim[10:8]}, 8'h01});
+                trim = {hi[2:0], lo} - 11'd200;
+                register_case('{4'h9, 4'h8, 4'h5, 4'h4, 4'h3, 4'h2, 4'h1, 4'h0},
+                              '{{5'd0, trim[10:8]}, trim[7:0], 8'd66, 8'd43, saved_gain + 8'd1, saved_fine - 8'd1, saved_tap, 8'h01});
             end
         end
 
