@@ -4,11 +4,13 @@ Logic
 The logic is synthesizable SystemVerilog in ``rtl/``. The top module is ``rangecount_logic``
 (parameter ``TAPS``, 30 by default). ``rangecount_cosim`` packs it into one input and one output
 vector for d_cosim. Everything runs on the rising edge of ``ref_clk`` except the TDC hold-register
-read and the ``tdc_trim`` line, which are clocked on the falling edge, and the reference monitor
-and the divided-edge counter, which are clocked on ``div_clk``. ``rst_n`` is asserted
-asynchronously and released through a two-flop synchroniser on ``ref_clk``. The flops on ``div_clk``
-use the same synchronised reset. Their release is safe because the DCO is off during reset and
-for the first cycles after it.
+read and the ``tdc_trim`` line, which are clocked on the falling edge, and the reference monitor,
+the no-reference timeout and the divided-edge counter, which are clocked on ``div_clk``. ``rst_n`` is asserted
+asynchronously and released through a two-flop synchroniser on ``ref_clk``. The divided-edge
+counter uses the same synchronised reset. The DCO can be running when it is released (see
+Timeouts), but the counter is a Gray code, so a release next to a divided edge leaves one of two
+neighbouring counts, and no count is used before the first search window. The no-reference
+timeout is reset by ``rst_n`` alone.
 
 .. list-table:: Modules
    :header-rows: 1
@@ -29,6 +31,8 @@ for the first cycles after it.
      - lock and loss of lock, cycle-slip count
    * - ``rangecount_ref_monitor``
      - reference monitor on ``div_clk``
+   * - ``rangecount_ref_timeout``
+     - no-reference timeout on ``div_clk``
    * - ``rangecount_registers``
      - register port
 
@@ -51,7 +55,8 @@ Start-up
 The sequence after reset is as follows.
 
 #. Idle for six cycles while the first ``div_ratio`` sample is accepted. ``dco_en``,
-   ``tdc_trim``, ``lock`` and ``cal_err`` are low. ``div_restart`` is high here and whenever
+   ``tdc_trim`` and ``lock`` are low, and so is ``cal_err`` unless the no-reference timeout has
+   raised it. ``div_restart`` is high here and whenever
    ``dco_en`` is low, so that with no divided clock the phase detector opens no TDC window.
 #. Trim. ``tdc_trim`` rises after the falling edge that follows entry, so the TDC counts the
    next full reference period. The window is read at the third falling edge and ``tdc_trim``
@@ -104,9 +109,9 @@ Lock
 
 ``lock`` rises after 32 consecutive readings with D = 0 (p = +/-1, an error within one TDC step).
 It falls after 4 consecutive readings above 1.5 ns, a limit of C x 154 / 1024 half steps.
-Tracking goes on through such excursions. The search is entered again, from the present tap, only
-on a cycle slip (the divided-edge count over 16 cycles is 14 or less, or 18 or more) or when the
-fine code has been pinned for 16 cycles at an end tap.
+Tracking goes on through such excursions. The search is entered again, from the present tap, on a
+cycle slip (the divided-edge count over 16 cycles is 14 or less, or 18 or more), when the fine
+code has been pinned for 16 cycles at an end tap, or on the TRACK timeout (see Timeouts).
 
 Divided edges are counted on ``div_clk`` in a 3-bit Gray code and read on ``ref_clk``. Sampling
 ``div_clk`` itself on ``ref_clk`` would see no edges in lock, because both clocks have the same
@@ -117,17 +122,52 @@ Reference monitor
 
 A 2-bit Gray count on ``ref_clk`` is synchronised to ``div_clk``. When two successive divided
 edges see no change, the reference is declared lost. ``lock`` is gated low at once and the codes
-hold, since the logic on ``ref_clk`` is stopped. The testbench measures the drop at about three
-divided periods after the first missing reference edge. When the reference returns, the loss is
-acknowledged on ``ref_clk``, the lock count restarts, and ``cal_err`` is set with cause 6. The
-monitor's ``div_clk`` side is held reset while ``dco_en`` is low and judges from its fourth
-divided edge after the DCO starts, once its samples are all reference counts.
+hold, since the logic on ``ref_clk`` is stopped. The testbench measures the drop three or four
+divided periods after the first missing reference edge, depending on which side of the last
+reference edge the divided edge falls. When the reference returns, the loss is
+acknowledged on ``ref_clk`` two cycles later and ``cal_err`` is set with cause 6. In tracking the
+lock count restarts. In a search or fine-gain window the window is run again from cycle 0. A
+window that ended in the cycle before the acknowledgement may have used a phase read across the
+gap, so its decision (tap, window count, state and any error it raised) is undone and that window is run again at
+its own tap. A window that ended on the first edge after the gap used readings from before it,
+and its decision stands. The monitor's ``div_clk`` side is held reset while the sequencer keeps
+the DCO off and judges from its fourth divided edge after the DCO starts, once its samples are
+all reference counts.
+
+Timeouts
+--------
+
+With no reference edges nothing on ``ref_clk`` leaves reset. From the release of ``rst_n`` until
+the synchronised reset is released, the logic therefore drives ``dco_en`` high, every tap line
+high (the longest tap), ``div_p`` = 4 and ``div_s`` = 0 (N = 8), ``div_restart`` low and
+``tdc_trim`` high. ``tdc_trim`` holds the phase detector clear, since a divided edge would
+otherwise open a TDC window that only a reference edge could close. The fine lines pass the
+retime register, which has no reset, so the fine code is whatever that register holds. A
+counter on ``div_clk``, reset by ``rst_n`` alone, counts divided edges until it sees the
+synchronised reset released. On its 29th edge it raises ``cal_err`` with cause 6. In the behavioural
+loop with the DCO law fitted at tt by the loop bench of the sign-off run of 4e61840 (schematic
+benches, fitted on taps 4 to 16), the divided period at the longest tap is 34.8 ns and
+``cal_err`` rose 1.007 us after reset release, at N = 6 and 12 alike. The DCO keeps running
+afterwards. The first two reference edges release the synchronised reset
+and hand over to the sequencer, which starts from idle with the DCO off. A ``cal_err`` from this
+timeout holds until ``rst_n``, even when the reference arrives later and the loop locks.
+
+In a normal start the DCO runs at the longest tap for the one or two reference cycles before the
+synchronised reset is released, and the TDC counts one trim window that the sequencer does not
+read. A reference that stops after the hand-over and before the first search leaves the DCO off
+with no clock to time it, so ``cal_err`` stays low in that case.
+
+TRACK has a timeout too. When ``lock`` has not risen 256 cycles after the closure, the search is
+entered again from the present tap, as after a cycle slip. When the next closure also goes 256
+cycles without lock, ``cal_err`` is set with cause 7 and the sequencer stops with the DCO off. A
+lock clears the count of timeouts, as do a new ratio, a restore and a recalibration.
 
 Errors
 ------
 
-``cal_err`` is set with one cause bit and holds until reset, a new divide ratio, or a CTRL write.
-For the calibration causes the sequencer stops with the DCO off.
+``cal_err`` is set with one cause bit and holds until reset, a new divide ratio, or a CTRL write,
+except the no-reference timeout, which holds until ``rst_n``. For the calibration causes and the
+second TRACK timeout the sequencer stops with the DCO off.
 
 .. list-table:: Error causes (register CAUSE)
    :header-rows: 1
@@ -147,20 +187,20 @@ For the calibration causes the sequencer stops with the DCO off.
    * - 5
      - divide ratio outside 6 to 12 (the DCO is held off)
    * - 6
-     - reference lost during tracking
+     - no reference within 29 divided edges of reset release, or reference lost with the DCO
+       running
+   * - 7
+     - no lock within 256 cycles of two closures in a row
 
 ``div_ratio`` is accepted after two equal samples. A new valid ratio clears the integrator to code
 128, drops ``lock`` and starts again from the seed, or from the trim when none has been made.
 
-The timeout that should raise ``cal_err`` with no reference at power-up is not built. Without
-reference edges the reset synchroniser is never released, the DCO stays off, and the TDC ring runs
-only inside a window, so the logic has no clock from which to time it.
-
 Registers
 ---------
 
-Writes are sampled on the rising edge of ``ref_clk`` while ``reg_wr`` is high. ``reg_rdata`` is
-combinational from ``reg_addr``. Unlisted addresses read 0.
+Writes are sampled on the rising edge of ``ref_clk`` while ``reg_wr`` is high, one register a
+cycle, and writes on consecutive cycles are all kept. ``reg_rdata`` is combinational from
+``reg_addr``, so STATUS and CAUSE can be read with no reference. Unlisted addresses read 0.
 
 .. list-table::
    :header-rows: 1
@@ -217,7 +257,7 @@ combinational from ``reg_addr``. Unlisted addresses read 0.
      - CAUSE
      - R
      - 0
-     - error causes, one bit each
+     - error causes, one bit each (see Errors)
    * - 0x8
      - TRIM_LO
      - R/W
@@ -249,7 +289,10 @@ combinational from ``reg_addr``. Unlisted addresses read 0.
      - 0
      - seed tap
 
-A restore uses the trim count in TRIM_LO and TRIM_HI, which is the last measured one or the value
+TRIM_LO and TRIM_HI are the two bytes of the trim count register itself. A write changes its own
+byte on the edge that samples it, so the bytes of two writes on consecutive cycles combine in
+either order. The trim step loads the measured count into the same register, and a write in that
+cycle is lost. A restore uses the count in the register, the last measured one or the value
 written there, to fold the phase and set the loss-of-lock limit.
 
 Ports
@@ -286,20 +329,36 @@ Verification
 behavioural plant: a DCO with period 2 (t 70 ps + 450 ps) + 0.75 ps c and a seeded +/-1 ps
 white jitter, a start delay drawn from the seed, a divider with restart and 150 ps of delay, and a
 flip-flop TDC with 30 ps stages, the cnt/ph format and a hold register. The reference starts at a
-phase drawn from the seed.
+phase drawn from the seed. For the TRACK timeout the plant's fine step about code 128 is three
+times the calibrated one while the sequencer is in TRACK.
 
-.. list-table:: Smoke test results
+The results below are from the Verilator bench of this revision (plant as above, no analog
+model).
+
+.. list-table:: Bench results
    :header-rows: 1
 
    * - Case
      - Result
    * - cold start, N = 6, seeds 1 to 3
-     - lock after 2.60, 2.48, 2.38 us, tap 17, GAIN 38 to 39
+     - lock after 2.38, 2.60, 2.62 us, tap 17, GAIN 38 to 39
    * - cold start, N = 12, seeds 1 to 3
-     - lock after 2.40, 2.18, 2.28 us, tap 5, GAIN 77
+     - lock after 2.12, 2.14, 2.12 us, tap 5, GAIN 77
    * - restore through the register port, N = 6 and 12
-     - lock 1.19 and 1.17 us after the CTRL write
+     - lock 1.21 and 1.21 us after the CTRL write
+   * - all writable registers written on consecutive cycles, both orders, N = 6 and 12
+     - each reads back, trim counts 637 and 466 in use, lock after the restore
    * - ``div_ratio`` = 5
      - ``cal_err`` high, ``dco_en`` low
+   * - no reference, N = 6 and 12
+     - DCO at the longest tap and N = 8, ``cal_err`` on the 29th divided edge, 1.15 us after
+       reset release (the plant's longest tap is 4.96 ns a cycle), CAUSE 0x40; lock once the
+       reference starts, ``cal_err`` held until ``rst_n``
    * - reference stopped in lock, N = 6
-     - ``lock`` low 63 ns after the first missing edge, relock when the reference returns
+     - ``lock`` low 80 ns after the first missing edge, relock when the reference returns
+   * - reference stopped for 12 cycles in the first search window, N = 6 and 12
+     - window restarted 4 cycles after the return at its own tap (2 cycles when the window had
+       ended on the first edge after the gap), CAUSE 0x40, lock
+   * - plant gain three times the calibrated one in tracking, N = 6 and 12
+     - search again 256 cycles after the first closure, ``cal_err`` with CAUSE 0x80 and the DCO
+       off 256 cycles after the second; with the gain right after the first timeout, lock

@@ -508,7 +508,7 @@ module rangecount_sequencer #(
                         end
                         pinned <= tracking && pinned_now ? (pinned == 5'd31 ? pinned : pinned + 5'd1) : 5'd0;
 
-                        // the first timeout without lock searches again, the second is an error
+                        // cycles without lock since the closure
                         if (locked) begin
                             settled   <= 1'b1;
                             timed_out <= 1'b0;
@@ -522,6 +522,7 @@ module rangecount_sequencer #(
                             lock_clear <= 1'b1;
                         end
 
+                        // a first timeout searches again as a slip does, a second one is an error
                         if (track_timeout && timed_out) begin
                             cal_err    <= 1'b1;
                             cause      <= cause | (8'd1 << CAUSE_TRACK);

@@ -9,11 +9,10 @@ ROOT = Path(__file__).resolve().parents[1]
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 BENCH = ROOT / "tests" / "rtl" / "tb_rangecount.sv"
 
-pytestmark = pytest.mark.skipif(shutil.which("verilator") is None, reason="verilator is not installed")
-
 
 @pytest.fixture(scope="module")
 def bench(tmp_path_factory):
+    assert shutil.which("verilator"), "verilator is not installed"
     folder = tmp_path_factory.mktemp("rtl")
     command = [
         "verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
@@ -120,6 +119,7 @@ def test_track_timeout_searches_again(bench):
 
 
 def test_lint_is_clean():
+    assert shutil.which("verilator"), "verilator is not installed"
     linted = subprocess.run(["verilator", "--lint-only", "-Wall", "--top-module", "rangecount_cosim",
                              *map(str, RTL)], capture_output=True, text=True)
     assert linted.returncode == 0, linted.stderr
