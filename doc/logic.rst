@@ -120,37 +120,35 @@ frequency.
 Reference monitor
 -----------------
 
-A 2-bit Gray count on ``ref_clk`` is synchronised to ``div_clk``. When two successive divided
-edges see no change, the reference is declared lost. ``lock`` is gated low at once and the codes
-hold, since the logic on ``ref_clk`` is stopped. The testbench measures the drop three or four
-divided periods after the first missing reference edge, depending on which side of the last
-reference edge the divided edge falls. When the reference returns, the loss is
-acknowledged on ``ref_clk`` two cycles later and ``cal_err`` is set with cause 6. In tracking the
-lock count restarts. In a search or fine-gain window the window is run again from cycle 0. A
-window that ended in the cycle before the acknowledgement may have used a phase read across the
-gap, so its decision (tap, window count, state and any error it raised) is undone and that window is run again at
-its own tap. A window that ended on the first edge after the gap used readings from before it,
-and its decision stands. The monitor's ``div_clk`` side is held reset while the sequencer keeps
-the DCO off and judges from its fourth divided edge after the DCO starts, once its samples are
-all reference counts.
+A 2-bit Gray count on ``ref_clk`` is synchronised to ``div_clk``. When two successive divided edges
+see no change, the reference is declared lost. ``lock`` is gated low at once and the codes hold,
+since the logic on ``ref_clk`` is stopped. The testbench measures the drop three or four divided
+periods after the first missing reference edge, depending on which side of the last reference edge
+the divided edge falls. When the reference returns, the loss is acknowledged on ``ref_clk`` two
+cycles later and ``cal_err`` is set with cause 6. In tracking the lock count restarts. In a search
+or fine-gain window the window is run again from cycle 0. A window that ended in the cycle before
+the acknowledgement may have used a phase read across the gap, so its decision (tap, window count,
+state and any error it raised) is undone and that window is run again at its own tap. A window that
+ended on the first edge after the gap used readings from before it, and its decision stands. The
+monitor's ``div_clk`` side is held reset while the sequencer keeps the DCO off and judges from its
+fourth divided edge after the DCO starts, once its samples are all reference counts.
 
 Timeouts
 --------
 
-With no reference edges nothing on ``ref_clk`` leaves reset. From the release of ``rst_n`` until
-the synchronised reset is released, the logic therefore drives ``dco_en`` high, every tap line
-high (the longest tap), ``div_p`` = 4 and ``div_s`` = 0 (N = 8), ``div_restart`` low and
-``tdc_trim`` high. ``tdc_trim`` holds the phase detector clear, since a divided edge would
-otherwise open a TDC window that only a reference edge could close. The fine lines pass the
-retime register, which has no reset, so the fine code is whatever that register holds. A
-counter on ``div_clk``, reset by ``rst_n`` alone, counts divided edges until it sees the
-synchronised reset released. On its 29th edge it raises ``cal_err`` with cause 6. In the behavioural
-loop with the DCO law fitted at tt by the loop bench of the sign-off run of 4e61840 (schematic
-benches, fitted on taps 4 to 16), the divided period at the longest tap is 34.8 ns and
-``cal_err`` rose 1.007 us after reset release, at N = 6 and 12 alike. The DCO keeps running
-afterwards. The first two reference edges release the synchronised reset
-and hand over to the sequencer, which starts from idle with the DCO off. A ``cal_err`` from this
-timeout holds until ``rst_n``, even when the reference arrives later and the loop locks.
+With no reference edges nothing on ``ref_clk`` leaves reset. From the release of ``rst_n`` until the
+synchronised reset is released, the logic therefore drives ``dco_en`` high, every tap line high (the
+longest tap), ``div_p`` = 4 and ``div_s`` = 0 (N = 8), ``div_restart`` low and ``tdc_trim`` high.
+``tdc_trim`` holds the phase detector clear, since a divided edge would otherwise open a TDC window
+that only a reference edge could close. The fine lines pass the retime register, which has no reset,
+so the fine code is whatever that register holds. A counter on ``div_clk``, reset by ``rst_n``
+alone, counts divided edges until it sees the synchronised reset released. On its 29th edge it
+raises ``cal_err`` with cause 6. In the behavioural loop with the DCO law fitted at tt by the loop
+bench of the sign-off run of 4e61840 (schematic benches, fitted on taps 4 to 16), the divided period
+at the longest tap is 34.8 ns and ``cal_err`` rose 1.007 us after reset release, at N = 6 and 12
+alike. The DCO keeps running afterwards. The first two reference edges release the synchronised
+reset and hand over to the sequencer, which starts from idle with the DCO off. A ``cal_err`` from
+this timeout holds until ``rst_n``, even when the reference arrives later and the loop locks.
 
 In a normal start the DCO runs at the longest tap for the one or two reference cycles before the
 synchronised reset is released, and the TDC counts one trim window that the sequencer does not
