@@ -5,11 +5,11 @@ The logic is synthesizable SystemVerilog in ``rtl/``. The top module is ``rangec
 (parameter ``TAPS``, 30 by default). ``rangecount_cosim`` packs it into one input and one output
 vector for d_cosim. Everything runs on the rising edge of ``ref_clk`` except the TDC hold-register
 read and the ``tdc_trim`` line, which are clocked on the falling edge, and the reference monitor,
-the no-reference timeout and the divided-edge counter, which are clocked on ``div_clk``. ``rst_n`` is asserted
-asynchronously and released through a two-flop synchroniser on ``ref_clk``. The divided-edge
-counter uses the same synchronised reset. The DCO can be running when it is released (see
-Timeouts), but the counter is a Gray code, so a release next to a divided edge leaves one of two
-neighbouring counts, and no count is used before the first search window. The no-reference
+the no-reference timeout and the divided-edge counter, which are clocked on ``div_clk``. ``rst_n``
+is asserted asynchronously and released through a two-flop synchroniser on ``ref_clk``. The
+divided-edge counter uses the same synchronised reset. The DCO can be running when it is released
+(see Timeouts), but the counter is a Gray code, so a release next to a divided edge leaves one of
+two neighbouring counts, and no count is used before the first search window. The no-reference
 timeout is reset by ``rst_n`` alone.
 
 .. list-table:: Modules
