@@ -291,7 +291,11 @@ TRIM_LO and TRIM_HI are the two bytes of the trim count register itself. A write
 byte on the edge that samples it, so the bytes of two writes on consecutive cycles combine in
 either order. The trim step loads the measured count into the same register, and a write in that
 cycle is lost. A restore uses the count in the register, the last measured one or the value
-written there, to fold the phase and set the loss-of-lock limit.
+written there, to fold the phase and set the loss-of-lock limit. After reset the trim step loads
+its count on the 11th rising edge of ``ref_clk`` after ``rst_n`` is released, so a written count
+is kept for a restore only when the CTRL write is sampled by the 10th edge. The transistor runs
+write from the 3rd edge, and with every optional register written their CTRL write falls on the
+10th.
 
 Ports
 -----
