@@ -350,7 +350,7 @@ module tb_rangecount;
                  ratio, (raised - released) / 1000.0, edges_at_rise, (expected - released) / 1000.0);
         check(raised > 0.0, "cal_err not raised with no reference");
         check(edges_at_rise == LIMIT, $sformatf("cal_err after %0d divided edges, not %0d", edges_at_rise, LIMIT));
-        check(raised > 0.0 && raised - expected < 100.0 && expected - raised < 3000.0,
+        check(raised > 0.0 && raised - expected < 100.0 && expected - raised < 100.0,
               "cal_err not at the expected time");
 
         // the plant keeps running and the error reads back with no clock
@@ -378,8 +378,8 @@ module tb_rangecount;
 
     // reference stopped for gap cycles after the rising edge of window cycle loss_cycle
     task automatic search_loss_case(input int loss_cycle, input int loss_window, input int gap);
-        real stopped, returned, restarted;
-        logic [7:0] tap_lost, tap_restart, cause;
+        real returned, restarted;
+        logic [7:0] tap_lost, tap_restart;
         bit   seen_lost;
         forever begin
             @(posedge ref_clk);
@@ -391,7 +391,6 @@ module tb_rangecount;
         tap_lost = dut.logic_top.sequencer.tap;
         @(negedge ref_clk);
         reference_on = 1'b0;
-        stopped = $realtime;
         seen_lost = 1'b0;
         repeat (gap) begin
             #(REF_PERIOD);
