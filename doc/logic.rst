@@ -129,9 +129,12 @@ cycles later and ``cal_err`` is set with cause 6. In tracking the lock count res
 or fine-gain window the window is run again from cycle 0. A window that ended in the cycle before
 the acknowledgement may have used a phase read across the gap, so its decision (tap, window count,
 state and any error it raised) is undone and that window is run again at its own tap. A window that
-ended on the first edge after the gap used readings from before it, and its decision stands. The
-monitor's ``div_clk`` side is held reset while the sequencer keeps the DCO off and judges from its
-fourth divided edge after the DCO starts, once its samples are all reference counts.
+ended on the first edge after the gap used readings from before it, and its decision stands. A
+reference that stops while the divider is held in restart, in the cycle that starts a window or with
+the DCO off, is not seen, because the monitor counts on divided edges. The window then starts when
+the reference returns, so its readings are clean, and ``cal_err`` stays low. The monitor's
+``div_clk`` side is held reset while the sequencer keeps the DCO off and judges from its fourth
+divided edge after the DCO starts, once its samples are all reference counts.
 
 Timeouts
 --------
@@ -361,6 +364,8 @@ model).
    * - reference stopped for 12 cycles in the first search window, N = 6 and 12
      - window restarted 4 cycles after the return at its own tap (2 cycles when the window had
        ended on the first edge after the gap), CAUSE 0x40, lock
+   * - the same, stopped in the window's restart cycle, N = 6 and 12
+     - loss not seen, the window starts after the gap, ``cal_err`` low, lock
    * - plant gain three times the calibrated one in tracking, N = 6 and 12
      - search again 256 cycles after the first closure, ``cal_err`` with CAUSE 0x80 and the DCO
        off 256 cycles after the second; with the gain right after the first timeout, lock

@@ -97,14 +97,24 @@ def test_no_reference_raises_cal_err(bench, ratio):
 def test_reference_lost_in_search_restarts_window(bench, ratio, seed, cycle):
     results = simulate(bench, "search_loss", ratio, seed, loss_cycle=cycle)
     loss = results[("search_loss", ratio)]
-    assert 0 < int(loss["restart_cycles"]) <= 4
+    assert loss["seen"] == "1" and 0 < int(loss["restart_cycles"]) <= 4
     if cycle < 12:
         assert loss["tap_restart"] == loss["tap_lost"]
     assert 0 < float(results[("cold", ratio)]["lock_ns"]) < 4000 + 20 * int(loss["gap"])
 
 
 @pytest.mark.parametrize("ratio", [6, 12])
+def test_reference_lost_with_divider_in_restart_goes_unseen(bench, ratio):
+    # the monitor counts on divided edges, which the window's restart cycle holds off
+    results = simulate(bench, "search_loss", ratio, seed=1, loss_cycle=1)
+    assert results[("search_loss", ratio)]["seen"] == "0"
+    assert 0 < float(results[("cold", ratio)]["lock_ns"]) < 4000 + 20 * int(results[("search_loss", ratio)]["gap"])
+
+
+@pytest.mark.parametrize("ratio", [6, 12])
 def test_track_timeout_raises_cal_err(bench, ratio):
+    # seeds at which the loop with three times the calibrated gain never locks; it can, for
+    # example 161 cycles after its second closure at N = 12 and seed 4
     results = simulate(bench, "track_timeout", ratio, seed=ratio // 6, boosted=2)
     timeout = results[("track_timeout", ratio)]
     assert timeout["closures"] == "2" and timeout["unlocked"] == "256"
