@@ -346,9 +346,9 @@ model).
    * - Case
      - Result
    * - cold start, N = 6, seeds 1 to 3
-     - lock after 2.38, 2.60, 2.62 us, tap 17, GAIN 38 to 39
+     - lock after 2.37, 2.58, 2.61 us, tap 17, GAIN 38 to 39
    * - cold start, N = 12, seeds 1 to 3
-     - lock after 2.12, 2.14, 2.12 us, tap 5, GAIN 77
+     - lock after 2.11, 2.12, 2.11 us, tap 5, GAIN 77
    * - restore through the register port, N = 6 and 12
      - lock 1.21 and 1.21 us after the CTRL write
    * - all writable registers written on consecutive cycles, both orders, N = 6 and 12

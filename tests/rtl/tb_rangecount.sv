@@ -44,8 +44,10 @@ module tb_rangecount;
 
     // reference
     bit  reference_on = 1'b1;
+    // the offset is drawn at time 0 by the cases, so it is read a picosecond later
     real ref_offset;
     initial begin
+        #1;
         #(ref_offset);
         forever begin
             if (reference_on) ref_clk = 1'b1;
