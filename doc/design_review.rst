@@ -103,7 +103,7 @@ open.
      - wrong error flag
      - Timeout released from raw rst_n, TDC ring forced on until the first reference edges,
        cal_err set asynchronously.
-     - Not built (``no_reference_timeout``).
+     - As F8 and F17.
    * - S4
      - No run puts the extracted TDC front end back into the loop, so a larger extracted LSB or a
        changed loop gain would go unseen.
@@ -168,18 +168,23 @@ open.
      - the cal_err port
      - rst_n alone starts the DCO at its longest tap, and a timeout on the divided clock raises
        cal_err.
-     - Not built (``no_reference_timeout``).
+     - RTL bench (``tests/test_rtl.py``): no reference from power-up at N = 6 and 12, a
+       reference lost in every cycle of the first and second search windows, and a loss in lock.
+       A reference that stops after the hand-over and before the first search is not caught
+       (``reference_lost_before_search``).
    * - F9
      - TRIM_LO and TRIM_HI written on consecutive cycles left 667 instead of 638.
      - wrong phase fold in a restored run
      - Written bytes kept in their own register.
-     - Not built (``register_back_to_back``).
+     - RTL bench: back-to-back writes of every writable register in both orders, each read
+       back.
    * - F10
      - TRACK had no exit but a cycle slip, so a loop that never held 32 cycles stayed there with
        lock and cal_err both low.
      - a silent failure
      - Re-search after 256 cycles without lock, then cal_err.
-     - Not built (``track_timeout``).
+     - RTL bench: a plant whose gain is three times its calibration searches again 256 cycles
+       after closure and raises cal_err (cause bit 7) at the second timeout.
    * - F11
      - The whole transistor lock run takes about 90 minutes of CPU a corner, so sign-off ran a
        24-cycle closure run that ended inside the fast gear.
@@ -225,4 +230,5 @@ open.
        counts.
      - the cal_err port
      - rst_n alone enables the DCO; the timeout's only reset is rst_n.
-     - Not built (``no_reference_timeout``).
+     - RTL bench: no reference from power-up, cal_err on the 29th divided edge (1.15 us with the
+       bench's plant); behavioural model at tt, 1.01 us.
