@@ -8,7 +8,7 @@ SETTLING := spice/levels/rangecount_settling.spice
 # coarse taps, read from the DCO level's thermometer ports
 TAPS = $(shell $(PYTHON) -m rangecount.netlist --taps)
 
-.PHONY: all setup build cosim osdi netlist lint test blocks loop main lock-whole signoff clean
+.PHONY: all setup build cosim osdi netlist lint test blocks loop main lock-whole logic-bench logic-params signoff clean
 
 all: build
 
@@ -64,6 +64,16 @@ main: setup build
 # the whole transistor lock run in place of the two runs, about 90 minutes of CPU a corner
 lock-whole: build
 	$(PYTHON) -m rangecount.bench loop --whole --corner $(CORNER) --plots build/plots/$(CORNER)
+
+# the logic's self-checking bench around the behavioural model, two ngspice runs at a time
+logic-bench: build
+	$(PYTHON) -m rangecount.logic_bench
+
+# the logic bench's parameters from the fitted note line of a blocks bench log at tt, for example
+# make logic-params LOG=build/signoff/.../run.log RUN="sign-off run of 19a7c08"
+logic-params:
+	$(PYTHON) -m rangecount.logic_bench --params-from $(LOG) \
+		--made-by "rangecount.bench blocks, tt_027C_1v80, $(RUN), fitted note line"
 
 signoff: build
 	signoff run signoff/rangecount.toml
