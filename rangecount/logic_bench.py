@@ -1,15 +1,14 @@
 """Bench logic: the RTL through d_cosim in the behavioural loop, judged case by case.
 
-The loop is the model's (dco.va, the XSPICE divider and TDC) with the parameters in
-model/params_tt.json. Each case prints one line with its outcome, and the bench prints
-failures (failed checks, a case that could not run counting as one) and cases (cases run).
+The loop is the model's (dco.va, the XSPICE divider and TDC) with the committed tt parameters
+in model/params_tt.json, which are not fitted again here. failures counts failed checks, a case
+that could not run counting as one, and cases counts the cases that ran.
 """
 
 import argparse
 import bisect
 import fnmatch
 import json
-import math
 import os
 import resource
 import sys
@@ -25,7 +24,6 @@ import numpy as np
 from model import deck, records
 from model.fit import period_law
 from model.run import checked_run
-from rangecount.spice import SimulationError
 
 ROOT = deck.ROOT
 PARAMS = ROOT / "model" / "params_tt.json"
@@ -52,7 +50,7 @@ LOCK_HELD = 0.5e-6
 
 # register map of the logic
 CTRL, TAP, FINE, GAIN, RHO, HEAD = 0x0, 0x1, 0x2, 0x3, 0x4, 0x5
-STATUS, CAUSE, TRIM_LOW, TRIM_HIGH, WINDOWS, SEED = 0x6, 0x7, 0x8, 0x9, 0xC, 0xD
+STATUS, CAUSE, TRIM_LOW, TRIM_HIGH, WINDOWS = 0x6, 0x7, 0x8, 0x9, 0xC
 RESTORE, RESTORE_SLOW = 0x01, 0x03
 
 PROBES = {
@@ -169,15 +167,15 @@ def windows_violation(windows, limit=SEARCH_WINDOWS):
     return ""
 
 
-def gain_violation(gain, k_model, tolerance=GAIN_TOLERANCE):
+def gain_violation(gain, model, tolerance=GAIN_TOLERANCE):
     """Failure ('' when met) for the GAIN register (256 K) against the model's K."""
     if gain is None:
         return "GAIN not read"
-    if not k_model > 0:
-        raise CaseError(f"model K {k_model} is not positive")
-    error = gain / 256 / k_model - 1
+    if not model > 0:
+        raise CaseError(f"model K {model} is not positive")
+    error = gain / 256 / model - 1
     if abs(error) > tolerance:
-        return f"GAIN {gain} is K {gain / 256:.3f}, {error * 100:+.1f}% from the model's {k_model:.3f}"
+        return f"GAIN {gain} is K {gain / 256:.3f}, {error * 100:+.1f}% from the model's {model:.3f}"
     return ""
 
 
@@ -356,9 +354,8 @@ def restored_codes(params, n, period=REF_PERIOD):
 
 
 def restore_cases(params):
-    cases = []
+    cases, n = [], 12
     for ctrl, gear in ((RESTORE, "fast"), (RESTORE_SLOW, "slow")):
-        n = 12
         stop = RELEASE + LOCK_LIMIT + LOCK_HELD + REF_PERIOD
         rising = reference_edges(first_edge(), stop + 8 * REF_PERIOD)
         port = Port(n)
@@ -571,6 +568,11 @@ def load_run(folder, case):
 
 # case judges: each gives its failures and a short summary
 
+def cause(run):
+    value = run.reads.get("cause")
+    return "not read" if value is None else f"{value:#04x}"
+
+
 def judge_calibration(case, run, params):
     failures, notes = [], []
     took, reason = locked_within(run.flags, case.about["lock_from"], LOCK_LIMIT, case.about["judged_to"])
@@ -578,7 +580,7 @@ def judge_calibration(case, run, params):
     notes.append(f"lock {took * 1e6:.3f} us" if took is not None else "no lock")
     cal, _ = rises_within(run.flags, "cal_err", 0.0, case.stop)
     if cal is not None:
-        failures.append(f"cal_err rose at {cal * 1e6:.3f} us (cause {run.reads.get('cause')})")
+        failures.append(f"cal_err rose at {cal * 1e6:.3f} us (CAUSE {cause(run)})")
     failures += [reason for reason in [windows_violation(run.reads.get("windows"))] if reason]
     tap = tap_at(run.codes, case.about["judged_to"])
     if tap is None:
@@ -598,7 +600,7 @@ def judge_restore(case, run, params):
     failures += [reason] if reason else []
     notes.append(f"lock {took * 1e6:.3f} us" if took is not None else "no lock")
     if records.rising(run.flags, "cal_err"):
-        failures.append(f"cal_err rose (cause {run.reads.get('cause')})")
+        failures.append(f"cal_err rose (CAUSE {cause(run)})")
     written = case.about["written"]
     if [edge for edge in records.rising(run.flags, "trim") if edge > written]:
         failures.append("a trim window after the restore")
@@ -723,7 +725,7 @@ def judge_ratio_change(case, run, params):
     if ratio != case.n:
         failures.append(f"divider set to {ratio}, not {case.n}")
     if records.rising(run.flags, "cal_err"):
-        failures.append(f"cal_err rose (cause {run.reads.get('cause')})")
+        failures.append(f"cal_err rose (CAUSE {cause(run)})")
     return failures, notes
 
 
@@ -750,7 +752,7 @@ def judge_cannot_calibrate(case, run, params):
     took, reason = rises_within(run.flags, "cal_err", RELEASE, case.about["latest"])
     failures += [reason] if reason else []
     if took is not None:
-        notes.append(f"cal_err {took * 1e6:.3f} us after release, cause {run.reads.get('cause')}")
+        notes.append(f"cal_err {took * 1e6:.3f} us after release, CAUSE {cause(run)}")
     if records.rising(run.flags, "lock"):
         failures.append("lock rose")
     return failures, notes
