@@ -241,6 +241,51 @@ Search stopped short of the target tap (open in part)
    benches at tt, with h measured at the search's starting code of 128. A drift of one to three
    periods in a window is still read ambiguously by the search.
 
+Trim count merged with a write
+   TRIM_LO and TRIM_HI written on consecutive cycles left 667 for 638, because each write merged
+   with a trim count that updated a cycle later. The count now lives in one register whose bytes
+   each write changes on the edge that samples it. The restore's burst must reach CTRL by the
+   10th ref_clk edge after release, because the trim step loads the measured count on the 11th.
+
+Window decided across a lost reference
+   A search window whose last cycle fell on the second edge after the reference returned used a
+   phase read across the gap, before the loss was acknowledged, and moved the tap from 16 to 17
+   on a drift of -682 (RTL bench). Such a window's decision is now undone and the window runs
+   again. A loss inside a window's restart cycle is still not seen, since the divider is held and
+   the monitor counts no divided edges, and the window simply starts after the gap.
+
+Search windows read a cycle late (open)
+   In the search a reference-first TDC window longer than about half a period closes after the
+   falling-edge read, so one window is read twice and one of the eight differences is lost. At
+   N = 12 and four of eight start phases the first window read 7/8 of its drift, tap 5 was
+   accepted at 0.496 of a tap step, and the fine-gain ramp gave GAIN 109 against the model's 125
+   (logic bench, model at tt). Reading on the rising edge during the search, or keeping the ramp
+   within the read margin, would mend it.
+
+Search alternated at the band midpoint (open)
+   A target exactly halfway between two tap centres reads abs(E) >= U/2 at both taps, because U
+   comes from the RHO register default (about 74.9 ps a cell) while the model's tap step is about
+   2.8% larger. The search moved back and forth and raised cal_err after four windows at N = 6, 9
+   and 12; targets at 0.47 and 0.53 of the band lock (logic bench). Accepting a tap at up to
+   0.6 U, inside the fine range of about 0.67 of a step, would mend it.
+
+Lock held a period longer after a lost reference (open)
+   With the timeout and restart changes of this revision, a reference lost in lock drops the flag
+   five divided periods after the first missing edge (100.3 ns at N = 6), where the RTL before
+   took four (80.3 ns), against the four that the design review asks for (logic bench, model at
+   tt). The divided and reference edges coincide in that run, and the cause is not traced.
+
+cal_err held after a recovered loss in the search (open)
+   A reference lost for 0.4 us during the search now restarts the window and the loop locks 2.08 us
+   after release, but cal_err rises with the no-reference cause and holds until reset, so the
+   flag reports a calibration that succeeded as failed (logic bench).
+
+A 5% reference step did not slip (open)
+   The design review expected a cycle slip and a new search after a 5% step. In the model the
+   error peaks at 4.4 to 4.5 ns against the fold at 10 ns, so no slip is counted, the lock flag
+   falls, and in the slow gear it rises again only 7.09 us after the step at N = 12 (logic bench).
+   The case keeps the review's expectation and is listed as a miss.
+
 Model
 -----
 
@@ -390,3 +435,19 @@ vlnggen options taken by ngspice
    ``ngspice -b vlnggen -Wno-fatal`` made ngspice read -W as its own option, and with .sv sources
    vlnggen writes a bare ``.so``. The build passes Verilator's options after ``--`` and renames the
    library.
+
+Icarus 12 aborted the reset test
+   The reset testbench first held the TDC reading with ``fork ... join_none`` inside an automatic
+   task, on which Debian's Icarus 12.0 aborts (an assertion in vthread.cc) after two samples,
+   while 13.0 runs it. CI installs 12.0, so the hold now uses delayed nonblocking assignments,
+   which give the same output in both.
+
+Lock flag timed on ring edges
+   The RTL bench sampled lock on ring edges, up to one ring period after it fell on a divided edge,
+   and read 83.2 ns against the 81 ns limit for a lost reference. It now times the fall itself
+   (80.0 ns).
+
+A fault that changed nothing
+   Leaving out only the integrator's clear on a new N changes nothing, because the seed step loads
+   code 128 again before the search. The planted logic fault keeps the integrator, the tap and the
+   gains in tracking when a new valid ratio arrives, which the logic bench's ratio change catches.

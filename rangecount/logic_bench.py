@@ -736,8 +736,15 @@ def judge_ratio_invalid(case, run, params):
     failures += [reason] if reason else []
     if took is not None:
         notes.append(f"cal_err {took * 1e6:.3f} us after release")
-    if [edge for edge in records.rising(run.flags, "dco_en") if edge < change]:
-        failures.append(f"DCO ran at N = {case.about['bad']}")
+    # rst_n alone runs the DCO at N = 8 until the first reference edges hand over, so the DCO may
+    # start before the ratio is judged, but the bad ratio must never reach the divider and the
+    # DCO must stay off from cal_err to the change
+    if any(ratio_at(run.codes, time) == case.about["bad"] for time, _ in run.codes if time < change):
+        failures.append(f"divider set to {case.about['bad']}")
+    raised = [edge for edge in records.rising(run.flags, "cal_err") if edge < change]
+    if raised and (records.value_at(run.flags, "dco_en", raised[0]) != 0
+                   or [edge for edge in records.rising(run.flags, "dco_en") if raised[0] < edge < change]):
+        failures.append(f"DCO ran after cal_err with N = {case.about['bad']}")
     fell = [edge for edge in records.falling(run.flags, "cal_err") if edge > change]
     if not fell or fell[0] - change > 0.5e-6:
         failures.append("cal_err held after a valid ratio")
@@ -845,6 +852,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="the logic's self-checking bench around the behavioural model")
     parser.add_argument("--case", action="append", help="run the cases whose names match this pattern")
     parser.add_argument("--list", action="store_true", help="list the cases and stop")
+    parser.add_argument("--fail-on-miss", action="store_true", help="exit 1 when any case fails, as a fault's own test")
     parser.add_argument("--params", default=str(PARAMS))
     parser.add_argument("--cosim", default=str(deck.COSIM))
     parser.add_argument("--workdir")
@@ -888,7 +896,9 @@ def main(argv=None):
     print(f"failures = {sum(len(outcome.failures) for outcome in failed)}")
     print(f"cases = {sum(1 for outcome in outcomes.values() if outcome.ran)}")
     # a case that could not run fails the bench's simulation as well as its figure
-    return 1 if any(not outcome.ran for outcome in outcomes.values()) else 0
+    if any(not outcome.ran for outcome in outcomes.values()):
+        return 1
+    return 1 if args.fail_on_miss and failed else 0
 
 
 if __name__ == "__main__":

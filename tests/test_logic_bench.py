@@ -383,3 +383,79 @@ def test_a_case_that_cannot_run_is_a_failure(tmp_path):
     outcome = bench.run_case(case, bench.load_params(), tmp_path, cosim=tmp_path / "missing.so")
     assert not outcome.ran and len(outcome.failures) == 1 and "missing.so" in outcome.failures[0]
     assert bench.describe(outcome).startswith("case small FAIL")
+
+
+# invalid ratio at power-up
+
+def ratio_rows(changes):
+    return flag_rows(changes, names=("s", "p0", "p1", "p2"))
+
+
+def pins(n):
+    prescale, swallow = divmod(n, 2)
+    return {"s": swallow, "p0": prescale & 1, "p1": (prescale >> 1) & 1, "p2": (prescale >> 2) & 1}
+
+
+def invalid_ratio_run(dco_rise=None, bad_pins_at=None):
+    flags = [(100e-9, {"dco_en": 1}), (120e-9, {"dco_en": 0}), (220e-9, {"cal_err": 1}),
+             (780e-9, {"cal_err": 0}), (1040e-9, {"dco_en": 1}), (2500e-9, {"lock": 1})]
+    if dco_rise is not None:
+        flags += [(dco_rise, {"dco_en": 1}), (dco_rise + 40e-9, {"dco_en": 0})]
+    codes = [(100e-9, pins(8)), (120e-9, pins(0)), (760e-9, pins(12))]
+    if bad_pins_at is not None:
+        codes += [(bad_pins_at, pins(13)), (bad_pins_at + 20e-9, pins(0))]
+    case = bench.SimpleNamespace(about={"change": 760e-9, "bad": 13}, stop=6e-6, n=12)
+    return case, bench.SimpleNamespace(flags=flag_rows(flags), codes=ratio_rows(codes))
+
+
+def test_invalid_ratio_allows_the_free_run_before_the_hand_over():
+    failures, _ = bench.judge_ratio_invalid(*invalid_ratio_run(), None)
+    assert failures == []
+
+
+def test_invalid_ratio_on_the_divider_fails():
+    failures, _ = bench.judge_ratio_invalid(*invalid_ratio_run(bad_pins_at=300e-9), None)
+    assert failures == ["divider set to 13"]
+
+
+@pytest.mark.parametrize("rise", [300e-9, 600e-9])
+def test_dco_started_after_cal_err_fails(rise):
+    failures, _ = bench.judge_ratio_invalid(*invalid_ratio_run(dco_rise=rise), None)
+    assert failures == ["DCO ran after cal_err with N = 13"]
+
+
+# exit status, as a fault's own test reads it
+
+class InlinePool:
+    def __init__(self, max_workers):
+        pass
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        return False
+
+    def map(self, function, items):
+        return map(function, items)
+
+
+@pytest.mark.parametrize("failures, strict, status", [([], True, 0), (["lock rose"], False, 0),
+                                                      (["lock rose"], True, 1)])
+def test_exit_status_with_and_without_fail_on_miss(monkeypatch, tmp_path, capsys, failures, strict, status):
+    def fake(arguments):
+        case = arguments[0]
+        return bench.Outcome(case.name, True, list(failures), [], 0.0, 0.0)
+
+    monkeypatch.setattr(bench, "ProcessPoolExecutor", InlinePool)
+    monkeypatch.setattr(bench, "_run_case", fake)
+    argv = ["--case", "ratio_change_9_12", "--workdir", str(tmp_path)] + (["--fail-on-miss"] if strict else [])
+    assert bench.main(argv) == status
+    assert f"failures = {len(failures)}" in capsys.readouterr().out
+
+
+def test_a_case_that_cannot_run_fails_without_fail_on_miss(monkeypatch, tmp_path):
+    monkeypatch.setattr(bench, "ProcessPoolExecutor", InlinePool)
+    monkeypatch.setattr(bench, "_run_case", lambda arguments: bench.Outcome(arguments[0].name, False, ["no run"], [],
+                                                                           0.0, 0.0))
+    assert bench.main(["--case", "ratio_change_9_12", "--workdir", str(tmp_path)]) == 1
