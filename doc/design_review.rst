@@ -26,7 +26,8 @@ open.
      - Integrator preloaded from the last window, gain step undone, divider restarted at closure,
        fast gear (G = 0.30, Ki/Kp = 1/8) for 40 cycles.
      - blocks: model cold starts at N = 6 and 12 from eight start phases, worst printed as
-       lock_time_us. Logic bench case: pending (``logic_bench``).
+       lock_time_us. Logic bench: cold starts at N = 6, 9 and 12 from eight phases (four at
+       N = 12 miss their GAIN, ``logic_bench``).
    * - R2
      - One coarse tap moves the period by 2 t_cell, so a bank sized for t_cell leaves gaps.
      - misses fine_span, band_overlap
@@ -40,7 +41,8 @@ open.
      - Lock falls only above 1.5 ns for 4 cycles; tracking continues; re-search only on a cycle
        slip or a pinned code with no tap left.
      - blocks: model steps of +1% and -1% at N = 6 and 12 must stay in tracking
-       (model_step_failures). Logic bench 5% slip case: pending (``logic_bench``).
+       (model_step_failures). Logic bench: +1% and -1% steps pass; the 5% step neither slips
+       nor relocks within 4 us (listed miss, ``logic_bench``).
    * - R4
      - The TDC result was read at the rising edge while the next window could already be open.
      - breaks the lock flag
@@ -54,7 +56,8 @@ open.
      - Divider restarted at the start of every window, 8-cycle windows, K from the difference of
        two ramps.
      - blocks: the calibrated GAIN at every N from 6 to 12 feeds the bandwidth and peaking rows.
-       Logic bench with swept start phase: pending (``logic_bench``).
+       Logic bench with swept start phase: four of eight phases at N = 12 give GAIN 109
+       against 125 (listed miss, ``logic_bench``).
    * - R6
      - A sign-and-count TDC has a 2 LSB zero code, so ring noise wanders freely.
      - misses random_jitter
@@ -65,8 +68,9 @@ open.
      - Ending the search only in the middle half of a band leaves a third of each step to no tap.
      - breaks calibration
      - Nearest tap: the one whose fine-range centre lies within half a coarse step.
-     - blocks: model cold starts at every N from 6 to 12. Logic bench target sweep across a band:
-       pending (``logic_bench``).
+     - blocks: model cold starts at every N from 6 to 12. Logic bench target in eighths of a
+       band at N = 6, 9 and 12: the target exactly halfway alternates and ends in cal_err (listed
+       miss, ``logic_bench``).
    * - R8
      - The planned loop deck held about 2,000 transistors and the loop bench took 98 to 114
        minutes a corner.
@@ -80,8 +84,9 @@ open.
        power-up, cal_err never rose.
      - wrong lock flag
      - Reference monitor on the divided clock; timeout for the power-up case.
-     - Monitor built. Power-up timeout not built (``no_reference_timeout``); logic bench case
-       pending (``logic_bench``).
+     - Logic bench: reference lost for 2 us in lock (lock falls five divided periods after the
+       first missing edge, against four, listed miss, ``logic_bench``); no reference from
+       power-up (cal_err 1.01 us after release).
    * - S1
      - A tap change in tracking reaches the ring at once while the compensating fine code waits
        for the retime register, so for half a reference cycle six DCO periods are 140 ps short
@@ -207,7 +212,8 @@ open.
      - lock_time
      - First-order noise shaping of the integrator's fraction into the fine code.
      - blocks: model cold starts from eight phases at N = 6 and 12, every corner (lock_time_us,
-       model_cold_failures).
+       model_cold_failures); logic bench: cold starts from eight phases at N = 6, 9 and 12 all
+       lock within 2.45 us.
    * - F14
      - A fine step of 1.5 times the mean at the lock code gives G = 0.30; 0.5 times gives 0.10.
      - bandwidth_low, bandwidth_high, peaking
