@@ -104,6 +104,12 @@ module rangecount_sequencer #(
     logic [3:0]  window_state;
     logic [7:0]  window_tap;
     logic [2:0]  window_count;
+    logic        window_error;
+    logic [7:0]  window_cause;
+    logic [1:0]  extra;
+    logic        moved;
+    logic [7:0]  last_tap;
+    logic signed [19:0] last_error;
 
     // window measurement: eight wrapped phase differences after a divider restart
     logic signed [13:0] difference;
@@ -118,7 +124,18 @@ module rangecount_sequencer #(
         else if (difference < -period)
             difference = difference + 14'sd2 * period;
         drift_total = drift + 17'(difference);
-        edges_total = edges + 7'(divided_edges);
+        edges_total = cycle > 5'd12 ? edges : edges + 7'(divided_edges);
+    end
+
+    // A reference-first TDC window that grows past the falling-edge read closes after it, so the
+    // last window is read twice. Each such repeat of a long window adds a cycle to the window,
+    // which keeps eight real differences in the drift.
+    logic repeated;
+    logic window_last;
+    always_comb begin
+        repeated    = cycle > 5'd4 && difference == 14'sd0 && $signed({phase, 1'b0}) > period
+                   && extra != 2'd3;
+        window_last = cycle == 5'd12 + 5'(extra) && !repeated;
     end
 
     // frequency error of the window in half steps over eight cycles
@@ -139,6 +156,19 @@ module rangecount_sequencer #(
             if ({error_size, 1'b0} >= 21'(2 * k - 1) * 21'(tap_size))
                 tap_steps = 3'(k);
         end_accept = 23'({error_size, 3'b000}) <= 23'(tap_size) * 23'd5;
+    end
+
+    // A target near the midpoint of two taps can read just over half a step from both, because
+    // RHO only estimates the tap step. A move straight back to the previous window's tap ends the
+    // search at whichever of the two read the smaller error.
+    logic        bounce;
+    logic        go_back;
+    logic [19:0] last_size;
+    always_comb begin
+        last_size = last_error < 0 ? 20'(-last_error) : 20'(last_error);
+        bounce    = moved && tap_steps == 3'd1
+                 && (error > 0 ? tap == last_tap + 8'd1 : tap + 8'd1 == last_tap);
+        go_back   = bounce && last_size < error_size;
     end
 
     // fine gain in 1/256 step per code per cycle from two ramps 64 codes apart
@@ -245,6 +275,12 @@ module rangecount_sequencer #(
             window_state       <= SEARCH;
             window_tap         <= '0;
             window_count       <= '0;
+            window_error       <= 1'b0;
+            window_cause       <= '0;
+            extra              <= '0;
+            moved              <= 1'b0;
+            last_tap           <= '0;
+            last_error         <= '0;
             dco_en             <= 1'b0;
             div_restart        <= 1'b0;
             trim_request       <= 1'b0;
@@ -323,15 +359,16 @@ module rangecount_sequencer #(
                 state        <= TRIM;
             end else if (lost_seen && (state == SEARCH || state == RAMP || window_ended)) begin
                 // A window that ended in the cycle before may have used a phase read across the
-                // gap, so its decision is undone and that window is run again.
-                cal_err <= 1'b1;
-                cause   <= 8'd1 << CAUSE_REFERENCE;
+                // gap, so its decision is undone and that window is run again. The calibration
+                // recovers, so cal_err is left as it was before the window.
                 cycle   <= '0;
                 if (window_ended) begin
                     dco_en  <= 1'b1;
                     tap     <= window_tap;
                     windows <= window_count;
                     state   <= window_state;
+                    cal_err <= window_error;
+                    cause   <= window_cause;
                     if (window_state == SEARCH) begin
                         preload      <= 1'b1;
                         preload_code <= MID_CODE;
@@ -385,18 +422,25 @@ module rangecount_sequencer #(
                             window_state <= state;
                             window_tap   <= tap;
                             window_count <= windows;
+                            window_error <= cal_err;
+                            window_cause <= cause;
+                            if (windows == 3'd0)
+                                moved <= 1'b0;
                         end
                         if (cycle == 5'd4) begin
                             previous <= phase;
                             drift    <= '0;
                             edges    <= '0;
+                            extra    <= '0;
                         end else if (cycle > 5'd4) begin
                             previous <= phase;
                             drift    <= drift_total;
                             edges    <= edges_total;
+                            if (repeated)
+                                extra <= extra + 2'd1;
                         end
 
-                        if (cycle == 5'd12) begin
+                        if (window_last) begin
                             cycle        <= '0;
                             window_ended <= 1'b1;
                             if (edges_total == 7'd0) begin
@@ -419,7 +463,13 @@ module rangecount_sequencer #(
                                 end
                             end else begin
                                 windows <= windows + 3'd1;
-                                if (tap_steps == 3'd0
+                                if (go_back) begin
+                                    tap          <= last_tap;
+                                    ramp_start   <= last_error;
+                                    preload      <= 1'b1;
+                                    preload_code <= last_error > 0 ? MID_CODE - RAMP_STEP : MID_CODE + RAMP_STEP;
+                                    state        <= RAMP;
+                                end else if (tap_steps == 3'd0 || bounce
                                         || (error > 0 && tap == 8'd0 && end_accept)
                                         || (error < 0 && tap == LAST_TAP && end_accept)) begin
                                     ramp_start   <= error;
@@ -436,17 +486,21 @@ module rangecount_sequencer #(
                                     cause   <= 8'd1 << CAUSE_CONVERGE;
                                     dco_en  <= 1'b0;
                                     state   <= FAULT;
-                                end else if (error > 0) begin
-                                    tap <= tap > 8'(tap_steps) ? tap - 8'(tap_steps) : 8'd0;
                                 end else begin
-                                    tap <= tap + 8'(tap_steps) > LAST_TAP ? LAST_TAP : tap + 8'(tap_steps);
+                                    moved      <= 1'b1;
+                                    last_tap   <= tap;
+                                    last_error <= error;
+                                    if (error > 0)
+                                        tap <= tap > 8'(tap_steps) ? tap - 8'(tap_steps) : 8'd0;
+                                    else
+                                        tap <= tap + 8'(tap_steps) > LAST_TAP ? LAST_TAP : tap + 8'(tap_steps);
                                 end
                             end
                         end
                     end
 
                     SOLVE: begin
-                        if (lost_seen) begin
+                        if (lost_seen && restoring) begin
                             cal_err <= 1'b1;
                             cause   <= cause | (8'd1 << CAUSE_REFERENCE);
                         end
