@@ -73,8 +73,21 @@ The sequence after reset is as follows.
    downwards for positive E. The tap is accepted when round(E / U) = 0, which is the nearest-tap rule.
    At tap 0 or TAPS - 1 a target outside the taps is accepted when 8 abs(E) <= 5 U, within the
    fine range. At most four windows are run.
+
+   RHO is a register default, and the ring's tap step can be a few percent larger, so a target
+   near the midpoint of two taps can read abs(E) >= U / 2 at both. When a window would move the
+   tap one step straight back to the tap of the window before, the search ends at whichever of
+   the two read the smaller abs(E), and the fine gain is measured at that tap.
+
+   A reference-first TDC window longer than about half a period closes after the falling edge
+   that should read it, so that edge reads the previous window again and one difference is lost.
+   A reading that repeats the one before exactly, with a phase above C / 2 half steps, is taken as
+   such a repeat, and the window is read for one more cycle (at most three more), so that E
+   always spans eight differences. Divided edges are counted over the first eight cycles only. A
+   slow ramp can repeat a reading as well, and its extra cycle then adds less than one TDC step.
 #. Fine gain. A second window is run at fine code 64 (when E > 0) or 192, so that the ramp moves
-   towards zero. The difference of the two drifts gives K = N dt_fine / t_lsb, stored as
+   towards zero, and read as the search windows are. The difference of the two drifts gives
+   K = N dt_fine / t_lsb, stored as
    GAIN = 256 K = (difference + 2) / 4. GAIN must lie within 8 to 255.
 #. Solve. The divider forms R = 2^20 / GAIN. From it: the proportional gains
    Kp = 0.30 / K and 0.20 / K, held as R x 2458 / 2^16 and R x 1638 / 2^16 (codes per 1/1024
@@ -125,16 +138,18 @@ see no change, the reference is declared lost. ``lock`` is gated low at once and
 since the logic on ``ref_clk`` is stopped. The testbench measures the drop three or four divided
 periods after the first missing reference edge, depending on which side of the last reference edge
 the divided edge falls. When the reference returns, the loss is acknowledged on ``ref_clk`` two
-cycles later and ``cal_err`` is set with cause 6. In tracking the lock count restarts. In a search
-or fine-gain window the window is run again from cycle 0. A window that ended in the cycle before
-the acknowledgement may have used a phase read across the gap, so its decision (tap, window count,
-state and any error it raised) is undone and that window is run again at its own tap. A window that
-ended on the first edge after the gap used readings from before it, and its decision stands. A
-reference that stops while the divider is held in restart, in the cycle that starts a window or with
-the DCO off, is not seen, because the monitor counts on divided edges. The window then starts when
-the reference returns, so its readings are clean, and ``cal_err`` stays low. The monitor's
-``div_clk`` side is held reset while the sequencer keeps the DCO off and judges from its fourth
-divided edge after the DCO starts, once its samples are all reference counts.
+cycles later. In the close step and in tracking ``cal_err`` is then set with cause 6, and in
+tracking the lock count restarts. In a search or fine-gain window the window is run again from cycle
+0 and ``cal_err`` is left as it was, because the calibration recovers. A loss acknowledged while the
+gains are solved after the fine-gain window leaves ``cal_err`` low as well. A window that ended in
+the cycle before the acknowledgement may have used a phase read across the gap, so its decision
+(tap, window count, state and any error it raised) is undone and that window is run again at its own
+tap. A window that ended on the first edge after the gap used readings from before it, and its
+decision stands. A reference that stops while the divider is held in restart, in the cycle that
+starts a window or with the DCO off, is not seen, because the monitor counts on divided edges. The
+window then starts when the reference returns, so its readings are clean, and ``cal_err`` stays low.
+The monitor's ``div_clk`` side is held reset while the sequencer keeps the DCO off and judges from
+its fourth divided edge after the DCO starts, once its samples are all reference counts.
 
 Timeouts
 --------
@@ -188,8 +203,8 @@ second TRACK timeout the sequencer stops with the DCO off.
    * - 5
      - divide ratio outside 6 to 12 (the DCO is held off)
    * - 6
-     - no reference within 29 divided edges of reset release, or reference lost with the DCO
-       running
+     - no reference within 29 divided edges of reset release, or reference lost in the close
+       step or in tracking
    * - 7
      - no lock within 256 cycles of two closures in a row
 
@@ -335,7 +350,8 @@ behavioural plant: a DCO with period 2 (t 70 ps + 450 ps) + 0.75 ps c and a seed
 white jitter, a start delay drawn from the seed, a divider with restart and 150 ps of delay, and a
 flip-flop TDC with 30 ps stages, the cnt/ph format and a hold register. The reference starts at a
 phase drawn from the seed. For the TRACK timeout the plant's fine step about code 128 is three
-times the calibrated one while the sequencer is in TRACK.
+times the calibrated one while the sequencer is in TRACK. The search cases place the target by
+changing the plant's 450 ps head delay, to 548.73 ps and 470.33 ps.
 
 The results below are from the Verilator bench of this revision (plant as above, no analog
 model).
@@ -363,9 +379,17 @@ model).
      - ``lock`` low 80 ns after the first missing edge, relock when the reference returns
    * - reference stopped for 12 cycles in the first search window, N = 6 and 12
      - window restarted 4 cycles after the return at its own tap (2 cycles when the window had
-       ended on the first edge after the gap), CAUSE 0x40, lock
+       ended on the first edge after the gap), ``cal_err`` low, CAUSE 0x00, lock
    * - the same, stopped in the window's restart cycle, N = 6 and 12
      - loss not seen, the window starts after the gap, ``cal_err`` low, lock
+   * - target 0.62 of the plant's tap step from the centre of tap 4, which runs slow, with RHO
+       written as 48, so the window's ramp runs past half a period, N = 12, seeds 1 to 8
+     - tap 4 in one window, E 554 to 556 half steps against the plant's 555.5, GAIN 77 to 78
+       against 76.8
+   * - target halfway between taps 4 and 5 with RHO written as 36 (tap step 864 half steps
+       against the plant's 896), N = 12, seeds 1 to 3
+     - tap 4 after two windows, E -448 to -450 half steps against the plant's -448, GAIN 77,
+       ``cal_err`` low, lock
    * - plant gain three times the calibrated one in tracking, N = 6 and 12
      - search again 256 cycles after the first closure, ``cal_err`` with CAUSE 0x80 and the DCO
        off 256 cycles after the second; with the gain right after the first timeout, lock

@@ -128,6 +128,35 @@ def test_track_timeout_searches_again(bench):
     assert timeout["closures"] == "2" and timeout["lock"] == "1" and timeout["cal_err"] == "0"
 
 
+# Plant heads at N = 12. With RHO 48 the search accepts tap 4 at 0.62 of the plant's tap step,
+# so the ramp of its window runs past half a period. With RHO 36 its tap step is 864 half steps
+# against the plant's 896, and a target halfway between taps 4 and 5 reads more than half a
+# step from both.
+LONG_RAMP_HEAD = 548.73
+MIDPOINT_HEAD = 470.33
+
+
+@pytest.mark.parametrize("seed", range(1, 9))
+def test_search_reads_a_ramp_past_half_a_period(bench, seed):
+    results = simulate(bench, "search", 12, seed, head_ps=LONG_RAMP_HEAD, rho=48)
+    search = results[("search", 12)]
+    assert search["tap"] == "4" and search["windows"] == "1"
+    # 0.62 of the plant's 140 ps step a period, over 96 periods in 15 ps half steps
+    assert abs(float(search["expected"]) - 555.5) < 1
+    assert abs(float(search["error"]) / float(search["expected"]) - 1) < 0.04
+    assert abs(int(search["gain"]) / 76.8 - 1) < 0.1
+
+
+@pytest.mark.parametrize("seed", [1, 2, 3])
+def test_search_ends_at_a_midpoint(bench, seed):
+    results = simulate(bench, "search", 12, seed, head_ps=MIDPOINT_HEAD, rho=36)
+    search = results[("search", 12)]
+    assert search["tap"] in ("4", "5")
+    assert abs(abs(float(search["expected"])) - 448) < 1
+    assert search["cal_err"] == "0" and 1 <= int(search["windows"]) <= 4
+    assert abs(int(search["gain"]) / 76.8 - 1) < 0.1
+
+
 def test_lint_is_clean():
     assert shutil.which("verilator"), "verilator is not installed"
     linted = subprocess.run(["verilator", "--lint-only", "-Wall", "--top-module", "rangecount_cosim",

@@ -65,6 +65,7 @@ module tb_rangecount;
     // ring oscillator; fine_gain scales the fine step about code 128
     logic dco = 1'b0;
     real  dco_period;
+    real  head_delay = T_HEAD;
     real  start_delay = 100.0;
     real  fine_gain = 1.0;
     int   jitter;
@@ -77,7 +78,7 @@ module tb_rangecount;
             end
             // period with a seeded +/-1 ps white jitter
             jitter = $urandom_range(0, 2000);
-            dco_period = 2.0 * ($countones(th) * T_CELL + T_HEAD) + (128.0 + fine_gain * (code - 128)) * DT_FINE
+            dco_period = 2.0 * ($countones(th) * T_CELL + head_delay) + (128.0 + fine_gain * (code - 128)) * DT_FINE
                        + (jitter - 1000) / 1000.0;
             dco = 1'b1;
             #(dco_period / 2.0);
@@ -241,6 +242,13 @@ module tb_rangecount;
     always @(posedge div_clk)
         divided++;
 
+    // tap of the last fine-gain window
+    localparam int RAMP = 4;
+    int ramp_tap = -1;
+    always @(negedge ref_clk)
+        if (dut.logic_top.sequencer.state == 4'(RAMP))
+            ramp_tap = int'(dut.logic_top.sequencer.tap);
+
     // gear of the loop filter at each update after a CTRL write, sampled mid-cycle
     int updates = 0;
     bit first_slow = 1'b0;
@@ -346,7 +354,7 @@ module tb_rangecount;
             end
         end
         edges_at_rise = divided;
-        ring_period = 2.0 * ((TAPS - 1) * T_CELL + T_HEAD);
+        ring_period = 2.0 * ((TAPS - 1) * T_CELL + head_delay);
         expected = released + start_delay + (8 * LIMIT - 1) * ring_period + DIV_DELAY;
         $display("RESULT test=no_ref ratio=%0d cal_err_ns=%0.1f edges=%0d expected_ns=%0.1f",
                  ratio, (raised - released) / 1000.0, edges_at_rise, (expected - released) / 1000.0);
@@ -428,6 +436,38 @@ module tb_rangecount;
                  tap_lost, tap_restart);
     endtask
 
+    // The search's error at the tap it accepted against the plant's drift over eight cycles, in
+    // half steps, and GAIN against the plant's fine step.
+    task automatic search_case(input int rho_write);
+        logic [7:0] gain_read, windows_read, cause;
+        real expected, measured, gain_expected, period;
+        release_reset();
+        if (rho_write > 0) begin
+            repeat (3) @(posedge ref_clk);
+            write_register(4'h4, 8'(rho_write));
+        end
+        wait_lock(8000000.0, locked_at);
+        check(locked_at > 0.0, "no lock from cold start");
+        read_register(4'h3, gain_read);
+        read_register(4'hC, windows_read);
+        read_register(4'h7, cause);
+        period = 2.0 * (ramp_tap * T_CELL + head_delay) + 128.0 * DT_FINE;
+        expected = 8.0 * (ratio * period - REF_PERIOD) / (T_LSB / 2.0);
+        measured = real'(dut.logic_top.sequencer.ramp_start);
+        gain_expected = 256.0 * ratio * DT_FINE / T_LSB;
+        $display("RESULT test=search ratio=%0d lock_ns=%0.1f tap=%0d error=%0.0f expected=%0.1f gain=%0d gain_expected=%0.1f windows=%0d cal_err=%0d cause=%0d",
+                 ratio, (locked_at - released) / 1000.0, ramp_tap, measured, expected, gain_read, gain_expected,
+                 windows_read, cal_err, cause);
+        check(ramp_tap >= 0, "no fine-gain window");
+        check(measured - expected <= 0.04 * (expected < 0 ? -expected : expected) + 4.0
+              && expected - measured <= 0.04 * (expected < 0 ? -expected : expected) + 4.0,
+              $sformatf("search error %0.0f half steps at tap %0d, plant %0.1f", measured, ramp_tap, expected));
+        check(gain_read > 0.9 * gain_expected && gain_read < 1.1 * gain_expected,
+              $sformatf("GAIN %0d, plant %0.1f", gain_read, gain_expected));
+        check(!cal_err && cause == 8'h00, $sformatf("cal_err %0d with cause %02h", cal_err, cause));
+        check(windows_read >= 1 && windows_read <= 4, $sformatf("%0d search windows", windows_read));
+    endtask
+
     // back-to-back writes of every writable register, then each read back
     task automatic register_case(input logic [3:0] addresses[], input logic [7:0] values[]);
         logic [7:0] value;
@@ -462,6 +502,7 @@ module tb_rangecount;
         int loss_cycle = 7;
         int loss_window = 0;
         int gap = 12;
+        int rho_write = 0;
         void'($value$plusargs("seed=%d", seed));
         void'($value$plusargs("ratio=%d", ratio));
         void'($value$plusargs("test=%s", test));
@@ -469,6 +510,8 @@ module tb_rangecount;
         void'($value$plusargs("loss_window=%d", loss_window));
         void'($value$plusargs("gap=%d", gap));
         void'($value$plusargs("boosted=%d", boosted_closures));
+        void'($value$plusargs("head_ps=%f", head_delay));
+        void'($value$plusargs("rho=%d", rho_write));
         trace = $test$plusargs("trace");
         void'($urandom(seed));
         ref_offset = 1000.0 + $urandom_range(0, 18000);
@@ -477,6 +520,8 @@ module tb_rangecount;
 
         if (test == "no_ref") begin
             no_reference_case();
+        end else if (test == "search") begin
+            search_case(rho_write);
         end else if (test == "bad_ratio") begin
             release_reset();
             #(2000000.0);
@@ -524,10 +569,7 @@ module tb_rangecount;
             if (test == "search_loss") begin
                 logic [7:0] cause;
                 read_register(4'h7, cause);
-                if (loss_cycle == 1)
-                    check(!cal_err && cause == 8'h00, $sformatf("cal_err %0d with cause %02h after an unseen loss", cal_err, cause));
-                else
-                    check(cal_err && cause == 8'h40, $sformatf("cal_err %0d with cause %02h after a loss in the search", cal_err, cause));
+                check(!cal_err && cause == 8'h00, $sformatf("cal_err %0d with cause %02h after a loss in the search", cal_err, cause));
             end else begin
                 check(cal_err == 1'b0, "cal_err raised in a cold start");
             end
