@@ -390,6 +390,8 @@ model).
        against the plant's 896), N = 12, seeds 1 to 3
      - tap 4 after two windows, E -448 to -450 half steps against the plant's -448, GAIN 77,
        ``cal_err`` low, lock
+   * - the same, reference stopped for 12 cycles at cycle 7 or 12 of the second window, seed 2
+     - window restarted at its own tap 4 and 2 cycles after the return, ``cal_err`` low, lock
    * - plant gain three times the calibrated one in tracking, N = 6 and 12
      - search again 256 cycles after the first closure, ``cal_err`` with CAUSE 0x80 and the DCO
        off 256 cycles after the second; with the gain right after the first timeout, lock

@@ -157,6 +157,16 @@ def test_search_ends_at_a_midpoint(bench, seed):
     assert abs(int(search["gain"]) / 76.8 - 1) < 0.1
 
 
+@pytest.mark.parametrize("cycle", [7, 12])
+def test_reference_lost_in_a_midpoint_window(bench, cycle):
+    # the second window is the one that would move back to the first window's tap
+    results = simulate(bench, "search_loss", 12, 2, loss_cycle=cycle, loss_window=1, head_ps=MIDPOINT_HEAD, rho=36)
+    loss = results[("search_loss", 12)]
+    assert loss["seen"] == "1" and 0 < int(loss["restart_cycles"]) <= 4
+    assert loss["tap_restart"] == loss["tap_lost"]
+    assert 0 < float(results[("cold", 12)]["lock_ns"]) < 4000 + 20 * int(loss["gap"])
+
+
 def test_lint_is_clean():
     assert shutil.which("verilator"), "verilator is not installed"
     linted = subprocess.run(["verilator", "--lint-only", "-Wall", "--top-module", "rangecount_cosim",

@@ -562,6 +562,10 @@ module tb_rangecount;
             end
         end else begin
             release_reset();
+            if (rho_write > 0) begin
+                repeat (3) @(posedge ref_clk);
+                write_register(4'h4, 8'(rho_write));
+            end
             if (test == "search_loss")
                 search_loss_case(loss_cycle, loss_window, gap);
             wait_lock(8000000.0, locked_at);
