@@ -254,20 +254,25 @@ Window decided across a lost reference
    again. A loss inside a window's restart cycle is still not seen, since the divider is held and
    the monitor counts no divided edges, and the window simply starts after the gap.
 
-Search windows read a cycle late (open)
+Search windows read a cycle late
    In the search a reference-first TDC window longer than about half a period closes after the
    falling-edge read, so one window is read twice and one of the eight differences is lost. At
    N = 12 and four of eight start phases the first window read 7/8 of its drift, tap 5 was
    accepted at 0.496 of a tap step, and the fine-gain ramp gave GAIN 109 against the model's 125
-   (logic bench, model at tt). Reading on the rising edge during the search, or keeping the ramp
-   within the read margin, would mend it.
+   (logic bench, model at tt). Reading on the rising edge would sample the hold register just as
+   windows closed by the reference edge update it, so the sequencer instead reads one more cycle
+   for each exact repeat of a long reference-first reading (at most three), while divided edges
+   are still counted over the first eight cycles. Those starts now end at tap 4 with GAIN 124 to
+   125.
 
-Search alternated at the band midpoint (open)
+Search alternated at the band midpoint
    A target exactly halfway between two tap centres reads abs(E) >= U/2 at both taps, because U
    comes from the RHO register default (about 74.9 ps a cell) while the model's tap step is about
    2.8% larger. The search moved back and forth and raised cal_err after four windows at N = 6, 9
-   and 12; targets at 0.47 and 0.53 of the band lock (logic bench). Accepting a tap at up to
-   0.6 U, inside the fine range of about 0.67 of a step, would mend it.
+   and 12 (logic bench). Accepting a tap at up to 0.6 U would break the nearest-tap rule and put
+   the fine code near the levels at which tracking moves the tap, so a window that would move
+   one step straight back to the previous tap now ends the search at whichever of the two read
+   the smaller abs(E). The midpoint targets lock after two windows.
 
 Lock held a period longer after a lost reference (open)
    With the timeout and restart changes of this revision, a reference lost in lock drops the flag
@@ -275,10 +280,13 @@ Lock held a period longer after a lost reference (open)
    took four (80.3 ns), against the four that the design review asks for (logic bench, model at
    tt). The divided and reference edges coincide in that run, and the cause is not traced.
 
-cal_err held after a recovered loss in the search (open)
-   A reference lost for 0.4 us during the search now restarts the window and the loop locks 2.08 us
-   after release, but cal_err rises with the no-reference cause and holds until reset, so the
-   flag reports a calibration that succeeded as failed (logic bench).
+cal_err held after a recovered loss in the search
+   A reference lost for 0.4 us during the search restarted the window and the loop locked 2.08 us
+   after release, but cal_err rose with the no-reference cause and held until reset, so the flag
+   reported a calibration that succeeded as failed (logic bench). A loss in a search or fine-gain
+   window, or while the gains are solved, now leaves cal_err as it was, and an undone window
+   restores the cal_err and CAUSE saved at its start. A loss at closure or in tracking still sets
+   the no-reference cause.
 
 A 5% reference step did not slip (open)
    The design review expected a cycle slip and a new search after a 5% step. In the model the
