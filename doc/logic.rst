@@ -404,7 +404,7 @@ the behavioural loop (dco.va, the XSPICE divider and TDC) with the tt parameters
 ``model/params_tt.json``. Each case is judged on what the logic must do, and in every case the
 lock flag is checked against the model's true phase error, so that it rises only after 32 cycles
 within one TDC step. A case that fails stays in. The outcomes below are from a development run of
-this revision (64 cases, 463 s of CPU on two processes), which printed ``failures = 19`` and
+this revision (64 cases, 447 s of CPU on two processes), which printed ``failures = 5`` and
 ``cases = 64``.
 
 .. list-table:: Logic bench cases
@@ -417,11 +417,10 @@ this revision (64 cases, 463 s of CPU on two processes), which printed ``failure
    * - cold start, N = 9, eight phases
      - pass, lock 1.93 to 2.11 us, tap 8, GAIN 93
    * - cold start, N = 12, eight phases
-     - four pass (tap 4, GAIN 124 to 125); four fail (phases 0, 3, 6 and 7): tap 5 accepted after a
-       window read a cycle late, GAIN 109, 12.7% below the model's 125
+     - pass, lock 2.20 to 2.38 us, tap 4 after two windows, GAIN 124 to 125 (model 125)
    * - target moved across one band in eighths, N = 6, 9 and 12
-     - 21 of 24 pass within two windows; the target exactly halfway fails at every N (four
-       windows, then ``cal_err`` with CAUSE 0x08)
+     - pass within two windows, lock 2.00 to 2.93 us (the target exactly halfway ends at the
+       tap with the smaller error)
    * - +1% and -1% reference steps, N = 6 and 12
      - pass, peaks 0.94 to 0.97 ns, tracking kept and lock held
    * - +5% reference step, N = 6 and 12
@@ -431,20 +430,20 @@ this revision (64 cases, 463 s of CPU on two processes), which printed ``failure
    * - reference lost for 2 us in lock
      - fail: lock falls 100 ns after the first missing edge, five divided periods against four
    * - reference lost for 0.4 us in the search
-     - fail: the window restarts and the loop locks 2.08 us after release, but ``cal_err`` rises
-       with CAUSE 0x40 and holds
+     - pass, the window restarts, lock 2.08 us after release, ``cal_err`` low
    * - no reference from power-up
      - pass, DCO at the longest tap, ``cal_err`` 1.01 us after release
    * - ``div_ratio`` 9 to 12 in tracking
-     - pass, restart at the seed tap, lock 2.02 us after the change
+     - pass, restart at the seed tap, lock 2.18 us after the change
    * - ``div_ratio`` 13 at power-up, then 12
-     - pass, ``cal_err`` 0.12 us after release, no divider set to 13, lock 2.22 us after the change
+     - pass, ``cal_err`` 0.12 us after release, no divider set to 13, lock 2.16 us after the change
    * - calibration that cannot succeed (shortest tap short of the target)
-     - pass, ``cal_err`` 1.16 us after release, CAUSE 0x02
+     - pass, ``cal_err`` 1.24 us after release, CAUSE 0x02
    * - back-to-back writes of every register
      - pass, each reads back
    * - plant gain three times its calibration
-     - pass, search again after 256 cycles, then ``cal_err``
+     - pass, lock 6.26 us after release after searching again (the bench also accepts
+       ``cal_err`` after the second timeout)
 
 The planted logic fault (``faults/integrator_kept.patch``), which keeps the integrator, the tap
 and the gains when a new ratio arrives in tracking, fails the ratio change case. Because the
