@@ -37,7 +37,8 @@ Ports
    * - rst_n
      - in
      - 1
-     - asserted asynchronously, released through two flops on the reference clock
+     - asserted asynchronously, released through two flops on the reference clock; until the
+       first reference edges release the logic, rst_n alone runs the DCO at its longest tap
    * - reg_addr, reg_wdata, reg_wr
      - in
      - 4, 8, 1
@@ -57,7 +58,9 @@ Ports
    * - cal_err
      - out
      - 1
-     - calibration could not succeed, or the reference was lost
+     - calibration could not succeed, no reference within about 1 us of reset release, the
+       reference was lost at closure or in tracking, or the loop failed to lock after two tracking
+       timeouts
 
 The stated load is a 400 um trunk of 1 um met2 (40 fF, the kit's met2 resistor of 1 x 400 um,
 40 fF) into four sky130_fd_sc_hd__clkbuf_16, each driving a 100 fF kit MIM capacitor from its own
@@ -214,7 +217,8 @@ the behavioural model inside the sign-off run at tt, ss and ff; the settling, he
 of the loop at tt (each figure above names its run). Not run: the transistor runs at ss and ff
 (about two hours of CPU a corner, make targets), the whole transistor lock run for this revision
 (``make lock-whole``), the mismatch bench of the DCO, ring phase noise from .noise and the
-impulse sensitivity function (so no random-jitter figure is given), the logic's self-checking
-bench around the model, reset test and flow, any layout or extraction, and the block benches at
-the crossings of the specification's ranges. Area is not
+impulse sensitivity function (so no random-jitter figure is given), the logic's OpenROAD flow,
+any layout or extraction, and the block benches at the crossings of the specification's ranges.
+The logic's self-checking bench around the model and its reset test in Icarus run in sign-off
+(see the logic document). Area is not
 reported, because nothing is drawn. Each open item is in ``signoff/pending``.
