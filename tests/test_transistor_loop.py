@@ -389,3 +389,50 @@ def test_written_stop_matches_the_tran_line():
     stop = 3.390304e-07
     assert transistor_loop.written_stop(stop) == pytest.approx(3.3903e-07, rel=1e-12)
     assert transistor_loop.written_stop(stop) < stop
+
+
+# start of a held or step run: the power-up pulse of the enable, then one start at 50 MHz
+
+def start_waves(enable_pulses, release=None, vdd=1.8):
+    pulses = loop_bench.schedule(0)
+    release = pulses[loop_bench.RELEASE_PULSE][1] + 1e-9 if release is None else release
+    time = np.arange(0.0, pulses[-1][1], 0.05e-9)
+    enable = np.zeros_like(time)
+    for rise, fall in enable_pulses:
+        enable[(time >= rise) & (time < fall)] = vdd
+    restart = np.where(time < release, vdd, 0.0)
+    return {"time": time, "l_en": enable, "restart": restart}, pulses
+
+
+def slow_start(pulses):
+    return pulses[loop_bench.FAST_PULSES - 1][1] + loop_bench.SETTLED_REFERENCE + 5e-9
+
+
+def test_start_after_a_power_up_pulse_on_the_fast_reference():
+    pulses = loop_bench.schedule(0)
+    start = slow_start(pulses)
+    for enable in ([(start, 1.0)], [(8e-9, 14e-9), (start, 1.0)]):
+        waves, pulses = start_waves(enable)
+        assert loop_bench.check_start(waves, 1.8, pulses) == pytest.approx(start, abs=0.1e-9)
+
+
+@pytest.mark.parametrize("case", ["two early pulses", "early pulse held", "no start", "two starts", "start too soon"])
+def test_bad_starts_fail(case):
+    pulses = loop_bench.schedule(0)
+    start = slow_start(pulses)
+    slow_from = pulses[loop_bench.FAST_PULSES - 1][1]
+    enable = {"two early pulses": [(8e-9, 14e-9), (20e-9, 24e-9), (start, 1.0)],
+              "early pulse held": [(8e-9, 1.0)],
+              "no start": [(8e-9, 14e-9)],
+              "two starts": [(start, start + 5e-9), (start + 10e-9, 1.0)],
+              "start too soon": [(slow_from + 2e-9, 1.0)]}[case]
+    waves, pulses = start_waves(enable)
+    with pytest.raises(ValueError):
+        loop_bench.check_start(waves, 1.8, pulses)
+
+
+def test_release_off_its_edge_fails():
+    pulses = loop_bench.schedule(0)
+    waves, pulses = start_waves([(slow_start(pulses), 1.0)], release=pulses[loop_bench.RELEASE_PULSE][1] - 2e-9)
+    with pytest.raises(ValueError):
+        loop_bench.check_start(waves, 1.8, pulses)
