@@ -444,6 +444,13 @@ vlnggen options taken by ngspice
    vlnggen writes a bare ``.so``. The build passes Verilator's options after ``--`` and renames the
    library.
 
+Transistor runs refused the enable's power-up pulse
+   Once rst_n alone ran the DCO until the first reference edges, the enable rose twice in the held,
+   step and latency runs (at reset release and at closure), and their start check, written for
+   one rise, stopped all three, so loop.lock could not be formed (development loop run at tt; the
+   settling run locked 52 cycles after closure). The check now allows one pulse that ends on the
+   fast reference before the DCO starts at 50 MHz.
+
 Icarus 12 aborted the reset test
    The reset testbench first held the TDC reading with ``fork ... join_none`` inside an automatic
    task, on which Debian's Icarus 12.0 aborts (an assertion in vthread.cc) after two samples,
