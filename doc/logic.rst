@@ -396,6 +396,18 @@ model).
      - search again 256 cycles after the first closure, ``cal_err`` with CAUSE 0x80 and the DCO
        off 256 cycles after the second; with the gain right after the first timeout, lock
 
+Timing
+~~~~~~
+
+The stock OpenROAD flow (sky130hd, ``ref_clk`` at 20 ns, slow and fast Liberty with 5% derate)
+was run once by hand on the RTL of commit 2a88eda, before the flow's own script exists. After
+clock tree synthesis the worst setup slack at the slow corner was -38.6 ns (total -4713.5 ns),
+on the path from the falling-edge TDC read to the filter's code, which needs a period of about
+44 ns. The run was stopped in routing, so no routed figure and no fast-corner setup figure
+exist. The filter as built (two general multipliers and 32-bit sums) is the main cause (F6);
+the TDC decode and fold take about 15 ns after the falling edge, and the search's phase-to-tap
+logic is also past the period.
+
 Logic bench
 ~~~~~~~~~~~
 
