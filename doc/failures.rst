@@ -241,6 +241,15 @@ Search stopped short of the target tap (open in part)
    benches at tt, with h measured at the search's starting code of 128. A drift of one to three
    periods in a window is still read ambiguously by the search.
 
+Filter past the reference period (open)
+   A hand run of the stock OpenROAD flow on the first logic gave -38.6 ns of setup slack at the
+   slow Liberty corner after clock tree synthesis, from the TDC read to the filter's code (F6). A
+   branch with the filter on the falling edge and Kp and Ki as three signed shifts reached
+   -25.9 ns: the TDC decode and fold take about 15 ns after the falling edge and fold with a
+   trim count held on the rising edge, and the search's phase-to-tap logic is also past the
+   period. The decode and fold must move ahead of the falling-edge register. The branch is not
+   merged.
+
 Trim count merged with a write
    TRIM_LO and TRIM_HI written on consecutive cycles left 667 for 638, because each write merged
    with a trim count that updated a cycle later. The count now lives in one register whose bytes
