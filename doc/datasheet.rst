@@ -125,7 +125,7 @@ Results
 -------
 
 The figures at the three corners, each with its source, are those of the README's Results
-table, from one sign-off run (``.ci/run`` in a fresh clone of commit 19a7c08). At the typical
+table, from one sign-off run (``.ci/run`` in a fresh clone of commit 7fb16bc). At the typical
 corner that run gave:
 
 .. list-table::
@@ -150,28 +150,28 @@ corner that run gave:
      - 223 ps
      - retime bench, schematic
    * - TDC stage delay, trim count, offset at zero phase
-     - 29.9 ps, C = 668, 7.1 ps
+     - 29.9 ps, C = 668, -4.0 ps
      - TDC bench, schematic
    * - TDC windows more than one LSB off, of 37
-     - 1 (1.07 LSB)
+     - 0 (worst 0.72 LSB)
      - TDC bench, schematic
    * - refbuf duty and delay, outbuf rise into the stated load
      - 50%, 0.264 ns, 92 ps
      - buffer benches, schematic
    * - lock time, worst of 16 cold starts at N = 6 and 12
-     - 2.44 us
+     - 2.60 us
      - model fitted to the benches above
    * - bandwidth over N = 6 to 12, peaking
      - 2.05 to 3.09 MHz, 0.72 dB
      - model, with the logic's calibrated gains
    * - held run at N = 12: period jitter, reference spur, power (cycles before its step)
-     - 0.45 ps pp, -41.4 dBc, 1.05 mW
+     - 0.56 ps pp, -41.2 dBc, 1.05 mW
      - held run, schematic
    * - step run against the model, +1% reference step
      - 4.7% (greatest per-cycle difference over the model's peak)
      - step run, schematic and model
    * - settling run at N = 12 (dco.va and XSPICE divider, other blocks on transistors)
-     - lock flag 49 cycles after closure, held to the end
+     - lock flag 50 cycles after closure, held to the end
      - settling run
    * - lock on transistors (settling and held runs)
      - 1

@@ -26,7 +26,7 @@ make test
 ```
 
 `make main` installs the Python packages, builds the logic's co-simulation library and the
-Verilog-A DCO, and runs the loop bench at the typical corner (about 80 minutes on three cores in the sign-off run of 19a7c08). It
+Verilog-A DCO, and runs the loop bench at the typical corner (about 60 minutes on three cores in the sign-off run of 7fb16bc). It
 writes the settling run's lock transient and the DCO tuning curves to `doc/plots/`. `make test`
 runs the unit tests. Sign-off is `make signoff` (`signoff run signoff/rangecount.toml`), which
 runs the block and loop benches at the three corners, the logic bench around the model
@@ -36,7 +36,7 @@ transistor runs at any corner, and `make lock-whole` makes the whole transistor 
 
 ## Results
 
-The figures below come from one sign-off run, `.ci/run` in a fresh clone of commit 19a7c08
+The figures below come from one sign-off run, `.ci/run` in a fresh clone of commit 7fb16bc
 (schematic leaves with junction areas and wire estimates, and the behavioural model fitted to
 them). No figure comes from an extracted layout, because nothing is drawn yet.
 
@@ -50,20 +50,22 @@ them). No figure comes from an extracted layout, because nothing is drawn yet.
 | Smallest single-code fine step over the mean | >= 0.9 (own row) | 0.69 | 0.73 | 0.72 | schematic |
 | Divider errors at 1.15 x top frequency | 0 | 0 | 0 | 0 | schematic |
 | TDC stage delay (trim count) | <= 40 ps at ss (plan) | 29.9 ps (668) | 39.0 ps (513) | 22.9 ps (874) | schematic |
-| TDC windows more than one LSB off or with the wrong leading flag, of 37 | 0 (own row) | 1 (1.07 LSB) | 1 (1.13 LSB) | 0 | schematic |
+| TDC windows more than one LSB off or with the wrong leading flag, of 37 (worst window) | 0 (own row) | 0 (0.72 LSB) | 0 (0.91 LSB) | 0 (0.95 LSB) | schematic |
 | TDC reads in the three lock cases that are wrong | 0 (own row) | 0 | 0 | 0 | schematic |
-| TDC offset at zero phase | | 7.1 ps | 7.5 ps | 1.6 ps | schematic |
-| Lock time, worst of 16 cold starts | <= 4 us | 2.44 us | 3.05 us | 2.56 us | model |
+| TDC offset at zero phase | | -4.0 ps | -5.2 ps | -4.5 ps | schematic |
+| Lock time, worst of 16 cold starts | <= 4 us | 2.60 us | 3.08 us | 2.53 us | model |
 | Closed-loop bandwidth, least over N = 6 to 12 | >= 2 MHz | 2.05 MHz | 2.82 MHz | 2.39 MHz | model |
-| Closed-loop bandwidth, greatest over N | <= 4 MHz | 3.09 MHz | 6.93 MHz | 4.20 MHz | model |
-| Peaking, greatest over N | <= 2 dB | 0.72 dB | 3.30 dB | 0.67 dB | model |
-| Model reference steps of 1% failing (left tracking, or no lock flag before the step) | 0 (own row) | 0 of 4 | 2 of 4 | 0 of 4 | model |
+| Closed-loop bandwidth, greatest over N | <= 4 MHz | 3.09 MHz | 6.99 MHz | 4.15 MHz | model |
+| Peaking, greatest over N | <= 2 dB | 0.72 dB | 3.45 dB | 0.67 dB | model |
+| Model reference steps of 1% failing (left tracking, or no lock flag before the step) | 0 (own row) | 0 of 4 | 0 of 4 | 0 of 4 | model |
+| Logic bench around the model: failed checks, cases run (no corner; model at tt) | 0, at least 6 | 5, 64 | | | RTL with the model |
+| Reset test in Icarus: output bits unknown after reset (no corner) | 0 | 0 | | | RTL |
 | refbuf delay | < 0.3 ns (plan) | 0.264 ns | 0.306 ns | 0.245 ns | schematic |
 | outbuf rise into the stated load | < 150 ps (plan) | 92 ps | 110 ps | 76 ps | schematic |
 | Lock on transistors (settling run locks and holds, held run counts 12 and corrects the right way) | 1 | 1 | not run | not run | settling: dco.va and XSPICE divider with the other blocks on transistors; held: schematic |
 | Held run: divided periods without 12 DCO periods, cycles after the step on the wrong side | 0 and 0 | 0 and 0 | not run | not run | schematic |
-| Period jitter in lock at 600 MHz, noiseless (held run, cycles 1 to 3) | <= 20 ps pp | 0.45 ps | not run | not run | schematic |
-| Reference spur at 600 MHz (held run, cycles 1 to 3) | <= -33 dBc | -41.4 dBc | not run | not run | schematic |
+| Period jitter in lock at 600 MHz, noiseless (held run, cycles 1 to 3) | <= 20 ps pp | 0.56 ps | not run | not run | schematic |
+| Reference spur at 600 MHz (held run, cycles 1 to 3) | <= -33 dBc | -41.2 dBc | not run | not run | schematic |
 | Power at 600 MHz with outbuf and the stated load (held run, cycles 1 to 3) | <= 22 mW | 1.05 mW | | | schematic |
 | Model against transistors, +1% reference step (step run) | <= 20% | 4.7% | not run | not run | schematic and model |
 
@@ -100,73 +102,74 @@ bench's periods within 0.11%. The held run's register writes run on a 400 MHz re
 the DCO is off, because ngspice keeps one step limit for the whole run. Sign-off makes the three
 runs at tt only; at ss and ff they take about two more hours of CPU each and are listed open.
 
-The transistor runs at tt in the sign-off run of 19a7c08 started from tap 4, fine code 185,
+The transistor runs at tt in the sign-off run of 7fb16bc started from tap 4, fine code 185,
 GAIN 124 and trim count 668 (the model's cold start at N = 12). The measured restart latency was
--534 ps.
+-546 ps. Before the restore the logic runs the DCO at its longest tap for a few nanoseconds after
+reset release, as it does with no reference.
 
 Held run, each tracked cycle (schematic; the 0.3 ns reference step lands at cycle 4):
 
 | Cycle | Reference edge (ns) | Phase error (ps) | TDC read (LSB, leading) | TDC read (ps) | DCO periods | Fine code |
 |---|---|---|---|---|---|---|
-| 0 | 126.587 | -12.8 | -0.5, 0 | -15 |  | 185 |
-| 1 | 146.587 | -26.8 | -0.5, 0 | -15 | 12 | 185 |
-| 2 | 166.587 | -41.0 | -0.5, 0 | -15 | 12 | 185 |
-| 3 | 186.587 | -54.7 | -1.5, 0 | -45 | 12 | 185 |
-| 4 | 206.887 | -368.7 | -12.5, 0 | -374 | 12 | 186 |
-| 5 | 226.887 | -377.1 | -12.5, 0 | -374 | 12 | 190 |
-| 6 | 246.887 | -351.2 | -11.5, 0 | -344 | 12 | 191 |
-| 7 | 266.887 | -287.8 | -9.5, 0 | -284 | 12 | 190 |
-| 8 | 286.887 | -222.3 | -7.5, 0 | -225 | 12 | 189 |
-| 9 | 306.887 | -170.3 | -5.5, 0 | -165 | 12 | 188 |
-| 10 | 326.887 | -132.2 | -4.5, 0 | -135 | 12 | 188 |
+| 0 | 126.576 | -13.2 | -0.5, 0 | -15 |  | 185 |
+| 1 | 146.576 | -27.7 | -0.5, 0 | -15 | 12 | 185 |
+| 2 | 166.576 | -41.4 | -0.5, 0 | -15 | 12 | 185 |
+| 3 | 186.576 | -55.7 | -1.5, 0 | -45 | 12 | 185 |
+| 4 | 206.876 | -370.3 | -12.5, 0 | -374 | 12 | 186 |
+| 5 | 226.876 | -378.0 | -12.5, 0 | -374 | 12 | 190 |
+| 6 | 246.876 | -351.8 | -12.5, 0 | -374 | 12 | 191 |
+| 7 | 266.876 | -287.7 | -9.5, 0 | -284 | 12 | 190 |
+| 8 | 286.876 | -222.5 | -7.5, 0 | -225 | 12 | 189 |
+| 9 | 306.876 | -170.6 | -6.5, 0 | -195 | 12 | 189 |
+| 10 | 326.876 | -126.4 | -4.5, 0 | -135 | 12 | 188 |
 
 The TDC reads each error within one LSB (30 ps) and every divided period holds 12 DCO periods. From
 cycle 5, the first whose code the step's reading can move, the fine code stays above 186, its
 value in cycle 4. Before the step the phase drifts by about 14 ps a cycle, because the model's
 code of 185 leaves the transistor DCO slightly slow, and the reference spur of cycles 1 to 3
-(-41.4 dBc) mostly reflects that drift.
+(-41.2 dBc) mostly reflects that drift.
 
 Step run, phase error at each tracked cycle against the model's same run (the +1% step lands at
 cycle 2):
 
 | Cycle | Transistors (ps) | Model (ps) | Difference (ps) | DCO periods | Fine code |
 |---|---|---|---|---|---|
-| 0 | -12.8 | -6.3 | -6.5 |  | 185 |
-| 1 | -26.8 | -12.6 | -14.2 | 12 | 185 |
-| 2 | +157.1 | +179.1 | -21.9 | 12 | 185 |
-| 3 | +340.3 | +370.7 | -30.4 | 12 | 183 |
-| 4 | +511.9 | +549.8 | -37.9 | 12 | 180 |
-| 5 | +651.1 | +694.8 | -43.7 | 12 | 178 |
-| 6 | +754.8 | +797.0 | -42.2 | 12 | 175 |
-| 7 | +818.3 | +861.4 | -43.1 | 12 | 174 |
-| 8 | +856.5 | +895.3 | -38.8 | 12 | 173 |
-| 9 | +880.9 | +915.7 | -34.8 | 12 | 173 |
-| 10 | +897.9 | +928.6 | -30.8 | 12 | 171 |
-| 11 | +899.0 | +927.1 | -28.1 | 12 | 172 |
-| 12 | +894.1 | +918.7 | -24.6 | 12 | 171 |
+| 0 | -13.2 | -6.3 | -6.9 |  | 185 |
+| 1 | -27.7 | -12.6 | -15.1 | 12 | 185 |
+| 2 | +156.5 | +179.1 | -22.5 | 12 | 185 |
+| 3 | +339.8 | +370.7 | -31.0 | 12 | 183 |
+| 4 | +511.4 | +549.8 | -38.4 | 12 | 180 |
+| 5 | +651.1 | +694.7 | -43.6 | 12 | 178 |
+| 6 | +753.2 | +796.9 | -43.8 | 12 | 176 |
+| 7 | +826.4 | +861.3 | -34.9 | 12 | 174 |
+| 8 | +872.1 | +895.2 | -23.1 | 12 | 173 |
+| 9 | +895.7 | +915.6 | -19.8 | 12 | 172 |
+| 10 | +906.2 | +928.5 | -22.3 | 12 | 172 |
+| 11 | +909.8 | +927.0 | -17.3 | 12 | 171 |
+| 12 | +904.0 | +918.6 | -14.6 | 12 | 171 |
 
-The settling run at tt raised the lock flag 49 cycles after the loop closed and held it to its
-end (settling_lock = 1, final phase error 17 ps, final codes tap 4 and fine 186, against the
+The settling run at tt raised the lock flag 50 cycles after the loop closed and held it to its
+end (settling_lock = 1, final phase error 16 ps, final codes tap 4 and fine 186, against the
 model's 185). `doc/plots/settling_transient.png` shows its phase error at each reference edge
 (the 0.5 ns step lands after closure); it was drawn from that run's own waves by
 `python3 -m rangecount.settling_run --replot FOLDER --plot doc/plots/settling_transient.png`.
 `doc/plots/tuning_curves.png` shows the DCO bands and fine sweeps at tt (DCO bench, schematic),
 from a development run of an earlier revision with the same DCO circuits.
 
-CPU time of each run at tt, one ngspice thread each (sign-off run of 19a7c08, with the block
+CPU time of each run at tt, one ngspice thread each (sign-off run of 7fb16bc, with the block
 benches of three corners on the same eight cores):
 
 | Run | CPU | Time points | CPU a step |
 |---|---|---|---|
-| latency (to the first divided edge after the release) | 663 s | 16,708 | 39.7 ms |
-| held (10 tracked cycles) | 1,781 s | 42,421 | 42.0 ms |
-| step (12 tracked cycles) | 1,932 s | 47,152 | 41.0 ms |
-| settling (49 cycles after closure, 8 held) | 3,722 s | 111,301 | 33.4 ms |
+| latency (to the first divided edge after the release) | 644 s | 16,783 | 38.4 ms |
+| held (10 tracked cycles) | 1,557 s | 42,519 | 36.6 ms |
+| step (12 tracked cycles) | 1,765 s | 47,226 | 37.4 ms |
+| settling (50 cycles after closure, 8 held) | 3,577 s | 116,523 | 30.7 ms |
 
-The whole `.ci/run` of 19a7c08 took 82 minutes of wall time on eight cores; the loop bench at
-tt, whose settling run is the longest, sets it. That run ended SIGNOFF FAIL on one row that was
-not on the pending list, the model's reference steps at ss (2 of 4 without the lock flag before
-the step); the row is now listed, so every other failure in that run is a listed one.
+The whole `.ci/run` of 7fb16bc took 80 minutes of wall time on eight cores (install, build, 450
+tests and `signoff run`); the loop bench at tt, whose settling run is the longest, sets it. It
+ended SIGNOFF OPEN: every failing row is on the pending list. The whole transistor lock run
+(`make lock-whole`) has not been made for this revision.
 
 The whole loop deck holds 1,500 transistors (`tests/test_netlist.py`), and the settling deck about
 990, of which the TDC's 478 are about half of those evaluated at every time point.
