@@ -74,7 +74,7 @@ logic-bench: build
 	$(PYTHON) -m rangecount.logic_bench
 
 # the logic bench's parameters from the fitted note line of a blocks bench log at tt, for example
-# make logic-params LOG=build/signoff/.../run.log RUN="sign-off run of 19a7c08"
+# make logic-params LOG=build/signoff/.../run.log RUN="sign-off run of 7fb16bc"
 logic-params:
 	$(PYTHON) -m rangecount.logic_bench --params-from $(LOG) \
 		--made-by "rangecount.bench blocks, tt_027C_1v80, $(RUN), fitted note line"

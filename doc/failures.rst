@@ -165,9 +165,9 @@ Reading depended on the sign
    divider's output stage then went from 0.42/0.84 and 1.0/2.0 um to 1.26/1.26 and 3.5/7.0 um,
    a taper of about 4 with the same device count, and div's edge at the pin became 42 ps at tt
    (refbuf 40), 51 at ss (50) and 37 at ff (34). The busy stack's compensation now over-corrects,
-   to an offset of -4.0 ps at tt, -4.2 at ss and -3.2 at ff, but every one of the 37 windows
-   reads within one LSB (worst 0.72, 0.89 and 0.95 LSB) and the lock reads are right
-   (development bench runs). Putting up back on top of the stack instead broke the ss sweep.
+   to an offset of -4.0 ps at tt, -5.2 at ss and -4.5 at ff, but every one of the 37 windows
+   reads within one LSB (worst 0.72, 0.91 and 0.95 LSB) and the lock reads are right (TDC
+   bench, sign-off run of 7fb16bc). Putting up back on top of the stack instead broke the ss sweep.
    The bench had driven the copied output stage from a 50 ps q3 edge, but the larger first
    inverter slows q3 to 77 ps at tt, 110 at ss and 62 at ff (divider bench, mean of rise and
    fall), so the TDC bench and the settling run now take q3's edge for the corner's process.

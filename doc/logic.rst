@@ -413,11 +413,11 @@ Logic bench
 
 ``python3 -m rangecount.logic_bench`` (sign-off bench ``logic``) runs the RTL through d_cosim in
 the behavioural loop (dco.va, the XSPICE divider and TDC) with the tt parameters in
-``model/params_tt.json``. Each case is judged on what the logic must do, and in every case the
-lock flag is checked against the model's true phase error, so that it rises only after 32 cycles
-within one TDC step. A case that fails stays in. The outcomes below are from a development run of
-this revision (64 cases, 447 s of CPU on two processes), which printed ``failures = 5`` and
-``cases = 64``.
+``model/params_tt.json`` (the tt fit of the sign-off run of 7fb16bc). Each case is judged on what
+the logic must do, and in every case the lock flag is checked against the model's true phase
+error, so that it rises only after 32 cycles within one TDC step. A case that fails stays in. The
+outcomes below are from a development run of this revision (64 cases, 451 s of CPU on two
+processes), which printed ``failures = 5`` and ``cases = 64``.
 
 .. list-table:: Logic bench cases
    :header-rows: 1
@@ -425,37 +425,37 @@ this revision (64 cases, 447 s of CPU on two processes), which printed ``failure
    * - Case
      - Outcome
    * - cold start, N = 6, eight start phases over a period
-     - pass, lock 2.32 to 2.45 us, tap 15, GAIN 62 to 63 (model 62)
+     - pass, lock 2.28 to 2.60 us, tap 15, GAIN 62 (model 62)
    * - cold start, N = 9, eight phases
-     - pass, lock 1.93 to 2.11 us, tap 8, GAIN 93
+     - pass, lock 1.89 to 2.31 us, tap 8, GAIN 93 to 94 (model 93)
    * - cold start, N = 12, eight phases
-     - pass, lock 2.20 to 2.38 us, tap 4 after two windows, GAIN 124 to 125 (model 125)
+     - pass, lock 2.18 to 2.38 us, tap 4 after two windows, GAIN 124 to 125 (model 125)
    * - target moved across one band in eighths, N = 6, 9 and 12
-     - pass within two windows, lock 2.00 to 2.93 us (the target exactly halfway ends at the
+     - pass within two windows, lock 2.00 to 2.57 us (the target exactly halfway ends at the
        tap with the smaller error)
    * - +1% and -1% reference steps, N = 6 and 12
      - pass, peaks 0.94 to 0.97 ns, tracking kept and lock held
    * - +5% reference step, N = 6 and 12
      - fail: peaks of 4.41 and 4.48 ns, no slip, no new search, no lock within 4 us
    * - restore from registers, fast and slow gear
-     - pass, lock 1.24 and 1.96 us
+     - pass, lock 1.08 and 1.92 us
    * - reference lost for 2 us in lock
      - fail: lock falls 100 ns after the first missing edge, five divided periods against four
    * - reference lost for 0.4 us in the search
-     - pass, the window restarts, lock 2.08 us after release, ``cal_err`` low
+     - pass, the window restarts, lock 2.00 us after release, ``cal_err`` low
    * - no reference from power-up
      - pass, DCO at the longest tap, ``cal_err`` 1.01 us after release
    * - ``div_ratio`` 9 to 12 in tracking
-     - pass, restart at the seed tap, lock 2.18 us after the change
+     - pass, restart at the seed tap, lock 2.20 us after the change
    * - ``div_ratio`` 13 at power-up, then 12
-     - pass, ``cal_err`` 0.12 us after release, no divider set to 13, lock 2.16 us after the change
+     - pass, ``cal_err`` 0.12 us after release, no divider set to 13, lock 2.14 us after the change
    * - calibration that cannot succeed (shortest tap short of the target)
      - pass, ``cal_err`` 1.24 us after release, CAUSE 0x02
    * - back-to-back writes of every register
      - pass, each reads back
    * - plant gain three times its calibration
-     - pass, lock 6.26 us after release after searching again (the bench also accepts
-       ``cal_err`` after the second timeout)
+     - pass, 10 divider restarts and ``cal_err`` at the end (the bench also accepts a lock after
+       searching again, which the fit of 19a7c08 gave at 6.26 us)
 
 The planted logic fault (``faults/integrator_kept.patch``), which keeps the integrator, the tap
 and the gains when a new ratio arrives in tracking, fails the ratio change case. Because the

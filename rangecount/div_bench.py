@@ -17,7 +17,8 @@ REF_PERIOD = 20e-9
 # q3's 10-90% edge (mean of rise and fall) on the TSPC output node under the output stage of
 # this revision, from development runs of divider_deck at 1.2 GHz, N = 9 (tt 75/79, ss 94/125,
 # ff 65/59 ps rise/fall); the TDC bench and the settling run drive their copy of the output
-# stage with it
+# stage with it. A corner is matched by its process alone, so a crossing such as ss at -40 C
+# takes the edge measured at ss, 125 C.
 Q3_EDGES = {"tt": 77e-12, "ss": 110e-12, "ff": 62e-12}
 
 
