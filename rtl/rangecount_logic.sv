@@ -140,8 +140,8 @@ module rangecount_logic #(
 
     logic [7:0]  tap;
     logic [7:0]  gain;
-    logic [12:0] gain_fast;
-    logic [12:0] gain_slow;
+    logic [2:0][5:0] fast_terms;
+    logic [2:0][5:0] slow_terms;
     logic [7:0]  step_codes;
     logic        calibration_error;
     logic [7:0]  cause;
@@ -159,6 +159,7 @@ module rangecount_logic #(
     logic        tracking;
     logic        lock_clear;
     logic [7:0]  code;
+    logic [7:0]  fine;
     logic [7:0]  level;
 
     logic        locked;
@@ -208,8 +209,8 @@ module rangecount_logic #(
         .trim_load     (trim_load),
         .tap           (tap),
         .gain          (gain),
-        .gain_fast     (gain_fast),
-        .gain_slow     (gain_slow),
+        .fast_terms    (fast_terms),
+        .slow_terms    (slow_terms),
         .step_codes    (step_codes),
         .cal_err       (calibration_error),
         .cause         (cause),
@@ -235,13 +236,14 @@ module rangecount_logic #(
         .update       (update),
         .slow_gear    (slow_gear),
         .gear_change  (gear_change),
-        .gain_fast    (gain_fast),
-        .gain_slow    (gain_slow),
+        .fast_terms   (fast_terms),
+        .slow_terms   (slow_terms),
         .phase        (phase),
         .step_down    (step_down),
         .step_up      (step_up),
         .step_codes   (step_codes),
         .code         (code),
+        .fine         (fine),
         .level        (level)
     );
 
@@ -296,7 +298,7 @@ module rangecount_logic #(
         .trim_load      (trim_load),
         .window         (window),
         .tap            (tap),
-        .fine           (code),
+        .fine           (fine),
         .gain           (gain),
         .state          (state),
         .lock           (lock),

@@ -32,8 +32,8 @@ module rangecount_sequencer #(
     output logic        trim_load,
     output logic [7:0]  tap,
     output logic [7:0]  gain,
-    output logic [12:0] gain_fast,
-    output logic [12:0] gain_slow,
+    output logic [2:0][5:0] fast_terms,
+    output logic [2:0][5:0] slow_terms,
     output logic [7:0]  step_codes,
     output logic        cal_err,
     output logic [7:0]  cause,
@@ -182,16 +182,12 @@ module rangecount_sequencer #(
     );
 
     // loop coefficients from the reciprocal 2^20 / gain
-    logic [31:0] fast_product;
-    logic [31:0] slow_product;
     logic [35:0] step_product;
     logic [35:0] offset_product;
     logic [19:0] ramp_size;
     logic [8:0]  code_offset;
     logic signed [10:0] predicted;
     always_comb begin
-        fast_product   = 32'(quotient) * 32'd2458;
-        slow_product   = 32'(quotient) * 32'd1638;
         step_product   = 36'(rho) * 36'(ratio) * 36'(quotient);
         ramp_size      = ramp_start < 0 ? 20'(-ramp_start) : 20'(ramp_start);
         offset_product = 36'(ramp_size) * 36'(quotient);
@@ -202,6 +198,71 @@ module rangecount_sequencer #(
             predicted = 11'sd128 + $signed({2'b00, code_offset});
     end
 
+
+    // Kp as three signed shifts in 1/1024 code per half step, one term a cycle once the
+    // reciprocal is ready, each the power of two nearest to what is left. The targets,
+    // 2 G R with four fraction bits, are G = 0.30 for the fast gear and 0.19 for the slow one.
+    // Terms below 1/1024 are dropped, so that Ki = Kp / 64 stays a shift too.
+    localparam int TERM_FRACTION = 4;
+
+    function automatic logic [5:0] nearest_term(input logic signed [19:0] rest);
+        logic [19:0] size;
+        logic [4:0]  power;
+        size  = rest < 0 ? 20'(-rest) : 20'(rest);
+        power = '0;
+        for (int b = 1; b < 20; b++)
+            if (size[b])
+                power = 5'(b) + {4'd0, size[b - 1]};
+        if (power < 5'(TERM_FRACTION))
+            return '0;
+        return {1'b1, rest < 0, 4'(power - 5'(TERM_FRACTION))};
+    endfunction
+
+    function automatic logic signed [19:0] left_after(input logic signed [19:0] rest, input logic [5:0] term);
+        logic signed [19:0] power;
+        power = $signed(20'd1 << ({1'b0, term[3:0]} + 5'(TERM_FRACTION)));
+        if (!term[5])
+            return rest;
+        return term[4] ? rest + power : rest - power;
+    endfunction
+
+    logic [19:0]        fast_target;
+    logic [19:0]        slow_target;
+    logic signed [19:0] fast_left;
+    logic signed [19:0] slow_left;
+    logic signed [19:0] fast_rest;
+    logic signed [19:0] slow_rest;
+    logic [5:0]         fast_term;
+    logic [5:0]         slow_term;
+    logic [1:0]         term_count;
+    logic               terms_ready;
+    always_comb begin
+        fast_target = 20'((30'(quotient) * 30'd2458) >> 12);
+        slow_target = 20'((30'(quotient) * 30'd1556) >> 12);
+        fast_rest   = term_count == 2'd0 ? $signed(fast_target) : fast_left;
+        slow_rest   = term_count == 2'd0 ? $signed(slow_target) : slow_left;
+        fast_term   = nearest_term(fast_rest);
+        slow_term   = nearest_term(slow_rest);
+    end
+    assign terms_ready = term_count == 2'd3;
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            term_count <= '0;
+            fast_left  <= '0;
+            slow_left  <= '0;
+            fast_terms <= '0;
+            slow_terms <= '0;
+        end else if (state != SOLVE || seeding || cycle < 5'd2 || divide_busy) begin
+            term_count <= '0;
+        end else if (!terms_ready) begin
+            fast_terms[term_count] <= fast_term;
+            slow_terms[term_count] <= slow_term;
+            fast_left  <= left_after(fast_rest, fast_term);
+            slow_left  <= left_after(slow_rest, slow_term);
+            term_count <= term_count + 2'd1;
+        end
+    end
     logic [7:0] restore_tap_clamped;
     assign restore_tap_clamped = restore_tap > LAST_TAP ? LAST_TAP : restore_tap;
 
@@ -250,8 +311,6 @@ module rangecount_sequencer #(
             trim_request       <= 1'b0;
             tap                <= '0;
             gain               <= '0;
-            gain_fast          <= '0;
-            gain_slow          <= '0;
             step_codes         <= '0;
             cal_err            <= 1'b0;
             cause              <= '0;
@@ -450,7 +509,7 @@ module rangecount_sequencer #(
                             cal_err <= 1'b1;
                             cause   <= cause | (8'd1 << CAUSE_REFERENCE);
                         end
-                        if (cycle >= 5'd2 && !divide_busy) begin
+                        if (cycle >= 5'd2 && !divide_busy && (seeding || terms_ready)) begin
                             cycle <= '0;
                             if (seeding) begin
                                 seeding      <= 1'b0;
@@ -462,8 +521,6 @@ module rangecount_sequencer #(
                                 preload_code <= MID_CODE;
                                 state        <= SEARCH;
                             end else begin
-                                gain_fast  <= fast_product[31:16] > 16'd8191 ? 13'd8191 : 13'(fast_product >> 16);
-                                gain_slow  <= slow_product[31:16] > 16'd8191 ? 13'd8191 : 13'(slow_product >> 16);
                                 step_codes <= (step_product >> 15) > 36'd255 ? 8'd255 : 8'(step_product >> 15);
                                 preload    <= 1'b1;
                                 if (restoring)

@@ -134,3 +134,22 @@ def test_lint_is_clean():
                              *map(str, RTL)], capture_output=True, text=True)
     assert linted.returncode == 0, linted.stderr
     assert "%Warning" not in linted.stderr
+
+
+def test_loop_gains_within_shift_tolerance(bench):
+    # every GAIN from 8 to 255, each restored in the fast and then the slow gear
+    results = simulate(bench, "gains", 6, seed=1)
+    gains = results[("gains", 6)]
+    assert gains["checked"] == str(2 * 248)
+    assert float(gains["kp_worst_pct"]) <= 2.3 and float(gains["ki_worst_pct"]) <= 2.3
+    # three terms cannot hit every gain, so the worst is well above zero
+    assert float(gains["kp_worst_pct"]) > 1.0
+    # the sweep's restores pin the output, so the integrator's hold and the clamps are compared too
+    check = results[("filter", 6)]
+    assert check["misses"] == "0" and int(check["pinned"]) > 100 and int(check["updates"]) >= 2 * 248
+
+
+def test_filter_matches_its_equations_through_the_gear_change(bench):
+    results = simulate(bench, "cold", 12, seed=1)
+    check = results[("filter", 12)]
+    assert check["misses"] == "0" and check["gear_changes"] == "1" and int(check["updates"]) > 100

@@ -260,6 +260,65 @@ module tb_rangecount;
         every_slow = 1'b1;
     endtask
 
+    // every filter update against the filter's equations written out plainly
+    int filter_updates = 0;
+    int filter_misses = 0;
+    int filter_pinned = 0;
+    int filter_gear_changes = 0;
+
+    function automatic longint term_value(input logic [5:0] term, input longint error);
+        if (!term[5])
+            return 0;
+        return (term[4] ? -error : error) * (longint'(1) << term[3:0]);
+    endfunction
+
+    always @(negedge ref_clk) begin
+        longint error, fast, slow, proportional, integral, unlimited, integrator, next, value, top;
+        int expected;
+        bit saturated;
+        if (rst_n && dut.logic_top.loop_filter.update_held && !dut.logic_top.loop_filter.preload_held) begin
+            top = (longint'(256) << 16) - 1;
+            error = longint'(dut.logic_top.phase);
+            if (error > 511) error = 511;
+            if (error < -511) error = -511;
+            fast = 0;
+            slow = 0;
+            for (int j = 0; j < 3; j++) begin
+                fast += term_value(dut.logic_top.fast_terms[j], error);
+                slow += term_value(dut.logic_top.slow_terms[j], error);
+            end
+            proportional = (dut.logic_top.loop_filter.slow_held ? slow : fast) * 64;
+            integral = dut.logic_top.loop_filter.slow_held ? slow : fast * 8;
+            integrator = longint'(dut.logic_top.loop_filter.integrator);
+            unlimited = integrator - integral - proportional;
+            saturated = (unlimited < 0 && integral > 0) || (unlimited > top && integral < 0);
+            next = saturated ? integrator : integrator - integral;
+            if (dut.logic_top.loop_filter.gear_held) begin
+                next -= (fast - slow) * 64;
+                filter_gear_changes++;
+            end
+            if (dut.logic_top.loop_filter.down_held)
+                next += longint'(dut.logic_top.step_codes) << 16;
+            else if (dut.logic_top.loop_filter.up_held)
+                next -= longint'(dut.logic_top.step_codes) << 16;
+            if (next < 0) next = 0;
+            if (next > top) next = top;
+            value = next - proportional + longint'(dut.logic_top.loop_filter.residue);
+            expected = value < 0 ? 0 : value > top ? 255 : int'(value >> 16);
+            if (saturated || value < 0 || value > top)
+                filter_pinned++;
+            filter_updates++;
+            if (expected != int'(dut.logic_top.code) || next != longint'(dut.logic_top.loop_filter.next_integrator)
+                    || 16'(value) != dut.logic_top.loop_filter.output_value[15:0]) begin
+                if (filter_misses == 0)
+                    $display("FAIL filter update at %0t: code %0d integrator %0d, expected %0d and %0d",
+                             $realtime, dut.logic_top.code, dut.logic_top.loop_filter.next_integrator, expected, next);
+                filter_misses++;
+                failures++;
+            end
+        end
+    end
+
     // cases
     int    failures = 0;
     int    seed = 1;
@@ -457,6 +516,85 @@ module tb_rangecount;
                  (locked_at - released) / 1000.0, dut.logic_top.trim_count);
     endtask
 
+    // Kp and Ki as the filter applies them, per unit of error at its first update in each gear,
+    // against G / K and G / (8 K) in the fast gear and G / (64 K) in the slow one
+    localparam real FAST_G = 0.30;
+    localparam real SLOW_G = 0.19;
+    localparam real GAIN_TOLERANCE = 0.023;
+
+    function automatic real miss(input real value, input real ideal);
+        return value > ideal ? value / ideal - 1.0 : 1.0 - value / ideal;
+    endfunction
+
+    task automatic gains_case();
+        int  checked;
+        real worst_proportional, worst_integral, loop_g, ratio_ki, ideal, proportional, integral, error;
+        real proportional_miss, integral_miss;
+        int  worst_proportional_gain, worst_integral_gain;
+        bit  seen;
+        checked = 0;
+        worst_proportional = 0.0;
+        worst_integral = 0.0;
+        worst_proportional_gain = 0;
+        worst_integral_gain = 0;
+        release_reset();
+        repeat (10) @(posedge ref_clk);
+        for (int gain = 8; gain <= 255; gain++) begin
+            for (int slow = 0; slow < 2; slow++) begin
+                write_register(4'h3, 8'(gain));
+                write_register(4'h0, slow ? 8'h03 : 8'h01);
+                // the restore's preload first, then its first update
+                seen = 1'b0;
+                repeat (10) begin
+                    @(negedge ref_clk);
+                    if (dut.logic_top.loop_filter.preload_held) begin
+                        seen = 1'b1;
+                        break;
+                    end
+                end
+                check(seen, $sformatf("no preload after a restore at GAIN %0d", gain));
+                seen = 1'b0;
+                repeat (40) begin
+                    @(negedge ref_clk);
+                    if (dut.logic_top.loop_filter.update_held && !dut.logic_top.loop_filter.preload_held) begin
+                        seen = 1'b1;
+                        break;
+                    end
+                end
+                check(seen, $sformatf("no filter update after a restore at GAIN %0d", gain));
+                if (!seen)
+                    continue;
+                check(dut.logic_top.loop_filter.slow_held == slow[0],
+                      $sformatf("GAIN %0d: first update in the wrong gear", gain));
+                loop_g = slow ? SLOW_G : FAST_G;
+                ratio_ki = slow ? 1.0 / 64.0 : 1.0 / 8.0;
+                error = real'(dut.logic_top.loop_filter.error);
+                proportional = real'(dut.logic_top.loop_filter.proportional) / 65536.0 / error;
+                integral = real'(dut.logic_top.loop_filter.integral_step) / 65536.0 / error;
+                // codes per half step: K = GAIN / 256 is in steps
+                ideal = loop_g / (real'(gain) / 256.0) / 2.0;
+                proportional_miss = miss(proportional, ideal);
+                integral_miss = miss(integral, ideal * ratio_ki);
+                if (proportional_miss > worst_proportional) begin
+                    worst_proportional = proportional_miss;
+                    worst_proportional_gain = gain;
+                end
+                if (integral_miss > worst_integral) begin
+                    worst_integral = integral_miss;
+                    worst_integral_gain = gain;
+                end
+                check(proportional_miss <= GAIN_TOLERANCE,
+                      $sformatf("GAIN %0d gear %0d: Kp %f against %f", gain, slow, proportional, ideal));
+                check(integral_miss <= GAIN_TOLERANCE,
+                      $sformatf("GAIN %0d gear %0d: Ki %f against %f", gain, slow, integral, ideal * ratio_ki));
+                checked++;
+            end
+        end
+        $display("RESULT test=gains ratio=%0d checked=%0d kp_worst_pct=%0.3f kp_worst_gain=%0d ki_worst_pct=%0.3f ki_worst_gain=%0d",
+                 ratio, checked, 100.0 * worst_proportional, worst_proportional_gain,
+                 100.0 * worst_integral, worst_integral_gain);
+    endtask
+
     initial begin
         int drops, slips;
         int loss_cycle = 7;
@@ -477,6 +615,8 @@ module tb_rangecount;
 
         if (test == "no_ref") begin
             no_reference_case();
+        end else if (test == "gains") begin
+            gains_case();
         end else if (test == "bad_ratio") begin
             release_reset();
             #(2000000.0);
@@ -620,6 +760,8 @@ module tb_rangecount;
             end
         end
 
+        $display("RESULT test=filter ratio=%0d updates=%0d misses=%0d pinned=%0d gear_changes=%0d",
+                 ratio, filter_updates, filter_misses, filter_pinned, filter_gear_changes);
         $display("DONE failures=%0d", failures);
         $finish;
     end
@@ -636,8 +778,13 @@ module tb_rangecount;
         end
     end
 
+    // the gain sweep runs about 500 restores
     initial begin
-        #(30000000.0);
+        string name;
+        if ($value$plusargs("test=%s", name) && name == "gains")
+            #(400000000.0);
+        else
+            #(30000000.0);
         $display("FAIL timeout");
         $display("DONE failures=%0d", failures + 1);
         $finish;
