@@ -4,10 +4,10 @@ Logic
 The logic is synthesizable SystemVerilog in ``rtl/``. The top module is ``rangecount_logic``
 (parameter ``TAPS``, 30 by default). ``rangecount_cosim`` packs it into one input and one output
 vector for d_cosim. Everything runs on the rising edge of ``ref_clk`` except the TDC hold-register
-read and the ``tdc_trim`` line, which are clocked on the falling edge, and the reference monitor,
-the no-reference timeout and the divided-edge counter, which are clocked on ``div_clk``. ``rst_n``
-is asserted asynchronously and released through a two-flop synchroniser on ``ref_clk``. The
-divided-edge counter uses the same synchronised reset. The DCO can be running when it is released
+read, the loop filter and the ``tdc_trim`` line, which are clocked on the falling edge, and the
+reference monitor, the no-reference timeout and the divided-edge counter, which are clocked on
+``div_clk``. ``rst_n`` is asserted asynchronously and released through a two-flop synchroniser
+on ``ref_clk``. The divided-edge counter uses the same synchronised reset. The DCO can be running when it is released
 (see Timeouts), but the counter is a Gray code, so a release next to a divided edge leaves one of
 two neighbouring counts, and no count is used before the first search window. The no-reference
 timeout is reset by ``rst_n`` alone.
@@ -26,7 +26,8 @@ timeout is reset by ``rst_n`` alone.
    * - ``rangecount_tdc_read``
      - falling-edge read of the TDC, decode, mid-riser phase, ``tdc_trim``
    * - ``rangecount_loop_filter``
-     - proportional-integral filter, noise-shaped fine code
+     - proportional-integral filter on the falling edge, gains as sums of shifts, noise-shaped
+       fine code
    * - ``rangecount_lock_detect``
      - lock and loss of lock, cycle-slip count
    * - ``rangecount_ref_monitor``
@@ -76,10 +77,9 @@ The sequence after reset is as follows.
 #. Fine gain. A second window is run at fine code 64 (when E > 0) or 192, so that the ramp moves
    towards zero. The difference of the two drifts gives K = N dt_fine / t_lsb, stored as
    GAIN = 256 K = (difference + 2) / 4. GAIN must lie within 8 to 255.
-#. Solve. The divider forms R = 2^20 / GAIN. From it: the proportional gains
-   Kp = 0.30 / K and 0.20 / K, held as R x 2458 / 2^16 and R x 1638 / 2^16 (codes per 1/1024
-   half step), the codes per coarse step 32 RHO N / GAIN, and the predicted code
-   128 -/+ abs(E) R / 2^16.
+#. Solve. The divider forms R = 2^20 / GAIN. From it: the proportional gains Kp = 0.30 / K
+   and 0.19 / K as sums of shifts (see Loop filter), the codes per coarse step
+   32 RHO N / GAIN, and the predicted code 128 -/+ abs(E) R / 2^16.
 #. Close. The integrator is loaded with the predicted code, which also undoes the fine-gain step.
    The divider is restarted on a ``ref_clk`` edge one cycle later and tracking begins.
 
@@ -87,14 +87,13 @@ Tracking
 --------
 
 The filter uses readings from the second falling edge after the restart onwards. The reading
-taken at a falling edge is applied at the next rising edge, and the retime block passes the code
-to the DCO at the falling edge after that, so the loop latency is 1.5 reference cycles. The
-filter computes
+taken at a falling edge is applied at the next falling edge, where the retime block takes the
+code, so the loop latency is 1.5 reference cycles. The filter computes
 
    I = I - Ki p,   code = I - Kp p
 
 with I held in codes with 16 fractional bits and the phase clamped to +/-511 half steps. For the
-first 40 updates G = Kp K = 0.30 and Ki = Kp / 8, then G = 0.20 and Ki = Kp / 64. At the switch,
+first 40 updates G = Kp K = 0.30 and Ki = Kp / 8, then G = 0.19 and Ki = Kp / 64. At the switch,
 the change of the proportional term is folded into the integrator so that the code does not jump.
 The integrator holds while the output is pinned at 0 or 255, so that a large start phase does not
 wind it up. The fraction of the output is noise-shaped (first order), so the code alternates
@@ -103,6 +102,47 @@ between two neighbouring values and the mean DCO period is not rounded to a whol
 When the integrator falls below 8 and a lower tap exists, the tap moves down one step and the
 integrator rises by the codes per step. Above 247 the tap moves up and the integrator falls by the
 same amount. Moves are at least 16 cycles apart.
+
+Loop filter
+-----------
+
+The filter runs on the falling edge of ``ref_clk``. Its path starts at the TDC read on one falling
+edge and ends at the next, where both its own registers and the retime block take the new code, so
+it has a whole reference period. The fine lines are therefore driven combinationally from
+registers clocked on the falling edge, and the retime register must take them on that falling
+edge of ``ref`` (the reference buffer's output), as it does. The lines start to change one clock
+insertion delay, one clock-to-output delay and one boundary buffer after the edge, which is the
+retime register's hold margin. A retime clocked instead by the first gated ring edge after the
+falling edge would need the code held past that edge: the fine lines would then come from a
+register row on the falling edge, and the ring gate must open no earlier than that row's
+clock-to-output and boundary buffer delay after the edge.
+
+Each update at a falling edge uses the controls that the sequencer set at the rising edge before
+it. The filter takes them, and the gain terms and codes per step, on the falling edge a period
+earlier, so they have a whole period too. A tap step is decided from the level of that same
+falling edge, so it is taken on the rising edge between and enters the sums last, with half a
+period. The candidate results (integrator held or moved, output unclamped or at either end) are
+summed side by side and then selected.
+
+Kp has no multiplier. It is a sum of three signed powers of two in 1/1024 code per half step,
+applied as shifts of the clamped phase, and Ki is the same sum shifted right by 3 (fast gear) or
+6 (slow gear). The sequencer chooses the terms in three cycles after the division. The targets are
+2 G R / 2^16 with four fraction bits, G = 0.30 and 0.19, and each term is the power of two nearest
+to what the terms before it leave (the upper one when the remainder lies past 1.5 times the lower).
+Terms below 1/1024 are dropped, so every term of Ki stays a whole shift. Three such terms come
+within 2.33% of any target, and within 2.18% for every GAIN from 8 to 255.
+
+.. list-table:: Gain term format (``fast_terms`` and ``slow_terms``, three each)
+   :header-rows: 1
+
+   * - Bits
+     - Field
+   * - 5
+     - term used
+   * - 4
+     - negative
+   * - 3:0
+     - shift: the term is 2^shift / 1024 code per half step
 
 Lock
 ----
@@ -218,7 +258,7 @@ cycle, and writes on consecutive cycles are all kept. ``reg_rdata`` is combinati
      - bit 0 restore: take the values written to TAP, FINE and GAIN, solve the loop gains with
        the DCO off, then start the DCO and go to the close step (divider restart, fast gear,
        tracking). bit 1 with bit 0 (0x03): the same restore, but tracking runs in the slow gear
-       (G = 0.20, Ki = Kp / 64) from its first update, with no gear change, until a new ratio, a
+       (G = 0.19, Ki = Kp / 64) from its first update, with no gear change, until a new ratio, a
        recalibration or a search. bit 1 alone: recalibrate from the trim. Reads 0.
    * - 0x1
      - TAP
