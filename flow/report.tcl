@@ -14,10 +14,20 @@ foreach corner {slow fast} {
         [sta::worst_slack_cmd max [sta::find_corner $corner]] \
         [sta::worst_slack_cmd min [sta::find_corner $corner]]]
 }
+
+# worst endpoints, then the worst path into the fine lines and into the filter's registers
 foreach corner {slow fast} {
+    puts "worst setup endpoints, $corner"
+    report_checks -path_delay max -corner $corner -group_path_count 20 -format end -digits 3
     puts "worst setup path, $corner"
     report_checks -path_delay max -corner $corner -format full_clock_expanded -fields {fanout} -digits 3
     puts "worst hold path, $corner"
     report_checks -path_delay min -corner $corner -format full_clock_expanded -digits 3
+}
+puts "worst setup path to the fine lines, slow"
+report_checks -path_delay max -corner slow -to [get_ports {fine_therm[*] fine_bin[*]}] -fields {fanout} -digits 3
+puts "worst setup path to the filter's registers, slow"
+if {[catch {report_checks -path_delay max -corner slow -to [get_cells -hierarchical loop_filter.*] -fields {fanout} -digits 3} message]} {
+    puts "no path: $message"
 }
 report_check_types -max_slew -max_capacitance -max_fanout -violators
