@@ -23,6 +23,41 @@ def gains_from_k(k, gear, fraction_bits=None):
     return kp, ki
 
 
+# The logic's gains (Logic, Loop filter): from GAIN = 256 K it forms R = 2^20 / GAIN, takes the
+# target 2 G R with four fraction bits (G R / 8 in 1/1024 code per half step) and holds Kp as the
+# sum of three signed powers of two, each the one nearest to what the terms before it leave.
+TERM_MULTIPLIERS = {"fast": 2458, "slow": 1638}
+TERM_FRACTION = 4
+
+
+def shift_terms(target, count=3):
+    """Signed powers of two (in 1/1024 code per half step) whose sum approximates target / 16."""
+    terms = []
+    rest = int(target)
+    for _ in range(count):
+        size = abs(rest)
+        power = 0
+        for bit in range(1, 20):
+            if size >> bit & 1:
+                power = bit + (size >> (bit - 1) & 1)
+        if power < TERM_FRACTION:
+            continue
+        term = 1 << (power - TERM_FRACTION)
+        terms.append(-term if rest < 0 else term)
+        rest += (1 << power) if rest < 0 else -(1 << power)
+    return terms
+
+
+def gains_from_code(gain, gear):
+    """Kp and Ki (codes per LSB) that the logic sets from its GAIN code in the given gear."""
+    if not 8 <= gain <= 255:
+        raise ValueError(f"GAIN {gain} outside 8 to 255")
+    reciprocal = (1 << 20) // int(gain)
+    target = reciprocal * TERM_MULTIPLIERS[gear] >> 12
+    kp = 2 * sum(shift_terms(target)) / 1024
+    return kp, kp * GEARS[gear][1]
+
+
 def _z(frequency_hz, reference_hz):
     return np.exp(2j * np.pi * np.asarray(frequency_hz, dtype=float) / reference_hz)
 
@@ -93,9 +128,18 @@ def slowest_pole(k, kp, ki):
     return complex(poles(k, kp, ki)[0])
 
 
-def dynamics(k, gear="slow", k_true=None, fraction_bits=None, reference_hz=REFERENCE_HZ):
-    """Bandwidth, peaking and slowest pole with gains set from k and the loop run at k_true."""
-    kp, ki = gains_from_k(k, gear, fraction_bits)
+def dynamics(k, gear="slow", k_true=None, fraction_bits=None, reference_hz=REFERENCE_HZ, terms=False):
+    """Bandwidth, peaking and slowest pole with gains set from k and the loop run at k_true.
+
+    With terms, the gains are the logic's sums of shifts for GAIN = 256 k.
+    """
+    if terms:
+        code = round(256 * k)
+        if abs(code - 256 * k) > 1e-9:
+            raise ValueError(f"k = {k} is not a GAIN code over 256")
+        kp, ki = gains_from_code(code, gear)
+    else:
+        kp, ki = gains_from_k(k, gear, fraction_bits)
     plant = k if k_true is None else k_true
     pole = slowest_pole(plant, kp, ki)
     return {
@@ -106,7 +150,7 @@ def dynamics(k, gear="slow", k_true=None, fraction_bits=None, reference_hz=REFER
     }
 
 
-def worst_dynamics(measured, gear="slow", fraction_bits=None, reference_hz=REFERENCE_HZ):
+def worst_dynamics(measured, gear="slow", fraction_bits=None, reference_hz=REFERENCE_HZ, terms=False):
     """Least and greatest bandwidth and greatest peaking over the divide ratios.
 
     measured holds (N, K_measured) or (N, K_measured, K_true). The logic sets its gains
@@ -118,7 +162,7 @@ def worst_dynamics(measured, gear="slow", fraction_bits=None, reference_hz=REFER
         k_true = entry[2] if len(entry) > 2 else None
         if not 6 <= ratio <= 12:
             raise ValueError(f"divide ratio {ratio} outside 6 to 12")
-        rows.append((ratio, dynamics(k_measured, gear, k_true, fraction_bits, reference_hz)))
+        rows.append((ratio, dynamics(k_measured, gear, k_true, fraction_bits, reference_hz, terms)))
     if not rows:
         raise ValueError("no divide ratio given")
     if not all(row["stable"] for _, row in rows):

@@ -103,3 +103,36 @@ def test_worst_dynamics_rejects_bad_input():
         loop.worst_dynamics([(5, 0.2)])
     with pytest.raises(ValueError):
         loop.worst_dynamics([(12, 0.05, 0.5)])
+
+
+def test_shift_terms_known_answer():
+    # 4915 = 2 x 0.30 x 8192 with four fraction bits: 256 + 64 - 16 in 1/1024 code per half step
+    assert loop.shift_terms(4915) == [256, 64, -16]
+    assert loop.shift_terms(-4915) == [-256, -64, 16]
+    # below half of 1/1024 nothing is kept (15 rounds up to one term)
+    assert loop.shift_terms(7) == []
+
+
+def test_gains_from_code_known_answer():
+    kp, ki = loop.gains_from_code(128, "fast")
+    assert kp == pytest.approx(2 * 304 / 1024)
+    assert ki == pytest.approx(kp / 8)
+    kp_slow, ki_slow = loop.gains_from_code(128, "slow")
+    assert ki_slow == pytest.approx(kp_slow / 64)
+    # about G / K: a factor of 2 in K or a swapped gear would miss by far more than 3%
+    assert kp_slow == pytest.approx(0.20 / 0.5, rel=0.03)
+    assert kp == pytest.approx(0.30 / 0.5, rel=0.03)
+
+
+@pytest.mark.parametrize("gain", [7, 256, 0])
+def test_gains_from_code_rejects_codes_outside_range(gain):
+    with pytest.raises(ValueError):
+        loop.gains_from_code(gain, "slow")
+
+
+def test_dynamics_with_terms_needs_a_code():
+    with pytest.raises(ValueError):
+        loop.dynamics(0.3001, terms=True)
+    ideal = loop.dynamics(0.5)
+    shifted = loop.dynamics(0.5, terms=True)
+    assert shifted["bandwidth_mhz"] == pytest.approx(ideal["bandwidth_mhz"], rel=0.05)

@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from model import loop as model_loop
+
 ROOT = Path(__file__).resolve().parents[1]
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 BENCH = ROOT / "tests" / "rtl" / "tb_rangecount.sv"
@@ -114,7 +116,7 @@ def test_reference_lost_with_divider_in_restart_goes_unseen(bench, ratio):
 @pytest.mark.parametrize("ratio", [6, 12])
 def test_track_timeout_raises_cal_err(bench, ratio):
     # seeds at which the loop with three times the calibrated gain never locks; it can, for
-    # example 161 cycles after its second closure at N = 12 and seed 4
+    # example 130 cycles after its first closure at N = 12 and seed 7
     results = simulate(bench, "track_timeout", ratio, seed=ratio // 6, boosted=2)
     timeout = results[("track_timeout", ratio)]
     assert timeout["closures"] == "2" and timeout["unlocked"] == "256"
@@ -173,3 +175,27 @@ def test_lint_is_clean():
                              *map(str, RTL)], capture_output=True, text=True)
     assert linted.returncode == 0, linted.stderr
     assert "%Warning" not in linted.stderr
+
+
+def test_loop_gains_within_shift_tolerance(bench):
+    # every GAIN from 8 to 255, each restored in the fast and then the slow gear
+    results = simulate(bench, "gains", 6, seed=1)
+    gains = results[("gains", 6)]
+    assert gains["checked"] == str(2 * 248)
+    assert float(gains["kp_worst_pct"]) <= 2.3 and float(gains["ki_worst_pct"]) <= 2.3
+    # three terms cannot hit every gain, so the worst is well above zero
+    assert float(gains["kp_worst_pct"]) > 1.0
+    # the model's copy of the term choice gives the same worst gain and miss
+    worst = max((abs(model_loop.gains_from_code(code, gear)[0] * code / 256 / model_loop.GEARS[gear][0] - 1) * 100,
+                 code) for code in range(8, 256) for gear in ("fast", "slow"))
+    assert float(gains["kp_worst_pct"]) == pytest.approx(worst[0], abs=1e-3)
+    assert int(gains["kp_worst_gain"]) == worst[1]
+    # the sweep's restores pin the output, so the integrator's hold and the clamps are compared too
+    check = results[("filter", 6)]
+    assert check["misses"] == "0" and int(check["pinned"]) > 100 and int(check["updates"]) >= 2 * 248
+
+
+def test_filter_matches_its_equations_through_the_gear_change(bench):
+    results = simulate(bench, "cold", 12, seed=1)
+    check = results[("filter", 12)]
+    assert check["misses"] == "0" and check["gear_changes"] == "1" and int(check["updates"]) > 100
