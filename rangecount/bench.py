@@ -169,7 +169,7 @@ def model_dynamics(corner, params, calibrated, report, workdir):
         report.note(f"N={n}: GAIN {run.gain} measured K {run.gain / 256:.4f}, K over the locked codes "
                     f"{measured[-1][2]:.4f} (codes {min(run.lock_codes)} to {max(run.lock_codes)}), "
                     f"K at the final code {k_true(params, n, run.tap, run.fine):.4f}")
-    dynamics = model_loop.worst_dynamics(measured)
+    dynamics = model_loop.worst_dynamics(measured, terms=True)
     report.add("bandwidth_min_mhz", dynamics["bandwidth_min_mhz"])
     report.add("bandwidth_max_mhz", dynamics["bandwidth_max_mhz"])
     report.add("peaking_db", dynamics["peaking_max_db"])
