@@ -11,24 +11,9 @@ module rangecount_tdc_read (
     output logic signed [12:0] phase
 );
 
-    logic       lead_q;
-    logic [6:0] cnt_q;
-    logic [6:0] ph_q;
-
-    // the hold register is read half a period away from the window in lock
-    always_ff @(negedge ref_clk or negedge rst_n) begin
-        if (!rst_n) begin
-            lead_q   <= 1'b0;
-            cnt_q    <= '0;
-            ph_q     <= '0;
-            tdc_trim <= 1'b0;
-        end else begin
-            lead_q   <= tdc_lead;
-            cnt_q    <= tdc_cnt;
-            ph_q     <= tdc_ph;
-            tdc_trim <= trim_request;
-        end
-    end
+    // Decode and fold from the TDC's hold register, which settles within a few ns of the rising
+    // reference edge, so that the falling edge takes the finished window and phase and the loop
+    // filter after it has the whole period to the next falling edge.
 
     // ring phase decode
     logic [3:0] ones;
@@ -36,31 +21,46 @@ module rangecount_tdc_read (
     always_comb begin
         ones = '0;
         for (int j = 0; j < 7; j++)
-            ones = ones + {3'b000, ph_q[j]};
-        if (ph_q[0])
+            ones = ones + {3'b000, tdc_ph[j]};
+        if (tdc_ph[0])
             stages = ones;
-        else if (ph_q == 7'd0)
+        else if (tdc_ph == 7'd0)
             stages = 4'd0;
         else
             stages = 4'd14 - ones;
     end
 
-    assign window = 11'(cnt_q) * 11'd14 + 11'(stages);
+    logic [10:0] counted;
+    assign counted = 11'(tdc_cnt) * 11'd14 + 11'(stages);
 
     // mid-riser phase in half steps, folded into one reference period
     logic signed [12:0] raw;
     logic signed [12:0] period;
+    logic signed [12:0] folded;
     always_comb begin
-        raw    = 13'sd2 * $signed({2'b00, window}) + 13'sd1;
+        raw    = 13'sd2 * $signed({2'b00, counted}) + 13'sd1;
         period = $signed({2'b00, trim_count});
-        if (!lead_q)
+        if (!tdc_lead)
             raw = -raw;
         if (raw > period)
-            phase = raw - 13'sd2 * period;
+            folded = raw - 13'sd2 * period;
         else if (raw < -period)
-            phase = raw + 13'sd2 * period;
+            folded = raw + 13'sd2 * period;
         else
-            phase = raw;
+            folded = raw;
+    end
+
+    // the hold register is read half a period away from the window in lock
+    always_ff @(negedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            window   <= '0;
+            phase    <= '0;
+            tdc_trim <= 1'b0;
+        end else begin
+            window   <= counted;
+            phase    <= folded;
+            tdc_trim <= trim_request;
+        end
     end
 
 endmodule
