@@ -160,7 +160,11 @@ open.
        logic in a 10 ns half period.
      - logic_setup_slow, logic_setup_fast
      - A whole period for the filter; Kp and Ki as short sums of shifts.
-     - Not built: pending (``rangecount:spec:logic_setup_slow``, ``filter_timing``).
+     - Built: the filter runs from one falling edge to the next, with Kp and Ki as three signed
+       shifts (RTL bench: every GAIN from 8 to 255 within 2.17%, and every update against the
+       filter's equations). A hand flow run stopped after clock tree synthesis gave -12.78 ns of
+       setup slack at the slow corner (Logic, Timing), so the timing rows stay pending
+       (``rangecount:spec:logic_setup_slow``).
    * - F7
      - A tap step in tracking reached the DCO on the rising edge while its compensating fine code
        waited for the falling edge, so six periods ran 153 ps short.
@@ -213,12 +217,13 @@ open.
      - First-order noise shaping of the integrator's fraction into the fine code.
      - blocks: model cold starts from eight phases at N = 6 and 12, every corner (lock_time_us,
        model_cold_failures); logic bench: cold starts from eight phases at N = 6, 9 and 12 all
-       lock within 2.45 us.
+       lock within 2.65 us.
    * - F14
      - A fine step of 1.5 times the mean at the lock code gives G = 0.30; 0.5 times gives 0.10.
      - bandwidth_low, bandwidth_high, peaking
      - Single-code steps within 0.9 to 1.1 of the mean; G centred at 0.19.
-     - As F4; the centring of G is pending with the filter (``filter_timing``).
+     - As F4. G stays centred at 0.20 until the steps hold: with the first fine bank, 0.19 would
+       put the least bandwidth at tt below 2 MHz (Logic, Loop filter).
    * - F15
      - Codes per step taken from K can miss by 19 codes at ss, a 1.9% frequency step at each tap
        step in tracking.

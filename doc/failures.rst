@@ -243,12 +243,18 @@ Search stopped short of the target tap (open in part)
 
 Filter past the reference period (open)
    A hand run of the stock OpenROAD flow on the first logic gave -38.6 ns of setup slack at the
-   slow Liberty corner after clock tree synthesis, from the TDC read to the filter's code (F6). A
-   branch with the filter on the falling edge and Kp and Ki as three signed shifts reached
-   -25.9 ns: the TDC decode and fold take about 15 ns after the falling edge and fold with a
-   trim count held on the rising edge, and the search's phase-to-tap logic is also past the
-   period. The decode and fold must move ahead of the falling-edge register. The branch is not
-   merged.
+   slow Liberty corner after clock tree synthesis, from the TDC read to the filter's code (F6).
+   With the filter on the falling edge and Kp and Ki as three signed shifts it reached -25.9 ns,
+   because the TDC decode and fold took about 15 ns after the falling edge and folded with a trim
+   count held on the rising edge. With the window and phase decoded before the falling edge it
+   reached -12.8 ns (RTL of 94fe194). The filter's sums still take about 31 ns at the slow corner,
+   and the search's phase-to-tap logic misses its half period by as much.
+
+G centred where the fine steps are not
+   With the slow gear at G = 0.19 the model's least bandwidth at tt would fall to 1.92 MHz, from
+   the loop at N = 11 locking across a fine step of 0.76 of the mean (worked from the locked codes
+   of the sign-off run of 7fb16bc). The centre stays at G = 0.20 until the fine bank's single-code
+   steps lie within 0.9 to 1.1 of the mean.
 
 Trim count merged with a write
    TRIM_LO and TRIM_HI written on consecutive cycles left 667 for 638, because each write merged

@@ -3,8 +3,9 @@ Logic
 
 The logic is synthesizable SystemVerilog in ``rtl/``. The top module is ``rangecount_logic``
 (parameter ``TAPS``, 30 by default). ``rangecount_cosim`` packs it into one input and one output
-vector for d_cosim. Everything runs on the rising edge of ``ref_clk`` except the TDC hold-register
-read, the loop filter and the ``tdc_trim`` line, which are clocked on the falling edge, and the
+vector for d_cosim. Everything runs on the rising edge of ``ref_clk`` except the TDC read (the
+decoded window and phase), the loop filter and the ``tdc_trim`` line, which are clocked on the
+falling edge, and the
 reference monitor, the no-reference timeout and the divided-edge counter, which are clocked on
 ``div_clk``. ``rst_n`` is asserted asynchronously and released through a two-flop synchroniser
 on ``ref_clk``. The divided-edge counter uses the same synchronised reset. The DCO can be running when it is released
@@ -24,7 +25,7 @@ timeout is reset by ``rst_n`` alone.
    * - ``rangecount_divide``
      - restoring divider, three quotient bits a clock
    * - ``rangecount_tdc_read``
-     - falling-edge read of the TDC, decode, mid-riser phase, ``tdc_trim``
+     - TDC decode and mid-riser phase, read on the falling edge, ``tdc_trim``
    * - ``rangecount_loop_filter``
      - proportional-integral filter on the falling edge, gains as sums of shifts, noise-shaped
        fine code
@@ -121,7 +122,9 @@ Loop filter
 
 The filter runs on the falling edge of ``ref_clk``. Its path starts at the TDC read on one falling
 edge and ends at the next, where both its own registers and the retime block take the new code, so
-it has a whole reference period. The fine lines are therefore driven combinationally from
+it has a whole reference period. The window and the folded phase are decoded from the TDC's pins
+before that edge, in the half period after the hold register settles, so the filter's period holds
+the filter alone. The fine lines are therefore driven combinationally from
 registers clocked on the falling edge, and the retime register must take them on that falling
 edge of ``ref`` (the reference buffer's output), as it does. The lines start to change one clock
 insertion delay, one clock-to-output delay and one boundary buffer after the edge, which is the
@@ -143,7 +146,16 @@ applied as shifts of the clamped phase, and Ki is the same sum shifted right by 
 2 G R / 2^16 with four fraction bits, G = 0.30 and 0.20, and each term is the power of two nearest
 to what the terms before it leave (the upper one when the remainder lies past 1.5 times the lower).
 Terms below 1/1024 are dropped, so every term of Ki stays a whole shift. Three such terms come
-within 2.33% of any target, and within 2.18% for every GAIN from 8 to 255.
+within 2.33% of any target, and within 2.17% for every GAIN from 8 to 255 (worst at GAIN 229).
+The model takes the same terms from each GAIN (``model.loop.gains_from_code``).
+
+The slow gear is centred at G = 0.20, not 0.19. The plan's 0.19 assumes single-code fine steps
+within 0.9 to 1.1 of the mean, which the first fine bank does not meet (0.69 to 2.25 at tt). In
+the model at tt the loop at N = 11 locks across a step of 0.76 of the mean. With the codes that
+the model locks at there, the terms for G = 0.19 give a least bandwidth of 1.92 MHz, below the
+specification's 2 MHz (worked from the locked codes of the sign-off run of 7fb16bc), and those for
+0.20 give 2.02 MHz (development model run of this revision). The centre moves to 0.19 with a fine
+bank whose steps hold that range.
 
 .. list-table:: Gain term format (``fast_terms`` and ``slow_terms``, three each)
    :header-rows: 1
@@ -440,13 +452,14 @@ Timing
 ~~~~~~
 
 The stock OpenROAD flow (sky130hd, ``ref_clk`` at 20 ns, slow and fast Liberty with 5% derate)
-was run once by hand on the RTL of commit 2a88eda, before the flow's own script exists. After
-clock tree synthesis the worst setup slack at the slow corner was -38.6 ns (total -4713.5 ns),
-on the path from the falling-edge TDC read to the filter's code, which needs a period of about
-44 ns. The run was stopped in routing, so no routed figure and no fast-corner setup figure
-exist. The filter as built (two general multipliers and 32-bit sums) is the main cause (F6);
-the TDC decode and fold take about 15 ns after the falling edge, and the search's phase-to-tap
-logic is also past the period.
+is run by hand through ``flow/run.sh``, before the flow's sign-off script exists. On the RTL of
+commit 94fe194 (the filter as described above) it was stopped after clock tree synthesis. With
+placement parasitics the worst setup slack is -12.78 ns at the slow corner (total -2481.8 ns)
+and +2.57 ns at the fast corner, and hold is met at both (+0.34 and +0.14 ns). The worst path runs
+from the phase register through the filter to the fine lines, about 31 ns of logic in the 20 ns
+period, and the search's path from the phase register to the tap register follows at -12.56 ns
+with half a period. The first logic, with two general multipliers in the filter, gave -38.6 ns
+on the RTL of commit 2a88eda. No routed figure exists yet.
 
 Logic bench
 ~~~~~~~~~~~
@@ -456,7 +469,7 @@ the behavioural loop (dco.va, the XSPICE divider and TDC) with the tt parameters
 ``model/params_tt.json`` (the tt fit of the sign-off run of 7fb16bc). Each case is judged on what
 the logic must do, and in every case the lock flag is checked against the model's true phase
 error, so that it rises only after 32 cycles within one TDC step. A case that fails stays in. The
-outcomes below are from a development run of this revision (64 cases, 451 s of CPU on two
+outcomes below are from a development run of this revision (64 cases, 419 s of CPU on two
 processes), which printed ``failures = 5`` and ``cases = 64``.
 
 .. list-table:: Logic bench cases
@@ -465,30 +478,30 @@ processes), which printed ``failures = 5`` and ``cases = 64``.
    * - Case
      - Outcome
    * - cold start, N = 6, eight start phases over a period
-     - pass, lock 2.28 to 2.60 us, tap 15, GAIN 62 (model 62)
+     - pass, lock 2.38 to 2.65 us, tap 15, GAIN 62 (model 62)
    * - cold start, N = 9, eight phases
-     - pass, lock 1.89 to 2.31 us, tap 8, GAIN 93 to 94 (model 93)
+     - pass, lock 2.12 to 2.18 us, tap 8, GAIN 93 to 94 (model 93)
    * - cold start, N = 12, eight phases
-     - pass, lock 2.18 to 2.38 us, tap 4 after two windows, GAIN 124 to 125 (model 125)
+     - pass, lock 2.26 to 2.44 us, tap 4 after two windows, GAIN 124 to 125 (model 125)
    * - target moved across one band in eighths, N = 6, 9 and 12
-     - pass within two windows, lock 2.00 to 2.57 us (the target exactly halfway ends at the
+     - pass within two windows, lock 1.98 to 2.56 us (the target exactly halfway ends at the
        tap with the smaller error)
    * - +1% and -1% reference steps, N = 6 and 12
-     - pass, peaks 0.94 to 0.97 ns, tracking kept and lock held
+     - pass, peaks 0.95 to 0.97 ns, tracking kept and lock held
    * - +5% reference step, N = 6 and 12
-     - fail: peaks of 4.41 and 4.48 ns, no slip, no new search, no lock within 4 us
+     - fail: peaks of 4.46 and 4.50 ns, no slip, no new search, no lock within 4 us
    * - restore from registers, fast and slow gear
-     - pass, lock 1.08 and 1.92 us
+     - pass, lock 1.14 and 1.94 us
    * - reference lost for 2 us in lock
      - fail: lock falls 100 ns after the first missing edge, five divided periods against four
    * - reference lost for 0.4 us in the search
-     - pass, the window restarts, lock 2.00 us after release, ``cal_err`` low
+     - pass, the window restarts, lock 2.04 us after release, ``cal_err`` low
    * - no reference from power-up
      - pass, DCO at the longest tap, ``cal_err`` 1.01 us after release
    * - ``div_ratio`` 9 to 12 in tracking
-     - pass, restart at the seed tap, lock 2.20 us after the change
+     - pass, restart at the seed tap, lock 2.30 us after the change
    * - ``div_ratio`` 13 at power-up, then 12
-     - pass, ``cal_err`` 0.12 us after release, no divider set to 13, lock 2.14 us after the change
+     - pass, ``cal_err`` 0.12 us after release, no divider set to 13, lock 2.38 us after the change
    * - calibration that cannot succeed (shortest tap short of the target)
      - pass, ``cal_err`` 1.24 us after release, CAUSE 0x02
    * - back-to-back writes of every register

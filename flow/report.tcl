@@ -1,18 +1,27 @@
-# slacks of the routed logic at each Liberty corner, parasitics from the flow's extraction
+# slacks of the logic at each Liberty corner
 set results $::env(RESULTS_DIR)
 
 define_corners slow fast
 foreach lib $::env(SLOW_LIB_FILES) { read_liberty -corner slow $lib }
 foreach lib $::env(FAST_LIB_FILES) { read_liberty -corner fast $lib }
-read_db $results/6_final.odb
-read_sdc $results/6_final.sdc
-read_spef $results/6_final.spef
+# after routing, the flow's extraction; after clock tree synthesis, placement estimates
+if {[info exists ::env(STAGE)] && $::env(STAGE) eq "cts"} {
+    read_db $results/4_cts.odb
+    read_sdc $results/4_cts.sdc
+    source $::env(PLATFORM_DIR)/setRC.tcl
+    estimate_parasitics -placement
+} else {
+    read_db $results/6_final.odb
+    read_sdc $results/6_final.sdc
+    read_spef $results/6_final.spef
+}
 set_propagated_clock [all_clocks]
 
+# worst setup and hold endpoint of each clock group at each corner
 foreach corner {slow fast} {
-    puts [format "slack %s setup %.3f hold %.3f" $corner \
-        [sta::worst_slack_cmd max [sta::find_corner $corner]] \
-        [sta::worst_slack_cmd min [sta::find_corner $corner]]]
+    puts "slack $corner"
+    report_checks -path_delay max -corner $corner -format end -group_path_count 1 -digits 3
+    report_checks -path_delay min -corner $corner -format end -group_path_count 1 -digits 3
 }
 
 # worst endpoints, then the worst path into the fine lines and into the filter's registers

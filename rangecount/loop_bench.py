@@ -146,10 +146,10 @@ SETUP_RAMP = 0.5e-9
 FIRST_PULSE = 5e-9
 FAST_PULSES = 17
 # TAP, FINE, GAIN, TRIM_LO and TRIM_HI are written on ref_in pulses 3 to 7 and CTRL on pulse 8,
-# taken on the ref_clk edge at its fall. The restore, the six cycles of the gain division and the
-# close step put the divider's release on the ref_clk edge 11 cycles later.
+# taken on the ref_clk edge at its fall. The restore, the gain division, the choice of the gain
+# terms and the close step put the divider's release on the ref_clk edge 12 cycles later.
 CTRL_PULSE = 8
-RELEASE_PULSE = CTRL_PULSE + 11
+RELEASE_PULSE = CTRL_PULSE + 12
 # the filter uses readings from the second window after the release; that window is tracked
 # cycle 1, and the first is printed as cycle 0
 FIRST_TRACKED_WINDOW = 2
