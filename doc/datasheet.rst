@@ -125,8 +125,10 @@ Results
 -------
 
 The figures at the three corners, each with its source, are those of the README's Results
-table, from one sign-off run (``.ci/run`` in a fresh clone of commit 7fb16bc). At the typical
-corner that run gave:
+table, from one sign-off run (``.ci/run`` in a fresh clone of commit 7fb16bc), except those of
+the model and the transistor runs, which come from development runs of the logic with the
+filter on the falling edge (RTL of 94fe194) on the same block benches. At the typical corner they
+are:
 
 .. list-table::
    :header-rows: 1
@@ -159,10 +161,10 @@ corner that run gave:
      - 50%, 0.264 ns, 92 ps
      - buffer benches, schematic
    * - lock time, worst of 16 cold starts at N = 6 and 12
-     - 2.60 us
+     - 2.65 us
      - model fitted to the benches above
    * - bandwidth over N = 6 to 12, peaking
-     - 2.05 to 3.09 MHz, 0.72 dB
+     - 2.02 to 3.01 MHz, 0.72 dB
      - model, with the logic's calibrated gains
    * - held run at N = 12: period jitter, reference spur, power (cycles before its step)
      - 0.56 ps pp, -41.2 dBc, 1.05 mW
@@ -217,8 +219,10 @@ the behavioural model inside the sign-off run at tt, ss and ff; the settling, he
 of the loop at tt (each figure above names its run). Not run: the transistor runs at ss and ff
 (about two hours of CPU a corner, make targets), the whole transistor lock run for this revision
 (``make lock-whole``), the mismatch bench of the DCO, ring phase noise from .noise and the
-impulse sensitivity function (so no random-jitter figure is given), the logic's OpenROAD flow,
+impulse sensitivity function (so no random-jitter figure is given), the logic's routed flow,
 any layout or extraction, and the block benches at the crossings of the specification's ranges.
 The logic's self-checking bench around the model and its reset test in Icarus run in sign-off
-(see the logic document). Area is not
+(see the logic document). The stock OpenROAD flow was run on the logic by hand as far as clock
+tree synthesis, where the worst setup slack at the slow corner was -12.78 ns (logic document,
+Timing); it was not routed. Area is not
 reported, because nothing is drawn. Each open item is in ``signoff/pending``.

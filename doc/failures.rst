@@ -289,11 +289,13 @@ Search alternated at the band midpoint
    one step straight back to the previous tap now ends the search at whichever of the two read
    the smaller abs(E). The midpoint targets lock after two windows.
 
-Lock held a period longer after a lost reference (open)
-   With the timeout and restart changes of this revision, a reference lost in lock drops the flag
-   five divided periods after the first missing edge (100.3 ns at N = 6), where the RTL before
-   took four (80.3 ns), against the four that the design review asks for (logic bench, model at
-   tt). The divided and reference edges coincide in that run, and the cause is not traced.
+Lost reference judged from the wrong edge
+   The logic bench read a lost reference in lock as dropping the flag five divided periods after
+   the first missing edge (100.3 ns), against four. The case stops the reference at 3.1 us, and
+   the edge placed exactly there is still sent, but is recorded a picosecond later, so the judge
+   took the edge before it as the last one and the first missing edge a period early. The judge
+   now takes the last edge recorded before the reference returns, and the flag falls 80.3 ns
+   (four periods and the logic's output delay) after the first missing edge.
 
 cal_err held after a recovered loss in the search
    A reference lost for 0.4 us during the search restarted the window and the loop locked 2.08 us

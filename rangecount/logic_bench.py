@@ -646,10 +646,23 @@ def judge_step(case, run, params):
     return failures, notes
 
 
+def last_edge_before_gap(ref_edges, begin, end):
+    """The last reference edge before a gap in the reference, which ends at end.
+
+    No edge lies inside the gap, so it is the last one before end. An edge placed at begin itself
+    is still sent, and is recorded a little after it."""
+    before = [edge for edge in ref_edges if edge < end]
+    if not before:
+        raise CaseError("no reference edge before the gap")
+    if any(begin + 1e-9 < edge < end for edge in before):
+        raise CaseError(f"a reference edge inside the gap from {begin * 1e6:.3f} to {end * 1e6:.3f} us")
+    return before[-1]
+
+
 def judge_lost_lock(case, run, params):
     failures, notes = [], []
     begin, end = case.about["begin"], case.about["end"]
-    before = [edge for edge in run.ref_edges if edge < begin]
+    before = [last_edge_before_gap(run.ref_edges, begin, end)]
     if records.value_at(run.flags, "lock", before[-1]) != 1:
         failures.append("not locked when the reference stopped")
     divided = [edge for edge in run.div_edges if before[-1] - 10 * case.period < edge < before[-1]]

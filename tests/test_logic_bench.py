@@ -293,6 +293,18 @@ def test_reference_gap_and_step():
     assert stepped[-1] - stepped[-2] == pytest.approx(T / 1.05)
 
 
+def test_last_edge_before_a_gap():
+    edges = [k * T + 1e-12 for k in range(10)] + [k * T + 1e-12 for k in range(20, 25)]
+    # an edge sent at the gap's start is recorded a picosecond after it
+    assert bench.last_edge_before_gap(edges, 9 * T, 20 * T) == pytest.approx(9 * T + 1e-12)
+    assert bench.last_edge_before_gap(edges[:9] + edges[10:], 9 * T, 20 * T) == pytest.approx(8 * T + 1e-12)
+    for begin in (8.5 * T, 5 * T):
+        with pytest.raises(CaseError):
+            bench.last_edge_before_gap(edges, begin, 20 * T)
+    with pytest.raises(CaseError):
+        bench.last_edge_before_gap([], 5 * T, 20 * T)
+
+
 def test_every_case_is_named_once_and_judged():
     cases = bench.all_cases(bench.load_params())
     names = [case.name for case in cases]
