@@ -84,9 +84,8 @@ open.
        power-up, cal_err never rose.
      - wrong lock flag
      - Reference monitor on the divided clock; timeout for the power-up case.
-     - Logic bench: reference lost for 2 us in lock (lock falls five divided periods after the
-       first missing edge, against four, listed miss, ``logic_bench``); no reference from
-       power-up (cal_err 1.01 us after release).
+     - Logic bench: reference lost for 2 us in lock (lock falls four divided periods after the
+       first missing edge); no reference from power-up (cal_err 1.01 us after release).
    * - S1
      - A tap change in tracking reaches the ring at once while the compensating fine code waits
        for the retime register, so for half a reference cycle six DCO periods are 140 ps short

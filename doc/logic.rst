@@ -469,8 +469,8 @@ the behavioural loop (dco.va, the XSPICE divider and TDC) with the tt parameters
 ``model/params_tt.json`` (the tt fit of the sign-off run of 7fb16bc). Each case is judged on what
 the logic must do, and in every case the lock flag is checked against the model's true phase
 error, so that it rises only after 32 cycles within one TDC step. A case that fails stays in. The
-outcomes below are from a development run of this revision (64 cases, 419 s of CPU on two
-processes), which printed ``failures = 5`` and ``cases = 64``.
+outcomes below are from a development run of this revision (64 cases, 446 s of CPU on two
+processes), which printed ``failures = 4`` and ``cases = 64``.
 
 .. list-table:: Logic bench cases
    :header-rows: 1
@@ -493,7 +493,7 @@ processes), which printed ``failures = 5`` and ``cases = 64``.
    * - restore from registers, fast and slow gear
      - pass, lock 1.14 and 1.94 us
    * - reference lost for 2 us in lock
-     - fail: lock falls 100 ns after the first missing edge, five divided periods against four
+     - pass, lock falls 80.3 ns (four divided periods) after the first missing edge, codes held
    * - reference lost for 0.4 us in the search
      - pass, the window restarts, lock 2.04 us after release, ``cal_err`` low
    * - no reference from power-up

@@ -61,7 +61,7 @@ extracted layout, because nothing is drawn yet.
 | Closed-loop bandwidth, greatest over N | <= 4 MHz | 3.01 MHz | 7.01 MHz | 4.24 MHz | model |
 | Peaking, greatest over N | <= 2 dB | 0.72 dB | 3.50 dB | 0.67 dB | model |
 | Model reference steps of 1% failing (left tracking, or no lock flag before the step) | 0 (own row) | 0 of 4 | 0 of 4 | 0 of 4 | model |
-| Logic bench around the model: failed checks, cases run (no corner; model at tt) | 0, at least 6 | 5, 64 | | | RTL with the model |
+| Logic bench around the model: failed checks, cases run (no corner; model at tt) | 0, at least 6 | 4, 64 | | | RTL with the model |
 | Reset test in Icarus: output bits unknown after reset (no corner) | 0 | 0 | | | RTL |
 | refbuf delay | < 0.3 ns (plan) | 0.264 ns | 0.306 ns | 0.245 ns | schematic |
 | outbuf rise into the stated load | < 150 ps (plan) | 92 ps | 110 ps | 76 ps | schematic |
