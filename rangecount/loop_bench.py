@@ -14,9 +14,10 @@ from rangecount.transistor_loop import CYCLE_PROBES, REF_PERIOD, LoopRun, simula
 LOCK_HELD_CYCLES = 4
 # reference cycles of reset, synchroniser and register writes; the restore is written in the last
 SETUP_CYCLES = 8
-# after the restore the logic solves its gains with the DCO off (about eight cycles), then
-# restarts the divider and tracks; the reference phase step comes a few cycles into tracking
-STEP_AFTER_SETUP = 14
+# after the restore the logic solves its gains and chooses their terms with the DCO off (about
+# eleven cycles), then restarts the divider and tracks; the reference phase step comes a few
+# cycles into tracking
+STEP_AFTER_SETUP = 17
 # edges before this are the buffers settling at power-up, not clock edges
 POWER_UP = REF_PERIOD / 2
 
@@ -147,9 +148,11 @@ FIRST_PULSE = 5e-9
 FAST_PULSES = 17
 # TAP, FINE, GAIN, TRIM_LO and TRIM_HI are written on ref_in pulses 3 to 7 and CTRL on pulse 8,
 # taken on the ref_clk edge at its fall. The restore, the gain division, the choice of the gain
-# terms and the close step put the divider's release on the ref_clk edge 12 cycles later.
+# terms and the close step put the divider's last release on the ref_clk edge 14 cycles later
+# (the restart also falls for one cycle as the DCO starts, two cycles before).
+RESTORE_CYCLES = 14
 CTRL_PULSE = 8
-RELEASE_PULSE = CTRL_PULSE + 12
+RELEASE_PULSE = CTRL_PULSE + RESTORE_CYCLES
 # the filter uses readings from the second window after the release; that window is tracked
 # cycle 1, and the first is printed as cycle 0
 FIRST_TRACKED_WINDOW = 2
@@ -420,7 +423,7 @@ def _write_table(folder, table):
 # reference edges
 MODEL_FIRST = 10e-9
 MODEL_CTRL_EDGE = 13
-MODEL_RELEASE_EDGE = MODEL_CTRL_EDGE + 11
+MODEL_RELEASE_EDGE = MODEL_CTRL_EDGE + RESTORE_CYCLES
 
 
 def model_edge_of_cycle(cycle):
