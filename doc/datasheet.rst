@@ -126,7 +126,7 @@ Results
 
 The figures at the three corners, each with its source, are those of the README's Results
 table, from one sign-off run (``.ci/run`` in a fresh clone of commit 7fb16bc), except those of
-the model and the transistor runs, which come from development runs of the logic with the
+the model and the held and step runs, which come from development runs of the logic with the
 filter on the falling edge (RTL of 94fe194) on the same block benches. At the typical corner they
 are:
 
@@ -167,14 +167,15 @@ are:
      - 2.02 to 3.01 MHz, 0.72 dB
      - model, with the logic's calibrated gains
    * - held run at N = 12: period jitter, reference spur, power (cycles before its step)
-     - 0.56 ps pp, -41.2 dBc, 1.05 mW
+     - 0.54 ps pp, -41.4 dBc, 1.05 mW
      - held run, schematic
    * - step run against the model, +1% reference step
      - 4.7% (greatest per-cycle difference over the model's peak)
      - step run, schematic and model
    * - settling run at N = 12 (dco.va and XSPICE divider, other blocks on transistors)
      - lock flag 50 cycles after closure, held to the end
-     - settling run
+     - settling run of the sign-off run of 7fb16bc, with the logic before the filter moved to
+       the falling edge
    * - lock on transistors (settling and held runs)
      - 1
      - settling and held runs

@@ -38,9 +38,10 @@ transistor runs at any corner, and `make lock-whole` makes the whole transistor 
 
 The figures below come from one sign-off run, `.ci/run` in a fresh clone of commit 7fb16bc
 (schematic leaves with junction areas and wire estimates, and the behavioural model fitted to
-them). The rows of the model (lock time, bandwidth, peaking and steps), the logic bench and the
-transistor runs at tt come instead from development runs of the logic with the filter on the
-falling edge (RTL of 94fe194), on the same block benches and fit. No figure comes from an
+them). The rows of the model (lock time, bandwidth, peaking and steps), the logic bench and the held
+and step runs at tt come instead from development runs of the logic with the filter on the
+falling edge (RTL of 94fe194), on the same block benches and fit. The settling run was not
+repeated on that logic in development, so its part of the lock row is that of 7fb16bc. No figure comes from an
 extracted layout, because nothing is drawn yet.
 
 | Figure | Limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Source |
@@ -67,8 +68,8 @@ extracted layout, because nothing is drawn yet.
 | outbuf rise into the stated load | < 150 ps (plan) | 92 ps | 110 ps | 76 ps | schematic |
 | Lock on transistors (settling run locks and holds, held run counts 12 and corrects the right way) | 1 | 1 | not run | not run | settling: dco.va and XSPICE divider with the other blocks on transistors; held: schematic |
 | Held run: divided periods without 12 DCO periods, cycles after the step on the wrong side | 0 and 0 | 0 and 0 | not run | not run | schematic |
-| Period jitter in lock at 600 MHz, noiseless (held run, cycles 1 to 3) | <= 20 ps pp | 0.56 ps | not run | not run | schematic |
-| Reference spur at 600 MHz (held run, cycles 1 to 3) | <= -33 dBc | -41.2 dBc | not run | not run | schematic |
+| Period jitter in lock at 600 MHz, noiseless (held run, cycles 1 to 3) | <= 20 ps pp | 0.54 ps | not run | not run | schematic |
+| Reference spur at 600 MHz (held run, cycles 1 to 3) | <= -33 dBc | -41.4 dBc | not run | not run | schematic |
 | Power at 600 MHz with outbuf and the stated load (held run, cycles 1 to 3) | <= 22 mW | 1.05 mW | | | schematic |
 | Model against transistors, +1% reference step (step run) | <= 20% | 4.7% | not run | not run | schematic and model |
 
@@ -105,53 +106,55 @@ bench's periods within 0.11%. The held run's register writes run on a 400 MHz re
 the DCO is off, because ngspice keeps one step limit for the whole run. Sign-off makes the three
 runs at tt only; at ss and ff they take about two more hours of CPU each and are listed open.
 
-The transistor runs at tt in the sign-off run of 7fb16bc started from tap 4, fine code 185,
-GAIN 124 and trim count 668 (the model's cold start at N = 12). The measured restart latency was
--546 ps. Before the restore the logic runs the DCO at its longest tap for a few nanoseconds after
+The held and step runs below are development runs of the logic with the filter on the falling
+edge (RTL of 94fe194, fit of the sign-off run of 7fb16bc). They started from tap 4, fine code
+185, GAIN 124 and trim count 668 (the model's cold start at N = 12). The measured restart latency
+was -546 ps. Before the restore the logic runs the DCO at its longest tap for a few nanoseconds after
 reset release, as it does with no reference.
 
 Held run, each tracked cycle (schematic; the 0.3 ns reference step lands at cycle 4):
 
-| Cycle | Reference edge (ns) | Phase error (ps) | TDC read (LSB, leading) | TDC read (ps) | DCO periods | Fine code |
+| Cycle | Reference edge (ns) | Phase error (ps) | TDC read (LSB, lead) | TDC read (ps) | DCO periods | Fine code |
 |---|---|---|---|---|---|---|
-| 0 | 126.576 | -13.2 | -0.5, 0 | -15 |  | 185 |
-| 1 | 146.576 | -27.7 | -0.5, 0 | -15 | 12 | 185 |
-| 2 | 166.576 | -41.4 | -0.5, 0 | -15 | 12 | 185 |
-| 3 | 186.576 | -55.7 | -1.5, 0 | -45 | 12 | 185 |
-| 4 | 206.876 | -370.3 | -12.5, 0 | -374 | 12 | 186 |
-| 5 | 226.876 | -378.0 | -12.5, 0 | -374 | 12 | 190 |
-| 6 | 246.876 | -351.8 | -12.5, 0 | -374 | 12 | 191 |
-| 7 | 266.876 | -287.7 | -9.5, 0 | -284 | 12 | 190 |
-| 8 | 286.876 | -222.5 | -7.5, 0 | -225 | 12 | 189 |
-| 9 | 306.876 | -170.6 | -6.5, 0 | -195 | 12 | 189 |
-| 10 | 326.876 | -126.4 | -4.5, 0 | -135 | 12 | 188 |
+| 0 | 186.576 | -13.3 | -0.5, 0 | -15 |  | 185 |
+| 1 | 206.576 | -27.7 | -0.5, 0 | -15 | 12 | 185 |
+| 2 | 226.576 | -41.4 | -0.5, 0 | -15 | 12 | 185 |
+| 3 | 246.576 | -55.7 | -1.5, 0 | -45 | 12 | 185 |
+| 4 | 266.876 | -370.0 | -12.5, 0 | -374 | 12 | 186 |
+| 5 | 286.876 | -377.8 | -12.5, 0 | -374 | 12 | 190 |
+| 6 | 306.876 | -351.4 | -12.5, 0 | -374 | 12 | 190 |
+| 7 | 326.876 | -293.0 | -10.5, 0 | -314 | 12 | 191 |
+| 8 | 346.876 | -229.4 | -7.5, 0 | -225 | 12 | 189 |
+| 9 | 366.876 | -169.8 | -6.5, 0 | -195 | 12 | 189 |
+| 10 | 386.876 | -125.2 | -4.5, 0 | -135 | 12 | 188 |
 
 The TDC reads each error within one LSB (30 ps) and every divided period holds 12 DCO periods. From
 cycle 5, the first whose code the step's reading can move, the fine code stays above 186, its
 value in cycle 4. Before the step the phase drifts by about 14 ps a cycle, because the model's
 code of 185 leaves the transistor DCO slightly slow, and the reference spur of cycles 1 to 3
-(-41.2 dBc) mostly reflects that drift.
+(-41.4 dBc) mostly reflects that drift.
 
 Step run, phase error at each tracked cycle against the model's same run (the +1% step lands at
 cycle 2):
 
 | Cycle | Transistors (ps) | Model (ps) | Difference (ps) | DCO periods | Fine code |
 |---|---|---|---|---|---|
-| 0 | -13.2 | -6.3 | -6.9 |  | 185 |
+| 0 | -13.3 | -6.3 | -7.0 |  | 185 |
 | 1 | -27.7 | -12.6 | -15.1 | 12 | 185 |
-| 2 | +156.5 | +179.1 | -22.5 | 12 | 185 |
-| 3 | +339.8 | +370.7 | -31.0 | 12 | 183 |
-| 4 | +511.4 | +549.8 | -38.4 | 12 | 180 |
-| 5 | +651.1 | +694.7 | -43.6 | 12 | 178 |
-| 6 | +753.2 | +796.9 | -43.8 | 12 | 176 |
-| 7 | +826.4 | +861.3 | -34.9 | 12 | 174 |
-| 8 | +872.1 | +895.2 | -23.1 | 12 | 173 |
-| 9 | +895.7 | +915.6 | -19.8 | 12 | 172 |
-| 10 | +906.2 | +928.5 | -22.3 | 12 | 172 |
-| 11 | +909.8 | +927.0 | -17.3 | 12 | 171 |
-| 12 | +904.0 | +918.6 | -14.6 | 12 | 171 |
+| 2 | +156.6 | +179.1 | -22.5 | 12 | 185 |
+| 3 | +339.9 | +370.7 | -30.8 | 12 | 183 |
+| 4 | +511.4 | +549.8 | -38.3 | 12 | 180 |
+| 5 | +650.5 | +694.7 | -44.2 | 12 | 178 |
+| 6 | +753.0 | +796.9 | -43.9 | 12 | 176 |
+| 7 | +826.3 | +861.3 | -35.0 | 12 | 174 |
+| 8 | +871.9 | +902.3 | -30.3 | 12 | 173 |
+| 9 | +895.4 | +921.7 | -26.3 | 12 | 173 |
+| 10 | +911.7 | +927.8 | -16.1 | 12 | 172 |
+| 11 | +920.7 | +933.7 | -13.0 | 12 | 171 |
+| 12 | +914.4 | +932.2 | -17.8 | 12 | 172 |
 
-The settling run at tt raised the lock flag 50 cycles after the loop closed and held it to its
+The settling run at tt in the sign-off run of 7fb16bc (the logic before the filter moved to the
+falling edge) raised the lock flag 50 cycles after the loop closed and held it to its
 end (settling_lock = 1, final phase error 16 ps, final codes tap 4 and fine 186, against the
 model's 185). `doc/plots/settling_transient.png` shows its phase error at each reference edge
 (the 0.5 ns step lands after closure); it was drawn from that run's own waves by
@@ -159,14 +162,15 @@ model's 185). `doc/plots/settling_transient.png` shows its phase error at each r
 `doc/plots/tuning_curves.png` shows the DCO bands and fine sweeps at tt (DCO bench, schematic),
 from a development run of an earlier revision with the same DCO circuits.
 
-CPU time of each run at tt, one ngspice thread each (sign-off run of 7fb16bc, with the block
-benches of three corners on the same eight cores):
+CPU time of each run at tt, one ngspice thread each (latency, held and step: development runs
+of 94fe194 with four to six other processes on the eight cores; settling: sign-off run of
+7fb16bc, with the block benches of three corners on the same cores):
 
 | Run | CPU | Time points | CPU a step |
 |---|---|---|---|
-| latency (to the first divided edge after the release) | 644 s | 16,783 | 38.4 ms |
-| held (10 tracked cycles) | 1,557 s | 42,519 | 36.6 ms |
-| step (12 tracked cycles) | 1,765 s | 47,226 | 37.4 ms |
+| latency (to the first divided edge after the release) | 610 s | 24,047 | 25.4 ms |
+| held (10 tracked cycles) | 1,328 s | 49,755 | 26.7 ms |
+| step (12 tracked cycles) | 1,420 s | 54,483 | 26.1 ms |
 | settling (50 cycles after closure, 8 held) | 3,577 s | 116,523 | 30.7 ms |
 
 The whole `.ci/run` of 7fb16bc took 80 minutes of wall time on eight cores (install, build, 450
