@@ -220,10 +220,10 @@ the behavioural model inside the sign-off run at tt, ss and ff; the settling, he
 of the loop at tt (each figure above names its run). Not run: the transistor runs at ss and ff
 (about two hours of CPU a corner, make targets), the whole transistor lock run for this revision
 (``make lock-whole``), the mismatch bench of the DCO, ring phase noise from .noise and the
-impulse sensitivity function (so no random-jitter figure is given), the logic's routed flow,
-any layout or extraction, and the block benches at the crossings of the specification's ranges.
+impulse sensitivity function (so no random-jitter figure is given), the logic's flow script in
+sign-off, any layout or extraction, and the block benches at the crossings of the specification's ranges.
 The logic's self-checking bench around the model and its reset test in Icarus run in sign-off
-(see the logic document). The stock OpenROAD flow was run on the logic by hand as far as clock
-tree synthesis, where the worst setup slack at the slow corner was -12.78 ns (logic document,
-Timing); it was not routed. Area is not
+(see the logic document). The stock OpenROAD flow was run on the logic once by hand and routed
+with no violation, with a worst setup slack of -12.59 ns at the slow corner (logic document,
+Timing). Area is not
 reported, because nothing is drawn. Each open item is in ``signoff/pending``.

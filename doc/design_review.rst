@@ -161,8 +161,8 @@ open.
      - A whole period for the filter; Kp and Ki as short sums of shifts.
      - Built: the filter runs from one falling edge to the next, with Kp and Ki as three signed
        shifts (RTL bench: every GAIN from 8 to 255 within 2.17%, and every update against the
-       filter's equations). A hand flow run stopped after clock tree synthesis gave -12.78 ns of
-       setup slack at the slow corner (Logic, Timing), so the timing rows stay pending
+       filter's equations). A routed hand flow run gave -12.59 ns of setup slack at the slow
+       corner (Logic, Timing), so the timing rows stay pending
        (``rangecount:spec:logic_setup_slow``).
    * - F7
      - A tap step in tracking reached the DCO on the rising edge while its compensating fine code

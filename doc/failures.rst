@@ -247,8 +247,9 @@ Filter past the reference period (open)
    With the filter on the falling edge and Kp and Ki as three signed shifts it reached -25.9 ns,
    because the TDC decode and fold took about 15 ns after the falling edge and folded with a trim
    count held on the rising edge. With the window and phase decoded before the falling edge it
-   reached -12.8 ns (RTL of 94fe194). The filter's sums still take about 31 ns at the slow corner,
-   and the search's phase-to-tap logic misses its half period by as much.
+   reached -12.8 ns, and -12.6 ns once routed (RTL of 94fe194). The filter's sums still take about
+   31 ns at the slow corner, and the search's phase-to-tap logic misses its half period by as
+   much.
 
 G centred where the fine steps are not
    With the slow gear at G = 0.19 the model's least bandwidth at tt would fall to 1.92 MHz, from

@@ -453,13 +453,15 @@ Timing
 
 The stock OpenROAD flow (sky130hd, ``ref_clk`` at 20 ns, slow and fast Liberty with 5% derate)
 is run by hand through ``flow/run.sh``, before the flow's sign-off script exists. On the RTL of
-commit 94fe194 (the filter as described above) it was stopped after clock tree synthesis. With
-placement parasitics the worst setup slack is -12.78 ns at the slow corner (total -2481.8 ns)
-and +2.57 ns at the fast corner, and hold is met at both (+0.34 and +0.14 ns). The worst path runs
-from the phase register through the filter to the fine lines, about 31 ns of logic in the 20 ns
-period, and the search's path from the phase register to the tap register follows at -12.56 ns
-with half a period. The first logic, with two general multipliers in the filter, gave -38.6 ns
-on the RTL of commit 2a88eda. No routed figure exists yet.
+commit 94fe194 (the filter as described above) the flow's report after clock tree synthesis gave
+a worst setup slack of -12.78 ns at the slow corner (total -2481.8 ns). The run was routed with
+no violation, and with the flow's extraction the worst setup slack is -12.59 ns at the slow
+corner (total -2502.5 ns) and +2.57 ns at the fast corner, and hold is met at both (+0.33 and
++0.12 ns). Two paths set it. The search's path from the phase register (falling edge) to the tap
+register (rising edge) has half a period, and the filter's path from the phase register through
+its sums to the fine lines takes about 31 ns of the 20 ns period (-12.43 ns). The first logic,
+with two general multipliers in the filter, gave -38.6 ns after clock tree synthesis on the RTL
+of commit 2a88eda.
 
 Logic bench
 ~~~~~~~~~~~

@@ -23,5 +23,5 @@ STAGE="$stage" RESULTS_DIR="$results" PLATFORM_DIR=$(setting PLATFORM_DIR) \
     openroad -no_init -exit "$root/flow/report.tcl" > report.log 2>&1 || { tail -30 report.log; exit 1; }
 sed -n '/^slack slow/,/^worst setup endpoints/p' report.log | grep -E '^slack|group|MET|VIOLATED'
 if [ "$stage" != cts ]; then
-    grep -c '\[DRT-\|violation' "$work/logs/sky130hd/rangecount_logic/base/5_2_route.log" || true
+    grep 'Number of violations' "$work/logs/sky130hd/rangecount_logic/base/5_2_route.log" | tail -1
 fi

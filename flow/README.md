@@ -7,8 +7,8 @@
 parasitics. `constraint.sdc` times the fine lines against the falling edge of `ref_clk`, where the
 retime register takes them.
 
-No run below reached routing in its session, so the figures are those after clock tree synthesis
-(placement parasitics, worst of both corners, the slow one binding).
+The first two runs were stopped in routing, so their figures are those after clock tree synthesis
+(placement parasitics, worst of both corners, the slow one binding). The last was routed.
 
 | RTL | Worst setup slack, slow | Total negative slack | Worst path |
 |---|---|---|---|
@@ -17,4 +17,8 @@ No run below reached routing in its session, so the figures are those after cloc
 | shift-sum filter with the TDC decoded before the falling edge (94fe194) | -12.78 ns | -2481.8 ns | phase register (falling edge) through the filter to the fine lines (next falling edge); the search's phase-to-tap path follows at -12.56 ns |
 
 For the last run, `report.tcl` on the clock tree stage gave setup slacks of -13.00 ns (slow) and
-+2.57 ns (fast) and hold slacks of +0.34 ns (slow) and +0.14 ns (fast).
++2.57 ns (fast) and hold slacks of +0.34 ns (slow) and +0.14 ns (fast). The run then went on to
+routing, which ended with no violation, and the routed design (the flow's extraction) gave setup
+slacks of -12.59 ns (slow, total -2502.5 ns, at the search's tap register, with the fine lines
+at -12.43 ns) and +2.57 ns (fast), and hold slacks of +0.33 ns (slow) and +0.12 ns (fast). The
+whole run took 88 minutes on two cores.
