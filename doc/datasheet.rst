@@ -125,10 +125,8 @@ Results
 -------
 
 The figures at the three corners, each with its source, are those of the README's Results
-table, from one sign-off run (``.ci/run`` in a fresh clone of commit 7fb16bc), except those of
-the model and the held and step runs, which come from development runs of the logic with the
-filter on the falling edge (RTL of 94fe194) on the same block benches. At the typical corner they
-are:
+table, from one sign-off run (``.ci/run`` in a fresh clone of commit 092a823). At the typical
+corner that run gave:
 
 .. list-table::
    :header-rows: 1
@@ -173,9 +171,8 @@ are:
      - 4.7% (greatest per-cycle difference over the model's peak)
      - step run, schematic and model
    * - settling run at N = 12 (dco.va and XSPICE divider, other blocks on transistors)
-     - lock flag 50 cycles after closure, held to the end
-     - settling run of the sign-off run of 7fb16bc, with the logic before the filter moved to
-       the falling edge
+     - lock flag 49 cycles after closure, held to the end
+     - settling run
    * - lock on transistors (settling and held runs)
      - 1
      - settling and held runs

@@ -153,8 +153,9 @@ The slow gear is centred at G = 0.20, not 0.19. The plan's 0.19 assumes single-c
 within 0.9 to 1.1 of the mean, which the first fine bank does not meet (0.69 to 2.25 at tt). In
 the model at tt the loop at N = 11 locks across a step of 0.76 of the mean. With the codes that
 the model locks at there, the terms for G = 0.19 give a least bandwidth of 1.92 MHz, below the
-specification's 2 MHz (worked from the locked codes of the sign-off run of 7fb16bc), and those for
-0.20 give 2.02 MHz (development model run of this revision). The centre moves to 0.19 with a fine
+specification's 2 MHz (``model.loop`` applied to the codes locked in the sign-off run of 7fb16bc,
+with the slow multiplier for 0.19), and those for
+0.20 give 2.02 MHz (sign-off run of 092a823). The centre moves to 0.19 with a fine
 bank whose steps hold that range.
 
 .. list-table:: Gain term format (``fast_terms`` and ``slow_terms``, three each)
@@ -471,8 +472,8 @@ the behavioural loop (dco.va, the XSPICE divider and TDC) with the tt parameters
 ``model/params_tt.json`` (the tt fit of the sign-off run of 7fb16bc). Each case is judged on what
 the logic must do, and in every case the lock flag is checked against the model's true phase
 error, so that it rises only after 32 cycles within one TDC step. A case that fails stays in. The
-outcomes below are from a development run of this revision (64 cases, 446 s of CPU on two
-processes), which printed ``failures = 4`` and ``cases = 64``.
+outcomes below are from the sign-off run of 092a823 (64 cases, 427 s of CPU on two processes),
+which printed ``failures = 4`` and ``cases = 64``.
 
 .. list-table:: Logic bench cases
    :header-rows: 1
@@ -520,5 +521,5 @@ bench already misses on the clean RTL, sign-off judges the fault by that case al
 ``python3 -m rangecount.logic_reset`` (sign-off bench ``logic_reset``) compiles the RTL with
 Icarus, asserts reset with every input driven and X on the data inputs, and then runs the logic
 with a ring, divider and TDC model through trim, search and lock at N = 8 and a change to 12. It
-counts output bits that are X or Z after reset and after release (0 in a development run of this
-revision).
+counts output bits that are X or Z after reset and after release (0 in the sign-off run of
+092a823).

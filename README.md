@@ -26,7 +26,7 @@ make test
 ```
 
 `make main` installs the Python packages, builds the logic's co-simulation library and the
-Verilog-A DCO, and runs the loop bench at the typical corner (about 60 minutes on three cores in the sign-off run of 7fb16bc). It
+Verilog-A DCO, and runs the loop bench at the typical corner (about 68 minutes on three cores in the sign-off run of 092a823). It
 writes the settling run's lock transient and the DCO tuning curves to `doc/plots/`. `make test`
 runs the unit tests. Sign-off is `make signoff` (`signoff run signoff/rangecount.toml`), which
 runs the block and loop benches at the three corners, the logic bench around the model
@@ -36,12 +36,9 @@ transistor runs at any corner, and `make lock-whole` makes the whole transistor 
 
 ## Results
 
-The figures below come from one sign-off run, `.ci/run` in a fresh clone of commit 7fb16bc
+The figures below come from one sign-off run, `.ci/run` in a fresh clone of commit 092a823
 (schematic leaves with junction areas and wire estimates, and the behavioural model fitted to
-them). The rows of the model (lock time, bandwidth, peaking and steps), the logic bench and the held
-and step runs at tt come instead from development runs of the logic with the filter on the
-falling edge (RTL of 94fe194), on the same block benches and fit. The settling run was not
-repeated on that logic in development, so its part of the lock row is that of 7fb16bc. No figure comes from an
+them). No figure comes from an
 extracted layout, because nothing is drawn yet.
 
 | Figure | Limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Source |
@@ -106,27 +103,26 @@ bench's periods within 0.11%. The held run's register writes run on a 400 MHz re
 the DCO is off, because ngspice keeps one step limit for the whole run. Sign-off makes the three
 runs at tt only; at ss and ff they take about two more hours of CPU each and are listed open.
 
-The held and step runs below are development runs of the logic with the filter on the falling
-edge (RTL of 94fe194, fit of the sign-off run of 7fb16bc). They started from tap 4, fine code
-185, GAIN 124 and trim count 668 (the model's cold start at N = 12). The measured restart latency
-was -546 ps. Before the restore the logic runs the DCO at its longest tap for a few nanoseconds after
+The transistor runs at tt in the sign-off run of 092a823 started from tap 4, fine code 185,
+GAIN 124 and trim count 668 (the model's cold start at N = 12). The measured restart latency was
+-545 ps. Before the restore the logic runs the DCO at its longest tap for a few nanoseconds after
 reset release, as it does with no reference.
 
 Held run, each tracked cycle (schematic; the 0.3 ns reference step lands at cycle 4):
 
 | Cycle | Reference edge (ns) | Phase error (ps) | TDC read (LSB, lead) | TDC read (ps) | DCO periods | Fine code |
 |---|---|---|---|---|---|---|
-| 0 | 186.576 | -13.3 | -0.5, 0 | -15 |  | 185 |
-| 1 | 206.576 | -27.7 | -0.5, 0 | -15 | 12 | 185 |
-| 2 | 226.576 | -41.4 | -0.5, 0 | -15 | 12 | 185 |
-| 3 | 246.576 | -55.7 | -1.5, 0 | -45 | 12 | 185 |
-| 4 | 266.876 | -370.0 | -12.5, 0 | -374 | 12 | 186 |
-| 5 | 286.876 | -377.8 | -12.5, 0 | -374 | 12 | 190 |
-| 6 | 306.876 | -351.4 | -12.5, 0 | -374 | 12 | 190 |
-| 7 | 326.876 | -293.0 | -10.5, 0 | -314 | 12 | 191 |
-| 8 | 346.876 | -229.4 | -7.5, 0 | -225 | 12 | 189 |
-| 9 | 366.876 | -169.8 | -6.5, 0 | -195 | 12 | 189 |
-| 10 | 386.876 | -125.2 | -4.5, 0 | -135 | 12 | 188 |
+| 0 | 186.577 | -13.1 | -0.5, 0 | -15 |  | 185 |
+| 1 | 206.577 | -27.7 | -0.5, 0 | -15 | 12 | 185 |
+| 2 | 226.577 | -41.4 | -0.5, 0 | -15 | 12 | 185 |
+| 3 | 246.577 | -55.5 | -1.5, 0 | -45 | 12 | 185 |
+| 4 | 266.877 | -370.0 | -12.5, 0 | -374 | 12 | 186 |
+| 5 | 286.877 | -377.7 | -12.5, 0 | -374 | 12 | 190 |
+| 6 | 306.877 | -351.0 | -12.5, 0 | -374 | 12 | 190 |
+| 7 | 326.877 | -293.3 | -10.5, 0 | -314 | 12 | 191 |
+| 8 | 346.877 | -230.0 | -7.5, 0 | -225 | 12 | 189 |
+| 9 | 366.877 | -170.5 | -6.5, 0 | -195 | 12 | 189 |
+| 10 | 386.877 | -125.8 | -4.5, 0 | -135 | 12 | 188 |
 
 The TDC reads each error within one LSB (30 ps) and every divided period holds 12 DCO periods. From
 cycle 5, the first whose code the step's reading can move, the fine code stays above 186, its
@@ -139,41 +135,39 @@ cycle 2):
 
 | Cycle | Transistors (ps) | Model (ps) | Difference (ps) | DCO periods | Fine code |
 |---|---|---|---|---|---|
-| 0 | -13.3 | -6.3 | -7.0 |  | 185 |
+| 0 | -13.1 | -6.3 | -6.8 |  | 185 |
 | 1 | -27.7 | -12.6 | -15.1 | 12 | 185 |
-| 2 | +156.6 | +179.1 | -22.5 | 12 | 185 |
+| 2 | +156.6 | +179.1 | -22.4 | 12 | 185 |
 | 3 | +339.9 | +370.7 | -30.8 | 12 | 183 |
-| 4 | +511.4 | +549.8 | -38.3 | 12 | 180 |
-| 5 | +650.5 | +694.7 | -44.2 | 12 | 178 |
-| 6 | +753.0 | +796.9 | -43.9 | 12 | 176 |
+| 4 | +511.4 | +549.8 | -38.4 | 12 | 180 |
+| 5 | +650.5 | +694.7 | -44.3 | 12 | 178 |
+| 6 | +752.9 | +796.9 | -44.0 | 12 | 176 |
 | 7 | +826.3 | +861.3 | -35.0 | 12 | 174 |
-| 8 | +871.9 | +902.3 | -30.3 | 12 | 173 |
-| 9 | +895.4 | +921.7 | -26.3 | 12 | 173 |
-| 10 | +911.7 | +927.8 | -16.1 | 12 | 172 |
+| 8 | +871.9 | +902.3 | -30.4 | 12 | 173 |
+| 9 | +895.3 | +921.7 | -26.4 | 12 | 173 |
+| 10 | +911.8 | +927.8 | -16.0 | 12 | 172 |
 | 11 | +920.7 | +933.7 | -13.0 | 12 | 171 |
-| 12 | +914.4 | +932.2 | -17.8 | 12 | 172 |
+| 12 | +914.7 | +932.2 | -17.5 | 12 | 172 |
 
-The settling run at tt in the sign-off run of 7fb16bc (the logic before the filter moved to the
-falling edge) raised the lock flag 50 cycles after the loop closed and held it to its
-end (settling_lock = 1, final phase error 16 ps, final codes tap 4 and fine 186, against the
-model's 185). `doc/plots/settling_transient.png` shows its phase error at each reference edge
+The settling run at tt raised the lock flag 49 cycles after the loop closed and held it to its
+end (settling_lock = 1, final phase error 15 ps, final codes tap 4 and fine 185, the model's
+own). `doc/plots/settling_transient.png` shows its phase error at each reference edge
 (the 0.5 ns step lands after closure); it was drawn from that run's own waves by
 `python3 -m rangecount.settling_run --replot FOLDER --plot doc/plots/settling_transient.png`.
 `doc/plots/tuning_curves.png` shows the DCO bands and fine sweeps at tt (DCO bench, schematic),
 from a development run of an earlier revision with the same DCO circuits.
 
-CPU time of each run at tt, one ngspice thread each (latency, held and step: development runs
-of 94fe194 with four to six other processes on the eight cores; settling: sign-off run of
-7fb16bc, with the block benches of three corners on the same cores):
+CPU time of each run at tt, one ngspice thread each (sign-off run of 092a823, with the block
+benches of three corners on the same eight cores):
 
 | Run | CPU | Time points | CPU a step |
 |---|---|---|---|
-| latency (to the first divided edge after the release) | 610 s | 24,047 | 25.4 ms |
-| held (10 tracked cycles) | 1,328 s | 49,755 | 26.7 ms |
-| step (12 tracked cycles) | 1,420 s | 54,483 | 26.1 ms |
-| settling (50 cycles after closure, 8 held) | 3,577 s | 116,523 | 30.7 ms |
+| latency (to the first divided edge after the release) | 860 s | 24,041 | 35.8 ms |
+| held (10 tracked cycles) | 1,737 s | 49,770 | 34.9 ms |
+| step (12 tracked cycles) | 1,841 s | 54,481 | 33.8 ms |
+| settling (49 cycles after closure, 8 held) | 3,215 s | 115,973 | 27.7 ms |
 
-The whole `.ci/run` of 7fb16bc took 80 minutes of wall time on eight cores (install, build, 450
+The whole `.ci/run` of 092a823 took 70 minutes of wall time on eight cores (install, build, 459
 tests and `signoff run`); the loop bench at tt, whose settling run is the longest, sets it. It
 ended SIGNOFF OPEN: every failing row is on the pending list. The whole transistor lock run
 (`make lock-whole`) has not been made for this revision.
