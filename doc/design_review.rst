@@ -4,7 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, working concrete
 cases through it by hand and by z-domain calculation. A second review of the revised plan added
 cases S1 to S4. The first loop as built was then reviewed against its own sign-off run (F1 to
-F12), and the revised plan once more through a cycle model of the loop (F13 to F17). Each row
+F12), and the revised plan once more through a cycle model of the loop (F13 to F17). The loop
+locked on transistors at the typical corner was reviewed against a clean-clone sign-off run with
+short single-threaded runs of its own (F18 to F33), and the plan revised from it once more
+(F34 to F38). Each row
 gives the failing case, its severity, the fix, and the test or run that covers it. Where the
 covering part is not built yet, the row names the entry in ``signoff/pending`` that holds it
 open.
@@ -242,3 +245,139 @@ open.
      - rst_n alone enables the DCO; the timeout's only reset is rst_n.
      - RTL bench: no reference from power-up, cal_err on the 29th divided edge (1.15 us with the
        bench's plant); behavioural model at tt, 1.01 us.
+
+   * - F18
+     - The first fine bank's carries stepped 2.25 to 3.02 times the mean step and down to 0.69,
+       so near a carry K doubled and the model gave 7.01 MHz and 3.50 dB at ss.
+     - bandwidth_high, peaking, fine_step rows
+     - Every line a number of copies of one one-code cell (1 to 16 for the bits, 32 for each
+       unit), driven by a minimum inverter and then one sized to its copies; the DCO bench drives
+       the lines as the loop does and loads ck_div with the prescaler's input.
+     - blocks: dco_step_max_ratio and dco_step_min_ratio at every corner, then bandwidth_min_mhz,
+       bandwidth_max_mhz and peaking_db at every corner.
+   * - F19
+     - The held run's spur over three reference cycles is spectral leakage of the phase drift: a
+       clean clock drifting 14 ps a cycle reads -41.5 dBc, and a real 12 ps modulation reads
+       -37.0 to -30.2 dBc by its phase.
+     - reference_spur judged on drift
+     - Spur from clk_out's edge times over at least 8 whole reference cycles with the linear
+       drift removed.
+     - Not built (``loop_runs_every_corner``).
+   * - F20
+     - The held run's jitter window holds one fine code throughout, so its 0.54 ps is the ring at
+       a constant code.
+     - period_jitter understated
+     - A quiet window of at least 8 cycles in lock holding at least two code updates, counted.
+     - Not built (``loop_runs_every_corner``).
+   * - F21
+     - At ss the TDC loads 2.2 to 3.6 ns after the window and clears until 7.1 ns, so windows
+       over about 12.4 ns are read a cycle late or lost.
+     - the search at ss, lock_time in the model
+     - Counter latches cleared directly, load about 1.5 ns after the window, clear ended before
+       the next window can open; the model takes the bench's load and clear times.
+     - Not built (``tdc_long_windows``).
+   * - F22
+     - Setup at the slow Liberty corner fails in six path groups, not two (-11.96 ns by Yosys and
+       OpenSTA against the routed -12.59 ns).
+     - logic_setup_slow
+     - Registered sums for each search decision, one sum of shifts per filter candidate, a
+       two-bit-a-clock divider, side-by-side fold candidates.
+     - Not built (``rangecount:spec:logic_setup_slow``).
+   * - F23
+     - After its first lock the loop can stay in TRACK for ever with lock and cal_err low.
+     - the cal_err port, lock flag
+     - The integrator holds only at its own limits, every fold wrap counts as a slip, and the
+       TRACK timeout is re-armed whenever lock falls.
+     - Not built (``logic_review_repairs``).
+   * - F24
+     - A reference that starts after the 26th or 27th divided edge of the no-reference timeout
+       sets cal_err in the first search window.
+     - the cal_err port
+     - The timeout's count stops asynchronously at the first reference edge.
+     - Not built (``logic_review_repairs``).
+   * - F25
+     - The reset test passes with the DCO enable's reset removed, because the clocks start in
+       the same time step as rst_n.
+     - logic_reset cannot fail on an unreset enable
+     - Clocks start after reset is asserted; the unreset-enable patch is a case that must fail.
+     - Not built (``logic_review_repairs``).
+   * - F26
+     - The ring drew 0.51 mW at tt and 0.35 mW at ss, so its phase noise decides random jitter,
+       and it had never been simulated.
+     - random_jitter at ss
+     - Phase noise from charge kicks (the impulse sensitivity) and .noise at the cycle's bias
+       points, at every corner; the ring widened for the stretch row if the estimate needs it.
+     - blocks: ring_pn_1mhz_dbc, ring_flicker_corner_khz and dco_power_mw at the 600 MHz code,
+       and rj_ps, at every corner; pytest of the combination against the textbook white and
+       flicker levels.
+   * - F27
+     - The budget left out the fine code's first-order noise shaping.
+     - random_jitter understated
+     - A term for the shaped code error in the linear budget; the cycle run with the logic's
+       shaping at the lock code.
+     - blocks: rj_fine_ps beside the other sources of rj_ps. The cycle run's comparison within
+       15% is not built (``rj_cycle_cross_check``).
+   * - F28
+     - RHO and HEAD defaults from a 31 ps TDC put the seed one tap high at four ratios at tt.
+     - lock_time margin
+     - Defaults from the present benches.
+     - Not built (``logic_review_repairs``).
+   * - F29
+     - The settling run stops at 200 tracked cycles, past its bench's time, and prints nothing
+       until it ends.
+     - a failure becomes a time-out
+     - Settling capped near 70 tracked cycles, each run printing its figures as it ends.
+     - Not built (``loop_runs_every_corner``).
+   * - F30
+     - A pending row covers every corner, so a row met at tt can regress there with exit 0.
+     - a met row no longer fails CI
+     - Rows of the project's own limited to the corners where each is met.
+     - Not built (``loop_runs_every_corner``).
+   * - F31
+     - Rows of this table claimed listed misses and corners that the runs did not show.
+     - sign-off honesty
+     - Each cell states what its run shows now.
+     - Not built for R1, R5, R7, R8 and F11 (``loop_runs_every_corner``).
+   * - F32
+     - The logic bench takes the model's parameters from a committed fit, and two benches use
+       committed divider edge times.
+     - the model's parameters not from the same run
+     - The tt block benches and fit made in the same run, or the committed fit held to this
+       run's by a row.
+     - Not built (``logic_review_repairs``).
+   * - F33
+     - The logic bench's lock judge is 10% loose.
+     - logic_bench narrower than the rule
+     - Exactly one TDC step and 1.5 ns, plus the model's measured TDC skew.
+     - Not built (``logic_review_repairs``).
+   * - F34
+     - A ring widened for noise while its fixed loads stay runs faster at its longest tap
+       (313.8 MHz at ff at four times the width).
+     - range_low at ff
+     - Each widening adds taps from the longest ring at ff; the head is not lengthened.
+     - The range rows at every corner after each widening, recorded in the failure notes.
+   * - F35
+     - The planned deck is over a 1,700 bound by the plan's own parts.
+     - test_netlist, every CPU estimate
+     - The bound is the planned deck's count, 2,000.
+     - ``tests/test_netlist.py`` holds the loop deck within 2,000; the CPU a time step of the
+       held and settling runs follows from the loop bench's held_cpu_s, held_timepoints,
+       settling_cpu_s and settling_timepoints, recorded in the README.
+   * - F36
+     - Faults run after every bench, so a fault judged by a blocks-bench row would rerun that
+       bench at three corners and take CI past 120 minutes.
+     - CI's time limit
+     - Each fault aimed at a short command.
+     - fault_fine_unit_halved is judged by the dco_match bench alone. The lead-swap fault is not
+       built (``fault_tdc_lead_swapped``).
+   * - F37
+     - A TRACK timeout re-armed whenever lock falls would force a search after a 5% step.
+     - a tracked step becomes a search
+     - The fast gear for 40 cycles whenever lock falls.
+     - Not built (``logic_review_repairs``).
+   * - F38
+     - The retime register lands the code a delay d after the falling reference edge, up to 0.21
+       of a cycle, which the model's 1.5 cycles leave out.
+     - bandwidth_high once taps are retimed
+     - The model takes d for each N and corner from the update-phase sweep.
+     - Not built (``tap_change_in_lock``).
