@@ -55,9 +55,12 @@ def _time_scale(output_hz):
 
 
 def output_spectra(frequency_hz, lsb_ps, ring, k=0.5, gear="slow", quantiser="mid_riser",
-                   output_hz=OUTPUT_HZ, reference_hz=loop.REFERENCE_HZ):
-    """Output phase noise (rad^2/Hz, one-sided) by source at the given offsets."""
-    kp, ki = loop.gains_from_k(k, gear)
+                   output_hz=OUTPUT_HZ, reference_hz=loop.REFERENCE_HZ, gains=None):
+    """Output phase noise (rad^2/Hz, one-sided) by source at the given offsets.
+
+    gains is (Kp, Ki) as the logic sets them; without it they follow from k and the gear.
+    """
+    kp, ki = loop.gains_from_k(k, gear) if gains is None else gains
     frequency_hz = np.asarray(frequency_hz, dtype=float)
     tdc_ps2 = 2 * QUANTISER_VARIANCE[quantiser] * lsb_ps ** 2 / reference_hz
     tdc = tdc_ps2 / _time_scale(output_hz) ** 2 * np.abs(
@@ -78,6 +81,72 @@ def linear_budget(lsb_ps, ring, k=0.5, gear="slow", quantiser="mid_riser", outpu
         result[f"{source}_ps"] = float(np.sqrt(phase) * _time_scale(output_hz))
     result["total_ps"] = float(np.hypot(result["tdc_ps"], result["ring_ps"]))
     return result
+
+
+def white_time_density(sigma_ps, reference_hz=loop.REFERENCE_HZ):
+    """One-sided density (ps^2/Hz) of a white time error of sigma_ps rms a reference cycle."""
+    if not np.isfinite(sigma_ps) or sigma_ps < 0:
+        raise ValueError(f"time error {sigma_ps} ps is not a finite rms")
+    return 2 * sigma_ps ** 2 / reference_hz
+
+
+def band_ps(density_ps2, transfer, band_hz=BAND_HZ, points=4001):
+    """rms (ps) over band_hz of a density (ps^2/Hz, a number or a function of f) through |transfer|^2."""
+    frequency = np.geomspace(band_hz[0], band_hz[1], points)
+    density = density_ps2(frequency) if callable(density_ps2) else np.full_like(frequency, density_ps2)
+    gain = np.abs(np.broadcast_to(transfer(frequency), frequency.shape)) ** 2
+    value = np.trapezoid(density * gain, frequency)
+    if not np.isfinite(value) or value < 0:
+        raise ValueError("band integral is not a finite power")
+    return float(np.sqrt(value))
+
+
+def fine_shaping_sigma_ps(n, dt_fine_ps):
+    """rms time error a reference cycle of the first-order shaped fine code, N dt_fine / sqrt(12).
+
+    The fraction carried into the fine code leaves a white code error of 1/12 code^2 that is
+    differenced once, and the DCO integrates it over the N periods of a reference cycle.
+    """
+    if not np.isfinite(dt_fine_ps) or dt_fine_ps <= 0 or n < 1:
+        raise ValueError(f"fine step {dt_fine_ps} ps or N = {n} is not usable")
+    return n * dt_fine_ps / np.sqrt(12)
+
+
+def delay_jitter_ps(ring_white_dbc, offset_hz, delay_s, output_hz=OUTPUT_HZ):
+    """rms time error of a chain of gates of the given delay, at the ring's own jitter per delay.
+
+    A white-FM ring of L(f) = L1 (f1 / f)^2 accumulates c t of time error variance in t, with
+    c = L1 f1^2 / f0^2.
+    """
+    if not np.isfinite(ring_white_dbc) or delay_s < 0:
+        raise ValueError("ring level or delay is not usable")
+    diffusion = 10 ** (ring_white_dbc / 10) * offset_hz ** 2 / output_hz ** 2
+    return float(np.sqrt(diffusion * delay_s) * 1e12)
+
+
+def rj_budget(lsb_ps, ring, gain, n, dt_fine_ps, refdiv_ps, gear="slow", quantiser="mid_riser",
+              output_hz=OUTPUT_HZ, reference_hz=loop.REFERENCE_HZ, band_hz=BAND_HZ):
+    """Random jitter estimate (ps rms over band_hz) by source, from the linear loop.
+
+    The loop runs with the gains the logic sets from its GAIN code and K = GAIN / 256. The TDC's
+    quantisation and the reference buffer and divider enter at the phase detector and pass the
+    closed loop; the ring's phase noise and the fine code's shaped error enter at the DCO and
+    pass the error transfer.
+    """
+    k = gain / 256
+    kp, ki = loop.gains_from_code(gain, gear)
+    closed = lambda f: loop.closed_loop(f, k, kp, ki, reference_hz)
+    error = lambda f: loop.error_transfer(f, k, kp, ki, reference_hz)
+    scale = _time_scale(output_hz)
+    tdc_sigma = np.sqrt(QUANTISER_VARIANCE[quantiser]) * lsb_ps
+    parts = {
+        "tdc_ps": band_ps(white_time_density(tdc_sigma, reference_hz), closed, band_hz),
+        "ring_ps": band_ps(lambda f: ring(f) * scale ** 2, error, band_hz),
+        "fine_ps": band_ps(white_time_density(fine_shaping_sigma_ps(n, dt_fine_ps), reference_hz), error, band_hz),
+        "refdiv_ps": band_ps(white_time_density(refdiv_ps, reference_hz), closed, band_hz),
+    }
+    parts["rj_ps"] = float(np.sqrt(sum(value ** 2 for value in parts.values())))
+    return parts
 
 
 def ring_sequence(ring, cycles, seed, output_hz=OUTPUT_HZ, reference_hz=loop.REFERENCE_HZ):
@@ -153,7 +222,11 @@ def band_rms_ps(error_ps, reference_hz=loop.REFERENCE_HZ, band_hz=BAND_HZ):
 
 def rj_ps(lsb_ps, ring, k=0.5, gear="slow", quantiser="mid_riser", cycles=CYCLES, seed=SEED,
           fine_code=None, code_offset=0.0, output_hz=OUTPUT_HZ, reference_hz=loop.REFERENCE_HZ):
-    """Random jitter estimate: the larger of the linear budget and the cycle run."""
+    """Larger of the linear budget and the cycle run, for the TDC and ring alone.
+
+    The bench's rj_ps comes from rj_budget, an estimate from simulated sensitivities and device
+    noise; this pair stays as the cycle run's cross-check of the linear loop.
+    """
     budget = linear_budget(lsb_ps, ring, k, gear, quantiser, output_hz, reference_hz)
     record = cycle_run(lsb_ps, ring, k, gear, quantiser, cycles, seed, fine_code, code_offset,
                        output_hz, reference_hz)

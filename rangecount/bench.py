@@ -45,9 +45,9 @@ class Report:
     def note(self, text):
         print(f"# {text}", flush=True)
 
-    def attempt(self, label, function, *args):
+    def attempt(self, label, function, *args, required=False):
         """A simulation that fails fails the bench; a figure that cannot be formed is left out,
-        so its row reads as not measured."""
+        so its row reads as not measured. With required, any error fails the bench."""
         try:
             return function(*args)
         except SimulationError as error:
@@ -55,7 +55,11 @@ class Report:
             self.note(f"{label} FAILED: {error}")
             traceback.print_exc(file=sys.stderr)
         except Exception as error:
-            self.note(f"{label} gave no figures: {error}")
+            if required:
+                self.failures.append(f"{label}: {error}")
+                self.note(f"{label} FAILED: {error}")
+            else:
+                self.note(f"{label} gave no figures: {error}")
             traceback.print_exc(file=sys.stderr)
         return None
 
@@ -173,6 +177,57 @@ def model_dynamics(corner, params, calibrated, report, workdir):
     report.add("bandwidth_min_mhz", dynamics["bandwidth_min_mhz"])
     report.add("bandwidth_max_mhz", dynamics["bandwidth_max_mhz"])
     report.add("peaking_db", dynamics["peaking_max_db"])
+
+
+def ring_noise_budget(corner, params, calibrated, tdc, report):
+    """Ring phase noise at the lock code of N = 12 and rj_ps from the linear budget.
+
+    rj_ps is an estimate from simulated sensitivities and device noise: the ring's L(f) from
+    its ISF and .noise, the TDC's mid-riser LSB, the fine code's shaped error at the fitted
+    step of the lock code, and the reference buffer and divider at the ring's own jitter per
+    unit of delay, through the z-domain loop at the gains the logic calibrated.
+    """
+    from rangecount.ring_noise import ring_noise_figures
+
+    run = calibrated[12]
+    period = float(model_fit.period_law(params, run.tap, run.fine))
+    figures = ring_noise_figures(corner, run.tap, run.fine, period)
+    report.note(f"ring noise at the model's lock at N = 12: tap {run.tap}, fine code {run.fine}, period "
+                f"{figures['period_ps']:.1f} ps on transistors ({period * 1e12:.1f} ps by the fitted law), "
+                f"{figures['kicks']} kicks, {figures['ring_noise_cpu_s']:.0f} s of CPU")
+    for name in ("ring_pn_1mhz_dbc", "ring_flicker_corner_khz", "dco_power_mw"):
+        report.add(name, figures[name])
+    report.note("ring L(f) (Hz, dBc/Hz): " + ", ".join(f"{f:.3g} {level:.1f}" for f, level in figures["table"]))
+    report.note("ring ISF amplitudes at the rising and falling slew (rad/fC) and fit residual: "
+                + ", ".join(f"{kind} {rise * 1e-15:.3g} {fall * 1e-15:.3g} ({figures['fit_residual'][kind]:.0%})"
+                            for kind, (rise, fall) in figures["isf"].items()))
+    report.note(f"ring ISF at twice the kick charge moves by at most {max(figures['linearity'].values()):.1%} "
+                f"of the kind's largest h; edge fit residual {figures['edge_residual_ps']:.4f} ps; flicker "
+                f"exponent {figures['flicker_exponent']:.3f}; devices read hold {figures['captured']:.1%} "
+                "of each node's noise")
+    report.note("ring L at 1 MHz by device group (dBc/Hz): " + ", ".join(
+        f"{group} {level:.1f}" for group, level in figures["groups_1mhz_dbc"].items()))
+
+    from model import noise as model_noise
+
+    frequency, level = zip(*figures["table"])
+    ring = model_noise.tabulated_ring(frequency, level)
+    step = (model_fit.period_law(params, run.tap, min(run.fine + 1, 255))
+            - model_fit.period_law(params, run.tap, max(run.fine - 1, 0)))
+    dt_fine_ps = float(step) / (min(run.fine + 1, 255) - max(run.fine - 1, 0)) * 1e12
+    for name in ("refbuf_delay_ns", "div_delay_ps", "tdc_lsb_ps"):
+        if name not in report.figures:
+            raise RuntimeError(f"no {name} for the jitter budget")
+    delay = report.figures["refbuf_delay_ns"] * 1e-9 + report.figures["div_delay_ps"] * 1e-12
+    refdiv_ps = model_noise.delay_jitter_ps(figures["ring_white_1mhz_dbc"], 1e6, delay)
+    budget = model_noise.rj_budget(tdc["tdc_lsb_ps"], ring, run.gain, 12, dt_fine_ps, refdiv_ps)
+    report.note(f"rj budget: GAIN {run.gain} (K {run.gain / 256:.4f}), LSB {tdc['tdc_lsb_ps']:.2f} ps, fine step "
+                f"{dt_fine_ps:.3f} ps at code {run.fine}, reference buffer and divider {refdiv_ps:.3f} ps a "
+                f"reference edge over {delay * 1e12:.0f} ps of delay")
+    report.add("rj_ps", budget["rj_ps"])
+    for name in ("tdc", "ring", "fine", "refdiv"):
+        report.add(f"rj_{name}_ps", budget[f"{name}_ps"])
+    return budget
 
 
 def model_steps(corner, params, calibrated, report, workdir):
@@ -323,6 +378,11 @@ def blocks(corner, report, workdir, plots=None):
     calibrated = report.attempt("model cold starts", model_cold_starts, corner, params, report, workdir)
     if calibrated is None:
         return
+    if 12 in calibrated:
+        report.attempt("ring noise", ring_noise_budget, corner, params, calibrated, tdc, report, required=True)
+    else:
+        report.failures.append("ring noise: no locked cold start at N = 12")
+        report.note("ring noise FAILED: no locked cold start at N = 12 to take the lock code from")
     report.attempt("model dynamics", model_dynamics, corner, params, calibrated, report, workdir)
     report.attempt("model steps", model_steps, corner, params, calibrated, report, workdir)
 

@@ -102,3 +102,65 @@ def test_free_ring_record_matches_its_law():
 
 def test_ring_term_at_plan_level():
     assert noise.linear_budget(40.0, RING)["ring_ps"] == pytest.approx(4.6, abs=0.15)
+
+
+def test_fine_shaping_through_an_ideal_loop_reads_its_own_rms():
+    sigma = noise.fine_shaping_sigma_ps(12, 0.5)
+    assert sigma == pytest.approx(12 * 0.5 / np.sqrt(12))
+    flat = noise.band_ps(noise.white_time_density(sigma), lambda f: np.ones_like(f), band_hz=(1.0, 25e6))
+    assert flat == pytest.approx(12 * 0.5 / np.sqrt(12), rel=1e-3)
+    with pytest.raises(ValueError):
+        noise.fine_shaping_sigma_ps(12, float("nan"))
+
+
+def test_budget_fine_term_scales_with_the_fine_step():
+    quiet = noise.power_law_ring(-200.0, 1e6)
+    one = noise.rj_budget(30.0, quiet, 124, 12, 0.5, 0.0)
+    two = noise.rj_budget(30.0, quiet, 124, 12, 1.0, 0.0)
+    assert two["fine_ps"] == pytest.approx(2 * one["fine_ps"])
+    assert two["tdc_ps"] == pytest.approx(one["tdc_ps"])
+    # near the loop's bandwidth the error transfer peaks above 1, so the term is of the order of its own rms
+    assert 0.5 < one["fine_ps"] / (12 * 0.5 / np.sqrt(12)) < 1.5
+
+
+def test_budget_tdc_term_matches_the_impulse_response_at_the_logic_gains():
+    gain = 124
+    kp, ki = loop.gains_from_code(gain, "slow")
+    k = gain / 256
+    output = np.zeros(3001)
+    codes = np.zeros(3000)
+    integral = 0.0
+    for n in range(3000):
+        reading = -output[n] + (1.0 if n == 0 else 0.0)
+        integral += reading
+        codes[n] = kp * reading + ki * integral
+        output[n + 1] = output[n] + 0.5 * k * sum(codes[n - lag] for lag in (1, 2) if n >= lag)
+    expected = 30.0 / np.sqrt(12) * np.sqrt(np.sum(output ** 2))
+    budget = noise.rj_budget(30.0, noise.power_law_ring(-200.0, 1e6), gain, 12, 0.5, 0.0,
+                             band_hz=(1e3, 25e6))
+    assert budget["tdc_ps"] == pytest.approx(expected, rel=0.02)
+
+
+def test_budget_sums_its_parts_and_each_part_scales():
+    budget = noise.rj_budget(30.0, RING, 124, 12, 0.5, 0.2)
+    parts = [budget[name] for name in ("tdc_ps", "ring_ps", "fine_ps", "refdiv_ps")]
+    assert budget["rj_ps"] == pytest.approx(np.sqrt(np.sum(np.square(parts))))
+    louder = noise.rj_budget(30.0, noise.power_law_ring(-94.0, 1e6), 124, 12, 0.5, 0.4)
+    assert louder["ring_ps"] == pytest.approx(budget["ring_ps"] * 10 ** (6 / 20))
+    assert louder["refdiv_ps"] == pytest.approx(2 * budget["refdiv_ps"])
+    assert noise.rj_budget(30.0, RING, 124, 12, 0.5, 0.0)["refdiv_ps"] == 0.0
+
+
+def test_delay_jitter_from_the_ring_level():
+    # -100 dBc/Hz at 1 MHz on 600 MHz diffuses 2.78e-16 s^2/s; over 1.667 ns that is 0.680 ps
+    assert noise.delay_jitter_ps(-100.0, 1e6, 1 / 600e6) == pytest.approx(0.680, abs=0.002)
+    assert noise.delay_jitter_ps(-100.0, 1e6, 2 / 600e6) == pytest.approx(0.680 * np.sqrt(2), abs=0.003)
+    with pytest.raises(ValueError):
+        noise.delay_jitter_ps(float("nan"), 1e6, 1e-9)
+
+
+def test_white_time_density_refuses_a_garbled_rms():
+    with pytest.raises(ValueError):
+        noise.white_time_density(float("nan"))
+    with pytest.raises(ValueError):
+        noise.white_time_density(-1.0)
