@@ -63,7 +63,9 @@ open.
      - misses random_jitter
      - Mid-riser readout; TDC ring of minimum-length lvt inverters.
      - pytest: an ideal TDC gives the ring term alone; sign-and-count reads at least 1.8 times
-       the mid-riser. rj_ps from .noise and the impulse sensitivity: pending (``rangecount:spec:random_jitter``).
+       the mid-riser. blocks: rj_ps at every corner, an estimate from simulated sensitivities and
+       device noise (the ring's ISF from charge kicks and .noise at the cycle's bias points, the
+       TDC's LSB, the fine code's shaped error and the reference path, through the z-domain loop).
    * - R7
      - Ending the search only in the middle half of a band leaves a third of each step to no tap.
      - breaks calibration

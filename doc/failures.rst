@@ -484,3 +484,28 @@ A fault that changed nothing
    Leaving out only the integrator's clear on a new N changes nothing, because the seed step loads
    code 128 again before the search. The planted logic fault keeps the integrator, the tap and the
    gains in tracking when a new valid ratio arrives, which the logic bench's ratio change catches.
+
+Ring noise bench
+----------------
+
+Kicks landed on the wrong phase
+   The first ISF run placed each kick at its phase from time zero rather than from the reference
+   edge, and wrote the kick times with six digits, which at 124 ns rounds to 10 ps. Kicks meant
+   for a node's edge met its level instead, and the shifts read 0.01 to 0.06 ps of either sign
+   (development run, tt). Kicks are now placed from the reference edge and written to 12 digits,
+   and at the rising edge of an inner cell node 0.2 fC moves the edges by about 1.6 ps.
+
+Linearity compared at different phases
+   The run at twice the charge met each node at another phase than the ISF run's kick had, because
+   the kicks before it had moved the ring by other amounts. On fast edges h then differed by 22 to
+   25% between the two runs (development runs at tt, at the first cell's input and an inner cell's
+   mid node), which read as a nonlinear kick. Each doubled kick is now moved by the shifts that the
+   doubled kicks before it are expected to leave. The phases then agree within 0.42 ps and h within
+   2.8% (development run at tt).
+
+Noise of the tap node read from too few devices
+   The first .noise deck read only the devices channel-connected to each node, which held 78% of
+   the tap node's noise at 600 MHz. The rest came from the select devices of the active tap
+   gate, whose noise on sel and selb reaches the tap node through the gate capacitance. Every
+   device within three nodes of the held node is now read, and the bench fails if those hold less
+   than 98% of ngspice's total at any frequency of any bias point.

@@ -198,11 +198,13 @@ def ring_noise_budget(corner, params, calibrated, tdc, report):
     for name in ("ring_pn_1mhz_dbc", "ring_flicker_corner_khz", "dco_power_mw"):
         report.add(name, figures[name])
     report.note("ring L(f) (Hz, dBc/Hz): " + ", ".join(f"{f:.3g} {level:.1f}" for f, level in figures["table"]))
-    report.note("ring ISF amplitudes at the rising and falling slew (rad/fC) and fit residual: "
-                + ", ".join(f"{kind} {rise * 1e-15:.3g} {fall * 1e-15:.3g} ({figures['fit_residual'][kind]:.0%})"
-                            for kind, (rise, fall) in figures["isf"].items()))
+    report.note("ring ISF amplitudes at the rising and falling slew (rad/fC), lead (share of the 20 to 80% "
+                "time) and fit residual: "
+                + ", ".join(f"{kind} {rise * 1e-15:.3g} {fall * 1e-15:.3g} {figures['isf_lead'][kind]:.2f} "
+                            f"({figures['fit_residual'][kind]:.0%})" for kind, (rise, fall) in figures["isf"].items()))
     report.note(f"ring ISF at twice the kick charge moves by at most {max(figures['linearity'].values()):.1%} "
-                f"of the kind's largest h; edge fit residual {figures['edge_residual_ps']:.4f} ps; flicker "
+                f"of the kind's largest h ({figures['doubled_phase_mismatch_ps']:.2f} ps apart in phase at most); "
+                f"edge fit residual {figures['edge_residual_ps']:.4f} ps; flicker "
                 f"exponent {figures['flicker_exponent']:.3f}; devices read hold {figures['captured']:.1%} "
                 "of each node's noise")
     report.note("ring L at 1 MHz by device group (dBc/Hz): " + ", ".join(

@@ -299,31 +299,45 @@ def reference_period(times, wave, vdd, start):
     return float(np.mean(np.diff(edges))), float(edges[0]), edges
 
 
-def plan_kicks(kinds, edges, period, origin, first_kick, charges, linear=False):
+def _placed(placed, period, origin, first_kick, expected=None):
+    kicks = []
+    drift = 0.0
+    for number, (kind, node, phase, charge) in enumerate(placed):
+        slot = first_kick + number * KICK_SPACING * period
+        # the trapezoid's middle lands on the planned phase of the ring as moved by the kicks before
+        cycle = math.ceil((slot - origin - phase - drift) / period)
+        centre = origin + phase + drift + cycle * period
+        kicks.append((kind, node, centre - 1.5 * KICK_RAMP, charge, phase))
+        if expected is not None:
+            drift += expected[number]
+    return kicks
+
+
+def plan_kicks(kinds, edges, period, origin, first_kick, charges):
     """Kicks as (kind, node, start time, charge, planned phase in s after the origin).
 
     Each kind is kicked at the middle of its rising and falling edges, half a 20 to 80% time
-    ahead of each, and on the high level between them; linear kicks each kind at twice the
-    charge at its rising edge.
+    ahead of each, and on the high level between them.
     """
     placed = []
     for kind, (node, _) in kinds.items():
         (rise, rise_time), (fall, fall_time) = edges[kind]["rising"], edges[kind]["falling"]
-        if linear:
-            offsets = [(rise, 2.0)]
-        else:
-            high = (rise + ((fall - rise) % period) / 2) % period
-            offsets = [(rise, 1.0), (rise - rise_time / 2, 1.0), (fall, 1.0), (fall - fall_time / 2, 1.0),
-                       (high, 1.0)]
-        placed += [(kind, node, offset % period, scale * charges[kind]) for offset, scale in offsets]
-    kicks = []
-    for number, (kind, node, phase, charge) in enumerate(placed):
-        slot = first_kick + number * KICK_SPACING * period
-        # the trapezoid's middle lands on the planned phase
-        cycle = math.ceil((slot - origin - phase) / period)
-        centre = origin + phase + cycle * period
-        kicks.append((kind, node, centre - 1.5 * KICK_RAMP, charge, phase))
-    return kicks
+        high = (rise + ((fall - rise) % period) / 2) % period
+        offsets = (rise, rise - rise_time / 2, fall, fall - fall_time / 2, high)
+        placed += [(kind, node, offset % period, charges[kind]) for offset in offsets]
+    return _placed(placed, period, origin, first_kick)
+
+
+def plan_doubled(targets, period, origin, first_kick):
+    """Kicks at twice the charge on the phases that the ISF run's kicks met.
+
+    targets holds (kind, node, phase met, charge, edge offset step of that kick). Each kick
+    is moved by the offsets that the doubled kicks before it are expected to leave, so that
+    it meets the ring at the same phase.
+    """
+    placed = [(kind, node, phase % period, 2 * charge) for kind, node, phase, charge, _ in targets]
+    expected = [2 * step for *_, step in targets]
+    return _placed(placed, period, origin, first_kick, expected)
 
 
 def edge_shifts(trains, kick_times, period, settled=SETTLED_AFTER):
@@ -397,15 +411,32 @@ def slew_shapes(times, wave, origin, period):
     return grid, rising / rising.max(), falling / falling.max()
 
 
-def fit_isf(phases, samples, shapes, period):
-    """Rising and falling amplitudes of h over the node's slew shapes, and the relative residual."""
+def isf_curve(phases, amplitudes, lead, shapes, widths, period):
+    """h at the given phases: each edge's slew shape, moved earlier by lead times its 20 to 80% time."""
     grid, rising, falling = shapes
-    basis = np.column_stack([periodic_interp(phases, grid, rising, period),
-                             periodic_interp(phases, grid, falling, period)])
+    return (amplitudes[0] * periodic_interp(np.asarray(phases) + lead * widths[0], grid, rising, period)
+            + amplitudes[1] * periodic_interp(np.asarray(phases) + lead * widths[1], grid, falling, period))
+
+
+def fit_isf(phases, samples, shapes, widths, period):
+    """Rising and falling amplitudes and the lead of h over the node's slew shapes.
+
+    A kick counts most a little ahead of the node's 50% crossing, so the shapes are moved
+    earlier by a share of each edge's 20 to 80% time, the one that fits the kicks best.
+    Returns the amplitudes, the lead and the rms residual over the largest |h|.
+    """
     samples = np.asarray(samples, dtype=float)
-    amplitudes, *_ = np.linalg.lstsq(basis, samples, rcond=None)
-    residual = float(np.sqrt(np.mean((basis @ amplitudes - samples) ** 2)) / np.max(np.abs(samples)))
-    return amplitudes, residual
+    if not np.all(np.isfinite(samples)) or not np.any(samples):
+        raise ValueError("kick sensitivities are missing or all zero")
+    best = None
+    for lead in np.linspace(-0.5, 1.5, 201):
+        basis = np.column_stack([isf_curve(phases, unit, lead, shapes, widths, period)
+                                 for unit in ((1.0, 0.0), (0.0, 1.0))])
+        amplitudes, *_ = np.linalg.lstsq(basis, samples, rcond=None)
+        residual = float(np.sqrt(np.mean((basis @ amplitudes - samples) ** 2)) / np.max(np.abs(samples)))
+        if best is None or residual < best[2] - 1e-12:
+            best = (amplitudes, float(lead), residual)
+    return best
 
 
 def phase_weights(phases, period):
@@ -604,7 +635,7 @@ def _bias_phases(edges, period):
     return phases
 
 
-def _kick_run(corner, tap, code, kicks, period, name, definitions, held):
+def _kick_run(corner, tap, code, kicks, period, origin, name, definitions, held):
     stop = kicks[-1][2] + KICK_SPACING * period
     pairs = [(node, start, charge) for _, node, start, charge, _ in kicks]
     _, folder = run(corner, name, transient_deck(corner, tap, code, pairs, stop, held, definitions), timeout=3000)
@@ -618,7 +649,7 @@ def _kick_run(corner, tap, code, kicks, period, name, definitions, held):
     offsets, residual = edge_shifts(trains, centres, period)
     h = kick_sensitivities(offsets, [charge for _, _, _, charge, _ in kicks], period)
     before = np.concatenate([[0.0], offsets[:-1]])
-    phases = np.array([phase for *_, phase in kicks]) - before
+    phases = np.asarray(centres) - origin - before
     return h, phases % period, residual, offsets
 
 
@@ -649,18 +680,24 @@ def ring_noise_figures(corner, tap, code, period_guess):
     kicks = plan_kicks(kinds, edges, period, origin, first_kick, charges)
     if not 20 <= len(kicks) <= 50:
         raise SimulationError(f"{len(kicks)} kicks planned, the ISF run takes 20 to 50")
-    h, phases, residual, _ = _kick_run(corner, tap, code, kicks, period, "ring_isf", definitions, held)
-    doubled = plan_kicks(kinds, edges, period, origin, first_kick, charges, linear=True)
-    h_double, _, residual_double, _ = _kick_run(corner, tap, code, doubled, period, "ring_isf_double",
-                                               definitions, held)
+    h, phases, residual, offsets = _kick_run(corner, tap, code, kicks, period, origin, "ring_isf", definitions,
+                                            held)
+    steps = np.diff(np.concatenate([[0.0], offsets]))
+    firsts = [next(index for index, kick in enumerate(kicks) if kick[0] == kind) for kind in kinds]
+    doubled = plan_doubled([(kicks[index][0], kicks[index][1], phases[index], kicks[index][3], steps[index])
+                            for index in firsts], period, origin, first_kick)
+    h_double, phases_double, residual_double, _ = _kick_run(corner, tap, code, doubled, period, origin,
+                                                            "ring_isf_double", definitions, held)
+    mismatch = np.abs((phases_double - phases[firsts] + period / 2) % period - period / 2)
 
     isf, fit_residuals, linearity = {}, {}, {}
     for kind in kinds:
         picked = [index for index, kick in enumerate(kicks) if kick[0] == kind]
-        amplitudes, fit_residuals[kind] = fit_isf(phases[picked], h[picked], shapes[kind], period)
-        isf[kind] = amplitudes
+        widths = (edges[kind]["rising"][1], edges[kind]["falling"][1])
+        amplitudes, lead, fit_residuals[kind] = fit_isf(phases[picked], h[picked], shapes[kind], widths, period)
+        isf[kind] = (amplitudes, lead, widths)
         single = h[picked[0]]
-        twice = h_double[[index for index, kick in enumerate(doubled) if kick[0] == kind][0]]
+        twice = h_double[list(kinds).index(kind)]
         linearity[kind] = abs(twice - single) / max(np.max(np.abs(h[picked])), 1e-300)
     worst_linear = max(linearity.values())
     if worst_linear > LINEAR_TOLERANCE:
@@ -690,7 +727,7 @@ def ring_noise_figures(corner, tap, code, period_guess):
         table = read_noise(folder / file_name, vectors, f0)
         total = table[:, 1:-1:2] ** 2
         flicker = table[:, 2:-1:2] ** 2
-        captured.append(total[-1].sum() / max(table[-1, -1] ** 2, 1e-300))
+        captured.append(float(np.min(total.sum(axis=1) / np.maximum(table[:, -1] ** 2, 1e-300))))
         rows.setdefault(kind, []).append((phase, devices, total, flicker, table[:, 0]))
     least_captured = float(min(captured))
     if least_captured < 0.98:
@@ -708,8 +745,8 @@ def ring_noise_figures(corner, tap, code, period_guess):
     for kind, entries in rows.items():
         grid = np.array([entry[0] for entry in entries])
         weights = phase_weights(grid, period)
-        curve = isf[kind][0] * periodic_interp(grid, *shapes[kind][:2], period) \
-            + isf[kind][1] * periodic_interp(grid, shapes[kind][0], shapes[kind][2], period)
+        amplitudes, lead, widths = isf[kind]
+        curve = isf_curve(grid, amplitudes, lead, shapes[kind], widths, period)
         devices = entries[0][1]
         count = kinds[kind][1]
         for number, (name, _) in enumerate(devices):
@@ -736,10 +773,12 @@ def ring_noise_figures(corner, tap, code, period_guess):
         "ring_white_1mhz_dbc": float(10 * np.log10(level["white_coefficient"] / (2 * (2 * np.pi * 1e6) ** 2))),
         "table": [(float(f), float(10 * np.log10(value))) for f, value in zip(offsets, level["total"])],
         "period_ps": period * 1e12,
-        "isf": {kind: [float(value) for value in amplitudes] for kind, amplitudes in isf.items()},
+        "isf": {kind: (float(amplitudes[0]), float(amplitudes[1])) for kind, (amplitudes, _, _) in isf.items()},
+        "isf_lead": {kind: lead for kind, (_, lead, _) in isf.items()},
         "fit_residual": fit_residuals,
         "linearity": linearity,
         "edge_residual_ps": max(residual, residual_double) * 1e12,
+        "doubled_phase_mismatch_ps": float(np.max(mismatch)) * 1e12,
         "kicks": len(kicks),
         "flicker_exponent": exponent,
         "captured": least_captured,

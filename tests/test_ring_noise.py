@@ -159,19 +159,37 @@ def test_kicks_are_placed_on_their_phases():
     assert kicks[4][4] == pytest.approx(0.6e-9)
     # the high level of b lies between its rise at 1.5 ns and its fall at 0.7 ns, across the wrap
     assert kicks[9][4] == pytest.approx(((1.5e-9 + 0.4e-9) % period))
-    doubled = ring_noise.plan_kicks(kinds, edges, period, origin, 20e-9, {"a": 1e-16, "b": 2e-16}, linear=True)
+    targets = [("a", "na", 0.2e-9, 1e-16, -1e-12), ("b", "nb", 1.5e-9, 2e-16, 0.5e-12)]
+    doubled = ring_noise.plan_doubled(targets, period, origin, 20e-9)
     assert [kick[3] for kick in doubled] == pytest.approx([2e-16, 4e-16])
+    # the second kick moves with the -2 ps that the first doubled kick is expected to leave
+    cycles = (np.array([kick[2] for kick in doubled]) + 1.5 * ring_noise.KICK_RAMP - origin
+              - np.array([0.2e-9, 1.5e-9 - 2e-12])) / period
+    assert cycles - np.round(cycles) == pytest.approx(0, abs=1e-6)
 
 
-def test_isf_fit_returns_known_amplitudes():
-    grid = np.linspace(0, PERIOD, 500, endpoint=False)
+@pytest.mark.parametrize("lead", [0.0, 0.4])
+def test_isf_fit_returns_known_amplitudes_and_lead(lead):
+    grid = np.linspace(0, PERIOD, 2000, endpoint=False)
     rising = np.exp(-((grid - 0.3 * PERIOD) / (0.03 * PERIOD)) ** 2)
     falling = np.exp(-((grid - 0.7 * PERIOD) / (0.05 * PERIOD)) ** 2)
+    shapes, widths = (grid, rising, falling), (0.05 * PERIOD, 0.08 * PERIOD)
     phases = np.array([0.3, 0.28, 0.7, 0.67, 0.5]) * PERIOD
-    samples = 3e14 * np.interp(phases, grid, rising) - 2e14 * np.interp(phases, grid, falling)
-    amplitudes, residual = ring_noise.fit_isf(phases, samples, (grid, rising, falling), PERIOD)
-    assert amplitudes == pytest.approx([3e14, -2e14], rel=1e-6)
-    assert residual < 1e-9
+    samples = ring_noise.isf_curve(phases, (3e14, -2e14), lead, shapes, widths, PERIOD)
+    amplitudes, found, residual = ring_noise.fit_isf(phases, samples, shapes, widths, PERIOD)
+    assert found == pytest.approx(lead, abs=0.011)
+    assert amplitudes == pytest.approx([3e14, -2e14], rel=0.02)
+    assert residual < 0.01
+    # the curve peaks ahead of the rising crossing by lead times the edge's width
+    peak = grid[np.argmax(ring_noise.isf_curve(grid, (1.0, 0.0), lead, shapes, widths, PERIOD))]
+    assert peak == pytest.approx(0.3 * PERIOD - lead * widths[0], abs=2 * PERIOD / 2000)
+
+
+def test_isf_fit_refuses_missing_kicks():
+    grid = np.linspace(0, PERIOD, 100, endpoint=False)
+    shapes = (grid, np.ones(100), np.ones(100))
+    with pytest.raises(ValueError):
+        ring_noise.fit_isf(grid[:3], [1.0, np.nan, 2.0], shapes, (1e-11, 1e-11), PERIOD)
 
 
 def test_whole_cycle_power():
