@@ -126,7 +126,8 @@ def delay_jitter_ps(ring_white_dbc, offset_hz, delay_s, output_hz=OUTPUT_HZ):
 
 def rj_budget(lsb_ps, ring, gain, n, dt_fine_ps, refdiv_ps, gear="slow", quantiser="mid_riser",
               output_hz=OUTPUT_HZ, reference_hz=loop.REFERENCE_HZ, band_hz=BAND_HZ):
-    """Random jitter estimate (ps rms over band_hz) by source, from the linear loop.
+    """rj_ps and its terms (ps rms over band_hz), an estimate from simulated sensitivities and
+    device noise through the linear loop.
 
     The loop runs with the gains the logic sets from its GAIN code and K = GAIN / 256. The TDC's
     quantisation and the reference buffer and divider enter at the phase detector and pass the
