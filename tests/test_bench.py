@@ -65,3 +65,17 @@ def test_locked_codes_fails_on_an_unknown_line():
 
 def test_fine_load_of_the_test_bank():
     assert model_fit.fine_load(PARAMS, 32) - model_fit.fine_load(PARAMS, 31) == pytest.approx(5e-12)
+
+
+def test_required_attempt_fails_the_bench_on_any_error():
+    from rangecount.bench import Report
+
+    def broken():
+        raise ValueError("garbled")
+
+    optional, required = Report(), Report()
+    assert optional.attempt("fit", broken) is None
+    assert optional.failures == []
+    assert required.attempt("ring noise", broken, required=True) is None
+    assert required.failures == ["ring noise: garbled"]
+    assert required.attempt("ring noise", lambda: 3) == 3
