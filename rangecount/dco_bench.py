@@ -33,7 +33,10 @@ SETTLE_PERIODS, MEASURED_PERIODS = 0.5, 1.5
 # their margin is small; 1.7 periods hold a whole one of one sense at any duty cycle from
 # 30 to 70%.
 SWEEP_STEP = 3e-12
-SWEEP_SETTLE_PERIODS, SWEEP_MEASURED_PERIODS = 0.5, 1.65
+# A line of 32 cells takes most of a period to switch on at ss, and at a carry the binary cells
+# switch off first, so the first period after it came out 28 ps short. After half a period the
+# carries read 0.80 to 1.10 of the mean at ss, so each point settles 1.5 periods.
+SWEEP_SETTLE_PERIODS, SWEEP_MEASURED_PERIODS = 1.5, 1.65
 SWEEP_MARGIN = 1.03
 # after power-up the period still moves by up to 0.2 ps at ss for about 5 ns, so the first
 # sweep point runs this much longer before it is measured
@@ -42,8 +45,18 @@ LINE_EDGE = 50e-12
 # the line sources drive the kit buffers through a resistor; a bare source stalled the step at a
 # code change, and so did 100 ohms now and then at the sweep's 3 ps step
 SOURCE_OHMS = 1000
+# the fine lines come from the retime register's output inverter, copied here behind each buffer,
+# so their sources carry the inverted level
+RETIME_STAGE = ("sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42",
+                "sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26")
+# The divider is held in restart (N = 12 set), so its prescaler loads ck_div with the same gates in
+# every cycle. Counting, the prescaler's two states moved alternate periods apart by about 0.9 ps
+# at ff, half a fine code, which a window of one period of each sense cannot average out.
+DIVIDER_SETTING = "vdd vss vdd vdd vss"
 START = 1.5e-9
-RESTART = 1.5e-9
+# the ring is held off for half of this, longer than the longest ring in use takes to empty (about
+# 1.3 ns at tap 22 at ff); after 0.75 ns the ring at ff restarted with three edges in flight
+RESTART = 4e-9
 # a collapsed step is run again with every line change moved by a fraction of a step
 RETRIES = (1.3e-12, 2.9e-12)
 # 1 aF on every node: at ss a code change could leave a node with no capacitance, whose
@@ -120,7 +133,7 @@ def pwl(levels, spans, vdd):
 def deck(corner, taps, points, spans, stopped, max_step):
     vdd = corner.vdd
     names = line_names(taps)
-    lines = [f"* dco periods at {len(points)} codes in one run", corner.includes(levels=("dco",), kit=True),
+    lines = [f"* dco periods at {len(points)} codes in one run", corner.includes(levels=("dco", "divider"), kit=True),
              OPTIONS, f"vdd vdd 0 {vdd}", "vss vss 0 0", ""]
 
     # code lines step at each window start, through kit buffers as from the logic
@@ -129,17 +142,22 @@ def deck(corner, taps, points, spans, stopped, max_step):
     lines.append("xb_en len vss vss vdd vdd en sky130_fd_sc_hd__buf_1")
     levels = [line_levels(taps, tap, code) for tap, code in points]
     for index, name in enumerate(names):
-        lines.append(f"v{name} s{name} 0 pwl({pwl([row[index] for row in levels], spans, vdd)})")
+        column = [row[index] for row in levels]
+        fine = not name.startswith("th")
+        source = [1 - level for level in column] if fine else column
+        lines.append(f"v{name} s{name} 0 pwl({pwl(source, spans, vdd)})")
         lines.append(f"rs{name} s{name} l{name} {SOURCE_OHMS}")
-        lines.append(f"xb_{name} l{name} vss vss vdd vdd {name} sky130_fd_sc_hd__buf_1")
+        lines.append(f"xb_{name} l{name} vss vss vdd vdd {'q' if fine else ''}{name} sky130_fd_sc_hd__buf_1")
+        if fine:
+            lines.append(f"xq{name}n {name} q{name} vss vss {RETIME_STAGE[0]}")
+            lines.append(f"xq{name}p {name} q{name} vdd vdd {RETIME_STAGE[1]}")
     lines += ["", f"xdco en {' '.join(names)} ck_div ck_out vdd vss dco", ""]
 
-    # loads as in the loop: prescaler input on ck_div, outbuf input on ck_out
+    # loads as in the loop: the divider on ck_div, outbuf input on ck_out
     lines += [
         "cw_ckdiv ck_div vss 5f",
-        "xdiv_n div_x ck_div vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-        "xdiv_p div_x ck_div vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-        "cdiv_x div_x vss 2f",
+        f"xdiv ck_div {DIVIDER_SETTING} div vdd vss divider",
+        "cw_div div vss 8f",
         "cw_ckout ck_out vss 3f",
         "xout_n out_x ck_out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42",
         "xout_p out_x ck_out vdd vdd sky130_fd_pr__pfet_01v8 w=0.92 l=0.15 ad=0.27 as=0.27 pd=2.42 ps=2.42",

@@ -192,14 +192,43 @@ def test_deck_steps_each_code_line():
     spans = dco_bench.windows([1e-9, 2e-9], [False, False])
     text = dco_bench.deck(FakeCorner(), 4, points, spans, [False, False], 10e-12)
     start = spans[1][0]
-    edge = f"{start:.6g} 0 {start + dco_bench.LINE_EDGE:.6g} 1.8"
-    for name in ("th0", "th1", "ft0", "fb0", "fb2"):
-        assert f"v{name} s{name} 0 pwl(0 0 {edge})" in text
+    rise = f"{start:.6g} 0 {start + dco_bench.LINE_EDGE:.6g} 1.8"
+    fall = f"{start:.6g} 1.8 {start + dco_bench.LINE_EDGE:.6g} 0"
+    for name in ("th0", "th1"):
+        assert f"v{name} s{name} 0 pwl(0 0 {rise})" in text
+    for name in ("ft0", "fb0", "fb2"):
+        assert f"v{name} s{name} 0 pwl(0 1.8 {fall})" in text
+    for name in ("th0", "ft0", "fb2"):
         assert f"rs{name} s{name} l{name} {dco_bench.SOURCE_OHMS}" in text
-    for name in ("th2", "ft1", "fb1", "fb3"):
-        assert f"v{name} s{name} 0 pwl(0 0)" in text
+    assert "vth2 sth2 0 pwl(0 0)" in text
+    for name in ("ft1", "fb1", "fb3"):
+        assert f"v{name} s{name} 0 pwl(0 1.8)" in text
     assert "xb_th0 lth0 vss vss vdd vdd th0 sky130_fd_sc_hd__buf_1" in text
     assert "tran 1e-11" in text
+
+
+def test_deck_drives_fine_lines_through_the_retime_stage():
+    points = [(0, 0), (2, 37)]
+    spans = dco_bench.windows([1e-9, 2e-9], [False, False])
+    text = dco_bench.deck(FakeCorner(), 4, points, spans, [False, False], 10e-12)
+    for name in ("ft0", "ft6", "fb0", "fb4"):
+        assert f"xb_{name} l{name} vss vss vdd vdd q{name} sky130_fd_sc_hd__buf_1" in text
+        assert f"xq{name}n {name} q{name} vss vss sky130_fd_pr__nfet_01v8 w=0.42 " in text
+        assert f"xq{name}p {name} q{name} vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 " in text
+    assert "xqth0n" not in text
+
+
+class LevelsCorner(FakeCorner):
+    def includes(self, levels=(), kit=False):
+        return "".join(f".include {level}.spice\n" for level in levels)
+
+
+def test_deck_loads_ck_div_with_the_divider_in_restart():
+    spans = dco_bench.windows([1e-9], [False])
+    text = dco_bench.deck(LevelsCorner(), 4, [(0, 0)], spans, [False], 10e-12)
+    assert "xdiv ck_div vdd vss vdd vdd vss div vdd vss divider" in text
+    assert ".include divider.spice" in text
+    assert "xdiv_n" not in text
 
 
 def sweep_periods(steps):
