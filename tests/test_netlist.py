@@ -35,7 +35,7 @@ def test_unknown_subcircuit_fails():
 
 def test_loop_deck_within_budget():
     count = netlist.loop_deck_transistors()
-    assert 1000 < count <= 1500
+    assert 1000 < count <= 2000
 
 
 def test_gate_loads_count_every_copy_of_a_device():

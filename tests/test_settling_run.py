@@ -347,8 +347,10 @@ def test_left_out_lines_keep_the_ring_and_prescaler_gate_loads():
     text = netlist.settling_top(TAPS)
     unit = float(re.search(r"^cg_ft0_q ft0_q vss ([\d.]+)f$", text, re.M).group(1))
     lsb = float(re.search(r"^cg_fb0_q fb0_q vss ([\d.]+)f$", text, re.M).group(1))
-    # a unit switch is 3.1 um wide, the lsb switch 0.42 um
-    assert unit / lsb == pytest.approx(3.1 / 0.42, rel=0.01)
+    # every line meets the bank at one input inverter of 0.42 and 0.84 um
+    width = 0.42 + 0.84
+    inverter = width * 0.15 * netlist.GATE_OXIDE_FF + width * netlist.GATE_OVERLAP_FF
+    assert unit == lsb == pytest.approx(inverter, abs=0.01)
     assert re.search(r"^cg_ckdiv ck_div vss [\d.]+f$", text, re.M)
 
 
