@@ -86,6 +86,65 @@ An out-and-back gate chain in place of the specified ring
    specification gives the coarse DCO. It was replaced by the ring of two-inverter cells with
    headers and a one-hot transmission-gate tap select.
 
+One-code cell with a channel load
+   The first one-code cell was a minimum lvt switch with an lvt channel load of 0.42/0.15 um, as
+   in the two-code cell of the earlier bank of copies. Behind the 3/4.5 um bank driver it gave a
+   mean step of 1.87 ps and a fine span of 4.05 coarse steps at ff (development deck at tap 3),
+   far above t_lsb/24. The load was dropped, so the switch's own channel and source junction form
+   the cell.
+
+Counting prescaler on the DCO bench
+   With the divider counting on ck_div, alternate DCO periods at ff differed by about 0.9 ps
+   (1136.1 and 1135.2 ps), because the prescaler loads its input differently in its two states.
+   That is half a fine step, and a sweep window holds one period of each sense, so the single
+   steps would have carried it. The bench holds the divider in restart, where its prescaler
+   presents the same gates in every cycle.
+
+Fine lines slower than the sweep's settling
+   A line of 32 cells behind one minimum inverter took most of a period to switch on at ss, and
+   at a carry the binary cells switch off first, so the first period after the carry from 127 to
+   128 was 28 ps short (1565.6 against 1594.2 ps). With half a period of settling the carries
+   read 0.80 to 1.10 of the mean at ss (development run, bank driver 3.6/5.4 um). The line's
+   input nfet is now lvt, still of minimum size, and each sweep point settles 1.5 periods.
+
+Off cells that kept the ring's level
+   With the lines settled, the carries at ss still alternated between 0.92 and 1.08, and the step
+   from 31 to 32 read 1.10, 0.95 and 0.95 in three runs that differed only in the sweep's timing
+   (development runs). An off cell's source floats, so it kept whatever level the ring left it at
+   when its switch opened, and its off load depended on that moment. A minimum pfet a cell, gated
+   by the switch gate, now holds the source of an off cell at vdd, and the carries then fell
+   smoothly from 1.03 to 0.96 of the mean across the code (development run at ss).
+
+Fine step above t_lsb/24 with the keeper
+   The keeper's drain adds to every cell, and behind the 3.6/5.4 um driver the mean step rose to
+   1.30 ps at tt, above t_lsb/24 (about 1.25 ps). The bank driver was widened to 4.5/6.75 um
+   (1.06 ps at tt).
+
+LVT switches did not fit the law at ff
+   With lvt switches a code's weight fell with the bank's load, from 1.06 of the mean step near
+   code 0 to 0.93 near code 255 at ff, so the binary bits weigh about 3 ps less with every unit
+   on than with none. The law gives each bit one weight, and it missed code 224 by 1.65 ps
+   against a bound of 1.45 ps (fit of a development DCO bench table at ff). Standard-threshold
+   switches lose less of their weight with the load (1.01 to 0.97 at ff, 1.02 to 0.98 at tt,
+   1.05 to 0.96 at ss in development decks), so the cells use them.
+
+Ring restarted with edges in flight
+   The DCO bench held the ring off for 0.75 ns across a jump of taps, and at ff the ring at tap 22
+   restarted with three edges circulating for about 33 ns, so the sweep stopped on "period still
+   moving" (development runs). The ring takes about 1.3 ns to empty at that tap, and it is now
+   held off for 2 ns.
+
+Carry transient of the fine bank (open)
+   At a carry the binary cells switch off before the unit's 32 cells are on, so the DCO period
+   that holds the change can be short. In the DCO bench's sweep at ss (development blocks run of
+   1a65279) that period was 56 to 61 ps short at the carries into units 0, 2, 4 and 6 and within
+   9 ps at the others, and at ff up to 34 ps short; the size depends on the ring's phase at the
+   change. The bench measures after 1.5 periods and the model leaves the transient out. In the
+   loop it is a phase step of up to about 1.5 LSB at ss each time the code crosses a carry, and
+   no transistor run has been made with this bank. Dummy gates that gave every line's input the
+   load of 32 cells cut the worst case at ss only from 56 to 47 ps (development decks at tap 1),
+   so the lines' unequal delays are not the main cause, and they are not in the bank.
+
 TDC
 ---
 
@@ -322,40 +381,65 @@ Linear fine law did not fit the bank
    scatter of about one step (1 ps at tt), so the bound is two steps and the residual is kept in
    the parameters.
 
-Fine bank of copies of one cell did not fit the law
-   A bank whose every bit above bit 0 was m copies of one two-code cell (an lvt switch and an
-   lvt channel load), each line with its own inverter pair, held every single-code step within
-   0.943 to 1.085 of the mean at tt, 0.945 to 1.064 at ss and 0.899 to 1.099 at ff (DCO bench,
-   schematic). Its period curves with the load by about 2 ps at middle codes, and the law, which
-   gave all seven units one weight, then missed the table by more than two fine steps at every
-   corner (2.38 against 2.31 ps at tt). On the way: copies driven straight from the code lines
-   (31 to 32 read -1.6 ps at tt, because a line with 16 gates moved further with the ring swing
-   than a line with one), a pfet gate-capacitor load (0.92 to 1.02 from ss to ff against bit 0), a
-   pfet switch (conducting above about 1 V only), clearing devices on off cells (no help, 12 more
-   lines), and one minimum inverter a line (about 1 ns to switch a unit at ss). The law now has a
-   weight for each unit, but that bank has 71 device lines against the first bank's 22, which
-   puts the loop deck over its bound of 1,500, so the first bank stays.
+Fine bank of copies of one cell
+   The fine bank is 255 copies of one one-code cell. A cell is a minimum standard-threshold switch
+   on the bank node, whose channel and source junction are the load, and a minimum pfet that holds
+   the source of an off cell at vdd. Bits fb0 to fb4 switch 1, 2, 4, 8 and 16 copies and each
+   thermometer unit 32. Every line enters the bank through one minimum inverter, so the retime
+   register drives 2.20 fF a line, and then through one minimum inverter a cell, so every switch
+   gate sees the same driver whatever its line's copy count. The bank driver is 4.5/6.75 um. The
+   bank has 72 device lines and the loop deck 1,550.
 
-Fine bank within the device budget (open)
-   Four banks of 12 to 22 device lines were tried on the DCO bench (schematic, tt at tap 3 unless
-   stated). A MOS load whose node is switched to ground floats with the bank node while off, so
-   its off load depends on history (steps -12.4 to 2.9 times the mean). One bare switch a code
-   makes the switch channel the load, and a line of 32 gates behind one kit buffer moves with the
-   ring far more than a line of one, so a unit weighs about 27% less than its copies (carries
-   down to -11.1); MIM capacitors decoupling the gates mend it (0.63 to 1.10) only by slowing the
-   lines past the bench's settling. A 1 um MIM a code switched to ground matches, but about
-   0.6 pF on the bank node curves the period with the code (best 0.69 to 1.29 at tt, 0.78 to 1.20
-   at ss, 0.69 to 1.37 at ff, with a three-inverter chain as bank driver). A MIM behind a series
-   switch is quiet when off, but the line couples to the switch channel again (0.92 to 1.47 with
-   decoupled gates). Copies match only when each line's driver scales with its copy count, as in
-   the bank above, and no per-line driver fits in 22 lines. A third attempt used the retime
-   register's output inverters, sized with each line's copy count, as those drivers, with
-   low-threshold copies in the bank (1,490 device lines in the loop deck). On the DCO bench it
-   held 0.946 to 1.060 at tt and 0.917 to 1.080 at ss, and at ff 0.958 to 1.10001 after one more
-   resize, a hair over the bound, but the larger output inverters load the register and raise its
-   clock-to-q from 223 to 571 ps at tt and 811 ps at ss, which adds that much to the loop's
-   latency. It was not put into the loop (development runs on a branch only). fine_step_max and
-   fine_step_min stay open with the first bank's figures.
+   An earlier bank of copies of one two-code cell (an lvt switch and an lvt channel load, bit 0
+   the cell without its load) held every single step within 0.943 to 1.085 of the mean at tt,
+   0.945 to 1.064 at ss and 0.899 to 1.099 at ff (DCO bench, schematic). The law then gave all
+   seven units one weight and missed its table by more than two fine steps at every corner (2.38
+   against 2.31 ps at tt), and its 71 device lines put the loop deck over the bound of 1,500 then
+   in force, so it was set aside. The law now has a weight for each unit and bit. On the way to
+   that bank, copies driven straight from the code lines read -1.6 ps from 31 to 32 at tt (a line
+   of 16 gates moved further with the ring than a line of one), a pfet gate-capacitor load
+   weighed 0.92 to 1.02 of bit 0 from ss to ff, a pfet switch conducted above about 1 V only,
+   clearing devices on its off cells did not help, and one minimum inverter a line took about
+   1 ns to switch a unit at ss.
+
+   The present bank on the DCO bench and the fit, from the schematic (development blocks runs of
+   1a65279, ``rangecount.bench blocks``):
+
+   ====================================  ============  ============  ============
+   Figure                                tt_027C_1v80  ss_125C_1v71  ff_n40C_1v89
+   ====================================  ============  ============  ============
+   Largest single step over the mean     1.025         1.059         1.042
+   Smallest single step over the mean    0.976         0.954         0.974
+   Mean step (dt_fine_ps)                1.06 ps       1.24 ps       0.86 ps
+   Cell delay (t_cell_ps)                76.5 ps       102.9 ps      58.2 ps
+   Fine span over the coarse step        1.75          1.50          1.88
+   Lowest and highest frequency          213, 1117     160, 813      280, 1510
+   Least band overlap                    0.46          0.37          0.49
+   Fit residual (bound)                  0.58 (2.12)   1.11 (2.50)   0.64 (1.73)
+   ====================================  ============  ============  ============
+
+   A single step still falls across the code, by about 5% at tt, 7% at ff and 10% at ss, because
+   a code's weight falls with the bank's load. The binary bits carry that into the law's residual.
+   In the same runs the model fitted to this bank meets its loop figures at every corner: the
+   least bandwidth is 2.73, 2.15 and 2.69 MHz and the greatest 3.44, 3.53 and 3.55 MHz at tt, ss
+   and ff, peaking is at most 0.70 dB, the worst cold start locks in 2.69 us, and no cold start or
+   reference step fails (model).
+
+Fine bank within the device budget
+   Under the earlier bound of 1,500 devices the bank had 12 to 22 device lines, and none matched
+   its copies (DCO bench, schematic, tt at tap 3 unless stated). A MOS load whose node is switched
+   to ground floats with the bank node while off (steps -12.4 to 2.9 times the mean). One bare
+   switch a code behind one kit buffer a line left a unit about 27% lighter than its copies,
+   because a line of 32 gates moves with the ring far more than a line of one (carries down to
+   -11.1), and MIM capacitors that decoupled the gates mended it (0.63 to 1.10) only by slowing
+   the lines past the bench's settling. A 1 um MIM a code switched to ground curved the period
+   with the code (best 0.69 to 1.37 across the corners), and a MIM behind a series switch coupled
+   the line to the switch channel again (0.92 to 1.47). Line drivers sized with each line's copy
+   count, placed in the retime register's output stage, held 0.917 to 1.10001 but raised the
+   register's clock-to-q from 223 to 571 ps at tt and 811 ps at ss. The drivers now sit inside the
+   bank behind a minimum inverter, so the register and its clock-to-q are as before (223.3 ps at
+   tt, 281.4 ps at ss, 158.9 ps at ff in the development blocks runs of 1a65279), and the bound is
+   the plan's 2,000 devices.
 
 Period law missed the shortest ring at ss
    The law's cubic in the tap missed the shortest ring at ss by 7.4 ps when fitted through taps 0
