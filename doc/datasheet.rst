@@ -89,9 +89,11 @@ Blocks
        taps to the divider and outbuf
      - 20
    * - dco_fine
-     - 7 thermometer units of a low-threshold switch into a pfet gate capacitor, binary bits as
-       scaled units (16, 8, 4) and bare switches (2, 1)
-     - 22
+     - 255 copies of one one-code cell (a minimum switch whose channel and source junction are
+       the load, with a keeper that holds an off cell's source at vdd): 1, 2, 4, 8 and 16 copies
+       for the binary bits and 32 for each of the 7 thermometer units; every line is a minimum
+       inverter, then one inverter a cell
+     - 72
    * - tdc_window
      - ref and div through equal two-inverter input stages, static phase detector with directly
        reset slaves, held in reset by restart, trim toggle, leading-flag arbiter (cross-coupled NAND pair)
@@ -118,7 +120,8 @@ Blocks
      - four tapered inverters
      - 8
 
-The whole loop deck holds 1,500 transistors: the eleven leaves, 59 sky130_fd_sc_hd__buf_1 cells at
+The whole loop deck holds 1,550 device instances, within its bound of 2,000 (a device written with m
+copies counts once): the eleven leaves, 59 sky130_fd_sc_hd__buf_1 cells at
 the logic boundary and the four clkbuf_16 of the load.
 
 Results
@@ -191,9 +194,11 @@ Supply and rate
    the seeded search finds the tap at each corner instead of a fixed table.
 
 Fine tuning
-   The original tuned its fine stage with shunt-capacitor delay cells. Here the fine bank is a
-   segmented 8-bit bank of switched MOS capacitors behind a bank driver that is in the ring at
-   every tap, sized to span more than 1.25 coarse bands at every corner, so adjacent bands overlap.
+   The original tuned its fine stage with shunt-capacitor delay cells. Here the fine bank is an
+   8-bit bank of 255 copies of one switched one-code load behind a bank driver that is in the ring
+   at every tap, sized to span more than 1.25 coarse bands at every corner, so adjacent bands
+   overlap. Because every code is the same cell, each single-code step, carries included, stays
+   within 0.9 to 1.1 of the mean step, and the loop gain does not change across a carry.
 
 TDC readout
    The original counted ring pulses between two rising edges with a 9-bit counter and a
