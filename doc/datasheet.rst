@@ -177,6 +177,89 @@ corner that run gave:
      - 1
      - settling and held runs
 
+DCO with mismatch
+~~~~~~~~~~~~~~~~~
+
+The mismatch bench (``dco_match``) simulates the ring with the kit's device mismatch switched on,
+at tt, one sample a run with the sample's own seed. It measures codes 0 and 255 at the tap whose
+band middle lies nearest 600 MHz (the logic's nearest-tap rule) and at the taps on either side,
+and sweeps the fine code at that tap over the DCO bench's sweep codes at its 3 ps step. Each
+overlap is a share of the narrower band of its pair. Each fine step is a single-code change of
+frequency over the mean change from code 0 to 255, so it differs from the DCO bench's steps,
+which are taken in period. A development run of ``signoff sim`` on commit fe315b1 (eight
+samples, schematic) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Tap
+     - Band at the tap (MHz)
+     - Overlap with the band below
+     - Overlap with the band above
+     - Smallest fine step over the mean
+     - Largest fine step over the mean
+   * - 1
+     - 4
+     - 692.0 to 570.2
+     - 0.509
+     - 0.527
+     - 0.738
+     - 2.48
+   * - 2
+     - 4
+     - 692.9 to 569.8
+     - 0.526
+     - 0.519
+     - 0.732
+     - 2.97
+   * - 3
+     - 4
+     - 694.9 to 571.7
+     - 0.556
+     - 0.556
+     - 0.726
+     - 2.76
+   * - 4
+     - 4
+     - 689.8 to 567.9
+     - 0.530
+     - 0.565
+     - 0.710
+     - 2.65
+   * - 5
+     - 5
+     - 628.1 to 526.2
+     - 0.517
+     - 0.532
+     - 0.644
+     - 2.45
+   * - 6
+     - 5
+     - 631.8 to 530.1
+     - 0.549
+     - 0.491
+     - 0.747
+     - 2.19
+   * - 7
+     - 4
+     - 696.5 to 573.4
+     - 0.577
+     - 0.518
+     - 0.723
+     - 2.60
+   * - 8
+     - 4
+     - 690.0 to 568.7
+     - 0.554
+     - 0.551
+     - 0.732
+     - 2.82
+
+The worst samples hold 0.49 of a band (sample 6) and 0.64 of the mean step (sample 5), against
+the specification's 0.25 and 0.1. A sample takes about 2.7 minutes of CPU, three quarters of it
+in the sweep.
+
 Changes from the sub-threshold original
 ---------------------------------------
 
@@ -214,11 +297,13 @@ What was run and what was not
 
 Run: every leaf bench at tt during design; the DCO, divider, retime, TDC and buffer benches and
 the behavioural model inside the sign-off run at tt, ss and ff; the settling, held and step runs
-of the loop at tt (each figure above names its run). Not run: the transistor runs at ss and ff
-(about two hours of CPU a corner, make targets), the whole transistor lock run for this revision
-(``make lock-whole``), the mismatch bench of the DCO, ring phase noise from .noise and the
-impulse sensitivity function (so no random-jitter figure is given), the logic's flow script in
-sign-off, any layout or extraction, and the block benches at the crossings of the specification's ranges.
+of the loop at tt (each figure above names its run); the DCO's mismatch bench at tt in a
+development run of ``signoff sim``, since no sign-off run has been made with it yet. Not run:
+the transistor runs at ss and ff (about two hours of CPU a corner, make targets), the whole
+transistor lock run for this revision (``make lock-whole``), ring phase noise from .noise and
+the impulse sensitivity function (so no random-jitter figure is given), the logic's flow script
+in sign-off, any layout or extraction, and the block benches at the crossings of the
+specification's ranges.
 The logic's self-checking bench around the model and its reset test in Icarus run in sign-off
 (see the logic document). The stock OpenROAD flow was run on the logic once by hand and routed
 with no violation, with a worst setup slack of -12.59 ns at the slow corner (logic document,

@@ -33,7 +33,8 @@ open.
      - misses fine_span, band_overlap
      - Span of 1.34 coarse steps at the slow corner, step at most t_lsb/24, segmented 8-bit bank.
      - blocks: fine sweeps at the shortest and longest taps in use (dco_fine_span_steps,
-       dco_overlap_min) at every corner. Mismatch bench: pending (``rangecount:spec:band_overlap_mismatch``).
+       dco_overlap_min) at every corner. dco_match: eight mismatch samples at tt, least overlap
+       of the bands beside the 600 MHz tap (overlap_min).
    * - R3
      - A 1% reference step peaks near 1 ns, so "4 cycles above 8 LSB" threw the loop back to the
        search.

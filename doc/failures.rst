@@ -390,6 +390,14 @@ Time step collapsed at a code change at ss
 Tools and benches
 -----------------
 
+Mismatch draws outside signoff
+   A mismatch sample's band table, run again by hand with that sample's own header, read tap 4 at
+   code 0 as 1436.1 ps against 1445.1 ps in signoff's run. signoff points ngspice at its own
+   .spiceinit (``SPICE_USERINIT_DIR``, with ``ngbehavior=hsa``), and without that init the same
+   seed gives another draw; with mismatch off both give the same periods. With the init, two
+   different decks of one sample agree within 0.6 ps at the same codes, while samples differ by 1
+   to 2 ps. The mismatch bench is therefore run through ``signoff sim`` only.
+
 Transistor lock run too long for CI
    With the TDC ring stopped while the DCO is off, the lock run costs about 0.8 s of CPU a
    simulated nanosecond before the loop closes and about 4 s after, where the DCO's edges hold
