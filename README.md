@@ -85,7 +85,12 @@ run. signoff runs it once for each of eight mismatch samples at tt, each with it
 development run of `signoff sim` on commit fe315b1 (schematic), the least overlap of the bands
 beside the 600 MHz tap was 0.49 of the narrower band (sample 6, limit 0.25), and the smallest
 single-code frequency step was 0.64 of the mean (sample 5, limit 0.1). Each sample's figures are
-in the datasheet (Results). A sample takes about 2.7 minutes of CPU.
+in the datasheet (Results). A sample takes about 2.7 minutes of CPU. The fault
+fault_fine_unit_halved halves the width of the fine bank's seven thermometer units, and on it
+the same eight samples gave a least overlap of 0.05 to 0.15, which signoff caught as a failure of
+band_overlap_mismatch. That judgement comes from signoff's faults check in a run whose other
+benches were left out of an uncommitted copy of the configuration, and the fault's eight samples
+took 20 minutes one after another on one core.
 
 ## Lock on transistors
 
