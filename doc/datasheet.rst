@@ -128,8 +128,8 @@ Results
 -------
 
 The figures at the three corners, each with its source, are those of the README's Results
-table, from one sign-off run (``.ci/run`` in a fresh clone of commit 092a823). At the typical
-corner that run gave:
+table, from development runs of ``signoff sim`` on commit 0e6f84a (blocks at tt, ss and ff, loop
+at tt). At the typical corner those runs gave:
 
 .. list-table::
    :header-rows: 1
@@ -138,14 +138,24 @@ corner that run gave:
      - Value
      - Run and source
    * - DCO range, shortest tap at code 0 and longest (24 taps) at code 255
-     - 1243.4 to 214.8 MHz
+     - 1117.3 to 212.7 MHz
      - DCO bench, schematic
    * - least band overlap between 300 and 600 MHz, least fine span
-     - 0.53 of a band, 2.00 coarse steps
+     - 0.46 of a band, 1.75 coarse steps
      - DCO bench, schematic
    * - mean fine step, largest and smallest single-code step over the mean
-     - 1.21 ps, 2.25 and 0.69
+     - 1.06 ps, 1.025 and 0.976
      - DCO bench, schematic
+   * - ring phase noise at 1 MHz and flicker corner, at the lock code of N = 12 (tap 4, code 131)
+     - -101.1 dBc/Hz, 248 kHz
+     - ring noise bench (50 charge kicks and .noise at the cycle's bias points), schematic
+   * - DCO supply power at that code
+     - 0.60 mW
+     - ring noise bench, schematic
+   * - random jitter at 600 MHz, 10 kHz to 25 MHz, an estimate from simulated sensitivities and
+       device noise (TDC, ring, fine code, reference path)
+     - 6.64 ps (3.38, 4.06, 4.02, 0.12 ps)
+     - model (linear loop) with the ring noise bench and TDC bench
    * - divider errors, N = 6 to 12 at 1.15 times the top frequency
      - 0
      - divider bench, schematic
@@ -162,16 +172,16 @@ corner that run gave:
      - 50%, 0.264 ns, 92 ps
      - buffer benches, schematic
    * - lock time, worst of 16 cold starts at N = 6 and 12
-     - 2.65 us
+     - 2.69 us
      - model fitted to the benches above
    * - bandwidth over N = 6 to 12, peaking
-     - 2.02 to 3.01 MHz, 0.72 dB
+     - 2.73 to 3.44 MHz, 0.63 dB
      - model, with the logic's calibrated gains
    * - held run at N = 12: period jitter, reference spur, power (cycles before its step)
-     - 0.54 ps pp, -41.4 dBc, 1.05 mW
+     - 4.70 ps pp, -38.3 dBc, 1.16 mW
      - held run, schematic
    * - step run against the model, +1% reference step
-     - 4.7% (greatest per-cycle difference over the model's peak)
+     - 9.0% (greatest per-cycle difference over the model's peak)
      - step run, schematic and model
    * - settling run at N = 12 (dco.va and XSPICE divider, other blocks on transistors)
      - lock flag 49 cycles after closure, held to the end
@@ -179,6 +189,10 @@ corner that run gave:
    * - lock on transistors (settling and held runs)
      - 1
      - settling and held runs
+
+At ss the random-jitter estimate is 8.75 ps, the worst of the three corners, with the ring at
+-97.4 dBc/Hz at 1 MHz and 0.55 mW, and at ff 5.35 ps. The ring is therefore not widened for noise:
+at 0.55 to 0.64 mW it meets the specification's stretch figure of 12 ps at every corner.
 
 DCO with mismatch
 ~~~~~~~~~~~~~~~~~
@@ -189,8 +203,8 @@ band middle lies nearest 600 MHz (the logic's nearest-tap rule) and at the taps 
 and sweeps the fine code at that tap over the DCO bench's sweep codes at its 3 ps step. Each
 overlap is a share of the narrower band of its pair. Each fine step is a single-code change of
 frequency over the mean change from code 0 to 255, so it differs from the DCO bench's steps,
-which are taken in period. A development run of ``signoff sim`` on commit fe315b1 (eight
-samples, schematic) gave:
+which are taken in period. A development run of ``signoff sim`` on commit 0384bf0 (eight
+samples, schematic, the bank of copies of one cell) gave:
 
 .. list-table::
    :header-rows: 1
@@ -204,64 +218,67 @@ samples, schematic) gave:
      - Largest fine step over the mean
    * - 1
      - 4
-     - 692.0 to 570.2
-     - 0.509
-     - 0.527
-     - 0.738
-     - 2.48
+     - 655.1 to 556.7
+     - 0.457
+     - 0.515
+     - 0.666
+     - 1.57
    * - 2
      - 4
-     - 692.9 to 569.8
-     - 0.526
-     - 0.519
-     - 0.732
-     - 2.97
+     - 656.2 to 557.8
+     - 0.470
+     - 0.470
+     - 0.323
+     - 1.89
    * - 3
      - 4
-     - 694.9 to 571.7
-     - 0.556
-     - 0.556
-     - 0.726
-     - 2.76
+     - 656.2 to 557.9
+     - 0.514
+     - 0.399
+     - 0.610
+     - 1.27
    * - 4
      - 4
-     - 689.8 to 567.9
-     - 0.530
-     - 0.565
-     - 0.710
-     - 2.65
+     - 655.8 to 556.7
+     - 0.501
+     - 0.453
+     - 0.212
+     - 1.50
    * - 5
-     - 5
-     - 628.1 to 526.2
-     - 0.517
-     - 0.532
-     - 0.644
-     - 2.45
+     - 4
+     - 655.0 to 556.8
+     - 0.476
+     - 0.419
+     - 0.686
+     - 1.71
    * - 6
-     - 5
-     - 631.8 to 530.1
-     - 0.549
-     - 0.491
-     - 0.747
-     - 2.19
+     - 4
+     - 655.0 to 556.1
+     - 0.473
+     - 0.461
+     - 0.693
+     - 1.78
    * - 7
      - 4
-     - 696.5 to 573.4
-     - 0.577
-     - 0.518
-     - 0.723
-     - 2.60
+     - 652.8 to 554.3
+     - 0.467
+     - 0.535
+     - 0.328
+     - 1.60
    * - 8
      - 4
-     - 690.0 to 568.7
-     - 0.554
-     - 0.551
-     - 0.732
-     - 2.82
+     - 651.0 to 553.8
+     - 0.433
+     - 0.499
+     - -0.273
+     - 1.43
 
-The worst samples hold 0.49 of a band (sample 6) and 0.64 of the mean step (sample 5), against
-the specification's 0.25 and 0.1. A sample takes about 2.7 minutes of CPU, three quarters of it
-in the sweep.
+The least overlap is 0.40 of a band (sample 3), against the specification's 0.25. The smallest
+fine step misses the specification's 0.1 in sample 8, where one single-code step moves the
+frequency the wrong way (-0.27 of the mean), so the bank is not monotonic in every sample and
+fine_monotonic_mismatch is unmet. The first bank, whose units were single wide devices, held 0.64
+of the mean in the same bench (commit fe315b1). A sample took about 2.7 minutes of CPU on the
+first bank, three quarters of it in the sweep.
 
 Changes from the sub-threshold original
 ---------------------------------------
@@ -300,15 +317,15 @@ Device choice
 What was run and what was not
 -----------------------------
 
-Run: every leaf bench at tt during design; the DCO, divider, retime, TDC and buffer benches and
-the behavioural model inside the sign-off run at tt, ss and ff; the settling, held and step runs
-of the loop at tt (each figure above names its run); the DCO's mismatch bench at tt in a
-development run of ``signoff sim``, since no sign-off run has been made with it yet. Not run:
-the transistor runs at ss and ff (about two hours of CPU a corner, make targets), the whole
-transistor lock run for this revision (``make lock-whole``), ring phase noise from .noise and
-the impulse sensitivity function (so no random-jitter figure is given), the logic's flow script
-in sign-off, any layout or extraction, and the block benches at the crossings of the
-specification's ranges.
+Run: every leaf bench at tt during design; the DCO, divider, retime, TDC and buffer benches, the
+ring noise bench (impulse sensitivity and .noise) and the behavioural model at tt, ss and ff, and
+the settling, held and step runs of the loop at tt, in development runs of ``signoff sim`` on
+commit 0e6f84a (each figure above names its run); the DCO's mismatch bench at tt in a development
+run of ``signoff sim`` on 0384bf0. Not run: the transistor runs at ss and ff (make targets), the
+whole transistor lock run for this revision (``make lock-whole``), the 40,000-cycle cross-check
+of the random-jitter estimate, a .noise run of the reference buffer and divider of their own, the
+logic's flow script in sign-off, any layout or extraction, and the block benches at the crossings
+of the specification's ranges.
 The logic's self-checking bench around the model and its reset test in Icarus run in sign-off
 (see the logic document). The stock OpenROAD flow was run on the logic once by hand and routed
 with no violation, with a worst setup slack of -12.59 ns at the slow corner (logic document,

@@ -37,7 +37,9 @@ open.
      - Span of 1.34 coarse steps at the slow corner, step at most t_lsb/24, segmented 8-bit bank.
      - blocks: fine sweeps at the shortest and longest taps in use (dco_fine_span_steps,
        dco_overlap_min) at every corner. dco_match: eight mismatch samples at tt, least overlap
-       of the bands beside the 600 MHz tap (overlap_min).
+       of the bands beside the 600 MHz tap (overlap_min) and the smallest single-code frequency
+       step (fine_step_min_ratio, unmet with the bank of copies:
+       ``rangecount:spec:fine_monotonic_mismatch``).
    * - R3
      - A 1% reference step peaks near 1 ns, so "4 cycles above 8 LSB" threw the loop back to the
        search.
@@ -148,9 +150,7 @@ open.
      - bandwidth_high, peaking
      - Every single-code step within 0.9 to 1.1 of the mean at every corner.
      - blocks: largest and smallest single-code step over the mean (dco_step_max_ratio,
-       dco_step_min_ratio), every corner. No bank within the device bound meets it yet, so the
-       first bank stays: pending (``rangecount:spec:fine_step_max``,
-       ``rangecount:spec:fine_step_min``).
+       dco_step_min_ratio), every corner, met by the bank of copies of one cell (F18).
    * - F5
      - The DCO bench never set fine bits 0 and 1 apart, so the fit gave them equal weights, and
        the bandwidth rows took K from a one-code slope at one snapshot of a dithering code.
@@ -227,8 +227,9 @@ open.
      - A fine step of 1.5 times the mean at the lock code gives G = 0.30; 0.5 times gives 0.10.
      - bandwidth_low, bandwidth_high, peaking
      - Single-code steps within 0.9 to 1.1 of the mean; G centred at 0.19.
-     - As F4. G stays centred at 0.20 until the steps hold: with the first fine bank, 0.19 would
-       put the least bandwidth at tt below 2 MHz (Logic, Loop filter).
+     - As F4. G stays centred at 0.20: with the first fine bank, 0.19 would have put the least
+       bandwidth at tt below 2 MHz (Logic, Loop filter), and 0.19 has not been tried with the bank
+       of copies, whose least bandwidth at 0.20 is 2.16 MHz at ss.
    * - F15
      - Codes per step taken from K can miss by 19 codes at ss, a 1.9% frequency step at each tap
        step in tracking.
@@ -257,7 +258,9 @@ open.
        unit), driven by a minimum inverter and then one sized to its copies; the DCO bench drives
        the lines as the loop does and loads ck_div with the prescaler's input.
      - blocks: dco_step_max_ratio and dco_step_min_ratio at every corner, then bandwidth_min_mhz,
-       bandwidth_max_mhz and peaking_db at every corner.
+       bandwidth_max_mhz and peaking_db at every corner. With mismatch the bank is not monotonic
+       in every dco_match sample (``rangecount:spec:fine_monotonic_mismatch``), and the period
+       that holds a carry's change is short (``fine_carry_transient``).
    * - F19
      - The held run's spur over three reference cycles is spectral leakage of the phase drift: a
        clean clock drifting 14 ps a cycle reads -41.5 dBc, and a real 12 ps modulation reads
@@ -310,9 +313,10 @@ open.
      - random_jitter at ss
      - Phase noise from charge kicks (the impulse sensitivity) and .noise at the cycle's bias
        points, at every corner; the ring widened for the stretch row if the estimate needs it.
-     - blocks: ring_pn_1mhz_dbc, ring_flicker_corner_khz and dco_power_mw at the 600 MHz code,
-       and rj_ps, at every corner; pytest of the combination against the textbook white and
-       flicker levels.
+     - blocks: ring_pn_1mhz_dbc, ring_flicker_corner_khz and dco_power_mw at the lock code of
+       N = 12, and rj_ps, at every corner; pytest of the combination against the textbook white
+       and flicker levels. The estimate meets the stretch row at every corner, so the ring is not
+       widened.
    * - F27
      - The budget left out the fine code's first-order noise shaping.
      - random_jitter understated
@@ -358,7 +362,7 @@ open.
        (313.8 MHz at ff at four times the width).
      - range_low at ff
      - Each widening adds taps from the longest ring at ff; the head is not lengthened.
-     - The range rows at every corner after each widening, recorded in the failure notes.
+     - No widening was needed (F26), so the range rows at every corner hold the ring as it is.
    * - F35
      - The planned deck is over a 1,700 bound by the plan's own parts.
      - test_netlist, every CPU estimate
@@ -371,7 +375,7 @@ open.
        bench at three corners and take CI past 120 minutes.
      - CI's time limit
      - Each fault aimed at a short command.
-     - fault_fine_unit_halved is judged by the dco_match bench alone. The lead-swap fault is not
+     - fault_fine_unit_halved is judged by the dco_match bench alone. The fault that swaps leading and lagging is not
        built (``fault_tdc_lead_swapped``).
    * - F37
      - A TRACK timeout re-armed whenever lock falls would force a search after a 5% step.

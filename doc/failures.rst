@@ -145,6 +145,17 @@ Carry transient of the fine bank (open)
    load of 32 cells cut the worst case at ss only from 56 to 47 ps (development decks at tap 1),
    so the lines' unequal delays are not the main cause, and they are not in the bank.
 
+Bank of copies not monotonic with mismatch (open)
+   With the kit's mismatch on, the bank of minimum one-code cells gave a smallest single-code
+   frequency step of -0.27 of the mean in one of the eight dco_match samples and 0.21 to 0.69 in
+   the others (development signoff sim run of 0384bf0, tt, schematic), against 0.64 to 0.75 for
+   the first bank, whose units were single wide devices into a gate capacitor. Without mismatch
+   the same bank holds 0.95 to 1.06 at every corner. The wrong-way step was not located. A carry
+   into a unit sets 63 minimum cells against each other, and each cell's load is mostly the
+   switch's channel, which depends on its threshold, so a larger cell or a load of gate
+   capacitance, with the bank driver resized to keep the step, is the next attempt. No attempt
+   has been made yet, so fine_monotonic_mismatch stays in ``signoff/pending``.
+
 TDC
 ---
 

@@ -419,11 +419,11 @@ def isf_curve(phases, amplitudes, lead, shapes, widths, period):
 
 
 def fit_isf(phases, samples, shapes, widths, period):
-    """Rising and falling amplitudes and the lead of h over the node's slew shapes.
+    """Rising and falling amplitudes and the advance of h over the node's slew shapes.
 
     A kick counts most a little ahead of the node's 50% crossing, so the shapes are moved
     earlier by a share of each edge's 20 to 80% time, the one that fits the kicks best.
-    Returns the amplitudes, the lead and the rms residual over the largest |h|.
+    Returns the amplitudes, the advance and the rms residual over the largest |h|.
     """
     samples = np.asarray(samples, dtype=float)
     if not np.all(np.isfinite(samples)) or not np.any(samples):
