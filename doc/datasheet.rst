@@ -128,8 +128,8 @@ Results
 -------
 
 The figures at the three corners, each with its source, are those of the README's Results
-table, from development runs of ``signoff sim`` on commit 0e6f84a (blocks at tt, ss and ff, loop
-at tt). At the typical corner those runs gave:
+table, from one sign-off run (``.ci/run`` in a fresh clone of commit efa673b). At the typical
+corner that run gave:
 
 .. list-table::
    :header-rows: 1
@@ -203,8 +203,8 @@ band middle lies nearest 600 MHz (the logic's nearest-tap rule) and at the taps 
 and sweeps the fine code at that tap over the DCO bench's sweep codes at its 3 ps step. Each
 overlap is a share of the narrower band of its pair. Each fine step is a single-code change of
 frequency over the mean change from code 0 to 255, so it differs from the DCO bench's steps,
-which are taken in period. A development run of ``signoff sim`` on commit 0384bf0 (eight
-samples, schematic, the bank of copies of one cell) gave:
+which are taken in period. The sign-off run of efa673b (eight samples, schematic, the bank of
+copies of one cell) gave:
 
 .. list-table::
    :header-rows: 1
@@ -317,15 +317,14 @@ Device choice
 What was run and what was not
 -----------------------------
 
-Run: every leaf bench at tt during design; the DCO, divider, retime, TDC and buffer benches, the
-ring noise bench (impulse sensitivity and .noise) and the behavioural model at tt, ss and ff, and
-the settling, held and step runs of the loop at tt, in development runs of ``signoff sim`` on
-commit 0e6f84a (each figure above names its run); the DCO's mismatch bench at tt in a development
-run of ``signoff sim`` on 0384bf0. Not run: the transistor runs at ss and ff (make targets), the
-whole transistor lock run for this revision (``make lock-whole``), the 40,000-cycle cross-check
-of the random-jitter estimate, a .noise run of the reference buffer and divider of their own, the
-logic's flow script in sign-off, any layout or extraction, and the block benches at the crossings
-of the specification's ranges.
+Run: every leaf bench at tt during design; in the sign-off run of efa673b, the DCO, divider,
+retime, TDC and buffer benches, the ring noise bench (impulse sensitivity and .noise) and the
+behavioural model at tt, ss and ff, the settling, held and step runs of the loop at tt, and the
+DCO's mismatch bench at tt (each figure above names its run). Not run: the transistor runs at ss
+and ff (make targets), the whole transistor lock run for this revision (``make lock-whole``), the
+40,000-cycle cross-check of the random-jitter estimate, a .noise run of the reference buffer and
+divider of their own, the logic's flow script in sign-off, any layout or extraction, and the
+block benches at the crossings of the specification's ranges.
 The logic's self-checking bench around the model and its reset test in Icarus run in sign-off
 (see the logic document). The stock OpenROAD flow was run on the logic once by hand and routed
 with no violation, with a worst setup slack of -12.59 ns at the slow corner (logic document,

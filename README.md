@@ -27,7 +27,8 @@ make test
 
 `make main` installs the Python packages, builds the logic's co-simulation library and the
 Verilog-A DCO, and runs the loop bench at the typical corner (25 minutes on three cores in a development
-`signoff sim` run of 0e6f84a, 68 minutes in the sign-off run of 092a823). It
+`signoff sim` run of 0e6f84a, 36 minutes beside the other benches in the sign-off run of
+efa673b). It
 writes the settling run's lock transient and the DCO tuning curves to `doc/plots/`. `make test`
 runs the unit tests. Sign-off is `make signoff` (`signoff run signoff/rangecount.toml`), which
 runs the block and loop benches at the three corners, the DCO's mismatch bench at tt (eight
@@ -38,12 +39,11 @@ transistor runs at any corner, and `make lock-whole` makes the whole transistor 
 
 ## Results
 
-The figures below come from development runs of `signoff sim` on commit 0e6f84a, one for each
-bench and corner (blocks at tt, ss and ff, loop at tt), with the sign-off headers and schematic
-leaves with junction areas and wire estimates, and the behavioural model fitted to them. The
-mismatch rows come from `signoff sim` of dco_match on commit 0384bf0, and the logic rows from the
-sign-off run of 092a823, whose logic and model parameters are unchanged. No figure comes from an
-extracted layout, because nothing is drawn yet.
+The figures below come from one sign-off run, `.ci/run` in a fresh clone of commit efa673b
+(schematic leaves with junction areas and wire estimates, and the behavioural model fitted to
+them). Development runs of `signoff sim` of the same circuits (blocks at tt, ss and ff and loop
+at tt on 0e6f84a, dco_match on 0384bf0) printed the same figures, CPU times aside. No figure
+comes from an extracted layout, because nothing is drawn yet.
 
 | Figure | Limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Source |
 |---|---|---|---|---|---|
@@ -131,8 +131,7 @@ bench's periods within 0.11% with the first fine bank (not checked again with th
 the DCO is off, because ngspice keeps one step limit for the whole run. Sign-off makes the three
 runs at tt only; at ss and ff the loop bench does not make them yet, and they are listed open.
 
-The transistor runs at tt in the development `signoff sim` run of the loop bench on 0e6f84a
-started from tap 4, fine code 131, GAIN 108 and trim count 668 (the model's cold start at
+The transistor runs at tt in the sign-off run of efa673b started from tap 4, fine code 131, GAIN 108 and trim count 668 (the model's cold start at
 N = 12). The measured restart latency was -533 ps. Before the restore the logic runs the DCO at
 its longest tap for a few nanoseconds after reset release, as it does with no reference.
 
@@ -184,25 +183,29 @@ model's own). `doc/plots/settling_transient.png` shows its phase error at each r
 `doc/plots/tuning_curves.png` shows the DCO bands and fine sweeps at tt (DCO bench, schematic),
 from a development run of e3d7b05 with the same DCO circuits.
 
-CPU time of each run at tt, one ngspice thread each (development `signoff sim` run of the loop
-bench on 0e6f84a, beside the blocks benches of three corners and the mismatch bench on the same
-eight cores), and the same runs of the first fine bank in the sign-off run of 092a823:
+CPU time of each run at tt, one ngspice thread each (sign-off run of efa673b, beside the block
+benches of three corners and the mismatch bench on the same eight cores), and the same runs of
+the first fine bank in the sign-off run of 092a823:
 
 | Run | CPU | Time points | CPU a step | 092a823: CPU, CPU a step |
 |---|---|---|---|---|
-| latency (to the first divided edge after the release) | 272 s | 24,045 | 11.3 ms | 860 s, 35.8 ms |
-| held (10 tracked cycles) | 640 s | 49,763 | 12.9 ms | 1,737 s, 34.9 ms |
-| step (12 tracked cycles) | 740 s | 54,464 | 13.6 ms | 1,841 s, 33.8 ms |
-| settling (49 cycles after closure, 8 held) | 1,033 s | 116,000 | 8.9 ms | 3,215 s, 27.7 ms |
+| latency (to the first divided edge after the release) | 381 s | 24,045 | 15.9 ms | 860 s, 35.8 ms |
+| held (10 tracked cycles) | 719 s | 49,763 | 14.5 ms | 1,737 s, 34.9 ms |
+| step (12 tracked cycles) | 782 s | 54,464 | 14.4 ms | 1,841 s, 33.8 ms |
+| settling (49 cycles after closure, 8 held) | 1,256 s | 116,000 | 10.8 ms | 3,215 s, 27.7 ms |
 
-The time points barely moved, while the CPU a step fell to about a third in every run, the
-settling run too, whose DCO is dco.va in both. The deck grew by 50 device instances, so the deck
-does not explain it; the load on the machine's cores during each run is a likely cause and was
-not measured. The loop bench at tt took 25 minutes of wall time in that run.
+The time points barely moved, while the CPU a step fell to between 40% and 45% of the earlier
+run's in every run, the settling run too, whose DCO is dco.va in both. The deck grew by 50 device
+instances, so the deck does not explain it; the machine and its load during each run are the
+likely cause, and were not measured. The development run of 0e6f84a, with fewer benches beside
+it, took 272, 640, 740 and 1,033 s.
 
-The whole `.ci/run` of 092a823 took 70 minutes of wall time on eight cores (install, build, 459
-tests and `signoff run`); the loop bench at tt, whose settling run is the longest, set it. The
-whole transistor lock run (`make lock-whole`) has not been made for this revision.
+`.ci/run` of efa673b took 51 minutes of wall time on eight cores: install, build and 530 tests
+about 1 minute, the sign-off's benches 36 minutes (the loop bench at tt, whose settling run is the
+longest, ended last), and its two faults 14 minutes after them, most of it the eight dco_match
+samples of fault_fine_unit_halved. It ended SIGNOFF OPEN with 21 of 32 spec items passed, and
+every failing row is on the pending list. The whole transistor lock run (`make lock-whole`) has
+not been made for this revision.
 
 The whole loop deck holds 1,550 device instances (`tests/test_netlist.py`, whose bound is 2,000; a
 device written with m copies counts once), and the settling deck about 990, of which the TDC's
