@@ -58,6 +58,19 @@ def frequency_step_ratios(codes, swept):
     return step_ratios(codes, 2 * frequency[0] - frequency)
 
 
+def single_code_steps(codes, swept):
+    """Each one-code step of the sweep as (from, to, frequency step over its mean, period step
+    over its mean)."""
+    codes = np.asarray(codes)
+    swept = np.asarray(swept, dtype=float)
+    frequency = 1e6 / swept
+    period_mean = (swept[-1] - swept[0]) / FINE_MAX
+    frequency_mean = (frequency[0] - frequency[-1]) / FINE_MAX
+    return [(int(codes[i]), int(codes[i + 1]), (frequency[i] - frequency[i + 1]) / frequency_mean,
+             (swept[i + 1] - swept[i]) / period_mean)
+            for i in range(len(codes) - 1) if codes[i + 1] - codes[i] == 1]
+
+
 def law(ends, taps, tap, code):
     """Period in ps at (tap, code), straight in the tap and the code through the range ends."""
     (low_first, high_first, low_last, high_last) = ends
@@ -104,7 +117,7 @@ def match_figures(corner):
                                   f"{table[(tap, code)]:.1f} ps")
     largest, smallest = frequency_step_ratios(SWEEP_CODES, swept)
 
-    return {
+    figures = {
         "tap_600mhz": tap,
         "f_fast_mhz": 1e6 / table[(tap, 0)],
         "f_slow_mhz": 1e6 / table[(tap, FINE_MAX)],
@@ -115,6 +128,7 @@ def match_figures(corner):
         "fine_step_min_ratio": smallest,
         "fine_period_step_min_ratio": step_ratios(SWEEP_CODES, swept)[1],
     }
+    return figures, single_code_steps(SWEEP_CODES, swept)
 
 
 def main(argv=None):
@@ -123,13 +137,17 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         corner = Corner.from_environment(args.corner)
-        figures = match_figures(corner)
+        figures, steps = match_figures(corner)
     except Exception as error:
         print(f"# FAILED: {error}", flush=True)
         traceback.print_exc(file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {float(value):.6g}", flush=True)
+
+    # every single-code step, as comment lines that signoff does not read as figures
+    for first, second, frequency, period in steps:
+        print(f"# step {first} to {second}: frequency {frequency:.3f}, period {period:.3f} of the mean", flush=True)
     return 0
 
 

@@ -143,7 +143,7 @@ def fake_periods(shift=None):
 def test_match_figures_known_ring(monkeypatch):
     monkeypatch.setattr(match_bench, "tap_count", lambda: 9)
     monkeypatch.setattr(match_bench, "periods", fake_periods())
-    figures = match_bench.match_figures(FakeCorner())
+    figures, steps = match_bench.match_figures(FakeCorner())
     # tap 4's middle is 69 ps from 600 MHz and tap 5's 86 ps; taps 3, 4 and 5 run 777.0 to
     # 625.74, 693.48 to 570.42 and 626.17 to 524.08 MHz, and the pair above is the worse
     assert figures["tap_600mhz"] == 4
@@ -154,6 +154,7 @@ def test_match_figures_known_ring(monkeypatch):
     mean = (1e6 / 1442.0 - 1e6 / 1753.1) / FINE_MAX
     last = 1e6 / ring(4, 254) - 1e6 / ring(4, 255)
     assert figures["fine_step_min_ratio"] == pytest.approx(last / mean, rel=1e-9)
+    assert steps[-1][:3] == (254, 255, pytest.approx(last / mean, rel=1e-9))
 
 
 def test_match_figures_sweep_off_the_table_fails(monkeypatch):
@@ -199,6 +200,22 @@ def test_main_fails_without_a_waveform(monkeypatch, tmp_path):
 
 def test_main_prints_the_figures(monkeypatch, capsys):
     monkeypatch.setattr(match_bench.Corner, "from_environment", classmethod(lambda cls, name=None: FakeCorner()))
-    monkeypatch.setattr(match_bench, "match_figures", lambda corner: {"overlap_min": 0.5, "fine_step_min_ratio": 0.7})
+    monkeypatch.setattr(match_bench, "match_figures",
+                        lambda corner: ({"overlap_min": 0.5, "fine_step_min_ratio": 0.7}, [(31, 32, 0.7, 0.75)]))
     assert match_bench.main([]) == 0
-    assert capsys.readouterr().out.splitlines() == ["overlap_min = 0.5", "fine_step_min_ratio = 0.7"]
+    assert capsys.readouterr().out.splitlines() == [
+        "overlap_min = 0.5", "fine_step_min_ratio = 0.7", "# step 31 to 32: frequency 0.700, period 0.750 of the mean"]
+
+
+def test_single_code_steps_keep_the_sweep_order():
+    codes = list(dco_bench.SWEEP_CODES)
+    swept = [1500.0 + 1.2 * code for code in codes]
+    swept[codes.index(192)] -= 1.5
+    steps = match_bench.single_code_steps(codes, swept)
+    assert [(first, second) for first, second, _, _ in steps] == [
+        (first, second) for first, second in zip(codes, codes[1:]) if second - first == 1]
+    period = {first: ratio for first, _, _, ratio in steps}
+    assert period[0] == pytest.approx(1.0)
+    assert period[191] == pytest.approx(-0.25)
+    frequency = {first: ratio for first, _, ratio, _ in steps}
+    assert frequency[0] > 1 > frequency[254]
