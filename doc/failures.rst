@@ -147,14 +147,44 @@ Carry transient of the fine bank (open)
 
 Bank of copies not monotonic with mismatch (open)
    With the kit's mismatch on, the bank of minimum one-code cells gave a smallest single-code
-   frequency step of -0.27 of the mean in one of the eight dco_match samples and 0.21 to 0.69 in
-   the others (development signoff sim run of 0384bf0, tt, schematic), against 0.64 to 0.75 for
-   the first bank, whose units were single wide devices into a gate capacitor. Without mismatch
-   the same bank holds 0.95 to 1.06 at every corner. The wrong-way step was not located. A carry
-   into a unit sets 63 minimum cells against each other, and each cell's load is mostly the
-   switch's channel, which depends on its threshold, so a larger cell or a load of gate
-   capacitance, with the bank driver resized to keep the step, is the next attempt. No attempt
-   has been made yet, so fine_monotonic_mismatch stays in ``signoff/pending``.
+   frequency step of -0.27 of the mean in sample 8 of dco_match and 0.21 to 0.69 in the others
+   (sign-off run of efa673b and development signoff sim run of 0384bf0, tt, schematic), against
+   0.64 to 0.75 for the first bank, whose units were single wide devices into a gate capacitor.
+   Without mismatch the same bank holds 0.95 to 1.06 at every corner. The steps, read again from
+   the development run's waveforms, put the wrong-way step at the carry from 191 to 192, where unit
+   ft5 switches on and the five binary bits switch off. In every sample the smallest step was a
+   carry into a unit (127 to 128 at 0.21 and 0.32, 223 to 224 at 0.33), and no binary step fell
+   below 0.77. The line weights of the eight samples put the spread of one cell's weight at about
+   5% (one sigma), so a carry, which sets 63 cells against each other, spreads by about 0.4 of the
+   mean step.
+
+   The figure is a frequency step, and a constant period step falls in frequency with the square
+   of the period along the sweep, so without mismatch the late carries start from about 0.9 of
+   the mean and the step from 254 to 255 from about 0.82.
+
+   Two attempts were made on a development branch and are not in the bank, because the model, its
+   fit and the blocks bench were not run on them:
+
+   #. The switch at 0.84/0.3 um, four times the minimum gate area, with the bank driver at 14/21 um
+      to keep the step. dco_match (development signoff sim run, eight samples) gave a smallest
+      step of 0.64 of the mean (sample 8, again 191 to 192) and 0.73 to 0.82 in the others, and a
+      least overlap of 0.38, so a cell's weight spread by about 1.3%. On the DCO bench every row
+      was met (largest single step 1.038, 1.097 and 1.047 and smallest 0.961, 0.933 and 0.964 at
+      tt, ss and ff; mean step 1.03, 1.23 and 0.86 ps; fine span 1.71, 1.48 and 1.87; highest
+      frequency 1000, 734 and 1339 MHz), but at ss a code's weight fell from 1.097 to 0.933 of the
+      mean across the code, next to the specification's 1.1, because the 1.5/2.25 um taper ahead
+      of the driver now drove nine times its width.
+   #. The same with the taper at 4.5/6.75 um. dco_match gave a smallest step of 0.70 of the mean
+      (sample 8, 191 to 192) and 0.78 to 0.86 in the others, and a least overlap of 0.33. On the
+      DCO bench the largest single step was 1.021, 1.023 and 1.044 and the smallest 0.955, 0.973
+      and 0.919 at tt, ss and ff (mean step 0.97, 1.17 and 0.79 ps; fine span 1.61, 1.42 and
+      1.72; least band overlap 0.40, 0.33 and 0.44; 211 to 1038, 158 to 758 and 277 to 1402 MHz).
+      The wider taper mends ss, but at ff the first codes now weigh 0.92 to 0.96 of the mean, so
+      0.919 is the thinnest margin.
+
+   Both attempts meet fine_monotonic_mismatch and every DCO bench row. The next step is to put
+   the second into the bank and run the fit, the model, the ring noise and the loop on it at
+   every corner.
 
 TDC
 ---
