@@ -232,5 +232,5 @@ All Python packages named in the specification are served.
 | `flow/` | the hand run of the stock OpenROAD flow on the logic (`flow/run.sh`), its constraints and report script |
 | `benches/` | the stated clock-tree load |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | datasheet, logic, design review, design failures, plots |
+| `doc/` | datasheet, logic, ring noise method, design review, design failures, plots |
 | `tests/` | unit tests; `tests/rtl/` holds the Verilator bench of the logic and the Icarus reset testbench, `tests/cases/` inputs written here |
