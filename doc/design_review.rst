@@ -222,7 +222,8 @@ open.
      - First-order noise shaping of the integrator's fraction into the fine code.
      - blocks: model cold starts from eight phases at N = 6 and 12, every corner (lock_time_us,
        model_cold_failures); logic bench: cold starts from eight phases at N = 6, 9 and 12 all
-       lock within 2.65 us (sign-off run of 092a823).
+       lock within 2.65 us (sign-off run of be395fb, logic and its model parameters unchanged
+       since 092a823).
    * - F14
      - A fine step of 1.5 times the mean at the lock code gives G = 0.30; 0.5 times gives 0.10.
      - bandwidth_low, bandwidth_high, peaking

@@ -167,9 +167,9 @@ moved from -100.66 to -100.77 dBc/Hz and the flicker corner from 288 to 323 kHz.
 What was run
 ------------
 
-The blocks bench ran at the three corners from development headers (schematic, revision
-b1e5113), each pinned to one core beside the others. The tap and fine code are those of the
-model's lock at N = 12.
+The blocks bench ran at the three corners in the sign-off run of be395fb (schematic, the bank of
+copies of one cell, the same figures as the sign-off run of efa673b). The tap and fine code are
+those of the model's lock at N = 12.
 
 .. list-table::
    :header-rows: 1
@@ -179,41 +179,43 @@ model's lock at N = 12.
      - ss_125C_1v71
      - ff_n40C_1v89
    * - tap, fine code, GAIN
-     - 4, 185, 124
-     - 2, 82, 117
-     - 8, 124, 134
+     - 4, 131, 108
+     - 1, 174, 96
+     - 8, 66, 116
    * - ring_pn_1mhz_dbc
-     - -100.7
-     - -97.5
-     - -102.8
+     - -101.1
+     - -97.4
+     - -102.5
    * - ring_flicker_corner_khz
-     - 288
-     - 335
-     - 225
+     - 248
+     - 326
+     - 212
    * - dco_power_mw
-     - 0.507
-     - 0.351
-     - 0.574
+     - 0.599
+     - 0.552
+     - 0.641
    * - rj_ps
-     - 6.99
-     - 9.09
-     - 5.82
+     - 6.64
+     - 8.75
+     - 5.35
    * - rj_tdc_ps, rj_ring_ps
-     - 3.35, 4.33
-     - 4.41, 6.22
-     - 2.59, 3.36
+     - 3.38, 4.06
+     - 4.41, 6.27
+     - 2.59, 3.46
    * - rj_fine_ps, rj_refdiv_ps
-     - 4.34, 0.13
-     - 4.94, 0.21
-     - 3.98, 0.10
+     - 4.02, 0.12
+     - 4.23, 0.21
+     - 3.15, 0.10
    * - largest change of h at twice the charge
-     - 4.7%
-     - 3.3%
-     - 4.3%
+     - 4.8%
+     - 2.8%
+     - 6.4%
    * - CPU of the ring noise bench
-     - 535 s
-     - 499 s
-     - 590 s
+     - 789 s
+     - 670 s
+     - 958 s
 
-The ring cells' own devices set most of the ring's noise (L at 1 MHz of -102.4, -98.6 and
--104.2 dBc/Hz alone at tt, ss and ff), then the head, the header switches and the fine bank.
+The ring cells' own devices set most of the ring's noise (L at 1 MHz of -102.6, -98.8 and
+-103.8 dBc/Hz alone at tt, ss and ff), then the head, the header switches and the fine bank. The
+template check against dense kicks above was made at tt on the first fine bank (revision
+b1e5113) and has not been repeated on the bank of copies.

@@ -42,7 +42,8 @@ transistor runs at any corner, and `make lock-whole` makes the whole transistor 
 The figures below come from one sign-off run, `.ci/run` in a fresh clone of commit efa673b
 (schematic leaves with junction areas and wire estimates, and the behavioural model fitted to
 them). Development runs of `signoff sim` of the same circuits (blocks at tt, ss and ff and loop
-at tt on 0e6f84a, dco_match on 0384bf0) printed the same figures, CPU times aside. No figure
+at tt on 0e6f84a, dco_match on 0384bf0) and the sign-off run of be395fb, whose changes are
+documents and the mismatch bench's step listing, printed the same figures, CPU times aside. No figure
 comes from an extracted layout, because nothing is drawn yet.
 
 | Figure | Limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Source |
