@@ -9,10 +9,10 @@ Xep1 nand tap vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=
 Xep2 nand en vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ parallel pull-up
 
 * fixed cells ahead of tap 0, always powered
-Xf0an m0 nand vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ taper from the nand
-Xf0ap m0 nand vdd vdd sky130_fd_pr__pfet_01v8 w=2.25 l=0.15 ad=0.652 as=0.652 pd=5.08 ps=5.08 $ taper from the nand
-Xf0bn bank m0 vss vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ sets the bank's gain, about t_lsb/28 a code at tt and a span of 1.5 coarse steps at ss
-Xf0bp bank m0 vdd vdd sky130_fd_pr__pfet_01v8 w=6.75 l=0.15 ad=1.96 as=1.96 pd=14.08 ps=14.08 $ sets the bank's gain, balanced edges
+Xf0an m0 nand vss vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ a third of the bank driver; at 1.5 um its slow edge let a code weigh 15% less at 255 than at 0 at ss
+Xf0ap m0 nand vdd vdd sky130_fd_pr__pfet_01v8 w=6.75 l=0.15 ad=1.958 as=1.958 pd=14.08 ps=14.08 $ a third of the bank driver, balanced edges
+Xf0bn bank m0 vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ sets the bank's gain, about t_lsb/31 a code at tt and a span of 1.4 coarse steps at ss
+Xf0bp bank m0 vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=0.15 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ sets the bank's gain, balanced edges
 Xf1an m1 bank vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as in dco_cell
 Xf1ap m1 bank vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ as in dco_cell
 Xf1bn first m1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ as in dco_cell
