@@ -23,10 +23,12 @@ REFERENCE_PERIODS = 6
 KICK_SPACING = 4
 SETTLED_AFTER = 1.5
 KICK_RAMP = 2e-12
-# 0.2 fC is about 1% of the charge swing of a cell node; the bank node carries the fine
-# loads, so it takes ten times that to move the edges by as much
+# 0.2 fC is about 1% of the charge swing of a cell node. The bank node carries the fine loads
+# and m0 the 14/21 um bank driver's gates, so they take ten times that to move the edges well
+# clear of the edge fit's residual
 KICK_CHARGE = 0.2e-15
-BANK_KICK_CHARGE = 2e-15
+HEAVY_KICK_CHARGE = 2e-15
+HEAVY_NODES = ("bank", "m0_xhead")
 LINEAR_TOLERANCE = 0.1
 LINEAR_FLOOR = 0.05
 
@@ -675,7 +677,7 @@ def ring_noise_figures(corner, tap, code, period_guess):
     shapes = {kind: slew_shapes(times, data[:, column[node]], origin, period) for kind, (node, _) in kinds.items()}
 
     # isf from the kicks, then the same kicks at twice the charge
-    charges = {kind: BANK_KICK_CHARGE if node == "bank" else KICK_CHARGE for kind, (node, _) in kinds.items()}
+    charges = {kind: HEAVY_KICK_CHARGE if node in HEAVY_NODES else KICK_CHARGE for kind, (node, _) in kinds.items()}
     first_kick = reference_stop + period
     kicks = plan_kicks(kinds, edges, period, origin, first_kick, charges)
     if not 20 <= len(kicks) <= 50:
