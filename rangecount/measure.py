@@ -116,6 +116,56 @@ def ref_spur_dbc(times, values, f_carrier, f_offset, t_from):
     return float(20 * np.log10(max(max(sidebands), 1e-300) / carrier))
 
 
+def edge_spur_dbc(times, values, threshold, f_offset, t_from, cycles, edge="rising", min_cycles=8):
+    """Spur at f_offset from the carrier (dBc) from the phase of the clock's edges.
+
+    The edges in a whole number of offset periods from t_from are fitted with a straight line
+    (the clock's own frequency and phase, so a drift reads nothing) and a sinusoid at f_offset.
+    A sinusoid of amplitude A in time is a phase modulation of index 2 pi A / T at the clock
+    period T, and each sideband of a small index is half the index.
+    """
+    times, values = _waveform(times, values)
+    if int(cycles) != cycles or cycles < min_cycles:
+        raise ValueError(f"{cycles!r} offset periods, at least {min_cycles} whole ones needed")
+    if not f_offset > 0:
+        raise ValueError(f"offset frequency must be positive, got {f_offset!r}")
+    t_stop = t_from + cycles / f_offset
+    if t_from < times[0] or times[-1] < t_stop:
+        raise ValueError(f"the waveform ({times[0]:.4g} to {times[-1]:.4g} s) does not span "
+                         f"{cycles} offset periods from {t_from:.4g} s")
+    edges = crossings(times, values, threshold, edge)
+    edges = edges[(edges >= t_from) & (edges < t_stop)]
+    if edges.size < 4 * cycles:
+        raise ValueError(f"{edges.size} {edge} edges in {cycles} offset periods, at least 4 a period needed")
+
+    # a missing or extra edge would read as a phase step, so the spacing must be regular
+    gaps = np.diff(edges)
+    typical = float(np.median(gaps))
+    if gaps.max() > 1.5 * typical or gaps.min() < 0.5 * typical:
+        raise ValueError(f"edge spacing from {gaps.min():.4g} to {gaps.max():.4g} s around {typical:.4g} s: "
+                         "an edge is missing or extra")
+    if edges[0] - t_from > 1.5 * typical or t_stop - edges[-1] > 1.5 * typical:
+        raise ValueError("the clock does not run over the whole window")
+
+    index = np.arange(edges.size, dtype=float)
+    angle = 2 * np.pi * f_offset * edges
+    basis = np.column_stack([np.ones_like(index), index, np.cos(angle), np.sin(angle)])
+    solution, *_ = np.linalg.lstsq(basis, edges - edges[0], rcond=None)
+    period, amplitude = solution[1], float(np.hypot(solution[2], solution[3]))
+    sideband = np.pi * amplitude / period
+    return float(20 * np.log10(max(sideband, 1e-300)))
+
+
+def code_changes(codes):
+    """Changes of a code between successive readings."""
+    codes = np.asarray(codes, dtype=float)
+    if codes.ndim != 1 or codes.size < 2:
+        raise ValueError("at least two readings are needed to count changes")
+    if not np.all(np.isfinite(codes)) or np.any(codes != np.round(codes)):
+        raise ValueError(f"codes must be whole numbers, got {codes.tolist()!r}")
+    return int(np.count_nonzero(np.diff(codes)))
+
+
 def lock_detect(times, lock_values, threshold):
     """Time the flag last rises, and whether it stays high to the end.
 

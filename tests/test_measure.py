@@ -124,6 +124,77 @@ def test_spur_rejects_bad_window():
         measure.ref_spur_dbc(time, value, 625e6, 50e6, 0.0)
 
 
+def clock_from_edges(rises, falls, rise=20e-12, high=1.8):
+    """Trapezoidal clock whose edges cross mid-level exactly at the given times."""
+    time, value = [0.0], [0.0]
+    for up, down in zip(rises, falls):
+        time += [up - rise / 2, up + rise / 2, down - rise / 2, down + rise / 2]
+        value += [0.0, high, high, 0.0]
+    return np.array(time), np.array(value)
+
+
+def drifting_clock(drift, amplitude=0.0, phase=0.0, cycles=10, t_first=1e-9):
+    """600 MHz clock whose edges drift by drift seconds a 20 ns reference cycle, with a 50 MHz
+    phase modulation of amplitude seconds."""
+    period = 1 / 600e6 + drift / 12
+    nominal = t_first + period * np.arange(12 * cycles)
+    rises = nominal + amplitude * np.sin(2 * np.pi * 50e6 * nominal + phase)
+    return clock_from_edges(rises, nominal + period / 2)
+
+
+@pytest.mark.parametrize("drift", [14e-12, -14e-12, 28e-12, -28e-12])
+def test_edge_spur_ignores_drift(drift):
+    time, value = drifting_clock(drift)
+    assert measure.edge_spur_dbc(time, value, 0.9, 50e6, 5e-9, 8) < -60
+    # the spectral spur of the same clock over three cycles reads the drift as a spur
+    assert measure.ref_spur_dbc(time, value, 600e6, 50e6, 5e-9) > -60
+
+
+@pytest.mark.parametrize("phase", [0.0, np.pi / 2, np.pi, 3 * np.pi / 2])
+@pytest.mark.parametrize("drift", [0.0, 28e-12])
+def test_edge_spur_of_a_12_ps_modulation(phase, drift):
+    time, value = drifting_clock(drift, 12e-12, phase)
+    expected = 20 * np.log10(np.pi * 600e6 * 12e-12)
+    assert expected == pytest.approx(-32.9, abs=0.05)
+    assert measure.edge_spur_dbc(time, value, 0.9, 50e6, 5e-9, 8) == pytest.approx(expected, abs=1.0)
+    # half the modulation reads 6 dB lower
+    time, value = drifting_clock(drift, 6e-12, phase)
+    assert measure.edge_spur_dbc(time, value, 0.9, 50e6, 5e-9, 8) == pytest.approx(expected - 6.02, abs=0.1)
+
+
+def test_edge_spur_reads_the_edge_it_is_given():
+    # the modulation is on the rising edges only, so the falling edges read a clean clock
+    time, value = drifting_clock(0.0, 12e-12)
+    assert measure.edge_spur_dbc(time, value, 0.9, 50e6, 5e-9, 8, edge="falling") < -60
+
+
+def test_edge_spur_refuses_a_short_or_broken_clock():
+    # 7.8 reference cycles from 5 ns
+    time, value = drifting_clock(14e-12, cycles=8)
+    with pytest.raises(ValueError, match="does not span"):
+        measure.edge_spur_dbc(time, value, 0.9, 50e6, 5e-9, 8)
+    with pytest.raises(ValueError, match="at least 8"):
+        measure.edge_spur_dbc(time, value, 0.9, 50e6, 5e-9, 7)
+    time, value = drifting_clock(14e-12)
+    with pytest.raises(ValueError, match="at least 8"):
+        measure.edge_spur_dbc(time, value, 0.9, 50e6, 5e-9, 8.5)
+    # one rising edge lost in the middle of the window
+    pulse = (np.searchsorted(time, 80e-9) - 1) // 4
+    broken = value.copy()
+    broken[4 * pulse + 2:4 * pulse + 4] = 0.0
+    with pytest.raises(ValueError, match="missing or extra"):
+        measure.edge_spur_dbc(time, broken, 0.9, 50e6, 5e-9, 8)
+
+
+def test_code_changes():
+    assert measure.code_changes([185, 185, 186, 186, 185, 185, 185, 184]) == 3
+    assert measure.code_changes([185] * 9) == 0
+    assert measure.code_changes([191, 192]) == 1
+    for codes in ([185], [185, float("nan"), 186], [185, 185.5], [[185, 186]]):
+        with pytest.raises(ValueError):
+            measure.code_changes(codes)
+
+
 def test_lock_detect():
     time = np.linspace(0, 10e-6, 1001)
     flag = np.where((time > 2e-6) & (time < 3e-6) | (time > 6.5e-6), 1.8, 0.0)
