@@ -303,21 +303,13 @@ def _add_all(report, figures, skip=()):
             report.add(name, value)
 
 
-def _transistor_pair(corner, state, codes, workdir, report, notes):
-    """The latency run, then the held and step runs side by side; their figures, or None each."""
+def _transistor_pair(corner, state, codes, workdir, report):
+    """The held run: its figures, or None, and its note lines, to print once it has ended."""
     from rangecount import loop_bench
 
-    measured = report.attempt("latency run", loop_bench.measure_latency, corner, codes, codes["trim"], workdir,
-                              "held_latency")
-    if measured is None:
-        return None, None, {}
-    latency, figures = measured
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        held_job = pool.submit(report.attempt, "held run", loop_bench.held_figures, corner, state, codes, workdir,
-                               latency, notes["held"].append)
-        step_job = pool.submit(report.attempt, "step run", loop_bench.step_figures, corner, state, codes, workdir,
-                               latency, notes["step"].append)
-        return held_job.result(), step_job.result(), figures
+    lines = []
+    figures = report.attempt("held run", loop_bench.held_run, corner, state, codes, workdir, lines.append)
+    return figures, lines
 
 
 def loop(corner, report, workdir, plots=None, whole=False, every_corner=False):
@@ -346,20 +338,16 @@ def loop(corner, report, workdir, plots=None, whole=False, every_corner=False):
         loop_bench.transistor_runs(corner, state, report, workdir, plots)
         return
 
-    notes = {"held": [], "step": []}
     with ThreadPoolExecutor(max_workers=2) as pool:
         settling_job = pool.submit(report.attempt, "settling run", settling_run.settling_figures, corner,
                                    state["params"], codes, workdir / "settling")
-        pair_job = pool.submit(_transistor_pair, corner, state, codes, workdir, report, notes)
+        held_job = pool.submit(_transistor_pair, corner, state, codes, workdir, report)
         settling = settling_job.result()
-        held, step, latency = pair_job.result()
+        held, held_lines = held_job.result()
     report.add("transistor_runs", 1)
-    _add_all(report, latency)
-    for name in ("held", "step"):
-        for line in notes[name]:
-            report.note(line)
+    for line in held_lines:
+        report.note(line)
     _add_all(report, held)
-    _add_all(report, step)
     if settling is not None:
         _add_all(report, settling)
         report.note("settling run phase errors (us, ps): "

@@ -1,7 +1,6 @@
-"""Transistor runs of the loop bench: the held and step runs that sign-off makes, and the whole lock run."""
+"""Transistor runs of the loop bench: the held run that sign-off makes, and the whole lock run."""
 
 import math
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -134,7 +133,7 @@ def transistor_runs(corner, state, report, workdir, plots=None):
     return figures
 
 
-# held and step runs, both at N = 12 and started in lock in the slow gear
+# the held run, at N = 12 and started in lock in the slow gear
 HELD_N = 12
 STEPS_PER_DCO_CYCLE = 200
 # The register writes and the gain solve run with the DCO off, where a step at the limit that the
@@ -156,14 +155,20 @@ RELEASE_PULSE = CTRL_PULSE + RESTORE_CYCLES
 # the filter uses readings from the second window after the release; that window is tracked
 # cycle 1, and the first is printed as cycle 0
 FIRST_TRACKED_WINDOW = 2
-HELD_CYCLES = 10
-HELD_STEP_CYCLE = 4
-HELD_STEP_NS = 0.3
-STEP_CYCLES = 12
-STEP_CYCLE = 2
+# The restart latency is known only once the first divided edge has come, at the end of cycle 0,
+# so the run pauses there and the reference is moved by it from cycle 1 on. Cycle 0's reading is
+# the one that the filter leaves out.
+SHIFT_CYCLE = 1
+PAUSE_AFTER = 6e-9
+# the latency measured in the run and again from its waves must agree to this
+SHIFT_TOLERANCE = 0.5e-12
+# quiet cycles 1 to 9 for jitter, spur and power, then the +1% step and ten cycles after it
+QUIET_CYCLES = 9
+STEP_CYCLE = SHIFT_CYCLE + QUIET_CYCLES
 STEP_PCT = 1.0
-# cycles before the held run's step that jitter, spur and power are taken over
-QUIET_CYCLES = 3
+LAST_CYCLE = STEP_CYCLE + 10
+# a quiet window with fewer fine-code updates shows the ring at a constant code
+QUIET_UPDATES = 2
 # the reference must run at 50 MHz for at least this long before the DCO starts
 SETTLED_REFERENCE = REF_PERIOD
 
@@ -174,16 +179,17 @@ def pulse_of_cycle(cycle):
     return RELEASE_PULSE + FIRST_TRACKED_WINDOW - 1 + cycle
 
 
-def schedule(cycles, latency=0.0, phase_step=0.0, phase_cycle=None, frequency_pct=0.0, frequency_cycle=None):
-    """ref_in pulses (rise, fall) of a held or step run, through tracked cycle 'cycles'.
+def schedule(cycles, latency=0.0, phase_step=0.0, phase_cycle=None, frequency_pct=0.0, frequency_cycle=None,
+             shift_cycle=0):
+    """ref_in pulses (rise, fall) of a held run, through tracked cycle 'cycles'.
 
-    refbuf inverts, so the falls are the reference edges. Every fall after the release is moved
-    by the restart latency, a phase step moves those from its cycle on, and a frequency step
-    shortens the periods from its cycle on.
+    refbuf inverts, so the falls are the reference edges. The pulses from cycle shift_cycle on
+    are moved by the restart latency, a phase step moves those from its cycle on, and a
+    frequency step shortens the periods from its cycle on.
     """
     last = pulse_of_cycle(cycles) + 2
     falls, fall = [], FIRST_PULSE + SETUP_PERIOD / 2
-    shifted = pulse_of_cycle(0)
+    shifted = pulse_of_cycle(shift_cycle)
     period = REF_PERIOD
     for pulse in range(last + 1):
         if pulse:
@@ -205,11 +211,11 @@ def schedule(cycles, latency=0.0, phase_step=0.0, phase_cycle=None, frequency_pc
     return falls
 
 
-def run_spec(name, codes, trim, pulses, t_stop):
+def run_spec(name, codes, trim, pulses, t_stop, control=None):
     return LoopRun(name=name, n=HELD_N, tap=int(codes["tap"]), fine=int(codes["fine"]), gain=int(codes["gain"]),
                    cycles=0, trim=int(round(trim)), ctrl=cosim.CTRL_RESTORE | cosim.CTRL_SLOW,
                    steps_per_dco_cycle=STEPS_PER_DCO_CYCLE, reference=pulses, t_stop=t_stop,
-                   probes=CYCLE_PROBES)
+                   probes=CYCLE_PROBES, control=control)
 
 
 def fine_code(thermometer, binary):
@@ -310,32 +316,15 @@ def run_figures(result, prefix):
     return figures
 
 
-def measure_latency(corner, codes, trim, workdir, name="latency"):
-    """Restart latency of the divider in the loop deck: a short run of the same deck to the first
-    divided edge after the release, from the release's ref_clk edge at the TDC input, less N DCO
-    periods counted on the ring."""
-    pulses = schedule(0)
-    t_stop = pulses[pulse_of_cycle(0)][1] + 6e-9
-    spec = run_spec(name, codes, trim, pulses, t_stop)
-    result = simulate(corner.with_workdir(workdir), spec, timeout=4000)
-    waves = result["waves"]
-    check_start(waves, corner.vdd, pulses)
-    values = cycle_values(waves, corner.vdd, REF_PERIOD / trim)
-    latency = measure.restart_latency(values["release_edge"], values["ring_edges"], values["div_edges"], HELD_N)
-    figures = run_figures(result, name)
-    figures[f"{name}_ps"] = latency * 1e12
-    return latency, figures
-
-
-def cycle_table(cycles, first_tracked=FIRST_TRACKED_WINDOW):
-    lines = ["| Cycle | Reference edge (ns) | Phase error (ps) | TDC read (LSB, lead) | TDC read (ps) "
+def cycle_table(cycles, model_errors, first_tracked=FIRST_TRACKED_WINDOW):
+    lines = ["| Cycle | Reference edge (ns) | Phase error (ps) | Model (ps) | TDC read (LSB, lead) | TDC read (ps) "
              "| DCO periods | Fine code |",
-             "|---|---|---|---|---|---|---|"]
-    for cycle in cycles:
+             "|---|---|---|---|---|---|---|---|"]
+    for cycle, model in zip(cycles, model_errors):
         periods = "" if math.isnan(cycle["periods"]) else f"{cycle['periods']:d}"
         lines.append(f"| {cycle['window'] - first_tracked + 1} | {cycle['ref'] * 1e9:.3f} | {cycle['error'] * 1e12:+.1f} "
-                     f"| {cycle['code']:+.1f}, {cycle['lead']} | {cycle['read_s'] * 1e12:+.0f} | {periods} "
-                     f"| {cycle['fine']} |")
+                     f"| {model * 1e12:+.1f} | {cycle['code']:+.1f}, {cycle['lead']} | {cycle['read_s'] * 1e12:+.0f} "
+                     f"| {periods} | {cycle['fine']} |")
     return lines
 
 
@@ -347,61 +336,137 @@ def tracked(values, cycles):
     return rows
 
 
-def held_figures(corner, state, codes, workdir, latency=None, note=print):
-    """The held run: ten tracked cycles on transistors alone from restored codes in the slow gear,
-    with a phase step of HELD_STEP_NS at cycle HELD_STEP_CYCLE."""
+def shift_control(pulses, t_pause, vdd):
+    """Control lines of the held run: pause after cycle 0's divided edge, take the restart latency
+    as measure.restart_latency does, move every ref_in point from cycle SHIFT_CYCLE's pulse on by
+    it, and resume.
+
+    The ring edges between the release's reference edge and the first divided edge number N to
+    N + 2 for a latency under one DCO period; the mean period is taken over all of them.
+    """
+    half = f"{vdd / 2:.4g}"
+    first_point = 2 * (1 + 4 * pulse_of_cycle(SHIFT_CYCLE))
+    lines = [
+        f"stop when time > {t_pause:.6e}",
+        "run",
+        f"meas tran shift_edge when v(xtop.ref)={half} rise=1 td={pulses[RELEASE_PULSE][1]:.6e}",
+        f"meas tran shift_div when v(xtop.div)={half} rise=1 td=$&shift_edge",
+        f"meas tran ring_1 when v(xtop.ck_div)={half} rise=1 td=$&shift_edge",
+        "let ring_last = ring_1",
+        "let ring_count = 1",
+    ]
+    for count in range(HELD_N, HELD_N + 3):
+        lines += [
+            f"meas tran ring_{count} when v(xtop.ck_div)={half} rise={count} td=$&shift_edge",
+            f"if ring_{count} le shift_div",
+            f"  let ring_last = ring_{count}",
+            f"  let ring_count = {count}",
+            "end",
+        ]
+    lines += [
+        f"let latency_shift = shift_div - shift_edge - {HELD_N} * (ring_last - ring_1) / (ring_count - 1)",
+        "echo held_shift_s = $&latency_shift",
+        "echo held_shift_ring_edges = $&ring_count",
+        # every time of the PWL from the shifted pulse on; values sit at the odd places
+        "let pwl_points = @vref[pwl]",
+        "let pwl_index = vector(length(pwl_points))",
+        f"let pwl_points = pwl_points + latency_shift * (pwl_index ge {first_point}) * ((pwl_index % 2) eq 0)",
+        "alter @vref[pwl] = pwl_points",
+        "delete all",
+        "resume",
+    ]
+    return lines
+
+
+def held_run(corner, state, codes, workdir, note=print):
+    """The held run on transistors alone from restored codes in the slow gear: the latency shift
+    made in the run, QUIET_CYCLES quiet cycles, then a +1% reference step at STEP_CYCLE that is
+    compared with the model's same run."""
     workdir = Path(workdir)
+    vdd = corner.vdd
     trim = float(state["tdc"]["tdc_trim_count"])
     figures = {}
-    if latency is None:
-        latency, measured = measure_latency(corner, codes, trim, workdir, "held_latency")
-        figures.update(measured)
-    figures["held_shift_ps"] = latency * 1e12
-    pulses = schedule(HELD_CYCLES, latency, HELD_STEP_NS * 1e-9, HELD_STEP_CYCLE)
-    t_stop = pulses[pulse_of_cycle(HELD_CYCLES)][1] + REF_PERIOD / 2 + 3e-9
-    spec = run_spec("held", codes, trim, pulses, t_stop)
+    model_errors, model_latency = model_step(state["params"], codes, workdir / "model")
+    figures["step_model_shift_ps"] = model_latency * 1e12
+
+    pulses = schedule(LAST_CYCLE, frequency_pct=STEP_PCT, frequency_cycle=STEP_CYCLE)
+    t_pause = pulses[pulse_of_cycle(0)][1] + PAUSE_AFTER
+    # the shift can move the last read by a few ns
+    t_stop = pulses[pulse_of_cycle(LAST_CYCLE)][1] + REF_PERIOD / 2 + 5e-9
+    spec = run_spec("held", codes, trim, pulses, t_stop, shift_control(pulses, t_pause, vdd))
     note(f"held run: N = {HELD_N}, tap {spec.tap}, fine {spec.fine}, gain {spec.gain}, trim {spec.trim}, "
-         f"slow gear, reference shifted {latency * 1e12:.1f} ps after the release, "
-         f"{HELD_STEP_NS} ns phase step at cycle {HELD_STEP_CYCLE}, {STEPS_PER_DCO_CYCLE} steps a DCO cycle")
-    result = simulate(corner.with_workdir(workdir), spec, timeout=7200)
+         f"slow gear, paused at {t_pause * 1e9:.1f} ns to shift the reference by the restart latency from "
+         f"cycle {SHIFT_CYCLE}, quiet cycles {SHIFT_CYCLE} to {STEP_CYCLE - 1}, {STEP_PCT:+g}% reference step "
+         f"at cycle {STEP_CYCLE}, {LAST_CYCLE} cycles, {STEPS_PER_DCO_CYCLE} steps a DCO cycle")
+    result = simulate(corner.with_workdir(workdir), spec, timeout=10800)
     figures.update(run_figures(result, "held"))
+    shift = result["measures"].get("held_shift_s")
+    if shift is None or not math.isfinite(shift):
+        raise ValueError("the held run printed no latency shift")
     waves = result["waves"]
-    vdd = corner.vdd
     check_start(waves, vdd, pulses)
     values = cycle_values(waves, vdd, REF_PERIOD / trim)
-    rows = tracked(values, HELD_CYCLES)
-    table = cycle_table(rows)
+    rows = tracked(values, LAST_CYCLE)
+
+    # the same latency from the waves, and the reference moved by it
+    latency = measure.restart_latency(values["release_edge"], values["ring_edges"], values["div_edges"], HELD_N)
+    figures["held_shift_ps"] = shift * 1e12
+    figures["held_latency_ps"] = latency * 1e12
+    if abs(latency - shift) > SHIFT_TOLERANCE:
+        raise ValueError(f"the run shifted the reference by {shift * 1e12:.2f} ps, but its waves give a restart "
+                         f"latency of {latency * 1e12:.2f} ps")
+    moved = rows[SHIFT_CYCLE]["ref"] - rows[SHIFT_CYCLE - 1]["ref"] - REF_PERIOD
+    figures["held_moved_ps"] = moved * 1e12
+    if abs(moved - shift) > 10e-12:
+        raise ValueError(f"the reference edge of cycle {SHIFT_CYCLE} moved by {moved * 1e12:.1f} ps, "
+                         f"not by the shift of {shift * 1e12:.1f} ps")
+
+    table = cycle_table(rows, model_errors)
     for line in table:
         note(line)
     _write_table(result["folder"], table)
 
     errors = [row["error"] for row in rows]
-    codes_seen = [row["fine"] for row in rows]
-    periods = [row["periods"] for row in rows[1:]]
-    figures["held_count_errors"] = float(sum(1 for count in periods if count != HELD_N))
-    figures["held_sign_errors"] = float(measure.sign_errors(errors, codes_seen, HELD_STEP_CYCLE))
-    figures["held_first_error_ps"] = errors[0] * 1e12
+    fine = [row["fine"] for row in rows]
+    figures["held_count_errors"] = float(sum(1 for row in rows[1:] if row["periods"] != HELD_N))
+    figures["held_sign_errors"] = float(measure.sign_errors(errors, fine, STEP_CYCLE))
+    figures["held_shifted_error_ps"] = errors[SHIFT_CYCLE] * 1e12
 
-    # the cycles before the step, from the reference edge of cycle 1
-    t_start = rows[1]["ref"]
-    t_end = t_start + QUIET_CYCLES * REF_PERIOD
-    figures.update(quiet_figures(waves, vdd, t_start, t_end))
-    figures["held_steps_per_dco_cycle"] = steps_per_cycle(waves["time"], values["ring_edges"], t_start, rows[-1]["ref"])
+    # quiet cycles from the reference edge of the first shifted cycle
+    figures["held_quiet_updates"] = float(measure.code_changes(fine[SHIFT_CYCLE:STEP_CYCLE]))
+    if figures["held_quiet_updates"] < QUIET_UPDATES:
+        note(f"the quiet cycles hold {figures['held_quiet_updates']:.0f} fine-code updates, fewer than "
+             f"{QUIET_UPDATES}, so their period jitter is mostly the ring at a constant code")
+    t_start = rows[SHIFT_CYCLE]["ref"]
+    figures.update(quiet_figures(waves, vdd, t_start, QUIET_CYCLES))
+    figures["held_steps_per_dco_cycle"] = steps_per_cycle(waves["time"], values["ring_edges"], t_start,
+                                                          rows[-1]["ref"])
+
+    # a missing cycle leaves the comparison out, so its row reads as not measured, while the
+    # counts above still judge the lock
+    try:
+        figures["model_error_pct"] = measure.worst_difference_pct(errors, model_errors, STEP_CYCLE)
+    except ValueError as error:
+        note(f"model_error_pct not formed: {error}")
+    else:
+        figures["step_peak_ps"] = float(np.max(np.abs(errors[STEP_CYCLE:]))) * 1e12
+        figures["step_model_peak_ps"] = float(np.max(np.abs(model_errors[STEP_CYCLE:]))) * 1e12
     return figures
 
 
-def quiet_figures(waves, vdd, t_start, t_end):
-    """Period jitter, reference spur and supply power between two times."""
+def quiet_figures(waves, vdd, t_start, cycles):
+    """Period jitter, reference spur and supply power over whole reference cycles from t_start."""
     times = waves["time"]
+    t_end = t_start + cycles * REF_PERIOD
     if times[-1] < t_end:
-        raise ValueError("the run ends inside the cycles before the step")
+        raise ValueError("the run ends inside the quiet cycles")
     stop = int(np.searchsorted(times, t_end)) + 1
     inside = (times >= t_start) & (times <= t_end)
     clock = waves["clk_out"]
     energy = np.trapezoid(-waves["i_vdd"][inside] * vdd, times[inside])
     return {
         "period_jitter_pp_ps": measure.period_jitter_pp(times[:stop], clock[:stop], vdd / 2, t_start) * 1e12,
-        "ref_spur_dbc": measure.ref_spur_dbc(times[:stop], clock[:stop], HELD_N / REF_PERIOD, 1 / REF_PERIOD, t_start),
+        "ref_spur_dbc": measure.edge_spur_dbc(times, clock, vdd / 2, 1 / REF_PERIOD, t_start, cycles),
         "power_mw": energy / (times[inside][-1] - times[inside][0]) * 1e3,
     }
 
@@ -430,14 +495,14 @@ def model_edge_of_cycle(cycle):
     return MODEL_RELEASE_EDGE + FIRST_TRACKED_WINDOW - 1 + cycle
 
 
-def model_schedule(cycles, latency=0.0, frequency_pct=0.0, frequency_cycle=None):
+def model_schedule(cycles, latency=0.0, frequency_pct=0.0, frequency_cycle=None, shift_cycle=SHIFT_CYCLE):
     edges, edge, period = [], MODEL_FIRST, REF_PERIOD
     for index in range(model_edge_of_cycle(cycles) + 3):
         if index:
             if frequency_cycle is not None and index >= model_edge_of_cycle(frequency_cycle):
                 period = REF_PERIOD / (1 + frequency_pct / 100)
             edge += period
-            if index == model_edge_of_cycle(0):
+            if index == model_edge_of_cycle(shift_cycle):
                 edge += latency
         edges.append(edge)
     return edges
@@ -477,92 +542,23 @@ def model_cycles(params, codes, cycles, workdir, name, latency=0.0, frequency_pc
 
 
 def model_step(params, codes, workdir):
-    """Phase error of the model in tracked cycles 0 to STEP_CYCLES around the +1% step, and the
-    restart latency that shifted its reference."""
+    """Phase error of the model in tracked cycles 0 to LAST_CYCLE on the held run's schedule, and
+    the restart latency that shifted its reference."""
     # windows 1 and 2: the first divided edge and the divided period after it
     release_edge, _, div_edges = model_cycles(params, codes, 1, workdir, "model_latency")
     if div_edges.size < 2:
         raise ValueError("the model shows fewer than two divided edges after the release")
     latency = float(div_edges[0] - release_edge - (div_edges[1] - div_edges[0]))
-    _, windows, div_edges = model_cycles(params, codes, STEP_CYCLES, workdir, "model_step", latency,
+    _, windows, div_edges = model_cycles(params, codes, LAST_CYCLE, workdir, "model_step", latency,
                                          STEP_PCT, STEP_CYCLE)
-    if windows.size < STEP_CYCLES + 1:
-        raise ValueError(f"the model's step run shows {windows.size} windows, {STEP_CYCLES + 1} needed")
-    return measure.edge_errors(windows[:STEP_CYCLES + 1], div_edges, REF_PERIOD), latency
-
-
-def step_figures(corner, state, codes, workdir, latency=None, note=print):
-    """The step run: twelve tracked cycles on transistors alone from restored codes in the slow gear,
-    with a +1% reference step at cycle STEP_CYCLE, against the model's same run."""
-    workdir = Path(workdir)
-    trim = float(state["tdc"]["tdc_trim_count"])
-    figures = {}
-    model_errors, model_latency = model_step(state["params"], codes, workdir / "model")
-    figures["step_model_shift_ps"] = model_latency * 1e12
-    if latency is None:
-        latency, measured = measure_latency(corner, codes, trim, workdir, "step_latency")
-        figures.update(measured)
-    figures["step_shift_ps"] = latency * 1e12
-    pulses = schedule(STEP_CYCLES, latency, frequency_pct=STEP_PCT, frequency_cycle=STEP_CYCLE)
-    t_stop = pulses[pulse_of_cycle(STEP_CYCLES)][1] + REF_PERIOD / 2 + 3e-9
-    spec = run_spec("step", codes, trim, pulses, t_stop)
-    note(f"step run: N = {HELD_N}, tap {spec.tap}, fine {spec.fine}, gain {spec.gain}, trim {spec.trim}, "
-         f"slow gear, reference shifted {latency * 1e12:.1f} ps after the release, {STEP_PCT:+g}% "
-         f"reference step at cycle {STEP_CYCLE}, {STEPS_PER_DCO_CYCLE} steps a DCO cycle")
-    result = simulate(corner.with_workdir(workdir), spec, timeout=7200)
-    figures.update(run_figures(result, "step"))
-    waves = result["waves"]
-    check_start(waves, corner.vdd, pulses)
-    values = cycle_values(waves, corner.vdd, REF_PERIOD / trim)
-    rows = tracked(values, STEP_CYCLES)
-    errors = [row["error"] for row in rows]
-    table = ["| Cycle | Transistors (ps) | Model (ps) | Difference (ps) | DCO periods | Fine code |",
-             "|---|---|---|---|---|---|"]
-    for k, (row, model) in enumerate(zip(rows, model_errors)):
-        periods = "" if math.isnan(row["periods"]) else f"{row['periods']:d}"
-        table.append(f"| {k} | {row['error'] * 1e12:+.1f} | {model * 1e12:+.1f} | {(row['error'] - model) * 1e12:+.1f} "
-                     f"| {periods} | {row['fine']} |")
-    for line in table:
-        note(line)
-    _write_table(result["folder"], table)
-    figures["step_count_errors"] = float(sum(1 for row in rows[1:] if row["periods"] != HELD_N))
-    figures["step_peak_ps"] = float(np.max(np.abs(errors[STEP_CYCLE:]))) * 1e12
-    figures["step_model_peak_ps"] = float(np.max(np.abs(model_errors[STEP_CYCLE:]))) * 1e12
-    figures["model_error_pct"] = measure.worst_difference_pct(errors, model_errors, STEP_CYCLE)
-    return figures
-
-
-def signoff_runs(corner, state, codes, report, workdir, settled=None):
-    """The held and step runs side by side after one latency run, their figures, and loop.lock
-    when the settling run's result is given."""
-    workdir = Path(workdir)
-    trim = float(state["tdc"]["tdc_trim_count"])
-    measured = report.attempt("latency run", measure_latency, corner, codes, trim, workdir, "held_latency")
-    if measured is None:
-        return
-    latency, figures = measured
-    for name, value in figures.items():
-        report.add(name, value)
-    # each run's lines are printed once both have ended, so the two tables do not interleave
-    notes = {"held": [], "step": []}
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        held = pool.submit(report.attempt, "held run", held_figures, corner, state, codes, workdir, latency,
-                           notes["held"].append)
-        step = pool.submit(report.attempt, "step run", step_figures, corner, state, codes, workdir, latency,
-                           notes["step"].append)
-        held, step = held.result(), step.result()
-    for lines, result in ((notes["held"], held), (notes["step"], step)):
-        for line in lines:
-            report.note(line)
-        for name, value in (result or {}).items():
-            report.add(name, value)
-    if held and settled is not None:
-        report.add("lock", transistor_lock(settled, held["held_count_errors"], held["held_sign_errors"]))
+    if windows.size < LAST_CYCLE + 1:
+        raise ValueError(f"the model's step run shows {windows.size} windows, {LAST_CYCLE + 1} needed")
+    return measure.edge_errors(windows[:LAST_CYCLE + 1], div_edges, REF_PERIOD), latency
 
 
 def transistor_lock(settled, count_errors, sign_errors):
     """loop.lock: the settling run held lock to its end, and the held run counted N DCO periods in
-    every divided period and kept the code on the correcting side after its step."""
+    every divided period and kept the code on the correcting side after its frequency step."""
     if not isinstance(settled, (bool, np.bool_)) and settled not in (0, 1):
         raise ValueError(f"settling result must be true or false, got {settled!r}")
     for name, value in (("count errors", count_errors), ("sign errors", sign_errors)):
@@ -571,20 +567,48 @@ def transistor_lock(settled, count_errors, sign_errors):
     return 1.0 if (settled and count_errors == 0 and sign_errors == 0) else 0.0
 
 
+def held_at_corner(name):
+    """Loop inputs and the held run at one development corner, without the settling run."""
+    from rangecount.bench import Report, loop_inputs
+    from rangecount.spice import Corner
+
+    corner = Corner.from_environment(name)
+    workdir = Path(corner.workdir) / "loop"
+    report = Report()
+    inputs = loop_inputs(corner, report, workdir)
+    if inputs is not None:
+        state, codes = inputs
+        lines = []
+        figures = report.attempt("held run", held_run, corner, state, codes, workdir, lines.append)
+        for line in lines:
+            report.note(line)
+        for figure, value in (figures or {}).items():
+            report.add(figure, value)
+    for failure in report.failures:
+        print(f"# failure: {failure}")
+    return 1 if report.failures or inputs is None else 0
+
+
 def main(argv=None):
-    """Plot the transient of a finished transistor run from the waves.txt in its folder."""
+    """Plot the transient of a finished transistor run from the waves.txt in its folder, or with
+    --held make the held run at a corner."""
     import argparse
-    from pathlib import Path
 
     from rangecount.transistor_loop import WAVE_COLUMNS
 
-    parser = argparse.ArgumentParser(description="plot a transistor loop run from its waves")
-    parser.add_argument("waves", help="waves.txt written by a lock or closure run")
-    parser.add_argument("png")
+    parser = argparse.ArgumentParser(description="plot a transistor loop run from its waves, or make the held run")
+    parser.add_argument("waves", nargs="?", help="waves.txt written by a lock or closure run")
+    parser.add_argument("png", nargs="?")
     parser.add_argument("--corner", default="tt_027C_1v80")
+    parser.add_argument("--held", action="store_true",
+                        help="the loop inputs and the held run at --corner, without the settling run")
     parser.add_argument("--run", default="lock", help="run name for the title")
     parser.add_argument("--vdd", type=float, default=1.8)
     args = parser.parse_args(argv)
+    if args.held:
+        return held_at_corner(args.corner)
+    if not (args.waves and args.png):
+        parser.error("waves and png are needed to plot")
     waves = measure.read_wrdata(Path(args.waves), WAVE_COLUMNS)
     figures = lock_figures({"waves": waves, "cpu_s": math.nan, "timepoints": 0}, args.vdd, 12)
     plot_lock(figures, Path(args.png), args.corner, args.run)

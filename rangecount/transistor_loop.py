@@ -59,6 +59,8 @@ class LoopRun:
     t_stop: float | None = None
     # named probes; waves.txt then holds one time column and a header
     probes: tuple = ()
+    # control lines that run the analysis, in place of a plain run
+    control: list | None = None
 
 
 def reference_edges(run_spec, t_stop, t_first=10e-9):
@@ -150,6 +152,8 @@ def deck(corner, run_spec):
         # end the run once the lock flag has held the cycles that the judgement needs; a flag
         # that never rises runs to the end
         lines += hold_after_lock(vdd, t_stop, (run_spec.stop_after_lock + 0.5) * REF_PERIOD)
+    elif run_spec.control:
+        lines += run_spec.control
     else:
         lines.append("run")
     if run_spec.probes:
@@ -210,7 +214,7 @@ def simulate(corner, run_spec, timeout=6000):
         waves = read_probes(folder / "waves.txt", run_spec.probes, until)
     else:
         waves = measure.read_wrdata(folder / "waves.txt", WAVE_COLUMNS)
-    result = {"folder": folder, "wall_s": time.time() - start, "waves": waves}
+    result = {"folder": folder, "wall_s": time.time() - start, "waves": waves, "measures": values}
     match = re.search(r"Total analysis time \(seconds\)\s*=\s*([\d.eE+-]+)", log)
     result["cpu_s"] = float(match.group(1)) if match else float("nan")
     points = re.search(r"Transient timepoints\s*=\s*(\d+)", log)

@@ -157,11 +157,16 @@ def tdc_bits(code):
     return [(count >> j) & 1 for j in range(7)], phases, int(code >= 0)
 
 
-def held_world(errors, codes, latency=0.5e-9, step_ns=0.3, start_pulse=None, drop_window=None, pulses=None):
+def held_pulses(latency):
+    return loop_bench.schedule(loop_bench.LAST_CYCLE, latency, frequency_pct=1.0,
+                               frequency_cycle=loop_bench.STEP_CYCLE, shift_cycle=loop_bench.SHIFT_CYCLE)
+
+
+def held_world(errors, codes, latency=0.5e-9, start_pulse=None, drop_window=None, pulses=None):
     """Waves of an ideal held run: reference edges from the schedule, divided edges at the given
     errors, 12 ring edges in each divided period, TDC bits of the error and fine codes per cycle."""
     if pulses is None:
-        pulses = loop_bench.schedule(loop_bench.HELD_CYCLES, latency, step_ns * 1e-9, loop_bench.HELD_STEP_CYCLE)
+        pulses = held_pulses(latency)
     ref = np.array([pulse[1] for pulse in pulses]) + REF_DELAY
     falls = np.array([pulse[0] for pulse in pulses[1:]]) + REF_DELAY
     release_pulse = loop_bench.RELEASE_PULSE
@@ -230,13 +235,18 @@ def held_world(errors, codes, latency=0.5e-9, step_ns=0.3, start_pulse=None, dro
     return waves
 
 
-HELD_ERRORS = [15e-12, -8e-12, 40e-12, -4e-12, -300e-12, -250e-12, -190e-12, -140e-12, -100e-12, -70e-12, -45e-12]
-HELD_CODES = [187, 187, 187, 188, 187, 191, 192, 191, 190, 190, 189]
+# cycle 0 is not shifted, so its error is the restart latency; quiet cycles 1 to 9, then the step
+HELD_ERRORS = [e * 1e-12 for e in (500, -8, 12, -15, 6, -4, 10, -12, 5, -3, 198, 380, 520, 610, 650, 640, 600,
+                                   540, 470, 400, 330)]
+HELD_CODES = [187, 187, 188, 188, 187, 187, 188, 188, 187, 187, 187, 185, 183, 182, 181, 181, 181, 182, 182,
+              183, 183]
+CODES = {"tap": 4, "fine": 187, "gain": 119}
 
 
-def fake_simulate(waves):
+def fake_simulate(waves, shift=0.5e-9):
+    measures = {} if shift is None else {"held_shift_s": shift, "held_shift_ring_edges": 12.0}
     return lambda corner, spec, timeout=None: {"waves": waves, "cpu_s": 1200.0, "timepoints": 60000,
-                                               "folder": FakeCorner.folder}
+                                               "folder": FakeCorner.folder, "measures": measures}
 
 
 @pytest.fixture
@@ -245,144 +255,157 @@ def corner(tmp_path):
     return FakeCorner()
 
 
-def test_held_figures_of_an_ideal_run(monkeypatch, corner):
-    monkeypatch.setattr(loop_bench, "simulate", fake_simulate(held_world(HELD_ERRORS, HELD_CODES)))
+def held(monkeypatch, corner, waves, shift=0.5e-9, model=None, note=None):
+    monkeypatch.setattr(loop_bench, "simulate", fake_simulate(waves, shift))
+    model = np.array(HELD_ERRORS) if model is None else model
+    monkeypatch.setattr(loop_bench, "model_step", lambda params, codes, workdir: (model, 0.4e-9))
+    return loop_bench.held_run(corner, {"tdc": {"tdc_trim_count": 638.0}, "params": {}}, CODES, ".",
+                               note or (lambda _: None))
+
+
+def test_held_run_of_an_ideal_world(monkeypatch, corner):
     lines = []
-    figures = loop_bench.held_figures(corner, {"tdc": {"tdc_trim_count": 638.0}},
-                                      {"tap": 4, "fine": 187, "gain": 119}, ".", latency=0.5e-9, note=lines.append)
+    figures = held(monkeypatch, corner, held_world(HELD_ERRORS, HELD_CODES), note=lines.append)
+    assert figures["held_shift_ps"] == pytest.approx(500.0)
+    assert figures["held_latency_ps"] == pytest.approx(500.0, abs=0.01)
+    assert figures["held_moved_ps"] == pytest.approx(500.0, abs=0.01)
     assert figures["held_count_errors"] == 0
     assert figures["held_sign_errors"] == 0
-    assert figures["held_first_error_ps"] == pytest.approx(15.0, abs=0.1)
-    assert figures["held_shift_ps"] == pytest.approx(500.0)
+    assert figures["held_shifted_error_ps"] == pytest.approx(-8.0, abs=0.1)
+    assert figures["held_quiet_updates"] == 4
     assert figures["held_step_ms"] == pytest.approx(20.0)
     assert figures["power_mw"] == pytest.approx(5.4, rel=1e-6)
-    # the divided periods before the step are 20 ns - 23 ps, 20 ns + 48 ps and 20 ns - 44 ps
-    assert figures["period_jitter_pp_ps"] == pytest.approx((48 + 44) / 12, abs=0.05)
+    # divided periods 1 to 9 differ from 20 ns by 20, -27, 21, -10, 14, -22, 17, -8 and about 3 ps
+    assert figures["period_jitter_pp_ps"] == pytest.approx((21 + 27) / 12, abs=0.05)
     assert figures["ref_spur_dbc"] < -20
-    rows = [line for line in lines if line.startswith("| ") and not line.startswith("| Cycle")]
-    assert len(rows) == 11
-    # cycle 4 holds the step; cycle 5 reads -250 ps as 7 stages early, -7.5 LSB mid-riser, with code 191
-    assert rows[4].split("|")[3].strip() == "-300.0"
-    assert rows[5].split("|")[4].strip() == "-7.5, 0" and rows[5].split("|")[7].strip() == "191"
-    assert (corner.folder / "cycles.md").read_text().count("\n") == 13
-
-
-def test_held_figures_count_a_missing_divided_edge_and_a_wrong_side(monkeypatch, corner):
-    codes = HELD_CODES[:6] + [185] + HELD_CODES[7:]
-    monkeypatch.setattr(loop_bench, "simulate", fake_simulate(held_world(HELD_ERRORS, codes, drop_window=8)))
-    figures = loop_bench.held_figures(corner, {"tdc": {"tdc_trim_count": 638.0}},
-                                      {"tap": 4, "fine": 187, "gain": 119}, ".", latency=0.5e-9, note=lambda _: None)
-    # cycle 8 has no divided period, and the one that ends in cycle 9 holds 24 ring periods
-    assert figures["held_count_errors"] == 2
-    # cycle 6 holds code 185 below the pre-step 188, and cycle 9 sees no divided edge in cycle 8
-    assert figures["held_sign_errors"] == 2
-
-
-def test_held_figures_refuse_a_dco_started_on_the_fast_reference(monkeypatch, corner):
-    waves = held_world(HELD_ERRORS, HELD_CODES, start_pulse=loop_bench.FAST_PULSES - 2)
-    monkeypatch.setattr(loop_bench, "simulate", fake_simulate(waves))
-    with pytest.raises(ValueError, match="before the 50 MHz reference"):
-        loop_bench.held_figures(corner, {"tdc": {"tdc_trim_count": 638.0}}, {"tap": 4, "fine": 187, "gain": 119},
-                                ".", latency=0.5e-9, note=lambda _: None)
-
-
-def test_held_figures_refuse_a_run_that_ends_early(monkeypatch, corner):
-    waves = held_world(HELD_ERRORS, HELD_CODES)
-    end = waves["time"] < loop_bench.schedule(10)[loop_bench.pulse_of_cycle(9)][1]
-    monkeypatch.setattr(loop_bench, "simulate", fake_simulate({name: wave[end] for name, wave in waves.items()}))
-    with pytest.raises(ValueError, match="tracked cycles"):
-        loop_bench.held_figures(corner, {"tdc": {"tdc_trim_count": 638.0}}, {"tap": 4, "fine": 187, "gain": 119},
-                                ".", latency=0.5e-9, note=lambda _: None)
-
-
-def test_latency_of_an_ideal_run(monkeypatch, corner):
-    # the world's divided edge comes 20.5 ns + 15 ps after the release edge, with a 20/12 ns ring
-    monkeypatch.setattr(loop_bench, "simulate", fake_simulate(held_world(HELD_ERRORS, HELD_CODES)))
-    latency, figures = loop_bench.measure_latency(corner, {"tap": 4, "fine": 187, "gain": 119}, 638.0, ".")
-    assert latency == pytest.approx(0.515e-9, abs=1e-13)
-    assert figures["latency_ps"] == pytest.approx(515.0, abs=0.1)
-    assert figures["latency_cpu_s"] == 1200.0
-
-
-STEP_MODEL = [2e-12, -3e-12, 200e-12, 380e-12, 520e-12, 610e-12, 650e-12, 640e-12, 600e-12, 540e-12,
-              470e-12, 400e-12, 330e-12]
-
-
-@pytest.mark.parametrize("deviation, cycle, percent", [(65e-12, 6, 10.0), (-130e-12, 3, 20.0), (97.5e-12, 12, 15.0)])
-def test_step_figures_compare_with_the_model(monkeypatch, corner, deviation, cycle, percent):
-    errors = list(STEP_MODEL)
-    errors[cycle] += deviation
-    pulses = loop_bench.schedule(loop_bench.STEP_CYCLES, 0.5e-9, frequency_pct=1.0, frequency_cycle=2)
-    waves = held_world(errors, [187] * 13, pulses=pulses)
-    monkeypatch.setattr(loop_bench, "simulate", fake_simulate(waves))
-    monkeypatch.setattr(loop_bench, "model_step", lambda params, codes, workdir: (np.array(STEP_MODEL), 0.4e-9))
-    lines = []
-    figures = loop_bench.step_figures(corner, {"tdc": {"tdc_trim_count": 638.0}, "params": {}},
-                                      {"tap": 4, "fine": 187, "gain": 119}, ".", latency=0.5e-9, note=lines.append)
-    assert figures["model_error_pct"] == pytest.approx(percent, abs=0.05)
+    assert figures["model_error_pct"] == pytest.approx(0.0, abs=0.01)
     assert figures["step_model_peak_ps"] == pytest.approx(650.0)
-    assert figures["step_count_errors"] == 0
     assert figures["step_model_shift_ps"] == pytest.approx(400.0)
-    assert len([line for line in lines if line.startswith("| ") and not line.startswith("| Cycle")]) == 13
+    rows = [line for line in lines if line.startswith("| ") and not line.startswith("| Cycle")]
+    assert len(rows) == loop_bench.LAST_CYCLE + 1
+    # cycle 11 reads 380 ps as 12 stages late, +12.5 LSB mid-riser, with code 185
+    assert rows[11].split("|")[3].strip() == "+380.0" and rows[11].split("|")[4].strip() == "+380.0"
+    assert rows[11].split("|")[5].strip() == "+12.5, 1" and rows[11].split("|")[8].strip() == "185"
+    assert (corner.folder / "cycles.md").read_text().count("\n") == loop_bench.LAST_CYCLE + 3
+    assert not any("fewer than" in line for line in lines)
 
 
-def test_step_figures_fail_on_a_missing_model_cycle(monkeypatch, corner):
-    pulses = loop_bench.schedule(loop_bench.STEP_CYCLES, 0.5e-9, frequency_pct=1.0, frequency_cycle=2)
-    monkeypatch.setattr(loop_bench, "simulate", fake_simulate(held_world(STEP_MODEL, [187] * 13, pulses=pulses)))
-    model = np.array(STEP_MODEL)
-    model[7] = np.nan
-    monkeypatch.setattr(loop_bench, "model_step", lambda params, codes, workdir: (model, 0.4e-9))
-    with pytest.raises(ValueError):
-        loop_bench.step_figures(corner, {"tdc": {"tdc_trim_count": 638.0}, "params": {}},
-                                {"tap": 4, "fine": 187, "gain": 119}, ".", latency=0.5e-9, note=lambda _: None)
+def test_held_run_shows_a_quiet_window_without_updates(monkeypatch, corner):
+    codes = [187] * 10 + HELD_CODES[10:]
+    lines = []
+    figures = held(monkeypatch, corner, held_world(HELD_ERRORS, codes), note=lines.append)
+    assert figures["held_quiet_updates"] == 0
+    assert any("hold 0 fine-code updates, fewer than 2" in line for line in lines)
+    # one update, in the last quiet cycle
+    codes = [187] * 9 + [188] + HELD_CODES[10:]
+    assert held(monkeypatch, corner, held_world(HELD_ERRORS, codes))["held_quiet_updates"] == 1
 
 
-class AttemptReport(Report):
-    def attempt(self, label, function, *args):
-        try:
-            return function(*args)
-        except ValueError as error:
-            self.notes.append(f"{label} gave no figures: {error}")
-            return None
+@pytest.mark.parametrize("deviation, cycle, percent", [(65e-12, 14, 10.0), (-130e-12, 11, 20.0),
+                                                       (97.5e-12, 20, 15.0)])
+def test_held_run_compares_the_step_with_the_model(monkeypatch, corner, deviation, cycle, percent):
+    errors = list(HELD_ERRORS)
+    errors[cycle] += deviation
+    figures = held(monkeypatch, corner, held_world(errors, HELD_CODES), model=np.array(HELD_ERRORS))
+    assert figures["model_error_pct"] == pytest.approx(percent, abs=0.05)
 
 
-@pytest.mark.parametrize("settled, signs, lock", [(True, 0.0, 1.0), (True, 1.0, 0.0), (None, 0.0, None)])
-def test_signoff_runs_report_both_runs_and_the_lock(monkeypatch, corner, settled, signs, lock):
-    monkeypatch.setattr(loop_bench, "measure_latency", lambda *args: (0.6e-9, {"held_latency_ps": 600.0}))
-    seen = []
-
-    def held(corner, state, codes, workdir, latency, note):
-        seen.append(latency)
-        note("held table")
-        return {"held_count_errors": 0.0, "held_sign_errors": signs, "power_mw": 5.0}
-
-    def step(corner, state, codes, workdir, latency, note):
-        seen.append(latency)
-        return {"model_error_pct": 12.0}
-
-    monkeypatch.setattr(loop_bench, "held_figures", held)
-    monkeypatch.setattr(loop_bench, "step_figures", step)
-    report = AttemptReport()
-    loop_bench.signoff_runs(corner, {"tdc": {"tdc_trim_count": 638.0}}, {"tap": 4, "fine": 187, "gain": 119},
-                            report, ".", settled)
-    assert seen == [0.6e-9, 0.6e-9]
-    assert report.figures["held_latency_ps"] == 600.0 and report.figures["model_error_pct"] == 12.0
-    assert "held table" in report.notes
-    assert report.figures.get("lock") == lock
+def test_held_run_forms_no_model_error_from_a_missing_model_cycle(monkeypatch, corner):
+    model = np.array(HELD_ERRORS)
+    model[15] = np.nan
+    lines = []
+    figures = held(monkeypatch, corner, held_world(HELD_ERRORS, HELD_CODES), model=model, note=lines.append)
+    assert "model_error_pct" not in figures and "step_model_peak_ps" not in figures
+    assert any(line.startswith("model_error_pct not formed") for line in lines)
+    assert figures["held_count_errors"] == 0
 
 
-def test_signoff_runs_print_no_lock_when_the_held_run_fails(monkeypatch, corner):
-    monkeypatch.setattr(loop_bench, "measure_latency", lambda *args: (0.6e-9, {}))
+def test_held_run_counts_a_missing_divided_edge_and_a_wrong_side(monkeypatch, corner):
+    codes = HELD_CODES[:13] + [188] + HELD_CODES[14:]
+    figures = held(monkeypatch, corner, held_world(HELD_ERRORS, codes, drop_window=16))
+    # cycle 16 has no divided period, and the one that ends in cycle 17 holds 24 ring periods
+    assert figures["held_count_errors"] == 2
+    # cycle 13 holds code 188 above the pre-step 187, and cycle 17 sees no divided edge in cycle 16
+    assert figures["held_sign_errors"] == 2
+    assert "model_error_pct" not in figures
 
-    def broken(*args):
-        raise ValueError("the run shows 7 of the 11 tracked cycles")
 
-    monkeypatch.setattr(loop_bench, "held_figures", broken)
-    monkeypatch.setattr(loop_bench, "step_figures", lambda *args: {"model_error_pct": 12.0})
-    report = AttemptReport()
-    loop_bench.signoff_runs(corner, {"tdc": {"tdc_trim_count": 638.0}}, {"tap": 4, "fine": 187, "gain": 119},
-                            report, ".", True)
-    assert "lock" not in report.figures and report.figures["model_error_pct"] == 12.0
+def test_held_run_refuses_a_dco_started_on_the_fast_reference(monkeypatch, corner):
+    waves = held_world(HELD_ERRORS, HELD_CODES, start_pulse=loop_bench.FAST_PULSES - 2)
+    with pytest.raises(ValueError, match="before the 50 MHz reference"):
+        held(monkeypatch, corner, waves)
+
+
+def test_held_run_refuses_a_run_that_ends_early(monkeypatch, corner):
+    waves = held_world(HELD_ERRORS, HELD_CODES)
+    end = waves["time"] < held_pulses(0.5e-9)[loop_bench.pulse_of_cycle(loop_bench.LAST_CYCLE - 1)][1]
+    with pytest.raises(ValueError, match="tracked cycles"):
+        held(monkeypatch, corner, {name: wave[end] for name, wave in waves.items()})
+
+
+@pytest.mark.parametrize("shift, moved, match", [
+    (None, 0.5e-9, "no latency shift"),
+    (0.502e-9, 0.5e-9, "restart latency"),
+    (0.5e-9, 0.0, "moved by"),
+])
+def test_held_run_refuses_a_shift_that_was_not_made(monkeypatch, corner, shift, moved, match):
+    # the world's own latency is 500 ps; moved is how far its reference was really shifted
+    waves = held_world(HELD_ERRORS, HELD_CODES, pulses=held_pulses(moved))
+    with pytest.raises(ValueError, match=match):
+        held(monkeypatch, corner, waves, shift=shift)
+
+
+def test_held_schedule_shifts_from_cycle_1_and_steps_at_its_cycle():
+    plain = np.array([pulse[1] for pulse in held_pulses(0.0)])
+    pulses = held_pulses(0.6e-9)
+    falls = np.array([pulse[1] for pulse in pulses])
+    shift, step = loop_bench.pulse_of_cycle(loop_bench.SHIFT_CYCLE), loop_bench.pulse_of_cycle(loop_bench.STEP_CYCLE)
+    assert loop_bench.STEP_CYCLE - loop_bench.SHIFT_CYCLE >= 8 and loop_bench.LAST_CYCLE - loop_bench.STEP_CYCLE >= 10
+    assert falls[:shift] - plain[:shift] == pytest.approx(0.0, abs=1e-18)
+    assert falls[shift:] - plain[shift:] == pytest.approx(0.6e-9)
+    assert np.diff(falls[shift - 1:shift + 1]) == pytest.approx(REF_PERIOD + 0.6e-9)
+    assert np.diff(falls[shift:step]) == pytest.approx(REF_PERIOD)
+    assert np.diff(falls[step - 1:]) == pytest.approx(REF_PERIOD / 1.01)
+    # the rise before a shifted fall moves with it
+    assert pulses[shift][0] - held_pulses(0.0)[shift][0] == pytest.approx(0.6e-9)
+
+
+def test_model_schedule_matches_the_held_schedule():
+    edges = np.array(loop_bench.model_schedule(loop_bench.LAST_CYCLE, 0.6e-9, 1.0, loop_bench.STEP_CYCLE))
+    falls = np.array([pulse[1] for pulse in held_pulses(0.6e-9)])
+    model = edges[loop_bench.model_edge_of_cycle(0):loop_bench.model_edge_of_cycle(loop_bench.LAST_CYCLE) + 1]
+    held = falls[loop_bench.pulse_of_cycle(0):loop_bench.pulse_of_cycle(loop_bench.LAST_CYCLE) + 1]
+    assert np.diff(model) == pytest.approx(np.diff(held), abs=1e-15)
+
+
+def test_shift_control_moves_the_pwl_from_the_first_shifted_pulse():
+    pulses = held_pulses(0.0)
+    t_pause = pulses[loop_bench.pulse_of_cycle(0)][1] + loop_bench.PAUSE_AFTER
+    lines = loop_bench.shift_control(pulses, t_pause, 1.8)
+    text = transistor_loop.reference_pwl(pulses, 1e-6, 1.8)
+    points = [float(value) for value in text[len("pwl("):-1].split()]
+    moved = next(line for line in lines if line.startswith("let pwl_points = pwl_points"))
+    first = int(moved.split(" ge ")[1].split(")")[0])
+    shifted = pulses[loop_bench.pulse_of_cycle(loop_bench.SHIFT_CYCLE)]
+    assert first % 2 == 0 and points[first] == pytest.approx(shifted[0], abs=1e-15)
+    assert points[first - 2] == pytest.approx(pulses[loop_bench.pulse_of_cycle(0)][1] + transistor_loop.RAMP)
+    # the pause comes after cycle 0's divided edge and before the first point that moves
+    assert pulses[loop_bench.pulse_of_cycle(0)][1] + 3e-9 < t_pause < points[first]
+    assert lines[:2] == [f"stop when time > {t_pause:.6e}", "run"] and lines[-2:] == ["delete all", "resume"]
+    assert "alter @vref[pwl] = pwl_points" in lines
+    measured = [line for line in lines if line.startswith("meas tran ring_")]
+    assert [line.split("rise=")[1].split()[0] for line in measured] == ["1", "12", "13", "14"]
+
+
+def test_deck_runs_the_control_lines_in_place_of_run():
+    pulses = held_pulses(0.0)
+    run = loop_bench.run_spec("t", CODES, 638.0, pulses, 300e-9, control=["stop when time > 1e-7", "run", "resume"])
+    text = transistor_loop.deck(SimpleNamespace(vdd=1.8, name="tt", includes=lambda **_: ""), run)
+    body = text.split(".control\n")[1].splitlines()
+    assert body.index("stop when time > 1e-7") < body.index("resume") < body.index(
+        next(line for line in body if line.startswith("wrdata")))
+    assert body.count("run") == 1
+    assert "vref refsrc 0 pwl(" in text
 
 
 def test_written_stop_matches_the_tran_line():
