@@ -159,7 +159,7 @@ FIRST_TRACKED_WINDOW = 2
 # so the run pauses there and the reference is moved by it from cycle 1 on. Cycle 0's reading is
 # the one that the filter leaves out.
 SHIFT_CYCLE = 1
-PAUSE_AFTER = 6e-9
+PAUSE_AFTER = 8e-9
 # the latency measured in the run and again from its waves must agree to this
 SHIFT_TOLERANCE = 0.5e-12
 # quiet cycles 1 to 9 for jitter, spur and power, then the +1% step and ten cycles after it
