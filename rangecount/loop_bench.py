@@ -162,7 +162,9 @@ SHIFT_CYCLE = 1
 PAUSE_AFTER = 8e-9
 # the latency measured in the run and again from its waves must agree to this
 SHIFT_TOLERANCE = 0.5e-12
-# quiet cycles 1 to 9 for jitter, spur and power, then the +1% step and ten cycles after it
+# Quiet cycles 1 to 9 for jitter, spur and power, then the +1% step and ten cycles after it. The
+# step's first reference edge comes 0.2 ns before the quiet window ends, but the DCO only answers
+# it after the read half a cycle later.
 QUIET_CYCLES = 9
 STEP_CYCLE = SHIFT_CYCLE + QUIET_CYCLES
 STEP_PCT = 1.0
