@@ -1,6 +1,8 @@
 """DCO code table: ring period at every coarse tap and fine code, and the range figures."""
 
 import re
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -70,6 +72,12 @@ SETTLE_TOLERANCE = 0.005
 GUESS = {"t_cell": 75e-12, "t_0": 400e-12, "dt_fine": 1.0e-12}
 GUESS_SCALE = {"tt": 1.0, "ss": 1.45, "ff": 0.8}
 GUESS_MARGIN = 1.3
+
+# at sign-off every bench and corner starts at once on eight cores, so one bench runs at most
+# this many decks at a time
+DECKS = 4
+# the table and the sweep each run as contiguous slices of their points, side by side
+TABLE_DECKS, SWEEP_DECKS = 3, 4
 
 
 def fine_lines(code):
@@ -222,6 +230,79 @@ def periods(corner, name, taps, points, expected, max_step, settle=SETTLE_PERIOD
     return [value * 1e12 for value in found]
 
 
+def point_durations(points, expected, settle, measured):
+    """Simulated time of each point in a run, as windows lays it out, without the warm-up."""
+    stopped = restarts(points)
+    return [(settle + measured) * period + (RESTART if stop else 0.0) for period, stop in zip(expected, stopped)]
+
+
+def single_code_pairs(points):
+    """True for a point one code above the point before it on the same tap.
+
+    Such a pair measures a single-code step, so both points stay in one run and the step
+    compares two windows of the same transient.
+    """
+    return [number > 0 and tap == points[number - 1][0] and code == points[number - 1][1] + 1
+            for number, (tap, code) in enumerate(points)]
+
+
+def deck_slices(durations, count, joined=None):
+    """Contiguous slices of the points, close to equal in simulated time, at most count of them.
+
+    A slice never starts at a point whose joined entry is set.
+    """
+    total_points = len(durations)
+    if total_points == 0 or count < 1:
+        raise ValueError("no points or no decks to split them among")
+    joined = list(joined) if joined is not None else [False] * total_points
+    if len(joined) != total_points or joined[0]:
+        raise ValueError("joined must hold one entry a point and leave the first point free")
+    elapsed = np.cumsum(durations)
+    cuts = []
+    for part in range(1, count):
+        target = elapsed[-1] * part / count
+        free = [cut for cut in range(1, total_points) if not joined[cut] and (not cuts or cut > cuts[-1])]
+        if not free:
+            break
+        cuts.append(min(free, key=lambda cut: abs(elapsed[cut - 1] - target)))
+    bounds = [0] + cuts + [total_points]
+    return [slice(start, end) for start, end in zip(bounds, bounds[1:])]
+
+
+def merged(points, slices, found):
+    """The periods of every slice in the order of the points; a point lost or doubled fails."""
+    covered = []
+    for part, values in zip(slices, found):
+        indices = list(range(len(points)))[part]
+        if len(values) != len(indices):
+            raise SimulationError(f"a deck of {len(indices)} points returned {len(values)} periods")
+        covered += indices
+    if len(slices) != len(found) or covered != list(range(len(points))):
+        raise SimulationError(f"the decks cover points {covered}, not each of the {len(points)} points once")
+    return [value for values in found for value in values]
+
+
+def split_periods(corner, name, taps, points, expected, max_step, decks, slots, settle=SETTLE_PERIODS,
+                  measured=MEASURED_PERIODS, warm_up=0.0):
+    """periods over contiguous slices of the points, each slice a run of its own, side by side.
+
+    Each slice starts from power-up, so its first point gets the warm-up. slots holds the
+    bench's share of cores; a deck waits for one before it starts.
+    """
+    durations = point_durations(points, expected, settle, measured)
+    slices = deck_slices(durations, decks, single_code_pairs(points))
+
+    def one(number, part):
+        with slots:
+            return periods(corner, f"{name}_{number}", taps, points[part], expected[part], max_step, settle,
+                           measured, warm_up)
+
+    with ThreadPoolExecutor(max_workers=len(slices)) as pool:
+        jobs = [pool.submit(one, number, part) for number, part in enumerate(slices)]
+        found = [job.result() for job in jobs]
+    return merged(points, slices, found)
+
+
 def step_collapsed(log_path):
     """True when an ngspice log ends in a collapsed time step rather than a deck or model error."""
     try:
@@ -350,15 +431,22 @@ def predicted_taps(taps, ends):
     return taps_in_use(list(low), list(high))
 
 
-def dco_figures(corner):
+def dco_figures(corner, slots=None):
+    """Range, band and fine-step figures and the code table at a corner.
+
+    slots limits the decks that run at once; a bench that runs other decks beside this one
+    passes its own.
+    """
     taps = tap_count()
     max_step = MAX_STEP
+    slots = slots or threading.BoundedSemaphore(DECKS)
 
     # both ends of the range; the law through them picks the taps in use, give or take
     # two, because the first steps of a short ring are a little longer than the mean
     ends = [(0, 0), (0, FINE_MAX), (taps - 1, 0), (taps - 1, FINE_MAX)]
     guesses = [guessed_period(corner.name, tap, code) for tap, code in ends]
-    measured = dict(zip(ends, periods(corner, "dco_ends", taps, ends, guesses, max_step)))
+    with slots:
+        measured = dict(zip(ends, periods(corner, "dco_ends", taps, ends, guesses, max_step)))
     predicted = predicted_taps(taps, [measured[point] for point in ends])
     first, last = max(predicted[0] - 2, 0), min(predicted[1] + 2, taps - 1)
 
@@ -368,7 +456,8 @@ def dco_figures(corner):
     fine_step = (measured[(0, FINE_MAX)] - measured[(0, 0)]) / FINE_MAX
     slope = (measured[(taps - 1, 0)] - measured[(0, 0)]) / (taps - 1)
     expected = [1.1e-12 * (low_first + slope * (tap - first) + fine_step * code) for tap, code in points]
-    middle = dict(zip(points, periods(corner, "dco_table", taps, points, expected, max_step)))
+    middle = dict(zip(points, split_periods(corner, "dco_table", taps, points, expected, max_step, TABLE_DECKS,
+                                            slots)))
 
     low_code = [middle[(tap, 0)] for tap in range(first, last + 1)]
     high_code = [middle[(tap, FINE_MAX)] for tap in range(first, last + 1)]
@@ -376,13 +465,14 @@ def dco_figures(corner):
     if used_first == 0 and first > 0 or used_last == last - first and last < taps - 1:
         raise SimulationError(f"taps in use reach the edge of the measured taps {first} to {last}")
 
-    # fine sweeps at the first and last taps in use, in a run of their own
+    # fine sweeps at the first and last taps in use, in runs of their own
     ends_in_use = ((first + used_first, SWEEP_CODES), (first + used_last, LAST_CODES))
     sweep_points = [(tap, code) for tap, codes in ends_in_use for code in codes]
     span = {tap: (middle[(tap, FINE_MAX)] - middle[(tap, 0)]) / FINE_MAX for tap, _ in ends_in_use}
     expected = [SWEEP_MARGIN * 1e-12 * (middle[(tap, 0)] + code * span[tap]) for tap, code in sweep_points]
-    swept = dict(zip(sweep_points, periods(corner, "dco_sweep", taps, sweep_points, expected, SWEEP_STEP,
-                                           SWEEP_SETTLE_PERIODS, SWEEP_MEASURED_PERIODS, SWEEP_WARM_UP)))
+    swept = dict(zip(sweep_points, split_periods(corner, "dco_sweep", taps, sweep_points, expected, SWEEP_STEP,
+                                                 SWEEP_DECKS, slots, SWEEP_SETTLE_PERIODS, SWEEP_MEASURED_PERIODS,
+                                                 SWEEP_WARM_UP)))
     per_code, carries, largest, smallest = [], [], [], []
     for tap, codes in ends_in_use:
         sweep = [swept[(tap, code)] for code in codes]

@@ -1,4 +1,6 @@
 import shutil
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -374,3 +376,150 @@ def test_deck_error_is_not_run_again(tmp_path, monkeypatch):
     with pytest.raises(SimulationError):
         dco_bench.periods(corner, "table", 6, [(4, 0), (4, 255)], [2.0e-9, 2.5e-9], 10e-12)
     assert len(decks) == 1
+
+
+# decks side by side
+
+def sweep_points():
+    return [(4, code) for code in dco_bench.SWEEP_CODES] + [(15, code) for code in dco_bench.LAST_CODES]
+
+
+def test_single_code_pairs_join_only_one_code_steps_on_one_tap():
+    points = [(4, 0), (4, 1), (4, 3), (4, 4), (5, 5), (5, 6), (6, 6)]
+    assert dco_bench.single_code_pairs(points) == [False, True, False, True, False, True, False]
+
+
+def test_slices_are_close_to_equal_in_time():
+    slices = dco_bench.deck_slices([1.0] * 12, 4)
+    assert [(part.start, part.stop) for part in slices] == [(0, 3), (3, 6), (6, 9), (9, 12)]
+    # one long point takes a deck of its own
+    slices = dco_bench.deck_slices([1.0, 1.0, 6.0, 1.0, 1.0], 3)
+    assert [(part.start, part.stop) for part in slices] == [(0, 2), (2, 3), (3, 5)]
+
+
+def test_slices_never_split_a_single_code_step():
+    points = sweep_points()
+    joined = dco_bench.single_code_pairs(points)
+    for count in (2, 3, 4, 6):
+        slices = dco_bench.deck_slices([1.0] * len(points), count, joined)
+        assert len(slices) == count
+        assert not any(joined[part.start] for part in slices)
+        assert [index for part in slices for index in range(len(points))[part]] == list(range(len(points)))
+
+
+def test_sweep_at_tt_splits_into_four_even_decks():
+    points = sweep_points()
+    expected = [1e-12 * (1650.0 if tap == 4 else 3300.0) for tap, _ in points]
+    durations = dco_bench.point_durations(points, expected, dco_bench.SWEEP_SETTLE_PERIODS,
+                                          dco_bench.SWEEP_MEASURED_PERIODS)
+    slices = dco_bench.deck_slices(durations, dco_bench.SWEEP_DECKS, dco_bench.single_code_pairs(points))
+    times = [sum(durations[part]) for part in slices]
+    assert len(slices) == 4 and max(times) < 1.25 * sum(durations) / 4
+    assert points[slices[-1].start] == (15, 0)
+
+
+def test_fewer_slices_where_every_point_is_joined():
+    assert len(dco_bench.deck_slices([1.0] * 4, 3, [False, True, True, True])) == 1
+    assert len(dco_bench.deck_slices([1.0] * 2, 4)) == 2
+
+
+@pytest.mark.parametrize("durations, count, joined", [([], 2, None), ([1.0], 0, None), ([1.0, 1.0], 2, [True, False]),
+                                                      ([1.0, 1.0], 2, [False])])
+def test_garbled_split_fails(durations, count, joined):
+    with pytest.raises(ValueError):
+        dco_bench.deck_slices(durations, count, joined)
+
+
+def test_merge_keeps_the_order_of_the_points():
+    points = list(range(7))
+    slices = [slice(0, 3), slice(3, 5), slice(5, 7)]
+    assert dco_bench.merged(points, slices, [[10.0, 11.0, 12.0], [13.0, 14.0], [15.0, 16.0]]) == [
+        10.0, 11.0, 12.0, 13.0, 14.0, 15.0, 16.0]
+
+
+@pytest.mark.parametrize("slices, found", [
+    ([slice(0, 3), slice(4, 7)], [[1.0] * 3, [1.0] * 3]),
+    ([slice(0, 4), slice(3, 7)], [[1.0] * 4, [1.0] * 4]),
+    ([slice(0, 3), slice(3, 7)], [[1.0] * 3, [1.0] * 3]),
+    ([slice(0, 3), slice(3, 7)], [[1.0] * 3, [1.0] * 5]),
+    ([slice(0, 3), slice(3, 7)], [[1.0] * 3]),
+    ([slice(3, 7), slice(0, 3)], [[1.0] * 4, [1.0] * 3]),
+])
+def test_a_point_lost_or_doubled_fails_the_merge(slices, found):
+    with pytest.raises(SimulationError):
+        dco_bench.merged(list(range(7)), slices, found)
+
+
+def law_periods(record):
+    """A stand-in for periods: each point's period from its tap and code, and a record of every run."""
+    def periods(corner, name, taps, points, expected, max_step, settle=None, measured=None, warm_up=0.0):
+        record.append({"name": name, "points": list(points), "warm_up": warm_up, "step": max_step})
+        return [1000.0 + 150.0 * tap + 1.05 * code for tap, code in points]
+    return periods
+
+
+def test_split_periods_return_every_point_once_in_order(monkeypatch):
+    record = []
+    monkeypatch.setattr(dco_bench, "periods", law_periods(record))
+    points = sweep_points()
+    expected = [1e-12 * (1650.0 if tap == 4 else 3300.0) for tap, _ in points]
+    found = dco_bench.split_periods(FakeCorner(), "dco_sweep", 24, points, expected, 3e-12, 4,
+                                    threading.BoundedSemaphore(4), 1.5, 1.65, 5e-9)
+    assert found == [1000.0 + 150.0 * tap + 1.05 * code for tap, code in points]
+    assert len(record) == 4
+    assert sorted(point for run in record for point in run["points"]) == sorted(points)
+    assert len({run["name"] for run in record}) == 4
+    assert all(run["warm_up"] == 5e-9 and run["step"] == 3e-12 for run in record)
+
+
+def test_split_periods_fail_when_one_deck_fails(monkeypatch):
+    record = []
+    law = law_periods(record)
+
+    def periods(corner, name, *args, **options):
+        if name.endswith("_2"):
+            raise SimulationError(f"{name}: ngspice failed")
+        return law(corner, name, *args, **options)
+
+    monkeypatch.setattr(dco_bench, "periods", periods)
+    points = sweep_points()
+    with pytest.raises(SimulationError, match="dco_sweep_2"):
+        dco_bench.split_periods(FakeCorner(), "dco_sweep", 24, points, [2e-9] * len(points), 3e-12, 4,
+                                threading.BoundedSemaphore(4))
+
+
+def test_split_periods_hold_the_bench_to_its_slots(monkeypatch):
+    running, most = [0], [0]
+    lock = threading.Lock()
+
+    def periods(corner, name, taps, points, *args, **options):
+        with lock:
+            running[0] += 1
+            most[0] = max(most[0], running[0])
+        time.sleep(0.05)
+        with lock:
+            running[0] -= 1
+        return [1000.0] * len(points)
+
+    monkeypatch.setattr(dco_bench, "periods", periods)
+    points = [(tap, code) for tap in range(8) for code in (0, 255)]
+    dco_bench.split_periods(FakeCorner(), "dco_table", 24, points, [2e-9] * len(points), 1e-11, 8,
+                            threading.BoundedSemaphore(2))
+    assert most[0] == 2
+
+
+def test_dco_figures_table_holds_every_point_once(monkeypatch):
+    # a DCO whose taps 3 to 15 meet the range: 1000 ps at tap 0, 150 ps a tap, 270 ps of fine span
+    record = []
+    monkeypatch.setattr(dco_bench, "periods", law_periods(record))
+    monkeypatch.setattr(dco_bench, "tap_count", lambda: 24)
+    figures = dco_bench.dco_figures(FakeCorner(), threading.BoundedSemaphore(4))
+    keys = [(tap, code) for tap, code, _ in figures["table"]]
+    table = [run for run in record if run["name"].startswith("dco_table")]
+    sweep = [run for run in record if run["name"].startswith("dco_sweep")]
+    assert len(table) == dco_bench.TABLE_DECKS and len(sweep) == dco_bench.SWEEP_DECKS
+    swept = [point for run in sweep for point in run["points"]]
+    assert len(swept) == len(set(swept)) == len(dco_bench.SWEEP_CODES) + len(dco_bench.LAST_CODES)
+    assert sorted(set(keys)) == sorted(set(point for run in record for point in run["points"]))
+    assert figures["dco_step_max_ratio"] == pytest.approx(1.0) and figures["dco_step_min_ratio"] == pytest.approx(1.0)
+    assert figures["dt_fine_ps"] == pytest.approx(1.05)
