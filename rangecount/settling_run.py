@@ -35,8 +35,13 @@ LEVELS = ("tdc", LEVEL)
 HELD_CYCLES = 8
 # after the restore the logic solves its gains, then closes the loop (about ten cycles)
 CLOSURE_CYCLES = 10
-# tracked cycles before the run gives up on the flag
-TRACK_CAP = 200
+# tracked cycles before the run gives up on the flag; the run at tt locked 49 cycles after the
+# closure, and a corner that has not locked by the cap ends as a settling failure with its
+# figures, well inside the loop bench's time
+TRACK_CAP = 70
+# the loop bench has 100 minutes, of which its inputs take up to 10; a run past this fails on its
+# own, so the held run's figures are still printed
+TIMEOUT = 4800
 # the TDC bench's step cap; dco.va lands a time point on each of its own edges, so its period
 # follows the fitted law at any cap (the model's period test runs at this one)
 MAX_STEP = 100e-12
@@ -216,7 +221,7 @@ def settling_measure(waves, rows, vdd, t_stop, step_time=None):
     return figures
 
 
-def settling_figures(corner, params, codes, workdir, osdi=model_deck.OSDI, timeout=14400):
+def settling_figures(corner, params, codes, workdir, osdi=model_deck.OSDI, timeout=TIMEOUT):
     """Run the settling deck at a corner and measure it; codes holds tap, fine, gain and trim."""
     if not Path(osdi).exists():
         raise FileNotFoundError(f"{osdi} is missing (make osdi)")
@@ -260,26 +265,20 @@ def plot_settling(figures, path, corner_name):
     plt.close(fig)
 
 
-def bench_inputs(corner, workdir):
-    """Fitted parameters and the model's cold-start codes at N = 12, from the corner's block benches."""
-    from concurrent.futures import ThreadPoolExecutor
+def bench_inputs(corner, workdir, decks=None):
+    """Fitted parameters and the model's cold-start codes at N = 12, from the loop bench's inputs."""
+    import threading
 
-    from model import run as model_run
-    from rangecount.bench import fitted_parameters
-    from rangecount.dco_bench import dco_figures
-    from rangecount.div_bench import div_figures
-    from rangecount.tdc_bench import tdc_figures
+    from rangecount.bench import Report, loop_inputs
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        dco_job, tdc_job = pool.submit(dco_figures, corner), pool.submit(tdc_figures, corner)
-        dco, tdc = dco_job.result(), tdc_job.result()
-    div = div_figures(corner, dco["dco_f_max_mhz"])
-    params = fitted_parameters(corner, dco, tdc, div)
-    cold = model_run.cold_start(params, corner.name, N, 0.0, Path(workdir) / "cold")
-    if not cold.locked:
-        raise SimulationError(f"the model did not lock at N = {N}: {cold.describe()}")
-    codes = {"tap": cold.tap, "fine": cold.fine, "gain": cold.gain, "trim": int(round(tdc["tdc_trim_count"]))}
-    return params, codes
+    slots = threading.BoundedSemaphore(decks) if decks else None
+    began = time.time()
+    inputs = loop_inputs(corner, Report(), Path(workdir), slots=slots)
+    print(f"# inputs took {time.time() - began:.0f} s of wall time", flush=True)
+    if inputs is None:
+        raise SimulationError("the loop inputs gave no codes to restore")
+    state, codes = inputs
+    return state["params"], codes
 
 
 PRINTED = ("settling_lock", "settling_lock_cycles", "settling_cpu_s", "settling_timepoints",
@@ -307,6 +306,7 @@ def main(argv=None):
     parser.add_argument("--replot", metavar="FOLDER",
                         help="draw --plot from a finished run's folder (waves.txt and events.txt) and simulate nothing")
     parser.add_argument("--vdd", type=float, default=1.8, help="supply of the run that --replot reads")
+    parser.add_argument("--decks", type=int, help="decks of the inputs at a time (the bench's limit otherwise)")
     args = parser.parse_args(argv)
     if args.replot:
         if not args.plot:
@@ -318,7 +318,7 @@ def main(argv=None):
         inputs = json.loads(Path(args.inputs).read_text())
         params, codes = inputs["params"], inputs["codes"]
     else:
-        params, codes = bench_inputs(corner, workdir)
+        params, codes = bench_inputs(corner, workdir, args.decks)
         if args.save:
             Path(args.save).write_text(json.dumps({"corner": corner.name, "params": params, "codes": codes}, indent=1))
     print(f"# settling run at {corner.name} ({SOURCE}): tap {codes['tap']}, fine {codes['fine']}, "
@@ -326,6 +326,7 @@ def main(argv=None):
     figures = settling_figures(corner, params, codes, workdir)
     for name in PRINTED:
         print(f"{name} = {figures[name]:.6g}")
+    print(f"# wall time {figures['wall_s']:.0f} s, in {figures['folder']}")
     print("# phase errors (us, ps): " + ", ".join(f"{t * 1e6:.3f} {e * 1e12:.0f}" for t, e in figures["errors"]))
     if args.plot:
         plot_settling(figures, Path(args.plot), corner.name)

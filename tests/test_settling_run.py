@@ -8,8 +8,9 @@ import pytest
 from model import deck as model_deck
 from model import fit
 from rangecount import netlist, settling_run
+from rangecount.loop_bench import SETUP_CYCLES
 from rangecount.settling_run import EVENTS, HELD_CYCLES, REF_PERIOD, TAPS
-from rangecount.spice import KIT_CELLS, LEVELS, SPICE, Corner, SimulationError
+from rangecount.spice import KIT_CELLS, LEVELS, ROOT, SPICE, Corner, SimulationError
 
 VDD = 1.8
 RAMP = 100e-12
@@ -125,6 +126,18 @@ def test_a_flag_that_falls_again_is_no_lock():
     figures = settling_run.settling_measure(waves(stop, 0.0, rise, lock_fall=50 * REF_PERIOD), rows, VDD, stop)
     assert figures["settling_lock"] == 0.0
     assert figures["settling_lock_cycles"] == pytest.approx((stop - GRID - 10 * REF_PERIOD) / REF_PERIOD, abs=0.01)
+
+
+def test_a_corner_that_never_locks_ends_at_the_cap_with_its_figures():
+    spec = settling_run.run_spec(CODES)
+    stop = (spec.cycles + 1) * REF_PERIOD
+    closure = (SETUP_CYCLES + settling_run.CLOSURE_CYCLES) * REF_PERIOD
+    rows = events([closure], steady(spec.cycles + 1, tap=6, fine=140))
+    figures = settling_run.settling_measure(waves(stop, 700e-12), rows, VDD, stop)
+    assert figures["settling_lock"] == 0.0
+    assert figures["settling_lock_cycles"] == pytest.approx(settling_run.TRACK_CAP + 1, abs=0.01)
+    assert figures["settling_final_error_ps"] == pytest.approx(700.0, abs=1.0)
+    assert (figures["settling_final_tap"], figures["settling_final_fine"]) == (6, 140)
 
 
 def test_a_flag_that_never_rises_runs_to_the_cap_and_fails():
@@ -259,7 +272,40 @@ def test_deck_holds_the_transistor_blocks_and_no_transistor_ring_or_divider(tmp_
     assert re.search(r"^aq3 \[div\] \[q3_a\] q3_dac$", text, re.M)
     assert "method=trap" in text and "set num_threads=1" in text
     assert f"stop when v(lock) > {VDD / 2:.4g}" in text
-    assert spec.cycles >= 200 and t_stop == pytest.approx((spec.cycles + 1) * REF_PERIOD)
+    assert t_stop == pytest.approx((spec.cycles + 1) * REF_PERIOD)
+
+
+def test_run_stops_at_the_track_cap(tmp_path):
+    text, spec, t_stop = settling_run.deck(corner(tmp_path), fit.plan_parameters(), CODES)
+    assert settling_run.TRACK_CAP == 70
+    assert spec.cycles == SETUP_CYCLES + settling_run.CLOSURE_CYCLES + 70
+    assert spec.stop_after_lock == HELD_CYCLES
+    assert re.search(rf"^\.tran \S+ {t_stop:.4e} ", text, re.M)
+    # the tt run locked 49 cycles after the closure, inside the cap with its held cycles
+    assert 49 + HELD_CYCLES < settling_run.TRACK_CAP
+
+
+def test_run_times_out_inside_the_loop_bench():
+    import tomllib
+    config = tomllib.loads((ROOT / "signoff" / "rangecount.toml").read_text())
+    minutes = next(bench["minutes"] for bench in config["bench"] if bench["name"] == "loop")
+    # the inputs take up to 10 minutes before the run starts
+    assert settling_run.TIMEOUT + 10 * 60 < minutes * 60
+
+
+def test_a_run_that_times_out_fails_with_no_figures(tmp_path, monkeypatch):
+    seen = {}
+
+    def run(corner, name, text, timeout=None):
+        seen["timeout"] = timeout
+        raise SimulationError(f"{name}: ngspice passed its {timeout} s limit")
+
+    osdi = tmp_path / "dco.osdi"
+    osdi.write_text("")
+    monkeypatch.setattr(settling_run, "run", run)
+    with pytest.raises(SimulationError, match="limit"):
+        settling_run.settling_figures(corner(tmp_path), fit.plan_parameters(), CODES, tmp_path / "settling", osdi)
+    assert seen["timeout"] == settling_run.TIMEOUT
 
 
 def test_deck_takes_each_unit_weight_of_the_fit(tmp_path):
