@@ -11,8 +11,9 @@ import argparse
 import json
 import math
 import sys
+import threading
 import traceback
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
@@ -20,6 +21,7 @@ import numpy as np
 from model import fit as model_fit
 from model import loop as model_loop
 from model import run as model_run
+from rangecount import dco_bench
 from rangecount.dco_bench import dco_figures
 from rangecount.div_bench import div_figures
 from rangecount.io_bench import io_figures
@@ -28,7 +30,7 @@ from rangecount.tdc_bench import tdc_figures, tdc_trim_figures
 
 RATIOS = range(6, 13)
 # corners whose loop bench makes the transistor runs in sign-off
-TRANSISTOR_CORNERS = ("tt_027C_1v80",)
+TRANSISTOR_CORNERS = ("tt_027C_1v80", "ss_125C_1v71", "ff_n40C_1v89")
 
 
 class Report:
@@ -271,15 +273,22 @@ def fit_model(corner, dco, tdc, div, report, plots=None):
     return params
 
 
-def loop_inputs(corner, report, workdir, plots=None):
+def loop_inputs(corner, report, workdir, plots=None, slots=None):
     """Fitted parameters and the model's cold-start codes at N = 12 for the transistor runs.
 
     Benches share no results, so the DCO and divider benches and the TDC's two trim windows run
-    again here, the DCO and TDC side by side; their rows are judged on bench blocks.
+    again here, the DCO's decks beside the TDC's; their rows are judged on bench blocks. slots
+    limits the decks that run at once.
     """
+    slots = slots or threading.BoundedSemaphore(dco_bench.DECKS)
+
+    def trim():
+        with slots:
+            return tdc_trim_figures(corner)
+
     with ThreadPoolExecutor(max_workers=2) as pool:
-        dco_job = pool.submit(report.attempt, "dco", dco_figures, corner)
-        tdc_job = pool.submit(report.attempt, "tdc trim", tdc_trim_figures, corner)
+        dco_job = pool.submit(report.attempt, "dco", dco_figures, corner, slots)
+        tdc_job = pool.submit(report.attempt, "tdc trim", trim)
         dco, tdc = dco_job.result(), tdc_job.result()
     for name, value in (tdc or {}).items():
         report.add(name, value)
@@ -320,22 +329,33 @@ def _transistor_pair(corner, state, codes, workdir, report, notes):
         return held_job.result(), step_job.result(), figures
 
 
+def report_settling(report, settling, corner, plots=None):
+    _add_all(report, settling)
+    report.note("settling run phase errors (us, ps): "
+                + ", ".join(f"{t * 1e6:.3f} {e * 1e12:.0f}" for t, e in settling["errors"]))
+    if plots:
+        from rangecount.settling_run import plot_settling
+
+        Path(plots).mkdir(parents=True, exist_ok=True)
+        plot_settling(settling, Path(plots) / "settling_transient.png", corner.name)
+
+
 def loop(corner, report, workdir, plots=None, whole=False, every_corner=False):
     """The loop on transistors in the specification's two runs, and the step run.
 
     The settling run (dco.va and the XSPICE divider fitted to this corner, every other block on
     transistors) runs beside the held and step runs (transistors alone), and all three start from
     the codes of the model's cold start at N = 12. The held run would start from the settling
-    run's codes in a sequence, but settling (about 60 minutes of CPU at tt) and held (about 27)
-    in a row do not fit CI's time, so the settling run's codes are printed for comparison. With
-    whole, the whole transistor lock run is made instead, which takes about 90 minutes of CPU.
+    run's codes in a sequence, but settling and held in a row do not fit CI's time, so the
+    settling run's codes are printed for comparison. Each run's figures are printed as it ends,
+    so a run that fails or hangs leaves the other's figures in the log. With whole, the whole
+    transistor lock run is made instead, which takes about 90 minutes of CPU.
     """
     from rangecount import loop_bench, settling_run
 
     if corner.name not in TRANSISTOR_CORNERS and not (whole or every_corner):
-        report.note(f"no transistor runs at {corner.name} in sign-off: the settling, held and step runs take "
-                    f"about two hours of CPU a corner, so they run at {', '.join(TRANSISTOR_CORNERS)} here and "
-                    "at the other corners by make loop CORNER=NAME")
+        report.note(f"no transistor runs at {corner.name} in sign-off, which makes them at "
+                    f"{', '.join(TRANSISTOR_CORNERS)}; make loop CORNER=NAME runs them at any corner")
         report.add("transistor_runs", 0)
         return
     inputs = loop_inputs(corner, report, workdir, plots)
@@ -346,27 +366,27 @@ def loop(corner, report, workdir, plots=None, whole=False, every_corner=False):
         loop_bench.transistor_runs(corner, state, report, workdir, plots)
         return
 
+    report.add("transistor_runs", 1)
+    settling, held = None, None
     notes = {"held": [], "step": []}
     with ThreadPoolExecutor(max_workers=2) as pool:
         settling_job = pool.submit(report.attempt, "settling run", settling_run.settling_figures, corner,
                                    state["params"], codes, workdir / "settling")
-        pair_job = pool.submit(_transistor_pair, corner, state, codes, workdir, report, notes)
-        settling = settling_job.result()
-        held, step, latency = pair_job.result()
-    report.add("transistor_runs", 1)
-    _add_all(report, latency)
-    for name in ("held", "step"):
-        for line in notes[name]:
-            report.note(line)
-    _add_all(report, held)
-    _add_all(report, step)
-    if settling is not None:
-        _add_all(report, settling)
-        report.note("settling run phase errors (us, ps): "
-                    + ", ".join(f"{t * 1e6:.3f} {e * 1e12:.0f}" for t, e in settling["errors"]))
-        if plots:
-            Path(plots).mkdir(parents=True, exist_ok=True)
-            settling_run.plot_settling(settling, Path(plots) / "settling_transient.png", corner.name)
+        pair_job = pool.submit(report.attempt, "transistor runs", _transistor_pair, corner, state, codes, workdir,
+                               report, notes, required=True)
+        for job in as_completed((settling_job, pair_job)):
+            if job is settling_job:
+                settling = job.result()
+                if settling is not None:
+                    report_settling(report, settling, corner, plots)
+            else:
+                held, step, latency = job.result() or (None, None, {})
+                _add_all(report, latency)
+                for name in ("held", "step"):
+                    for line in notes[name]:
+                        report.note(line)
+                _add_all(report, held)
+                _add_all(report, step)
     if settling is not None and held is not None:
         report.add("lock", loop_bench.transistor_lock(bool(settling["settling_lock"]), held["held_count_errors"],
                                                       held["held_sign_errors"]))

@@ -79,3 +79,126 @@ def test_required_attempt_fails_the_bench_on_any_error():
     assert required.attempt("ring noise", broken, required=True) is None
     assert required.failures == ["ring noise: garbled"]
     assert required.attempt("ring noise", lambda: 3) == 3
+
+
+# loop bench: transistor runs
+
+def test_transistor_runs_at_every_corner():
+    from rangecount.bench import TRANSISTOR_CORNERS
+    from rangecount.spice import DEV_CORNERS
+
+    assert set(TRANSISTOR_CORNERS) == set(DEV_CORNERS) == {"tt_027C_1v80", "ss_125C_1v71", "ff_n40C_1v89"}
+
+
+SETTLING = {"settling_lock": 1.0, "settling_lock_cycles": 49.0, "settling_final_error_ps": 12.0,
+            "errors": [(1e-6, 12e-12)], "lock_rise_us": 1.4, "folder": "settling"}
+HELD = {"held_count_errors": 0.0, "held_sign_errors": 0.0, "period_jitter_pp_ps": 4.7}
+
+
+class FakeCorner:
+    name = "ss_125C_1v71"
+
+
+def fake_loop(monkeypatch, settling, pair):
+    from rangecount import bench, settling_run
+
+    monkeypatch.setattr(bench, "loop_inputs", lambda *args, **options: ({"params": {}}, {"tap": 4}))
+    monkeypatch.setattr(settling_run, "settling_figures", settling)
+    monkeypatch.setattr(bench, "_transistor_pair", pair)
+
+
+def waits_for(report, name):
+    import time
+
+    for _ in range(500):
+        if name in report.figures:
+            return
+        time.sleep(0.01)
+    raise AssertionError(f"{name} was not printed while the other run went on")
+
+
+def test_settling_figures_print_while_the_held_run_goes_on(monkeypatch, tmp_path):
+    from rangecount.bench import Report, loop
+
+    report = Report()
+
+    def pair(corner, state, codes, workdir, report, notes):
+        waits_for(report, "settling_lock_cycles")
+        return dict(HELD), {}, {"held_latency_ps": -533.0}
+
+    fake_loop(monkeypatch, lambda *args: dict(SETTLING), pair)
+    loop(FakeCorner(), report, tmp_path)
+    names = list(report.figures)
+    assert names.index("settling_lock_cycles") < names.index("held_count_errors") < names.index("lock")
+    assert report.figures["lock"] == 1.0 and report.figures["held_latency_ps"] == -533.0
+
+
+def test_held_figures_print_while_the_settling_run_goes_on(monkeypatch, tmp_path):
+    from rangecount.bench import Report, loop
+
+    report = Report()
+
+    def settling(*args):
+        waits_for(report, "held_count_errors")
+        return dict(SETTLING, settling_lock=0.0, settling_lock_cycles=71.0)
+
+    fake_loop(monkeypatch, settling, lambda *args: (dict(HELD), {}, {}))
+    loop(FakeCorner(), report, tmp_path)
+    names = list(report.figures)
+    assert names.index("held_count_errors") < names.index("settling_lock_cycles") < names.index("lock")
+    assert report.figures["lock"] == 0.0
+
+
+def test_a_failed_settling_run_keeps_the_held_figures_and_gives_no_lock(monkeypatch, tmp_path):
+    from rangecount.bench import Report, loop
+    from rangecount.spice import SimulationError
+
+    def settling(*args):
+        raise SimulationError("settling: ngspice passed its 4800 s limit")
+
+    report = Report()
+    fake_loop(monkeypatch, settling, lambda *args: (dict(HELD), {}, {}))
+    loop(FakeCorner(), report, tmp_path)
+    assert report.figures["held_count_errors"] == 0.0 and "lock" not in report.figures
+    assert report.failures == ["settling run: settling: ngspice passed its 4800 s limit"]
+
+
+def test_a_crashed_held_job_keeps_the_settling_figures_and_fails_the_bench(monkeypatch, tmp_path):
+    from rangecount.bench import Report, loop
+
+    def pair(*args):
+        raise KeyError("held_count_errors")
+
+    report = Report()
+    fake_loop(monkeypatch, lambda *args: dict(SETTLING), pair)
+    loop(FakeCorner(), report, tmp_path)
+    assert report.figures["settling_lock"] == 1.0 and "lock" not in report.figures
+    assert len(report.failures) == 1 and report.failures[0].startswith("transistor runs")
+
+
+def test_loop_inputs_give_the_tdc_trim_one_of_the_bench_slots(monkeypatch, tmp_path):
+    import threading
+
+    from rangecount import bench, dco_bench
+
+    started, finished, free = threading.Event(), threading.Event(), []
+
+    def trim(corner):
+        started.set()
+        finished.wait(5)
+        return None
+
+    def dco(corner, slots):
+        started.wait(5)
+        taken = [slots.acquire(blocking=False) for _ in range(dco_bench.DECKS)]
+        free.append(sum(taken))
+        for held in taken:
+            if held:
+                slots.release()
+        finished.set()
+        return None
+
+    monkeypatch.setattr(bench, "tdc_trim_figures", trim)
+    monkeypatch.setattr(bench, "dco_figures", dco)
+    assert bench.loop_inputs(FakeCorner(), bench.Report(), tmp_path) is None
+    assert free == [dco_bench.DECKS - 1]
