@@ -419,3 +419,28 @@ def test_plot_writes_a_png(tmp_path):
 def test_replot_needs_a_finished_run(tmp_path):
     with pytest.raises(FileNotFoundError):
         settling_run.replot(tmp_path, tmp_path / "plot.png", "tt_027C_1v80", 1.8)
+
+
+# inputs
+
+def test_inputs_come_from_the_loop_bench_with_its_deck_limit(tmp_path, monkeypatch):
+    from rangecount import bench
+
+    seen = {}
+
+    def loop_inputs(corner, report, workdir, plots=None, slots=None):
+        seen["slots"] = [slots.acquire(blocking=False) for _ in range(3)]
+        return {"params": {"t_lsb": 3e-11}}, dict(CODES)
+
+    monkeypatch.setattr(bench, "loop_inputs", loop_inputs)
+    params, codes = settling_run.bench_inputs(corner(tmp_path), tmp_path, decks=2)
+    assert params == {"t_lsb": 3e-11} and codes == CODES
+    assert seen["slots"] == [True, True, False]
+
+
+def test_inputs_without_codes_fail(tmp_path, monkeypatch):
+    from rangecount import bench
+
+    monkeypatch.setattr(bench, "loop_inputs", lambda *args, **options: None)
+    with pytest.raises(SimulationError, match="no codes"):
+        settling_run.bench_inputs(corner(tmp_path), tmp_path)
