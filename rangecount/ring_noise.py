@@ -23,10 +23,11 @@ REFERENCE_PERIODS = 6
 KICK_SPACING = 4
 SETTLED_AFTER = 1.5
 KICK_RAMP = 2e-12
-# 0.2 fC is about 1% of the charge swing of a cell node. The bank node carries the fine loads
-# and m0 the 14/21 um bank driver's gates, so they take ten times that to move the edges well
-# clear of the edge fit's residual
-KICK_CHARGE = 0.2e-15
+# 0.1 fC is about half a percent of the charge swing of a cell node; at 0.2 fC a kick on the
+# middle of an edge at ff moved h by 14% at twice the charge. The bank node carries the fine
+# loads and m0 the 14/21 um bank driver's gates, so they take 2 fC to move the edges well clear
+# of the edge fit's residual
+KICK_CHARGE = 0.1e-15
 HEAVY_KICK_CHARGE = 2e-15
 HEAVY_NODES = ("bank", "m0_xhead")
 LINEAR_TOLERANCE = 0.1
