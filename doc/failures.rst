@@ -642,3 +642,15 @@ Noise of the tap node read from too few devices
    gate, whose noise on sel and selb reaches the tap node through the gate capacitance. Every
    device within three nodes of the held node is now read, and the bench fails if those hold less
    than 98% of ngspice's total at any frequency of any bias point.
+
+Kicks too small for the time step on the larger bank
+   With the bank of larger cells the lock code at ff moved to tap 7, code 158, and the blocks
+   bench failed its linearity check twice (development signoff sim runs of ad2c761 and 593da4d,
+   ff, schematic). A 0.2 fC kick on m0, which now drives the 14/21 um bank driver, moved the
+   edges by about 0.1 ps against an edge fit residual of 0.03 to 0.07 ps, so h moved by 41.6% at
+   twice the charge. With 2 fC on m0, an inner cell node (c4) read 14.1%, and with 0.1 fC on the
+   cell nodes the first cell read 15.6%, which showed that the shifts wandered with the time step,
+   not with the charge. The kicked transients now run at a 2 ps step with 0.2 fC on the cell
+   nodes and 2 fC on m0 and the bank node, and h moves by 3.1% at most at tt, ss and ff
+   (development runs of the ring noise alone at the lock codes of the blocks bench). Each corner's
+   ring noise takes about 1,220 s of CPU in place of about 950 s.

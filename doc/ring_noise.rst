@@ -47,8 +47,8 @@ Impulse sensitivity
 
 After a 12 ns warm-up and six reference periods, each kind takes five kicks: at the 50% crossing
 of its rising and its falling edge, half a 20 to 80% time ahead of each, and on its high level.
-A kick is a 6 ps trapezoid of 0.1 fC from an ideal current source, and 2 fC on the bank node, which
-carries the fine loads, and on m0, which drives the bank driver's gates. The 50 kicks are about four periods apart in one transient at a 4 ps step. The
+A kick is a 6 ps trapezoid of 0.2 fC from an ideal current source, and 2 fC on the bank node, which
+carries the fine loads, and on m0, which drives the bank driver's gates. The 50 kicks are about four periods apart in one transient at a 2 ps step. The
 crossings of every active node, both senses, are fitted with one period and one offset between
 each pair of kicks, counting edges from 1.5 periods after a kick. A kick's h is
 -2 pi (offset step) / (period x charge) in rad/C, at the phase where the kick met the moved ring.

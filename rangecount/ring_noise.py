@@ -16,18 +16,19 @@ TOP = "dco"
 GROUPS = ("ring cells", "head", "fine bank", "header switches")
 OFFSETS_HZ = (1e4, 3e4, 1e5, 3e5, 1e6, 3e6, 1e7, 2.5e7, 1e8)
 
-# transient: kicks four periods apart, edges read from 1.5 periods after each kick
-MAX_STEP = 4e-12
+# transient: kicks four periods apart, edges read from 1.5 periods after each kick. At a 4 ps
+# step the edge offsets after a kick wandered by about 0.05 ps with the step sequence, which
+# read as a 14% nonlinearity at ff
+MAX_STEP = 2e-12
 WARM_UP = 12e-9
 REFERENCE_PERIODS = 6
 KICK_SPACING = 4
 SETTLED_AFTER = 1.5
 KICK_RAMP = 2e-12
-# 0.1 fC is about half a percent of the charge swing of a cell node; at 0.2 fC a kick on the
-# middle of an edge at ff moved h by 14% at twice the charge. The bank node carries the fine
-# loads and m0 the 14/21 um bank driver's gates, so they take 2 fC to move the edges well clear
-# of the edge fit's residual
-KICK_CHARGE = 0.1e-15
+# 0.2 fC is about 1% of the charge swing of a cell node. The bank node carries the fine loads
+# and m0 the 14/21 um bank driver's gates, so they take 2 fC to move the edges well clear of
+# the edge fit's residual
+KICK_CHARGE = 0.2e-15
 HEAVY_KICK_CHARGE = 2e-15
 HEAVY_NODES = ("bank", "m0_xhead")
 LINEAR_TOLERANCE = 0.1
