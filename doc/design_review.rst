@@ -29,8 +29,8 @@ open.
      - Integrator preloaded from the last window, gain step undone, divider restarted at closure,
        fast gear (G = 0.30, Ki/Kp = 1/8) for 40 cycles.
      - blocks: model cold starts at N = 6 and 12 from eight start phases, worst printed as
-       lock_time_us. Logic bench: cold starts at N = 6, 9 and 12 from eight phases (four at
-       N = 12 miss their GAIN, ``logic_bench``).
+       lock_time_us. Logic bench: cold starts at N = 6, 9 and 12 from eight phases, all passing
+       (sign-off run of be395fb).
    * - R2
      - One coarse tap moves the period by 2 t_cell, so a bank sized for t_cell leaves gaps.
      - misses fine_span, band_overlap
@@ -62,8 +62,8 @@ open.
      - Divider restarted at the start of every window, 8-cycle windows, K from the difference of
        two ramps.
      - blocks: the calibrated GAIN at every N from 6 to 12 feeds the bandwidth and peaking rows.
-       Logic bench with swept start phase: four of eight phases at N = 12 give GAIN 109
-       against 125 (listed miss, ``logic_bench``).
+       Logic bench with swept start phase: GAIN 124 or 125 against the model's 125 at N = 12 in
+       every phase, and within one of the model's at N = 6 and 9 (sign-off run of be395fb).
    * - R6
      - A sign-and-count TDC has a 2 LSB zero code, so ring noise wanders freely.
      - misses random_jitter
@@ -77,16 +77,16 @@ open.
      - breaks calibration
      - Nearest tap: the one whose fine-range centre lies within half a coarse step.
      - blocks: model cold starts at every N from 6 to 12. Logic bench target in eighths of a
-       band at N = 6, 9 and 12: the target exactly halfway alternates and ends in cal_err (listed
-       miss, ``logic_bench``).
+       band at N = 6, 9 and 12: all 24 cases lock, the halfway target on either neighbouring tap
+       (sign-off run of be395fb).
    * - R8
      - The planned loop deck held about 2,000 transistors and the loop bench took 98 to 114
        minutes a corner.
      - breaks CI's time limit
      - Deck within 1,500 transistors, separate short transistor runs, one accepted step timed.
-     - loop: CPU time and time points of the settling, held and step runs at every corner
-       (settling_cpu_s, held_cpu_s, step_cpu_s), recorded in the README; the whole loop deck's
-       transistor count is held by ``tests/test_netlist.py``.
+     - loop: CPU time and time points of the settling and held runs at tt, ss and ff
+       (settling_cpu_s, held_cpu_s), recorded in the README; the whole loop deck's transistor
+       count is held by ``tests/test_netlist.py``.
    * - R9
      - With the reference lost, the logic on ref_clk froze with lock high; with no reference at
        power-up, cal_err never rose.
@@ -205,9 +205,9 @@ open.
      - lock_transistors_typical, lock_transistors, power, period_jitter, reference_spur,
        model_agreement
      - The specification's two runs: settling (dco.va and the XSPICE divider fitted to the
-       corner's benches, every other block on transistors) and ten held cycles on transistors
-       alone started in lock; a separate 12-cycle transistor step run.
-     - loop: settling, held and step runs at every corner (loop.lock, held_count_errors,
+       corner's benches, every other block on transistors) and a held run on transistors alone
+       started in lock, with nine quiet cycles and then the +1% reference step.
+     - loop: settling and held runs at tt, ss and ff (loop.lock, held_count_errors,
        held_sign_errors, model_error_pct).
    * - F12
      - The shortest ring reaches 902 MHz at ss on the schematic, while extracted rings run at
@@ -269,13 +269,16 @@ open.
      - reference_spur judged on drift
      - Spur from clk_out's edge times over at least 8 whole reference cycles with the linear
        drift removed.
-     - Not built (``loop_runs_every_corner``).
+     - loop: ref_spur_dbc from the held run's nine quiet cycles at tt, ss and ff; pytest
+       (``tests/test_measure.py``): a clean clock drifting 14 and 28 ps a cycle either way reads
+       below -60 dBc, a 12 ps modulation reads -32.9 dBc within 1 dB at four phases, and fewer
+       than 8 cycles fail.
    * - F20
      - The held run's jitter window holds one fine code throughout, so its 0.54 ps is the ring at
        a constant code.
      - period_jitter understated
      - A quiet window of at least 8 cycles in lock holding at least two code updates, counted.
-     - Not built (``loop_runs_every_corner``).
+     - loop: held_quiet_updates over the held run's nine quiet cycles at tt, ss and ff.
    * - F21
      - At ss the TDC loads 2.2 to 3.6 ns after the window and clears until 7.1 ns, so windows
        over about 12.4 ns are read a cycle late or lost.
@@ -335,17 +338,21 @@ open.
        until it ends.
      - a failure becomes a time-out
      - Settling capped near 70 tracked cycles, each run printing its figures as it ends.
-     - Not built (``loop_runs_every_corner``).
+     - loop: the settling run stops at 70 tracked cycles and times out at 4,800 s; pytest
+       (``tests/test_bench.py``): each run's figures print while the other goes on, and a failed
+       run keeps the other's.
    * - F30
      - A pending row covers every corner, so a row met at tt can regress there with exit 0.
      - a met row no longer fails CI
      - Rows of the project's own limited to the corners where each is met.
-     - Not built (``loop_runs_every_corner``).
+     - With transistor runs at tt, ss and ff, period_jitter, reference_spur and model_agreement
+       are judged at every corner and none is pending, so no such row is needed now.
    * - F31
      - Rows of this table claimed listed misses and corners that the runs did not show.
      - sign-off honesty
      - Each cell states what its run shows now.
-     - Not built for R1, R5, R7, R8 and F11 (``loop_runs_every_corner``).
+     - R1, R5 and R7 give the logic bench's cases as its sign-off run printed them, R8 and F11
+       the corners that the loop bench runs.
    * - F32
      - The logic bench takes the model's parameters from a committed fit, and two benches use
        committed divider edge times.
