@@ -41,6 +41,14 @@ SWEEP = ([20e-12, -2e-9, 50e-12, -0.5e-9, 100e-12, -1.2e-9, 0.0, 2e-9, -20e-12, 
          + [delay for k in range(STAIR_POINTS)
             for delay in (STAIR_START + k * STAIR_STEP, -(STAIR_START + (k + 0.5) * STAIR_STEP))])
 
+# consecutive long windows after the sweep, div first and then ref first, one a reference period,
+# with gaps to the next window (20 ns less the longer window) from 1 to 10 ns. A last reference
+# edge opens a window that is still open when the run stops, so the last long one is read too.
+LONG_WINDOWS = tuple(delay * 1e-9 for delay in (-10, -14, -15, -19, -12, -17, 11, 16, 19, 14, 15, 18))
+# a read this soon after a window ends is not expected to hold it yet; the logic reads on the
+# falling reference edge, half a period away from a window that closes near the rising one
+READ_AFTER = 2.5e-9
+
 # reference edges: one under restart at start-up, two trim windows (edges 1 to 2 and 3 to 4),
 # one edge while restart is high, then the sweep
 TRIM_ENDS = (2, 4)
@@ -111,6 +119,21 @@ def _line(delays, codes):
     return slope, intercept
 
 
+def transfer_sign(delays, codes):
+    """1 when the signed codes rise with the divided clock's delay, as they must, and -1 when a
+    swapped lead flag makes them fall."""
+    delays = np.asarray(delays, float)
+    codes = np.asarray(codes, float)
+    if delays.size < 3 or delays.size != codes.size or np.ptp(delays) <= 0:
+        raise ValueError("the transfer's sign needs at least three windows of differing delay")
+    if not (np.all(np.isfinite(delays)) and np.all(np.isfinite(codes))):
+        raise ValueError("the transfer's sign needs finite delays and codes")
+    slope = np.polyfit(delays, codes, 1)[0]
+    if slope == 0:
+        raise ValueError("codes do not move with the input delay")
+    return 1.0 if slope > 0 else -1.0
+
+
 def lsb_from_slope(delays, codes):
     """Stage delay in seconds from a least-squares line of signed codes against signed input delays."""
     slope, _ = _line(delays, codes)
@@ -146,6 +169,49 @@ def bad_windows(delays, codes, leads, lsb):
     errors = code_errors(delays, codes, lsb)
     return (~np.isfinite(errors) | (np.abs(np.nan_to_num(errors, nan=99.0)) > 1.0)
             | wrong_leads(delays, leads))
+
+
+def long_window_errors(windows, reads, lsb, read_after=READ_AFTER):
+    """Windows not read on time: each must be held at the first read more than read_after past
+    its end, within one LSB and with the right lead flag.
+
+    windows holds (signed delay, end time) for each window, in order; reads holds (time, signed
+    code, lead) for each read, in order, with a NaN code for a word that could not be read. A
+    window with no read after it raises ValueError. Returns the count and a label for each
+    window: 'on time', 'late' (held at the next read instead), 'off' (more than one
+    LSB but within a tenth), 'wrong lead' or 'lost' (anything else).
+    """
+    if not lsb > 0:
+        raise ValueError(f"LSB must be positive, got {lsb!r}")
+    times = np.array([time for time, _, _ in reads], float)
+    if times.size == 0 or not np.all(np.isfinite(times)) or np.any(np.diff(times) <= 0):
+        raise ValueError("reads need finite times in rising order")
+    codes = np.array([code for _, code, _ in reads], float)
+    leads = [lead for _, _, lead in reads]
+
+    def right(index, delay):
+        return np.isfinite(codes[index]) and abs(codes[index] - delay / lsb) <= 1.0
+
+    labels = []
+    for delay, end in windows:
+        if not (np.isfinite(delay) and np.isfinite(end)):
+            raise ValueError(f"window {delay!r} ending at {end!r} is not a number")
+        later = np.nonzero(times > end + read_after)[0]
+        if later.size == 0:
+            raise ValueError(f"no read after the window ending at {end:.4g} s")
+        index = int(later[0])
+        code = codes[index]
+        if right(index, delay) and leads[index] == (delay > 0):
+            labels.append("on time")
+        elif np.isfinite(code) and abs(abs(code) - abs(delay) / lsb) <= 1.0:
+            labels.append("wrong lead")
+        elif np.isfinite(code) and abs(code - delay / lsb) <= 0.1 * abs(delay) / lsb:
+            labels.append("off")
+        elif index + 1 < len(reads) and right(index + 1, delay):
+            labels.append("late")
+        else:
+            labels.append("lost")
+    return sum(label != "on time" for label in labels), labels
 
 
 def cleared_at_open(levels, vdd):
@@ -210,8 +276,8 @@ def level_points(changes, vdd, stop, edge=0.2e-9):
 def schedule(ref_delay=0.0, div_delay=0.0):
     """Reference and divided edges at the TDC pins, their source edges ahead by the input path
     delays, trim and restart changes, and the end of the run."""
-    ref = [START + k * PERIOD for k in range(FIRST_WINDOW + len(SWEEP))]
-    div = [ref[FIRST_WINDOW + k] + delay for k, delay in enumerate(SWEEP)]
+    ref = [START + k * PERIOD for k in range(FIRST_WINDOW + len(SWEEP) + len(LONG_WINDOWS) + 1)]
+    div = [ref[FIRST_WINDOW + k] + delay for k, delay in enumerate([*SWEEP, *LONG_WINDOWS])]
     # the logic moves trim just after a falling ref edge and releases restart just after a rising one
     trim = [ref[0] + PERIOD / 2 + 0.5e-9, ref[TRIM_ENDS[1]] + PERIOD / 2 + 0.5e-9]
     restart = [0.1e-9, ref[0] + 0.3e-9, trim[1], ref[RESTART_EDGE] + 0.3e-9]
@@ -372,6 +438,13 @@ def measures(corner, plan):
     return "\n".join(lines), "\n".join(control), required
 
 
+def model_inputs(figures):
+    """What the model's TDC takes from this bench's figures: the transfer's sign, the hold
+    register's closing and the clear, in seconds after the window closes."""
+    return {"sign": figures["tdc_sign"], "load": figures["tdc_load_end_ns"] * 1e-9,
+            "clear_start": figures["tdc_clear_start_ns"] * 1e-9, "clear_end": figures["tdc_clear_end_ns"] * 1e-9}
+
+
 class TrimError(ValueError):
     """Two trim windows too far apart to give a count: the TDC's figures cannot be formed, so
     their rows and the model that needs the count are not measured at that corner."""
@@ -436,6 +509,7 @@ def tdc_figures(corner):
     if usable.sum() < 3:
         raise ValueError("too few windows decoded for a slope fit")
     errors = code_errors(delays[usable], codes[usable], lsb)
+    sign = transfer_sign(delays[usable], codes[usable])
 
     lock = [k for k, delay in enumerate(SWEEP) if any(abs(delay + lead) < 1e-15 for lead in LOCK_LEADS)]
 
@@ -449,12 +523,28 @@ def tdc_figures(corner):
     restart_errors += held is None or abs(held - trim[1]) > 1
     restart_errors += bool(bad[0])
 
+    # consecutive long windows, each judged at the first fall clear of its end
+    first_long = FIRST_WINDOW + len(SWEEP)
+    windows = []
+    for j in range(len(LONG_WINDOWS)):
+        ref, div = values[f"ref{first_long + j}"], values[f"div{len(SWEEP) + j}"]
+        windows.append((div - ref, max(ref, div)))
+    reads = []
+    for k in range(first_long, len(SWEEP) + len(LONG_WINDOWS) + FIRST_WINDOW + 1):
+        try:
+            cnt, ph, lead = reading(values, k, vdd)
+            reads.append((values[f"ref{k}"] + PERIOD / 2, signed_code(cnt, ph, lead), lead))
+        except ValueError:
+            reads.append((values[f"ref{k}"] + PERIOD / 2, np.nan, -1))
+    long_errors, long_labels = long_window_errors(windows, reads, lsb)
+
     window_end = values[f"ref{TRIM_ENDS[0]}"]
     settled = max(values[f"settle{j}"] for j in range(5))
     figures = {
         "tdc_lsb_ps": lsb * 1e12,
-        "tdc_lsb_fit_ps": lsb_from_slope(delays[usable], codes[usable]) * 1e12,
-        "tdc_offset_ps": offset_from_slope(delays[usable], codes[usable]) * 1e12,
+        "tdc_sign": sign,
+        "tdc_lsb_fit_ps": lsb_from_slope(delays[usable], sign * codes[usable]) * 1e12,
+        "tdc_offset_ps": offset_from_slope(delays[usable], sign * codes[usable]) * 1e12,
         "tdc_trim_count": float(trim_count),
         "tdc_errors": float(bad.sum() + trim_errors + trim_cleared.sum()),
         "tdc_trim_spread_lsb": float(spread),
@@ -476,5 +566,8 @@ def tdc_figures(corner):
         "tdc_clear_end_ns": (values["clear_end"] - window_end) * 1e9,
         "tdc_sampler_open_ns": (values["sample_rise"] - values["ref3"]) * 1e9,
         "tdc_detector_pulse_ns": (values["up_fall"] - values["dn_rise"]) * 1e9,
+        "tdc_long_window_errors": float(long_errors),
+        "tdc_long_windows": float(len(windows)),
+        "long_window_reads": [(delay, label) for (delay, _), label in zip(windows, long_labels)],
     }
     return figures

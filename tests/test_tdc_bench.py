@@ -244,7 +244,8 @@ def test_schedule_holds_restart_over_one_edge_and_trim_over_two_windows():
     assert restart[2] < edge < restart[3] < edge + 1e-9
     first, last = tdc_bench.TRIM_ENDS
     assert trim[0] < ref[first - 1] and ref[last] < trim[1] < ref[last + 1]
-    assert len(plan["div"]) == len(tdc_bench.SWEEP)
+    assert len(plan["div"]) == len(tdc_bench.SWEEP) + len(tdc_bench.LONG_WINDOWS)
+    assert len(plan["ref"]) == tdc_bench.FIRST_WINDOW + len(plan["div"]) + 1
     assert all(b - a > tdc_bench.DIV_WIDTH for a, b in zip(plan["div"], plan["div"][1:]))
 
 
@@ -313,3 +314,121 @@ def test_trim_schedule_opens_two_windows_of_one_period():
     assert len(inside) == 4 and inside[1] - inside[0] == pytest.approx(tdc_bench.PERIOD)
     assert plan["div"] == [] and plan["stop"] > last
     assert plan["ref"][tdc_bench.TRIM_ENDS[1]] < last
+
+
+LSB = 40e-12
+
+
+def long_case(delays, period=20e-9):
+    """Windows one a period and the reads that an ideal TDC gives at every falling edge, with
+    one read more at the end."""
+    windows = [(delay, k * period + max(delay, 0.0)) for k, delay in enumerate(delays)]
+    reads, held = [], (np.nan, -1)
+    for k in range(len(delays) + 2):
+        time = k * period + period / 2
+        done = [(delay, end) for delay, end in windows if end + 1.5e-9 < time]
+        if done:
+            delay = done[-1][0]
+            held = (float(mid_riser([delay], LSB)[0]), int(delay > 0))
+        reads.append((time, *held))
+    return windows, reads
+
+
+def replaced(reads, index, code, lead):
+    changed = list(reads)
+    changed[index] = (reads[index][0], code, lead)
+    return changed
+
+
+LONG = [-10e-9, -14e-9, -19e-9, 11e-9, 16e-9, 19e-9]
+
+
+def test_long_windows_read_on_time_count_nothing():
+    windows, reads = long_case(LONG)
+    assert tdc_bench.long_window_errors(windows, reads, LSB) == (0, ["on time"] * len(LONG))
+
+
+def test_long_window_read_a_cycle_late_is_counted():
+    windows, reads = long_case(LONG)
+    # the 19 ns window reaches the register only at the read after its own
+    late = replaced(reads, 6, *reads[5][1:])
+    count, labels = tdc_bench.long_window_errors(windows, late, LSB)
+    assert count == 1 and labels[5] == "late"
+
+
+def test_lost_long_window_is_counted():
+    windows, reads = long_case(LONG)
+    # the -19 ns window never reaches the register: the -14 ns reading stays
+    lost = replaced(replaced(reads, 2, *reads[1][1:]), 3, *reads[1][1:])
+    count, labels = tdc_bench.long_window_errors(windows, lost, LSB)
+    assert count == 1 and labels[2] == "lost"
+
+
+def test_wrong_lead_on_a_long_window_is_counted():
+    windows, reads = long_case(LONG)
+    _, code, lead = reads[1]
+    count, labels = tdc_bench.long_window_errors(windows, replaced(reads, 1, -code, 1 - lead), LSB)
+    assert count == 1 and labels[1] == "wrong lead"
+
+
+@pytest.mark.parametrize("error", [2.0, -2.0])
+def test_long_window_two_lsb_off_is_counted_and_a_fraction_is_not(error):
+    windows, reads = long_case(LONG)
+    _, code, lead = reads[6]
+    for shift, expected in ((error, 1), (error / 5, 0)):
+        count, labels = tdc_bench.long_window_errors(windows, replaced(reads, 6, code + shift, lead), LSB)
+        assert count == expected and labels[5] == ("off" if expected else "on time")
+
+
+def test_long_window_errors_add_up():
+    windows, reads = long_case(LONG)
+    bad = replaced(reads, 1, np.nan, -1)
+    bad = replaced(bad, 6, reads[6][1] + 3, reads[6][2])
+    assert tdc_bench.long_window_errors(windows, bad, LSB)[0] == 2
+
+
+def test_long_window_without_a_read_after_it_fails():
+    windows, reads = long_case(LONG)
+    with pytest.raises(ValueError):
+        tdc_bench.long_window_errors(windows, reads[:-2], LSB)
+    with pytest.raises(ValueError):
+        tdc_bench.long_window_errors(windows, [], LSB)
+    garbled = list(reads)
+    garbled[2] = (float("nan"), *garbled[2][1:])
+    with pytest.raises(ValueError):
+        tdc_bench.long_window_errors(windows, garbled, LSB)
+
+
+def test_transfer_sign_follows_the_lead_flag():
+    delays = np.linspace(-2e-9, 2e-9, 9)
+    codes = mid_riser(delays, LSB)
+    assert tdc_bench.transfer_sign(delays, codes) == 1.0
+    assert tdc_bench.transfer_sign(delays, -codes) == -1.0
+    # one wrong window does not turn the sign
+    codes[0] = -codes[0]
+    assert tdc_bench.transfer_sign(delays, codes) == 1.0
+
+
+def test_transfer_sign_fails_on_short_or_garbled_input():
+    with pytest.raises(ValueError):
+        tdc_bench.transfer_sign([1e-9, -1e-9], [25.5, -25.5])
+    with pytest.raises(ValueError):
+        tdc_bench.transfer_sign([1e-9, 0.0, -1e-9], [25.5, np.nan, -25.5])
+    with pytest.raises(ValueError):
+        tdc_bench.transfer_sign([1e-9, 0.0, -1e-9], [3.5, 3.5, 3.5])
+
+
+def test_long_windows_cover_both_signs_and_every_gap():
+    long = np.array(tdc_bench.LONG_WINDOWS)
+    assert np.all((np.abs(long) >= 10e-9) & (np.abs(long) <= 19e-9))
+    assert np.isclose(long, 19e-9).any() and np.isclose(long, -19e-9).any()
+    # div first, then ref first: each window one reference period after the one before
+    assert np.all(long[:np.argmax(long > 0)] < 0) and np.all(long[np.argmax(long > 0):] > 0)
+    plan = tdc_bench.schedule()
+    first = tdc_bench.FIRST_WINDOW + len(tdc_bench.SWEEP)
+    gaps = []
+    for j in range(len(long) - 1):
+        end = max(plan["ref"][first + j], plan["div"][len(tdc_bench.SWEEP) + j])
+        opens = min(plan["ref"][first + j + 1], plan["div"][len(tdc_bench.SWEEP) + j + 1])
+        gaps.append(opens - end)
+    assert min(gaps) == pytest.approx(1e-9) and max(gaps) >= 9e-9
