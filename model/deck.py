@@ -198,8 +198,44 @@ adiv wrap dck NULL restart div div_n div_ff
 """
 
 
+# parameter sets fitted before the TDC bench measured its load and clear keep the first
+# model's timing (hold register 10 ps after the window, counter cleared while it is closed)
+TDC_TIMING = {"tdc_load": 10e-12, "tdc_clear_start": 15e-12, "tdc_clear_end": None, "tdc_sign": 1.0}
+
+
+def tdc_timing(params):
+    """Load and clear times after a window closes (s) and the sign of the transfer."""
+    timing = {name: params.get(name, default) for name, default in TDC_TIMING.items()}
+    if timing["tdc_sign"] not in (1.0, -1.0):
+        raise ValueError(f"TDC sign must be 1 or -1, got {timing['tdc_sign']!r}")
+    end = timing["tdc_clear_end"]
+    if not 0 < timing["tdc_load"] < timing["tdc_clear_start"] or end is not None and not end > timing["tdc_clear_start"]:
+        raise ValueError(f"TDC load and clear out of order: {timing}")
+    return timing
+
+
+def tdc_clear(timing):
+    """The counter clear: from the measured start after a window closes until the next window
+    opens, or until the measured end if that is later."""
+    start, end = timing["tdc_clear_start"], timing["tdc_clear_end"]
+    models = f"\n.model clear_clock d_inverter(rise_delay={start:.4e} fall_delay=5e-12)"
+    if end is None:
+        return models, ["aclear window clear clear_clock"]
+    # a one-shot, so a window that opens before the clear has ended loses its first counts, as
+    # the transistor counter does
+    models += (f"\n.model clear_width d_buffer(rise_delay={end - start:.4e} fall_delay={TICK})"
+               f"\n.model clear_ff d_dff(clk_delay={TICK} set_delay={TICK} reset_delay={TICK} "
+               f"rise_delay={TICK} fall_delay={TICK} ic=0)")
+    return models, ["aclosed window closed clear_clock",
+                    "apulse one closed NULL pulse_done pulse pulse_n clear_ff",
+                    "apulse_done pulse pulse_done clear_width",
+                    "aclear [closed pulse] clear or_fast"]
+
+
 def tdc_part(params):
     t_lsb = params["t_lsb"]
+    timing = tdc_timing(params)
+    clear_models, clear_lines = tdc_clear(timing)
     lines = [f"""\
 .model ring_nand d_nand(rise_delay={t_lsb:.4e} fall_delay={t_lsb:.4e})
 .model ring_inv d_inverter(rise_delay={t_lsb:.4e} fall_delay={t_lsb:.4e})
@@ -209,8 +245,7 @@ def tdc_part(params):
 .model sample_latch d_dlatch(data_delay={TICK} enable_delay={TICK} set_delay={TICK} reset_delay={TICK} rise_delay={TICK} fall_delay={TICK} ic=0)
 .model count_tff d_tff(clk_delay={TICK} set_delay={TICK} reset_delay={TICK} rise_delay={TICK} fall_delay={TICK} ic=0)
 .model hold_ff d_dff(clk_delay={TICK} set_delay={TICK} reset_delay={TICK} rise_delay={TICK} fall_delay={TICK} ic=0)
-.model hold_clock d_inverter(rise_delay=10e-12 fall_delay={TICK})
-.model clear_clock d_inverter(rise_delay=15e-12 fall_delay=5e-12)
+.model hold_clock d_inverter(rise_delay={timing['tdc_load']:.4e} fall_delay={TICK}){clear_models}
 apull one pullup
 aup one ref NULL pfd_reset up up_n pfd_ff
 adn one div NULL pfd_reset dn dn_n pfd_ff
@@ -226,8 +261,9 @@ alead_early up dn NULL NULL lead_early lead_early_n pfd_ff"""]
     lines.append(f"as0 [window s{RING - 1}] s0 ring_nand")
     lines += [f"as{j} s{j - 1} s{j} ring_inv" for j in range(1, RING)]
 
-    # latches close exactly at the window's end, the hold register loads 10 ps later
-    lines += ["ahold_clk window hold_clk hold_clock", "aclear window clear clear_clock"]
+    # latches close exactly at the window's end, the hold register loads and the counter clears
+    # at the bench's times after it
+    lines += ["ahold_clk window hold_clk hold_clock"] + clear_lines
     for j in range(RING):
         latched = f"l{j}_n" if j % 2 == 0 else f"l{j}"
         lines.append(f"alat{j} s{j} window NULL NULL l{j} l{j}_n sample_latch")
@@ -240,7 +276,9 @@ alead_early up dn NULL NULL lead_early lead_early_n pfd_ff"""]
         lines.append(f"aq{j} one {clock} NULL clear q{j} q{j}_n count_tff")
         lines.append(f"acnt{j} q{j} hold_clk NULL NULL cnt{j} cnt{j}_n hold_ff")
         clock = f"q{j}_n"
-    lines.append("alead lead_early hold_clk NULL NULL lead lead_n hold_ff")
+    # a TDC whose codes fall with the input delay reads the lead flag inverted
+    early = "lead_early" if timing["tdc_sign"] > 0 else "lead_early_n"
+    lines.append(f"alead {early} hold_clk NULL NULL lead lead_n hold_ff")
     return "\n".join(lines) + "\n"
 
 

@@ -190,11 +190,32 @@ def fit_law(array):
     return law
 
 
+def tdc_fit(tdc):
+    """The TDC model's transfer sign and its load and clear times from the TDC bench.
+
+    tdc holds sign (1 when codes rise with the divided clock's delay), load (the hold register
+    closing), clear_start and clear_end, in seconds after the window closes. The clear must end
+    within a reference period.
+    """
+    try:
+        sign = float(tdc["sign"])
+        times = [float(tdc[name]) for name in ("load", "clear_start", "clear_end")]
+    except (KeyError, TypeError, ValueError) as error:
+        raise FitError(f"TDC sign, load or clear missing or not a number: {error}") from error
+    if sign not in (1.0, -1.0):
+        raise FitError(f"TDC sign must be 1 or -1, got {sign}")
+    load, start, end = times
+    if not all(math.isfinite(time) for time in times) or not 0 < load < start < end < 20e-9:
+        raise FitError(f"TDC load {load} s and clear {start} to {end} s are not in order within a period")
+    return {"tdc_sign": sign, "tdc_load": load, "tdc_clear_start": start, "tdc_clear_end": end}
+
+
 def fit(dco_table, tdc, div, taps=None):
     """Model parameters from the DCO code table, the TDC figures and the divider figures.
 
-    dco_table holds (tap, code, period in s) rows, tdc needs t_lsb, and div needs delay and
-    retime_delay (the retime register's clock-to-q). The law must reproduce every row of the
+    dco_table holds (tap, code, period in s) rows, tdc needs t_lsb, and with sign, load,
+    clear_start and clear_end the TDC's transfer sign and timing too (tdc_fit), and div needs
+    delay and retime_delay (the retime register's clock-to-q). The law must reproduce every row of the
     contiguous taps to two fine steps, or the fit fails. The bench's periods scatter by about
     one fine step (1 ps at tt), so a tighter bound would reject the bench rather than the law;
     the residual is kept as fit_residual, and a FitError for the bound carries it too.
@@ -238,6 +259,8 @@ def fit(dco_table, tdc, div, taps=None):
         raise FitError(f"retime clock-to-q {retime} s is not plausible")
 
     params = dict(FIXED)
+    if "sign" in tdc:
+        params.update(tdc_fit(tdc))
     params.update({name: float(value) for name, value in law.items()})
     params.update({"t_lsb": t_lsb, "div_delay": delay, "retime_delay": retime, "fit_residual": worst,
                    "fine_step": step})

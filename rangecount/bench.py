@@ -24,6 +24,7 @@ from rangecount.dco_bench import dco_figures
 from rangecount.div_bench import div_figures
 from rangecount.io_bench import io_figures
 from rangecount.spice import Corner, SimulationError
+from rangecount.tdc_bench import model_inputs as tdc_model_inputs
 from rangecount.tdc_bench import tdc_figures, tdc_trim_figures
 
 RATIOS = range(6, 13)
@@ -70,7 +71,10 @@ def block_benches(corner, report):
     for name, function in (("dco", dco_figures), ("tdc", tdc_figures), ("io", io_figures)):
         results[name] = report.attempt(name, function, corner)
         for figure, value in (results[name] or {}).items():
-            if figure != "table":
+            if figure == "long_window_reads":
+                report.note("TDC long windows (ns, read): " + ", ".join(
+                    f"{delay * 1e9:+.2f} {label}" for delay, label in value))
+            elif figure != "table":
                 report.add(figure, value)
     dco, tdc = results["dco"], results["tdc"]
     div = None
@@ -377,6 +381,13 @@ def blocks(corner, report, workdir, plots=None):
     params = fit_model(corner, dco, tdc, div, report, plots)
     if params is None:
         return
+
+    # the model's TDC takes the bench's transfer sign, load and clear
+    timing = report.attempt("TDC model timing", lambda: model_fit.tdc_fit(tdc_model_inputs(tdc)), required=True)
+    if timing is None:
+        return
+    params.update(timing)
+    report.note("TDC model " + json.dumps(timing))
     calibrated = report.attempt("model cold starts", model_cold_starts, corner, params, report, workdir)
     if calibrated is None:
         return

@@ -275,6 +275,71 @@ def test_tdc_reads_time_difference(tmp_path, osdi, lag):
     assert abs(stages + 0.5 - abs(lag) / params["t_lsb"]) <= 1.0
 
 
+BENCH_TDC = {"sign": 1.0, "load": 1.5e-9, "clear_start": 1.6e-9, "clear_end": 2.0e-9}
+
+
+def tdc_readings(tmp_path, osdi, name, params, rising, div_rising):
+    """Every change of the TDC's outputs, as (time, lead, stage delays)."""
+    probes = {"tdc": ["lead"] + deck.COUNT + deck.PHASE}
+    folder = open_run(tmp_path, name, osdi, params, rising, [(0.0, steady_lines(0, 0, enable=0, restart=0))],
+                      probes, rising[-1], div_rising=div_rising)
+    rows = records.read_table(folder / "tdc.txt", probes["tdc"])
+    return [(time, values["lead"], records.tdc_stages([values[c] for c in deck.COUNT],
+                                                      [values[p] for p in deck.PHASE]))
+            for time, values in rows[1:]]
+
+
+def test_tdc_holds_the_reading_from_the_bench_load_time(tmp_path, osdi):
+    params = {**fit.plan_parameters(), **fit.tdc_fit(BENCH_TDC)}
+    rising = deck.reference_edges(20e-9, 5e-9, 60e-9)
+    lag = 0.47e-9
+    changes = tdc_readings(tmp_path, osdi, "load", params, rising, [rising[0] + lag])
+    assert len(changes) == 1
+    time, lead, stages = changes[0]
+    assert time - (rising[0] + lag) == pytest.approx(1.5e-9, abs=30e-12)
+    assert lead == 1 and abs(stages + 0.5 - lag / params["t_lsb"]) <= 1.0
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_tdc_lead_follows_the_bench_transfer_sign(tmp_path, osdi, sign):
+    params = {**fit.plan_parameters(), **fit.tdc_fit({**BENCH_TDC, "sign": sign})}
+    rising = deck.reference_edges(20e-9, 5e-9, 80e-9)
+    changes = tdc_readings(tmp_path, osdi, f"sign{sign:+.0f}", params, rising, [rising[0] + 1e-9, rising[1] - 1e-9])
+    assert [lead for _, lead, _ in changes] == ([1, 0] if sign > 0 else [0, 1])
+
+
+@pytest.mark.parametrize("clear_end, lost", [(2.0e-9, False), (4.0e-9, True)])
+def test_tdc_window_opening_in_the_clear_loses_its_first_counts(tmp_path, osdi, clear_end, lost):
+    # a 17 ns window, then one of 0.47 ns that opens 3 ns after it closes
+    params = {**fit.plan_parameters(), **fit.tdc_fit({**BENCH_TDC, "clear_end": clear_end})}
+    rising = deck.reference_edges(20e-9, 5e-9, 60e-9)
+    lag = 0.47e-9
+    changes = tdc_readings(tmp_path, osdi, f"clear{clear_end * 1e9:.0f}", params, rising,
+                           [rising[0] + 17e-9, rising[1] + lag])
+    first, second = changes[0][2], changes[-1][2]
+    assert abs(first + 0.5 - 17e-9 / params["t_lsb"]) <= 1.0
+    assert (abs(second + 0.5 - lag / params["t_lsb"]) > 1.0) == lost
+
+
+@pytest.mark.parametrize("tdc", [
+    {**BENCH_TDC, "sign": 0.5},
+    {**BENCH_TDC, "load": 1.7e-9},
+    {**BENCH_TDC, "clear_end": 1.5e-9},
+    {**BENCH_TDC, "clear_end": 25e-9},
+    {**BENCH_TDC, "load": float("nan")},
+    {key: value for key, value in BENCH_TDC.items() if key != "clear_start"},
+])
+def test_tdc_fit_rejects_garbled_timing(tdc):
+    with pytest.raises(fit.FitError):
+        fit.tdc_fit(tdc)
+
+
+def test_fit_takes_the_tdc_timing_and_sign():
+    params = fit.fit(known_table(), {"t_lsb": 33e-12, **BENCH_TDC, "sign": -1.0}, DELAYS)
+    assert params["tdc_sign"] == -1.0 and params["tdc_load"] == 1.5e-9
+    assert (params["tdc_clear_start"], params["tdc_clear_end"]) == (1.6e-9, 2.0e-9)
+
+
 def test_tdc_trim_window_is_one_period(tmp_path, osdi):
     params = fit.plan_parameters()
     rising = deck.reference_edges(20e-9, 5e-9, 160e-9)
