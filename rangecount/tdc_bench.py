@@ -48,6 +48,8 @@ LONG_WINDOWS = tuple(delay * 1e-9 for delay in (-10, -14, -15, -19, -12, -17, 11
 # a read this soon after a window ends is not expected to hold it yet; the logic reads on the
 # falling reference edge, half a period away from a window that closes near the rising one
 READ_AFTER = 2.5e-9
+# the long windows' own LSB against the trim's
+LONG_LSB_AGREE = 0.01
 
 # reference edges: one under restart at start-up, two trim windows (edges 1 to 2 and 3 to 4),
 # one edge while restart is high, then the sweep
@@ -177,9 +179,11 @@ def long_window_errors(windows, reads, lsb, read_after=READ_AFTER):
 
     windows holds (signed delay, end time) for each window, in order; reads holds (time, signed
     code, lead) for each read, in order, with a NaN code for a word that could not be read. A
-    window with no read after it raises ValueError. Returns the count and a label for each
-    window: 'on time', 'late' (held at the next read instead), 'off' (more than one
-    LSB but within a tenth), 'wrong lead' or 'lost' (anything else).
+    window with no read after it raises ValueError. The LSB is the median of the windows' own
+    delay over code, so the trim window's gain against a long phase window (0.3 to 0.45% at ss)
+    is left out, and it must lie within LONG_LSB_AGREE of lsb, the trim's, or every window is
+    off. Returns the count, a label for each window ('on time', 'late' when the next read holds
+    it, 'off' when outside one LSB but within a tenth, 'wrong lead', or 'lost') and the LSB.
     """
     if not lsb > 0:
         raise ValueError(f"LSB must be positive, got {lsb!r}")
@@ -189,29 +193,38 @@ def long_window_errors(windows, reads, lsb, read_after=READ_AFTER):
     codes = np.array([code for _, code, _ in reads], float)
     leads = [lead for _, _, lead in reads]
 
-    def right(index, delay):
-        return np.isfinite(codes[index]) and abs(codes[index] - delay / lsb) <= 1.0
-
-    labels = []
+    on_time = []
     for delay, end in windows:
         if not (np.isfinite(delay) and np.isfinite(end)):
             raise ValueError(f"window {delay!r} ending at {end!r} is not a number")
         later = np.nonzero(times > end + read_after)[0]
         if later.size == 0:
             raise ValueError(f"no read after the window ending at {end:.4g} s")
-        index = int(later[0])
+        on_time.append(int(later[0]))
+
+    ratios = [delay / codes[index] for (delay, _), index in zip(windows, on_time)
+              if np.isfinite(codes[index]) and codes[index] != 0]
+    own = float(np.median(ratios)) if ratios else np.nan
+    if not abs(own / lsb - 1.0) <= LONG_LSB_AGREE:
+        return len(windows), ["off"] * len(windows), own
+
+    def right(index, delay):
+        return np.isfinite(codes[index]) and abs(codes[index] - delay / own) <= 1.0
+
+    labels = []
+    for (delay, _), index in zip(windows, on_time):
         code = codes[index]
         if right(index, delay) and leads[index] == (delay > 0):
             labels.append("on time")
-        elif np.isfinite(code) and abs(abs(code) - abs(delay) / lsb) <= 1.0:
+        elif np.isfinite(code) and abs(abs(code) - abs(delay) / own) <= 1.0:
             labels.append("wrong lead")
-        elif np.isfinite(code) and abs(code - delay / lsb) <= 0.1 * abs(delay) / lsb:
+        elif np.isfinite(code) and abs(code - delay / own) <= 0.1 * abs(delay) / own:
             labels.append("off")
         elif index + 1 < len(reads) and right(index + 1, delay):
             labels.append("late")
         else:
             labels.append("lost")
-    return sum(label != "on time" for label in labels), labels
+    return sum(label != "on time" for label in labels), labels, own
 
 
 def cleared_at_open(levels, vdd):
@@ -273,11 +286,13 @@ def level_points(changes, vdd, stop, edge=0.2e-9):
     return points
 
 
-def schedule(ref_delay=0.0, div_delay=0.0):
+def schedule(ref_delay=0.0, div_delay=0.0, windows=None):
     """Reference and divided edges at the TDC pins, their source edges ahead by the input path
-    delays, trim and restart changes, and the end of the run."""
-    ref = [START + k * PERIOD for k in range(FIRST_WINDOW + len(SWEEP) + len(LONG_WINDOWS) + 1)]
-    div = [ref[FIRST_WINDOW + k] + delay for k, delay in enumerate([*SWEEP, *LONG_WINDOWS])]
+    delays, trim and restart changes, and the end of the run; windows defaults to the sweep and
+    the long windows."""
+    windows = [*SWEEP, *LONG_WINDOWS] if windows is None else list(windows)
+    ref = [START + k * PERIOD for k in range(FIRST_WINDOW + len(windows) + 1)]
+    div = [ref[FIRST_WINDOW + k] + delay for k, delay in enumerate(windows)]
     # the logic moves trim just after a falling ref edge and releases restart just after a rising one
     trim = [ref[0] + PERIOD / 2 + 0.5e-9, ref[TRIM_ENDS[1]] + PERIOD / 2 + 0.5e-9]
     restart = [0.1e-9, ref[0] + 0.3e-9, trim[1], ref[RESTART_EDGE] + 0.3e-9]
@@ -374,6 +389,36 @@ def tdc_trim_figures(corner):
             "tdc_trim_spread_lsb": float(spread), "tdc_trim_errors": float(errors)}
 
 
+# windows of both signs for the transfer's sign in the model's short run
+TRANSFER_WINDOWS = (2e-9, -2e-9, 0.5e-9, -0.5e-9, 1.2e-9, -1.2e-9)
+
+
+def tdc_model_figures(corner):
+    """What the model's TDC takes, from a short run: the trim count and stage delay, the
+    transfer's sign from windows of both signs, and the load and clear after a trim window."""
+    ref_delay, div_delay = input_delays(corner)
+    plan = schedule(ref_delay, div_delay, TRANSFER_WINDOWS)
+    text, control, required = measures(corner, plan)
+    values, _ = run(corner, "tdc_transfer", deck(corner, plan, text, control), required=required)
+    vdd = corner.vdd
+    try:
+        trim = [decode(*reading(values, k, vdd)[:2]) for k in TRIM_ENDS]
+        delays, codes = [], []
+        for k in range(len(TRANSFER_WINDOWS)):
+            delays.append(values[f"div{k}"] - values[f"ref{FIRST_WINDOW + k}"])
+            codes.append(signed_code(*reading(values, FIRST_WINDOW + k, vdd)))
+        sign = transfer_sign(delays, codes)
+    except ValueError as error:
+        raise SimulationError(f"tdc_transfer: {error}") from error
+    trim_count, _, _ = trim_judgement(trim)
+    window_end = values[f"ref{TRIM_ENDS[0]}"]
+    return {"tdc_trim_count": float(trim_count), "tdc_lsb_ps": lsb_from_trim(trim_count) * 1e12,
+            "tdc_sign": sign, "tdc_codes": codes, "tdc_delays": delays,
+            "tdc_load_end_ns": (values["load_fall"] - window_end) * 1e9,
+            "tdc_clear_start_ns": (values["clear_rise"] - window_end) * 1e9,
+            "tdc_clear_end_ns": (values["clear_end"] - window_end) * 1e9}
+
+
 def input_delays(corner):
     """Source to pin delays of the rising ref and div edges (seconds), with restart holding the
     detector, so the sweep can place its windows at the pins."""
@@ -386,9 +431,9 @@ def input_delays(corner):
 
 
 def window_openings(plan):
-    """Times at which each trim window and each sweep window opens at the pins."""
+    """Times at which each trim window and each window after them opens at the pins."""
     trims = [plan["ref"][end - 1] for end in TRIM_ENDS]
-    sweeps = [min(plan["ref"][FIRST_WINDOW + k], plan["div"][k]) for k in range(len(SWEEP))]
+    sweeps = [min(plan["ref"][FIRST_WINDOW + k], plan["div"][k]) for k in range(len(plan["div"]))]
     return trims, sweeps
 
 
@@ -429,7 +474,8 @@ def measures(corner, plan):
                        f"from={ref[1] * 1e9:.6g}n to=$&clear_at")
         required.append(f"settle{j}")
     # detector reset: up pulse in a ref-first window
-    first_positive = next(k for k, delay in enumerate(SWEEP) if delay > 0.5e-9 - 1e-15)
+    windows = [div - plan["ref"][FIRST_WINDOW + k] for k, div in enumerate(plan["div"])]
+    first_positive = next(k for k, delay in enumerate(windows) if delay > 0.5e-9 - 1e-15)
     start = ref[FIRST_WINDOW + first_positive]
     lines.append(f".meas tran up_rise when v(xtdc.xwindow.up)={half:.4g} rise=1 from={start * 1e9 - 1:.6g}n")
     lines.append(f".meas tran up_fall when v(xtdc.xwindow.up)={half:.4g} fall=1 from={start * 1e9 - 1:.6g}n")
@@ -536,7 +582,7 @@ def tdc_figures(corner):
             reads.append((values[f"ref{k}"] + PERIOD / 2, signed_code(cnt, ph, lead), lead))
         except ValueError:
             reads.append((values[f"ref{k}"] + PERIOD / 2, np.nan, -1))
-    long_errors, long_labels = long_window_errors(windows, reads, lsb)
+    long_errors, long_labels, long_lsb = long_window_errors(windows, reads, lsb)
 
     window_end = values[f"ref{TRIM_ENDS[0]}"]
     settled = max(values[f"settle{j}"] for j in range(5))
@@ -568,6 +614,7 @@ def tdc_figures(corner):
         "tdc_detector_pulse_ns": (values["up_fall"] - values["dn_rise"]) * 1e9,
         "tdc_long_window_errors": float(long_errors),
         "tdc_long_windows": float(len(windows)),
+        "tdc_long_lsb_ps": long_lsb * 1e12,
         "long_window_reads": [(delay, label) for (delay, _), label in zip(windows, long_labels)],
     }
     return figures

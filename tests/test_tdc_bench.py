@@ -345,14 +345,15 @@ LONG = [-10e-9, -14e-9, -19e-9, 11e-9, 16e-9, 19e-9]
 
 def test_long_windows_read_on_time_count_nothing():
     windows, reads = long_case(LONG)
-    assert tdc_bench.long_window_errors(windows, reads, LSB) == (0, ["on time"] * len(LONG))
+    count, labels, lsb = tdc_bench.long_window_errors(windows, reads, LSB)
+    assert (count, labels) == (0, ["on time"] * len(LONG)) and lsb == pytest.approx(LSB, rel=2e-3)
 
 
 def test_long_window_read_a_cycle_late_is_counted():
     windows, reads = long_case(LONG)
     # the 19 ns window reaches the register only at the read after its own
     late = replaced(reads, 6, *reads[5][1:])
-    count, labels = tdc_bench.long_window_errors(windows, late, LSB)
+    count, labels, _ = tdc_bench.long_window_errors(windows, late, LSB)
     assert count == 1 and labels[5] == "late"
 
 
@@ -360,24 +361,38 @@ def test_lost_long_window_is_counted():
     windows, reads = long_case(LONG)
     # the -19 ns window never reaches the register: the -14 ns reading stays
     lost = replaced(replaced(reads, 2, *reads[1][1:]), 3, *reads[1][1:])
-    count, labels = tdc_bench.long_window_errors(windows, lost, LSB)
+    count, labels, _ = tdc_bench.long_window_errors(windows, lost, LSB)
     assert count == 1 and labels[2] == "lost"
 
 
 def test_wrong_lead_on_a_long_window_is_counted():
     windows, reads = long_case(LONG)
     _, code, lead = reads[1]
-    count, labels = tdc_bench.long_window_errors(windows, replaced(reads, 1, -code, 1 - lead), LSB)
+    count, labels, _ = tdc_bench.long_window_errors(windows, replaced(reads, 1, -code, 1 - lead), LSB)
     assert count == 1 and labels[1] == "wrong lead"
 
 
 @pytest.mark.parametrize("error", [2.0, -2.0])
 def test_long_window_two_lsb_off_is_counted_and_a_fraction_is_not(error):
-    windows, reads = long_case(LONG)
-    _, code, lead = reads[6]
+    # 10.02 ns is 250.5 stages, which an ideal mid-riser reads exactly
+    delays = [-10e-9, -14e-9, 10.02e-9]
+    windows, reads = long_case(delays)
+    _, code, lead = reads[3]
+    assert code == 250.5
     for shift, expected in ((error, 1), (error / 5, 0)):
-        count, labels = tdc_bench.long_window_errors(windows, replaced(reads, 6, code + shift, lead), LSB)
-        assert count == expected and labels[5] == ("off" if expected else "on time")
+        count, labels, _ = tdc_bench.long_window_errors(windows, replaced(reads, 3, code + shift, lead), LSB)
+        assert count == expected and labels[2] == ("off" if expected else "on time")
+
+
+def test_long_window_lsb_is_their_own_within_a_percent_of_the_trim():
+    # a phase window 0.4% slower than the trim window reads every long window about 2 LSB long
+    windows, reads = long_case(LONG)
+    slow = [(time, code * 1.004, lead) for time, code, lead in reads]
+    assert tdc_bench.long_window_errors(windows, slow, LSB)[0] == 0
+    # a count that weighs twice, or a fifth too much, is off everywhere
+    for scale in (2.0, 1.2):
+        scaled = [(time, code * scale, lead) for time, code, lead in reads]
+        assert tdc_bench.long_window_errors(windows, scaled, LSB)[0] == len(LONG)
 
 
 def test_long_window_errors_add_up():
@@ -432,3 +447,21 @@ def test_long_windows_cover_both_signs_and_every_gap():
         opens = min(plan["ref"][first + j + 1], plan["div"][len(tdc_bench.SWEEP) + j + 1])
         gaps.append(opens - end)
     assert min(gaps) == pytest.approx(1e-9) and max(gaps) >= 9e-9
+
+
+def test_model_figures_fail_on_a_missing_reading(monkeypatch):
+    class Corner:
+        vdd = 1.8
+        name = "tt_027C_1v80"
+
+    monkeypatch.setattr(tdc_bench, "input_delays", lambda corner: (0.0, 0.0))
+    monkeypatch.setattr(tdc_bench, "deck", lambda *args: "")
+    monkeypatch.setattr(tdc_bench, "run", lambda *args, **kwargs: ({"r2_cnt0": 0.0}, None))
+    with pytest.raises(KeyError):
+        tdc_bench.tdc_model_figures(Corner())
+
+
+def test_model_inputs_are_in_seconds():
+    figures = {"tdc_sign": -1.0, "tdc_load_end_ns": 1.5, "tdc_clear_start_ns": 1.7, "tdc_clear_end_ns": 2.1}
+    assert tdc_bench.model_inputs(figures) == pytest.approx(
+        {"sign": -1.0, "load": 1.5e-9, "clear_start": 1.7e-9, "clear_end": 2.1e-9})
