@@ -8,7 +8,7 @@ SETTLING := spice/levels/rangecount_settling.spice
 # coarse taps, read from the DCO level's thermometer ports
 TAPS = $(shell $(PYTHON) -m rangecount.netlist --taps)
 
-.PHONY: all setup build cosim osdi netlist lint test logic-reset blocks loop main lock-whole logic-bench logic-params signoff clean
+.PHONY: all setup build cosim osdi netlist lint test logic-reset blocks loop main lock-whole logic-bench logic-params tdc-lock signoff clean
 
 all: build
 
@@ -78,6 +78,11 @@ logic-bench: build
 logic-params:
 	$(PYTHON) -m rangecount.logic_bench --params-from $(LOG) \
 		--made-by "rangecount.bench blocks, tt_027C_1v80, $(RUN), fitted note line"
+
+# the model's cold start at N = 12 fitted to short TDC, DCO, divider and retime runs, the command
+# of the fault tdc_lead_swapped (a few minutes on two cores at tt)
+tdc-lock: build
+	$(PYTHON) -m rangecount.tdc_lock --corner $(CORNER)
 
 signoff: build
 	signoff run signoff/rangecount.toml
