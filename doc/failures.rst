@@ -296,6 +296,26 @@ Phase detector paired the wrong edges after a divider restart
    a reference edge with the following divided edge, reading +19.8 ns, and the loop slid a whole
    cycle (model, tt, N = 6). The phase detector is now held reset while the divider restarts.
 
+Long windows read late or lost
+   At ss the load began 2.2 ns and the clear ended 7.1 ns after a window, timed by inverters of
+   1.2, 1 and 4 um channel, and a counter bit whose slave was shut was cleared only by the ripple
+   from the bit below. A window that opened within about 7.6 ns of the last one's end was counted
+   from a counter still being cleared, and a short window after a long one was loaded over it
+   before the falling-edge read. Each slave now has a clear pfet of its own, the first inverter
+   after run is a minimum one, and the load and clear are set by 0.5 and 1.2 um pfets. At ss the
+   load runs from 1.39 to 1.92 ns and the clear from 2.14 to 3.09 ns after the window (TDC bench,
+   schematic).
+
+Ring started early once run lost its load
+   With the 1.2 um inverter gone from run, run's edges sharpened, the ring started sooner against
+   the samplers' close, and three sweep windows of 0.5 to 0.75 ns read 1.1 to 1.2 LSB long at ss.
+   A dummy copy of the old inverter, with its output left open, now loads run as before.
+
+Clear too short for the stage 6 sampler at ff
+   A clear of 0.22 ns at ff (0.6 um pfet) ended before the stage 6 sampler's return to rest had
+   reached bit 0, so bit 0 counted it after the clear and the first trim window read 7 against 889.
+   The 1.2 um pfet gives 0.47 ns at ff.
+
 Logic
 -----
 

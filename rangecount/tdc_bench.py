@@ -48,8 +48,11 @@ LONG_WINDOWS = tuple(delay * 1e-9 for delay in (-10, -14, -15, -19, -12, -17, 11
 # a read this soon after a window ends is not expected to hold it yet; the logic reads on the
 # falling reference edge, half a period away from a window that closes near the rising one
 READ_AFTER = 2.5e-9
-# the long windows' own LSB against the trim's
+# the long windows' own LSB against the trim's, and the error allowed on a long window: one LSB
+# as in the sweep, and half an LSB for their own LSB, a median over a dozen windows that each
+# read within one LSB
 LONG_LSB_AGREE = 0.01
+LONG_ALLOWED = 1.5
 
 # reference edges: one under restart at start-up, two trim windows (edges 1 to 2 and 3 to 4),
 # one edge while restart is high, then the sweep
@@ -175,7 +178,7 @@ def bad_windows(delays, codes, leads, lsb):
 
 def long_window_errors(windows, reads, lsb, read_after=READ_AFTER):
     """Windows not read on time: each must be held at the first read more than read_after past
-    its end, within one LSB and with the right lead flag.
+    its end, within LONG_ALLOWED and with the right lead flag.
 
     windows holds (signed delay, end time) for each window, in order; reads holds (time, signed
     code, lead) for each read, in order, with a NaN code for a word that could not be read. A
@@ -183,7 +186,7 @@ def long_window_errors(windows, reads, lsb, read_after=READ_AFTER):
     delay over code, so the trim window's gain against a long phase window (0.3 to 0.45% at ss)
     is left out, and it must lie within LONG_LSB_AGREE of lsb, the trim's, or every window is
     off. Returns the count, a label for each window ('on time', 'late' when the next read holds
-    it, 'off' when outside one LSB but within a tenth, 'wrong lead', or 'lost') and the LSB.
+    it, 'off' when outside LONG_ALLOWED but within a tenth, 'wrong lead', or 'lost') and the LSB.
     """
     if not lsb > 0:
         raise ValueError(f"LSB must be positive, got {lsb!r}")
@@ -209,14 +212,14 @@ def long_window_errors(windows, reads, lsb, read_after=READ_AFTER):
         return len(windows), ["off"] * len(windows), own
 
     def right(index, delay):
-        return np.isfinite(codes[index]) and abs(codes[index] - delay / own) <= 1.0
+        return np.isfinite(codes[index]) and abs(codes[index] - delay / own) <= LONG_ALLOWED
 
     labels = []
     for (delay, _), index in zip(windows, on_time):
         code = codes[index]
         if right(index, delay) and leads[index] == (delay > 0):
             labels.append("on time")
-        elif np.isfinite(code) and abs(abs(code) - abs(delay) / own) <= 1.0:
+        elif np.isfinite(code) and abs(abs(code) - abs(delay) / own) <= LONG_ALLOWED:
             labels.append("wrong lead")
         elif np.isfinite(code) and abs(code - delay / own) <= 0.1 * abs(delay) / own:
             labels.append("off")

@@ -1,7 +1,9 @@
 * tdc_counter: ring-cycle counter and hold register
 
 .subckt tdc_counter phase0b phase1b phase2b phase3b phase4b phase5b phase6b sample6b leadb load loadb clrb cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 ph0 ph1 ph2 ph3 ph4 ph5 ph6 lead vdd vss
-* ripple counter, bit 0 counts returns of the stage 6 sample to rest
+* ripple counter, bit 0 counts returns of the stage 6 sample to rest. The clear resets every
+* master through its nand and every slave through a pfet of its own, so a bit whose clock has
+* stopped is cleared without waiting for the bit below it to fall.
 xb0mtn bit0b sample6b b0_xm vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ toggles at the ring rate
 xb0mtp bit0b phase6b b0_xm vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ toggles at the ring rate
 xb0mgn0 b0_ym b0_xm b0mg_n0 vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ toggles at the ring rate
@@ -16,6 +18,7 @@ xb0stn b0_ym phase6b bit0b vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 a
 xb0stp b0_ym sample6b bit0b vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ toggles at the ring rate
 xb0sin bit0 bit0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ toggles at the ring rate
 xb0sip bit0 bit0b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ toggles at the ring rate
+xb0clr bit0b clrb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ clears the slave directly, beats the slave's 0.64 um feedback stack
 xb0sfp1 b0sf_pm bit0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the master through its pass gate
 xb0sfp2 bit0b phase6b b0sf_pm vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the master through its pass gate
 xb0sfn2 bit0b sample6b b0sf_nm vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ drives the master through its pass gate
@@ -34,6 +37,7 @@ xb1stn b1_ym bit0b bit1b vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=
 xb1stp b1_ym bit0 bit1b vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ toggles at the ring rate
 xb1sin bit1 bit1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ toggles at the ring rate
 xb1sip bit1 bit1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ toggles at the ring rate
+xb1clr bit1b clrb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ clears the slave directly, beats the slave's 0.64 um feedback stack
 xb1sfp1 b1sf_pm bit1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the master through its pass gate
 xb1sfp2 bit1b bit0b b1sf_pm vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the master through its pass gate
 xb1sfn2 bit1b bit0 b1sf_nm vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ drives the master through its pass gate
@@ -52,6 +56,7 @@ xb2stn b2_ym bit1b bit2b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 xb2stp b2_ym bit1 bit2b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xb2sin bit2 bit2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xb2sip bit2 bit2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+xb2clr bit2b clrb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clears the slave directly, beats the slave's minimum feedback stack
 xb2sfp1 b2sf_pm bit2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the node, off while it is written
 xb2sfp2 bit2b bit1b b2sf_pm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the node, off while it is written
 xb2sfn2 bit2b bit1 b2sf_nm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the node, off while it is written
@@ -70,6 +75,7 @@ xb3stn b3_ym bit2b bit3b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 xb3stp b3_ym bit2 bit3b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xb3sin bit3 bit3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xb3sip bit3 bit3b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+xb3clr bit3b clrb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clears the slave directly, beats the slave's minimum feedback stack
 xb3sfp1 b3sf_pm bit3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the node, off while it is written
 xb3sfp2 bit3b bit2b b3sf_pm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the node, off while it is written
 xb3sfn2 bit3b bit2 b3sf_nm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the node, off while it is written
@@ -88,6 +94,7 @@ xb4stn b4_ym bit3b bit4b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 xb4stp b4_ym bit3 bit4b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xb4sin bit4 bit4b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xb4sip bit4 bit4b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+xb4clr bit4b clrb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clears the slave directly, beats the slave's minimum feedback stack
 xb4sfp1 b4sf_pm bit4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the node, off while it is written
 xb4sfp2 bit4b bit3b b4sf_pm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the node, off while it is written
 xb4sfn2 bit4b bit3 b4sf_nm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the node, off while it is written
@@ -106,6 +113,7 @@ xb5stn b5_ym bit4b bit5b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 xb5stp b5_ym bit4 bit5b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xb5sin bit5 bit5b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xb5sip bit5 bit5b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+xb5clr bit5b clrb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clears the slave directly, beats the slave's minimum feedback stack
 xb5sfp1 b5sf_pm bit5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the node, off while it is written
 xb5sfp2 bit5b bit4b b5sf_pm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the node, off while it is written
 xb5sfn2 bit5b bit4 b5sf_nm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the node, off while it is written
@@ -124,6 +132,7 @@ xb6stn b6_ym bit5b bit6b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 xb6stp b6_ym bit5 bit6b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xb6sin bit6 bit6b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xb6sip bit6 bit6b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+xb6clr bit6b clrb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clears the slave directly, beats the slave's minimum feedback stack
 xb6sfp1 b6sf_pm bit6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the node, off while it is written
 xb6sfp2 bit6b bit5b b6sf_pm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the node, off while it is written
 xb6sfn2 bit6b bit5 b6sf_nm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the node, off while it is written

@@ -155,17 +155,17 @@ xrgn1 rg_n0 busy_d2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 xrgp0 run busyb vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ starts the ring as late as the samplers close, so the window reads centred
 xrgp1 run busy_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ fast start of the ring
 
-* load pulse and then the clear, timed from the end of run; the clear ends long before the next
-* window can open, so the samplers and the counter wait at rest behind closed gates. restart also
-* clears, because nothing else clears the counter after power-up. A bit whose slave is closed is
-* cleared only when the bit below it falls, so the clear must last until the stage 6 sampler has
-* returned to rest and that ripple has crossed every set bit.
-xid1n delay1 run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the load start
-xid1p delay1 run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the load start
+* load pulse and then the clear, timed from the end of run. The load closes after the counter's
+* ripple has settled, and the clear is short, because a window of 19 ns leaves 1 ns before the
+* next one opens. restart also clears, because nothing else clears the counter after power-up.
+xid1n delay1 run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the load opens as soon as the ring stops
+xid1p delay1 run vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, the load opens as soon as the ring stops
+xdmrn run_load run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy inverter, the long one that run drove when it timed the load, so the ring starts as it did against the samplers' close
+xdmrp run_load run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy inverter, as above
 xid1bn delay1b delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xid1bp delay1b delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
-xid2n delay2 delay1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the load width
-xid2p delay2 delay1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the load width
+xid2n delay2 delay1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, a window that opens ends the load and clear at once
+xid2p delay2 delay1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets the load width, full swing into the nor's 3 um pfet (0.27 um gave a runt at ss)
 xid2bn delay2b delay2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xid2bp delay2b delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
 xldgn0 load delay1b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ closing edge
@@ -177,7 +177,7 @@ xildbp loadb load vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4
 xid3n delay3 delay2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ falls at once as a window starts
 xid3r delay3 restart vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xid3q id3_p restart vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xid3p delay3 delay2b id3_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clear outlasts the stage 6 sampler reset and a ripple through six set bits
+xid3p delay3 delay2b id3_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets the clear width: it must outlast the stage 6 sampler's return to rest and bit 0's answer, 0.47 ns at ff (0.6 um gave 0.22 ns and a count of 7)
 xclgn0 clr delay2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xclgn1 clr delay3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xclgp0 clr delay2b clg_p0 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ series pull-up

@@ -375,13 +375,12 @@ def test_wrong_lead_on_a_long_window_is_counted():
 @pytest.mark.parametrize("error", [2.0, -2.0])
 def test_long_window_two_lsb_off_is_counted_and_a_fraction_is_not(error):
     # 10.02 ns is 250.5 stages, which an ideal mid-riser reads exactly
-    delays = [-10e-9, -14e-9, 10.02e-9]
-    windows, reads = long_case(delays)
-    _, code, lead = reads[3]
+    windows, reads = long_case(LONG + [10.02e-9])
+    _, code, lead = reads[7]
     assert code == 250.5
     for shift, expected in ((error, 1), (error / 5, 0)):
-        count, labels, _ = tdc_bench.long_window_errors(windows, replaced(reads, 3, code + shift, lead), LSB)
-        assert count == expected and labels[2] == ("off" if expected else "on time")
+        count, labels, _ = tdc_bench.long_window_errors(windows, replaced(reads, 7, code + shift, lead), LSB)
+        assert count == expected and labels[6] == ("off" if expected else "on time")
 
 
 def test_long_window_lsb_is_their_own_within_a_percent_of_the_trim():

@@ -29,3 +29,15 @@ def test_table_points_switch_every_fine_line_on_its_own():
     # each binary bit alone, and each thermometer unit as the last one on
     assert {1, 2, 4, 8, 16} <= set(codes)
     assert all(32 * units in codes for units in range(1, 8) if 32 * units < 256)
+
+
+def test_fit_on_the_table_points_recovers_the_law():
+    from model import fit
+    from tests.test_model import KNOWN
+
+    table = [(tap, code, float(fit.period_law(KNOWN, tap, code))) for tap, code in tdc_lock.table_points(5, fit.TAPS)]
+    tdc = {"t_lsb": 30e-12, "sign": -1.0, "load": 1.5e-9, "clear_start": 1.7e-9, "clear_end": 2.3e-9}
+    params = fit.fit(table, tdc, {"delay": 150e-12, "retime_delay": 200e-12})
+    assert params["t_cell"] == pytest.approx(KNOWN["t_cell"], rel=0.01)
+    assert params["w_b0"] == pytest.approx(KNOWN["w_b0"], rel=0.01)
+    assert params["tdc_sign"] == -1.0
