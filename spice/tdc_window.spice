@@ -156,8 +156,9 @@ xrgp0 run busyb vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 p
 xrgp1 run busy_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ fast start of the ring
 
 * load pulse and then the clear, timed from the end of run. The load closes after the counter's
-* ripple has settled, and the clear is short, because a window of 19 ns leaves 1 ns before the
-* next one opens. restart also clears, because nothing else clears the counter after power-up.
+* ripple has settled, and the clear outlasts the stage 6 sampler's return to rest. A window that
+* opens before the clear has ended cuts it short and reads wrong, so both are kept as short as
+* that allows. restart also clears, because nothing else clears the counter after power-up.
 xid1n delay1 run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the load opens as soon as the ring stops
 xid1p delay1 run vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, the load opens as soon as the ring stops
 xdmrn run_load run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy inverter, the long one that run drove when it timed the load, so the ring starts as it did against the samplers' close
