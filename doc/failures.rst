@@ -302,9 +302,37 @@ Long windows read late or lost
    from the bit below. A window that opened within about 7.6 ns of the last one's end was counted
    from a counter still being cleared, and a short window after a long one was loaded over it
    before the falling-edge read. Each slave now has a clear pfet of its own, the first inverter
-   after run is a minimum one, and the load and clear are set by 0.5 and 1.2 um pfets. At ss the
-   load runs from 1.39 to 1.92 ns and the clear from 2.14 to 3.09 ns after the window (TDC bench,
-   schematic).
+   after run is a minimum one, and the load and clear are set by 0.5 and 1.2 um pfets.
+
+   ======  ==============  ===============
+   Corner  Load (ns)       Clear (ns)
+   ======  ==============  ===============
+   tt      1.02 to 1.42    1.59 to 2.24
+   ss      1.39 to 1.92    2.14 to 3.08
+   ff      0.74 to 1.03    1.17 to 1.64
+   ======  ==============  ===============
+
+   Times are from the reference edge that ends the first trim window (TDC bench, schematic,
+   development runs of this revision). The sweep, trim and lock reads still meet tdc_transfer and
+   tdc_lock_reads at all three corners (worst sweep error 0.65, 0.86 and 0.99 LSB).
+
+Windows that open during the clear (open)
+   A window that opens before the last one's clear has ended cuts the clear short and reads wrong.
+   In the bench's consecutive windows of 10 to 19 ns, a 19 ns window leaves 1 ns to its neighbour,
+   and tdc_long_window_errors reads 4 at tt, 12 at ss and 1 at ff (development runs as above). At
+   ff and tt the window after the 1 ns gap reads wrong (-19 ns reads -1056.5 against -831 at ff).
+   At ss the divided edge 1 ns after a closing edge falls in the detector's reset (0.53 ns after the
+   flops set), so the detector drops it and pairs the next edges wrongly: three windows read about
+   3 ns and the next three a window late. A development run at ss with the same load and clear
+   read a window 12 LSB short after a 2 ns gap and on time after 3 ns. At tt two windows after gaps
+   of 4 and 5 ns also read 2.6 and 5.8 LSB short, with the count right and the phase wrong, and the
+   cause is not found. Reading 19 ns windows at ss needs a shorter dead time in the detector's
+   reset and the ring's stop as well as in the load and clear.
+
+Long windows against the trim count
+   In a development run at ss, 16 to 18 ns windows read 1.4 to 2 LSB long against the trim
+   count's LSB (about 0.4%), because the trim window and a phase window differ in gain. The bench judges long windows
+   against their own median LSB, which must lie within 1% of the trim's, and allows 1.5 LSB.
 
 Ring started early once run lost its load
    With the 1.2 um inverter gone from run, run's edges sharpened, the ring started sooner against
