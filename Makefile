@@ -80,7 +80,7 @@ logic-params:
 		--made-by "rangecount.bench blocks, tt_027C_1v80, $(RUN), fitted note line"
 
 # the model's cold start at N = 12 fitted to short TDC, DCO, divider and retime runs, the command
-# of the fault tdc_lead_swapped (a few minutes on two cores at tt)
+# of the fault tdc_lead_swapped (about 3 minutes on two cores at tt)
 tdc-lock: build
 	$(PYTHON) -m rangecount.tdc_lock --corner $(CORNER)
 

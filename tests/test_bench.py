@@ -79,3 +79,51 @@ def test_required_attempt_fails_the_bench_on_any_error():
     assert required.attempt("ring noise", broken, required=True) is None
     assert required.failures == ["ring noise: garbled"]
     assert required.attempt("ring noise", lambda: 3) == 3
+
+
+TDC_FIGURES = {"tdc_lsb_ps": 30.0, "tdc_sign": -1.0, "tdc_load_end_ns": 1.42, "tdc_clear_start_ns": 1.59,
+               "tdc_clear_end_ns": 2.24, "long_window_reads": [(-19e-9, "lost"), (11e-9, "on time")]}
+
+
+def blocks_with(monkeypatch, tdc):
+    from rangecount import bench
+
+    seen = {}
+    monkeypatch.setattr(bench, "block_benches", lambda corner, report: ({}, tdc, {}))
+    monkeypatch.setattr(bench, "fit_model", lambda *args: dict(PARAMS))
+
+    def cold_starts(corner, params, report, workdir):
+        seen.update(params)
+        return None
+
+    monkeypatch.setattr(bench, "model_cold_starts", cold_starts)
+    report = bench.Report()
+    bench.blocks(None, report, None)
+    return seen, report
+
+
+def test_blocks_model_takes_the_tdc_bench_sign_load_and_clear(monkeypatch):
+    seen, report = blocks_with(monkeypatch, TDC_FIGURES)
+    assert seen["tdc_sign"] == -1.0
+    assert seen["tdc_load"] == pytest.approx(1.42e-9)
+    assert (seen["tdc_clear_start"], seen["tdc_clear_end"]) == pytest.approx((1.59e-9, 2.24e-9))
+    assert report.failures == []
+
+
+def test_blocks_model_fails_without_the_tdc_timing(monkeypatch):
+    garbled = {key: value for key, value in TDC_FIGURES.items() if key != "tdc_clear_end_ns"}
+    seen, report = blocks_with(monkeypatch, garbled)
+    assert seen == {} and len(report.failures) == 1
+
+
+def test_block_benches_print_the_long_window_reads(monkeypatch, capsys):
+    from rangecount import bench
+
+    monkeypatch.setattr(bench, "dco_figures", lambda corner: None)
+    monkeypatch.setattr(bench, "io_figures", lambda corner: None)
+    monkeypatch.setattr(bench, "tdc_figures", lambda corner: TDC_FIGURES)
+    report = bench.Report()
+    bench.block_benches(None, report)
+    out = capsys.readouterr().out
+    assert "# TDC long windows (ns, read): -19.00 lost, +11.00 on time" in out
+    assert report.figures["tdc_sign"] == -1.0 and "long_window_reads" not in report.figures
