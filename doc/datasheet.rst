@@ -99,14 +99,15 @@ Blocks
        reset slaves, held in reset by restart, trim toggle, leading-flag arbiter (cross-coupled NAND pair)
        with a holding latch, load pulse, and a clear pulse from the end of the load that restart
        also holds
-     - 151
+     - 153
    * - tdc_frontend
      - NAND-gated ring of seven low-threshold stages and seven transmission-gate samplers held
        at rest by the window's clear
      - 81
    * - tdc_counter
-     - 7-bit ripple counter clocked by the stage-6 sample, 15-bit hold register
-     - 246
+     - 7-bit ripple counter clocked by the stage-6 sample, each slave cleared directly, 15-bit
+       hold register
+     - 253
    * - div_prescaler
      - TSPC 2/3 prescaler with restart
      - 34
@@ -114,7 +115,8 @@ Blocks
      - programmable counter, N = 2P + S, separate output flop
      - 72
    * - retime
-     - 12 static master-slave flops on the falling reference edge
+     - 12-bit dynamic master-slave register on the falling reference edge (pass gates into
+       inverters with no keepers, clocked every reference cycle)
      - 100
    * - outbuf
      - four tapered inverters
