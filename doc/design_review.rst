@@ -38,8 +38,7 @@ open.
      - blocks: fine sweeps at the shortest and longest taps in use (dco_fine_span_steps,
        dco_overlap_min) at every corner. dco_match: eight mismatch samples at tt, least overlap
        of the bands beside the 600 MHz tap (overlap_min) and the smallest single-code frequency
-       step (fine_step_min_ratio, unmet with the bank of copies:
-       ``rangecount:spec:fine_monotonic_mismatch``).
+       step (fine_step_min_ratio).
    * - R3
      - A 1% reference step peaks near 1 ns, so "4 cycles above 8 LSB" threw the loop back to the
        search.
@@ -259,9 +258,10 @@ open.
        unit), driven by a minimum inverter and then one sized to its copies; the DCO bench drives
        the lines as the loop does and loads ck_div with the prescaler's input.
      - blocks: dco_step_max_ratio and dco_step_min_ratio at every corner, then bandwidth_min_mhz,
-       bandwidth_max_mhz and peaking_db at every corner. With mismatch the bank is not monotonic
-       in every dco_match sample (``rangecount:spec:fine_monotonic_mismatch``), and the period
-       that holds a carry's change is short (``fine_carry_transient``).
+       bandwidth_max_mhz and peaking_db at every corner. With mismatch, dco_match holds the
+       smallest single-code step over eight samples (fine_step_min_ratio), met with a one-code
+       switch of four times the minimum gate area. The period that holds a carry's change is
+       short (``fine_carry_transient``).
    * - F19
      - The held run's spur over three reference cycles is spectral leakage of the phase drift: a
        clean clock drifting 14 ps a cycle reads -41.5 dBc, and a real 12 ps modulation reads
@@ -285,7 +285,11 @@ open.
      - the search at ss, lock_time in the model
      - Counter latches cleared directly, load about 1.5 ns after the window, clear ended before
        the next window can open; the model takes the bench's load and clear times.
-     - Not built (``tdc_long_windows``).
+     - blocks: consecutive windows of 10 to 19 ns of both signs, every corner
+       (tdc_long_window_errors, row tdc_long_windows); the model's TDC takes the bench's load,
+       clear and sign. The counter's slaves are cleared directly and the load and clear come
+       earlier, but windows that open within about 1 ns of the last one's end still read wrong
+       (``rangecount:spec:tdc_long_windows``).
    * - F22
      - Setup at the slow Liberty corner fails in six path groups, not two (-11.96 ns by Yosys and
        OpenSTA against the routed -12.59 ns).
@@ -383,8 +387,9 @@ open.
        bench at three corners and take CI past 120 minutes.
      - CI's time limit
      - Each fault aimed at a short command.
-     - fault_fine_unit_halved is judged by the dco_match bench alone. The fault that swaps leading and lagging is not
-       built (``fault_tdc_lead_swapped``).
+     - fault_fine_unit_halved is judged by the dco_match bench alone, and fault_tdc_lead_swapped
+       by a command of its own at tt (``make tdc-lock``: short TDC, DCO, divider and retime runs,
+       the fit and one model cold start at N = 12, about 3 minutes).
    * - F37
      - A TRACK timeout re-armed whenever lock falls would force a search after a 5% step.
      - a tracked step becomes a search
