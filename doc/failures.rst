@@ -329,6 +329,21 @@ Windows that open during the clear (open)
    cause is not found. Reading 19 ns windows at ss needs a shorter dead time in the detector's
    reset and the ring's stop as well as in the load and clear.
 
+Long windows loaded after the next window opened
+   The two tt windows that read 2.6 and 5.8 LSB short are the -15 and +19 ns windows, each the
+   last before a 1 ns gap, not the first after a 4 or 5 ns gap. In a development run at tt with
+   four short windows before the long ones (TDC bench schedule, schematic) the -15 ns window
+   closed at 245.24 ns (up set), its samplers closed at 245.45 ns and run fell at 246.15 ns, after
+   the detector's reset and the run extension. The load opened at 246.37 ns, but the next window's
+   samplers had opened at 246.34 ns and its ring started at 246.39 ns, which ended the load at
+   246.55 ns. The register closed on the old count and on phases of the new window (the -15 ns
+   window read 6 LSB short), and no clear came before the -19 ns window, which read -1140.5
+   against -635. The +19 ns window read 25 LSB long in this run and the +14 ns window after it was
+   lost. The same run at ss showed the divided edge at 246.00 ns dropped while rst was high until
+   246.17 ns, 0.84 ns after up set. The load has to start from the window's close rather than from
+   the ring's stop, because between the counter's settling and the next window's samplers opening
+   there are about 1.1 ns at tt and 0.7 ns at ss, less than the ring's stop takes.
+
 Long windows against the trim count
    In a development run at ss, 16 to 18 ns windows read 1.4 to 2 LSB long against the trim
    count's LSB (about 0.4%), because the trim window and a phase window differ in gain. The bench judges long windows
