@@ -325,8 +325,8 @@ Windows that open during the clear (open)
    flops set), so the detector drops it and pairs the next edges wrongly: three windows read about
    3 ns and the next three a window late. A development run at ss with the same load and clear
    read a window 12 LSB short after a 2 ns gap and on time after 3 ns. At tt two windows after gaps
-   of 4 and 5 ns also read 2.6 and 5.8 LSB short, with the count right and the phase wrong, and the
-   cause is not found. Reading 19 ns windows at ss needs a shorter dead time in the detector's
+   of 4 and 5 ns also read 2.6 and 5.8 LSB short, with the count right and the phase wrong, a cause
+   traced in the note on long windows loaded after the next window opened. Reading 19 ns windows at ss needs a shorter dead time in the detector's
    reset and the ring's stop as well as in the load and clear.
 
 Long windows loaded after the next window opened
@@ -343,6 +343,34 @@ Long windows loaded after the next window opened
    246.17 ns, 0.84 ns after up set. The load has to start from the window's close rather than from
    the ring's stop, because between the counter's settling and the next window's samplers opening
    there are about 1.1 ns at tt and 0.7 ns at ss, less than the ring's stop takes.
+
+Load armed from the window's close (tried, not kept)
+   The load was started from a latch, arm, set in the first three gate delays of each window and
+   cleared by a stack of up, dn and delay2b, so that it fell as the window closed, and only once
+   the last load and clear had been cut short, which keeps a window too short to move xo loading.
+   The detector's reset was given a 1.26 um release nfet and 1.68 um pull-ups, and the busy pull-up
+   and the second run-extension inverter were doubled, to stop the ring within a 1 ns gap. With
+   0.84 um set pfets arm rose only to 0.79 V at ss against its keeper and no load came. With 2.1 um
+   set pfets and a keeper of 2 um length it was set.
+
+   At ss the load then opened 0.57 ns after up set and closed 1.45 ns after the closing reference
+   edge, against 1.92 ns before. The divided edge 1 ns after a close was still dropped, since rst
+   rose 0.52 ns after up set (0.43 before, as the wider release devices load rstb) and fell 0.84 ns
+   after it, as before, so the long windows still read 12 errors. The sweep read 5 windows wrong
+   (worst 1.28 LSB) and tdc_transfer failed. Every sweep window read about 0.3 LSB shorter in
+   magnitude than before, as the set pfet's gate and the wider busy pull-up's drains on busyb
+   delayed the ring's start. The trim count was 512 and the lock reads were right, with the load
+   1.20 to 1.76 ns and the clear 1.99 to 2.94 ns after a trim window.
+
+   At ff the load (0.31 to 0.61 ns after up set) and the clear ended in both 1 ns gaps before the
+   next window's ring could clock bit 0, but the sweep read 14 windows wrong (worst 1.84 LSB) and
+   the long windows read 2 errors (the -19 ns window off and the last, +18 ns, lost) against 1
+   before. The trim count was 874 and the lock reads were right, with the load 0.68 to 0.98 ns and
+   the clear 1.12 to 1.59 ns after a trim window. TDC bench at ss and ff, schematic, development
+   runs of this attempt. The change is not kept.
+   The tt run of this attempt did not end in time to be read.
+   Reading the 1 ns gap at ss needs a shorter rise of rst, which sets how long the arbiter has to
+   decide a window near zero, and a path from the close to the load that puts no load on busyb.
 
 Long windows against the trim count
    In a development run at ss, 16 to 18 ns windows read 1.4 to 2 LSB long against the trim
