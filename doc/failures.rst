@@ -366,9 +366,15 @@ Load armed from the window's close (tried, not kept)
    next window's ring could clock bit 0, but the sweep read 14 windows wrong (worst 1.84 LSB) and
    the long windows read 2 errors (the -19 ns window off and the last, +18 ns, lost) against 1
    before. The trim count was 874 and the lock reads were right, with the load 0.68 to 0.98 ns and
-   the clear 1.12 to 1.59 ns after a trim window. TDC bench at ss and ff, schematic, development
-   runs of this attempt. The change is not kept.
-   The tt run of this attempt did not end in time to be read.
+   the clear 1.12 to 1.59 ns after a trim window.
+
+   At tt the -15 and +19 ns windows before the 1 ns gaps read on time, but the -19 and +14 ns
+   windows after them read off and the -14 ns window was lost, 3 errors against 4 before, and the
+   sweep read 13 windows wrong (worst 1.62 LSB). The trim count was 667 and the lock reads were
+   right, with the load 0.89 to 1.31 ns and the clear 1.49 to 2.14 ns after a trim window. All
+   figures are from the TDC bench on the schematic, development runs of this attempt at each
+   corner. The change is not kept, so the long-window row still reads 4, 12 and 1 at tt, ss and ff.
+
    Reading the 1 ns gap at ss needs a shorter rise of rst, which sets how long the arbiter has to
    decide a window near zero, and a path from the close to the load that puts no load on busyb.
 
