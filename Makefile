@@ -8,7 +8,7 @@ SETTLING := spice/levels/rangecount_settling.spice
 # coarse taps, read from the DCO level's thermometer ports
 TAPS = $(shell $(PYTHON) -m rangecount.netlist --taps)
 
-.PHONY: all setup build cosim osdi netlist lint test logic-reset blocks loop main lock-whole logic-bench logic-params tdc-lock signoff clean
+.PHONY: tdc-long all setup build cosim osdi netlist lint test logic-reset blocks loop main lock-whole logic-bench logic-params tdc-lock signoff clean
 
 all: build
 
@@ -81,6 +81,10 @@ logic-params:
 
 # the model's cold start at N = 12 fitted to short TDC, DCO, divider and retime runs, the command
 # of the fault tdc_lead_swapped (about 3 minutes on two cores at tt)
+# the TDC bench with consecutive windows of 10 to 19 ns, left out of sign-off for its CPU time
+tdc-long: build
+	$(PYTHON) -m rangecount.tdc_bench --corner $(CORNER)
+
 tdc-lock: build
 	$(PYTHON) -m rangecount.tdc_lock --corner $(CORNER)
 

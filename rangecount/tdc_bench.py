@@ -520,17 +520,22 @@ def reading(values, k, vdd):
     return cnt, ph, bits["lead"]
 
 
-def simulate(corner):
+def simulate(corner, long_windows=False):
     ref_delay, div_delay = input_delays(corner)
-    plan = schedule(ref_delay, div_delay)
+    plan = schedule(ref_delay, div_delay, [*SWEEP, *LONG_WINDOWS] if long_windows else SWEEP)
     text, control, required = measures(corner, plan)
     values, _ = run(corner, "tdc", deck(corner, plan, text, control), required=required)
     values["ref_path"], values["div_path"] = ref_delay, div_delay
     return values
 
 
-def tdc_figures(corner):
-    values = simulate(corner)
+def tdc_figures(corner, long_windows=False):
+    """The TDC bench's figures; with long_windows, the consecutive long windows after the sweep.
+
+    Sign-off leaves the long windows out: with them the deck took about four times the CPU
+    (1,180 s at ss) and passed its 1,800 s limit at tt and ff beside the other benches.
+    """
+    values = simulate(corner, long_windows)
     vdd = corner.vdd
 
     # trim: two windows of one reference period, read after each
@@ -571,21 +576,6 @@ def tdc_figures(corner):
     restart_errors += held is None or abs(held - trim[1]) > 1
     restart_errors += bool(bad[0])
 
-    # consecutive long windows, each judged at the first fall clear of its end
-    first_long = FIRST_WINDOW + len(SWEEP)
-    windows = []
-    for j in range(len(LONG_WINDOWS)):
-        ref, div = values[f"ref{first_long + j}"], values[f"div{len(SWEEP) + j}"]
-        windows.append((div - ref, max(ref, div)))
-    reads = []
-    for k in range(first_long, len(SWEEP) + len(LONG_WINDOWS) + FIRST_WINDOW + 1):
-        try:
-            cnt, ph, lead = reading(values, k, vdd)
-            reads.append((values[f"ref{k}"] + PERIOD / 2, signed_code(cnt, ph, lead), lead))
-        except ValueError:
-            reads.append((values[f"ref{k}"] + PERIOD / 2, np.nan, -1))
-    long_errors, long_labels, long_lsb = long_window_errors(windows, reads, lsb)
-
     window_end = values[f"ref{TRIM_ENDS[0]}"]
     settled = max(values[f"settle{j}"] for j in range(5))
     figures = {
@@ -614,9 +604,48 @@ def tdc_figures(corner):
         "tdc_clear_end_ns": (values["clear_end"] - window_end) * 1e9,
         "tdc_sampler_open_ns": (values["sample_rise"] - values["ref3"]) * 1e9,
         "tdc_detector_pulse_ns": (values["up_fall"] - values["dn_rise"]) * 1e9,
+    }
+    if not long_windows:
+        return figures
+
+    # consecutive long windows, each judged at the first fall clear of its end
+    first_long = FIRST_WINDOW + len(SWEEP)
+    windows = []
+    for j in range(len(LONG_WINDOWS)):
+        ref, div = values[f"ref{first_long + j}"], values[f"div{len(SWEEP) + j}"]
+        windows.append((div - ref, max(ref, div)))
+    reads = []
+    for k in range(first_long, len(SWEEP) + len(LONG_WINDOWS) + FIRST_WINDOW + 1):
+        try:
+            cnt, ph, lead = reading(values, k, vdd)
+            reads.append((values[f"ref{k}"] + PERIOD / 2, signed_code(cnt, ph, lead), lead))
+        except ValueError:
+            reads.append((values[f"ref{k}"] + PERIOD / 2, np.nan, -1))
+    long_errors, long_labels, long_lsb = long_window_errors(windows, reads, lsb)
+    figures.update({
         "tdc_long_window_errors": float(long_errors),
         "tdc_long_windows": float(len(windows)),
         "tdc_long_lsb_ps": long_lsb * 1e12,
         "long_window_reads": [(delay, label) for (delay, _), label in zip(windows, long_labels)],
-    }
+    })
     return figures
+
+
+def main(argv=None):
+    import argparse
+
+    from rangecount.spice import Corner
+
+    parser = argparse.ArgumentParser(description="TDC bench at one corner, with the consecutive long windows")
+    parser.add_argument("--corner", default="tt_027C_1v80")
+    args = parser.parse_args(argv)
+    figures = tdc_figures(Corner.from_environment(args.corner), long_windows=True)
+    reads = figures.pop("long_window_reads")
+    print("# long windows (ns, read): " + ", ".join(f"{delay * 1e9:+.0f} {label}" for delay, label in reads))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 1 if figures["tdc_long_window_errors"] else 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -295,7 +295,7 @@ def test_window_openings_take_the_first_edge():
 
 
 def test_missing_reading_fails(monkeypatch):
-    def partial(corner):
+    def partial(corner, long_windows=False):
         return {"r2_cnt0": 0.0}
 
     class Corner:
