@@ -122,7 +122,7 @@ Blocks
      - four tapered inverters
      - 8
 
-The whole loop deck holds 1,550 device instances, within its bound of 2,000 (a device written with m
+The whole loop deck holds 1,559 device instances, within its bound of 2,000 (a device written with m
 copies counts once): the eleven leaves, 59 sky130_fd_sc_hd__buf_1 cells at
 the logic boundary and the four clkbuf_16 of the load.
 
@@ -130,7 +130,7 @@ Results
 -------
 
 The figures at the three corners, each with its source, are those of the README's Results
-table, from one sign-off run (``.ci/run`` in a fresh clone of commit efa673b). At the typical
+table, from one sign-off run (``.ci/run`` in a fresh clone of commit c1083e9). At the typical
 corner that run gave:
 
 .. list-table::
@@ -140,23 +140,23 @@ corner that run gave:
      - Value
      - Run and source
    * - DCO range, shortest tap at code 0 and longest (24 taps) at code 255
-     - 1117.3 to 212.7 MHz
+     - 1037.8 to 210.8 MHz
      - DCO bench, schematic
    * - least band overlap between 300 and 600 MHz, least fine span
-     - 0.46 of a band, 1.75 coarse steps
+     - 0.40 of a band, 1.61 coarse steps
      - DCO bench, schematic
    * - mean fine step, largest and smallest single-code step over the mean
-     - 1.06 ps, 1.025 and 0.976
+     - 0.97 ps, 1.023 and 0.955
      - DCO bench, schematic
-   * - ring phase noise at 1 MHz and flicker corner, at the lock code of N = 12 (tap 4, code 131)
-     - -101.1 dBc/Hz, 248 kHz
+   * - ring phase noise at 1 MHz and flicker corner, at the lock code of N = 12 (tap 4, code 78)
+     - -100.8 dBc/Hz, 240 kHz
      - ring noise bench (50 charge kicks and .noise at the cycle's bias points), schematic
    * - DCO supply power at that code
-     - 0.60 mW
+     - 0.95 mW
      - ring noise bench, schematic
    * - random jitter at 600 MHz, 10 kHz to 25 MHz, an estimate from simulated sensitivities and
        device noise (TDC, ring, fine code, reference path)
-     - 6.64 ps (3.38, 4.06, 4.02, 0.12 ps)
+     - 6.53 ps (3.39, 4.22, 3.64, 0.13 ps)
      - model (linear loop) with the ring noise bench and TDC bench
    * - divider errors, N = 6 to 12 at 1.15 times the top frequency
      - 0
@@ -165,36 +165,42 @@ corner that run gave:
      - 223 ps
      - retime bench, schematic
    * - TDC stage delay, trim count, offset at zero phase
-     - 29.9 ps, C = 668, -4.0 ps
+     - 29.9 ps, C = 668, -3.3 ps
      - TDC bench, schematic
    * - TDC windows more than one LSB off, of 37
-     - 0 (worst 0.72 LSB)
+     - 0 (worst 0.65 LSB)
+     - TDC bench, schematic
+   * - TDC hold register load and clear, after the window
+     - 1.02 to 1.42 ns, 1.58 to 2.24 ns
      - TDC bench, schematic
    * - refbuf duty and delay, outbuf rise into the stated load
      - 50%, 0.264 ns, 92 ps
      - buffer benches, schematic
    * - lock time, worst of 16 cold starts at N = 6 and 12
-     - 2.69 us
+     - 2.67 us
      - model fitted to the benches above
    * - bandwidth over N = 6 to 12, peaking
-     - 2.73 to 3.44 MHz, 0.63 dB
+     - 2.88 to 3.39 MHz, 0.62 dB
      - model, with the logic's calibrated gains
-   * - held run at N = 12: period jitter, reference spur, power (cycles before its step)
-     - 4.70 ps pp, -38.3 dBc, 1.16 mW
+   * - held run at N = 12: period jitter, reference spur, power (nine quiet cycles)
+     - 2.81 ps pp, -64.2 dBc, 1.52 mW
      - held run, schematic
-   * - step run against the model, +1% reference step
-     - 9.0% (greatest per-cycle difference over the model's peak)
-     - step run, schematic and model
+   * - held run against the model, +1% reference step
+     - 8.9% (greatest per-cycle difference over the model's peak)
+     - held run, schematic and model
    * - settling run at N = 12 (dco.va and XSPICE divider, other blocks on transistors)
      - lock flag 49 cycles after closure, held to the end
      - settling run
-   * - lock on transistors (settling and held runs)
-     - 1
+   * - lock on transistors (settling and held runs) at tt, ss and ff
+     - 1, 1, 1
      - settling and held runs
 
-At ss the random-jitter estimate is 8.75 ps, the worst of the three corners, with the ring at
--97.4 dBc/Hz at 1 MHz and 0.55 mW, and at ff 5.35 ps. The ring is therefore not widened for noise:
-at 0.55 to 0.64 mW it meets the specification's stretch figure of 12 ps at every corner.
+At ss the random-jitter estimate is 8.83 ps, with the ring at -97.8 dBc/Hz at 1 MHz
+and 0.95 mW, and at ff 5.73 ps. The ring is therefore not widened for noise: it
+meets the specification's stretch figure of 12 ps at every corner.
+
+At ff the greatest bandwidth over N is 4.40 MHz (N = 12), over the specification's 4 MHz; every
+other row of the Results table is met at every corner or listed in ``signoff/pending``.
 
 DCO with mismatch
 ~~~~~~~~~~~~~~~~~
@@ -205,8 +211,8 @@ band middle lies nearest 600 MHz (the logic's nearest-tap rule) and at the taps 
 and sweeps the fine code at that tap over the DCO bench's sweep codes at its 3 ps step. Each
 overlap is a share of the narrower band of its pair. Each fine step is a single-code change of
 frequency over the mean change from code 0 to 255, so it differs from the DCO bench's steps,
-which are taken in period. The sign-off run of efa673b (eight samples, schematic, the bank of
-copies of one cell) gave:
+which are taken in period. The sign-off run of c1083e9 (eight samples, schematic, the bank of
+copies of one cell of four times the minimum gate area) gave:
 
 .. list-table::
    :header-rows: 1
@@ -220,67 +226,68 @@ copies of one cell) gave:
      - Largest fine step over the mean
    * - 1
      - 4
-     - 655.1 to 556.7
-     - 0.457
-     - 0.515
-     - 0.666
-     - 1.57
+     - 628.6 to 543.2
+     - 0.403
+     - 0.471
+     - 0.857
+     - 1.17
    * - 2
      - 4
-     - 656.2 to 557.8
-     - 0.470
-     - 0.470
-     - 0.323
-     - 1.89
+     - 630.1 to 545.5
+     - 0.411
+     - 0.414
+     - 0.856
+     - 1.24
    * - 3
      - 4
-     - 656.2 to 557.9
-     - 0.514
-     - 0.399
-     - 0.610
-     - 1.27
+     - 629.2 to 544.8
+     - 0.464
+     - 0.333
+     - 0.835
+     - 1.12
    * - 4
      - 4
-     - 655.8 to 556.7
-     - 0.501
-     - 0.453
-     - 0.212
-     - 1.50
+     - 629.1 to 543.6
+     - 0.450
+     - 0.400
+     - 0.844
+     - 1.20
    * - 5
      - 4
-     - 655.0 to 556.8
-     - 0.476
-     - 0.419
-     - 0.686
-     - 1.71
+     - 628.7 to 544.0
+     - 0.420
+     - 0.357
+     - 0.861
+     - 1.20
    * - 6
      - 4
-     - 655.0 to 556.1
-     - 0.473
-     - 0.461
-     - 0.693
-     - 1.78
+     - 629.0 to 543.7
+     - 0.417
+     - 0.404
+     - 0.846
+     - 1.22
    * - 7
      - 4
-     - 652.8 to 554.3
-     - 0.467
-     - 0.535
-     - 0.328
-     - 1.60
+     - 626.1 to 541.5
+     - 0.407
+     - 0.492
+     - 0.780
+     - 1.18
    * - 8
      - 4
-     - 651.0 to 553.8
-     - 0.433
-     - 0.499
-     - -0.273
-     - 1.43
+     - 624.4 to 540.5
+     - 0.372
+     - 0.454
+     - 0.695
+     - 1.14
 
-The least overlap is 0.40 of a band (sample 3), against the specification's 0.25. The smallest
-fine step misses the specification's 0.1 in sample 8, where one single-code step moves the
-frequency the wrong way (-0.27 of the mean), so the bank is not monotonic in every sample and
-fine_monotonic_mismatch is unmet. The first bank, whose units were single wide devices, held 0.64
-of the mean in the same bench (commit fe315b1). A sample took about 2.7 minutes of CPU on the
-first bank, three quarters of it in the sweep.
+The least overlap is 0.33 of a band (sample 3), against the specification's 0.25, and the
+smallest single-code step is 0.695 of the mean (sample 8, the carry from 191 to 192), against
+0.1, so the bank is monotonic in every sample. The one-code switch has four times the minimum
+gate area, which spreads a cell's weight by about 1.3% where the minimum switch spread it by about
+5% and gave a step the wrong way (-0.27 of the mean) in the same sample. The largest fine steps
+of 1.12 to 1.24 of the mean are frequency steps, which fall with the square of the period along
+the sweep, so they are not judged against the DCO bench's period-step rows.
 
 Changes from the sub-threshold original
 ---------------------------------------
@@ -299,8 +306,10 @@ Fine tuning
    The original tuned its fine stage with shunt-capacitor delay cells. Here the fine bank is an
    8-bit bank of 255 copies of one switched one-code load behind a bank driver that is in the ring
    at every tap, sized to span more than 1.25 coarse bands at every corner, so adjacent bands
-   overlap. Because every code is the same cell, each single-code step, carries included, stays
-   within 0.9 to 1.1 of the mean step, and the loop gain does not change across a carry.
+   overlap. Because every code is the same cell, each single-code step that the DCO bench sweeps,
+   carries included, stays within 0.9 to 1.1 of the mean step. At ff the fitted law puts the
+   carry from 159 to 160 at tap 7 at 1.25 times the calibrated step, which the bench does not
+   sweep, and the model's bandwidth there misses its limit (see Results).
 
 TDC readout
    The original counted ring pulses between two rising edges with a 9-bit counter and a
@@ -319,14 +328,15 @@ Device choice
 What was run and what was not
 -----------------------------
 
-Run: every leaf bench at tt during design; in the sign-off run of efa673b, the DCO, divider,
+Run: every leaf bench at tt during design; in the sign-off run of c1083e9, the DCO, divider,
 retime, TDC and buffer benches, the ring noise bench (impulse sensitivity and .noise) and the
-behavioural model at tt, ss and ff, the settling, held and step runs of the loop at tt, and the
-DCO's mismatch bench at tt (each figure above names its run). Not run: the transistor runs at ss
-and ff (make targets), the whole transistor lock run for this revision (``make lock-whole``), the
-40,000-cycle cross-check of the random-jitter estimate, a .noise run of the reference buffer and
-divider of their own, the logic's flow script in sign-off, any layout or extraction, and the
-block benches at the crossings of the specification's ranges.
+behavioural model at tt, ss and ff, the settling and held runs of the loop at tt, ss and ff, the
+DCO's mismatch bench at tt and the three planted faults (each figure above names its run). Not
+run in sign-off: the TDC's consecutive long windows (``make tdc-long``, development runs only),
+the whole transistor lock run for this revision (``make lock-whole``), the 40,000-cycle
+cross-check of the random-jitter estimate, a .noise run of the reference buffer and divider of
+their own, the logic's flow script, any layout or extraction, and the block benches at the
+crossings of the specification's ranges.
 The logic's self-checking bench around the model and its reset test in Icarus run in sign-off
 (see the logic document). The stock OpenROAD flow was run on the logic once by hand and routed
 with no violation, with a worst setup slack of -12.59 ns at the slow corner (logic document,

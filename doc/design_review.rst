@@ -261,7 +261,9 @@ open.
        bandwidth_max_mhz and peaking_db at every corner. With mismatch, dco_match holds the
        smallest single-code step over eight samples (fine_step_min_ratio), met with a one-code
        switch of four times the minimum gate area. The period that holds a carry's change is
-       short (``fine_carry_transient``).
+       short (``fine_carry_transient``) With that switch the model's bandwidth at ff and N = 12 is
+       4.40 MHz, over bandwidth_high, at a carry whose weight comes from the fit (sign-off run of
+       c1083e9, failing, not listed).
    * - F19
      - The held run's spur over three reference cycles is spectral leakage of the phase drift: a
        clean clock drifting 14 ps a cycle reads -41.5 dBc, and a real 12 ps modulation reads

@@ -145,6 +145,18 @@ Carry transient of the fine bank (open)
    load of 32 cells cut the worst case at ss only from 56 to 47 ps (development decks at tap 1),
    so the lines' unequal delays are not the main cause, and they are not in the bank.
 
+Bandwidth over the limit at ff with the bank of larger cells (open)
+   In the sign-off run of c1083e9 the greatest bandwidth at ff was 4.40 MHz against the
+   specification's 4 MHz, at N = 12, where it was 3.36 MHz with the bank of minimum cells. The
+   model locks there at tap 7, codes 158 to 160, across the carry from 159 to 160, and the fitted
+   law's mean step over those codes gives K = 0.517 against the 0.414 that the logic calibrated
+   from its windows, so the loop runs at 1.25 times its gain. The DCO bench sweeps only the first
+   and last taps in use, whose single steps lie within 0.917 to 1.026 of the mean at ff, and the
+   law's fit residual at ff (0.52 ps) is two thirds of a mean step (0.78 ps), so the carry's
+   weight at tap 7 comes from the fit and has not been measured on transistors. Not mended:
+   the next step is a sweep across the carries at the tap where N = 12 locks, then either the
+   bank's unit weight at ff or the law's weights.
+
 Bank of copies not monotonic with mismatch
    With the kit's mismatch on, the bank of minimum one-code cells gave a smallest single-code
    frequency step of -0.27 of the mean in sample 8 of dco_match and 0.21 to 0.69 in the others

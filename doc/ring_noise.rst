@@ -167,9 +167,9 @@ moved from -100.66 to -100.77 dBc/Hz and the flicker corner from 288 to 323 kHz.
 What was run
 ------------
 
-The blocks bench ran at the three corners in the sign-off run of be395fb (schematic, the bank of
-copies of one cell, the same figures as the sign-off run of efa673b). The tap and fine code are
-those of the model's lock at N = 12.
+The blocks bench ran at the three corners in the sign-off run of c1083e9 (schematic, the bank of
+copies of one cell of four times the minimum gate area). The tap and fine code are those of the
+model's lock at N = 12.
 
 .. list-table::
    :header-rows: 1
@@ -179,43 +179,43 @@ those of the model's lock at N = 12.
      - ss_125C_1v71
      - ff_n40C_1v89
    * - tap, fine code, GAIN
-     - 4, 131, 108
-     - 1, 174, 96
-     - 8, 66, 116
+     - 4, 78, 101
+     - 1, 111, 94
+     - 7, 160, 106
    * - ring_pn_1mhz_dbc
-     - -101.1
-     - -97.4
+     - -100.8
+     - -97.8
      - -102.5
    * - ring_flicker_corner_khz
-     - 248
-     - 326
-     - 212
+     - 240
+     - 252
+     - 224
    * - dco_power_mw
-     - 0.599
-     - 0.552
-     - 0.641
+     - 0.951
+     - 0.947
+     - 1.378
    * - rj_ps
-     - 6.64
-     - 8.75
-     - 5.35
+     - 6.53
+     - 8.83
+     - 5.73
    * - rj_tdc_ps, rj_ring_ps
-     - 3.38, 4.06
-     - 4.41, 6.27
-     - 2.59, 3.46
+     - 3.39, 4.22
+     - 4.42, 5.93
+     - 2.59, 3.48
    * - rj_fine_ps, rj_refdiv_ps
-     - 4.02, 0.12
-     - 4.23, 0.21
-     - 3.15, 0.10
+     - 3.64, 0.13
+     - 4.83, 0.20
+     - 3.76, 0.10
    * - largest change of h at twice the charge
-     - 4.8%
-     - 2.8%
-     - 6.4%
+     - 2.5%
+     - 2.5%
+     - 2.6%
    * - CPU of the ring noise bench
-     - 789 s
-     - 670 s
-     - 958 s
+     - 1623 s
+     - 1523 s
+     - 1559 s
 
-The ring cells' own devices set most of the ring's noise (L at 1 MHz of -102.6, -98.8 and
--103.8 dBc/Hz alone at tt, ss and ff), then the head, the header switches and the fine bank. The
+The ring cells' own devices set most of the ring's noise (L at 1 MHz of -101.9, -99.0 and
+-103.8 dBc/Hz alone at tt, ss and ff, sign-off run of c1083e9), then the head, the header switches and the fine bank. The
 template check against dense kicks above was made at tt on the first fine bank (revision
 b1e5113) and has not been repeated on the bank of copies.
