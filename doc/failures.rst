@@ -145,17 +145,30 @@ Carry transient of the fine bank (open)
    load of 32 cells cut the worst case at ss only from 56 to 47 ps (development decks at tap 1),
    so the lines' unequal delays are not the main cause, and they are not in the bank.
 
-Bandwidth over the limit at ff with the bank of larger cells (open)
+Bandwidth over the limit at ff with the bank of larger cells
    In the sign-off run of c1083e9 the greatest bandwidth at ff was 4.40 MHz against the
    specification's 4 MHz, at N = 12, where it was 3.36 MHz with the bank of minimum cells. The
    model locks there at tap 7, codes 158 to 160, across the carry from 159 to 160, and the fitted
-   law's mean step over those codes gives K = 0.517 against the 0.414 that the logic calibrated
-   from its windows, so the loop runs at 1.25 times its gain. The DCO bench sweeps only the first
-   and last taps in use, whose single steps lie within 0.917 to 1.026 of the mean at ff, and the
-   law's fit residual at ff (0.52 ps) is two thirds of a mean step (0.78 ps), so the carry's
-   weight at tap 7 comes from the fit and has not been measured on transistors. Not mended:
-   the next step is a sweep across the carries at the tap where N = 12 locks, then either the
-   bank's unit weight at ff or the law's weights.
+   law's mean step over those codes gave K = 0.517 against the 0.414 that the logic calibrated
+   from its windows, so the loop ran at 1.25 times its gain.
+
+   Cause: the law, not the bank. Tap 7 is the first tap in use at ff, where the DCO bench sweeps
+   every carry, and there the single steps read 0.72 to 0.81 ps; the law put 0.33 to 1.31 ps on
+   the same carries (the tables of that run read back from its sweep waveforms). Two things went
+   into the carries. The fine lines' weights were fitted jointly with the tap terms over every tap
+   in use, where only codes 0 and 255 are run and the cubic in the tap misses single taps by up to
+   0.5 ps; and the binary bits weigh 4 to 5% more once a unit is on (their sum over codes 0 to 31
+   read 23.4 ps, over 32 to 63 24.3 ps), which fixed weights cannot hold, so the fit moved it into
+   the unit weights and so into the carries.
+
+   Fix: the lines' weights come from the swept tap's rows alone, and the law gives the bits a gain
+   at each count of units on (g_u1 to g_u7, in dco.va too); the tap terms are then fitted to every
+   tap with those weights held. On the tables of the c1083e9 run the law's carries at the swept
+   tap match the measured ones to 0.001 ps from 63 to 64 on at every corner (31 to 32 is 0.1 ps
+   high), and the model at ff, fitted to that run's table, calibrated and locked again, gave
+   K = 0.422 over the locked codes at N = 12 against 0.418 calibrated, and a bandwidth of 2.76 to
+   3.16 MHz with 0.63 dB of peaking (development replay of the model on the sign-off run's DCO
+   figures; not yet a sign-off run).
 
 Bank of copies not monotonic with mismatch
    With the kit's mismatch on, the bank of minimum one-code cells gave a smallest single-code

@@ -114,13 +114,16 @@ ack [ck_a] [dck] dco_adc
 
 
 def fine_weights(params):
-    """Each fine line's weight; a law with one step a code gives the binary weights."""
+    """Each fine line's weight and the bits' gain at each count of units on (1 where the law has
+    none); a law with one step a code gives the binary weights."""
     units = [f"w_u{k}" for k in range(FINE_THERMO)]
     bits = [f"w_b{j}" for j in range(FINE_BINARY)]
+    gains = {f"g_u{k}": params.get(f"g_u{k}", 1.0) for k in range(1, FINE_THERMO + 1)}
     if any(name in params for name in units + bits):
-        return {name: params[name] for name in units + bits}
+        return {**{name: params[name] for name in units + bits}, **gains}
     step = params["dt_fine"]
-    return {**{name: 32 * step for name in units}, **{name: step * (1 << j) for j, name in enumerate(bits)}}
+    return {**{name: 32 * step for name in units}, **{name: step * (1 << j) for j, name in enumerate(bits)},
+            **gains}
 
 
 def dco_part(params, dco_phase=0.0):

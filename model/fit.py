@@ -29,7 +29,9 @@ THERMOMETER = 7
 BINARY = 5
 UNITS = tuple(f"w_u{k}" for k in range(THERMOMETER))
 BITS = tuple(f"w_b{j}" for j in range(BINARY))
-LAW = ("t_cell", "t_0", "tap2", "tap3", "tapfine", "tapfine2") + UNITS + BITS
+# the binary bits' gain with k units on, against none on
+GAINS = tuple(f"g_u{k}" for k in range(1, THERMOMETER + 1))
+LAW = ("t_cell", "t_0", "tap2", "tap3", "tapfine", "tapfine2") + UNITS + BITS + GAINS
 
 
 class FitError(ValueError):
@@ -44,16 +46,26 @@ def fine_lines(code):
     return [code >> BINARY] + [(code >> j) & 1 for j in range(BINARY)]
 
 
+def bit_gain(params, units):
+    """The binary bits' gain at a count of units on: 1 with none on, g_uk with k on."""
+    units = np.asarray(units)
+    gains = np.array([1.0] + [params.get(name, 1.0) for name in GAINS])
+    return gains[units.astype(int)]
+
+
 def fine_load(params, code):
-    """Period added by the fine code at tap 0: each line's own weight, as the bank is built.
+    """Period added by the fine code at tap 0: each line's own weight, as the bank is built,
+    the binary bits' weights scaled by their gain at the count of units on.
 
     Unit k is on from code 32 (k + 1) up, so the units come in the order of the lines ft0 to ft6.
+    The bits weigh 4 to 5% more with a unit on than with none at ff (DCO bench on the
+    schematic), which a sum of fixed weights puts into the carries instead.
     """
     if UNITS[0] not in params:
         return np.asarray(code, dtype=float) * params["dt_fine"]
     units, *bits = fine_lines(code)
     return (sum(params[name] * (units > k) for k, name in enumerate(UNITS))
-            + sum(params[name] * bit for name, bit in zip(BITS, bits)))
+            + bit_gain(params, units) * sum(params[name] * bit for name, bit in zip(BITS, bits)))
 
 
 def period_law(params, tap, code):
@@ -129,25 +141,15 @@ def contiguous_taps(array):
     return array[np.isin(array[:, 0].astype(int), keep)]
 
 
-def _linear_law(array, tapfine, tapfine2=0.0):
-    """Tap terms and fine-line weights by least squares, with the fine load's tap scaling given.
-
-    Every line gets its own column, so a table whose codes never set two lines apart, or never
-    set one at all, leaves the matrix short of full rank and fails.
-    """
-    taps, codes, periods = array.T
+def _line_columns(codes, scale_fine):
     units, *bits = fine_lines(codes)
-    scale_fine = fine_scale({"tapfine": tapfine, "tapfine2": tapfine2}, taps)
-    distinct_taps = len(set(taps))
-    columns = {"t_cell": 2.0 * taps, "t_0": 2.0 * np.ones_like(taps)}
-    if distinct_taps >= 5:
-        columns["tap2"] = taps ** 2
-    if distinct_taps >= 7:
-        columns["tap3"] = taps ** 3
-    for k, name in enumerate(UNITS):
-        columns[name] = (units > k) * scale_fine
-    for name, bit in zip(BITS, bits):
-        columns[name] = bit * scale_fine
+    columns = {name: (units > k) * scale_fine for k, name in enumerate(UNITS)}
+    columns.update({name: bit * scale_fine for name, bit in zip(BITS, bits)})
+    return columns
+
+
+def _solve(columns, periods):
+    """Least squares for the named columns; a matrix short of full rank fails."""
     names = list(columns)
     matrix = np.column_stack([columns[name] for name in names])
     scale = np.max(np.abs(matrix), axis=0)
@@ -157,23 +159,100 @@ def _linear_law(array, tapfine, tapfine2=0.0):
         raise FitError(f"DCO table sets only {rank} of the {len(names)} terms {', '.join(names)} apart; "
                        "its codes must switch every fine line on its own")
     solution, *_ = np.linalg.lstsq(matrix / scale, periods, rcond=None)
-    law = {name: 0.0 for name in LAW}
-    law.update(dict(zip(names, solution / scale)))
-    law["tapfine"], law["tapfine2"] = tapfine, tapfine2
+    return dict(zip(names, solution / scale))
+
+
+def _tap_columns(taps):
+    distinct_taps = len(set(taps))
+    columns = {"t_cell": 2.0 * taps, "t_0": 2.0 * np.ones_like(taps)}
+    if distinct_taps >= 5:
+        columns["tap2"] = taps ** 2
+    if distinct_taps >= 7:
+        columns["tap3"] = taps ** 3
+    return columns
+
+
+def swept_tap(array):
+    """The tap with the most fine codes (the lowest of equals), where the lines' weights are fitted."""
+    taps = array[:, 0]
+    counts = {tap: len(set(array[taps == tap, 1])) for tap in sorted(set(taps))}
+    return max(counts, key=lambda tap: (counts[tap], -tap))
+
+
+def gains_set_apart(codes):
+    """Unit counts at which two codes differ in their bits alone, so the bits' gain there is fitted;
+    elsewhere it stays 1."""
+    codes = np.asarray(sorted(set(np.asarray(codes).astype(int))))
+    units = codes >> BINARY
+    return [k for k in range(1, THERMOMETER + 1) if np.count_nonzero(units == k) >= 2]
+
+
+def line_weights(array):
+    """Each fine line's own weight and the bits' gains at the swept tap, from its rows alone.
+
+    The sweep's single-code steps pin every carry there. Fitted jointly with the other taps,
+    where only codes 0 and 255 are run, the tap terms' misfit of a few tenths of a ps leaked
+    into the lines; and with fixed bit weights the bits' larger weight with units on went into
+    the carries. At ff the law's carries at the swept tap came out 0.33 to 1.31 ps against
+    0.72 to 0.81 ps measured (DCO bench on the schematic), and the model's K at the lock code
+    of N = 12 read 25% above the calibrated one.
+    """
+    from scipy.optimize import least_squares
+
+    tap = swept_tap(array)
+    rows = array[array[:, 0] == tap]
+    codes, periods = rows[:, 1].astype(int), rows[:, 2]
+    columns = {"offset": np.ones(len(rows)), **_line_columns(codes, 1.0)}
+    linear = _solve(columns, periods)
+    fitted = gains_set_apart(codes)
+    names = list(columns)[1:]
+    if not fitted:
+        return tap, {name: linear[name] for name in names}
+
+    def law_of(x):
+        law = dict(zip(names, x[1:1 + len(names)] * 1e-12))
+        law.update({f"g_u{k}": value for k, value in zip(fitted, x[1 + len(names):])})
+        return law
+
+    def misfit(x):
+        return (x[0] + fine_load(law_of(x), codes) * 1e12) - periods * 1e12
+
+    start = np.array([linear["offset"] * 1e12] + [linear[name] * 1e12 for name in names] + [1.0] * len(fitted))
+    solved = least_squares(misfit, start, x_scale="jac", xtol=1e-12, ftol=1e-12, gtol=1e-12)
+    if not solved.success or not np.all(np.isfinite(solved.x)):
+        raise FitError(f"the fine lines' weights and gains at tap {tap:g} did not converge: {solved.message}")
+    law = law_of(solved.x)
+    law.update({name: 1.0 for name in GAINS if name not in law})
+    return tap, law
+
+
+def _linear_law(array, tapfine, tapfine2=0.0, lines=None):
+    """Tap terms by least squares, with the fine load's tap scaling given and the lines'
+    weights at the swept tap (lines, from line_weights) scaled back to tap 0."""
+    taps, codes, periods = array.T
+    tap, weights = lines if lines is not None else line_weights(array)
+    shape = {"tapfine": tapfine, "tapfine2": tapfine2}
+    law = {name: 1.0 if name in GAINS else 0.0 for name in LAW}
+    law.update({name: value / float(fine_scale(shape, tap)) if name not in GAINS else value
+                for name, value in weights.items()})
+    law.update(shape)
+    load = fine_scale(law, taps) * fine_load(law, codes)
+    law.update(_solve(_tap_columns(taps), periods - load))
     return law
 
 
 def fit_law(array):
-    """Least squares for the tap terms and the fine lines' weights, with the fine load's scaling
-    with the tap (tapfine, and tapfine2 on five taps or more) found by a search around the
-    linear solve."""
+    """The lines' weights from the swept tap (line_weights), then least squares for the tap
+    terms, with the fine load's scaling with the tap (tapfine, and tapfine2 on five taps or
+    more) found by a search around the linear solve."""
     from scipy.optimize import minimize, minimize_scalar
 
     if len(set(array[:, 1])) < 2:
         raise FitError("DCO table needs at least two fine codes")
+    lines = line_weights(array)
 
     def cost(tapfine, tapfine2=0.0):
-        law = _linear_law(array, tapfine, tapfine2)
+        law = _linear_law(array, tapfine, tapfine2, lines)
         return float(np.sum((array[:, 2] - period_law(law, array[:, 0], array[:, 1])) ** 2))
 
     best = minimize_scalar(cost, bounds=(-0.05, 0.05), method="bounded",
@@ -185,8 +264,9 @@ def fit_law(array):
                           options={"xatol": 1e-9, "fatol": 0.0, "maxiter": 2000})
         if curved.fun < best.fun:
             tapfine, tapfine2 = float(curved.x[0]), float(curved.x[1]) * 1e-4
-    law = _linear_law(array, tapfine, tapfine2)
+    law = _linear_law(array, tapfine, tapfine2, lines)
     law["dt_fine"] = float(fine_load(law, 255) / 255)
+    law["swept_tap"] = float(lines[0])
     return law
 
 

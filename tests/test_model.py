@@ -112,6 +112,56 @@ def test_fit_fails_when_a_unit_is_not_set_apart(missing):
         fit.fit(known_table(codes=codes), {"t_lsb": 30e-12}, DELAYS)
 
 
+# the bits gain about 1% with units on; more would make the known law's last carries fall
+GAINS = (1.006, 1.009, 1.011, 1.010, 1.008, 1.005, 1.002)
+
+
+def swept_table(law, swept=5, taps=range(2, 14), offsets=None):
+    """Codes 0 and 255 at every tap and the DCO bench's sweep codes at one; offsets adds a
+    period to every row of a tap other than the swept one, as a tap law's misfit."""
+    from rangecount.dco_bench import SWEEP_CODES
+
+    offsets = offsets or {}
+    rows = []
+    for tap in taps:
+        codes = SWEEP_CODES if tap == swept else (0, 255)
+        rows += [(tap, code, float(fit.period_law(law, tap, code)) + offsets.get(tap, 0.0)) for code in codes]
+    return rows
+
+
+def single_steps(law, tap, codes):
+    return [float(fit.period_law(law, tap, code + 1) - fit.period_law(law, tap, code)) for code in codes]
+
+
+CARRIES = (31, 63, 95, 127, 159, 191, 223)
+
+
+def test_fit_gives_back_the_bits_gain_at_each_count_of_units_in_either_order():
+    for gains in (GAINS, GAINS[::-1]):
+        law = {**KNOWN, **dict(zip(fit.GAINS, gains))}
+        params = fit.fit(swept_table(law), tdc_lsb(), DELAYS)
+        assert [params[name] for name in fit.GAINS] == pytest.approx(list(gains), rel=1e-6)
+        assert [params[name] for name in fit.BITS] == pytest.approx([KNOWN[name] for name in fit.BITS], rel=1e-6)
+        assert params["swept_tap"] == 5.0 and params["fit_residual"] < 1e-15
+
+
+def test_fit_keeps_the_tap_terms_misfit_out_of_the_carries():
+    # the taps scatter about a smooth law by 0.4 ps, as at ff; the carries at the swept tap
+    # come from its sweep, within 1% of a 1 ps step (a joint fit put 0.2 to 0.5 ps into them)
+    law = {**KNOWN, **dict(zip(fit.GAINS, GAINS))}
+    offsets = {tap: 0.4e-12 * (-1) ** tap * (1 + tap % 3) / 3 for tap in range(2, 14) if tap != 5}
+    params = fit.fit(swept_table(law, offsets=offsets), tdc_lsb(), DELAYS)
+    assert single_steps(params, 5, CARRIES) == pytest.approx(single_steps(law, 5, CARRIES), abs=0.01e-12)
+    assert params["fit_residual"] > 0.1e-12
+
+
+def test_bit_gain_stays_one_where_no_two_codes_set_it_apart():
+    # the plan's codes set only the gain at seven units apart (codes 224 and 255)
+    assert fit.gains_set_apart(CODES) == [7]
+    params = fit.fit(known_table(), tdc_lsb(), DELAYS)
+    assert [params[name] for name in fit.GAINS] == pytest.approx([1.0] * 7)
+
+
 def test_fine_load_takes_each_unit_on_its_own_line():
     bits = sum(KNOWN[name] for name in fit.BITS)
     assert fit.fine_load(KNOWN, 96) - fit.fine_load(KNOWN, 64) == pytest.approx(UNIT_WEIGHTS[2])
@@ -245,6 +295,9 @@ def test_dco_period_follows_law(tmp_path, osdi):
     # units weighed apart, so a unit on the wrong line moves the period by more than 1%
     params.update(dict(zip(fit.UNITS, (20e-12, 22e-12, 24e-12, 26e-12, 28e-12, 30e-12, 40e-12))))
     params.update({"tapfine": 2e-3, "tapfine2": 1e-3})
+    # the bits' gain at five units on (code 177) far from its neighbours', so a gain taken at
+    # the wrong count of units, or none, moves the period by more than 0.1%
+    params.update(dict(zip(fit.GAINS, (1.1, 1.2, 1.3, 0.5, 1.6, 2.4, 2.8))))
     tap, code = 9, 177
     rising = deck.reference_edges(20e-9, 2e-9, 400e-9)
     events = [(0.0, steady_lines(tap, code))]
