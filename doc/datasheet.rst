@@ -307,9 +307,10 @@ Fine tuning
    8-bit bank of 255 copies of one switched one-code load behind a bank driver that is in the ring
    at every tap, sized to span more than 1.25 coarse bands at every corner, so adjacent bands
    overlap. Because every code is the same cell, each single-code step that the DCO bench sweeps,
-   carries included, stays within 0.9 to 1.1 of the mean step. At ff the fitted law puts the
-   carry from 159 to 160 at tap 7 at 1.25 times the calibrated step, which the bench does not
-   sweep, and the model's bandwidth there misses its limit (see Results).
+   carries included, stays within 0.9 to 1.1 of the mean step. At ff the law fitted in the
+   sign-off run of c1083e9 put the carry from 159 to 160 at tap 7 (the swept tap, measured at
+   0.79 ps) at 1.22 ps, and the model's bandwidth there missed its limit (see Results); the law's
+   fit is mended since, and no sign-off run has judged it yet.
 
 TDC readout
    The original counted ring pulses between two rising edges with a 9-bit counter and a

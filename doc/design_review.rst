@@ -262,8 +262,10 @@ open.
        smallest single-code step over eight samples (fine_step_min_ratio), met with a one-code
        switch of four times the minimum gate area. The period that holds a carry's change is
        short (``fine_carry_transient``) With that switch the model's bandwidth at ff and N = 12 is
-       4.40 MHz, over bandwidth_high, at a carry whose weight comes from the fit (sign-off run of
-       c1083e9, failing, not listed).
+       4.40 MHz, over bandwidth_high, at a carry that the law of that run put at 1.22 ps where the
+       bench measured 0.79 ps (sign-off run of c1083e9, failing, not listed); the law's fit is
+       mended in a3762b6, and a development replay of the model gives 3.16 MHz, not yet a
+       sign-off figure.
    * - F19
      - The held run's spur over three reference cycles is spectral leakage of the phase drift: a
        clean clock drifting 14 ps a cycle reads -41.5 dBc, and a real 12 ps modulation reads

@@ -92,9 +92,11 @@ the mean fine step of that law over the code changes of each N's locked model ru
 that the logic calibrated at that N. At ff and N = 12 the model locks at codes 158 to 160 of
 tap 7, across the carry from 159 to 160, where the law's step is 1.25 times the calibrated one
 (K 0.517 against 0.414), so the greatest bandwidth is 4.40 MHz and bandwidth_high fails at ff.
-The fit's residual there (0.52 ps) is two thirds of a mean fine step, and tap 7 is not among the
-swept taps, so whether the carry is that large on transistors is not known (see the failure
-notes).
+Tap 7 is the swept tap at ff, where the bench measured that carry at 0.79 ps; the law of that
+revision fitted the line weights jointly with the tap terms and with fixed bit weights, and put
+1.22 ps on it. The law is mended in a3762b6 (weights from the swept tap, a bit gain at each count
+of units); a development replay of the model on this run's DCO tables gives 2.76 to 3.16 MHz at
+ff, which no sign-off run has confirmed yet (see the failure notes).
 
 rj_ps is an estimate from simulated sensitivities and device noise, through the linear loop
 with the gains that the logic calibrated at N = 12; it is not measured on a noisy transient. The
