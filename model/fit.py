@@ -58,8 +58,9 @@ def fine_load(params, code):
     the binary bits' weights scaled by their gain at the count of units on.
 
     Unit k is on from code 32 (k + 1) up, so the units come in the order of the lines ft0 to ft6.
-    The bits weigh 4 to 5% more with a unit on than with none at ff (DCO bench on the
-    schematic), which a sum of fixed weights puts into the carries instead.
+    The bits weigh 4 to 5% more with a unit on than with none at ff (DCO tables of the sign-off
+    run of c1083e9, read back from its sweep waveforms; schematic), which a sum of fixed weights
+    puts into the carries instead.
     """
     if UNITS[0] not in params:
         return np.asarray(code, dtype=float) * params["dt_fine"]
@@ -180,8 +181,8 @@ def swept_tap(array):
 
 
 def gains_set_apart(codes):
-    """Unit counts at which two codes differ in their bits alone, so the bits' gain there is fitted;
-    elsewhere it stays 1."""
+    """Unit counts at which the table holds two codes or more, which then differ in their bits
+    alone, so the bits' gain there is fitted; elsewhere it stays 1."""
     codes = np.asarray(sorted(set(np.asarray(codes).astype(int))))
     units = codes >> BINARY
     return [k for k in range(1, THERMOMETER + 1) if np.count_nonzero(units == k) >= 2]
@@ -194,8 +195,8 @@ def line_weights(array):
     where only codes 0 and 255 are run, the tap terms' misfit of a few tenths of a ps leaked
     into the lines; and with fixed bit weights the bits' larger weight with units on went into
     the carries. At ff the law's carries at the swept tap came out 0.33 to 1.31 ps against
-    0.72 to 0.81 ps measured (DCO bench on the schematic), and the model's K at the lock code
-    of N = 12 read 25% above the calibrated one.
+    0.72 to 0.81 ps measured (DCO tables of the sign-off run of c1083e9, schematic), and the
+    model's K at the lock code of N = 12 read 25% above the calibrated one.
     """
     from scipy.optimize import least_squares
 
