@@ -170,6 +170,26 @@ Bandwidth over the limit at ff with the bank of larger cells
    3.16 MHz with 0.63 dB of peaking (development replay of the model on the sign-off run's DCO
    figures; not yet a sign-off run).
 
+Held run restored off its lock code at ff
+   With the mended law the sign-off run of 7d85f3a met bandwidth_high at ff but lost
+   lock_transistors there (one cycle after the step on the wrong side), with 24.8 ps of period
+   jitter and 21.7% against the model. The held run restored the model's code, tap 7 and fine 158,
+   where the transistor loop needed about 163.5, so its quiet cycles sat at a standing error of
+   -240 ps, crossed the carry from 159 to 160 on the way, and the +1% step began from there
+   (development signoff sim run of the loop at ff, schematic).
+
+   Cause: the model's absolute period. The DCO table runs at a 10 ps step, and a DCO deck at tap 7
+   and code 158 at ff gave 1667.8 ps at 10 ps, 1661.5 ps at 5 ps and 1660.0 ps at 3 ps
+   (development decks), so the table and the law read about 0.4% long, five codes of the fine
+   bank at ff. The held deck's own step control lands between them (1662.8 ps at code 158). The
+   law of c1083e9 happened to misplace its carries at tap 7 enough to hide this. The bias shifts
+   the range rows by less than 0.5%, well inside their margins.
+
+   Fix: the held deck first runs on its own to cycle 0's divided edge, measures the ring period at
+   the model's code, and the held run restores the fine code that the law's local step gives for
+   N periods in a reference period. The model's run keeps the model's own code, so both start in
+   lock.
+
 Bank of copies not monotonic with mismatch
    With the kit's mismatch on, the bank of minimum one-code cells gave a smallest single-code
    frequency step of -0.27 of the mean in sample 8 of dco_match and 0.21 to 0.69 in the others

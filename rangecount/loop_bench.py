@@ -346,11 +346,28 @@ def shift_control(pulses, t_pause, vdd):
     The ring edges between the release's reference edge and the first divided edge number N to
     N + 2 for a latency under one DCO period; the mean period is taken over all of them.
     """
-    half = f"{vdd / 2:.4g}"
     first_point = 2 * (1 + 4 * pulse_of_cycle(SHIFT_CYCLE))
+    lines = [f"stop when time > {t_pause:.6e}", "run", *ring_lines(pulses, vdd)]
+    lines += [
+        f"let latency_shift = shift_div - shift_edge - {HELD_N} * (ring_last - ring_1) / (ring_count - 1)",
+        "echo held_shift_s = $&latency_shift",
+        "echo held_shift_ring_edges = $&ring_count",
+        # every time of the PWL from the shifted pulse on; values sit at the odd places
+        "let pwl_points = @vref[pwl]",
+        "let pwl_index = vector(length(pwl_points))",
+        f"let pwl_points = pwl_points + latency_shift * (pwl_index ge {first_point}) * ((pwl_index % 2) eq 0)",
+        "alter @vref[pwl] = pwl_points",
+        "delete all",
+        "resume",
+    ]
+    return lines
+
+
+def ring_lines(pulses, vdd):
+    """Control lines that measure the release's reference edge (shift_edge), the first divided edge
+    after it (shift_div) and the ring edges between them (ring_1 to ring_last, ring_count)."""
+    half = f"{vdd / 2:.4g}"
     lines = [
-        f"stop when time > {t_pause:.6e}",
-        "run",
         f"meas tran shift_edge when v(xtop.ref)={half} rise=1 td={pulses[RELEASE_PULSE][1]:.6e}",
         f"meas tran shift_div when v(xtop.div)={half} rise=1 td=$&shift_edge",
         f"meas tran ring_1 when v(xtop.ck_div)={half} rise=1 td=$&shift_edge",
@@ -365,19 +382,50 @@ def shift_control(pulses, t_pause, vdd):
             f"  let ring_count = {count}",
             "end",
         ]
-    lines += [
-        f"let latency_shift = shift_div - shift_edge - {HELD_N} * (ring_last - ring_1) / (ring_count - 1)",
-        "echo held_shift_s = $&latency_shift",
-        "echo held_shift_ring_edges = $&ring_count",
-        # every time of the PWL from the shifted pulse on; values sit at the odd places
-        "let pwl_points = @vref[pwl]",
-        "let pwl_index = vector(length(pwl_points))",
-        f"let pwl_points = pwl_points + latency_shift * (pwl_index ge {first_point}) * ((pwl_index % 2) eq 0)",
-        "alter @vref[pwl] = pwl_points",
-        "delete all",
-        "resume",
-    ]
     return lines
+
+
+def restore_control(pulses, vdd):
+    """Control lines of the restore run: to its stop after cycle 0's divided edge, then the mean
+    ring period at the restored code."""
+    return ["run", *ring_lines(pulses, vdd), "let restore_period = (ring_last - ring_1) / (ring_count - 1)",
+            "echo held_restore_period_s = $&restore_period"]
+
+
+def law_step(params, tap, code, span=4):
+    """The law's mean period step a code over span codes on each side of code at tap."""
+    from model.fit import period_law
+
+    low, high = max(code - span, 0), min(code + span, 255)
+    step = float((period_law(params, tap, high) - period_law(params, tap, low)) / (high - low))
+    if not (math.isfinite(step) and step > 0):
+        raise ValueError(f"the law's fine step at tap {tap}, code {code} is {step!r}, not a positive period")
+    return step
+
+
+def restored_fine(fine, period, target, step):
+    """The fine code that moves a ring of the given period at code fine to the target period."""
+    values = (fine, period, target, step)
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise ValueError(f"the restore needs finite numbers, got {values!r}")
+    if not (0 <= fine <= 255 and period > 0 and target > 0 and step > 0):
+        raise ValueError(f"fine code {fine}, period {period}, target {target} or step {step} out of range")
+    moved = int(round(fine + (target - period) / step))
+    if not 0 <= moved <= 255:
+        raise ValueError(f"the ring at code {fine} ({period * 1e12:.2f} ps) needs code {moved} for "
+                         f"{target * 1e12:.2f} ps, outside the fine range")
+    return moved
+
+
+def restore_run(corner, codes, trim, pulses, t_pause, workdir):
+    """The held deck run to cycle 0's divided edge: the ring period at the model's fine code as this
+    deck integrates it, and the fine code that puts it at N periods a reference period."""
+    spec = run_spec("restore", codes, trim, pulses, t_pause, restore_control(pulses, corner.vdd))
+    result = simulate(corner.with_workdir(workdir), spec, timeout=3600)
+    period = result["measures"].get("held_restore_period_s")
+    if period is None or not math.isfinite(period):
+        raise ValueError("the restore run printed no ring period")
+    return period, result
 
 
 def held_run(corner, state, codes, workdir, note=print):
@@ -395,7 +443,19 @@ def held_run(corner, state, codes, workdir, note=print):
     t_pause = pulses[pulse_of_cycle(0)][1] + PAUSE_AFTER
     # the shift can move the last read by a few ns
     t_stop = pulses[pulse_of_cycle(LAST_CYCLE)][1] + REF_PERIOD / 2 + 5e-9
-    spec = run_spec("held", codes, trim, pulses, t_stop, shift_control(pulses, t_pause, vdd))
+    # The model's law comes from DCO decks at a 10 ps step, whose periods at ff read about 0.2%
+    # longer than this deck's, five codes; restored at the model's code the run began with a
+    # standing phase error of -240 ps. The deck's own ring period at that code moves it first.
+    period, restore = restore_run(corner, codes, trim, pulses, t_pause, workdir)
+    step = law_step(state["params"], codes["tap"], int(codes["fine"]))
+    fine = restored_fine(int(codes["fine"]), period, REF_PERIOD / HELD_N, step)
+    figures.update(run_figures(restore, "restore"))
+    figures["held_restore_period_ps"] = period * 1e12
+    figures["held_restore_fine"] = float(fine)
+    note(f"restore run: the ring at tap {codes['tap']}, fine {codes['fine']} runs at {period * 1e12:.2f} ps "
+         f"against {REF_PERIOD / HELD_N * 1e12:.2f} ps, {step * 1e12:.3f} ps a code by the law, so the held "
+         f"run restores fine {fine}")
+    spec = run_spec("held", {**codes, "fine": fine}, trim, pulses, t_stop, shift_control(pulses, t_pause, vdd))
     note(f"held run: N = {HELD_N}, tap {spec.tap}, fine {spec.fine}, gain {spec.gain}, trim {spec.trim}, "
          f"slow gear, paused at {t_pause * 1e9:.1f} ns to shift the reference by the restart latency from "
          f"cycle {SHIFT_CYCLE}, quiet cycles {SHIFT_CYCLE} to {STEP_CYCLE - 1}, {STEP_PCT:+g}% reference step "

@@ -1,3 +1,4 @@
+import math
 from types import SimpleNamespace
 
 import numpy as np
@@ -241,10 +242,13 @@ HELD_ERRORS = [e * 1e-12 for e in (500, -8, 12, -15, 6, -4, 10, -12, 5, -3, 198,
 HELD_CODES = [187, 187, 188, 188, 187, 187, 188, 188, 187, 187, 187, 185, 183, 182, 181, 181, 181, 182, 182,
               183, 183]
 CODES = {"tap": 4, "fine": 187, "gain": 119}
+LAW = {"t_cell": 70e-12, "t_0": 450e-12, "dt_fine": 1e-12}
 
 
 def fake_simulate(waves, shift=0.5e-9):
-    measures = {} if shift is None else {"held_shift_s": shift, "held_shift_ring_edges": 12.0}
+    measures = {"held_restore_period_s": REF_PERIOD / 12}
+    if shift is not None:
+        measures.update({"held_shift_s": shift, "held_shift_ring_edges": 12.0})
     return lambda corner, spec, timeout=None: {"waves": waves, "cpu_s": 1200.0, "timepoints": 60000,
                                                "folder": FakeCorner.folder, "measures": measures}
 
@@ -259,7 +263,7 @@ def held(monkeypatch, corner, waves, shift=0.5e-9, model=None, note=None):
     monkeypatch.setattr(loop_bench, "simulate", fake_simulate(waves, shift))
     model = np.array(HELD_ERRORS) if model is None else model
     monkeypatch.setattr(loop_bench, "model_step", lambda params, codes, workdir: (model, 0.4e-9))
-    return loop_bench.held_run(corner, {"tdc": {"tdc_trim_count": 638.0}, "params": {}}, CODES, ".",
+    return loop_bench.held_run(corner, {"tdc": {"tdc_trim_count": 638.0}, "params": LAW}, CODES, ".",
                                note or (lambda _: None))
 
 
@@ -459,3 +463,59 @@ def test_release_off_its_edge_fails():
     waves, pulses = start_waves([(slow_start(pulses), 1.0)], release=pulses[loop_bench.RELEASE_PULSE][1] - 2e-9)
     with pytest.raises(ValueError):
         loop_bench.check_start(waves, 1.8, pulses)
+
+
+def test_restored_fine_moves_the_code_by_the_period_error():
+    target = REF_PERIOD / 12
+    assert loop_bench.restored_fine(158, target - 4.37e-12, target, 0.8e-12) == 163
+    assert loop_bench.restored_fine(158, target + 4.37e-12, target, 0.8e-12) == 153
+    assert loop_bench.restored_fine(158, target - 4.37e-12, target, 0.4e-12) == 169
+    assert loop_bench.restored_fine(158, target, target, 0.8e-12) == 158
+
+
+@pytest.mark.parametrize("fine, period, step", [(158, math.nan, 0.8e-12), (158, None, 0.8e-12),
+                                                 (158, REF_PERIOD / 12, 0.0), (300, REF_PERIOD / 12, 0.8e-12),
+                                                 (250, REF_PERIOD / 12 - 20e-12, 0.8e-12)])
+def test_restored_fine_refuses_garbled_or_unreachable_inputs(fine, period, step):
+    with pytest.raises(ValueError):
+        loop_bench.restored_fine(fine, period, REF_PERIOD / 12, step)
+
+
+def test_law_step_is_the_laws_period_a_code():
+    assert loop_bench.law_step(LAW, 4, 187) == pytest.approx(1e-12)
+    assert loop_bench.law_step({**LAW, "dt_fine": 0.8e-12}, 4, 2) == pytest.approx(0.8e-12)
+    with pytest.raises(ValueError):
+        loop_bench.law_step({**LAW, "dt_fine": -1e-12}, 4, 187)
+
+
+def test_held_run_restores_the_code_that_the_restore_run_asks_for(monkeypatch, corner):
+    specs, seen = [], {}
+    waves = held_world(HELD_ERRORS, HELD_CODES)
+
+    def simulate(corner, spec, timeout=None):
+        specs.append(spec)
+        measures = {"held_restore_period_s": REF_PERIOD / 12 - 3e-12, "held_shift_s": 0.5e-9}
+        return {"waves": waves, "cpu_s": 100.0, "timepoints": 5000, "folder": corner.folder, "measures": measures}
+
+    monkeypatch.setattr(loop_bench, "simulate", simulate)
+    monkeypatch.setattr(loop_bench, "model_step",
+                        lambda params, codes, workdir: (seen.update(codes) or np.array(HELD_ERRORS), 0.4e-9))
+    lines = []
+    figures = loop_bench.held_run(corner, {"tdc": {"tdc_trim_count": 638.0}, "params": LAW}, CODES, ".",
+                                  lines.append)
+    assert [spec.name for spec in specs] == ["restore", "held"]
+    assert specs[0].fine == 187 and specs[1].fine == 190
+    assert seen["fine"] == 187
+    assert figures["held_restore_fine"] == 190
+    assert figures["held_restore_period_ps"] == pytest.approx(REF_PERIOD / 12 * 1e12 - 3.0)
+    assert any("restores fine 190" in line for line in lines)
+    assert "held_restore_period_s" in "\n".join(specs[0].control)
+
+
+def test_held_run_refuses_a_restore_run_without_its_period(monkeypatch, corner):
+    waves = held_world(HELD_ERRORS, HELD_CODES)
+    monkeypatch.setattr(loop_bench, "simulate", lambda corner, spec, timeout=None: {
+        "waves": waves, "cpu_s": 1.0, "timepoints": 1, "folder": corner.folder, "measures": {}})
+    monkeypatch.setattr(loop_bench, "model_step", lambda params, codes, workdir: (np.array(HELD_ERRORS), 0.4e-9))
+    with pytest.raises(ValueError, match="no ring period"):
+        loop_bench.held_run(corner, {"tdc": {"tdc_trim_count": 638.0}, "params": LAW}, CODES, ".", lambda _: None)
