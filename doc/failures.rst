@@ -423,6 +423,55 @@ Load armed from the window's close (tried, not kept)
    Reading the 1 ns gap at ss needs a shorter rise of rst, which sets how long the arbiter has to
    decide a window near zero, and a path from the close to the load that puts no load on busyb.
 
+Third attempt at long windows (tried, not kept)
+   The detector's reset was made to recover sooner without more load on rstb or busyb. The
+   restart and trim pfets of the rstb pull-up were moved to the supply side, so the stack's inner
+   nodes stay charged through a reset and rstb has less charge to move. The rst inverter's nfet
+   went from 0.42 to 0.84 um, and the bottom pfet of the busy pull-up (gate t), whose node is cut
+   off from busyb once up or dn is set, from 0.42 to 1.26 um. The load was then started from the
+   window's close by a latch, done, set by a stack of up, dn and delay2b, so only once the load
+   chain has re-armed, and reset once run has fallen or as the next window opens (xob). The
+   first inverter after run became a NAND of run and doneb with the same devices on run, the
+   dummy inverter on run kept its size and drove an inverter for the reset, and the load's pfet
+   went from 0.5 to 0.7 um length, since a load opened at the close must outlast the counter's
+   ripple.
+
+   In a development run at ss with a short schedule, rst rose 0.37 ns and fell 0.70 ns after up
+   set at the close before a 1 ns gap, against 0.43 and 0.83 ns, and the divided edge 1 ns later
+   was caught. busyb was then high for only 0.27 ns between the two windows, so run never fell
+   and the ring ran on into the next window.
+
+   ======  ==============  ==================================  =================
+   Corner  Long windows    Windows off or lost                 Sweep, worst
+   ======  ==============  ==================================  =================
+   tt      2 (4 before)    -19 off, +14 lost                   0 wrong, 0.75 LSB
+   ss      5 (12 before)   -19, +16, +19, +14 off, +18 lost    0 wrong, 0.86 LSB
+   ff      1 (1 before)    +16 off (1.02 LSB short)            0 wrong, 0.99 LSB
+   ======  ==============  ==================================  =================
+
+   The trim counts were 667, 512 and 874 at tt, ss and ff, and the lock reads were right. At
+   ss the windows after the two 1 ns gaps still read wrong, since the ring does not stop between
+   them, but the detector no longer pairs the wrong edges, so the -12, -17 and +15 ns windows
+   read on time. The other ss errors were not traced. At tt the windows before the 1 ns gaps now
+   read on time, and at ff the -19 ns window after the first gap does. ff does not improve, so
+   the change is not kept.
+
+   With the 0.5 um pfet the load shut before the ripple had settled. The -14 ns window at tt read
+   -20.5, and in a run with a short schedule bit 2 fell 0.14 ns, bit 3 0.33 ns and bit 4 0.62 ns
+   after up set, and bit 5 rose at 0.82 ns, as the load shut. At ff the +18 ns window read 676.5
+   against 786.6, bit 3 not yet set 0.44 ns after the samplers closed. The long windows then read
+   3, 4 and 1 errors at tt, ss and ff. A run that also replaced the dummy on run by one of the
+   same gate area at 0.84/0.6 um, to reset done sooner (with a 0.4 um load pfet and no reset from
+   xob), delayed the ring's start, and the sweep read +53 ps as 0.5 and -48 ps as -0.5 at tt
+   (worst 1.27 LSB).
+
+   All figures are from the TDC bench with the long windows on the schematic, development runs
+   of this attempt's netlist on 7d85f3a at each corner (CPU about 410, 770 and 910 s for the
+   whole bench at ss, tt and ff). Inside a 1 ns gap the counter's ripple through its minimum
+   upper bits, about 0.8 ns at tt for five bits, now leaves too little time for a clear before
+   the next window. Reading those windows needs a faster upper counter or a register that does
+   not wait for the ripple, together with a ring stop that does not wait for busyb.
+
 Long windows against the trim count
    In a development run at ss, 16 to 18 ns windows read 1.4 to 2 LSB long against the trim
    count's LSB (about 0.4%), because the trim window and a phase window differ in gain. The bench judges long windows
