@@ -205,7 +205,9 @@ open.
        model_agreement
      - The specification's two runs: settling (dco.va and the XSPICE divider fitted to the
        corner's benches, every other block on transistors) and a held run on transistors alone
-       started in lock, with nine quiet cycles and then the +1% reference step.
+       started in lock, with nine quiet cycles and then the +1% reference step. A restore run of
+       the held deck sets its fine code, because at ff the law put the ring's lock code five codes
+       off the held deck's (sign-off run of 7d85f3a, which lost lock there).
      - loop: settling and held runs at tt, ss and ff (loop.lock, held_count_errors,
        held_sign_errors, model_error_pct).
    * - F12
@@ -261,11 +263,11 @@ open.
        bandwidth_max_mhz and peaking_db at every corner. With mismatch, dco_match holds the
        smallest single-code step over eight samples (fine_step_min_ratio), met with a one-code
        switch of four times the minimum gate area. The period that holds a carry's change is
-       short (``fine_carry_transient``) With that switch the model's bandwidth at ff and N = 12 is
-       4.40 MHz, over bandwidth_high, at a carry that the law of that run put at 1.22 ps where the
-       bench measured 0.79 ps (sign-off run of c1083e9, failing, not listed); the law's fit is
-       mended in a3762b6, and a development replay of the model gives 3.16 MHz, not yet a
-       sign-off figure.
+       off by up to about 10 ps (``fine_carry_transient``). With that switch the model's bandwidth
+       at ff and N = 12 was 4.40 MHz, over bandwidth_high, at a carry that the law of that run put
+       at 1.22 ps where the bench measured 0.79 ps (sign-off run of c1083e9). With the law's fit
+       mended in a3762b6 the sign-off run of 7d85f3a met bandwidth_high at every corner, and a
+       development signoff sim run of the blocks bench on 17d2511 gives 2.76 to 3.16 MHz at ff.
    * - F19
      - The held run's spur over three reference cycles is spectral leakage of the phase drift: a
        clean clock drifting 14 ps a cycle reads -41.5 dBc, and a real 12 ps modulation reads

@@ -145,6 +145,18 @@ Carry transient of the fine bank (open)
    load of 32 cells cut the worst case at ss only from 56 to 47 ps (development decks at tap 1),
    so the lines' unequal delays are not the main cause, and they are not in the bank.
 
+   On the bank of larger cells at ff, code changes between 159 and 160 at tap 7, made at 16
+   phases of the ring, moved the period that holds the change by -4.2 to +9.7 ps, and changes
+   between 158 and 164 by up to 4.8 ps (development DCO decks of 7d85f3a at a 5 ps step). In the
+   held run at tt (development signoff sim run of 17d2511) the code moved between 79 and 81, so
+   bit 4 switched against bits 0 to 3, and the periods that held those changes were +6.6 and
+   -10.3 ps off the median, 16.9 ps of period jitter against the specification's 20 ps. In lock
+   the retime register loads at the same ring phase every cycle, so the error repeats, but that
+   phase follows from the tap and the restart latency and is not chosen. An off cell's source
+   sits at vdd behind its keeper, and a switch that closes while the bank's node is low shares
+   that charge with the node, which would make the error depend on the phase in this way; no
+   deck has yet separated that from the lines' timing.
+
 Bandwidth over the limit at ff with the bank of larger cells
    In the sign-off run of c1083e9 the greatest bandwidth at ff was 4.40 MHz against the
    specification's 4 MHz, at N = 12, where it was 3.36 MHz with the bank of minimum cells. The
@@ -180,10 +192,10 @@ Held run restored off its lock code at ff
 
    Cause: the model's absolute period. The DCO table runs at a 10 ps step, and a DCO deck at tap 7
    and code 158 at ff gave 1667.8 ps at 10 ps, 1661.5 ps at 5 ps and 1660.0 ps at 3 ps
-   (development decks), so the table and the law read about 0.4% long, five codes of the fine
-   bank at ff. The held deck's own step control lands between them (1662.8 ps at code 158). The
-   law of c1083e9 happened to misplace its carries at tap 7 enough to hide this. The bias shifts
-   the range rows by less than 0.5%, well inside their margins.
+   (development decks), so the table and the law read about 0.4% long. The held deck's own step
+   control lands between them (1662.8 ps at code 158), about 0.2% or five codes of the fine bank
+   below the law (1666.1 ps). The law of c1083e9 happened to misplace its carries at tap 7 enough
+   to hide this. The bias shifts the range rows by less than 0.5%, well inside their margins.
 
    Fix: the held deck first runs on its own to cycle 0's divided edge, measures the ring period at
    the model's code, and the held run restores the fine code that the law's local step gives for

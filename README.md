@@ -40,7 +40,10 @@ transistor runs at any corner, and `make lock-whole` makes the whole transistor 
 
 The figures below come from one sign-off run, `.ci/run` in a fresh clone of commit c1083e9
 (schematic leaves with junction areas and wire estimates, and the behavioural model fitted to
-them). No figure comes from an extracted layout, because nothing is drawn yet.
+them). The rows marked 17d2511 come from development `signoff sim` runs of the blocks and loop
+benches on that commit at each corner, after the DCO law was mended (a3762b6) and with the restore
+run described under Lock on transistors. No figure comes from an extracted layout, because
+nothing is drawn yet.
 
 | Figure | Limit | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Source |
 |---|---|---|---|---|---|
@@ -61,42 +64,40 @@ them). No figure comes from an extracted layout, because nothing is drawn yet.
 | TDC clear, after the window | | 1.58 to 2.24 ns | 2.14 to 3.08 ns | 1.17 to 1.63 ns | schematic |
 | Consecutive TDC windows of 10 to 19 ns read wrong, of 12 | 0 (own row) | not run (4) | not run (12) | not run (1) | schematic, development runs by make tdc-long |
 | TDC offset at zero phase | | -3.3 ps | -5.3 ps | -3.9 ps | schematic |
-| Ring phase noise at 1 MHz offset, at the lock code of N = 12 | | -100.8 dBc/Hz | -97.8 dBc/Hz | -102.5 dBc/Hz | schematic (impulse sensitivity and .noise) |
-| Ring flicker corner | | 240 kHz | 252 kHz | 224 kHz | schematic (impulse sensitivity and .noise) |
-| DCO supply power at the lock code of N = 12 | 3 mW (plan) | 0.95 mW | 0.95 mW | 1.38 mW | schematic |
-| Random jitter at 600 MHz, 10 kHz to 25 MHz (estimate) | <= 15 ps (12 stretch) | 6.53 ps | 8.83 ps | 5.73 ps | model with simulated noise |
-| its TDC, ring, fine-code and reference-path terms | | 3.39, 4.22, 3.64, 0.13 ps | 4.42, 5.93, 4.83, 0.20 ps | 2.59, 3.48, 3.76, 0.10 ps | model with simulated noise |
-| Lock time, worst of 16 cold starts | <= 4 us | 2.67 us | 2.70 us | 2.72 us | model |
-| Closed-loop bandwidth, least over N = 6 to 12 | >= 2 MHz | 2.88 MHz | 2.94 MHz | 2.46 MHz | model |
-| Closed-loop bandwidth, greatest over N | <= 4 MHz | 3.39 MHz | 3.78 MHz | 4.40 MHz | model |
-| Peaking, greatest over N | <= 2 dB | 0.62 dB | 0.61 dB | 0.66 dB | model |
+| Ring phase noise at 1 MHz offset, at the lock code of N = 12 | | -100.8 dBc/Hz | -97.8 dBc/Hz | -102.5 dBc/Hz | schematic (impulse sensitivity and .noise) (17d2511) |
+| Ring flicker corner | | 239 kHz | 252 kHz | 225 kHz | schematic (impulse sensitivity and .noise) (17d2511) |
+| DCO supply power at the lock code of N = 12 | 3 mW (plan) | 0.95 mW | 0.95 mW | 1.37 mW | schematic (17d2511) |
+| Random jitter at 600 MHz, 10 kHz to 25 MHz (estimate) | <= 15 ps (12 stretch) | 6.58 ps | 8.63 ps | 5.25 ps | model with simulated noise (17d2511) |
+| its TDC, ring, fine-code and reference-path terms | | 3.39, 4.22, 3.75, 0.13 ps | 4.39, 5.95, 4.44, 0.20 ps | 2.58, 3.46, 2.98, 0.10 ps | model with simulated noise (17d2511) |
+| Lock time, worst of 16 cold starts | <= 4 us | 2.68 us | 2.68 us | 2.67 us | model (17d2511) |
+| Closed-loop bandwidth, least over N = 6 to 12 | >= 2 MHz | 3.00 MHz | 2.92 MHz | 2.76 MHz | model (17d2511) |
+| Closed-loop bandwidth, greatest over N | <= 4 MHz | 3.37 MHz | 3.27 MHz | 3.16 MHz | model (17d2511) |
+| Peaking, greatest over N | <= 2 dB | 0.61 dB | 0.61 dB | 0.63 dB | model (17d2511) |
 | Model reference steps of 1% failing (left tracking, or no lock flag before the step) | 0 (own row) | 0 of 4 | 0 of 4 | 0 of 4 | model |
 | Logic bench around the model: failed checks, cases run (no corner; model at tt) | 0, at least 6 | 4, 64 | | | RTL with the model |
 | Reset test in Icarus: output bits unknown after reset (no corner) | 0 | 0 | | | RTL |
 | refbuf delay | < 0.3 ns (plan) | 0.264 ns | 0.306 ns | 0.245 ns | schematic |
 | outbuf rise into the stated load | < 150 ps (plan) | 92 ps | 110 ps | 76 ps | schematic |
-| Lock on transistors (settling run locks and holds, held run counts 12 and corrects the right way) | 1 | 1 | 1 | 1 | settling: dco.va and XSPICE divider with the other blocks on transistors; held: schematic |
-| Settling run: cycles from closure to the lock flag | | 49 | 49 | 50 | settling run |
-| Held run: divided periods without 12 DCO periods, cycles after the step on the wrong side | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 | schematic |
-| Fine-code updates in the held run's nine quiet cycles | at least 2 (plan) | 2 | 5 | 5 | schematic |
-| Period jitter in lock at 600 MHz, noiseless (quiet cycles) | <= 20 ps pp | 2.81 ps | 3.76 ps | 5.15 ps | schematic |
-| Reference spur at 600 MHz from clk_out's edge times (quiet cycles) | <= -33 dBc (-35 stretch) | -64.2 dBc | -68.7 dBc | -66.4 dBc | schematic |
-| Power at 600 MHz with outbuf and the stated load (quiet cycles) | <= 22 mW at tt | 1.52 mW | 1.47 mW | 2.00 mW | schematic |
-| Model against transistors, +1% reference step (held run) | <= 20% | 8.9% | 3.7% | 18.3% | schematic and model |
+| Lock on transistors (settling run locks and holds, held run counts 12 and corrects the right way) | 1 | 1 | 1 | 1 | settling: dco.va and XSPICE divider with the other blocks on transistors; held: schematic (17d2511) |
+| Settling run: cycles from closure to the lock flag | | 49 | 49 | 50 | settling run (17d2511) |
+| Held run: divided periods without 12 DCO periods, cycles after the step on the wrong side | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 | schematic (17d2511) |
+| Fine-code updates in the held run's nine quiet cycles | at least 2 (plan) | 5 | 5 | 4 | schematic (17d2511) |
+| Period jitter in lock at 600 MHz, noiseless (quiet cycles) | <= 20 ps pp | 16.93 ps | 3.76 ps | 2.42 ps | schematic (17d2511) |
+| Reference spur at 600 MHz from clk_out's edge times (quiet cycles) | <= -33 dBc (-35 stretch) | -75.8 dBc | -68.7 dBc | -67.3 dBc | schematic (17d2511) |
+| Power at 600 MHz with outbuf and the stated load (quiet cycles) | <= 22 mW at tt | 1.51 mW | 1.47 mW | 1.97 mW | schematic (17d2511) |
+| Model against transistors, +1% reference step (held run) | <= 20% | 2.0% | 2.2% | 4.3% | schematic and model (17d2511) |
 
 The fine bank is 255 copies of one one-code cell, so every single-code step, carries included,
 stays within 0.92 to 1.03 of the mean at the swept taps and every corner without mismatch. The
-model's period law has a weight for each unit and bit of the bank and is fitted on the taps in use
-(fit residual 0.48, 1.49 and 0.52 ps at tt, ss and ff). The bandwidth and peaking rows take K as
-the mean fine step of that law over the code changes of each N's locked model run, with the gains
-that the logic calibrated at that N. At ff and N = 12 the model locks at codes 158 to 160 of
-tap 7, across the carry from 159 to 160, where the law's step is 1.25 times the calibrated one
-(K 0.517 against 0.414), so the greatest bandwidth is 4.40 MHz and bandwidth_high fails at ff.
-Tap 7 is the swept tap at ff, where the bench measured that carry at 0.79 ps; the law of that
-revision fitted the line weights jointly with the tap terms and with fixed bit weights, and put
-1.22 ps on it. The law is mended in a3762b6 (weights from the swept tap, a bit gain at each count
-of units); a development replay of the model on this run's DCO tables gives 2.76 to 3.16 MHz at
-ff, which no sign-off run has confirmed yet (see the failure notes).
+model's period law has a weight for each unit and bit of the bank, fitted at the swept tap, and a
+gain of the binary bits at each count of units on; the tap terms are then fitted on the taps in
+use with those weights held (fit residual 0.51, 1.51 and 0.47 ps at tt, ss and ff, 17d2511). The
+bandwidth and peaking rows take K as the mean fine step of that law over the code changes of each
+N's locked model run, with the gains that the logic calibrated at that N. In the sign-off run of
+c1083e9 the law of that revision put the carry from 159 to 160 at tap 7 at 1.22 ps where the bench
+measured 0.79 ps, and the greatest bandwidth at ff was 4.40 MHz, over the specification's 4 MHz
+(see the failure notes). The period that holds a change of a unit or of bit 4 is off by up to
+about 10 ps, which the static steps do not show (`fine_carry_transient`).
 
 rj_ps is an estimate from simulated sensitivities and device noise, through the linear loop
 with the gains that the logic calibrated at N = 12; it is not measured on a noisy transient. The
@@ -122,76 +123,87 @@ which CI prints.
 
 A whole transistor lock run takes about 90 minutes of CPU a corner, so sign-off shows lock on
 transistors by the two runs that the specification allows in its place, at tt, ss and ff. Both
-start from the codes of the model's cold start at N = 12, restored through the register port:
+start from the codes of the model's cold start at N = 12, restored through the register port. The
+held run first runs its own deck alone to cycle 0's divided edge (the restore run), reads the ring
+period at the model's fine code, and restores the code that the law's local step puts at N periods
+in a reference period. The law comes from DCO decks at a 10 ps step, which at ff read about 0.4%
+longer than at 3 ps, and the held deck lands between the two, about 0.2% (five codes of the fine
+bank) below the law:
 
 | Run | What is behavioural | Start | Length | Figures |
 |---|---|---|---|---|
 | settling | dco.va and the XSPICE divider, fitted to the corner's DCO and divider benches; refbuf, the TDC, retime, outbuf with the stated load, the boundary cells and the logic (d_cosim) are as in the loop deck | restore, fast gear, 0.5 ns reference phase step after closure | until the lock flag has held 8 cycles, at most 70 tracked cycles | settling_lock, settling_lock_cycles |
-| held | nothing but the logic | restore in the slow gear; the run pauses after cycle 0's divided edge, measures the divider's restart latency in its control block, moves the reference from cycle 1 on by it (alter of the source's PWL) and resumes | quiet cycles 1 to 9, +1% reference frequency step at cycle 10, cycles 10 to 20 after it | held_count_errors, held_sign_errors, held_quiet_updates; period jitter, spur and power over the quiet cycles; model_error_pct against the model's same run |
+| held | nothing but the logic | restore in the slow gear at the restore run's fine code; the run pauses after cycle 0's divided edge, measures the divider's restart latency in its control block, moves the reference from cycle 1 on by it (alter of the source's PWL) and resumes | quiet cycles 1 to 9, +1% reference frequency step at cycle 10, cycles 10 to 20 after it | held_count_errors, held_sign_errors, held_quiet_updates; period jitter, spur and power over the quiet cycles; model_error_pct against the model's same run |
 
 loop.lock is 1 when the settling run holds lock to its end, the held run counts N DCO periods in
 every divided period, and every cycle after its step holds the fine code, against its value
 before the step, on the side that corrects the error. The spur is the 50 MHz component of
 clk_out's phase, taken from its rising-edge times over the nine quiet cycles with the clock's own
-frequency and phase fitted out, so a steady drift reads nothing. The held run would start from
-the settling run's final codes, but the two runs in a row do not fit CI's time, so they start
-together from the model's codes, and the settling run's final codes are printed beside them. The
-held run solves with KLU and device bypass at 200 time steps a DCO cycle; a DCO deck at these
-settings gave the DCO bench's periods within 0.11% with the first fine bank (not checked again
-with this one). Its register writes run on a 400 MHz reference while the DCO is off, because
-ngspice keeps one step limit for the whole run.
+frequency and phase fitted out, so a steady drift reads nothing. The settling run's final codes
+come from dco.va, whose law carries the DCO table's step bias, so they would not start the held
+run in lock either, and the two runs in a row do not fit CI's time. The held run solves with KLU
+and device bypass at 200 time steps a DCO cycle. At ff a DCO deck alone at these settings read
+tap 7 about 0.15% shorter than the DCO bench's 10 ps step, and the held deck, whose step falls
+further wherever the TDC and the logic switch, about 0.3% shorter (development decks of 7d85f3a),
+so the restore run takes the held deck's own period. Its register writes run on a 400 MHz
+reference while the DCO is off, because ngspice keeps one step limit for the whole run.
 
-The runs of the sign-off run of c1083e9:
+Figures of the development `signoff sim` runs of the loop bench on 17d2511, one a corner (schematic):
 
 | Figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| start codes: tap, fine, GAIN, trim | 4, 78, 101, 668 | 1, 111, 94, 513 | 7, 160, 106, 874 |
-| restart latency, moved into the reference | -555 ps | -234 ps | -735 ps |
-| settling: final phase error, final tap and fine code | 2 ps, 4, 78 | 17 ps, 1, 111 | 5 ps, 7, 159 |
-| settling: CPU, time points | 2,108 s, 115,382 | 1,997 s, 103,675 | 1,768 s, 125,065 |
-| held: CPU, time points | 1,917 s, 75,087 | 1,886 s, 72,691 | 1,593 s, 81,970 |
+| model's codes: tap, fine, GAIN, trim | 4, 79, 101, 668 | 1, 111, 94, 513 | 7, 158, 107, 874 |
+| restore run: ring period at the model's code, restored fine code | 1666.10 ps, 80 | 1666.89 ps, 111 | 1662.76 ps, 163 |
+| restart latency, moved into the reference | -508 ps | -234 ps | -684 ps |
+| settling: final phase error, final tap and fine code | 8 ps, 4, 78 | 13 ps, 1, 111 | 7 ps, 7, 159 |
+| settling: CPU, time points | 1,518 s, 115,185 | 1,672 s, 103,230 | 2,104 s, 125,919 |
+| restore: CPU, time points | 493 s, 24,326 | 416 s, 23,758 | 419 s, 25,716 |
+| held: CPU, time points | 1,234 s, 74,944 | 1,644 s, 72,691 | 1,817 s, 81,659 |
 
-Each run has one ngspice thread, beside the block benches of three corners and the mismatch
-bench on the same eight cores, so its CPU time rises with the machine's load.
+Each run has one ngspice thread, beside other benches on the same eight cores, so its CPU time
+rises with the machine's load. The restore run comes before the held run, beside the settling
+run.
 
 Held run at tt, each tracked cycle (schematic; the model column is the behavioural loop's same
-run; the +1% reference step lands at cycle 10):
+run from the model's own code; the +1% reference step lands at cycle 10):
 
 | Cycle | Reference edge (ns) | Phase error (ps) | Model (ps) | TDC read (LSB, lead) | TDC read (ps) | DCO periods | Fine code |
 |---|---|---|---|---|---|---|---|
-| 0 | 187.122 | -573.7 | -72.1 | -19.5, 0 | -584 |  | 78 |
-| 1 | 206.566 | -38.5 | -9.0 | -0.5, 0 | -15 | 12 | 78 |
-| 2 | 226.567 | -58.4 | -13.4 | -1.5, 0 | -45 | 12 | 78 |
-| 3 | 246.567 | -79.8 | -17.9 | -2.5, 0 | -75 | 12 | 79 |
-| 4 | 266.567 | -95.5 | -16.9 | -3.5, 0 | -105 | 12 | 79 |
-| 5 | 286.567 | -104.0 | -15.2 | -3.5, 0 | -105 | 12 | 80 |
-| 6 | 306.567 | -107.0 | -19.7 | -3.5, 0 | -105 | 12 | 80 |
-| 7 | 326.567 | -103.6 | -24.2 | -3.5, 0 | -105 | 12 | 80 |
-| 8 | 346.567 | -101.1 | -23.2 | -3.5, 0 | -105 | 12 | 80 |
-| 9 | 366.566 | -98.9 | -21.5 | -3.5, 0 | -105 | 12 | 80 |
-| 10 | 386.368 | +101.0 | +172.0 | +2.5, 1 | +75 | 12 | 80 |
-| 11 | 406.170 | +302.4 | +365.5 | +9.5, 1 | +284 | 12 | 77 |
-| 12 | 425.972 | +484.7 | +547.5 | +16.5, 1 | +494 | 12 | 73 |
-| 13 | 445.774 | +624.1 | +688.6 | +20.5, 1 | +614 | 12 | 70 |
-| 14 | 465.576 | +724.5 | +789.3 | +24.5, 1 | +734 | 12 | 67 |
-| 15 | 485.378 | +788.2 | +860.8 | +26.5, 1 | +793 | 12 | 65 |
-| 16 | 505.180 | +822.3 | +903.4 | +27.5, 1 | +823 | 12 | 64 |
-| 17 | 524.982 | +838.5 | +920.5 | +27.5, 1 | +823 | 12 | 63 |
-| 18 | 544.784 | +851.1 | +924.1 | +28.5, 1 | +853 | 12 | 63 |
-| 19 | 564.586 | +849.6 | +921.5 | +28.5, 1 | +853 | 12 | 63 |
-| 20 | 584.388 | +848.4 | +913.2 | +28.5, 1 | +853 | 12 | 62 |
+| 0 | 187.122 | -504.6 | -36.1 | -16.5, 0 | -494 |  | 80 |
+| 1 | 206.613 | +6.8 | +13.7 | -0.5, 0 | -15 | 12 | 80 |
+| 2 | 226.613 | +9.6 | +20.5 | -0.5, 0 | -15 | 12 | 80 |
+| 3 | 246.613 | +12.6 | +27.4 | +0.5, 1 | +15 | 12 | 81 |
+| 4 | 266.613 | +20.6 | +28.5 | +0.5, 1 | +15 | 12 | 79 |
+| 5 | 286.614 | +30.7 | +29.1 | +0.5, 1 | +15 | 12 | 80 |
+| 6 | 306.613 | +17.4 | +35.9 | +0.5, 1 | +15 | 12 | 80 |
+| 7 | 326.613 | +20.5 | +42.8 | +0.5, 1 | +15 | 12 | 79 |
+| 8 | 346.613 | +24.4 | +44.0 | +0.5, 1 | +15 | 12 | 80 |
+| 9 | 366.613 | +12.0 | +38.9 | +0.5, 1 | +15 | 12 | 80 |
+| 10 | 386.415 | +212.7 | +231.8 | +6.5, 1 | +195 | 12 | 80 |
+| 11 | 406.217 | +413.5 | +424.7 | +13.5, 1 | +404 | 12 | 76 |
+| 12 | 426.019 | +589.8 | +600.2 | +19.5, 1 | +584 | 12 | 73 |
+| 13 | 445.821 | +724.6 | +740.3 | +24.5, 1 | +734 | 12 | 70 |
+| 14 | 465.623 | +825.8 | +838.6 | +27.5, 1 | +823 | 12 | 67 |
+| 15 | 485.425 | +889.2 | +901.9 | +29.5, 1 | +883 | 12 | 65 |
+| 16 | 505.227 | +923.5 | +941.6 | +30.5, 1 | +913 | 12 | 64 |
+| 17 | 525.029 | +939.6 | +957.7 | +31.5, 1 | +943 | 12 | 64 |
+| 18 | 544.831 | +949.5 | +962.4 | +31.5, 1 | +943 | 12 | 62 |
+| 19 | 564.633 | +951.7 | +961.1 | +31.5, 1 | +943 | 12 | 63 |
+| 20 | 584.435 | +945.3 | +954.2 | +31.5, 1 | +943 | 12 | 62 |
 
 Cycle 0 holds the restart latency itself, which is moved into the reference from cycle 1 on.
-From cycle 1 the phase error grows more negative (the divided edge falls further behind the
-reference each cycle), so the transistor DCO runs slightly slow at the model's code of 78, and
-the fine code rises to 80 by cycle 5. The loop then holds a standing error of about -100 ps
-(3.5 LSB), where the model holds about -20 ps; the cause of that offset is not found. The quiet
-cycles hold two code updates at tt and five at ss and ff. After the step the code falls and the
-error settles near +850 ps, on the side that corrects it, and every divided period holds 12 DCO
-periods. The settling run raised the lock flag 49 cycles after the loop closed at tt and ss and
-50 at ff and held it to its end. `doc/plots/settling_transient.png` shows the settling run at tt
-of this sign-off run, drawn from its own waves by `python3 -m rangecount.settling_run --replot
-FOLDER --plot doc/plots/settling_transient.png`.
+From the restored code the loop holds the phase within one LSB through the quiet cycles, where
+the model, from its own code, holds 14 to 44 ps. Restored at the model's code the held runs of
+c1083e9 held a standing error of about -100 ps at tt, and that of 7d85f3a one of -240 ps at ff,
+where it lost lock (see the failure notes). After the step the code falls and the error settles
+near +950 ps, on the side that corrects it, and every divided period holds 12 DCO periods. At tt
+the quiet code moves between 79 and 81, so bit 4 switches against bits 0 to 3, and the periods
+that hold those changes are +6.6 and -10.3 ps off the median, which gives the 16.9 ps of period
+jitter (`fine_carry_transient` in the pending list). The settling run raised the lock flag 49
+cycles after the loop closed at tt and ss and 50 at ff and held it to its end.
+`doc/plots/settling_transient.png` shows the settling run at tt of the sign-off run of c1083e9,
+drawn from its own waves by `python3 -m rangecount.settling_run --replot FOLDER --plot
+doc/plots/settling_transient.png`.
 `doc/plots/tuning_curves.png` shows the DCO bands and fine sweeps at tt (DCO bench, schematic),
 from a development run of the DCO bench alone on c1083e9, which printed the sign-off run's DCO
 figures.
@@ -201,8 +213,13 @@ about 1 minute, the sign-off's benches 73 minutes (4,378 s; the loop bench at ff
 for a free job slot until the mismatch samples ended, ended last) and its three faults 19 minutes
 (1,161 s). It ended SIGNOFF FAIL: of 33 spec items 25 passed, and bandwidth_high failed at ff
 (4.40 MHz against 4 MHz), a row met at ff before the bank of larger cells and not on the pending
-list (see the failure notes). Every other failing row is on the pending list. The whole
-transistor lock run (`make lock-whole`) has not been made for this revision.
+list (see the failure notes). Every other failing row is on the pending list. `.ci/run` of
+7d85f3a, with the mended law, took 74 minutes (4,467 s) and ended SIGNOFF FAIL: of
+33 spec items 23 passed, bandwidth_high passed at every corner, and lock_transistors,
+period_jitter and model_agreement failed at ff (0, 24.8 ps and 21.7%), rows met there before, from
+the held run's start five codes off its lock code. The restore run mends that (17d2511); it adds
+about 420 to 490 s of CPU ahead of each held run, and no sign-off run has been made with it yet.
+The whole transistor lock run (`make lock-whole`) has not been made for this revision.
 
 The whole loop deck holds 1,559 device instances (`tests/test_netlist.py`, whose bound is 2,000; a
 device written with m copies counts once), and the settling deck about 1,000, of which the TDC's
