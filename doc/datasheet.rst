@@ -337,10 +337,11 @@ What was run and what was not
 Run: every leaf bench at tt during design; in the sign-off run of c1083e9, the DCO, divider,
 retime, TDC and buffer benches, the ring noise bench (impulse sensitivity and .noise) and the
 behavioural model at tt, ss and ff, the settling and held runs of the loop at tt, ss and ff, the
-DCO's mismatch bench at tt and the three planted faults (each figure above names its run). Not
+DCO's mismatch bench at tt and the three planted faults (each figure above names its run); in
+the sign-off run of c393679 the same, with the held runs' restore runs, which gave the figures
+marked 17d2511. Not
 run in sign-off: the TDC's consecutive long windows (``make tdc-long``, development runs only),
-the held runs with their restore runs (development signoff sim runs of 17d2511 at tt, ss and
-ff only), the whole transistor lock run for this revision (``make lock-whole``), the 40,000-cycle
+the whole transistor lock run for this revision (``make lock-whole``), the 40,000-cycle
 cross-check of the random-jitter estimate, a .noise run of the reference buffer and divider of
 their own, the logic's flow script, any layout or extraction, and the block benches at the
 crossings of the specification's ranges.

@@ -135,8 +135,9 @@ Ring restarted with edges in flight
    held off for 2 ns.
 
 Carry transient of the fine bank (open)
-   At a carry the binary cells switch off before the unit's 32 cells are on, so the DCO period
-   that holds the change can be short. In the DCO bench's sweep at ss (development blocks run of
+   At a carry the DCO period that holds the change can be off. The binary cells switching off
+   before the unit's 32 cells are on was the first explanation; the charge sharing described
+   below is another, and neither is established. In the DCO bench's sweep at ss (development blocks run of
    1a65279) that period was 56 to 61 ps short at the carries into units 0, 2, 4 and 6 and within
    9 ps at the others, and at ff up to 34 ps short; the size depends on the ring's phase at the
    change. The bench measures after 1.5 periods and the model leaves the transient out. In the

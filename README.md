@@ -218,7 +218,11 @@ list (see the failure notes). Every other failing row is on the pending list. `.
 33 spec items 23 passed, bandwidth_high passed at every corner, and lock_transistors,
 period_jitter and model_agreement failed at ff (0, 24.8 ps and 21.7%), rows met there before, from
 the held run's start five codes off its lock code. The restore run mends that (17d2511); it adds
-about 420 to 490 s of CPU ahead of each held run, and no sign-off run has been made with it yet.
+about 420 to 600 s of CPU ahead of each held run. `.ci/run` of c393679, which holds it, took
+80 minutes (4,794 s) and ended SIGNOFF OPEN: install, build and 630 tests under a minute, the
+sign-off's benches 59 minutes (3,521 s) and its three faults 21 minutes (1,233 s). Of 33 spec
+items 26 passed, every failing row is on the pending list, and the rows marked 17d2511 above
+read the same figures in it.
 The whole transistor lock run (`make lock-whole`) has not been made for this revision.
 
 The whole loop deck holds 1,559 device instances (`tests/test_netlist.py`, whose bound is 2,000; a
