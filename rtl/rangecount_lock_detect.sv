@@ -5,6 +5,7 @@ module rangecount_lock_detect (
     input  wire         clear,
     input  wire signed [12:0] phase,
     input  wire  [9:0]  loss_limit,
+    input  wire  [9:0]  wrap_limit,
     input  wire  [2:0]  divided_edges,
     output logic        lock,
     output logic        slip
@@ -50,24 +51,43 @@ module rangecount_lock_detect (
         end
     end
 
+    // A wrap of the folded phase is a reading past half the fold range on one side after one
+    // past it on the other. Comparing against half the range keeps the path to a compare.
+    logic ahead;
+    logic behind;
+    logic was_ahead;
+    logic was_behind;
+    logic wrapped;
+    always_comb begin
+        ahead   = phase > $signed({3'b000, wrap_limit});
+        behind  = phase < -$signed({3'b000, wrap_limit});
+        wrapped = (was_ahead && behind) || (was_behind && ahead);
+    end
+
     // divided edges counted over 16 reference cycles
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             slip_cycles <= '0;
             slip_edges  <= '0;
             slip        <= 1'b0;
+            was_ahead   <= 1'b0;
+            was_behind  <= 1'b0;
         end else if (clear || !active) begin
             slip_cycles <= '0;
             slip_edges  <= '0;
             slip        <= 1'b0;
+            was_ahead   <= 1'b0;
+            was_behind  <= 1'b0;
         end else begin
             slip_cycles <= slip_cycles + 4'd1;
+            was_ahead   <= ahead;
+            was_behind  <= behind;
             if (slip_cycles == 4'd15) begin
                 slip_edges <= '0;
-                slip       <= slip_total <= 7'd14 || slip_total >= 7'd18;
+                slip       <= wrapped || slip_total <= 7'd14 || slip_total >= 7'd18;
             end else begin
                 slip_edges <= slip_total;
-                slip       <= 1'b0;
+                slip       <= wrapped;
             end
         end
     end

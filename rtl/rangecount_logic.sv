@@ -254,6 +254,7 @@ module rangecount_logic #(
         .clear        (lock_clear),
         .phase        (phase),
         .loss_limit   (10'((22'(trim_count) * 22'd154) >> 10)),
+        .wrap_limit   (10'(trim_count >> 1)),
         .divided_edges (divided_edges),
         .lock         (locked),
         .slip         (slip)

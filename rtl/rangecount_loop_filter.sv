@@ -121,26 +121,19 @@ module rangecount_loop_filter (
     end
 
     // Candidate sums side by side, so that only compares and selects follow them. The
-    // integration stops while the output is pinned, so a large start phase does not wind up.
+    // integrator keeps integrating while the output is pinned and stops only at its own range,
+    // so a pinned code runs the level to a tap step.
     logic signed [WIDTH-1:0] carried;
-    logic signed [WIDTH-1:0] unlimited;
-    logic signed [WIDTH-1:0] held_integrator;
     logic signed [WIDTH-1:0] moved_integrator;
-    logic signed [WIDTH-1:0] held_output;
     logic signed [WIDTH-1:0] moved_output;
     logic signed [WIDTH-1:0] floor_output;
     logic signed [WIDTH-1:0] top_output;
-    logic                    saturated;
     always_comb begin
         carried          = $signed({15'd0, residue});
-        unlimited        = integrator - integral_step - proportional;
-        held_integrator  = integrator + proportional - shown;
         moved_integrator = integrator - integral_step + proportional - shown;
-        held_output      = integrator - shown + carried;
         moved_output     = integrator - integral_step - shown + carried;
         floor_output     = carried - proportional;
         top_output       = TOP + carried - proportional;
-        saturated = (unlimited < 0 && integral_step > 0) || (unlimited > TOP && integral_step < 0);
     end
 
     // tap step, then the integrator's range
@@ -156,8 +149,8 @@ module rangecount_loop_filter (
             step = -$signed({7'd0, step_codes_held, 16'd0});
         else
             step = '0;
-        stepped_integrator = (saturated ? held_integrator : moved_integrator) + step;
-        stepped_output     = (saturated ? held_output : moved_output) + step;
+        stepped_integrator = moved_integrator + step;
+        stepped_output     = moved_output + step;
 
         // first-order noise shaping of the fraction, so the mean code is not rounded
         if (stepped_integrator < 0) begin

@@ -82,7 +82,7 @@ module rangecount_sequencer #(
     localparam int CAUSE_REFERENCE = 6;
     localparam int CAUSE_TRACK     = 7;
 
-    // cycles from closure to lock before the search runs again
+    // cycles without lock, from the closure or from a fall of lock, before the search runs again
     localparam int TRACK_LIMIT = 256;
 
     logic [4:0]  cycle;
@@ -98,7 +98,7 @@ module rangecount_sequencer #(
     logic [3:0]  hold_off;
     logic [4:0]  pinned;
     logic [7:0]  unlocked;
-    logic        settled;
+    logic        was_locked;
     logic        timed_out;
     logic        window_ended;
     logic [3:0]  window_state;
@@ -307,8 +307,10 @@ module rangecount_sequencer #(
     logic pinned_now;
     assign pinned_now = (level == 8'd0 && tap == 8'd0) || (level == 8'd255 && tap == LAST_TAP);
 
+    logic lock_fell;
     logic track_timeout;
-    assign track_timeout = !settled && !locked && unlocked == 8'(TRACK_LIMIT - 1);
+    assign lock_fell     = was_locked && !locked;
+    assign track_timeout = !locked && unlocked == 8'(TRACK_LIMIT - 1);
 
     // the trim count lives in the register block, which takes the window at the end of the trim
     assign trim_load = state == TRIM && cycle == 5'd3 && !ratio_changed
@@ -330,7 +332,7 @@ module rangecount_sequencer #(
             hold_off           <= '0;
             pinned             <= '0;
             unlocked           <= '0;
-            settled            <= 1'b0;
+            was_locked         <= 1'b0;
             timed_out          <= 1'b0;
             window_ended       <= 1'b0;
             window_state       <= SEARCH;
@@ -604,7 +606,7 @@ module rangecount_sequencer #(
                             hold_off    <= '0;
                             pinned      <= '0;
                             unlocked    <= '0;
-                            settled     <= 1'b0;
+                            was_locked  <= 1'b0;
                             state       <= TRACK;
                         end
                     end
@@ -619,13 +621,17 @@ module rangecount_sequencer #(
                         end
                         pinned <= tracking && pinned_now ? (pinned == 5'd31 ? pinned : pinned + 5'd1) : 5'd0;
 
-                        // cycles without lock since the closure
-                        if (locked) begin
-                            settled   <= 1'b1;
-                            timed_out <= 1'b0;
+                        // a tap step or a fall of lock runs the fast gear again
+                        if (step_down || step_up || lock_fell) begin
+                            track_cycle <= 8'(FIRST_READ);
+                            slow_start  <= 1'b0;
                         end
-                        if (!settled)
-                            unlocked <= unlocked + 8'd1;
+
+                        // cycles without lock since the closure or the last fall of lock
+                        was_locked <= locked;
+                        unlocked   <= locked ? '0 : unlocked + 8'd1;
+                        if (locked)
+                            timed_out <= 1'b0;
 
                         if (lost_seen) begin
                             cal_err    <= 1'b1;

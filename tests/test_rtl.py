@@ -113,11 +113,11 @@ def test_reference_lost_with_divider_in_restart_goes_unseen(bench, ratio):
     assert 0 < float(results[("cold", ratio)]["lock_ns"]) < 4000 + 20 * int(results[("search_loss", ratio)]["gap"])
 
 
-@pytest.mark.parametrize("ratio", [6, 12])
-def test_track_timeout_raises_cal_err(bench, ratio):
-    # seeds at which the loop with three times the calibrated gain never locks; it can, for
-    # example 130 cycles after its first closure at N = 12 and seed 7
-    results = simulate(bench, "track_timeout", ratio, seed=ratio // 6, boosted=2)
+@pytest.mark.parametrize("ratio, seed", [(6, 1), (12, 7)])
+def test_track_timeout_raises_cal_err(bench, ratio, seed):
+    # seeds at which the loop with three times the calibrated gain never locks; at N = 12 it
+    # often can, for example 197 cycles after its second closure at seed 2
+    results = simulate(bench, "track_timeout", ratio, seed=seed, boosted=2)
     timeout = results[("track_timeout", ratio)]
     assert timeout["closures"] == "2" and timeout["unlocked"] == "256"
     assert timeout["cal_err"] == "1" and timeout["cause"] == "128" and timeout["state"] == "9"

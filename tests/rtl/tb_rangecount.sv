@@ -281,9 +281,8 @@ module tb_rangecount;
     endfunction
 
     always @(negedge ref_clk) begin
-        longint error, fast, slow, proportional, integral, unlimited, integrator, next, value, top;
+        longint error, fast, slow, proportional, integral, integrator, next, value, top;
         int expected;
-        bit saturated;
         if (rst_n && dut.logic_top.loop_filter.update_held && !dut.logic_top.loop_filter.preload_held) begin
             top = (longint'(256) << 16) - 1;
             error = longint'(dut.logic_top.phase);
@@ -298,9 +297,7 @@ module tb_rangecount;
             proportional = (dut.logic_top.loop_filter.slow_held ? slow : fast) * 64;
             integral = dut.logic_top.loop_filter.slow_held ? slow : fast * 8;
             integrator = longint'(dut.logic_top.loop_filter.integrator);
-            unlimited = integrator - integral - proportional;
-            saturated = (unlimited < 0 && integral > 0) || (unlimited > top && integral < 0);
-            next = saturated ? integrator : integrator - integral;
+            next = integrator - integral;
             if (dut.logic_top.loop_filter.gear_held) begin
                 next -= (fast - slow) * 64;
                 filter_gear_changes++;
@@ -313,7 +310,7 @@ module tb_rangecount;
             if (next > top) next = top;
             value = next - proportional + longint'(dut.logic_top.loop_filter.residue);
             expected = value < 0 ? 0 : value > top ? 255 : int'(value >> 16);
-            if (saturated || value < 0 || value > top)
+            if (value < 0 || value > top)
                 filter_pinned++;
             filter_updates++;
             if (expected != int'(dut.logic_top.code) || next != longint'(dut.logic_top.loop_filter.next_integrator)
