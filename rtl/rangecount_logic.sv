@@ -38,15 +38,6 @@ module rangecount_logic #(
     end
     assign reset_n = reset_sync[1];
 
-    // a copy of the released reset, for the divided-clock timeout to sample as data
-    logic started;
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n)
-            started <= 1'b0;
-        else
-            started <= reset_sync[0];
-    end
-
     // Until the first synchronised reference edges release reset_n, rst_n alone runs the DCO at
     // its longest tap and N = 8, so the divided clock can time a missing reference. tdc_trim holds
     // the phase detector clear meanwhile, because a divided edge would otherwise open a TDC window
@@ -271,8 +262,8 @@ module rangecount_logic #(
 
     rangecount_ref_timeout ref_timeout (
         .div_clk      (div_clk),
+        .ref_clk      (ref_clk),
         .rst_n        (rst_n),
-        .started      (started),
         .no_reference (no_reference)
     );
 

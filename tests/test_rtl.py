@@ -95,6 +95,16 @@ def test_no_reference_raises_cal_err(bench, ratio):
     assert results[("reset_ref", ratio)]["cal_err"] == "0"
 
 
+@pytest.mark.parametrize("ratio", [6, 12])
+@pytest.mark.parametrize("edge", [24, 25, 26, 27, 28])
+def test_reference_starting_before_the_timeout_raises_no_cal_err(bench, ratio, edge):
+    # the timeout rises on the 29th divided edge; the reference starts 1 ns after the given one
+    race = simulate(bench, "ref_race", ratio, seed=edge, start_edge=edge)[("ref_race", ratio)]
+    assert race["edge"] == str(edge)
+    assert race["cal_err_rises"] == "0" and race["cause"] == "0"
+    assert 0 < float(race["lock_ns"]) < 4000 + 1200
+
+
 @pytest.mark.parametrize("ratio, seed, cycle", [(6, 1, 3), (6, 1, 7), (6, 1, 11), (6, 1, 12), (12, 2, 7), (12, 2, 11)])
 def test_reference_lost_in_search_restarts_window(bench, ratio, seed, cycle):
     results = simulate(bench, "search_loss", ratio, seed, loss_cycle=cycle)

@@ -42,14 +42,17 @@ module tb_rangecount;
     wire [7:0]      reg_rdata   = dout[28:21];
     wire [TAPS-2:0] th          = dout[28+TAPS-1:29];
 
-    // reference
+    // reference; with start_at_once, a reference turned on gives its first edge at that moment
     bit  reference_on = 1'b1;
+    bit  start_at_once = 1'b0;
     // the offset is drawn at time 0 by the cases, so it is read a picosecond later
     real ref_offset;
     initial begin
         #1;
         #(ref_offset);
         forever begin
+            if (start_at_once && !reference_on)
+                @(posedge reference_on);
             if (reference_on) ref_clk = 1'b1;
             #(REF_PERIOD / 2.0);
             ref_clk = 1'b0;
@@ -241,6 +244,10 @@ module tb_rangecount;
     int divided = 0;
     always @(posedge div_clk)
         divided++;
+
+    int cal_err_rises = 0;
+    always @(posedge cal_err)
+        cal_err_rises++;
 
     // tap of the last fine-gain window
     localparam int RAMP = 4;
@@ -442,6 +449,29 @@ module tb_rangecount;
                  (locked_at - released) / 1000.0, cal_err);
     endtask
 
+    // no reference from power-up until 1 ns after divided edge start_edge of the timeout
+    task automatic reference_race_case(input int start_edge);
+        logic [7:0] cause;
+        start_at_once = 1'b1;
+        reference_on = 1'b0;
+        release_reset();
+        divided = 0;
+        while (divided < start_edge) begin
+            @(posedge div_clk);
+            #1;
+        end
+        #(999.0);
+        reference_on = 1'b1;
+        wait_lock(8000000.0, locked_at);
+        read_register(4'h7, cause);
+        $display("RESULT test=ref_race ratio=%0d edge=%0d lock_ns=%0.1f cal_err_rises=%0d cause=%0d", ratio,
+                 start_edge, (locked_at - released) / 1000.0, cal_err_rises, cause);
+        check(locked_at > 0.0, "no lock once the reference started");
+        check(cal_err_rises == 0 && cause == 8'h00,
+              $sformatf("cal_err raised %0d times, CAUSE %02h, with the reference from divided edge %0d",
+                        cal_err_rises, cause, start_edge));
+    endtask
+
     // reference stopped for gap cycles after the rising edge of window cycle loss_cycle
     task automatic search_loss_case(input int loss_cycle, input int loss_window, input int gap);
         real returned, restarted;
@@ -638,6 +668,7 @@ module tb_rangecount;
         int loss_window = 0;
         int gap = 12;
         int rho_write = 0;
+        int start_edge = 28;
         void'($value$plusargs("seed=%d", seed));
         void'($value$plusargs("ratio=%d", ratio));
         void'($value$plusargs("test=%s", test));
@@ -647,6 +678,7 @@ module tb_rangecount;
         void'($value$plusargs("boosted=%d", boosted_closures));
         void'($value$plusargs("head_ps=%f", head_delay));
         void'($value$plusargs("rho=%d", rho_write));
+        void'($value$plusargs("start_edge=%d", start_edge));
         trace = $test$plusargs("trace");
         void'($urandom(seed));
         ref_offset = 1000.0 + $urandom_range(0, 18000);
@@ -655,6 +687,8 @@ module tb_rangecount;
 
         if (test == "no_ref") begin
             no_reference_case();
+        end else if (test == "ref_race") begin
+            reference_race_case(start_edge);
         end else if (test == "search") begin
             search_case(rho_write);
         end else if (test == "gains") begin
