@@ -368,19 +368,47 @@ def restore_cases(params):
     return cases
 
 
-def step_cases(params, steps=((6, 1.0), (6, -1.0), (12, 1.0), (12, -1.0), (6, 5.0), (12, 5.0))):
-    """Reference frequency steps from a restored lock, 3 us after release."""
+# Lock falls about 5 cycles into a 2% or 5% step, the fast gear then runs for 40 cycles and the
+# flag needs 32 more, which is the rule's relock within about 60 cycles. The bound adds one more
+# fast-gear run of 40 cycles for a tracked tap step, and stays well inside the TRACK timeout.
+RELOCK_LIMIT = 100 * REF_PERIOD
+
+
+def step_taps(params, n, tap, step_pct, period=REF_PERIOD):
+    """Taps that tracking may end at after a step: the restored tap when codes 8 to 247 of it
+    reach the new target, the next tap towards it when none does, both near an end."""
+    target = period / (1 + step_pct / 100) / n
+    reach = period_law(params, tap, np.array([0, 8, 247, 255]))
+    neighbour = tap - 1 if target < reach[1] else tap + 1
+    if reach[1] <= target <= reach[2]:
+        return {tap}
+    if reach[0] <= target <= reach[3]:
+        return {tap, neighbour}
+    return {neighbour}
+
+
+def step_cases(params, steps=((6, 1.0), (6, -1.0), (12, 1.0), (12, -1.0), (6, 2.0), (6, -2.0), (12, 2.0),
+                              (12, -2.0), (6, 5.0), (6, -5.0), (12, 5.0), (12, -5.0))):
+    """Reference frequency steps from a restored lock, 3 us after release. Steps of 2% and more
+    are judged for a relock by tracking, run on past a whole TRACK timeout after the step."""
     cases = []
     for n, step in steps:
         step_time = RELEASE + 3e-6
-        after = LOCK_LIMIT + LOCK_HELD if abs(step) > 2 else 2e-6
+        after = TRACK_TIMEOUT * REF_PERIOD + LOCK_HELD if abs(step) >= 2 else 2e-6
         stop = step_time + after
-        rising = reference_edges(first_edge(), stop + REF_PERIOD, step_time=step_time, step_pct=step)
+        rising = reference_edges(first_edge(), stop + 4 * REF_PERIOD, step_time=step_time, step_pct=step)
         port = Port(n)
-        restore_writes(port, rising, REF_PERIOD, restored_codes(params, n))
+        codes = restored_codes(params, n)
+        restore_writes(port, rising, REF_PERIOD, codes)
+        about = {"step_time": step_time, "step_pct": step}
+        if abs(step) >= 2:
+            port.read("windows_before", [edge for edge in rising if edge < step_time][-2], REF_PERIOD, WINDOWS)
+            stop = read_out(port, rising, stop, REF_PERIOD, [("windows", WINDOWS)])
+            rising = [edge for edge in rising if edge < stop + REF_PERIOD]
+            about.update(relock_limit=RELOCK_LIMIT, judged_to=step_time + after,
+                         taps=sorted(step_taps(params, n, codes["tap"], step)))
         name = f"step_n{n:02d}_{'up' if step > 0 else 'down'}{abs(step):g}"
-        cases.append(Case(name, "step", n, stop, rising, port.events,
-                          about={"step_time": step_time, "step_pct": step}))
+        cases.append(Case(name, "step", n, stop, rising, port.events, port.reads, about=about))
     return cases
 
 
@@ -487,10 +515,25 @@ def gain_mismatch(params, n=12):
                 plant=gain_plant(params))
 
 
+def gain_after_lock(params, n=12, factor=4):
+    """A cold start to lock, then a restore of the model's lock codes with GAIN written as a quarter
+    of the model's K, so that in tracking the plant's gain is four times its calibration."""
+    restore = RELEASE + 3.5e-6
+    stop = restore + 14e-6
+    rising = reference_edges(first_edge(), stop + REF_PERIOD)
+    port = Port(n, address=STATUS)
+    codes = restored_codes(params, n)
+    codes["gain"] = int(round(codes["gain"] / factor))
+    first = sum(1 for edge in rising if RELEASE < edge < restore)
+    restore_writes(port, rising, REF_PERIOD, codes, first=first)
+    return Case("gain_four_times_after_lock", "gain_mismatch", n, stop, rising, port.events)
+
+
 def all_cases(params):
     return (cold_starts() + band_cases(params) + step_cases(params) + restore_cases(params)
             + [reference_lost_in_lock(params), reference_lost_in_search(), no_reference(), ratio_change(),
-               ratio_invalid(), cannot_calibrate(params), register_case(params), gain_mismatch(params)])
+               ratio_invalid(), cannot_calibrate(params), register_case(params), gain_mismatch(params),
+               gain_after_lock(params)])
 
 
 # simulation
@@ -630,17 +673,26 @@ def judge_step(case, run, params):
         if falls:
             failures.append(f"lock fell at {falls[0] * 1e6:.3f} us")
     else:
+        # tracking relocks with no search, the tap moved only by tracking's own steps
         missing = sum(1 for _, error in after if error is None)
         slipped = missing > 0 or any(abs(error) > case.period / 2 * 0.9 for error in errors)
         notes.append("slipped" if slipped else "no slip")
-        if not searched:
-            failures.append("no search after the step")
+        if searched:
+            failures.append(f"searched again {(searched[0] - step_time) * 1e6:.3f} us after the step")
+        if [edge for edge in records.falling(run.flags, "lock") if edge > step_time]:
+            took, reason = locked_within(run.flags, step_time, case.about["relock_limit"], case.about["judged_to"])
+            failures += [reason] if reason else []
+            if took is not None:
+                notes.append(f"lock again {took / case.period:.0f} cycles after the step")
         else:
-            notes.append(f"search at {(searched[0] - step_time) * 1e6:.3f} us after the step")
-        took, reason = locked_within(run.flags, step_time, LOCK_LIMIT, case.stop)
-        failures += [reason] if reason else []
-        if took is not None:
-            notes.append(f"lock again {took * 1e6:.3f} us after the step")
+            notes.append("lock held")
+        tap = tap_at(run.codes, case.about["judged_to"])
+        notes.append(f"tap {tap_at(run.codes, step_time)} to {tap}")
+        if tap not in case.about["taps"]:
+            failures.append(f"tap {tap} at the end, not {' or '.join(map(str, case.about['taps']))}")
+        windows = run.reads.get("windows_before"), run.reads.get("windows")
+        if None in windows or windows[0] != windows[1]:
+            failures.append(f"WINDOWS read {windows[0]} before the step and {windows[1]} at the end")
     if records.rising(run.flags, "cal_err"):
         failures.append("cal_err rose")
     return failures, notes

@@ -2,6 +2,7 @@ import json
 import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from model import deck, fit
@@ -471,3 +472,18 @@ def test_a_case_that_cannot_run_fails_without_fail_on_miss(monkeypatch, tmp_path
     monkeypatch.setattr(bench, "_run_case", lambda arguments: bench.Outcome(arguments[0].name, False, ["no run"], [],
                                                                            0.0, 0.0))
     assert bench.main(["--case", "ratio_change_9_12", "--workdir", str(tmp_path)]) == 1
+
+
+def test_step_taps_follow_the_target():
+    params = bench.load_params()
+    tap, _ = bench.lock_point(params, 6)
+    periods = fit.period_law(params, tap, np.arange(256))
+    near = {step: int(np.argmin(abs(periods - 20e-9 / (1 + step / 100) / 6))) for step in (1.7, -5.2)}
+    # codes 0 to 7 and 248 to 255 of the restored tap allow either tap
+    assert near[1.7] < 8 and near[-5.2] > 247
+    assert bench.step_taps(params, 6, tap, 0.0) == {tap}
+    assert bench.step_taps(params, 6, tap, 1.7) == {tap, tap - 1}
+    assert bench.step_taps(params, 6, tap, -5.2) == {tap, tap + 1}
+    # a shorter period needs a shorter tap
+    assert bench.step_taps(params, 6, tap, 8.0) == {tap - 1}
+    assert bench.step_taps(params, 6, tap, -8.0) == {tap + 1}
