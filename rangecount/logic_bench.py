@@ -486,7 +486,7 @@ def register_case(params, n=12):
     rising = reference_edges(first_edge(), start + 1e-6)
     codes = restored_codes(params, n)
     trim = codes["trim"] + 4
-    writes = [("rho", RHO, 41), ("head", HEAD, 65), ("trim_low", TRIM_LOW, trim & 0xFF),
+    writes = [("rho", RHO, 43), ("head", HEAD, 65), ("trim_low", TRIM_LOW, trim & 0xFF),
               ("trim_high", TRIM_HIGH, trim >> 8), ("tap", TAP, codes["tap"]), ("fine", FINE, codes["fine"]),
               ("gain", GAIN, codes["gain"]), ("ctrl", CTRL, RESTORE)]
     port = Port(n)

@@ -1,6 +1,6 @@
 module rangecount_registers #(
-    parameter logic [7:0]  RHO_DEFAULT  = 8'd40,
-    parameter logic [7:0]  HEAD_DEFAULT = 8'd64,
+    parameter logic [7:0]  RHO_DEFAULT  = 8'd41,
+    parameter logic [7:0]  HEAD_DEFAULT = 8'd74,
     parameter logic [10:0] TRIM_DEFAULT = 11'd667
 ) (
     input  wire         ref_clk,

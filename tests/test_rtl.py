@@ -123,11 +123,11 @@ def test_reference_lost_with_divider_in_restart_goes_unseen(bench, ratio):
     assert 0 < float(results[("cold", ratio)]["lock_ns"]) < 4000 + 20 * int(results[("search_loss", ratio)]["gap"])
 
 
-@pytest.mark.parametrize("ratio, seed", [(6, 1), (12, 7)])
-def test_track_timeout_raises_cal_err(bench, ratio, seed):
-    # seeds at which the loop with three times the calibrated gain never locks; at N = 12 it
-    # often can, for example 197 cycles after its second closure at seed 2
-    results = simulate(bench, "track_timeout", ratio, seed=seed, boosted=2)
+@pytest.mark.parametrize("ratio", [6, 12])
+def test_track_timeout_raises_cal_err(bench, ratio):
+    # with four times the calibrated gain the loop locked at none of seeds 1 to 12 at N = 12;
+    # with three times it often can, for example 200 cycles after its second closure at seed 2
+    results = simulate(bench, "track_timeout", ratio, seed=ratio // 6, boosted=2, boost=4)
     timeout = results[("track_timeout", ratio)]
     assert timeout["closures"] == "2" and timeout["unlocked"] == "256"
     assert timeout["cal_err"] == "1" and timeout["cause"] == "128" and timeout["state"] == "9"
@@ -140,8 +140,8 @@ def test_track_timeout_searches_again(bench):
     assert timeout["closures"] == "2" and timeout["lock"] == "1" and timeout["cal_err"] == "0"
 
 
-# Plant heads at N = 12. With RHO 48 the search accepts tap 4 at 0.62 of the plant's tap step,
-# so the ramp of its window runs past half a period. With RHO 36 its tap step is 864 half steps
+# Plant heads at N = 12. With RHO 48 and HEAD 64 the search accepts tap 4 at 0.62 of the
+# plant's tap step, so the ramp of its window runs past half a period. With RHO 36 its tap step is 864 half steps
 # against the plant's 896, and a target halfway between taps 4 and 5 reads more than half a
 # step from both.
 LONG_RAMP_HEAD = 548.73
@@ -150,7 +150,7 @@ MIDPOINT_HEAD = 470.33
 
 @pytest.mark.parametrize("seed", range(1, 9))
 def test_search_reads_a_ramp_past_half_a_period(bench, seed):
-    results = simulate(bench, "search", 12, seed, head_ps=LONG_RAMP_HEAD, rho=48)
+    results = simulate(bench, "search", 12, seed, head_ps=LONG_RAMP_HEAD, rho=48, head=64)
     search = results[("search", 12)]
     assert search["tap"] == "4" and search["windows"] == "1"
     # 0.62 of the plant's 140 ps step a period, over 96 periods in 15 ps half steps

@@ -220,7 +220,7 @@ module tb_rangecount;
     int  closures = 0;
     int  unlocked_cycles = 0;
     int  boosted_closures = 0;
-    real boost = 1.0;
+    real boost = 3.0;
     logic [3:0] last_state = '0;
     always @(negedge ref_clk) begin
         if (dut.logic_top.sequencer.state == 4'(TRACK) && last_state != 4'(TRACK)) begin
@@ -524,14 +524,15 @@ module tb_rangecount;
 
     // The search's error at the tap it accepted against the plant's drift over eight cycles, in
     // half steps, and GAIN against the plant's fine step.
-    task automatic search_case(input int rho_write);
+    task automatic search_case(input int rho_write, input int head_write);
         logic [7:0] gain_read, windows_read, cause;
         real expected, measured, gain_expected, period;
         release_reset();
-        if (rho_write > 0) begin
-            repeat (3) @(posedge ref_clk);
+        repeat (3) @(posedge ref_clk);
+        if (rho_write > 0)
             write_register(4'h4, 8'(rho_write));
-        end
+        if (head_write > 0)
+            write_register(4'h5, 8'(head_write));
         wait_lock(8000000.0, locked_at);
         check(locked_at > 0.0, "no lock from cold start");
         read_register(4'h3, gain_read);
@@ -668,6 +669,7 @@ module tb_rangecount;
         int loss_window = 0;
         int gap = 12;
         int rho_write = 0;
+        int head_write = 0;
         int start_edge = 28;
         void'($value$plusargs("seed=%d", seed));
         void'($value$plusargs("ratio=%d", ratio));
@@ -676,8 +678,10 @@ module tb_rangecount;
         void'($value$plusargs("loss_window=%d", loss_window));
         void'($value$plusargs("gap=%d", gap));
         void'($value$plusargs("boosted=%d", boosted_closures));
+        void'($value$plusargs("boost=%f", boost));
         void'($value$plusargs("head_ps=%f", head_delay));
         void'($value$plusargs("rho=%d", rho_write));
+        void'($value$plusargs("head=%d", head_write));
         void'($value$plusargs("start_edge=%d", start_edge));
         trace = $test$plusargs("trace");
         void'($urandom(seed));
@@ -690,7 +694,7 @@ module tb_rangecount;
         end else if (test == "ref_race") begin
             reference_race_case(start_edge);
         end else if (test == "search") begin
-            search_case(rho_write);
+            search_case(rho_write, head_write);
         end else if (test == "gains") begin
             gains_case();
         end else if (test == "bad_ratio") begin
@@ -700,11 +704,10 @@ module tb_rangecount;
             check(cal_err == 1'b1, "cal_err not raised for an invalid ratio");
             check(dco_en == 1'b0, "DCO enabled with an invalid ratio");
         end else if (test == "track_timeout") begin
-            // fine gain three times the calibrated one in tracking, for the first boosted_closures closures
+            // fine gain boost times the calibrated one in tracking, for the first boosted_closures closures
             logic [7:0] cause, status;
             real first_search;
             release_reset();
-            boost = 3.0;
             first_search = -1.0;
             forever begin
                 @(posedge ref_clk);
