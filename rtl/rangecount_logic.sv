@@ -125,6 +125,7 @@ module rangecount_logic #(
 
     logic        trim_request;
     logic        trim_load;
+    logic        port_busy;
     logic [10:0] trim_count;
     logic [10:0] window;
     logic signed [12:0] phase;
@@ -159,6 +160,16 @@ module rangecount_logic #(
     logic        lost_seen;
     logic        no_reference;
 
+    // a write sampled on this edge or the one before
+    logic written;
+    always_ff @(posedge ref_clk or negedge reset_n) begin
+        if (!reset_n)
+            written <= 1'b0;
+        else
+            written <= reg_wr;
+    end
+    assign port_busy = reg_wr | written;
+
     rangecount_tdc_read tdc_read (
         .ref_clk      (ref_clk),
         .rst_n        (reset_n),
@@ -187,6 +198,7 @@ module rangecount_logic #(
         .rho           (rho),
         .head          (head),
         .trim_count    (trim_count),
+        .port_busy     (port_busy),
         .window        (window),
         .phase         (phase),
         .divided_edges (divided_edges),

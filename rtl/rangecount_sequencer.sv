@@ -17,6 +17,7 @@ module rangecount_sequencer #(
     input  wire  [7:0]  rho,
     input  wire  [7:0]  head,
     input  wire  [10:0] trim_count,
+    input  wire         port_busy,
 
     input  wire  [10:0] window,
     input  wire signed [12:0] phase,
@@ -312,8 +313,10 @@ module rangecount_sequencer #(
     assign lock_fell     = was_locked && !locked;
     assign track_timeout = !locked && unlocked == 8'(TRACK_LIMIT - 1);
 
-    // the trim count lives in the register block, which takes the window at the end of the trim
-    assign trim_load = state == TRIM && cycle == 5'd3 && !ratio_changed
+    // The trim count lives in the register block, which takes the window at the end of the trim.
+    // The load waits while the register port writes, so a restore burst whose CTRL write comes
+    // after the trim still finds its own TRIM bytes, whole.
+    assign trim_load = state == TRIM && cycle == 5'd3 && !port_busy && !ratio_changed
                     && !(restore && ratio_valid) && !(recalibrate && ratio_valid);
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -452,7 +455,9 @@ module rangecount_sequencer #(
                     // one reference period counted on the TDC ring
                     TRIM: begin
                         trim_request <= cycle < 5'd2;
-                        if (cycle == 5'd3) begin
+                        if (cycle == 5'd3 && port_busy) begin
+                            cycle <= cycle;
+                        end else if (cycle == 5'd3) begin
                             if (window < 11'(TRIM_MIN) || window > 11'(TRIM_MAX)) begin
                                 cal_err <= 1'b1;
                                 cause   <= 8'd1 << CAUSE_TRIM;

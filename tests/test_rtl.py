@@ -83,6 +83,17 @@ def test_back_to_back_register_writes_read_back(bench, ratio, seed):
     assert all(0 < float(burst["lock_ns"]) < 2000 for burst in bursts)
 
 
+@pytest.mark.parametrize("first", [3, 4, 5, 6, 7, 8])
+def test_restore_burst_after_the_trim_keeps_its_count(bench, first):
+    # eight writes from the given edge after release put CTRL on edge first + 7, the trim step's
+    # own load falling on the 11th edge when the port is quiet
+    bursts = [values for name, _, values in run_bench(bench, "registers", 6, 3, first_edge=first)
+              if name == "registers"]
+    assert bursts[0]["first"] == str(first) and bursts[0]["order"] == "1"
+    assert int(bursts[0]["trim"]) == 666 - 29
+    assert 0 < float(bursts[0]["lock_ns"]) < 2000
+
+
 @pytest.mark.parametrize("ratio", [6, 12])
 def test_no_reference_raises_cal_err(bench, ratio):
     results = simulate(bench, "no_ref", ratio, seed=ratio)

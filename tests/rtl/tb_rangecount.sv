@@ -556,15 +556,16 @@ module tb_rangecount;
     endtask
 
     // back-to-back writes of every writable register, then each read back
-    task automatic register_case(input logic [3:0] addresses[], input logic [7:0] values[]);
+    task automatic register_case(input logic [3:0] addresses[], input logic [7:0] values[], input int first_edge);
         logic [7:0] value;
         logic [7:0] expected[16];
         foreach (addresses[k])
             expected[addresses[k]] = values[k];
-        // the first write on the third reference edge after release, as in the transistor runs
+        // the first write sampled on the given reference edge after release (the transistor runs
+        // write from the third)
         #(3333.0);
         release_reset();
-        repeat (2) @(posedge ref_clk);
+        repeat (first_edge - 1) @(posedge ref_clk);
         write_burst(addresses, values);
         // every read is done before tracking moves the restored fine code
         foreach (addresses[k]) begin
@@ -580,8 +581,8 @@ module tb_rangecount;
         wait_lock(4000000.0, locked_at);
         check(locked_at > 0.0 && !cal_err, "no lock after the burst restore");
         check(dut.logic_top.trim_count == {expected[9][2:0], expected[8]}, "trim count lost after the restore");
-        $display("RESULT test=registers ratio=%0d order=%0h lock_ns=%0.1f trim=%0d", ratio, addresses[0],
-                 (locked_at - released) / 1000.0, dut.logic_top.trim_count);
+        $display("RESULT test=registers ratio=%0d order=%0h first=%0d lock_ns=%0.1f trim=%0d", ratio, addresses[0],
+                 first_edge, (locked_at - released) / 1000.0, dut.logic_top.trim_count);
     endtask
 
     // Kp and Ki as the filter applies them, per unit of error at its first update in each gear,
@@ -671,6 +672,7 @@ module tb_rangecount;
         int rho_write = 0;
         int head_write = 0;
         int start_edge = 28;
+        int first_edge = 3;
         void'($value$plusargs("seed=%d", seed));
         void'($value$plusargs("ratio=%d", ratio));
         void'($value$plusargs("test=%s", test));
@@ -683,6 +685,7 @@ module tb_rangecount;
         void'($value$plusargs("rho=%d", rho_write));
         void'($value$plusargs("head=%d", head_write));
         void'($value$plusargs("start_edge=%d", start_edge));
+        void'($value$plusargs("first_edge=%d", first_edge));
         trace = $test$plusargs("trace");
         void'($urandom(seed));
         ref_offset = 1000.0 + $urandom_range(0, 18000);
@@ -833,10 +836,14 @@ module tb_rangecount;
                 // the second high byte too, so a byte merged with a stale count shows in either order
                 trim = {hi[2:0], lo} - 11'd29;
                 register_case('{4'h1, 4'h2, 4'h3, 4'h4, 4'h5, 4'h8, 4'h9, 4'h0},
-                              '{saved_tap, saved_fine, saved_gain, 8'd37, 8'd61, trim[7:0], {5'd0, trim[10:8]}, 8'h01});
-                trim = {hi[2:0], lo} - 11'd200;
-                register_case('{4'h9, 4'h8, 4'h5, 4'h4, 4'h3, 4'h2, 4'h1, 4'h0},
-                              '{{5'd0, trim[10:8]}, trim[7:0], 8'd66, 8'd43, saved_gain + 8'd1, saved_fine - 8'd1, saved_tap, 8'h01});
+                              '{saved_tap, saved_fine, saved_gain, 8'd37, 8'd61, trim[7:0], {5'd0, trim[10:8]}, 8'h01},
+                              first_edge);
+                if (first_edge == 3) begin
+                    trim = {hi[2:0], lo} - 11'd200;
+                    register_case('{4'h9, 4'h8, 4'h5, 4'h4, 4'h3, 4'h2, 4'h1, 4'h0},
+                                  '{{5'd0, trim[10:8]}, trim[7:0], 8'd66, 8'd43, saved_gain + 8'd1, saved_fine - 8'd1,
+                                    saved_tap, 8'h01}, first_edge);
+                end
             end
         end
 
