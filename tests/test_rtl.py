@@ -145,6 +145,16 @@ def test_track_timeout_raises_cal_err(bench, ratio):
     assert timeout["dco_en"] == "0" and timeout["lock"] == "0"
 
 
+@pytest.mark.parametrize("ratio", [6, 12])
+def test_gain_raised_after_lock_times_out(bench, ratio):
+    # four times the calibrated gain from 40 cycles after the first lock: lock falls, the re-armed
+    # timeout searches again 256 cycles later, and the second closure's timeout raises cal_err
+    late = simulate(bench, "late_gain", ratio, seed=1, boost=4)[("late_gain", ratio)]
+    assert float(late["fell_cycles"]) > 0 and late["lock"] == "0"
+    assert late["longest_unlocked"] == "256" and late["closures"] == "1"
+    assert late["cal_err"] == "1" and late["cause"] == "128"
+
+
 def test_track_timeout_searches_again(bench):
     results = simulate(bench, "track_timeout", 6, seed=1, boosted=1)
     timeout = results[("track_timeout", 6)]

@@ -214,22 +214,33 @@ module tb_rangecount;
                 dut.logic_top.sequencer.tap_steps, lock, cal_err, dut.logic_top.sequencer.cause);
     end
 
-    // closures and TRACK cycles without lock; the timeout case raises the plant's fine gain in
-    // tracking for the first boosted_closures closures
+    // closures, TRACK cycles without lock since the closure and since lock was last high, and
+    // the longest such run; the timeout cases raise the plant's fine gain in tracking for the
+    // first boosted_closures closures, or from the moment boosted is set
     localparam int TRACK = 7;
     int  closures = 0;
     int  unlocked_cycles = 0;
+    int  since_lock = 0;
+    int  longest_unlocked = 0;
     int  boosted_closures = 0;
+    bit  boosted = 1'b0;
     real boost = 3.0;
     logic [3:0] last_state = '0;
     always @(negedge ref_clk) begin
         if (dut.logic_top.sequencer.state == 4'(TRACK) && last_state != 4'(TRACK)) begin
             closures++;
             unlocked_cycles = 0;
+            since_lock = 0;
         end
-        if (dut.logic_top.sequencer.state == 4'(TRACK) && !lock)
+        if (dut.logic_top.sequencer.state == 4'(TRACK) && !lock) begin
             unlocked_cycles++;
-        fine_gain = dut.logic_top.sequencer.state == 4'(TRACK) && closures <= boosted_closures ? boost : 1.0;
+            since_lock++;
+            if (since_lock > longest_unlocked)
+                longest_unlocked = since_lock;
+        end
+        if (lock)
+            since_lock = 0;
+        fine_gain = dut.logic_top.sequencer.state == 4'(TRACK) && (closures <= boosted_closures || boosted) ? boost : 1.0;
         last_state = dut.logic_top.sequencer.state;
     end
 
@@ -737,6 +748,32 @@ module tb_rangecount;
                 check(closures == 2 && unlocked_cycles == 256, "cal_err not at the second timeout");
                 check(status[3:0] == 4'd9 && status[5] && !dco_en, "sequencer not stopped after two timeouts");
             end
+        end else if (test == "late_gain") begin
+            // fine gain raised in tracking once the loop has locked
+            logic [7:0] cause;
+            int  first_closures;
+            real raised, fell;
+            release_reset();
+            wait_lock(8000000.0, locked_at);
+            check(locked_at > 0.0, "no lock from cold start");
+            repeat (40) @(posedge ref_clk);
+            boosted = 1'b1;
+            raised = $realtime;
+            first_closures = closures;
+            longest_unlocked = 0;
+            fell = -1.0;
+            while ($realtime - raised < 25000000.0 && !cal_err) begin
+                @(posedge ref_clk);
+                if (!lock && fell < 0.0)
+                    fell = $realtime;
+            end
+            read_register(4'h7, cause);
+            $display("RESULT test=late_gain ratio=%0d boost=%0.1f fell_cycles=%0.0f closures=%0d longest_unlocked=%0d lock=%0d cal_err=%0d cause=%0d end_ns=%0.1f",
+                     ratio, boost, fell < 0.0 ? -1.0 : (fell - raised) / REF_PERIOD, closures - first_closures,
+                     longest_unlocked, lock, cal_err, cause, ($realtime - raised) / 1000.0);
+            check(fell > 0.0, "lock held with the raised gain");
+            check(longest_unlocked <= 256, $sformatf("%0d TRACK cycles without lock", longest_unlocked));
+            check(cal_err && cause == 8'h80, $sformatf("cal_err %0d with cause %02h", cal_err, cause));
         end else begin
             release_reset();
             if (rho_write > 0) begin
