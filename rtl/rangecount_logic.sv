@@ -38,12 +38,12 @@ module rangecount_logic #(
     end
     assign reset_n = reset_sync[1];
 
-    // Until the first synchronised reference edges release reset_n, rst_n alone runs the DCO at
-    // its longest tap and N = 8, so the divided clock can time a missing reference. tdc_trim holds
-    // the phase detector clear meanwhile, because a divided edge would otherwise open a TDC window
-    // that only a reference edge could close.
+    // From the release of rst_n until the sequencer first restarts the divider or stops with an
+    // error, the DCO runs at its longest tap and N = 8, so the divided clock can time a missing
+    // reference both before the first reference edge and after it. tdc_trim holds the phase
+    // detector clear meanwhile, because a divided edge would otherwise open a TDC window that only
+    // a reference edge could close. The trim step's windows run on the reference all the same.
     logic free_run;
-    assign free_run = rst_n & ~reset_n;
 
     // The divider and the phase detector are held in restart whenever the DCO is off: with no
     // divided clock, a reference edge would open a TDC window that only the clear ends, and the
@@ -272,10 +272,22 @@ module rangecount_logic #(
         .lost_seen      (lost_seen)
     );
 
+    logic owned;
+    logic taken;
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            owned <= 1'b0;
+        else
+            owned <= taken;
+    end
+    assign taken    = owned | restart_request | calibration_error;
+    assign free_run = rst_n & ~taken;
+
     rangecount_ref_timeout ref_timeout (
         .div_clk      (div_clk),
         .ref_clk      (ref_clk),
         .rst_n        (rst_n),
+        .taken        (taken),
         .no_reference (no_reference)
     );
 

@@ -116,6 +116,21 @@ def test_reference_starting_before_the_timeout_raises_no_cal_err(bench, ratio, e
     assert 0 < float(race["lock_ns"]) < 4000 + 1200
 
 
+@pytest.mark.parametrize("ratio", [6, 12])
+@pytest.mark.parametrize("edge", [3, 5, 8, 11, 14, 17])
+def test_reference_stopping_before_the_search_raises_cal_err(bench, ratio, edge):
+    # the reference stops after the given edge after release, in idle (3, 5), trim (8), seed (11)
+    # or while the seed is divided (14, 17)
+    results = simulate(bench, "early_stop", ratio, seed=edge, start_edge=edge)
+    stop = results[("early_stop", ratio)]
+    assert stop["state"] in ("0", "1", "2", "5")
+    assert stop["cause"] == "64" and stop["dco_en"] == "1" and stop["longest"] == "1"
+    # 29 divided edges of 39.7 ns after the synchronised reference count stops changing
+    assert 1.15 < float(stop["cal_err_ns"]) / 1000 < 1.35
+    assert results[("early_return", ratio)]["cal_err"] == "1"
+    assert 0 < float(results[("early_return", ratio)]["lock_ns"]) < 4000
+
+
 @pytest.mark.parametrize("ratio, seed, cycle", [(6, 1, 3), (6, 1, 7), (6, 1, 11), (6, 1, 12), (12, 2, 7), (12, 2, 11)])
 def test_reference_lost_in_search_restarts_window(bench, ratio, seed, cycle):
     results = simulate(bench, "search_loss", ratio, seed, loss_cycle=cycle)
@@ -192,11 +207,17 @@ def test_search_ends_at_a_midpoint(bench, seed):
 
 @pytest.mark.parametrize("cycle", [7, 12])
 def test_reference_lost_in_a_midpoint_window(bench, cycle):
-    # the second window is the one that would move back to the first window's tap
+    # the second window, at tap 5, is the one that would move back to the first window's tap 4
     results = simulate(bench, "search_loss", 12, 2, loss_cycle=cycle, loss_window=1, head_ps=MIDPOINT_HEAD, rho=36)
     loss = results[("search_loss", 12)]
-    assert loss["seen"] == "1" and 0 < int(loss["restart_cycles"]) <= 4
-    assert loss["tap_restart"] == loss["tap_lost"]
+    assert loss["seen"] == "1" and loss["tap_lost"] == "5"
+    if cycle < 12:
+        # a loss inside the window runs it again at its own tap
+        assert loss["restart_cycles"] == "4" and loss["tap_restart"] == "5"
+    else:
+        # the window ended on the first edge after the gap, on readings from before it, so its
+        # move back stands
+        assert loss["restart_cycles"] == "2" and loss["tap_restart"] == "4"
     assert 0 < float(results[("cold", 12)]["lock_ns"]) < 4000 + 20 * int(loss["gap"])
 
 

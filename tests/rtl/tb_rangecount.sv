@@ -483,6 +483,37 @@ module tb_rangecount;
                         cal_err_rises, cause, start_edge));
     endtask
 
+    // reference stopped after edge stop_edge after release, before the first search window,
+    // and back 2 us later
+    task automatic early_stop_case(input int stop_edge);
+        logic [7:0] cause;
+        logic [3:0] state_at_stop;
+        real stopped, raised;
+        release_reset();
+        repeat (stop_edge) @(posedge ref_clk);
+        #1;
+        reference_on = 1'b0;
+        stopped = $realtime;
+        state_at_stop = dut.logic_top.sequencer.state;
+        raised = -1.0;
+        while ($realtime - stopped < 2000000.0) begin
+            @(posedge div_clk);
+            #1;
+            if (cal_err && raised < 0.0)
+                raised = $realtime;
+        end
+        peek_register(4'h7, cause);
+        $display("RESULT test=early_stop ratio=%0d edge=%0d state=%0d cal_err_ns=%0.1f cause=%0d dco_en=%0d longest=%0d",
+                 ratio, stop_edge, state_at_stop, raised < 0.0 ? -1.0 : (raised - stopped) / 1000.0, cause, dco_en, &th);
+        check(raised > 0.0 && cause == 8'h40, $sformatf("cal_err %0d with CAUSE %02h after the reference stopped", cal_err, cause));
+        check(dco_en && &th, "DCO not running at its longest tap with no reference");
+        reference_on = 1'b1;
+        wait_lock(8000000.0, locked_at);
+        check(locked_at > 0.0 && cal_err, "no lock with cal_err held once the reference returned");
+        $display("RESULT test=early_return ratio=%0d lock_ns=%0.1f cal_err=%0d", ratio,
+                 (locked_at - stopped) / 1000.0 - 2000.0, cal_err);
+    endtask
+
     // reference stopped for gap cycles after the rising edge of window cycle loss_cycle
     task automatic search_loss_case(input int loss_cycle, input int loss_window, input int gap);
         real returned, restarted;
@@ -707,6 +738,8 @@ module tb_rangecount;
             no_reference_case();
         end else if (test == "ref_race") begin
             reference_race_case(start_edge);
+        end else if (test == "early_stop") begin
+            early_stop_case(start_edge);
         end else if (test == "search") begin
             search_case(rho_write, head_write);
         end else if (test == "gains") begin
