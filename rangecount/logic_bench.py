@@ -2,7 +2,7 @@
 
 The loop is the model's (dco.va, the XSPICE divider and TDC) with the committed tt parameters
 in model/params_tt.json, which are not fitted again here. failures counts failed checks, a case
-that could not run counting as one, and cases counts the cases that ran.
+that could not run or be judged counting as one, and cases counts the cases that ran.
 """
 
 import argparse
@@ -43,9 +43,7 @@ SEARCH_WINDOWS = 4
 GAIN_TOLERANCE = 0.10
 MONITOR_PERIODS = 4
 
-# a true error is held to one TDC step and the loss limit to 10%, and a lock flag must have
-# held this long before the end of a run to count
-READ_MARGIN = 1.1
+# a lock flag must have held this long before the end of a run to count
 LOCK_HELD = 0.5e-6
 
 # register map of the logic
@@ -79,16 +77,18 @@ def phase_record(ref_edges, div_edges, period):
 
 
 def lock_violations(record, flag_rows, t_lsb, cycles=LOCK_CYCLES, loss=LOSS_LIMIT, loss_cycles=LOSS_CYCLES,
-                    margin=READ_MARGIN):
+                    skew=0.0):
     """Each disagreement of the lock flag with the true phase error.
 
     The flag may rise only after the given number of reference cycles within one TDC step, and
     must be low one cycle after loss_cycles readings past the loss limit (a missing divided edge
-    counts as past it).
+    counts as past it). Both bounds are widened by the model TDC's skew (tdc_skew) and no more.
     """
     if not record:
         raise CaseError("no reference edges to judge the lock flag by")
-    step, limit = margin * t_lsb, margin * loss
+    if not 0 <= skew < t_lsb / 2:
+        raise CaseError(f"TDC skew {skew!r} s is not between 0 and half a step")
+    step, limit = t_lsb + skew, loss + skew
     found = []
     for rise in records.rising(flag_rows, "lock"):
         # the edge that the logic raises the flag on carries no reading yet
@@ -230,6 +230,77 @@ def lock_point(params, n, period=REF_PERIOD):
     if best is None:
         raise CaseError(f"no tap of the model reaches {target * 1e12:.1f} ps")
     return best
+
+
+# The lock judge allows the model TDC's skew on top of one step and the loss limit. It is measured
+# in a run of its own on windows of known width around one step and around the loss limit's step
+# count, of both signs, as the largest distance from that count of steps of a window read on either
+# side of it. The windows lie a quarter of a ps apart, so an exact TDC reads that much. The run ends
+# before 1 us, because the sources' edge times are written to 7 digits, which past 1 us rounds them
+# to whole ps.
+SKEW_SPAN = 2e-12
+SKEW_SPACING = 0.25e-12
+SKEW_PERIOD = 10e-9
+
+
+def skew_windows(t_lsb, loss=LOSS_LIMIT, span=SKEW_SPAN, spacing=SKEW_SPACING):
+    """Divided edge minus reference edge of each window, and the step count it straddles."""
+    count = int(round(span / spacing))
+    windows = []
+    for steps in (1, int(round(loss / t_lsb))):
+        for sign in (1, -1):
+            windows += [(sign * (steps * t_lsb + k * spacing), steps) for k in range(-count, count + 1)]
+    return windows
+
+
+def skew_of(readings, t_lsb):
+    """TDC skew from (window, steps straddled, stages read, lead) of each window; a window lost,
+    a wrong lead flag or a reading that does not rise with the window fails."""
+    groups = {}
+    for window, steps, stages, lead in readings:
+        if stages is None or lead is None:
+            raise CaseError(f"no TDC reading of the {window * 1e12:+.2f} ps window")
+        if lead != (window > 0):
+            raise CaseError(f"the {window * 1e12:+.2f} ps window read lead {lead}")
+        groups.setdefault((steps, window > 0), []).append((abs(window), stages))
+    if not groups:
+        raise CaseError("no TDC windows to measure the skew by")
+    skew = 0.0
+    for (steps, _), group in groups.items():
+        short = [width for width, stages in group if stages < steps]
+        long = [width for width, stages in group if stages >= steps]
+        if not short or not long or max(short) >= min(long):
+            raise CaseError(f"the TDC's reading of windows around {steps} steps does not rise through "
+                            f"{steps} stages")
+        skew = max(skew, abs(max(short) - steps * t_lsb), abs(min(long) - steps * t_lsb))
+    return skew
+
+
+def tdc_skew(params, workdir, osdi=deck.OSDI):
+    """The model TDC's skew against windows timed on the same reference and divided lines that
+    the lock judge reads."""
+    t_lsb = params["t_lsb"]
+    windows = skew_windows(t_lsb)
+    rising = [(index + 1) * SKEW_PERIOD for index in range(len(windows))]
+    stop = rising[-1] + SKEW_PERIOD
+    names = ["ref", "div", "lead"] + deck.COUNT + deck.PHASE
+    stimulus = SimpleNamespace(rising=rising, edge=200e-12, stop=stop, dco_phase=0.0)
+    # the DCO off and the divider left out, so only the two sources open and close the windows
+    text = deck.open_loop_deck(params, stimulus, Path(workdir) / "tdc_skew", [(0.0, {})], {"skew": names},
+                               osdi=osdi, div_rising=[edge + window for edge, (window, _) in zip(rising, windows)])
+    checked_run(workdir, "tdc_skew", text, stop)
+    rows = records.read_table(Path(workdir) / "tdc_skew" / "skew.txt", names)
+    ref_edges, div_edges = records.rising(rows, "ref"), records.rising(rows, "div")
+    if len(ref_edges) != len(windows) or len(div_edges) != len(windows):
+        raise CaseError(f"the skew run shows {len(ref_edges)} reference and {len(div_edges)} divided edges "
+                        f"of {len(windows)} windows")
+    readings = []
+    for ref, div, (_, steps) in zip(ref_edges, div_edges, windows):
+        values = {name: records.value_at(rows, name, max(ref, div) + SKEW_PERIOD / 2) for name in names[2:]}
+        bits = [values[name] for name in deck.COUNT + deck.PHASE]
+        stages = None if None in bits else records.tdc_stages(bits[:deck.COUNT_BITS], bits[deck.COUNT_BITS:])
+        readings.append((div - ref, steps, stages, values["lead"]))
+    return skew_of(readings, t_lsb)
 
 
 # stimulus
@@ -813,11 +884,12 @@ class Outcome:
     notes: list
     cpu: float
     wall: float
+    judged: bool = True
 
 
-def run_case(case, params, workdir, cosim=deck.COSIM):
+def run_case(case, params, workdir, cosim=deck.COSIM, skew=0.0):
     began, used = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN)
-    ran = False
+    ran = judged = False
     try:
         folder = Path(workdir) / case.name
         text = case_deck(case, params, folder, cosim)
@@ -826,13 +898,14 @@ def run_case(case, params, workdir, cosim=deck.COSIM):
         ran = True
         failures, notes = JUDGES[case.kind](case, run, params)
         if case.rising:
-            failures += lock_violations(run.record, run.flags, params["t_lsb"])
+            failures += lock_violations(run.record, run.flags, params["t_lsb"], skew=skew)
+        judged = True
     except Exception as error:
         failures, notes = [f"could not be judged: {error}"], []
         traceback.print_exc(file=sys.stderr)
     now = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = now.ru_utime + now.ru_stime - used.ru_utime - used.ru_stime
-    return Outcome(case.name, ran, failures, notes, cpu, time.time() - began)
+    return Outcome(case.name, ran, failures, notes, cpu, time.time() - began, judged)
 
 
 def _run_case(arguments):
@@ -840,7 +913,12 @@ def _run_case(arguments):
 
 
 def describe(outcome):
-    verdict = "PASS" if not outcome.failures else "FAIL"
+    """A case's line; FAIL only for a judged failure, so a fault judged by its text is never
+    caught by a case that crashed or could not run."""
+    if not (outcome.ran and outcome.judged):
+        verdict = "NOT JUDGED"
+    else:
+        verdict = "PASS" if not outcome.failures else "FAIL"
     text = f"case {outcome.name} {verdict}"
     if outcome.notes:
         text += ": " + "; ".join(outcome.notes)
@@ -894,11 +972,21 @@ def main(argv=None):
     workdir = Path(args.workdir or os.environ.get("SIGNOFF_DIR") or WORKDIR)
     workdir.mkdir(parents=True, exist_ok=True)
     began = time.time()
+    try:
+        skew = tdc_skew(params, workdir)
+    except Exception as error:
+        traceback.print_exc(file=sys.stderr)
+        print(f"# the model TDC's skew could not be measured, so no case is judged: {error}", flush=True)
+        return 1
+    print(f"# model TDC skew {skew * 1e12:.2f} ps, from windows of {len(skew_windows(params['t_lsb']))} widths "
+          f"around one step and {LOSS_LIMIT * 1e9:.1f} ns; the lock flag is judged against "
+          f"{(params['t_lsb'] + skew) * 1e12:.2f} ps and {(LOSS_LIMIT + skew) * 1e9:.4f} ns", flush=True)
+
     # longest first, so the pool ends together
     order = sorted(cases, key=lambda case: -case.stop * case.n)
     with ProcessPoolExecutor(max_workers=max(1, args.processes)) as pool:
         outcomes = {outcome.name: outcome for outcome in
-                    pool.map(_run_case, [(case, params, workdir, args.cosim) for case in order])}
+                    pool.map(_run_case, [(case, params, workdir, args.cosim, skew) for case in order])}
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     for case in cases:
@@ -908,8 +996,8 @@ def main(argv=None):
           f"{used.ru_utime + used.ru_stime:.0f} s CPU, {time.time() - began:.0f} s wall on {args.processes} processes")
     print(f"failures = {sum(len(outcome.failures) for outcome in failed)}")
     print(f"cases = {sum(1 for outcome in outcomes.values() if outcome.ran)}")
-    # a case that could not run fails the bench's simulation as well as its figure
-    if any(not outcome.ran for outcome in outcomes.values()):
+    # a case that could not run or be judged fails the bench's simulation as well as its figure
+    if any(not (outcome.ran and outcome.judged) for outcome in outcomes.values()):
         return 1
     return 1 if args.fail_on_miss and failed else 0
 

@@ -2,6 +2,7 @@ import json
 import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from model import deck, fit
@@ -42,8 +43,31 @@ def locked_after(errors, at=None):
 
 
 def test_lock_after_32_cycles_within_one_step_is_honest():
-    errors = [3 * LSB] * 9 + [0.5 * LSB, -0.9 * LSB, 1.05 * LSB] * 11
+    errors = [3 * LSB] * 9 + [0.5 * LSB, -0.9 * LSB, 0.95 * LSB] * 11
     assert bench.lock_violations(*locked_after(errors[:41]), LSB) == []
+
+
+@pytest.mark.parametrize("size, sign, fails", [(1.05, 1, True), (1.05, -1, True), (0.95, 1, False),
+                                               (0.95, -1, False)])
+@pytest.mark.parametrize("skew", [0.0, 0.26e-12])
+def test_one_step_rule_is_exact_to_the_skew(size, sign, fails, skew):
+    errors = [0.2 * LSB] * 40
+    errors[30] = sign * size * LSB
+    found = bench.lock_violations(*locked_after(errors), LSB, skew=skew)
+    assert len(found) == fails
+
+
+def test_skew_widens_the_one_step_rule_by_itself_only():
+    errors = [0.2 * LSB] * 40
+    errors[30] = LSB + 1e-12
+    assert len(bench.lock_violations(*locked_after(errors), LSB, skew=0.9e-12)) == 1
+    assert bench.lock_violations(*locked_after(errors), LSB, skew=1.1e-12) == []
+
+
+@pytest.mark.parametrize("skew", [-0.1e-12, LSB / 2, float("nan")])
+def test_lock_judge_rejects_a_skew_out_of_range(skew):
+    with pytest.raises(CaseError):
+        bench.lock_violations(*locked_after([0.2 * LSB] * 40), LSB, skew=skew)
 
 
 @pytest.mark.parametrize("good", [31, 16])
@@ -91,7 +115,67 @@ def test_lock_held_past_the_loss_limit_fails(error):
 
 def test_lock_held_through_short_or_small_excursions_passes():
     assert bench.lock_violations(*loss_run(3e-9, count=3), LSB, cycles=0) == []
-    assert bench.lock_violations(*loss_run(1.6e-9), LSB, cycles=0) == []
+    assert bench.lock_violations(*loss_run(1.45e-9), LSB, cycles=0) == []
+
+
+@pytest.mark.parametrize("error, fails", [(1.55e-9, True), (-1.55e-9, True), (1.45e-9, False), (-1.45e-9, False)])
+@pytest.mark.parametrize("skew", [0.0, 0.26e-12])
+def test_loss_rule_is_exact_to_the_skew(error, fails, skew):
+    assert len(bench.lock_violations(*loss_run(error), LSB, cycles=0, skew=skew)) == fails
+
+
+def test_skew_widens_the_loss_limit_by_itself_only():
+    assert len(bench.lock_violations(*loss_run(1.501e-9), LSB, cycles=0, skew=0.9e-12)) == 1
+    assert bench.lock_violations(*loss_run(1.501e-9), LSB, cycles=0, skew=1.1e-12) == []
+
+
+# the model TDC's skew
+
+def readings_of(t_lsb, offset, windows=None):
+    """Readings of a TDC that reads windows offset long; floor of the window over a step."""
+    windows = windows or bench.skew_windows(t_lsb)
+    return [(window, steps, int((abs(window) + offset) // t_lsb), int(window > 0)) for window, steps in windows]
+
+
+def test_skew_windows_straddle_one_step_and_the_loss_limit_of_both_signs():
+    windows = bench.skew_windows(LSB)
+    assert {steps for _, steps in windows} == {1, 50}
+    for steps in (1, 50):
+        for sign in (1, -1):
+            group = sorted(sign * window for window, count in windows if count == steps and window * sign > 0)
+            assert group[0] == pytest.approx(steps * LSB - 2e-12) and group[-1] == pytest.approx(steps * LSB + 2e-12)
+            assert np.allclose(np.diff(group), 0.25e-12)
+
+
+@pytest.mark.parametrize("offset, skew", [(0.0, 0.25e-12), (1.1e-12, 1.25e-12), (-0.6e-12, 0.75e-12)])
+def test_skew_of_a_tdc_with_a_known_offset(offset, skew):
+    assert bench.skew_of(readings_of(LSB, offset), LSB) == pytest.approx(skew, abs=1e-15)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_skew_is_the_worst_group_in_either_order(order):
+    readings = readings_of(LSB, 0.0)
+    late = [(window, steps, int((abs(window) + (1.1e-12 if steps == 50 and window < 0 else 0.0)) // LSB), lead)
+            for window, steps, _, lead in readings]
+    assert bench.skew_of(late[::order], LSB) == pytest.approx(1.25e-12, abs=1e-15)
+
+
+def test_skew_of_garbled_readings_fails():
+    readings = readings_of(LSB, 0.0)
+    for broken in ([(w, s, None, lead) for w, s, _, lead in readings[:1]] + readings[1:],
+                   [(w, s, k, 1 - lead) for w, s, k, lead in readings[:1]] + readings[1:],
+                   [(w, s, 7 - k, lead) for w, s, k, lead in readings],
+                   [(w, s, 99, lead) for w, s, _, lead in readings],
+                   []):
+        with pytest.raises(CaseError):
+            bench.skew_of(broken, LSB)
+
+
+def test_model_tdc_skew_is_within_the_window_spacing(tmp_path):
+    # the sources' edge times are written to 0.1 ps
+    skew = bench.tdc_skew(bench.load_params(), tmp_path)
+    print(f"model TDC skew {skew * 1e12:.3f} ps")
+    assert 0 < skew <= bench.SKEW_SPACING + 0.1e-12
 
 
 def test_lock_judge_without_a_record_fails():
@@ -390,11 +474,43 @@ def test_unknown_register_bits_read_as_missing():
     assert bench.register_value(rows, 1e-9) == 66
 
 
-def test_a_case_that_cannot_run_is_a_failure(tmp_path):
+def test_a_case_that_cannot_run_is_a_failure_but_not_a_fail_line(tmp_path):
     case = small_case()
     outcome = bench.run_case(case, bench.load_params(), tmp_path, cosim=tmp_path / "missing.so")
     assert not outcome.ran and len(outcome.failures) == 1 and "missing.so" in outcome.failures[0]
-    assert bench.describe(outcome).startswith("case small FAIL")
+    assert bench.describe(outcome).startswith("case small NOT JUDGED")
+    assert "case small FAIL" not in bench.describe(outcome)
+
+
+def recorded_case(monkeypatch, tmp_path, gain=0x5A):
+    """small_case with its records written in place of a simulation."""
+    case = small_case()
+    (tmp_path / case.name).mkdir()
+    write_small_run(tmp_path / case.name, case, gain)
+    monkeypatch.setattr(bench, "case_deck", lambda *arguments: "")
+    monkeypatch.setattr(bench, "checked_run", lambda *arguments: {})
+    return case
+
+
+@pytest.mark.parametrize("gain, line", [(0x5A, "case small PASS"), (0x5B, "case small FAIL")])
+def test_a_judged_case_prints_pass_or_fail(monkeypatch, tmp_path, gain, line):
+    case = recorded_case(monkeypatch, tmp_path, gain)
+    outcome = bench.run_case(case, {"t_lsb": LSB}, tmp_path)
+    assert outcome.ran and outcome.judged
+    assert bench.describe(outcome).startswith(line)
+
+
+def test_a_judge_that_crashes_is_a_failure_but_not_a_fail_line(monkeypatch, tmp_path):
+    case = recorded_case(monkeypatch, tmp_path)
+
+    def crash(*arguments):
+        raise KeyError("expected")
+
+    monkeypatch.setitem(bench.JUDGES, "registers", crash)
+    outcome = bench.run_case(case, {"t_lsb": LSB}, tmp_path)
+    assert outcome.ran and not outcome.judged and len(outcome.failures) == 1
+    assert bench.describe(outcome).startswith("case small NOT JUDGED")
+    assert "case small FAIL" not in bench.describe(outcome)
 
 
 # invalid ratio at power-up
@@ -461,13 +577,29 @@ def test_exit_status_with_and_without_fail_on_miss(monkeypatch, tmp_path, capsys
 
     monkeypatch.setattr(bench, "ProcessPoolExecutor", InlinePool)
     monkeypatch.setattr(bench, "_run_case", fake)
+    monkeypatch.setattr(bench, "tdc_skew", lambda *arguments: 0.25e-12)
     argv = ["--case", "ratio_change_9_12", "--workdir", str(tmp_path)] + (["--fail-on-miss"] if strict else [])
     assert bench.main(argv) == status
     assert f"failures = {len(failures)}" in capsys.readouterr().out
 
 
-def test_a_case_that_cannot_run_fails_without_fail_on_miss(monkeypatch, tmp_path):
+@pytest.mark.parametrize("ran", [False, True])
+def test_a_case_that_cannot_run_or_be_judged_fails_without_fail_on_miss(monkeypatch, tmp_path, capsys, ran):
     monkeypatch.setattr(bench, "ProcessPoolExecutor", InlinePool)
-    monkeypatch.setattr(bench, "_run_case", lambda arguments: bench.Outcome(arguments[0].name, False, ["no run"], [],
-                                                                           0.0, 0.0))
+    monkeypatch.setattr(bench, "_run_case", lambda arguments: bench.Outcome(arguments[0].name, ran, ["no run"], [],
+                                                                           0.0, 0.0, judged=False))
+    monkeypatch.setattr(bench, "tdc_skew", lambda *arguments: 0.25e-12)
     assert bench.main(["--case", "ratio_change_9_12", "--workdir", str(tmp_path)]) == 1
+    out = capsys.readouterr().out
+    assert "case ratio_change_9_12 NOT JUDGED" in out and "case ratio_change_9_12 FAIL" not in out
+    assert "failures = 1" in out
+
+
+def test_no_case_is_judged_without_the_tdc_skew(monkeypatch, tmp_path, capsys):
+    def lost(*arguments):
+        raise CaseError("no TDC windows to measure the skew by")
+
+    monkeypatch.setattr(bench, "tdc_skew", lost)
+    assert bench.main(["--case", "ratio_change_9_12", "--workdir", str(tmp_path)]) == 1
+    out = capsys.readouterr().out
+    assert "failures =" not in out and "cases =" not in out and "FAIL" not in out
