@@ -365,3 +365,57 @@ def plan_parameters(corner_name="tt_027C_1v80"):
 def gain_code(params, n):
     """GAIN register value: K in 1/256 LSB per fine code per reference cycle."""
     return int(round(256 * n * params["dt_fine"] / params["t_lsb"]))
+
+
+# The committed model is this run's model when the law agrees term by term: the period at fine
+# code 0 of every tap, and the period that each fine line adds at every tap, the binary bits at
+# every count of units on. Each term is compared on its own, so a 2% change in one line's weight
+# reads 2% and is not lost in the whole period. Every tap is taken, because the logic's search
+# visits taps outside those that the law is fitted on. The TDC step and the divider and retime
+# delays are the other parameters that the logic bench's plant takes from a fit.
+COMMITTED_DELAYS = ("t_lsb", "div_delay", "retime_delay")
+
+
+def law_terms(params, law=period_law):
+    """Named terms of the law as the logic drives it."""
+    terms = {}
+    for tap in range(TAPS):
+        terms[f"period at tap {tap}, fine code 0"] = float(law(params, tap, 0))
+        for k in range(THERMOMETER):
+            terms[f"unit {k} at tap {tap}"] = float(law(params, tap, 32 * (k + 1)) - law(params, tap, 32 * k))
+        for units in range(THERMOMETER + 1):
+            base = float(law(params, tap, 32 * units))
+            for j in range(BINARY):
+                terms[f"bit {j} with {units} units at tap {tap}"] = float(law(params, tap, 32 * units + (1 << j))) - base
+    return terms
+
+
+def committed_difference(ours, committed, law=period_law):
+    """Largest relative difference of this run's fit from the committed parameters, over the
+    law's terms and the delays, and the term where it lies. A parameter missing or not a finite
+    number, or a term of the committed law that is not positive, fails."""
+    sides = {}
+    for name, params in (("this run's fit", ours), ("the committed parameters", committed)):
+        if not isinstance(params, dict):
+            raise FitError(f"{name} are not a table of parameters")
+        # terms that an older law leaves out take the law's defaults
+        needed = ("t_cell", "t_0") + COMMITTED_DELAYS
+        for key in set(needed) | (set(params) & set(LAW + ("dt_fine",))):
+            value = params.get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise FitError(f"{name} hold no number for {key} ({value!r})")
+        try:
+            sides[name] = {**law_terms(params, law), **{key: float(params[key]) for key in COMMITTED_DELAYS}}
+        except KeyError as error:
+            raise FitError(f"{name} lack the law's {error}") from error
+    mine, theirs = sides.values()
+    worst, where = 0.0, ""
+    for term, value in theirs.items():
+        if not value > 0:
+            raise FitError(f"the committed parameters give {term} as {value!r}, not a positive time")
+        difference = abs(mine[term] / value - 1)
+        if not math.isfinite(difference):
+            raise FitError(f"this run's fit gives {term} as {mine[term]!r}")
+        if difference > worst or not where:
+            worst, where = difference, term
+    return worst, where

@@ -3,7 +3,8 @@
 blocks: every leaf on transistors, the behavioural model fitted to them, its cold starts,
 loop dynamics from the gains that the logic calibrates, and the model's reference steps.
 loop: the benches and the model again as far as the codes need, then the settling and held runs
-of the loop on transistors, started from the model's codes.
+of the loop on transistors, started from the model's codes. At tt the fit is also held against
+the logic bench's committed parameters.
 Each figure is printed as 'name = number'; a simulation that fails makes the command exit 1.
 """
 
@@ -32,6 +33,8 @@ from rangecount.tdc_bench import tdc_figures, tdc_trim_figures
 RATIOS = range(6, 13)
 # corners whose loop bench makes the transistor runs in sign-off
 TRANSISTOR_CORNERS = ("tt_027C_1v80", "ss_125C_1v71", "ff_n40C_1v89")
+# the corner of the logic bench's committed parameters
+COMMITTED_CORNER = "tt_027C_1v80"
 
 
 class Report:
@@ -277,6 +280,23 @@ def fit_model(corner, dco, tdc, div, report, plots=None):
     return params
 
 
+def committed_model(params, report, path=None):
+    """The logic bench's committed parameters against this run's fit, as the largest relative
+    difference in percent."""
+    from rangecount.logic_bench import PARAMS
+
+    path = Path(path or PARAMS)
+    committed = json.loads(path.read_text())
+    if not isinstance(committed, dict):
+        raise model_fit.FitError(f"{path.name} holds no table of parameters")
+    made_by = committed.pop("generated_by", "no generated_by entry")
+    difference, where = model_fit.committed_difference(params, committed)
+    report.note(f"{path.name} ({made_by}) against this run's fit: largest difference {difference:.3%} "
+                f"({where})")
+    report.add("committed_model_difference_pct", 100 * difference)
+    return difference
+
+
 def loop_inputs(corner, report, workdir, plots=None, slots=None):
     """Fitted parameters and the model's cold-start codes at N = 12 for the transistor runs.
 
@@ -300,6 +320,8 @@ def loop_inputs(corner, report, workdir, plots=None, slots=None):
     params = fit_model(corner, dco, tdc, div, report, plots)
     if params is None:
         return None
+    if corner.name == COMMITTED_CORNER:
+        report.attempt("committed model", committed_model, params, report)
     run = model_run.cold_start(params, corner.name, 12, 0.0, workdir / "cold")
     report.note("model " + run.describe())
     if not run.locked:

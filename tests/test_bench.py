@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from model import deck
@@ -250,3 +252,104 @@ def test_block_benches_print_the_long_window_reads(monkeypatch, capsys):
     out = capsys.readouterr().out
     assert "# TDC long windows (ns, read): -19.00 lost, +11.00 on time" in out
     assert report.figures["tdc_sign"] == -1.0 and "long_window_reads" not in report.figures
+
+
+# the logic bench's committed model against this run's fit
+
+def committed():
+    from rangecount.logic_bench import load_params
+
+    return load_params()
+
+
+def test_equal_fits_differ_by_nothing():
+    difference, _ = model_fit.committed_difference(committed(), committed())
+    assert difference == 0.0
+
+
+@pytest.mark.parametrize("name", ["t_lsb", "w_u3", "w_b0", "g_u5", "div_delay", "retime_delay"])
+@pytest.mark.parametrize("scale", [1.02, 0.98])
+def test_a_two_percent_change_reads_two_percent(name, scale):
+    ours = committed()
+    ours[name] *= scale
+    difference, where = model_fit.committed_difference(ours, committed())
+    assert difference == pytest.approx(0.02, rel=1e-6)
+    assert where == name if name in model_fit.COMMITTED_DELAYS else where.split()[0] in ("unit", "bit")
+
+
+@pytest.mark.parametrize("scale", [1.02, 0.98])
+def test_a_two_percent_change_in_the_law_at_one_tap_reads_two_percent(scale):
+    def law(params, tap, code):
+        return model_fit.period_law(params, tap, code) * (scale if params.get("moved") and tap == 7 else 1.0)
+
+    difference, where = model_fit.committed_difference({**committed(), "moved": 1.0}, committed(), law)
+    assert difference == pytest.approx(0.02, rel=1e-6)
+    assert re.search(r"\btap 7\b", where)
+
+
+@pytest.mark.parametrize("sizes, where", [((0.01, 0.02), "unit 2"), ((0.02, 0.01), "t_lsb")])
+def test_the_worst_of_two_changes_is_read_in_either_order(sizes, where):
+    ours = committed()
+    ours["t_lsb"] *= 1 + sizes[0]
+    ours["w_u2"] *= 1 - sizes[1]
+    difference, found = model_fit.committed_difference(ours, committed())
+    assert difference == pytest.approx(0.02, rel=1e-6) and found.startswith(where)
+
+
+@pytest.mark.parametrize("text, error", [
+    (None, FileNotFoundError),
+    ('{"t_lsb": 3e-11,', ValueError),
+    ('[1, 2]', model_fit.FitError),
+    ("drop t_lsb", model_fit.FitError),
+    ("drop w_b2", model_fit.FitError),
+    ('set "t_cell": "78p"', model_fit.FitError),
+    ('set "div_delay": NaN', model_fit.FitError),
+    ('set "w_u4": -3.1e-11', model_fit.FitError),
+])
+def test_a_missing_or_garbled_committed_file_fails(tmp_path, capsys, text, error):
+    import json
+
+    from rangecount.bench import Report, committed_model
+    from rangecount.logic_bench import PARAMS
+
+    path = tmp_path / "params_tt.json"
+    params = json.loads(PARAMS.read_text())
+    if text is None:
+        pass
+    elif text.startswith("drop "):
+        del params[text.split()[1]]
+        path.write_text(json.dumps(params))
+    elif text.startswith("set "):
+        key, value = text[4:].split(": ")
+        path.write_text(json.dumps(params)[:-1] + f", {key}: {value}}}")
+    else:
+        path.write_text(text)
+    with pytest.raises(error):
+        committed_model(committed(), Report(), path)
+    report = Report()
+    assert report.attempt("committed model", committed_model, committed(), report, path) is None
+    assert "committed_model_difference_pct" not in report.figures
+    assert "committed_model_difference_pct" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("corner, printed", [("tt_027C_1v80", True), ("ss_125C_1v71", False)])
+def test_the_loop_bench_prints_the_committed_difference_at_tt_only(monkeypatch, tmp_path, capsys, corner, printed):
+    from types import SimpleNamespace
+
+    from rangecount import bench
+
+    ours = committed()
+    ours["w_b1"] *= 1.005
+    monkeypatch.setattr(bench, "dco_figures", lambda corner, slots: {"dco_f_max_mhz": 900.0})
+    monkeypatch.setattr(bench, "tdc_trim_figures", lambda corner: {"tdc_trim_count": 668.0})
+    monkeypatch.setattr(bench, "div_figures", lambda corner, f_max: {})
+    monkeypatch.setattr(bench, "fit_model", lambda *args: dict(ours))
+    monkeypatch.setattr(bench.model_run, "cold_start", lambda *args: SimpleNamespace(
+        locked=False, describe=lambda: "no lock"))
+    report = bench.Report()
+    assert bench.loop_inputs(SimpleNamespace(name=corner), report, tmp_path) is None
+    if printed:
+        assert report.figures["committed_model_difference_pct"] == pytest.approx(0.5, rel=1e-6)
+        assert "sign-off run of c393679" in capsys.readouterr().out
+    else:
+        assert "committed_model_difference_pct" not in report.figures
