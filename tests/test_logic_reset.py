@@ -104,17 +104,21 @@ def test_icarus_reset_test_on_the_rtl(tmp_path):
     unknown = logic_reset.count(tmp_path)
     figure = unknown_bits(unknown)
     print(f"unknown_outputs = {figure}", *describe(unknown), sep="\n")
-    assert isinstance(figure, int) and figure >= 0
+    assert figure == 0
 
 
-def test_planted_unreset_register_is_found(tmp_path):
+@pytest.mark.parametrize("patch, outputs", [
+    (PATCH, {"fine_bin", "fine_therm"}),
+    (ROOT / "faults" / "dco_enable_unreset.patch", {"dco_en", "div_restart"}),
+])
+def test_planted_unreset_register_is_found(tmp_path, patch, outputs):
     shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
-    patched = subprocess.run(["patch", "-p1", "-d", str(tmp_path), "-i", str(PATCH)],
+    patched = subprocess.run(["patch", "-p1", "-d", str(tmp_path), "-i", str(patch)],
                              capture_output=True, text=True)
     assert patched.returncode == 0, patched.stdout + patched.stderr
     unknown = logic_reset.count(tmp_path, rtl=tmp_path / "rtl")
-    assert unknown_bits(unknown) > 0
-    assert {"fine_bin", "fine_therm"} <= set(unknown)
+    assert outputs <= set(unknown)
+    assert all("reset" in phases for name in outputs for phases in unknown[name].values())
 
 
 def test_rtl_that_does_not_compile_fails(tmp_path):

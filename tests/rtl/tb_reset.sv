@@ -212,7 +212,10 @@ module tb_reset #(
     endtask
 
     initial begin
-        // reset asserted with the clocks running and unknown data and strobe
+        // reset asserted with unknown data and strobe, then the clocks started. A clock edge in
+        // the time step of the reset's first fall meets a register with its reset still
+        // unknown, and the default branch of a case on an unknown state would clear what the
+        // reset leaves out.
         #1000.0;
         rst_n     = 1'b0;
         reg_wr    = 1'bx;
@@ -222,9 +225,9 @@ module tb_reset #(
         tdc_lead  = 1'bx;
         tdc_cnt   = 'x;
         tdc_ph    = 'x;
-        clocks_on = 1'b1;
         #500.0;
         sample("reset");
+        clocks_on = 1'b1;
         repeat (RESET_CYCLES) begin
             @(posedge ref_clk);
             #5000.0;
