@@ -328,7 +328,9 @@ Reading depended on the sign
    bench, sign-off run of 7fb16bc). Putting up back on top of the stack instead broke the ss sweep.
    The bench had driven the copied output stage from a 50 ps q3 edge, but the larger first
    inverter slows q3 to 77 ps at tt, 110 at ss and 62 at ff (divider bench, mean of rise and
-   fall), so the TDC bench and the settling run now take q3's edge for the corner's process.
+   fall). The TDC bench and the settling run took these edges for the corner's process from a
+   table, and now measure q3's edge in a run of the divider alone at the corner (N = 9 at
+   1.2 GHz) before their own decks (77.1 ps at tt, development run, schematic).
 
 TDC bench's numerical trim error
    At ngspice's default trtol of 7 a trim window counted 40 stage delays (5%) fewer than at 5 ps

@@ -14,20 +14,12 @@ PFET = "sky130_fd_pr__pfet_01v8"
 SETUP_OFFSETS_PS = [-300, -200, -150, -120, -100, -80, -60, -40, -20, 0, 50, 300]
 REF_PERIOD = 20e-9
 
-# q3's 10-90% edge (mean of rise and fall) on the TSPC output node under the output stage of
-# this revision, from development runs of divider_deck at 1.2 GHz, N = 9 (tt 75/79, ss 94/125,
-# ff 65/59 ps rise/fall); the TDC bench and the settling run drive their copy of the output
-# stage with it. A corner is matched by its process alone, so a crossing such as ss at -40 C
-# takes the edge measured at ss, 125 C.
-Q3_EDGES = {"tt": 77e-12, "ss": 110e-12, "ff": 62e-12}
-
-
-def q3_edge(corner_name):
-    """q3's 10-90% edge at the corner's process; a corner with no measured edge fails."""
-    process = corner_name.split("_")[0]
-    if process not in Q3_EDGES:
-        raise SimulationError(f"no measured q3 edge for corner {corner_name}")
-    return Q3_EDGES[process]
+# q3, the TSPC output node under the output stage, whose edge the TDC bench and the settling run
+# give their copy of the output stage; measured at N = 9 with the divider clocked at about the
+# divider bench's test frequency at tt
+Q3_NODE = "xdivider.xcounter.q3"
+Q3_FREQUENCY = 1.2e9
+Q3_RATIO = 9
 
 
 def rising_edges(time, wave, threshold):
@@ -109,7 +101,47 @@ def _clock_driver(period, node):
             f"Cck {node} 0 3f\n")
 
 
-def divider_deck(corner, frequency):
+def edge_times(time, wave, vdd, after):
+    """Mean 10-90% rise and mean 90-10% fall of a wave's edges after a time; an edge that turns
+    back before the far level, or no whole edge of a sense, fails."""
+    time, wave = np.asarray(time, dtype=float), np.asarray(wave, dtype=float)
+    means = []
+    for sign, sense in ((1.0, "rising"), (-1.0, "falling")):
+        # a fall is a rise of the inverted wave
+        near, far = (0.1 * vdd, 0.9 * vdd) if sign > 0 else (-0.9 * vdd, -0.1 * vdd)
+        starts = rising_edges(time, sign * wave, near)
+        ends = rising_edges(time, sign * wave, far)
+        starts = starts[starts > after]
+        spans = []
+        for index, begin in enumerate(starts):
+            following = starts[index + 1] if index + 1 < starts.size else np.inf
+            done = ends[(ends > begin) & (ends < following)]
+            if done.size:
+                spans.append(done[0] - begin)
+            elif index + 1 < starts.size:
+                raise ValueError(f"the {sense} edge from {begin * 1e9:.3f} ns turns back before 10-90%")
+        if not spans:
+            raise ValueError(f"no whole {sense} edge after {after * 1e9:.3f} ns")
+        means.append(float(np.mean(spans)))
+    return means[0], means[1]
+
+
+def q3_edge(corner, name="q3_edge"):
+    """q3's 10-90% edge (mean of rise and fall) at the corner, from a run of the divider alone."""
+    deck, release = divider_deck(corner, Q3_FREQUENCY, (Q3_RATIO,))
+    _, folder = run(corner, name, deck, required=[f"count_{Q3_RATIO}_done"])
+    path = folder / f"divide_{Q3_RATIO}.txt"
+    if not path.exists():
+        raise SimulationError(f"{name}: no waveform")
+    try:
+        data = np.loadtxt(path, skiprows=1)
+        rise, fall = edge_times(data[:, 0], data[:, 4], corner.vdd, release)
+    except (ValueError, IndexError) as error:
+        raise SimulationError(f"{name}: {error}") from error
+    return (rise + fall) / 2
+
+
+def divider_deck(corner, frequency, ratios=RATIOS):
     period = 1.0 / frequency
     # ck rises at the pin about 0.6 periods into each source period and buf_1 adds about
     # 0.12 ns, so restart falls at the divider half way between rising ck edges
@@ -124,14 +156,14 @@ def divider_deck(corner, frequency):
              f"Xbdiv div 0 0 vdd vdd div_logic {KIT}",
              "Cwindow div 0 6f", "Cwire div 0 5f", "", ".control", "set num_threads=1",
              "set wr_singlescale", "set wr_vecnames", "option noinit"]
-    for ratio in RATIOS:
+    for ratio in ratios:
         prescale, swallow = divmod(ratio, 2)
         stop = release + (PERIODS * ratio + 1.5) * period
         for bit, pin in enumerate(("p0", "p1", "p2")):
             deck.append(f"alter v{pin} dc = {corner.vdd * ((prescale >> bit) & 1)}")
         deck.append(f"alter vs dc = {corner.vdd * swallow}")
         deck.append(f"tran {period / 100:.4e} {stop:.4e} 0 {period / 60:.4e}")
-        deck.append(f"wrdata divide_{ratio}.txt v(ck) v(div) v(restart)")
+        deck.append(f"wrdata divide_{ratio}.txt v(ck) v(div) v(restart) v({Q3_NODE})")
         deck.append(f"echo count_{ratio}_done = 1")
     deck += ["quit", ".endc", ".end"]
     return "\n".join(deck) + "\n", release

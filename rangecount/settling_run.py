@@ -100,7 +100,8 @@ def top_instance():
             "xtaplines " + " ".join(tap_line_ports(TAPS)[:-2]) + " vdd 0 settling_tap_lines"]
 
 
-def deck(corner, params, codes, osdi=model_deck.OSDI):
+def deck(corner, params, codes, q3, osdi=model_deck.OSDI):
+    """The settling deck; q3 is the divider's measured q3 edge."""
     spec = run_spec(codes)
     vdd = corner.vdd
     t_stop = (spec.cycles + 1) * REF_PERIOD
@@ -126,7 +127,7 @@ def deck(corner, params, codes, osdi=model_deck.OSDI):
     lines += [f"vratio{k} ratio{k} 0 {((spec.n >> k) & 1) * vdd}" for k in range(4)]
     lines += cosim.register_writes(_cycles_to_edges(writes, edges), REF_PERIOD, vdd)
     lines += cosim.logic_block(TAPS, vdd)
-    lines += [""] + behavioural_part(params, vdd, q3_edge(corner.name))
+    lines += [""] + behavioural_part(params, vdd, q3)
     lines += [
         "",
         f".tran {MAX_STEP:.4e} {t_stop:.4e} 0 {MAX_STEP:.4e} uic",
@@ -225,7 +226,8 @@ def settling_figures(corner, params, codes, workdir, osdi=model_deck.OSDI, timeo
     """Run the settling deck at a corner and measure it; codes holds tap, fine, gain and trim."""
     if not Path(osdi).exists():
         raise FileNotFoundError(f"{osdi} is missing (make osdi)")
-    text, spec, t_stop = deck(corner, params, codes, osdi)
+    q3 = q3_edge(corner.with_workdir(workdir))
+    text, spec, t_stop = deck(corner, params, codes, q3, osdi)
     began = time.time()
     _, folder = run(corner.with_workdir(workdir), "settling", text, timeout=timeout)
     log = (folder / "settling.log").read_text()
@@ -238,6 +240,7 @@ def settling_figures(corner, params, codes, workdir, osdi=model_deck.OSDI, timeo
     waves = measure.read_wrdata(folder / "waves.txt", 2 * len(WAVES))
     step_time = reference_edges(spec, t_stop)[spec.step_cycle]
     figures = settling_measure(waves, read_events(folder / "events.txt"), corner.vdd, t_stop, step_time)
+    figures["settling_q3_edge_ps"] = q3 * 1e12
     figures["settling_cpu_s"] = float(cpu.group(1))
     figures["settling_timepoints"] = float(points.group(1))
     figures["wall_s"] = time.time() - began

@@ -310,9 +310,13 @@ def probe_schedule():
             "restart": [0.1e-9], "stop": 9e-9}
 
 
-def deck(corner, plan, measures, control=""):
+def deck(corner, plan, measures, control="", q3=None):
+    """The TDC deck; q3 is the divider's measured q3 edge, needed when the plan has divided edges."""
     vdd = corner.vdd
     stop = plan["stop"]
+    if plan["div_source"] and q3 is None:
+        raise ValueError("divided edges need q3's measured edge")
+    div_wave = clock_points(plan["div_source"], DIV_WIDTH, q3, vdd, stop) if plan["div_source"] else [(0.0, 0.0), (stop, 0.0)]
     outputs = " ".join(OUTPUTS)
     loads = "\n".join(f"xl_{name} {name} vss vss vdd vdd l_{name} sky130_fd_sc_hd__buf_1\n"
                       f"cl_{name} l_{name} vss 2f" for name in OUTPUTS)
@@ -333,7 +337,7 @@ cw_ref ref vss 20f
 xb_ref ref vss vss vdd vdd l_ref sky130_fd_sc_hd__buf_1
 
 * div from the divider's output stage, driven with q3's measured edge
-vdiv div_src vss pwl({pwl(clock_points(plan["div_source"], DIV_WIDTH, q3_edge(corner.name), vdd, stop))})
+vdiv div_src vss pwl({pwl(div_wave)})
 rdiv div_src q3 50
 xdiv_stage q3 div vdd vss div_output_stage
 cw_div div vss 8f
@@ -398,10 +402,11 @@ TRANSFER_WINDOWS = (2e-9, -2e-9, 0.5e-9, -0.5e-9, 1.2e-9, -1.2e-9)
 def tdc_model_figures(corner):
     """What the model's TDC takes, from a short run: the trim count and stage delay, the
     transfer's sign from windows of both signs, and the load and clear after a trim window."""
-    ref_delay, div_delay = input_delays(corner)
+    q3 = q3_edge(corner)
+    ref_delay, div_delay = input_delays(corner, q3)
     plan = schedule(ref_delay, div_delay, TRANSFER_WINDOWS)
     text, control, required = measures(corner, plan)
-    values, _ = run(corner, "tdc_transfer", deck(corner, plan, text, control), required=required)
+    values, _ = run(corner, "tdc_transfer", deck(corner, plan, text, control, q3), required=required)
     vdd = corner.vdd
     try:
         trim = [decode(*reading(values, k, vdd)[:2]) for k in TRIM_ENDS]
@@ -421,14 +426,14 @@ def tdc_model_figures(corner):
             "tdc_clear_end_ns": (values["clear_end"] - window_end) * 1e9}
 
 
-def input_delays(corner):
+def input_delays(corner, q3):
     """Source to pin delays of the rising ref and div edges (seconds), with restart holding the
     detector, so the sweep can place its windows at the pins."""
     half = corner.vdd / 2
     plan = probe_schedule()
     text = "\n".join([f".meas tran ref_pin when v(ref)={half:.4g} rise=1",
                       f".meas tran div_pin when v(div)={half:.4g} rise=1"])
-    values, _ = run(corner, "tdc_inputs", deck(corner, plan, text), required=["ref_pin", "div_pin"])
+    values, _ = run(corner, "tdc_inputs", deck(corner, plan, text, q3=q3), required=["ref_pin", "div_pin"])
     return values["ref_pin"] - plan["ref_source"][0], values["div_pin"] - plan["div_source"][0]
 
 
@@ -521,11 +526,12 @@ def reading(values, k, vdd):
 
 
 def simulate(corner, long_windows=False):
-    ref_delay, div_delay = input_delays(corner)
+    q3 = q3_edge(corner)
+    ref_delay, div_delay = input_delays(corner, q3)
     plan = schedule(ref_delay, div_delay, [*SWEEP, *LONG_WINDOWS] if long_windows else SWEEP)
     text, control, required = measures(corner, plan)
-    values, _ = run(corner, "tdc", deck(corner, plan, text, control), required=required)
-    values["ref_path"], values["div_path"] = ref_delay, div_delay
+    values, _ = run(corner, "tdc", deck(corner, plan, text, control, q3), required=required)
+    values["ref_path"], values["div_path"], values["q3_edge"] = ref_delay, div_delay, q3
     return values
 
 
@@ -596,6 +602,7 @@ def tdc_figures(corner, long_windows=False):
         "tdc_range_cycles": float(trim_count * 1.25 / CYCLE),
         "tdc_ref_path_ps": values["ref_path"] * 1e12,
         "tdc_div_path_ps": values["div_path"] * 1e12,
+        "tdc_q3_edge_ps": values["q3_edge"] * 1e12,
         "tdc_sample_close_ns": (values["sample_fall"] - window_end) * 1e9,
         "tdc_counter_settled_ns": (settled - window_end) * 1e9,
         "tdc_load_start_ns": (values["load_rise"] - window_end) * 1e9,

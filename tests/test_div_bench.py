@@ -3,7 +3,6 @@ import pytest
 
 from rangecount import div_bench
 from rangecount.div_bench import period_errors, rising_edges, setup_time
-from rangecount.spice import SimulationError
 
 PERIOD = 1e-9
 CLOCK = np.arange(1, 200) * PERIOD
@@ -97,8 +96,52 @@ def test_setup_time_takes_the_boundary_in_either_order():
         setup_time([], [])
 
 
-def test_q3_edge_by_process_and_unknown_corner_fails():
-    assert div_bench.q3_edge("tt_027C_1v80") == 77e-12
-    assert div_bench.q3_edge("ss_n40C_1v71") > div_bench.q3_edge("tt_027C_1v80") > div_bench.q3_edge("ff_n40C_1v89")
-    with pytest.raises(SimulationError):
-        div_bench.q3_edge("xx_027C_1v80")
+def trapezoid(rise, fall, cycles=6, period=1e-9, vdd=1.8, start=0.5e-9, step=1e-12):
+    """A clock whose 0-100% ramps take rise and fall, so its 10-90% edges take 0.8 of each."""
+    time = np.arange(0.0, start + cycles * period, step)
+    phase = np.mod(time - start, period)
+    high = period / 2
+    wave = np.where(phase < rise, phase / rise,
+                    np.where(phase < high, 1.0, np.where(phase < high + fall, 1 - (phase - high) / fall, 0.0)))
+    wave[time < start] = 0.0
+    return time, vdd * wave
+
+
+@pytest.mark.parametrize("rise, fall", [(100e-12, 60e-12), (60e-12, 100e-12)])
+def test_edge_times_of_a_known_clock(rise, fall):
+    time, wave = trapezoid(rise, fall)
+    found = div_bench.edge_times(time, wave, 1.8, 1e-9)
+    assert found == pytest.approx((0.8 * rise, 0.8 * fall), rel=1e-3)
+
+
+def test_edge_times_leave_out_edges_before_the_release():
+    time, wave = trapezoid(100e-12, 60e-12)
+    slow = time < 2e-9
+    wave[slow] = np.clip(wave[slow] * 0.5 + 0.45, 0.0, 1.8)
+    found = div_bench.edge_times(time, wave, 1.8, 2.2e-9)
+    assert found == pytest.approx((80e-12, 48e-12), rel=1e-3)
+
+
+def test_edge_times_of_an_edge_that_turns_back_fail():
+    time, wave = trapezoid(100e-12, 60e-12)
+    # a rise in the third cycle stops at 60% and falls again
+    cut = (time > 2.5e-9) & (time < 3.1e-9)
+    wave[cut] = np.minimum(wave[cut], 0.6 * 1.8)
+    with pytest.raises(ValueError, match="turns back"):
+        div_bench.edge_times(time, wave, 1.8, 1e-9)
+
+
+@pytest.mark.parametrize("after", [10e-9, 6.4e-9])
+def test_edge_times_without_a_whole_edge_of_each_sense_fail(after):
+    time, wave = trapezoid(100e-12, 60e-12)
+    with pytest.raises(ValueError, match="no whole"):
+        div_bench.edge_times(time, wave, 1.8, after)
+
+
+def test_q3_edge_at_tt(tmp_path):
+    from rangecount.spice import Corner
+
+    edge = div_bench.q3_edge(Corner.from_environment("tt_027C_1v80", workdir=tmp_path))
+    print(f"q3 edge at tt {edge * 1e12:.1f} ps")
+    # development runs of the divider at tt gave 75 ps rising and 79 ps falling
+    assert edge == pytest.approx(77e-12, abs=3e-12)

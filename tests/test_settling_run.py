@@ -16,6 +16,8 @@ VDD = 1.8
 RAMP = 100e-12
 GRID = 25e-12
 CODES = {"tap": 4, "fine": 187, "gain": 120, "trim": 640}
+# a q3 edge unlike any corner's, so a value taken from elsewhere shows
+Q3 = 83e-12
 
 
 def ramps(times, rising, width):
@@ -262,7 +264,7 @@ def instantiated(text):
 
 
 def test_deck_holds_the_transistor_blocks_and_no_transistor_ring_or_divider(tmp_path):
-    text, spec, t_stop = settling_run.deck(corner(tmp_path), fit.plan_parameters(), CODES)
+    text, spec, t_stop = settling_run.deck(corner(tmp_path), fit.plan_parameters(), CODES, Q3)
     found, included = instantiated(text)
     assert {"rangecount_settling", "refbuf", "retime", "outbuf", "clock_tree_load", "tdc", "tdc_window",
             "tdc_frontend", "tdc_counter", "settling_clock_taps", "settling_div_output", "settling_tap_lines"} <= found
@@ -270,13 +272,14 @@ def test_deck_holds_the_transistor_blocks_and_no_transistor_ring_or_divider(tmp_
     assert "dco.spice" not in included and "divider.spice" not in included
     assert re.search(r"^ndco en tap_count( ft\d_q){7}( fb\d_q){5} ring dco_law$", text, re.M)
     assert re.search(r"^aq3 \[div\] \[q3_a\] q3_dac$", text, re.M)
+    assert f"t_rise={Q3 / 0.8:.3e} t_fall={Q3 / 0.8:.3e}" in text
     assert "method=trap" in text and "set num_threads=1" in text
     assert f"stop when v(lock) > {VDD / 2:.4g}" in text
     assert t_stop == pytest.approx((spec.cycles + 1) * REF_PERIOD)
 
 
 def test_run_stops_at_the_track_cap(tmp_path):
-    text, spec, t_stop = settling_run.deck(corner(tmp_path), fit.plan_parameters(), CODES)
+    text, spec, t_stop = settling_run.deck(corner(tmp_path), fit.plan_parameters(), CODES, Q3)
     assert settling_run.TRACK_CAP == 70
     assert spec.cycles == SETUP_CYCLES + settling_run.CLOSURE_CYCLES + 70
     assert spec.stop_after_lock == HELD_CYCLES
@@ -297,29 +300,47 @@ def test_a_run_that_times_out_fails_with_no_figures(tmp_path, monkeypatch):
     seen = {}
 
     def run(corner, name, text, timeout=None):
-        seen["timeout"] = timeout
+        seen["timeout"], seen["text"] = timeout, text
         raise SimulationError(f"{name}: ngspice passed its {timeout} s limit")
 
     osdi = tmp_path / "dco.osdi"
     osdi.write_text("")
     monkeypatch.setattr(settling_run, "run", run)
+    monkeypatch.setattr(settling_run, "q3_edge", lambda corner: 91e-12)
     with pytest.raises(SimulationError, match="limit"):
         settling_run.settling_figures(corner(tmp_path), fit.plan_parameters(), CODES, tmp_path / "settling", osdi)
     assert seen["timeout"] == settling_run.TIMEOUT
+    # the run drives q3 with the edge measured before it
+    assert f"t_rise={91e-12 / 0.8:.3e} t_fall={91e-12 / 0.8:.3e}" in seen["text"]
+
+
+def test_a_settling_run_without_a_measured_q3_edge_does_not_start(tmp_path, monkeypatch):
+    def lost(corner):
+        raise SimulationError("q3_edge: no whole falling edge after 4.963 ns")
+
+    def run(*args, **options):
+        raise AssertionError("the settling deck ran")
+
+    osdi = tmp_path / "dco.osdi"
+    osdi.write_text("")
+    monkeypatch.setattr(settling_run, "run", run)
+    monkeypatch.setattr(settling_run, "q3_edge", lost)
+    with pytest.raises(SimulationError, match="q3_edge"):
+        settling_run.settling_figures(corner(tmp_path), fit.plan_parameters(), CODES, tmp_path / "settling", osdi)
 
 
 def test_deck_takes_each_unit_weight_of_the_fit(tmp_path):
     params = fit.plan_parameters()
     weights = dict(zip(fit.UNITS, (31e-12, 33e-12, 35e-12, 37e-12, 39e-12, 41e-12, 43e-12)))
     params.update({**weights, "tapfine2": -5e-5})
-    text, _, _ = settling_run.deck(corner(tmp_path), params, CODES)
+    text, _, _ = settling_run.deck(corner(tmp_path), params, CODES, Q3)
     model = next(line for line in text.splitlines() if line.startswith(".model dco_law"))
     for name, value in {**weights, "tapfine2": -5e-5}.items():
         assert f" {name}={value:.6e}" in model
 
 
 def test_deck_writes_the_codes_and_the_phase_step(tmp_path):
-    text, spec, _ = settling_run.deck(corner(tmp_path), fit.plan_parameters(), CODES)
+    text, spec, _ = settling_run.deck(corner(tmp_path), fit.plan_parameters(), CODES, Q3)
     assert (spec.tap, spec.fine, spec.gain, spec.trim) == (4, 187, 120, 640)
     assert spec.phase_step_ns == 0.5 and spec.step_cycle > 8
     # eleven wdata lines hold the bytes; bit 2 of 187 (0b10111011) is low, bit 3 is high

@@ -453,7 +453,8 @@ def test_model_figures_fail_on_a_missing_reading(monkeypatch):
         vdd = 1.8
         name = "tt_027C_1v80"
 
-    monkeypatch.setattr(tdc_bench, "input_delays", lambda corner: (0.0, 0.0))
+    monkeypatch.setattr(tdc_bench, "q3_edge", lambda corner: 77e-12)
+    monkeypatch.setattr(tdc_bench, "input_delays", lambda corner, q3: (0.0, 0.0))
     monkeypatch.setattr(tdc_bench, "deck", lambda *args: "")
     monkeypatch.setattr(tdc_bench, "run", lambda *args, **kwargs: ({"r2_cnt0": 0.0}, None))
     with pytest.raises(KeyError):
