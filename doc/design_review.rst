@@ -308,19 +308,24 @@ open.
      - the cal_err port, lock flag
      - The integrator holds only at its own limits, every fold wrap counts as a slip, and the
        TRACK timeout is re-armed whenever lock falls.
-     - Not built (``logic_review_repairs``).
+     - RTL bench (``tests/test_rtl.py``): the plant's fine gain raised four times 40 cycles
+       after the first lock at N = 6 and 12 searches again 256 cycles after lock falls and
+       raises ``cal_err`` (CAUSE 0x80) at the second closure's timeout. Logic bench:
+       gain_four_times_after_lock ends in lock or ``cal_err`` within the timeouts.
    * - F24
      - A reference that starts after the 26th or 27th divided edge of the no-reference timeout
        sets cal_err in the first search window.
      - the cal_err port
      - The timeout's count stops asynchronously at the first reference edge.
-     - Not built (``logic_review_repairs``).
+     - RTL bench: the reference starting 1 ns after each divided edge from 24 to 28 at N = 6 and
+       12 locks with ``cal_err`` low.
    * - F25
      - The reset test passes with the DCO enable's reset removed, because the clocks start in
        the same time step as rst_n.
      - logic_reset cannot fail on an unreset enable
      - Clocks start after reset is asserted; the unreset-enable patch is a case that must fail.
-     - Not built (``logic_review_repairs``).
+     - logic_reset: fault_dco_enable_unreset must fail ``spec:logic_reset``, and the reset
+       test's unit test asserts 0 unknown outputs on the RTL.
    * - F26
      - The ring drew 0.51 mW at tt and 0.35 mW at ss, so its phase noise decides random jitter,
        and it had never been simulated.
@@ -342,7 +347,8 @@ open.
      - RHO and HEAD defaults from a 31 ps TDC put the seed one tap high at four ratios at tt.
      - lock_time margin
      - Defaults from the present benches.
-     - Not built (``logic_review_repairs``).
+     - RHO 41 and HEAD 74 from the tt blocks bench of the sign-off run of c393679; logic bench
+       cold starts and band cases (windows printed per case).
    * - F29
      - The settling run stops at 200 tracked cycles, past its bench's time, and prints nothing
        until it ends.
@@ -369,12 +375,16 @@ open.
      - the model's parameters not from the same run
      - The tt block benches and fit made in the same run, or the committed fit held to this
        run's by a row.
-     - Not built (``logic_review_repairs``).
+     - loop at tt: committed_model_difference_pct, held to 1% by the row ``committed_model``;
+       the TDC bench and the settling run measure q3's edge in a run of the divider alone
+       (tdc_q3_edge_ps, settling_q3_edge_ps).
    * - F33
      - The logic bench's lock judge is 10% loose.
      - logic_bench narrower than the rule
      - Exactly one TDC step and 1.5 ns, plus the model's measured TDC skew.
-     - Not built (``logic_review_repairs``).
+     - Logic bench: the skew is measured at the start of each run and printed; pytest
+       (``tests/test_logic_bench.py``) fails records at 1.05 LSB and 1.55 ns. A case that cannot
+       be judged prints NOT JUDGED and fails the run.
    * - F34
      - A ring widened for noise while its fixed loads stay runs faster at its longest tap
        (313.8 MHz at ff at four times the width).
@@ -400,7 +410,9 @@ open.
      - A TRACK timeout re-armed whenever lock falls would force a search after a 5% step.
      - a tracked step becomes a search
      - The fast gear for 40 cycles whenever lock falls.
-     - Not built (``logic_review_repairs``).
+     - Logic bench: +/-2% and +/-5% reference steps at N = 6 and 12 must relock within 100
+       cycles with no search within a TRACK timeout, WINDOWS unchanged and the tap where the
+       model's fine range puts the new target.
    * - F38
      - The retime register lands the code a delay d after the falling reference edge, up to 0.21
        of a cycle, which the model's 1.5 cycles leave out.

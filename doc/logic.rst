@@ -56,9 +56,9 @@ Start-up
 
 The sequence after reset is as follows.
 
-#. Idle for six cycles while the first ``div_ratio`` sample is accepted. ``dco_en``,
-   ``tdc_trim`` and ``lock`` are low, and so is ``cal_err`` unless the no-reference timeout has
-   raised it. ``div_restart`` is high here and whenever
+#. Idle for six cycles while the first ``div_ratio`` sample is accepted. ``lock`` is low, and so
+   is ``cal_err`` unless the no-reference timeout has raised it. The DCO is still running at its
+   longest tap with N = 8 and ``tdc_trim`` high (see Timeouts). ``div_restart`` is high whenever
    ``dco_en`` is low, so that with no divided clock the phase detector opens no TDC window.
 #. Trim. ``tdc_trim`` rises after the falling edge that follows entry, so the TDC counts the
    next full reference period. The window is read at the third falling edge and ``tdc_trim``
@@ -109,8 +109,11 @@ code, so the loop latency is 1.5 reference cycles. The filter computes
 with I held in codes with 16 fractional bits and the phase clamped to +/-511 half steps. For the
 first 40 updates G = Kp K = 0.30 and Ki = Kp / 8, then G = 0.20 and Ki = Kp / 64. At the switch,
 the change of the proportional term is folded into the integrator so that the code does not jump.
-The integrator holds while the output is pinned at 0 or 255, so that a large start phase does not
-wind it up. The fraction of the output is noise-shaped (first order), so the code alternates
+The integrator stops only at its own range, 0 and 255. While the output is pinned it goes on
+integrating, so a code held at an end runs the integrator to a tap step instead of leaving the loop
+in TRACK without lock. When ``lock`` falls, the fast gear runs again for 40 updates, as after a tap
+step, so a reference step that the fine range absorbs relocks in about 60 cycles with no search.
+The fraction of the output is noise-shaped (first order), so the code alternates
 between two neighbouring values and the mean DCO period is not rounded to a whole code.
 
 When the integrator falls below 8 and a lower tap exists, the tap moves down one step and the
@@ -177,7 +180,9 @@ Lock
 It falls after 4 consecutive readings above 1.5 ns, a limit of C x 154 / 1024 half steps.
 Tracking goes on through such excursions. The search is entered again, from the present tap, on a
 cycle slip (the divided-edge count over 16 cycles is 14 or less, or 18 or more), when the fine
-code has been pinned for 16 cycles at an end tap, or on the TRACK timeout (see Timeouts).
+code has been pinned for 16 cycles at an end tap, or on the TRACK timeout (see Timeouts). A wrap of
+the folded phase also counts as a slip: a reading beyond C / 2 half steps on one side right after
+one beyond it on the other.
 
 Divided edges are counted on ``div_clk`` in a 3-bit Gray code and read on ``ref_clk``. Sampling
 ``div_clk`` itself on ``ref_clk`` would see no edges in lock, because both clocks have the same
@@ -217,17 +222,20 @@ alone, counts divided edges until it sees the synchronised reset released. On it
 raises ``cal_err`` with cause 6. In the behavioural loop with the DCO law fitted at tt by the loop
 bench of the sign-off run of 4e61840 (schematic benches, fitted on taps 4 to 16), the divided period
 at the longest tap is 34.8 ns and ``cal_err`` rose 1.007 us after reset release, at N = 6 and 12
-alike. The DCO keeps running afterwards. The first two reference edges release the synchronised
-reset and hand over to the sequencer, which starts from idle with the DCO off. A ``cal_err`` from
-this timeout holds until ``rst_n``, even when the reference arrives later and the loop locks.
+alike. The DCO keeps running afterwards. A ``cal_err`` from this timeout holds until ``rst_n``,
+even when the reference arrives later and the loop locks.
 
-In a normal start the DCO runs at the longest tap for the one or two reference cycles before the
-synchronised reset is released, and the TDC counts one trim window that the sequencer does not
-read. A reference that stops after the hand-over and before the first search leaves the DCO off
-with no clock to time it, so ``cal_err`` stays low in that case.
+The first reference edge clears the count asynchronously, so a reference that starts just before
+the 29th divided edge raises no error. The DCO then keeps its longest tap and N = 8 through idle
+and trim, until the sequencer first restarts the divider for a search window or stops with an
+error. Until then the count restarts at every change of a 2-bit Gray count of reference edges,
+synchronised to ``div_clk``, so a reference that stops after the hand-over and before the first
+search window still raises ``cal_err`` with cause 6 (1.26 to 1.29 us after the last edge in the
+RTL bench, in idle, trim, seed and the seed's division at N = 6 and 12).
 
-TRACK has a timeout too. When ``lock`` has not risen 256 cycles after the closure, the search is
-entered again from the present tap, as after a cycle slip. When the next closure also goes 256
+TRACK has a timeout too. It counts cycles without ``lock`` since the closure or since ``lock``
+last fell. After 256 such cycles the search is entered again from the present tap, as after a
+cycle slip. When the next closure also goes 256
 cycles without lock, ``cal_err`` is set with cause 7 and the sequencer stops with the DCO off. A
 lock clears the count of timeouts, as do a new ratio, a restore and a recalibration.
 
@@ -360,13 +368,13 @@ cycle, and writes on consecutive cycles are all kept. ``reg_rdata`` is combinati
 
 TRIM_LO and TRIM_HI are the two bytes of the trim count register itself. A write changes its own
 byte on the edge that samples it, so the bytes of two writes on consecutive cycles combine in
-either order. The trim step loads the measured count into the same register, and a write in that
-cycle is lost. A restore uses the count in the register, the last measured one or the value
-written there, to fold the phase and set the loss-of-lock limit. After reset the trim step loads
-its count on the 11th rising edge of ``ref_clk`` after ``rst_n`` is released, so a written count
-is kept for a restore only when the CTRL write is sampled by the 10th edge. The transistor runs
-write from the 3rd edge, and with every optional register written their CTRL write falls on the
-10th.
+either order. The trim step loads the measured count into the same register. The load waits
+while the port writes (a write sampled on that edge or the one before), so a written byte is never
+overwritten by the load in the middle of a restore burst. A restore uses the count in the register,
+the last measured one or the value written there, to fold the phase and set the loss-of-lock
+limit. In the RTL bench, every optional register and CTRL written back to back from the 3rd to
+the 8th edge after release keep the written count (637), and the loop locks. The transistor runs
+write from the 3rd edge.
 
 Ports
 -----
