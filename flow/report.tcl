@@ -1,28 +1,45 @@
-# slacks of the logic at each Liberty corner
+# slacks of the logic at each Liberty corner, then the routed design's own checks
 set results $::env(RESULTS_DIR)
+set routed [expr {!([info exists ::env(STAGE)] && $::env(STAGE) eq "cts")}]
 
 define_corners slow fast
 foreach lib $::env(SLOW_LIB_FILES) { read_liberty -corner slow $lib }
 foreach lib $::env(FAST_LIB_FILES) { read_liberty -corner fast $lib }
 # after routing, the flow's extraction; after clock tree synthesis, placement estimates
-if {[info exists ::env(STAGE)] && $::env(STAGE) eq "cts"} {
+if {$routed} {
+    read_db $results/6_final.odb
+    read_sdc $results/6_final.sdc
+    read_spef $results/6_final.spef
+} else {
     read_db $results/4_cts.odb
     read_sdc $results/4_cts.sdc
     source $::env(PLATFORM_DIR)/setRC.tcl
     estimate_parasitics -placement
-} else {
-    read_db $results/6_final.odb
-    read_sdc $results/6_final.sdc
-    read_spef $results/6_final.spef
 }
 set_propagated_clock [all_clocks]
 
-# worst setup and hold endpoint of each clock group at each corner
+# worst endpoint of each clock group, read by rangecount.logic_flow
 foreach corner {slow fast} {
-    puts "slack $corner"
+    puts "setup slack, $corner"
     report_checks -path_delay max -corner $corner -format end -group_path_count 1 -digits 3
+    puts "hold slack, $corner"
     report_checks -path_delay min -corner $corner -format end -group_path_count 1 -digits 3
 }
+
+# signal nets with two or more pins and no wire
+if {$routed} {
+    puts "antenna check"
+    check_antennas
+    set unrouted 0
+    foreach net [[ord::get_db_block] getNets] {
+        set pins [expr {[llength [$net getITerms]] + [llength [$net getBTerms]]}]
+        if {![$net isSpecial] && $pins > 1 && [$net getWire] eq "NULL"} {
+            incr unrouted
+        }
+    }
+    puts "unrouted nets $unrouted"
+}
+puts "end of checks"
 
 # worst endpoints, then the worst path into the fine lines and into the filter's registers
 foreach corner {slow fast} {
