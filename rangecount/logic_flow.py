@@ -159,12 +159,19 @@ def make(work, target, taps, cores, extra=(), timeout=None, log=None):
     return output
 
 
-def setting(work, name, taps):
-    output = make(work, f"print-{name}", taps, 1, extra=("-s",), timeout=120)
+def setting(work, name, taps, deadline):
+    output = make(work, f"print-{name}", taps, 1, extra=("-s",), timeout=remaining(deadline, f"print-{name}"))
     found = re.search(rf"^{name} = ?(.*)$|^{name}: (.*)$", output, re.M)
     if not found:
         raise FlowError(f"make print-{name} printed no value")
     return (found.group(1) or found.group(2) or "").strip()
+
+
+def remaining(deadline, what):
+    left = deadline - time.monotonic()
+    if left <= 0:
+        raise FlowError(f"no time was left for {what}")
+    return left
 
 
 def tail(path, lines=30):
@@ -180,18 +187,19 @@ def run(work, cores=CORES, minutes=MINUTES, stage="finish"):
     work.mkdir(parents=True, exist_ok=True)
     from rangecount.netlist import TAPS
 
-    started = time.monotonic()
+    # one deadline for the flow, its settings and the report, so that the time-out of the sign-off
+    # configuration is never reached: it kills only this process group, and the flow runs in its own
+    deadline = time.monotonic() + minutes * 60
     make(work, stage, TAPS, cores, timeout=minutes * 60, log=work / "flow.log")
     logs = work / "logs" / DESIGN
     environment = dict(os.environ, RESULTS_DIR=str(work / "results" / DESIGN),
                        STAGE="cts" if stage == "cts" else "final")
     for name in ("PLATFORM_DIR", "SLOW_LIB_FILES", "FAST_LIB_FILES"):
-        environment[name] = setting(work, name, TAPS)
-    left = max(minutes * 60 - (time.monotonic() - started), 60)
+        environment[name] = setting(work, name, TAPS, deadline)
     with open(work / "report.log", "w") as sink:
         try:
-            done = subprocess.run(["openroad", "-no_init", "-exit", str(FLOW / "report.tcl")], cwd=work,
-                                  env=environment, stdout=sink, stderr=subprocess.STDOUT, timeout=left)
+            done = subprocess.run(["openroad", "-no_init", "-exit", str(FLOW / "report.tcl")], cwd=work, env=environment,
+                                  stdout=sink, stderr=subprocess.STDOUT, timeout=remaining(deadline, "the report"))
         except subprocess.TimeoutExpired:
             raise FlowError("the report had not finished in the time left") from None
     if done.returncode != 0:

@@ -1,3 +1,5 @@
+import os
+import time
 from pathlib import Path
 
 import pytest
@@ -191,6 +193,21 @@ def test_failed_flow_exits_non_zero_with_no_figures(tmp_path, monkeypatch, capsy
     printed = capsys.readouterr()
     assert "=" not in printed.out
     assert says in printed.err
+
+
+def test_report_gets_only_the_time_left(tmp_path, monkeypatch, capsys):
+    work = fake_flow(tmp_path, monkeypatch, "@true")
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    (tools / "openroad").write_text("#!/bin/sh\nexec sleep 60\n")
+    (tools / "openroad").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    started = time.monotonic()
+    assert logic_flow.main(["--work", str(work), "--minutes", "0.05"]) == 1
+    assert time.monotonic() - started < 20
+    printed = capsys.readouterr()
+    assert "=" not in printed.out
+    assert "report had not finished" in printed.err
 
 
 def test_missing_flow_home_fails(monkeypatch, tmp_path, capsys):
