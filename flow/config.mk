@@ -1,4 +1,4 @@
-# stock ORFS run of the logic on sky130hd; run through flow/run.sh
+# stock ORFS run of the logic on sky130hd; run by rangecount.logic_flow
 FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
 ROOT_DIR := $(abspath $(FLOW_DIR)/..)
 
@@ -18,7 +18,13 @@ export CORNERS         = slow fast
 export SLOW_LIB_FILES  = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES  = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-export CORE_UTILIZATION  = 40
-export PLACE_DENSITY     = 0.60
-export HOLD_SLACK_MARGIN = 0.1
+export CORE_UTILIZATION   = 40
+export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.1
+
+# run time
+# cells are spread just above the placer's lower bound, because at a density of 0.60 the
+# detailed router spent most of its time clearing met1 shorts in the packed regions
+export PLACE_DENSITY_LB_ADDON = 0.10
+# the bench reads its own report, not the flow's metrics
+export SKIP_REPORT_METRICS    = 1
