@@ -21,7 +21,7 @@ DESIGN = "sky130hd/rangecount_logic/base"
 CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
 CORES = 3
-MINUTES = 40
+MINUTES = 60
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)"
 ENDPOINT = re.compile(rf"^(\S+)(?: \([\w.]+\))?\s+({NUMBER})\s+({NUMBER})\s+({NUMBER}) \((MET|VIOLATED)\)$")

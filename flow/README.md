@@ -10,7 +10,7 @@ register takes them. The tap count comes from `python3 -m rangecount.netlist --t
 
 The sign-off bench `logic_flow` runs the same command in its own folder. Without `--work` the flow
 is placed in `$SIGNOFF_DIR`, or else in `build/flow`. `--cores` is the flow's `NUM_CORES` (3 by
-default) and `--minutes` the time-out of the flow and its report together (40 by default). With
+default) and `--minutes` the time-out of the flow and its report together (60 by default). With
 `--cts` the flow stops after clock tree synthesis, and only the slacks are printed, on placement
 parasitics. `flow/run.sh WORK_FOLDER [cts]` is the same command.
 
@@ -38,17 +38,32 @@ kit's CDL describes `sky130_fd_sc_hd__conb_1` with resistors that have no value.
 
 ## Run time
 
-The hand run of the flow on RTL 94fe194 took 88 minutes on two cores. A development run of the
-stock settings on the same RTL (19488cf, `NUM_CORES=3`) took 28.9 minutes of wall time:
+The hand run of the flow on RTL 94fe194 took 88 minutes on two cores. `config.mk` places the
+cells at a density of 0.10 over the placer's lower bound (0.51, which timing-driven placement
+raised to 0.58) in place of 0.60, and leaves out the flow's own metrics reports. Neither touches
+the constraints, the Liberty corners, the margins or the timing repair.
 
-| Step | Time (s) | Work |
-|---|---|---|
-| synthesis | 50 | |
-| floorplan | 92 | setup repair, 992 failing endpoints |
-| placement | 102 | |
-| clock tree | 146 | setup and hold repair (124 s) |
-| global route | 342 | pin access (117 s), setup and hold repair (158 s) |
-| detailed route | 941 | 7720 violations at the first pass, 12 minutes to clear; antenna repair and a second pass |
-| finish | 36 | |
+The table gives the steps of the signoff sim run of `logic_flow` on fc9c7fb (`NUM_CORES=3`), which
+took 33.2 minutes of wall time while another OpenROAD flow ran on the machine. An earlier
+development run of the stock settings on the same RTL (3fc5921), before that flow started, took
+28.6 minutes.
 
-`config.mk` sets the run-time settings with their reasons.
+| Step | fc9c7fb (s) | Stock (s) | Work in fc9c7fb |
+|---|---|---|---|
+| synthesis | 58 | 53 | |
+| floorplan | 54 | 45 | setup repair (47 s) |
+| placement | 94 | 111 | |
+| clock tree | 171 | 162 | setup and hold repair (165 s) |
+| global route | 477 | 406 | pin access (143 s), setup and hold repair (301 s) |
+| detailed route | 1056 | 864 | 7093 violations at the first pass (7363 stock); antenna repair and a second pass |
+| finish | 33 | 39 | |
+
+The run of fc9c7fb printed no violation, a worst setup slack of -12.457 ns at the slow corner and
++2.500 ns at the fast corner, and hold slacks of +0.346 and +0.126 ns. The stock run gave -12.514,
++2.521, +0.292 and +0.100 ns. The lower density shortened the placement steps but left nearly as
+many violations at the router's first pass, so these two runs do not show a gain in run time.
+
+A setup repair confined to the worst 5% of failing endpoints (`TNS_END_PERCENT = 5`) brought a
+signoff sim run on 3fc5921 with the same density down to 23.2 minutes, but left the worst setup
+slack 0.40 ns lower at the slow corner (-12.853 ns) and 0.15 ns lower at the fast corner, so it
+is not used.
