@@ -23,8 +23,8 @@ export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
 # run time
-# cells are spread just above the placer's lower bound, because at a density of 0.60 the
-# detailed router spent most of its time clearing met1 shorts in the packed regions
+# cells are spread just above the placer's lower bound in place of a density of 0.60, which
+# shortens the placement steps
 export PLACE_DENSITY_LB_ADDON = 0.10
 # the bench reads its own report, not the flow's metrics
 export SKIP_REPORT_METRICS    = 1
