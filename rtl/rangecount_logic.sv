@@ -129,6 +129,7 @@ module rangecount_logic #(
     logic [10:0] trim_count;
     logic [10:0] window;
     logic signed [12:0] phase;
+    logic signed [9:0]  error;
 
     logic [7:0]  tap;
     logic [7:0]  gain;
@@ -180,7 +181,8 @@ module rangecount_logic #(
         .tdc_ph       (tdc_ph),
         .tdc_trim     (trim_line),
         .window       (window),
-        .phase        (phase)
+        .phase        (phase),
+        .error        (error)
     );
 
     rangecount_sequencer #(.TAPS(TAPS)) sequencer (
@@ -241,7 +243,7 @@ module rangecount_logic #(
         .gear_change  (gear_change),
         .fast_terms   (fast_terms),
         .slow_terms   (slow_terms),
-        .phase        (phase),
+        .error        (error),
         .step_down    (step_down),
         .step_up      (step_up),
         .step_codes   (step_codes),

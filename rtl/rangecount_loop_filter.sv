@@ -8,7 +8,7 @@ module rangecount_loop_filter (
     input  wire         gear_change,
     input  wire  [2:0][5:0] fast_terms,
     input  wire  [2:0][5:0] slow_terms,
-    input  wire signed [12:0] phase,
+    input  wire signed [9:0]  error,
     input  wire         step_down,
     input  wire         step_up,
     input  wire  [7:0]  step_codes,
@@ -29,7 +29,23 @@ module rangecount_loop_filter (
     // sequencer's controls of the cycle in between, as the retime register takes the code on
     // that same edge. Controls and coefficients are taken on the falling edge, so they have a
     // whole period. A tap step depends on the level of that same falling edge, so it is taken
-    // on the rising edge, and its path of half a period enters the sums last.
+    // on the rising edge, and its path of half a period only selects among finished sums.
+    // Each term that a sum negates enters it complemented and needs a carry-in of one. The
+    // carries of a sum depend on the coefficients alone, so their counts are registered with them.
+    function automatic logic [3:0] carries(input logic [2:0][5:0] fast, input logic [2:0][5:0] slow,
+                                           input logic in_slow, input logic in_change, input logic shown);
+        logic [3:0] count;
+        count = '0;
+        for (int j = 0; j < 3; j++) begin
+            count = count + 4'(in_slow ? !slow[j][4] : !fast[j][4]);
+            if (shown)
+                count = count + 4'(in_change || !in_slow ? !fast[j][4] : !slow[j][4]);
+            else if (in_change)
+                count = count + 4'(slow[j][4]) + 4'(!fast[j][4]);
+        end
+        return count;
+    endfunction
+
     logic           preload_held;
     logic [7:0]     preload_code_held;
     logic           update_held;
@@ -40,6 +56,9 @@ module rangecount_loop_filter (
     logic [2:0][5:0] fast_terms_held;
     logic [2:0][5:0] slow_terms_held;
     logic [7:0]     step_codes_held;
+    logic [3:0]     integrator_carries;
+    logic [3:0]     output_carries;
+    logic [3:0]     proportional_carries;
     always_ff @(negedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             preload_held      <= 1'b0;
@@ -47,18 +66,24 @@ module rangecount_loop_filter (
             update_held       <= 1'b0;
             slow_held         <= 1'b0;
             gear_held         <= 1'b0;
-            fast_terms_held         <= '0;
+            fast_terms_held   <= '0;
             slow_terms_held   <= '0;
             step_codes_held   <= '0;
+            integrator_carries   <= '0;
+            output_carries       <= '0;
+            proportional_carries <= '0;
         end else begin
             preload_held      <= preload;
             preload_code_held <= preload_code;
             update_held       <= update;
             slow_held         <= slow_gear;
             gear_held         <= gear_change;
-            fast_terms_held         <= fast_terms;
+            fast_terms_held   <= fast_terms;
             slow_terms_held   <= slow_terms;
             step_codes_held   <= step_codes;
+            integrator_carries   <= carries(fast_terms, slow_terms, slow_gear, gear_change, 1'b0);
+            output_carries       <= carries(fast_terms, slow_terms, slow_gear, gear_change, 1'b1);
+            proportional_carries <= carries(fast_terms, slow_terms, slow_gear, 1'b0, 1'b0);
         end
     end
 
@@ -72,96 +97,152 @@ module rangecount_loop_filter (
         end
     end
 
-    // phase error clamped to +/-255.5 steps
-    logic signed [9:0] error;
-    logic signed [9:0] error_negated;
-    always_comb begin
-        if (phase > 13'sd511)
-            error = 10'sd511;
-        else if (phase < -13'sd511)
-            error = -10'sd511;
-        else
-            error = 10'(phase);
-        error_negated = -error;
-    end
-
     // Each gain is a sum of three signed shifts of the error in 1/1024 code per half step; a
-    // term is {used, negative, shift[3:0]}.
+    // term is {used, negative, shift[3:0]}. In 2^-16 codes the proportional term is the gear's
+    // sum shifted by 6, the integral step the fast sum shifted by 3 or the slow sum, and the
+    // proportional term of the output the fast one in the cycle of the gear change, so the code
+    // does not jump. At that change the integrator takes the difference of the two.
     localparam int TERM_WIDTH = 25;
 
-    function automatic logic signed [TERM_WIDTH-1:0] shifted(input logic [5:0] term,
-                                                             input logic signed [9:0] positive,
-                                                             input logic signed [9:0] negative);
-        logic signed [TERM_WIDTH-1:0] value;
-        value = TERM_WIDTH'(term[4] ? negative : positive);
-        return term[5] ? value <<< term[3:0] : '0;
+    function automatic logic [TERM_WIDTH-1:0] shifted(input logic used, input logic [3:0] shift,
+                                                      input logic signed [9:0] value);
+        return used ? TERM_WIDTH'(value) << shift : '0;
     endfunction
 
-    logic signed [WIDTH-1:0] fast_sum;
-    logic signed [WIDTH-1:0] slow_sum;
+    logic [2:0][TERM_WIDTH-1:0] fast_shifted;
+    logic [2:0][TERM_WIDTH-1:0] slow_shifted;
     always_comb begin
-        fast_sum = '0;
-        slow_sum = '0;
         for (int j = 0; j < 3; j++) begin
-            fast_sum = fast_sum + WIDTH'(shifted(fast_terms_held[j], error, error_negated));
-            slow_sum = slow_sum + WIDTH'(shifted(slow_terms_held[j], error, error_negated));
+            fast_shifted[j] = shifted(fast_terms_held[j][5], fast_terms_held[j][3:0], error);
+            slow_shifted[j] = shifted(slow_terms_held[j][5], slow_terms_held[j][3:0], error);
         end
     end
 
-    // Terms in 2^-16 codes: the proportional term, the integral step (Kp / 8 in the fast gear,
-    // Kp / 64 in the slow one) and the proportional term of the output, which is the fast one
-    // in the cycle of the gear change, so the code does not jump.
-    logic signed [WIDTH-1:0] proportional;
-    logic signed [WIDTH-1:0] integral_step;
-    logic signed [WIDTH-1:0] shown;
+    // A term enters a sum as its shifted error, complemented where the term or the sum negates
+    // it, and a carry-in completes the negation, so no negation precedes the sums.
+    function automatic logic [WIDTH-1:0] row(input logic [TERM_WIDTH-1:0] value, input logic [2:0] shift,
+                                             input logic flip);
+        return (WIDTH'($signed(value)) << shift) ^ {WIDTH{flip}};
+    endfunction
+
+    logic [2:0][WIDTH-1:0] integral_rows;
+    logic [2:0][WIDTH-1:0] shown_rows;
+    logic [2:0][WIDTH-1:0] proportional_rows;
+    logic [2:0][WIDTH-1:0] change_rows;
+    logic [2:0][WIDTH-1:0] change_shown_rows;
     always_comb begin
-        proportional  = (slow_held ? slow_sum : fast_sum) <<< 6;
-        integral_step = slow_held ? slow_sum : fast_sum <<< 3;
-        shown         = gear_held ? fast_sum <<< 6 : proportional;
+        for (int j = 0; j < 3; j++) begin
+            logic fast_negative;
+            logic slow_negative;
+            fast_negative = fast_terms_held[j][4];
+            slow_negative = slow_terms_held[j][4];
+
+            integral_rows[j]     = slow_held ? row(slow_shifted[j], 3'd0, !slow_negative)
+                                             : row(fast_shifted[j], 3'd3, !fast_negative);
+            proportional_rows[j] = slow_held ? row(slow_shifted[j], 3'd6, !slow_negative)
+                                             : row(fast_shifted[j], 3'd6, !fast_negative);
+            shown_rows[j]        = gear_held || !slow_held ? row(fast_shifted[j], 3'd6, !fast_negative)
+                                                           : row(slow_shifted[j], 3'd6, !slow_negative);
+            change_rows[j]       = gear_held ? row(slow_shifted[j], 3'd6, slow_negative) : '0;
+            change_shown_rows[j] = gear_held ? row(fast_shifted[j], 3'd6, !fast_negative) : '0;
+        end
     end
 
-    // Candidate sums side by side, so that only compares and selects follow them. The
-    // integrator keeps integrating while the output is pinned and stops only at its own range,
-    // so a pinned code runs the level to a tap step.
-    logic signed [WIDTH-1:0] carried;
-    logic signed [WIDTH-1:0] moved_integrator;
-    logic signed [WIDTH-1:0] moved_output;
-    logic signed [WIDTH-1:0] floor_output;
-    logic signed [WIDTH-1:0] top_output;
+    // Candidate sums side by side, each one carry-save sum, for no tap step, a step down and a
+    // step up. The step comes from the rising edge, half a period before, so it only selects
+    // among finished sums.
+    logic [WIDTH-1:0]      carried;
+    logic [WIDTH-1:0]      step_size;
+    logic [2:0][WIDTH-1:0] steps;
+    logic [2:0][WIDTH-1:0] integrator_constants;
+    logic [2:0][WIDTH-1:0] output_constants;
     always_comb begin
-        carried          = $signed({15'd0, residue});
-        moved_integrator = integrator - integral_step + proportional - shown;
-        moved_output     = integrator - integral_step - shown + carried;
-        floor_output     = carried - proportional;
-        top_output       = TOP + carried - proportional;
+        carried   = WIDTH'(residue);
+        step_size = {7'd0, step_codes_held, 16'd0};
+        steps     = {~step_size, step_size, WIDTH'(0)};
+        for (int v = 0; v < 3; v++) begin
+            integrator_constants[v] = WIDTH'(integrator_carries) + WIDTH'(v == 2);
+            output_constants[v]     = WIDTH'(output_carries) + WIDTH'(v == 2);
+        end
     end
 
-    // tap step, then the integrator's range
-    logic signed [WIDTH-1:0] step;
-    logic signed [WIDTH-1:0] stepped_integrator;
-    logic signed [WIDTH-1:0] stepped_output;
-    logic signed [WIDTH-1:0] next_integrator;
-    logic signed [WIDTH-1:0] output_value;
-    always_comb begin
-        if (down_held)
-            step = $signed({7'd0, step_codes_held, 16'd0});
-        else if (up_held)
-            step = -$signed({7'd0, step_codes_held, 16'd0});
-        else
-            step = '0;
-        stepped_integrator = moved_integrator + step;
-        stepped_output     = moved_output + step;
+    logic [2:0][WIDTH-1:0] moved_integrator;
+    logic [2:0][WIDTH-1:0] moved_output;
+    logic [WIDTH-1:0]      floor_output;
+    logic [WIDTH-1:0]      top_output;
+    for (genvar v = 0; v < 3; v++) begin : candidate
+        rangecount_sum #(.ROWS(12), .WIDTH(WIDTH)) integrator_sum (
+            .rows ({integrator, steps[v], integrator_constants[v], integral_rows, change_rows, change_shown_rows}),
+            .sum  (moved_integrator[v])
+        );
+        rangecount_sum #(.ROWS(10), .WIDTH(WIDTH)) output_sum (
+            .rows ({integrator, steps[v], carried, output_constants[v], integral_rows, shown_rows}),
+            .sum  (moved_output[v])
+        );
+    end
 
-        // first-order noise shaping of the fraction, so the mean code is not rounded
-        if (stepped_integrator < 0) begin
-            next_integrator = '0;
-            output_value    = floor_output;
-        end else if (stepped_integrator > TOP) begin
-            next_integrator = TOP;
-            output_value    = top_output;
+    rangecount_sum #(.ROWS(5), .WIDTH(WIDTH)) floor_sum (
+        .rows ({carried, WIDTH'(proportional_carries), proportional_rows}),
+        .sum  (floor_output)
+    );
+    rangecount_sum #(.ROWS(6), .WIDTH(WIDTH)) top_sum (
+        .rows ({TOP, carried, WIDTH'(proportional_carries), proportional_rows}),
+        .sum  (top_output)
+    );
+
+    // The integrator's range from the sign and the bits above it, then the code's own range.
+    // First-order noise shaping of the fraction keeps the mean code unrounded.
+    function automatic logic below_zero(input logic [WIDTH-1:0] value);
+        return value[WIDTH-1];
+    endfunction
+
+    function automatic logic above_top(input logic [WIDTH-1:0] value);
+        return !value[WIDTH-1] && |value[WIDTH-2:FRACTION+8];
+    endfunction
+
+    function automatic logic [7:0] saturated(input logic [WIDTH-1:0] value);
+        if (below_zero(value))
+            return 8'd0;
+        if (above_top(value))
+            return 8'd255;
+        return value[FRACTION+7:FRACTION];
+    endfunction
+
+    logic [2:0][WIDTH-1:0] range_integrator;
+    logic [2:0][WIDTH-1:0] range_output;
+    logic [2:0][7:0]       range_code;
+    logic [WIDTH-1:0]      next_integrator;
+    logic [FRACTION-1:0]   output_value;
+    logic [7:0]            filter_code;
+    always_comb begin
+        for (int v = 0; v < 3; v++) begin
+            if (below_zero(moved_integrator[v])) begin
+                range_integrator[v] = '0;
+                range_output[v]     = floor_output;
+                range_code[v]       = saturated(floor_output);
+            end else if (above_top(moved_integrator[v])) begin
+                range_integrator[v] = TOP;
+                range_output[v]     = top_output;
+                range_code[v]       = saturated(top_output);
+            end else begin
+                range_integrator[v] = moved_integrator[v];
+                range_output[v]     = moved_output[v];
+                range_code[v]       = saturated(moved_output[v]);
+            end
+        end
+
+        if (down_held) begin
+            next_integrator = range_integrator[1];
+            output_value    = range_output[1][FRACTION-1:0];
+            filter_code     = range_code[1];
+        end else if (up_held) begin
+            next_integrator = range_integrator[2];
+            output_value    = range_output[2][FRACTION-1:0];
+            filter_code     = range_code[2];
         end else begin
-            next_integrator = stepped_integrator;
-            output_value    = stepped_output;
+            next_integrator = range_integrator[0];
+            output_value    = range_output[0][FRACTION-1:0];
+            filter_code     = range_code[0];
         end
     end
 
@@ -171,12 +252,8 @@ module rangecount_loop_filter (
             code = preload_code_held;
         else if (!update_held)
             code = fine;
-        else if (output_value < 0)
-            code = 8'd0;
-        else if (output_value > TOP)
-            code = 8'd255;
         else
-            code = 8'(output_value >>> FRACTION);
+            code = filter_code;
     end
 
     always_ff @(negedge ref_clk or negedge rst_n) begin
@@ -191,7 +268,7 @@ module rangecount_loop_filter (
                 residue    <= 16'h8000;
             end else if (update_held) begin
                 integrator <= next_integrator;
-                residue    <= output_value[15:0];
+                residue    <= output_value;
             end
         end
     end

@@ -112,19 +112,29 @@ module rangecount_sequencer #(
     logic [7:0]  last_tap;
     logic signed [19:0] last_error;
 
-    // window measurement: eight wrapped phase differences after a divider restart
-    logic signed [13:0] difference;
+    // Window measurement: eight wrapped phase differences after a divider restart. The phase
+    // comes from the falling edge, so each sum that takes it is formed side by side from the
+    // rising edge's registers, and the wrap only selects.
     logic signed [13:0] period;
+    logic signed [16:0] drift_base;
     logic signed [16:0] drift_total;
     logic [6:0]         edges_total;
+    logic               above;
+    logic               below;
+    logic               unchanged;
     always_comb begin
-        period     = $signed({3'b000, trim_count});
-        difference = 14'(phase) - 14'(previous);
-        if (difference > period)
-            difference = difference - 14'sd2 * period;
-        else if (difference < -period)
-            difference = difference + 14'sd2 * period;
-        drift_total = drift + 17'(difference);
+        period      = $signed({3'b000, trim_count});
+        drift_base  = drift - 17'(previous);
+        above       = 15'(phase) > 15'(previous) + 15'(period);
+        below       = 15'(phase) < 15'(previous) - 15'(period);
+        unchanged   = phase == previous || (above && 15'(phase) == 15'(previous) + 15'(2 * period))
+                   || (below && 15'(phase) == 15'(previous) - 15'(2 * period));
+        if (above)
+            drift_total = drift_base - 17'(2 * period) + 17'(phase);
+        else if (below)
+            drift_total = drift_base + 17'(2 * period) + 17'(phase);
+        else
+            drift_total = drift_base + 17'(phase);
         edges_total = cycle > 5'd12 ? edges : edges + 7'(divided_edges);
     end
 
@@ -133,30 +143,34 @@ module rangecount_sequencer #(
     // which keeps eight real differences in the drift.
     logic repeated;
     logic window_last;
+    logic judging;
     always_comb begin
-        repeated    = cycle > 5'd4 && difference == 14'sd0 && $signed({phase, 1'b0}) > period
-                   && extra != 2'd3;
+        repeated    = cycle > 5'd4 && unchanged && $signed({phase, 1'b0}) > period && extra != 2'd3;
         window_last = cycle == 5'd12 + 5'(extra) && !repeated;
     end
 
-    // frequency error of the window in half steps over eight cycles
+    // Frequency error of the window in half steps over eight cycles, judged on the edge after
+    // the window's last reading from the registered drift and edge count. Its size is formed
+    // from each side by side, and rho N (2k - 1) is registered when the window starts.
+    logic               counted;
+    logic [6:0]         edge_offset;
     logic signed [19:0] error;
     logic [19:0]        error_size;
-    logic [12:0]        tap_size;
+    logic [6:0][16:0]   tap_bounds;
     logic [2:0]         tap_steps;
     logic               end_accept;
     always_comb begin
-        if (edges_total <= 7'd5 || edges_total >= 7'd11)
-            error = (20'sd8 - $signed({13'd0, edges_total})) * $signed({8'd0, trim_count, 1'b0});
-        else
-            error = 20'(drift_total);
-        error_size = error < 0 ? 20'(-error) : 20'(error);
-        tap_size   = 13'(rho) * 13'(ratio) * 13'd2;
-        tap_steps  = '0;
+        counted     = edges <= 7'd5 || edges >= 7'd11;
+        edge_offset = edges < 7'd8 ? 7'd8 - edges : edges - 7'd8;
+        error       = counted ? (20'sd8 - $signed({13'd0, edges})) * $signed({8'd0, trim_count, 1'b0})
+                              : 20'(drift);
+        error_size  = counted ? 20'(edge_offset) * {8'd0, trim_count, 1'b0}
+                              : drift < 0 ? 20'(-drift) : 20'(drift);
+        tap_steps   = '0;
         for (int k = 1; k < 8; k++)
-            if ({error_size, 1'b0} >= 21'(2 * k - 1) * 21'(tap_size))
+            if ({error_size, 1'b0} >= 21'(tap_bounds[k - 1]))
                 tap_steps = 3'(k);
-        end_accept = 23'({error_size, 3'b000}) <= 23'(tap_size) * 23'd5;
+        end_accept  = 23'({error_size, 3'b000}) <= 23'(tap_bounds[2]);
     end
 
     // A target near the midpoint of two taps can read just over half a step from both, because
@@ -177,9 +191,9 @@ module rangecount_sequencer #(
     logic [19:0]        gain_raw;
     always_comb begin
         if (ramp_start > 0)
-            ramp_change = ramp_start - 20'(drift_total);
+            ramp_change = ramp_start - 20'(drift);
         else
-            ramp_change = 20'(drift_total) - ramp_start;
+            ramp_change = 20'(drift) - ramp_start;
         gain_raw = 20'(ramp_change + 20'sd2) >> 2;
     end
 
@@ -212,85 +226,98 @@ module rangecount_sequencer #(
         .quotient    (quotient)
     );
 
-    // loop coefficients from the reciprocal 2^20 / gain
-    logic [35:0] step_product;
-    logic [35:0] offset_product;
+    // Loop coefficients from the reciprocal 2^20 / gain. The products are registered every
+    // cycle, because the quotient, rho N and the ramp are steady for several cycles before the
+    // solve takes them.
+    logic [11:0] rho_ratio;
+    logic [29:0] step_product;
     logic [19:0] ramp_size;
+    logic [35:0] offset_product;
     logic [8:0]  code_offset;
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            rho_ratio    <= '0;
+            step_product <= '0;
+            code_offset  <= '0;
+        end else begin
+            rho_ratio    <= 12'(rho) * 12'(ratio);
+            step_product <= 30'(rho_ratio) * 30'(quotient);
+            code_offset  <= (offset_product >> 16) > 36'd255 ? 9'd255 : 9'(offset_product >> 16);
+        end
+    end
+
     logic signed [10:0] predicted;
     always_comb begin
-        step_product   = 36'(rho) * 36'(ratio) * 36'(quotient);
         ramp_size      = ramp_start < 0 ? 20'(-ramp_start) : 20'(ramp_start);
         offset_product = 36'(ramp_size) * 36'(quotient);
-        code_offset    = (offset_product >> 16) > 36'd255 ? 9'd255 : 9'(offset_product >> 16);
         if (ramp_start > 0)
             predicted = 11'sd128 - $signed({2'b00, code_offset});
         else
             predicted = 11'sd128 + $signed({2'b00, code_offset});
     end
 
-
     // Kp as three signed shifts in 1/1024 code per half step, one term a cycle once the
     // reciprocal is ready, each the power of two nearest to what is left. The targets,
     // 2 G R with four fraction bits, are G = 0.30 for the fast gear and 0.20 for the slow one.
-    // Terms below 1/1024 are dropped, so that Ki = Kp / 64 stays a shift too.
+    // Terms below 1/1024 are dropped, so that Ki = Kp / 64 stays a shift too. What is left is
+    // kept as a sign and a size, so a term is taken off with no subtraction: rounding down
+    // clears the leading one, and rounding up leaves the complement below the next power with
+    // the sign flipped.
     localparam int TERM_FRACTION = 4;
 
-    function automatic logic [5:0] nearest_term(input logic signed [19:0] rest);
-        logic [19:0] size;
+    function automatic logic [26:0] nearest_term(input logic negative, input logic [19:0] size);
+        logic [4:0]  leading;
+        logic        up;
         logic [4:0]  power;
-        size  = rest < 0 ? 20'(-rest) : 20'(rest);
-        power = '0;
+        logic [19:0] mask;
+        leading = '0;
         for (int b = 1; b < 20; b++)
             if (size[b])
-                power = 5'(b) + {4'd0, size[b - 1]};
+                leading = 5'(b);
+        up    = leading != 5'd0 && size[leading - 5'd1];
+        power = leading + {4'd0, up};
+        mask  = (20'd2 << leading) - 20'd1;
         if (power < 5'(TERM_FRACTION))
-            return '0;
-        return {1'b1, rest < 0, 4'(power - 5'(TERM_FRACTION))};
+            return {6'd0, negative, size};
+        if (up)
+            return {1'b1, negative, 4'(power - 5'(TERM_FRACTION)), !negative, (~size + 20'd1) & mask};
+        return {1'b1, negative, 4'(power - 5'(TERM_FRACTION)), negative, size & ~(20'd1 << leading)};
     endfunction
 
-    function automatic logic signed [19:0] left_after(input logic signed [19:0] rest, input logic [5:0] term);
-        logic signed [19:0] power;
-        power = $signed(20'd1 << ({1'b0, term[3:0]} + 5'(TERM_FRACTION)));
-        if (!term[5])
-            return rest;
-        return term[4] ? rest + power : rest - power;
-    endfunction
-
-    logic [19:0]        fast_target;
-    logic [19:0]        slow_target;
-    logic signed [19:0] fast_left;
-    logic signed [19:0] slow_left;
-    logic signed [19:0] fast_rest;
-    logic signed [19:0] slow_rest;
-    logic [5:0]         fast_term;
-    logic [5:0]         slow_term;
-    logic [1:0]         term_count;
-    logic               terms_ready;
+    logic [19:0] fast_target;
+    logic [19:0] slow_target;
+    logic        fast_negative;
+    logic        slow_negative;
+    logic [19:0] fast_left;
+    logic [19:0] slow_left;
+    logic [26:0] fast_next;
+    logic [26:0] slow_next;
+    logic [1:0]  term_count;
+    logic        terms_ready;
     always_comb begin
         fast_target = 20'((30'(quotient) * 30'd2458) >> 12);
         slow_target = 20'((30'(quotient) * 30'd1638) >> 12);
-        fast_rest   = term_count == 2'd0 ? $signed(fast_target) : fast_left;
-        slow_rest   = term_count == 2'd0 ? $signed(slow_target) : slow_left;
-        fast_term   = nearest_term(fast_rest);
-        slow_term   = nearest_term(slow_rest);
+        fast_next   = term_count == 2'd0 ? nearest_term(1'b0, fast_target) : nearest_term(fast_negative, fast_left);
+        slow_next   = term_count == 2'd0 ? nearest_term(1'b0, slow_target) : nearest_term(slow_negative, slow_left);
     end
     assign terms_ready = term_count == 2'd3;
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
-            term_count <= '0;
-            fast_left  <= '0;
-            slow_left  <= '0;
-            fast_terms <= '0;
-            slow_terms <= '0;
+            term_count    <= '0;
+            fast_negative <= 1'b0;
+            slow_negative <= 1'b0;
+            fast_left     <= '0;
+            slow_left     <= '0;
+            fast_terms    <= '0;
+            slow_terms    <= '0;
         end else if (state != SOLVE || seeding || cycle < 5'd2 || divide_busy) begin
             term_count <= '0;
         end else if (!terms_ready) begin
-            fast_terms[term_count] <= fast_term;
-            slow_terms[term_count] <= slow_term;
-            fast_left  <= left_after(fast_rest, fast_term);
-            slow_left  <= left_after(slow_rest, slow_term);
+            fast_terms[term_count] <= fast_next[26:21];
+            slow_terms[term_count] <= slow_next[26:21];
+            {fast_negative, fast_left} <= fast_next[20:0];
+            {slow_negative, slow_left} <= slow_next[20:0];
             term_count <= term_count + 2'd1;
         end
     end
@@ -338,6 +365,8 @@ module rangecount_sequencer #(
             was_locked         <= 1'b0;
             timed_out          <= 1'b0;
             window_ended       <= 1'b0;
+            judging            <= 1'b0;
+            tap_bounds         <= '0;
             window_state       <= SEARCH;
             window_tap         <= '0;
             window_count       <= '0;
@@ -369,6 +398,7 @@ module rangecount_sequencer #(
             divide_start <= 1'b0;
             lock_clear   <= 1'b0;
             window_ended <= 1'b0;
+            judging      <= 1'b0;
 
             if (ratio_changed) begin
                 cal_err      <= !ratio_valid;
@@ -493,12 +523,16 @@ module rangecount_sequencer #(
                             if (windows == 3'd0)
                                 moved <= 1'b0;
                         end
+                        if (cycle == 5'd0) begin
+                            for (int k = 1; k < 8; k++)
+                                tap_bounds[k - 1] <= 17'(2 * k - 1) * 17'({rho_ratio, 1'b0});
+                        end
                         if (cycle == 5'd4) begin
                             previous <= phase;
                             drift    <= '0;
                             edges    <= '0;
                             extra    <= '0;
-                        end else if (cycle > 5'd4) begin
+                        end else if (cycle > 5'd4 && !judging) begin
                             previous <= phase;
                             drift    <= drift_total;
                             edges    <= edges_total;
@@ -506,10 +540,11 @@ module rangecount_sequencer #(
                                 extra <= extra + 2'd1;
                         end
 
-                        if (window_last) begin
+                        judging <= window_last;
+                        if (judging) begin
                             cycle        <= '0;
                             window_ended <= 1'b1;
-                            if (edges_total == 7'd0) begin
+                            if (edges == 7'd0) begin
                                 cal_err <= 1'b1;
                                 cause   <= 8'd1 << CAUSE_EDGES;
                                 dco_en  <= 1'b0;
@@ -582,7 +617,7 @@ module rangecount_sequencer #(
                                 preload_code <= MID_CODE;
                                 state        <= SEARCH;
                             end else begin
-                                step_codes <= (step_product >> 15) > 36'd255 ? 8'd255 : 8'(step_product >> 15);
+                                step_codes <= (step_product >> 15) > 30'd255 ? 8'd255 : 8'(step_product >> 15);
                                 preload    <= 1'b1;
                                 if (restoring)
                                     preload_code <= restore_fine;

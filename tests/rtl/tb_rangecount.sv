@@ -639,7 +639,8 @@ module tb_rangecount;
 
     task automatic gains_case();
         int  checked;
-        real worst_proportional, worst_integral, loop_g, ratio_ki, ideal, proportional, integral, error;
+        real worst_proportional, worst_integral, loop_g, ratio_ki, ideal, proportional, integral;
+        longint fast_unit, slow_unit;
         real proportional_miss, integral_miss;
         int  worst_proportional_gain, worst_integral_gain;
         bit  seen;
@@ -679,9 +680,15 @@ module tb_rangecount;
                       $sformatf("GAIN %0d: first update in the wrong gear", gain));
                 loop_g = slow ? SLOW_G : FAST_G;
                 ratio_ki = slow ? 1.0 / 64.0 : 1.0 / 8.0;
-                error = real'(dut.logic_top.loop_filter.error);
-                proportional = real'(dut.logic_top.loop_filter.proportional) / 65536.0 / error;
-                integral = real'(dut.logic_top.loop_filter.integral_step) / 65536.0 / error;
+                // per unit of error from the terms, which the check of every update holds the filter to
+                fast_unit = 0;
+                slow_unit = 0;
+                for (int j = 0; j < 3; j++) begin
+                    fast_unit += term_value(dut.logic_top.fast_terms[j], 1);
+                    slow_unit += term_value(dut.logic_top.slow_terms[j], 1);
+                end
+                proportional = real'((slow ? slow_unit : fast_unit) * 64) / 65536.0;
+                integral = real'(slow ? slow_unit : fast_unit * 8) / 65536.0;
                 // codes per half step: K = GAIN / 256 is in steps
                 ideal = loop_g / (real'(gain) / 256.0) / 2.0;
                 proportional_miss = miss(proportional, ideal);
