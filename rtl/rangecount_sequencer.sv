@@ -150,10 +150,24 @@ module rangecount_sequencer #(
     end
 
     // Frequency error of the window in half steps over eight cycles, judged on the edge after
-    // the window's last reading from the registered drift and edge count. Its size is formed
-    // from each side by side, and rho N (2k - 1) is registered when the window starts.
-    logic               counted;
+    // the window's last reading from the registered drift and edge count. The error from the
+    // edge count alone is registered with the count, and rho N (2k - 1) when the window starts.
+    logic signed [19:0] counted_error;
+    logic [19:0]        counted_size;
     logic [6:0]         edge_offset;
+    assign edge_offset = edges_total < 7'd8 ? 7'd8 - edges_total : edges_total - 7'd8;
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            counted_error <= '0;
+            counted_size  <= '0;
+        end else begin
+            counted_error <= (20'sd8 - $signed({13'd0, edges_total})) * $signed({8'd0, trim_count, 1'b0});
+            counted_size  <= 20'(edge_offset) * {8'd0, trim_count, 1'b0};
+        end
+    end
+
+    logic               counted;
     logic signed [19:0] error;
     logic [19:0]        error_size;
     logic [6:0][16:0]   tap_bounds;
@@ -161,11 +175,8 @@ module rangecount_sequencer #(
     logic               end_accept;
     always_comb begin
         counted     = edges <= 7'd5 || edges >= 7'd11;
-        edge_offset = edges < 7'd8 ? 7'd8 - edges : edges - 7'd8;
-        error       = counted ? (20'sd8 - $signed({13'd0, edges})) * $signed({8'd0, trim_count, 1'b0})
-                              : 20'(drift);
-        error_size  = counted ? 20'(edge_offset) * {8'd0, trim_count, 1'b0}
-                              : drift < 0 ? 20'(-drift) : 20'(drift);
+        error       = counted ? counted_error : 20'(drift);
+        error_size  = counted ? counted_size : drift < 0 ? 20'(-drift) : 20'(drift);
         tap_steps   = '0;
         for (int k = 1; k < 8; k++)
             if ({error_size, 1'b0} >= 21'(tap_bounds[k - 1]))
@@ -294,9 +305,22 @@ module rangecount_sequencer #(
     logic [26:0] slow_next;
     logic [1:0]  term_count;
     logic        terms_ready;
+    logic        targets_ready;
+
+    // the targets are registered, so the terms start a cycle after the quotient is ready
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            fast_target   <= '0;
+            slow_target   <= '0;
+            targets_ready <= 1'b0;
+        end else begin
+            fast_target   <= 20'((30'(quotient) * 30'd2458) >> 12);
+            slow_target   <= 20'((30'(quotient) * 30'd1638) >> 12);
+            targets_ready <= !divide_busy;
+        end
+    end
+
     always_comb begin
-        fast_target = 20'((30'(quotient) * 30'd2458) >> 12);
-        slow_target = 20'((30'(quotient) * 30'd1638) >> 12);
         fast_next   = term_count == 2'd0 ? nearest_term(1'b0, fast_target) : nearest_term(fast_negative, fast_left);
         slow_next   = term_count == 2'd0 ? nearest_term(1'b0, slow_target) : nearest_term(slow_negative, slow_left);
     end
@@ -311,7 +335,7 @@ module rangecount_sequencer #(
             slow_left     <= '0;
             fast_terms    <= '0;
             slow_terms    <= '0;
-        end else if (state != SOLVE || seeding || cycle < 5'd2 || divide_busy) begin
+        end else if (state != SOLVE || seeding || cycle < 5'd2 || divide_busy || !targets_ready) begin
             term_count <= '0;
         end else if (!terms_ready) begin
             fast_terms[term_count] <= fast_next[26:21];

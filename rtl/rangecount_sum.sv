@@ -11,6 +11,10 @@ module rangecount_sum #(
     localparam int SLOTS = 3 * ROWS - 4;
 
     logic [SLOTS-1:0][WIDTH-1:0] queue;
+    logic [WIDTH-1:0]            first;
+    logic [WIDTH-1:0]            second;
+    logic [WIDTH-1:0]            generate_bits;
+    logic [WIDTH-1:0]            propagate_bits;
     always_comb begin
         queue            = '0;
         queue[ROWS-1:0]  = rows;
@@ -19,7 +23,18 @@ module rangecount_sum #(
             queue[ROWS + 2 * k + 1] = (queue[3 * k] & queue[3 * k + 1] | queue[3 * k] & queue[3 * k + 2]
                                      | queue[3 * k + 1] & queue[3 * k + 2]) << 1;
         end
-        sum = queue[SLOTS - 2] + queue[SLOTS - 1];
+        first  = queue[SLOTS - 2];
+        second = queue[SLOTS - 1];
+
+        // Kogge-Stone carries, written out so that synthesis keeps the adder's depth
+        generate_bits  = first & second;
+        propagate_bits = first ^ second;
+        for (int span = 1; span < WIDTH; span = span * 2)
+            for (int i = WIDTH - 1; i >= span; i--) begin
+                generate_bits[i]  = generate_bits[i] | propagate_bits[i] & generate_bits[i - span];
+                propagate_bits[i] = propagate_bits[i] & propagate_bits[i - span];
+            end
+        sum = first ^ second ^ {generate_bits[WIDTH-2:0], 1'b0};
     end
 
 endmodule
