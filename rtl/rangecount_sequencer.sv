@@ -564,10 +564,12 @@ module rangecount_sequencer #(
                                 extra <= extra + 2'd1;
                         end
 
-                        judging <= window_last;
+                        // A loss seen after the window's last reading undoes its decision, as
+                        // the decision itself waits for the next edge.
+                        judging      <= window_last;
+                        window_ended <= window_last;
                         if (judging) begin
                             cycle        <= '0;
-                            window_ended <= 1'b1;
                             if (edges == 7'd0) begin
                                 cal_err <= 1'b1;
                                 cause   <= 8'd1 << CAUSE_EDGES;

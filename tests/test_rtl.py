@@ -207,17 +207,17 @@ def test_search_ends_at_a_midpoint(bench, seed):
 
 @pytest.mark.parametrize("cycle", [7, 12])
 def test_reference_lost_in_a_midpoint_window(bench, cycle):
-    # the second window, at tap 5, is the one that would move back to the first window's tap 4
+    # the second window, at tap 5, reads the midpoint and ramps at its own tap
     results = simulate(bench, "search_loss", 12, 2, loss_cycle=cycle, loss_window=1, head_ps=MIDPOINT_HEAD, rho=36)
     loss = results[("search_loss", 12)]
     assert loss["seen"] == "1" and loss["tap_lost"] == "5"
     if cycle < 12:
         # a loss inside the window runs it again at its own tap
-        assert loss["restart_cycles"] == "4" and loss["tap_restart"] == "5"
+        assert loss["restart_cycles"] == "4" and loss["tap_restart"] == "5" and loss["state_restart"] == "3"
     else:
-        # the window ended on the first edge after the gap, on readings from before it, so its
-        # move back stands
-        assert loss["restart_cycles"] == "2" and loss["tap_restart"] == "4"
+        # the window's last reading is on the first edge after the gap and it is judged on the
+        # next, from readings taken before the gap, so its ramp stands and restarts after the loss
+        assert loss["restart_cycles"] == "4" and loss["tap_restart"] == "5" and loss["state_restart"] == "4"
     assert 0 < float(results[("cold", 12)]["lock_ns"]) < 4000 + 20 * int(loss["gap"])
 
 

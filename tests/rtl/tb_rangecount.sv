@@ -518,6 +518,7 @@ module tb_rangecount;
     task automatic search_loss_case(input int loss_cycle, input int loss_window, input int gap);
         real returned, restarted;
         logic [7:0] tap_lost, tap_restart;
+        logic [3:0] state_restart;
         bit   seen_lost;
         forever begin
             @(posedge ref_clk);
@@ -544,6 +545,7 @@ module tb_rangecount;
             if (div_restart && restarted < 0.0) begin
                 restarted = $realtime;
                 tap_restart = dut.logic_top.sequencer.tap;
+                state_restart = dut.logic_top.sequencer.state;
             end
         end
         // Stopped in cycle 1, the divider stays in restart through the gap, so the monitor sees no
@@ -559,9 +561,9 @@ module tb_rangecount;
         if (loss_cycle > 1 && loss_cycle < 12)
             check(restarted < 0.0 || tap_restart == tap_lost,
                   $sformatf("window restarted at tap %0d, lost at tap %0d", tap_restart, tap_lost));
-        $display("RESULT test=search_loss ratio=%0d cycle=%0d gap=%0d seen=%0d restart_cycles=%0d tap_lost=%0d tap_restart=%0d",
+        $display("RESULT test=search_loss ratio=%0d cycle=%0d gap=%0d seen=%0d restart_cycles=%0d tap_lost=%0d tap_restart=%0d state_restart=%0d",
                  ratio, loss_cycle, gap, seen_lost, restarted < 0.0 ? -1 : int'((restarted - returned) / REF_PERIOD) + 1,
-                 tap_lost, tap_restart);
+                 tap_lost, tap_restart, state_restart);
     endtask
 
     // The search's error at the tap it accepted against the plant's drift over eight cycles, in
