@@ -32,19 +32,26 @@ module rangecount_loop_filter (
     // on the rising edge, and its path of half a period only selects among finished sums.
     // Each term that a sum negates enters it complemented and needs a carry-in of one. The
     // carries of a sum depend on the coefficients alone, so their counts are registered with them.
-    function automatic logic [3:0] carries(input logic [2:0][5:0] fast, input logic [2:0][5:0] slow,
+    function automatic logic [3:0] carries(input logic [2:0] fast_negative, input logic [2:0] slow_negative,
                                            input logic in_slow, input logic in_change, input logic shown);
         logic [3:0] count;
         count = '0;
         for (int j = 0; j < 3; j++) begin
-            count = count + 4'(in_slow ? !slow[j][4] : !fast[j][4]);
+            count = count + 4'(in_slow ? !slow_negative[j] : !fast_negative[j]);
             if (shown)
-                count = count + 4'(in_change || !in_slow ? !fast[j][4] : !slow[j][4]);
+                count = count + 4'(in_change || !in_slow ? !fast_negative[j] : !slow_negative[j]);
             else if (in_change)
-                count = count + 4'(slow[j][4]) + 4'(!fast[j][4]);
+                count = count + 4'(slow_negative[j]) + 4'(!fast_negative[j]);
         end
         return count;
     endfunction
+
+    logic [2:0]     fast_signs;
+    logic [2:0]     slow_signs;
+    for (genvar j = 0; j < 3; j++) begin : signs
+        assign fast_signs[j] = fast_terms[j][4];
+        assign slow_signs[j] = slow_terms[j][4];
+    end
 
     logic           preload_held;
     logic [7:0]     preload_code_held;
@@ -81,9 +88,9 @@ module rangecount_loop_filter (
             fast_terms_held   <= fast_terms;
             slow_terms_held   <= slow_terms;
             step_codes_held   <= step_codes;
-            integrator_carries   <= carries(fast_terms, slow_terms, slow_gear, gear_change, 1'b0);
-            output_carries       <= carries(fast_terms, slow_terms, slow_gear, gear_change, 1'b1);
-            proportional_carries <= carries(fast_terms, slow_terms, slow_gear, 1'b0, 1'b0);
+            integrator_carries   <= carries(fast_signs, slow_signs, slow_gear, gear_change, 1'b0);
+            output_carries       <= carries(fast_signs, slow_signs, slow_gear, gear_change, 1'b1);
+            proportional_carries <= carries(fast_signs, slow_signs, slow_gear, 1'b0, 1'b0);
         end
     end
 
@@ -111,11 +118,9 @@ module rangecount_loop_filter (
 
     logic [2:0][TERM_WIDTH-1:0] fast_shifted;
     logic [2:0][TERM_WIDTH-1:0] slow_shifted;
-    always_comb begin
-        for (int j = 0; j < 3; j++) begin
-            fast_shifted[j] = shifted(fast_terms_held[j][5], fast_terms_held[j][3:0], error);
-            slow_shifted[j] = shifted(slow_terms_held[j][5], slow_terms_held[j][3:0], error);
-        end
+    for (genvar j = 0; j < 3; j++) begin : term_values
+        assign fast_shifted[j] = shifted(fast_terms_held[j][5], fast_terms_held[j][3:0], error);
+        assign slow_shifted[j] = shifted(slow_terms_held[j][5], slow_terms_held[j][3:0], error);
     end
 
     // A term enters a sum as its shifted error, complemented where the term or the sum negates
@@ -130,22 +135,20 @@ module rangecount_loop_filter (
     logic [2:0][WIDTH-1:0] proportional_rows;
     logic [2:0][WIDTH-1:0] change_rows;
     logic [2:0][WIDTH-1:0] change_shown_rows;
-    always_comb begin
-        for (int j = 0; j < 3; j++) begin
-            logic fast_negative;
-            logic slow_negative;
-            fast_negative = fast_terms_held[j][4];
-            slow_negative = slow_terms_held[j][4];
+    for (genvar j = 0; j < 3; j++) begin : term_rows
+        logic fast_negative;
+        logic slow_negative;
+        assign fast_negative = fast_terms_held[j][4];
+        assign slow_negative = slow_terms_held[j][4];
 
-            integral_rows[j]     = slow_held ? row(slow_shifted[j], 3'd0, !slow_negative)
-                                             : row(fast_shifted[j], 3'd3, !fast_negative);
-            proportional_rows[j] = slow_held ? row(slow_shifted[j], 3'd6, !slow_negative)
-                                             : row(fast_shifted[j], 3'd6, !fast_negative);
-            shown_rows[j]        = gear_held || !slow_held ? row(fast_shifted[j], 3'd6, !fast_negative)
-                                                           : row(slow_shifted[j], 3'd6, !slow_negative);
-            change_rows[j]       = gear_held ? row(slow_shifted[j], 3'd6, slow_negative) : '0;
-            change_shown_rows[j] = gear_held ? row(fast_shifted[j], 3'd6, !fast_negative) : '0;
-        end
+        assign integral_rows[j]     = slow_held ? row(slow_shifted[j], 3'd0, !slow_negative)
+                                                : row(fast_shifted[j], 3'd3, !fast_negative);
+        assign proportional_rows[j] = slow_held ? row(slow_shifted[j], 3'd6, !slow_negative)
+                                                : row(fast_shifted[j], 3'd6, !fast_negative);
+        assign shown_rows[j]        = gear_held || !slow_held ? row(fast_shifted[j], 3'd6, !fast_negative)
+                                                              : row(slow_shifted[j], 3'd6, !slow_negative);
+        assign change_rows[j]       = gear_held ? row(slow_shifted[j], 3'd6, slow_negative) : '0;
+        assign change_shown_rows[j] = gear_held ? row(fast_shifted[j], 3'd6, !fast_negative) : '0;
     end
 
     // Candidate sums side by side, each one carry-save sum, for no tap step, a step down and a
