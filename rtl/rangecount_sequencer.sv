@@ -249,9 +249,11 @@ module rangecount_sequencer #(
         if (!rst_n) begin
             rho_ratio    <= '0;
             step_product <= '0;
+            ramp_size    <= '0;
             code_offset  <= '0;
         end else begin
             rho_ratio    <= 12'(rho) * 12'(ratio);
+            ramp_size    <= ramp_start < 0 ? 20'(-ramp_start) : 20'(ramp_start);
             step_product <= 30'(rho_ratio) * 30'(quotient);
             code_offset  <= (offset_product >> 16) > 36'd255 ? 9'd255 : 9'(offset_product >> 16);
         end
@@ -259,7 +261,6 @@ module rangecount_sequencer #(
 
     logic signed [10:0] predicted;
     always_comb begin
-        ramp_size      = ramp_start < 0 ? 20'(-ramp_start) : 20'(ramp_start);
         offset_product = 36'(ramp_size) * 36'(quotient);
         if (ramp_start > 0)
             predicted = 11'sd128 - $signed({2'b00, code_offset});

@@ -16,13 +16,25 @@ module rangecount_tdc_read (
     // reference edge, so that the falling edge takes the finished window and phase and the loop
     // filter after it has the whole period to the next falling edge.
 
-    // Past half a ring cycle the stage count is 14 less the ones, which is 7 plus the ones of
-    // the complemented phase. The sums below take those bits directly, so no count precedes them.
-    logic       past_half;
-    logic [6:0] stage_bits;
+    // ring phase decode, a table of the seven phase bits
+    function automatic logic [3:0] ring_stages(input logic [6:0] bits);
+        logic [3:0] ones;
+        ones = '0;
+        for (int j = 0; j < 7; j++)
+            ones = ones + {3'b000, bits[j]};
+        if (bits[0])
+            return ones;
+        if (bits == 7'd0)
+            return 4'd0;
+        return 4'd14 - ones;
+    endfunction
+
+    logic [3:0] stages;
     always_comb begin
-        past_half  = !tdc_ph[0] && tdc_ph != 7'd0;
-        stage_bits = tdc_ph ^ {7{past_half}};
+        stages = '0;
+        for (int code = 0; code < 128; code++)
+            if (tdc_ph == 7'(code))
+                stages = ring_stages(7'(code));
     end
 
     // The period is taken on the falling edge as its negative, so the fold has a whole period
@@ -42,33 +54,24 @@ module rangecount_tdc_read (
     // (16 times less twice, the negation a complement and a carry) and the stages.
     logic [11:0] cycles16;
     logic [11:0] cycles2;
-    logic [6:0][10:0] counted_stages;
-    logic [6:0][11:0] beyond_stages;
-    logic [6:0][12:0] over_stages;
     logic [10:0] counted_sum;
     logic [11:0] beyond_sum;
     logic [12:0] over_sum;
     always_comb begin
         cycles16 = {1'b0, tdc_cnt, 4'd0};
         cycles2  = {4'd0, tdc_cnt, 1'b0};
-        for (int j = 0; j < 7; j++) begin
-            counted_stages[j] = 11'(stage_bits[j]);
-            beyond_stages[j]  = 12'(stage_bits[j]);
-            over_stages[j]    = {12'd0, stage_bits[j]} << 1;
-        end
     end
 
-    rangecount_sum #(.ROWS(11), .WIDTH(11)) counted_adder (
-        .rows ({11'd1, 11'({past_half, past_half, past_half}), ~cycles2[10:0], cycles16[10:0], counted_stages}),
+    rangecount_sum #(.ROWS(4), .WIDTH(11)) counted_adder (
+        .rows ({11'd1, 11'(stages), ~cycles2[10:0], cycles16[10:0]}),
         .sum  (counted_sum)
     );
-    rangecount_sum #(.ROWS(12), .WIDTH(12)) beyond_adder (
-        .rows ({period_negated[11:0], 12'd1, 12'({past_half, past_half, past_half}), ~cycles2, cycles16, beyond_stages}),
+    rangecount_sum #(.ROWS(5), .WIDTH(12)) beyond_adder (
+        .rows ({period_negated[11:0], 12'd1, 12'(stages), ~cycles2, cycles16}),
         .sum  (beyond_sum)
     );
-    rangecount_sum #(.ROWS(12), .WIDTH(13)) over_adder (
-        .rows ({period_negated, 13'd1, 13'({past_half, past_half, past_half, 1'b0}), ~{cycles2, 1'b0}, {cycles16, 1'b0},
-                over_stages}),
+    rangecount_sum #(.ROWS(5), .WIDTH(13)) over_adder (
+        .rows ({period_negated, 13'd1, {8'd0, stages, 1'b0}, ~{cycles2, 1'b0}, {cycles16, 1'b0}}),
         .sum  (over_sum)
     );
 
