@@ -37,60 +37,123 @@ module rangecount_tdc_read (
                 stages = ring_stages(7'(code));
     end
 
-    // The period is taken on the falling edge as its negative, so the fold has a whole period
-    // from it.
-    logic [12:0] period_negated;
+    // Every value the fold needs is a sign or a sum of the form 14 n + K + stages, with n the
+    // cycle count and K a constant of the period registered on the falling edge. The part
+    // 14 n + K is formed, with and without 16 added, while the stage table settles, and the stages
+    // then add into its low four bits and select the upper bits by the carry.
+    typedef logic signed [12:0] offset_t;
+    typedef struct packed {
+        offset_t    beyond;
+        logic [8:0] beyond_past;
+        offset_t    half;
+        logic [8:0] half_past;
+        logic [8:0] high;
+        logic [8:0] high_past;
+        logic [8:0] low;
+        logic [8:0] low_past;
+    } offsets_t;
+
+    // Past offsets are K + 16 and high and low differ from beyond by 256, so these keep only the
+    // bits above the low four.
+    function automatic offsets_t period_offsets(input logic [10:0] period);
+        offset_t negated;
+        offset_t half;
+        offsets_t result;
+        negated = -offset_t'({2'b00, period});
+        half    = -offset_t'((12'(period) + 12'd1) >> 1);
+        result.beyond      = negated;
+        result.beyond_past = 9'((negated + 13'sd16) >>> 4);
+        result.half        = half;
+        result.half_past   = 9'((half + 13'sd16) >>> 4);
+        result.high        = 9'((negated - 13'sd256) >>> 4);
+        result.high_past   = 9'((negated - 13'sd240) >>> 4);
+        result.low         = 9'((negated + 13'sd256) >>> 4);
+        result.low_past    = 9'((negated + 13'sd272) >>> 4);
+        return result;
+    endfunction
+
+    offsets_t offsets;
     always_ff @(negedge ref_clk or negedge rst_n) begin
         if (!rst_n)
-            period_negated <= '0;
+            offsets <= period_offsets(11'd0);
         else
-            period_negated <= 13'(-$signed({2'b00, trim_count}));
+            offsets <= period_offsets(trim_count);
     end
 
-    // Mid-riser phase in half steps, folded into one reference period. With c steps counted and
-    // a period P, the phase is 2c + 1, or 2c + 1 - 2P past P, and a lagging phase is its
-    // negative, which is the complement of c or c - P with the low bit kept. The count, c - P and
-    // 2c - P are formed side by side, each one carry-save sum of 14 times the cycle count
-    // (16 times less twice, the negation a complement and a carry) and the stages.
-    logic [11:0] cycles16;
-    logic [11:0] cycles2;
-    logic [10:0] counted_sum;
-    logic [11:0] beyond_sum;
-    logic [12:0] over_sum;
+    // fourteen times the cycle count, a table
+    logic [10:0] cycles14;
     always_comb begin
-        cycles16 = {1'b0, tdc_cnt, 4'd0};
-        cycles2  = {4'd0, tdc_cnt, 1'b0};
+        cycles14 = '0;
+        for (int code = 0; code < 128; code++)
+            if (tdc_cnt == 7'(code))
+                cycles14 = 11'(14 * code);
     end
 
-    rangecount_sum #(.ROWS(4), .WIDTH(11)) counted_adder (
-        .rows ({11'd1, 11'(stages), ~cycles2[10:0], cycles16[10:0]}),
-        .sum  (counted_sum)
-    );
-    rangecount_sum #(.ROWS(5), .WIDTH(12)) beyond_adder (
-        .rows ({period_negated[11:0], 12'd1, 12'(stages), ~cycles2, cycles16}),
-        .sum  (beyond_sum)
-    );
-    rangecount_sum #(.ROWS(5), .WIDTH(13)) over_adder (
-        .rows ({period_negated, 13'd1, {8'd0, stages, 1'b0}, ~{cycles2, 1'b0}, {cycles16, 1'b0}}),
-        .sum  (over_sum)
-    );
+    // upper bits of 14 n + K, K given as its upper bits and low four bits
+    function automatic logic [8:0] early(input logic [10:0] cycles, input logic [8:0] upper,
+                                        input logic [3:0] lower);
+        return 9'((13'(cycles) + {upper, lower}) >> 4);
+    endfunction
 
-    // The error for the loop filter is clamped to +/-255.5 steps from the bits of each candidate,
-    // so the clamp only selects.
-    logic               over;
+    // The carry is a table, and the upper bits are chosen by gates rather than a multiplexer,
+    // to keep synthesis from moving the select ahead of the early sums.
+    function automatic logic nibble_carry(input logic [3:0] lower, input logic [3:0] stage_count);
+        logic carry;
+        carry = 1'b0;
+        for (int code = 0; code < 256; code++)
+            if ({lower, stage_count} == 8'(code))
+                carry = (code >> 4) + (code & 15) > 15;
+        return carry;
+    endfunction
+
+    function automatic offset_t late(input logic [8:0] base, input logic [8:0] past,
+                                     input logic [3:0] lower, input logic [3:0] stage_count);
+        logic [8:0] carry;
+        carry = {9{nibble_carry(lower, stage_count)}};
+        return {past & carry | base & ~carry, 4'(lower + stage_count)};
+    endfunction
+
+    logic [3:0]         count_lower;
+    logic [3:0]         beyond_lower;
+    logic [3:0]         half_lower;
     logic [10:0]        counted;
+    logic signed [11:0] beyond;
+    logic               over;
+    logic               beyond_high;
+    logic               beyond_low;
+    always_comb begin
+        count_lower  = cycles14[3:0];
+        beyond_lower = 4'(cycles14[3:0] + offsets.beyond[3:0]);
+        half_lower   = 4'(cycles14[3:0] + offsets.half[3:0]);
+        counted      = 11'(late(9'(cycles14[10:4]), 9'(cycles14[10:4]) + 9'd1, count_lower, stages));
+        beyond       = 12'(late(early(cycles14, offsets.beyond[12:4], offsets.beyond[3:0]),
+                                early(cycles14, offsets.beyond_past, offsets.beyond[3:0]),
+                                beyond_lower, stages));
+        over         = late(early(cycles14, offsets.half[12:4], offsets.half[3:0]),
+                            early(cycles14, offsets.half_past, offsets.half[3:0]),
+                            half_lower, stages) >= 13'sd0;
+        beyond_high  = late(early(cycles14, offsets.high, offsets.beyond[3:0]),
+                            early(cycles14, offsets.high_past, offsets.beyond[3:0]),
+                            beyond_lower, stages) >= 13'sd0;
+        beyond_low   = late(early(cycles14, offsets.low, offsets.beyond[3:0]),
+                            early(cycles14, offsets.low_past, offsets.beyond[3:0]),
+                            beyond_lower, stages) < 13'sd0;
+    end
+
+    // Mid-riser phase in half steps, folded into one reference period P. The phase is 2c + 1, or
+    // 2c + 1 - 2P once c reaches half of P, and a lagging phase is its negative, which is the
+    // complement of c or c - P with the low bit kept. The error for the loop filter is clamped to
+    // +/-255.5 steps from the signs of c - P - 256 and c - P + 256, so the clamp only selects.
     logic signed [11:0] magnitude;
     logic signed [12:0] folded;
     logic               high;
     logic               low;
     logic signed [9:0]  clamped;
     always_comb begin
-        over      = $signed(over_sum) >= 0;
-        counted   = counted_sum;
-        magnitude = over ? beyond_sum : {1'b0, counted_sum};
+        magnitude = over ? beyond : {1'b0, counted};
         folded    = {tdc_lead ? magnitude : ~magnitude, 1'b1};
-        high      = over ? !beyond_sum[11] && |beyond_sum[10:8] : |counted_sum[10:8];
-        low       = over && beyond_sum[11] && !(&beyond_sum[10:8]);
+        high      = over ? beyond_high : |counted[10:8];
+        low       = over && beyond_low;
         if (tdc_lead ? high : low)
             clamped = 10'sd511;
         else if (tdc_lead ? low : high)
