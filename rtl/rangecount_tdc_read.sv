@@ -47,14 +47,9 @@ module rangecount_tdc_read (
         logic [8:0] beyond_past;
         offset_t    half;
         logic [8:0] half_past;
-        logic [8:0] high;
-        logic [8:0] high_past;
-        logic [8:0] low;
-        logic [8:0] low_past;
     } offsets_t;
 
-    // Past offsets are K + 16 and high and low differ from beyond by 256, so these keep only the
-    // bits above the low four.
+    // past offsets are K + 16 without the low four bits, which equal those of K
     function automatic offsets_t period_offsets(input logic [10:0] period);
         offset_t negated;
         offset_t half;
@@ -65,10 +60,6 @@ module rangecount_tdc_read (
         result.beyond_past = 9'((negated + 13'sd16) >>> 4);
         result.half        = half;
         result.half_past   = 9'((half + 13'sd16) >>> 4);
-        result.high        = 9'((negated - 13'sd256) >>> 4);
-        result.high_past   = 9'((negated - 13'sd240) >>> 4);
-        result.low         = 9'((negated + 13'sd256) >>> 4);
-        result.low_past    = 9'((negated + 13'sd272) >>> 4);
         return result;
     endfunction
 
@@ -89,10 +80,26 @@ module rangecount_tdc_read (
                 cycles14 = 11'(14 * code);
     end
 
+    // A Kogge-Stone sum whose propagate is the OR of the bits and whose sum bit adds the carry to
+    // one operand first. The flow's adder extraction then finds no half adder, which in the kit is
+    // slower than the gates it replaces.
+    function automatic logic [12:0] quick_sum(input logic [12:0] first, input logic [12:0] second);
+        logic [12:0] generate_bits;
+        logic [12:0] propagate_bits;
+        generate_bits  = first & second;
+        propagate_bits = first | second;
+        for (int span = 1; span < 13; span = span * 2)
+            for (int i = 12; i >= span; i--) begin
+                generate_bits[i]  = generate_bits[i] | propagate_bits[i] & generate_bits[i - span];
+                propagate_bits[i] = propagate_bits[i] & propagate_bits[i - span];
+            end
+        return (first ^ {generate_bits[11:0], 1'b0}) ^ second;
+    endfunction
+
     // upper bits of 14 n + K, K given as its upper bits and low four bits
     function automatic logic [8:0] early(input logic [10:0] cycles, input logic [8:0] upper,
                                         input logic [3:0] lower);
-        return 9'((13'(cycles) + {upper, lower}) >> 4);
+        return 9'(quick_sum(13'(cycles), {upper, lower}) >> 4);
     endfunction
 
     // The carry is a table, and the upper bits are chosen by gates rather than a multiplexer,
@@ -119,8 +126,6 @@ module rangecount_tdc_read (
     logic [10:0]        counted;
     logic signed [11:0] beyond;
     logic               over;
-    logic               beyond_high;
-    logic               beyond_low;
     always_comb begin
         count_lower  = cycles14[3:0];
         beyond_lower = 4'(cycles14[3:0] + offsets.beyond[3:0]);
@@ -132,18 +137,12 @@ module rangecount_tdc_read (
         over         = late(early(cycles14, offsets.half[12:4], offsets.half[3:0]),
                             early(cycles14, offsets.half_past, offsets.half[3:0]),
                             half_lower, stages) >= 13'sd0;
-        beyond_high  = late(early(cycles14, offsets.high, offsets.beyond[3:0]),
-                            early(cycles14, offsets.high_past, offsets.beyond[3:0]),
-                            beyond_lower, stages) >= 13'sd0;
-        beyond_low   = late(early(cycles14, offsets.low, offsets.beyond[3:0]),
-                            early(cycles14, offsets.low_past, offsets.beyond[3:0]),
-                            beyond_lower, stages) < 13'sd0;
     end
 
     // Mid-riser phase in half steps, folded into one reference period P. The phase is 2c + 1, or
     // 2c + 1 - 2P once c reaches half of P, and a lagging phase is its negative, which is the
     // complement of c or c - P with the low bit kept. The error for the loop filter is clamped to
-    // +/-255.5 steps from the signs of c - P - 256 and c - P + 256, so the clamp only selects.
+    // +/-255.5 steps.
     logic signed [11:0] magnitude;
     logic signed [12:0] folded;
     logic               high;
@@ -152,8 +151,8 @@ module rangecount_tdc_read (
     always_comb begin
         magnitude = over ? beyond : {1'b0, counted};
         folded    = {tdc_lead ? magnitude : ~magnitude, 1'b1};
-        high      = over ? beyond_high : |counted[10:8];
-        low       = over && beyond_low;
+        high      = over ? !beyond[11] && |beyond[10:8] : |counted[10:8];
+        low       = over && beyond[11] && !(&beyond[10:8]);
         if (tdc_lead ? high : low)
             clamped = 10'sd511;
         else if (tdc_lead ? low : high)
