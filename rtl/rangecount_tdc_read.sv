@@ -42,12 +42,23 @@ module rangecount_tdc_read (
     // 14 n + K is formed, with and without 16 added, while the stage table settles, and the stages
     // then add into its low four bits and select the upper bits by the carry.
     typedef logic signed [12:0] offset_t;
+    typedef logic [7:0][3:0]    lowers_t;
     typedef struct packed {
         offset_t    beyond;
         logic [8:0] beyond_past;
+        lowers_t    beyond_lowers;
         offset_t    half;
         logic [8:0] half_past;
+        lowers_t    half_lowers;
     } offsets_t;
+
+    // low four bits of 14 n + K for each value of the count's low three bits
+    function automatic lowers_t nibble_lowers(input logic [3:0] lower);
+        lowers_t lowers;
+        for (int j = 0; j < 8; j++)
+            lowers[j] = 4'(14 * j + lower);
+        return lowers;
+    endfunction
 
     // past offsets are K + 16 without the low four bits, which equal those of K
     function automatic offsets_t period_offsets(input logic [10:0] period);
@@ -58,8 +69,10 @@ module rangecount_tdc_read (
         half    = -offset_t'((12'(period) + 12'd1) >> 1);
         result.beyond      = negated;
         result.beyond_past = 9'((negated + 13'sd16) >>> 4);
+        result.beyond_lowers = nibble_lowers(negated[3:0]);
         result.half        = half;
         result.half_past   = 9'((half + 13'sd16) >>> 4);
+        result.half_lowers = nibble_lowers(half[3:0]);
         return result;
     endfunction
 
@@ -128,8 +141,8 @@ module rangecount_tdc_read (
     logic               over;
     always_comb begin
         count_lower  = cycles14[3:0];
-        beyond_lower = 4'(cycles14[3:0] + offsets.beyond[3:0]);
-        half_lower   = 4'(cycles14[3:0] + offsets.half[3:0]);
+        beyond_lower = offsets.beyond_lowers[tdc_cnt[2:0]];
+        half_lower   = offsets.half_lowers[tdc_cnt[2:0]];
         counted      = 11'(late(9'(cycles14[10:4]), 9'(cycles14[10:4]) + 9'd1, count_lower, stages));
         beyond       = 12'(late(early(cycles14, offsets.beyond[12:4], offsets.beyond[3:0]),
                                 early(cycles14, offsets.beyond_past, offsets.beyond[3:0]),
