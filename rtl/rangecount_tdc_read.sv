@@ -46,10 +46,8 @@ module rangecount_tdc_read (
     typedef struct packed {
         offset_t    beyond;
         logic [8:0] beyond_past;
-        lowers_t    beyond_lowers;
         offset_t    half;
         logic [8:0] half_past;
-        lowers_t    half_lowers;
     } offsets_t;
 
     // low four bits of 14 n + K for each value of the count's low three bits
@@ -69,19 +67,29 @@ module rangecount_tdc_read (
         half    = -offset_t'((12'(period) + 12'd1) >> 1);
         result.beyond      = negated;
         result.beyond_past = 9'((negated + 13'sd16) >>> 4);
-        result.beyond_lowers = nibble_lowers(negated[3:0]);
         result.half        = half;
         result.half_past   = 9'((half + 13'sd16) >>> 4);
-        result.half_lowers = nibble_lowers(half[3:0]);
         return result;
     endfunction
 
+    // the low bits are kept apart from the offsets, since Icarus rejects an index into a member
+    offsets_t next_offsets;
     offsets_t offsets;
+    lowers_t  beyond_lowers;
+    lowers_t  half_lowers;
+    always_comb
+        next_offsets = period_offsets(trim_count);
+
     always_ff @(negedge ref_clk or negedge rst_n) begin
-        if (!rst_n)
-            offsets <= period_offsets(11'd0);
-        else
-            offsets <= period_offsets(trim_count);
+        if (!rst_n) begin
+            offsets       <= period_offsets(11'd0);
+            beyond_lowers <= nibble_lowers(4'd0);
+            half_lowers   <= nibble_lowers(4'd0);
+        end else begin
+            offsets       <= next_offsets;
+            beyond_lowers <= nibble_lowers(next_offsets.beyond[3:0]);
+            half_lowers   <= nibble_lowers(next_offsets.half[3:0]);
+        end
     end
 
     // fourteen times the cycle count, a table
@@ -141,8 +149,8 @@ module rangecount_tdc_read (
     logic               over;
     always_comb begin
         count_lower  = cycles14[3:0];
-        beyond_lower = offsets.beyond_lowers[tdc_cnt[2:0]];
-        half_lower   = offsets.half_lowers[tdc_cnt[2:0]];
+        beyond_lower = beyond_lowers[tdc_cnt[2:0]];
+        half_lower   = half_lowers[tdc_cnt[2:0]];
         counted      = 11'(late(9'(cycles14[10:4]), 9'(cycles14[10:4]) + 9'd1, count_lower, stages));
         beyond       = 12'(late(early(cycles14, offsets.beyond[12:4], offsets.beyond[3:0]),
                                 early(cycles14, offsets.beyond_past, offsets.beyond[3:0]),
