@@ -101,9 +101,7 @@ module rangecount_tdc_read (
                 cycles14 = 11'(14 * code);
     end
 
-    // A Kogge-Stone sum whose propagate is the OR of the bits and whose sum bit adds the carry to
-    // one operand first. The flow's adder extraction then finds no half adder, which in the kit is
-    // slower than the gates it replaces.
+    // Kogge-Stone sum, the OR of the bits as propagate
     function automatic logic [12:0] quick_sum(input logic [12:0] first, input logic [12:0] second);
         logic [12:0] generate_bits;
         logic [12:0] propagate_bits;
