@@ -518,6 +518,7 @@ module tb_rangecount;
     task automatic search_loss_case(input int loss_cycle, input int loss_window, input int gap);
         real returned, restarted;
         logic [7:0] tap_lost, tap_restart;
+        logic [3:0] state_restart;
         bit   seen_lost;
         forever begin
             @(posedge ref_clk);
@@ -544,6 +545,7 @@ module tb_rangecount;
             if (div_restart && restarted < 0.0) begin
                 restarted = $realtime;
                 tap_restart = dut.logic_top.sequencer.tap;
+                state_restart = dut.logic_top.sequencer.state;
             end
         end
         // Stopped in cycle 1, the divider stays in restart through the gap, so the monitor sees no
@@ -559,9 +561,9 @@ module tb_rangecount;
         if (loss_cycle > 1 && loss_cycle < 12)
             check(restarted < 0.0 || tap_restart == tap_lost,
                   $sformatf("window restarted at tap %0d, lost at tap %0d", tap_restart, tap_lost));
-        $display("RESULT test=search_loss ratio=%0d cycle=%0d gap=%0d seen=%0d restart_cycles=%0d tap_lost=%0d tap_restart=%0d",
+        $display("RESULT test=search_loss ratio=%0d cycle=%0d gap=%0d seen=%0d restart_cycles=%0d tap_lost=%0d tap_restart=%0d state_restart=%0d",
                  ratio, loss_cycle, gap, seen_lost, restarted < 0.0 ? -1 : int'((restarted - returned) / REF_PERIOD) + 1,
-                 tap_lost, tap_restart);
+                 tap_lost, tap_restart, state_restart);
     endtask
 
     // The search's error at the tap it accepted against the plant's drift over eight cycles, in
@@ -639,7 +641,8 @@ module tb_rangecount;
 
     task automatic gains_case();
         int  checked;
-        real worst_proportional, worst_integral, loop_g, ratio_ki, ideal, proportional, integral, error;
+        real worst_proportional, worst_integral, loop_g, ratio_ki, ideal, proportional, integral;
+        longint fast_unit, slow_unit;
         real proportional_miss, integral_miss;
         int  worst_proportional_gain, worst_integral_gain;
         bit  seen;
@@ -679,9 +682,15 @@ module tb_rangecount;
                       $sformatf("GAIN %0d: first update in the wrong gear", gain));
                 loop_g = slow ? SLOW_G : FAST_G;
                 ratio_ki = slow ? 1.0 / 64.0 : 1.0 / 8.0;
-                error = real'(dut.logic_top.loop_filter.error);
-                proportional = real'(dut.logic_top.loop_filter.proportional) / 65536.0 / error;
-                integral = real'(dut.logic_top.loop_filter.integral_step) / 65536.0 / error;
+                // per unit of error from the terms, which the check of every update holds the filter to
+                fast_unit = 0;
+                slow_unit = 0;
+                for (int j = 0; j < 3; j++) begin
+                    fast_unit += term_value(dut.logic_top.fast_terms[j], 1);
+                    slow_unit += term_value(dut.logic_top.slow_terms[j], 1);
+                end
+                proportional = real'((slow ? slow_unit : fast_unit) * 64) / 65536.0;
+                integral = real'(slow ? slow_unit : fast_unit * 8) / 65536.0;
                 // codes per half step: K = GAIN / 256 is in steps
                 ideal = loop_g / (real'(gain) / 256.0) / 2.0;
                 proportional_miss = miss(proportional, ideal);
