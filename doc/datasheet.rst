@@ -343,10 +343,11 @@ marked 17d2511. Not
 run in sign-off: the TDC's consecutive long windows (``make tdc-long``, development runs only),
 the whole transistor lock run for this revision (``make lock-whole``), the 40,000-cycle
 cross-check of the random-jitter estimate, a .noise run of the reference buffer and divider of
-their own, the logic's flow script, any layout or extraction, and the block benches at the
-crossings of the specification's ranges.
-The logic's self-checking bench around the model and its reset test in Icarus run in sign-off
-(see the logic document). The stock OpenROAD flow was run on the logic once by hand and routed
-with no violation, with a worst setup slack of -12.59 ns at the slow corner (logic document,
-Timing). Area is not
+their own, any layout or extraction, and the block benches at the crossings of the
+specification's ranges.
+The logic's self-checking bench around the model, its reset test in Icarus and the stock
+OpenROAD flow of the logic (bench ``logic_flow``) run in sign-off (see the logic document). A
+signoff sim run of that bench on ab0782d routed the logic with no violation, with a worst setup
+slack of -1.614 ns at the slow corner, which is still listed, and met setup at the fast corner
+and hold at both (logic document, Timing). Area is not
 reported, because nothing is drawn. Each open item is in ``signoff/pending``.

@@ -302,7 +302,10 @@ open.
      - logic_setup_slow
      - Registered sums for each search decision, one sum of shifts per filter candidate, a
        two-bit-a-clock divider, side-by-side fold candidates.
-     - Not built (``rangecount:spec:logic_setup_slow``).
+     - Built, with a radix-4 divider. The sign-off bench ``logic_flow`` runs the stock flow and
+       prints the five flow rows; a signoff sim run on ab0782d gave -1.614 ns at the slow corner
+       (from -12.457), so the row is still listed (``rangecount:spec:logic_setup_slow``), and met
+       the other four.
    * - F23
      - After its first lock the loop can stay in TRACK for ever with lock and cal_err low.
      - the cal_err port, lock flag

@@ -533,8 +533,8 @@ Lock delayed by whole fine codes
 
 Integrator wind-up after a restart
    After a restart the divided edge lands up to one DCO period early, 3.3 ns at N = 6, which
-   pinned the fine code and wound up the integrator. The integrator now holds while the code is
-   pinned.
+   pinned the fine code and wound up the integrator. The integrator was made to hold while the
+   code was pinned (see Silent TRACK after the first lock for why that was undone).
 
 Fast gear overshoot
    G = 0.30 with Ki/Kp = 1/8 overshoots by about 55% with 1.5 cycles of latency. It settles in
@@ -554,9 +554,14 @@ Filter past the reference period (open)
    With the filter on the falling edge and Kp and Ki as three signed shifts it reached -25.9 ns,
    because the TDC decode and fold took about 15 ns after the falling edge and folded with a trim
    count held on the rising edge. With the window and phase decoded before the falling edge it
-   reached -12.8 ns, and -12.6 ns once routed (RTL of 94fe194). The filter's sums still take about
-   31 ns at the slow corner, and the search's phase-to-tap logic misses its half period by as
-   much.
+   reached -12.8 ns, and -12.6 ns once routed (RTL of 94fe194). The filter's sums still took about
+   31 ns at the slow corner, and the search's phase-to-tap logic missed its half period by as
+   much. Registered search sums, one carry-save sum a filter candidate with a prefix adder and a
+   radix-4 divider brought the routed slack to -2.0 ns (9c20cac), and the TDC fold formed side by
+   side to -1.6 ns (ab0782d, signoff sim run of ``logic_flow``). The flow's mapper is given no
+   delay target, so sums that the RTL leaves to it come out as full-adder chains of about 1 ns a
+   cell at ss, and the filter's path to the fine lines also loses the clock tree's 2.8 ns against
+   the retime register at the boundary.
 
 G centred where the fine steps are not
    With the slow gear at G = 0.19 the model's least bandwidth at tt would fall to 1.92 MHz, from
@@ -567,8 +572,10 @@ G centred where the fine steps are not
 Trim count merged with a write
    TRIM_LO and TRIM_HI written on consecutive cycles left 667 for 638, because each write merged
    with a trim count that updated a cycle later. The count now lives in one register whose bytes
-   each write changes on the edge that samples it. The restore's burst must reach CTRL by the
-   10th ref_clk edge after release, because the trim step loads the measured count on the 11th.
+   each write changes on the edge that samples it. The trim step then loaded the measured count on
+   the 11th ref_clk edge after release, so a restore burst whose CTRL write fell after the 10th
+   lost its written count (RTL bench, first write on the 4th to 6th edge). The load now waits while
+   the port writes, on that edge or the one before.
 
 Window decided across a lost reference
    A search window whose last cycle fell on the second edge after the reference returned used a
@@ -613,11 +620,51 @@ cal_err held after a recovered loss in the search
    restores the cal_err and CAUSE saved at its start. A loss at closure or in tracking still sets
    the no-reference cause.
 
-A 5% reference step did not slip (open)
-   The design review expected a cycle slip and a new search after a 5% step. In the model the
-   error peaks at 4.4 to 4.5 ns against the fold at 10 ns, so no slip is counted, the lock flag
-   falls, and in the slow gear it rises again only 7.09 us after the step at N = 12 (logic bench).
-   The case keeps the review's expectation and is listed as a miss.
+A 5% reference step relocked only after 7 us
+   In the model a 5% step peaked at 4.4 to 4.5 ns against the fold at 10 ns, so no slip was
+   counted, the lock flag fell, and in the slow gear it rose again only 7.09 us after the step at
+   N = 12 (logic bench). A search would move an SoC clock by whole taps, so the loop now runs the
+   fast gear again for 40 cycles whenever lock falls, and such steps relock by tracking in 63 to
+   83 cycles.
+
+A 5% step at N = 6 moves the tap one step too far (open)
+   At N = 6 the +5% and -5% steps end at taps 13 and 16, where the model's fine range puts the
+   target at taps 14 and 15 (logic bench). The code pins at the end of tap 15 while the slow gear
+   is still running, the phase grows to 6.69 and 5.08 ns, and the fast gear's swing carries the
+   integrator past the next tap's step threshold. The threshold and the codes per step are to be
+   reworked with the retimed tap steps.
+
+Silent TRACK after the first lock
+   With the integrator held while the code was pinned, a -5% step at N = 6 swept the fine code from
+   0 to 255 with the tap stuck at 15 for 20 us, and with the plant's gain raised four times after
+   lock the RTL stayed in TRACK for 954 and 1245 cycles with lock and cal_err both low, because the
+   TRACK timeout was armed only before the first lock. The integrator now stops only at its own
+   range, so a pinned code runs the level to a tap step, a wrap of the folded phase counts as a
+   slip, and the timeout counts cycles without lock since the closure or the last fall of lock.
+
+No-reference timeout raced the first reference edge
+   The divided-clock count was stopped by a two-edge hand-over of the released reset, so a
+   reference that started just before the 29th divided edge raised cal_err (CAUSE 0x40) from the
+   27th (RTL bench). The first reference edge now clears the count asynchronously.
+
+Reference lost before the first search went unseen
+   A reference that stopped after the hand-over and before the first search window left the DCO
+   off and cal_err low, because the count stopped at the hand-over. The DCO now keeps its longest
+   tap and N = 8 until the sequencer first restarts the divider, and the count restarts at every
+   change of a Gray count of reference edges until then.
+
+Reset test blind to an unreset DCO enable
+   The reset test started its clocks in the same time step as the reset, so an unknown state fell
+   to a default branch that cleared the enable, and a copy with the enable's reset removed counted
+   no unknown output. The clocks now start 500 ps after reset is asserted, and that copy is a
+   planted fault that must fail the test.
+
+Lock held through a phase oscillation (open)
+   Lock falls after four consecutive readings past 1.5 ns. In an RTL bench run of an intermediate
+   commit of the timing restructure, with the plant's fine gain raised four times after lock at
+   N = 6, the phase swung about +/-195 half steps in an eight-cycle oscillation, three readings
+   past the limit and one inside, and the flag held for 25 us. The case passes on the final RTL by
+   its trajectory, so the rule is still to be mended.
 
 Model
 -----

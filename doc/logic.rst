@@ -23,7 +23,9 @@ timeout is reset by ``rst_n`` alone.
    * - ``rangecount_sequencer``
      - trim, seed, search, fine gain, close, tracking control, ``cal_err``
    * - ``rangecount_divide``
-     - restoring divider, three quotient bits a clock
+     - radix-4 divider, two quotient digits a clock
+   * - ``rangecount_sum``
+     - carry-save sum of several rows ending in a Kogge-Stone adder
    * - ``rangecount_tdc_read``
      - TDC decode and mid-riser phase, read on the falling edge, ``tdc_trim``
    * - ``rangecount_loop_filter``
@@ -49,6 +51,13 @@ p = -(2D + 1) when ``tdc_lead`` = 0. It is then folded into one reference period
 count C: p - 2C when p > C, p + 2C when p < -C. The fold makes the reading independent of which
 reference edge the TDC paired with the divided edge, which is not known after a divider restart.
 
+The pins settle a few ns after the rising edge, so the decode and the fold have less than half a
+period. Every folded value is therefore either a sign or a sum 14 cnt + K + k, where K is a
+constant of the trim count registered on the falling edge before. The sums of 14 cnt and K are
+formed while the stage count k is decoded from a table of the seven phase bits, and the low four
+bits of 14 cnt + K are registered for each value of the count's three low bits. The stage count
+then adds into the low four bits, and its carry selects the upper bits.
+
 A positive phase always lowers the fine code, because the DCO frequency falls as the code rises.
 
 Start-up
@@ -70,6 +79,8 @@ The sequence after reset is as follows.
    change. The phase is read at the 2nd to 10th falling edges after the release. The eight
    differences between successive readings, each folded into one period, add up to the phase
    drift over eight cycles, E (half steps). Divided edges are counted over the same eight cycles.
+   The drift and the count are registered with the last reading, and the window is judged on the
+   edge after it, with RHO N (2k - 1) for the tap moves k registered at the window's start.
    If that count is 5 or less or 11 or more, E = (8 - count) 2C is used instead. One tap moves the
    eight-cycle drift by U = 2 RHO N half steps, so the tap moves by round(E / U) (at most 7),
    downwards for positive E. The tap is accepted when round(E / U) = 0, which is the nearest-tap rule.
@@ -140,8 +151,10 @@ Each update at a falling edge uses the controls that the sequencer set at the ri
 it. The filter takes them, and the gain terms and codes per step, on the falling edge a period
 earlier, so they have a whole period too. A tap step is decided from the level of that same
 falling edge, so it is taken on the rising edge between and enters the sums last, with half a
-period. The candidate results (integrator held or moved, output unclamped or at either end) are
-summed side by side and then selected.
+period. The candidates (no step, step down, step up, and the output at either end) are formed
+side by side, each as one carry-save sum of the shifted error terms ending in a Kogge-Stone adder,
+and then selected. A negative term enters as the complement of the error, and the carries that its
+negation needs are counted with the coefficients and registered with them, so -e costs no adder.
 
 Kp has no multiplier. It is a sum of three signed powers of two in 1/1024 code per half step,
 applied as shifts of the clamped phase, and Ki is the same sum shifted right by 3 (fast gear) or
@@ -315,14 +328,16 @@ cycle, and writes on consecutive cycles are all kept. ``reg_rdata`` is combinati
    * - 0x4
      - RHO
      - R/W
-     - 40
-     - t_cell / t_lsb in 1/16 units (default from the DCO and TDC benches at tt: 76.6 ps / 31 ps)
+     - 41
+     - t_cell / t_lsb in 1/16 units (default from the tt blocks bench of the sign-off run of
+       c393679: 76.59 ps / 29.94 ps)
    * - 0x5
      - HEAD
      - R/W
-     - 64
+     - 74
      - (t_0 + half the fine load at code 128) / t_lsb in 1/4 units, since the search starts at
-       code 128 (default from the benches at tt: 494 ps / 31 ps)
+       code 128 (default from the same run: 488.42 ps plus 128 fine codes of 0.974 ps halved,
+       over 29.94 ps)
    * - 0x6
      - STATUS
      - R
@@ -410,11 +425,11 @@ Verification
 behavioural plant: a DCO with period 2 (t 70 ps + 450 ps) + 0.75 ps c and a seeded +/-1 ps
 white jitter, a start delay drawn from the seed, a divider with restart and 150 ps of delay, and a
 flip-flop TDC with 30 ps stages, the cnt/ph format and a hold register. The reference starts at a
-phase drawn from the seed. For the TRACK timeout the plant's fine step about code 128 is three
+phase drawn from the seed. For the TRACK timeout the plant's fine step about code 128 is four
 times the calibrated one while the sequencer is in TRACK. The search cases place the target by
 changing the plant's 450 ps head delay, to 548.73 ps and 470.33 ps.
 
-The results below are from the Verilator bench of this revision (plant as above, no analog
+The results below are from a run of ``tests/test_rtl.py`` on ab0782d (plant as above, no analog
 model).
 
 .. list-table:: Bench results
@@ -423,19 +438,29 @@ model).
    * - Case
      - Result
    * - cold start, N = 6, seeds 1 to 3
-     - lock after 2.37, 2.58, 2.61 us, tap 17, GAIN 38 to 39
+     - lock after 2.71, 2.76, 2.77 us
    * - cold start, N = 12, seeds 1 to 3
-     - lock after 2.11, 2.12, 2.11 us, tap 5, GAIN 77
+     - lock after 2.49, 2.44, 2.43 us
    * - restore through the register port, N = 6 and 12
-     - lock 1.21 and 1.21 us after the CTRL write
+     - lock 0.97 and 1.27 us after the CTRL write
    * - all writable registers written on consecutive cycles, both orders, N = 6 and 12
      - each reads back, trim counts 637 and 466 in use, lock after the restore
+   * - every optional register and CTRL written back to back from the 3rd to the 8th edge after
+       release, N = 6
+     - written trim count 637 in use, lock 1.21 to 1.47 us after release
    * - ``div_ratio`` = 5
      - ``cal_err`` high, ``dco_en`` low
    * - no reference, N = 6 and 12
      - DCO at the longest tap and N = 8, ``cal_err`` on the 29th divided edge, 1.15 us after
        reset release (the plant's longest tap is 4.96 ns a cycle), CAUSE 0x40; lock once the
        reference starts, ``cal_err`` held until ``rst_n``
+   * - reference starting 1 ns after each divided edge from 24 to 28 of the no-reference
+       timeout, N = 6 and 12
+     - ``cal_err`` never rises, lock 3.39 to 3.91 us after release
+   * - reference stopping after the hand-over, in idle, trim, seed and the seed's division,
+       N = 6 and 12
+     - DCO kept at the longest tap, ``cal_err`` with CAUSE 0x40 1.26 to 1.29 us after the last
+       reference edge
    * - reference stopped in lock, N = 6
      - ``lock`` low 80 ns after the first missing edge, relock when the reference returns
    * - reference stopped for 12 cycles in the first search window, N = 6 and 12
@@ -452,36 +477,98 @@ model).
      - tap 4 after two windows, E -448 to -450 half steps against the plant's -448, GAIN 77,
        ``cal_err`` low, lock
    * - the same, reference stopped for 12 cycles at cycle 7 or 12 of the second window, seed 2
-     - window restarted at its own tap 4 and 2 cycles after the return, ``cal_err`` low, lock
-   * - plant gain three times the calibrated one in tracking, N = 6 and 12
+     - at cycle 7 the window runs again at its own tap 5, and at cycle 12 its decision stands
+       (the ramp at tap 5), each 4 cycles after the return, ``cal_err`` low, lock
+   * - plant gain four times the calibrated one in tracking, N = 6 and 12
      - search again 256 cycles after the first closure, ``cal_err`` with CAUSE 0x80 and the DCO
        off 256 cycles after the second; with the gain right after the first timeout, lock
+   * - plant fine gain raised four times 40 cycles after the first lock, N = 6 and 12
+     - lock falls, search again 256 cycles without lock, ``cal_err`` with CAUSE 0x80 at the
+       second closure's timeout (11.4 and 12.1 us)
 
 Timing
 ~~~~~~
 
-The stock OpenROAD flow (sky130hd, ``ref_clk`` at 20 ns, slow and fast Liberty with 5% derate)
-is run by hand through ``flow/run.sh``, before the flow's sign-off script exists. On the RTL of
-commit 94fe194 (the filter as described above) the flow's report after clock tree synthesis gave
-a worst setup slack of -12.78 ns at the slow corner (total -2481.8 ns). The run was routed with
-no violation, and with the flow's extraction the worst setup slack is -12.59 ns at the slow
-corner (total -2502.5 ns) and +2.57 ns at the fast corner, and hold is met at both (+0.33 and
-+0.12 ns). Two paths set it. The search's path from the phase register (falling edge) to the tap
-register (rising edge) has half a period, and the filter's path from the phase register through
-its sums to the fine lines takes about 31 ns of the 20 ns period (-12.43 ns). The first logic,
-with two general multipliers in the filter, gave -38.6 ns after clock tree synthesis on the RTL
-of commit 2a88eda.
+The logic is timed by the sign-off bench ``logic_flow`` (``python3 -m rangecount.logic_flow``,
+described in ``flow/README.md``). It runs the stock OpenROAD flow on sky130hd through routing,
+repairs and times the design at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners
+with a 5% derate, and reads the routed design with the flow's extraction. ``ref_clk`` has 20 ns,
+the TDC pins settle within 2 ns of its rising edge, and the fine lines must reach the retime
+register 1 ns before the falling edge of ``ref`` at the boundary, so that path also loses the
+clock tree's insertion delay (about 2.7 ns at the slow corner).
+
+To meet the period at the slow corner the paths are built as follows, and the loop latency stays
+1.5 reference cycles.
+
+* Each search window is judged on the edge after its last reading, from the registered drift and
+  edge count, with RHO N (2k - 1) registered at the window's start.
+* Each filter candidate is one carry-save sum of shifted error terms ending in a Kogge-Stone
+  adder (``rangecount_sum``), with -e as ~e and its carries counted with the coefficients.
+* The divider takes two base-4 quotient digits a clock from three compares side by side, 5 cycles
+  for 18 bits, with no barrel shift.
+* The TDC fold forms its values side by side (see TDC readout).
+* The drift sum takes the phase last, and RHO N, the codes per step, the ramp's code offset and
+  the gain targets are registered.
+
+.. list-table:: Routed logic, worst slack (ns)
+   :header-rows: 1
+
+   * - RTL, run
+     - Setup, slow
+     - Hold, slow
+     - Setup, fast
+     - Hold, fast
+     - Router, antenna, unrouted
+   * - 94fe194, hand run on two cores (88 minutes)
+     - -12.59
+     - +0.33
+     - +2.57
+     - +0.12
+     - 0
+   * - fc9c7fb (the RTL of 19488cf with the sequence repairs), signoff sim run of ``logic_flow``
+     - -12.457
+     - +0.346
+     - +2.500
+     - +0.126
+     - 0
+   * - 9c20cac (registered search, candidate sums, divider), development run on two cores
+     - -2.004
+     - +0.454
+     - +5.116
+     - +0.123
+     - 0
+   * - ab0782d (and the side-by-side fold), signoff sim run of ``logic_flow``
+     - -1.614
+     - +0.262
+     - +5.148
+     - +0.080
+     - 0
+
+Setup at the slow corner still misses. On ab0782d the worst path runs from the TDC read's error
+register on the falling edge through five full-adder cells of a candidate's carry-save sum (1.0 to
+1.4 ns each at ss), the Kogge-Stone adder, the compare and select of the candidates and the
+output clamp to ``fine_therm[3]``, about 17.6 ns of logic after 2.8 ns of clock insertion. The
+run took 36.9 minutes on three cores, most of it in global (447 s) and detailed routing
+(1203 s). The flow's mapper does not see the half-period and boundary budgets,
+so it leaves ripple structures in sums that the RTL does not build as prefix adders. In the quick
+loop of Yosys and OpenSTA used while restructuring (no placement), the TDC fold went from -5.2 to
+-0.8 ns and the filter stayed within -0.6 to +0.1 ns of its period. The row stays in
+``signoff/pending`` with its figure, and the attempts are in the failure notes.
 
 Logic bench
 ~~~~~~~~~~~
 
 ``python3 -m rangecount.logic_bench`` (sign-off bench ``logic``) runs the RTL through d_cosim in
 the behavioural loop (dco.va, the XSPICE divider and TDC) with the tt parameters in
-``model/params_tt.json`` (the tt fit of the sign-off run of 7fb16bc). Each case is judged on what
-the logic must do, and in every case the lock flag is checked against the model's true phase
-error, so that it rises only after 32 cycles within one TDC step. A case that fails stays in. The
-outcomes below are from the sign-off run of 092a823 (64 cases, 427 s of CPU on two processes),
-which printed ``failures = 4`` and ``cases = 64``.
+``model/params_tt.json``, generated from the tt blocks bench of the sign-off run of c393679. The
+loop bench at tt holds those parameters to its own fit within 1% (row ``committed_model``). Each
+case is judged on what the logic must do, and in every case the lock flag is checked against the
+model's true phase error. The flag may rise only after 32 cycles within exactly one TDC step, and
+must fall one cycle after four readings past 1.5 ns. Both bounds are widened by the model TDC's
+skew, which the bench measures at the start of each run from windows around one step and 1.5 ns
+(0.26 ps). A case that cannot run or be judged prints NOT JUDGED and fails the run. A case that
+fails stays in. The outcomes below are from a development run of ab0782d (71 cases, 302 s of CPU
+on two processes), which printed ``failures = 2`` and ``cases = 71``.
 
 .. list-table:: Logic bench cases
    :header-rows: 1
@@ -489,37 +576,47 @@ which printed ``failures = 4`` and ``cases = 64``.
    * - Case
      - Outcome
    * - cold start, N = 6, eight start phases over a period
-     - pass, lock 2.38 to 2.65 us, tap 15, GAIN 62 (model 62)
+     - pass, lock 2.13 to 2.41 us, tap 15 in one window, GAIN 51 (model 50)
    * - cold start, N = 9, eight phases
-     - pass, lock 2.12 to 2.18 us, tap 8, GAIN 93 to 94 (model 93)
+     - pass, lock 2.05 to 2.20 us, tap 7 in one window, GAIN 75 to 76 (model 75)
    * - cold start, N = 12, eight phases
-     - pass, lock 2.26 to 2.44 us, tap 4 after two windows, GAIN 124 to 125 (model 125)
+     - pass, lock 1.96 to 2.19 us, tap 4 in one window, GAIN 101 (model 101)
    * - target moved across one band in eighths, N = 6, 9 and 12
-     - pass within two windows, lock 1.98 to 2.56 us (the target exactly halfway ends at the
-       tap with the smaller error)
+     - pass, one window in 23 cases and two in one (N = 12, halfway), lock 1.92 to 2.66 us
    * - +1% and -1% reference steps, N = 6 and 12
-     - pass, peaks 0.95 to 0.97 ns, tracking kept and lock held
-   * - +5% reference step, N = 6 and 12
-     - fail: peaks of 4.46 and 4.50 ns, no slip, no new search, no lock within 4 us
+     - pass, peaks 0.93 to 0.97 ns, tracking kept and lock held
+   * - +2% and -2% reference steps, N = 6 and 12
+     - pass, peaks 1.86 to 2.05 ns, no slip and no search, lock again 63 to 71 cycles after the
+       step, WINDOWS unchanged
+   * - +5% and -5% reference steps, N = 12
+     - pass, peaks 4.61 and 5.11 ns, no search, lock again 71 and 66 cycles after the step, tap 4
+       to 3 and 4 to 4
+   * - +5% and -5% reference steps, N = 6
+     - fail: no slip and no search, lock again 83 cycles after the step, but the tap goes from 15
+       to 13 and to 16, where the model's fine range puts the new target at tap 14 and 15. While
+       the code is pinned at the end of tap 15 the phase runs to 6.69 and 5.08 ns, and the fast
+       gear unwinds it with a frequency swing that carries the integrator past the next tap's
+       step threshold.
    * - restore from registers, fast and slow gear
-     - pass, lock 1.14 and 1.94 us
+     - pass, lock 1.42 and 2.66 us
+   * - restore after the first lock with GAIN a quarter of the model's K, N = 12
+     - pass, lock at 11.20 us after 10 divider restarts, ``cal_err`` low
    * - reference lost for 2 us in lock
-     - pass, lock falls 80.3 ns (four divided periods) after the first missing edge, codes held
+     - pass, lock falls 3.0 divided periods after the first missing edge, ``cal_err`` set
    * - reference lost for 0.4 us in the search
-     - pass, the window restarts, lock 2.04 us after release, ``cal_err`` low
+     - pass, the window restarts, lock 1.76 us after release, one window, ``cal_err`` low
    * - no reference from power-up
-     - pass, DCO at the longest tap, ``cal_err`` 1.01 us after release
+     - pass, DCO at the longest tap, ``cal_err`` 1.04 us after release
    * - ``div_ratio`` 9 to 12 in tracking
-     - pass, restart at the seed tap, lock 2.30 us after the change
+     - pass, restart at the seed tap, lock 2.02 us after the change
    * - ``div_ratio`` 13 at power-up, then 12
-     - pass, ``cal_err`` 0.12 us after release, no divider set to 13, lock 2.38 us after the change
+     - pass, ``cal_err`` 0.12 us after release, no divider set to 13, lock 2.10 us after the change
    * - calibration that cannot succeed (shortest tap short of the target)
-     - pass, ``cal_err`` 1.24 us after release, CAUSE 0x02
+     - pass, ``cal_err`` 1.00 us after release, CAUSE 0x02
    * - back-to-back writes of every register
      - pass, each reads back
    * - plant gain three times its calibration
-     - pass, 10 divider restarts and ``cal_err`` at the end (the bench also accepts a lock after
-       searching again, which the fit of 19a7c08 gave at 6.26 us)
+     - pass, the lock flag last rose at 12.34 us, 8 divider restarts, ``cal_err`` high at the end
 
 The planted logic fault (``faults/integrator_kept.patch``), which keeps the integrator, the tap
 and the gains when a new ratio arrives in tracking, fails the ratio change case. Because the
@@ -527,7 +624,12 @@ bench already misses on the clean RTL, sign-off judges the fault by that case al
 (``--fail-on-miss``), which passes on a clean copy.
 
 ``python3 -m rangecount.logic_reset`` (sign-off bench ``logic_reset``) compiles the RTL with
-Icarus, asserts reset with every input driven and X on the data inputs, and then runs the logic
-with a ring, divider and TDC model through trim, search and lock at N = 8 and a change to 12. It
-counts output bits that are X or Z after reset and after release (0 in the sign-off run of
-092a823).
+Icarus, asserts reset with every input driven and X on the data inputs, starts the clocks 500 ps
+later, so that no clock edge meets the reset's first fall, and then runs the logic with a ring,
+divider and TDC model through trim, search and lock at N = 8 and a change to 12. It counts output
+bits that are X or Z after reset and after release (0 on ab0782d). The planted fault
+``faults/dco_enable_unreset.patch`` removes the reset of the sequencer's DCO enable and must fail
+this bench. A patched copy of ab0782d counted 2 unknown outputs (``dco_en`` and
+``div_restart`` in reset). With the clocks started in the same time step as the reset, a patched
+copy of 19488cf counted 0, because the unknown state fell to a default branch that cleared the
+enable.

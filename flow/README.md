@@ -67,3 +67,8 @@ A setup repair confined to the worst 5% of failing endpoints (`TNS_END_PERCENT =
 signoff sim run on 3fc5921 with the same density down to 23.2 minutes, but left the worst setup
 slack 0.40 ns lower at the slow corner (-12.853 ns) and 0.15 ns lower at the fast corner, so it
 is not used.
+
+A signoff sim run of `logic_flow` on ab0782d, the RTL restructured for timing, took 36.9 minutes
+(2216 s) on three cores with little else running: global route 447 s and detailed route 1203 s
+(4630 violations at the first pass). It printed no violation, a worst setup slack of -1.614 ns at
+the slow corner and +5.148 ns at the fast corner, and hold slacks of +0.262 and +0.080 ns.
