@@ -158,8 +158,8 @@ At the typical corner they gave:
      - ring noise bench, schematic (17d2511)
    * - random jitter at 600 MHz, 10 kHz to 25 MHz, an estimate from simulated sensitivities and
        device noise (TDC, ring, fine code, reference path)
-     - 6.58 ps (3.39, 4.22, 3.75, 0.13 ps)
-     - model (linear loop) with the ring noise bench and TDC bench (17d2511)
+     - 6.53 ps (3.39, 4.22, 3.65, 0.13 ps)
+     - model (linear loop) with the ring noise bench and TDC bench (.ci/run of 792f6b8)
    * - divider errors, N = 6 to 12 at 1.15 times the top frequency
      - 0
      - divider bench, schematic
@@ -179,11 +179,11 @@ At the typical corner they gave:
      - 50%, 0.264 ns, 92 ps
      - buffer benches, schematic
    * - lock time, worst of 16 cold starts at N = 6 and 12
-     - 2.68 us
-     - model fitted to the benches above (17d2511)
+     - 2.41 us
+     - model fitted to the benches above, with the logic of 792f6b8 (its .ci/run)
    * - bandwidth over N = 6 to 12, peaking
-     - 3.00 to 3.37 MHz, 0.61 dB
-     - model, with the logic's calibrated gains (17d2511)
+     - 3.01 to 3.37 MHz, 0.61 dB
+     - model, with the logic's calibrated gains (.ci/run of 792f6b8)
    * - held run at N = 12: period jitter, reference spur, power (nine quiet cycles)
      - 16.93 ps pp, -75.8 dBc, 1.51 mW
      - held run of 17d2511 with its restore run (development signoff sim run), schematic
@@ -198,11 +198,11 @@ At the typical corner they gave:
      - settling and held runs of 17d2511 (development signoff sim runs)
 
 At ss the random-jitter estimate is 8.63 ps, with the ring at -97.8 dBc/Hz at 1 MHz
-and 0.95 mW, and at ff 5.25 ps (17d2511). The ring is therefore not widened for noise: it
+and 0.95 mW, and at ff 5.24 ps (.ci/run of 792f6b8, stopped after these benches had ended). The ring is therefore not widened for noise: it
 meets the specification's stretch figure of 12 ps at every corner.
 
-The bandwidth over N is 2.92 to 3.27 MHz at ss and 2.76 to 3.16 MHz at ff, with at most 0.63 dB
-of peaking (17d2511). Every other row of the Results table is met at every corner or listed in
+The bandwidth over N is 2.92 to 3.16 MHz at ss and 2.83 to 3.22 MHz at ff, with at most 0.62 dB
+of peaking, and the worst lock time is 2.42 us at ss and 2.73 us at ff (.ci/run of 792f6b8). Every other row of the Results table is met at every corner or listed in
 ``signoff/pending``.
 
 DCO with mismatch

@@ -350,8 +350,9 @@ open.
      - RHO and HEAD defaults from a 31 ps TDC put the seed one tap high at four ratios at tt.
      - lock_time margin
      - Defaults from the present benches.
-     - RHO 41 and HEAD 74 from the tt blocks bench of the sign-off run of c393679; logic bench
-       cold starts and band cases (windows printed per case).
+     - RHO 41 and HEAD 74 from the tt blocks bench of the sign-off run of c393679. Logic bench
+       (windows printed per case): one window at N = 6, 9 and 12 at tt; with the ff parameters of
+       .ci/run of 792f6b8 one at N = 12 and two at N = 6 (``seed_defaults_ff``).
    * - F29
      - The settling run stops at 200 tracked cycles, past its bench's time, and prints nothing
        until it ends.

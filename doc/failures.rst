@@ -853,8 +853,16 @@ Transistor runs refused the enable's power-up pulse
    Once rst_n alone ran the DCO until the first reference edges, the enable rose twice in the held,
    step and latency runs (at reset release and at closure), and their start check, written for
    one rise, stopped all three, so loop.lock could not be formed (development loop run at tt; the
-   settling run locked 52 cycles after closure). The check now allows one pulse that ends on the
+   settling run locked 52 cycles after closure). The check then allowed one pulse that ends on the
    fast reference before the DCO starts at 50 MHz.
+
+Held run refused a DCO that ran from reset to the restore
+   Once the DCO kept its longest tap from the release of rst_n until the sequencer first restarts
+   the divider (so that a reference lost before the first search is timed), the enable rose once on
+   the fast reference and stayed high through the restore. The held run's start check still
+   expected the power-up pulse to end on the fast reference, so the held run at ss gave no figures
+   in ``.ci/run`` of 792f6b8, which was stopped there. The check now expects one rise before the
+   50 MHz reference and no fall before the divider's release.
 
 Icarus 12 aborted the reset test
    The reset testbench first held the TDC reading with ``fork ... join_none`` inside an automatic

@@ -282,32 +282,28 @@ def cycle_values(waves, vdd, t_lsb):
 
 
 def check_start(waves, vdd, pulses):
-    """The DCO must start once after the reference has returned to 50 MHz, and the release must
-    fall on the ref_clk edge that the schedule expects.
+    """The DCO must run from the release of rst_n through the restore, and the divider's release
+    must fall on the ref_clk edge that the schedule expects.
 
-    rst_n alone runs the DCO from its release until the first reference edges hand over to the
-    logic, so one earlier pulse of the enable is allowed if it ends on the fast reference.
+    rst_n alone runs the DCO at its longest tap from its release until the sequencer first
+    restarts the divider, where the restored codes take it over, so the enable rises once, on the
+    fast reference, and stays high past that release.
     """
     times, half = waves["time"], vdd / 2
     starts = measure.crossings(times, waves["l_en"], half, "rising")
     stops = measure.crossings(times, waves["l_en"], half, "falling")
     slow_from = pulses[FAST_PULSES - 1][1]
-    early = starts[starts < slow_from]
-    if early.size > 1:
-        raise ValueError(f"the DCO enable rose {early.size} times on the fast reference, once at most expected")
-    if early.size and not np.any((stops > early[0]) & (stops < slow_from)):
-        raise ValueError(f"the DCO started at {early[0] * 1e9:.2f} ns, before the 50 MHz reference, and was "
-                         "still on when it began")
-    starts = starts[starts >= slow_from]
     if starts.size != 1:
-        raise ValueError(f"the DCO enable rose {starts.size} times after the fast reference, once expected")
-    if starts[0] < slow_from + SETTLED_REFERENCE:
-        raise ValueError(f"the DCO started at {starts[0] * 1e9:.2f} ns, before the 50 MHz reference had "
-                         f"run a whole period (from {slow_from * 1e9:.2f} ns)")
+        raise ValueError(f"the DCO enable rose {starts.size} times, once expected")
+    if starts[0] >= slow_from:
+        raise ValueError(f"the DCO started at {starts[0] * 1e9:.2f} ns, after the fast reference had ended "
+                         f"at {slow_from * 1e9:.2f} ns")
     releases = measure.crossings(times, waves["restart"], half, "falling")
     expected = pulses[RELEASE_PULSE][1]
     if releases.size == 0 or not expected < releases[-1] < expected + REF_PERIOD / 2:
         raise ValueError(f"the divider was not released on the ref_clk edge at {expected * 1e9:.2f} ns")
+    if np.any(stops < releases[-1]):
+        raise ValueError(f"the DCO stopped at {stops[0] * 1e9:.2f} ns, before the divider's release")
     return float(starts[0])
 
 

@@ -163,7 +163,7 @@ def held_pulses(latency):
                                frequency_cycle=loop_bench.STEP_CYCLE, shift_cycle=loop_bench.SHIFT_CYCLE)
 
 
-def held_world(errors, codes, latency=0.5e-9, start_pulse=None, drop_window=None, pulses=None):
+def held_world(errors, codes, latency=0.5e-9, start_pulse=None, drop_window=None, pulses=None, enable_at=8e-9):
     """Waves of an ideal held run: reference edges from the schedule, divided edges at the given
     errors, 12 ring edges in each divided period, TDC bits of the error and fine codes per cycle."""
     if pulses is None:
@@ -209,7 +209,7 @@ def held_world(errors, codes, latency=0.5e-9, start_pulse=None, drop_window=None
     clock("ring", ring, REF_PERIOD / 24)
     signals["clk_out"] = [(time + 0.2e-9, value) for time, value in signals["ring"]]
     level("restart", [(1e-9, 1), (start, 0), (ref[release_pulse - 1] + 0.5e-9, 1), (release, 0)])
-    level("l_en", [(start - 0.1e-9, 1)])
+    level("l_en", [(start - 0.1e-9 if enable_at is None else enable_at, 1)])
     level("lock", [])
     bits = {name: [] for name in [f"l_cnt{j}" for j in range(7)] + [f"l_ph{j}" for j in range(7)] + ["l_lead"]}
     fine = {name: [] for name in [f"l_ft{j}" for j in range(7)] + [f"l_fb{j}" for j in range(5)]}
@@ -334,9 +334,9 @@ def test_held_run_counts_a_missing_divided_edge_and_a_wrong_side(monkeypatch, co
     assert "model_error_pct" not in figures
 
 
-def test_held_run_refuses_a_dco_started_on_the_fast_reference(monkeypatch, corner):
-    waves = held_world(HELD_ERRORS, HELD_CODES, start_pulse=loop_bench.FAST_PULSES - 2)
-    with pytest.raises(ValueError, match="before the 50 MHz reference"):
+def test_held_run_refuses_a_dco_started_after_the_fast_reference(monkeypatch, corner):
+    waves = held_world(HELD_ERRORS, HELD_CODES, enable_at=None)
+    with pytest.raises(ValueError, match="after the fast reference"):
         held(monkeypatch, corner, waves)
 
 
@@ -418,7 +418,7 @@ def test_written_stop_matches_the_tran_line():
     assert transistor_loop.written_stop(stop) < stop
 
 
-# start of a held or step run: the power-up pulse of the enable, then one start at 50 MHz
+# start of a held run: the enable rises at the release of rst_n and holds through the restore
 
 def start_waves(enable_pulses, release=None, vdd=1.8):
     pulses = loop_bench.schedule(0)
@@ -435,24 +435,23 @@ def slow_start(pulses):
     return pulses[loop_bench.FAST_PULSES - 1][1] + loop_bench.SETTLED_REFERENCE + 5e-9
 
 
-def test_start_after_a_power_up_pulse_on_the_fast_reference():
-    pulses = loop_bench.schedule(0)
-    start = slow_start(pulses)
-    for enable in ([(start, 1.0)], [(8e-9, 14e-9), (start, 1.0)]):
-        waves, pulses = start_waves(enable)
+def test_start_at_the_release_of_reset_held_through_the_restore():
+    for start in (8e-9, 30e-9):
+        waves, pulses = start_waves([(start, 1.0)])
         assert loop_bench.check_start(waves, 1.8, pulses) == pytest.approx(start, abs=0.1e-9)
 
 
-@pytest.mark.parametrize("case", ["two early pulses", "early pulse held", "no start", "two starts", "start too soon"])
+@pytest.mark.parametrize("case", ["power-up pulse, then a start", "no start", "start on the slow reference",
+                                  "stop before the release", "two pulses"])
 def test_bad_starts_fail(case):
     pulses = loop_bench.schedule(0)
     start = slow_start(pulses)
-    slow_from = pulses[loop_bench.FAST_PULSES - 1][1]
-    enable = {"two early pulses": [(8e-9, 14e-9), (20e-9, 24e-9), (start, 1.0)],
-              "early pulse held": [(8e-9, 1.0)],
-              "no start": [(8e-9, 14e-9)],
-              "two starts": [(start, start + 5e-9), (start + 10e-9, 1.0)],
-              "start too soon": [(slow_from + 2e-9, 1.0)]}[case]
+    release = pulses[loop_bench.RELEASE_PULSE][1] + 1e-9
+    enable = {"power-up pulse, then a start": [(8e-9, 14e-9), (start, 1.0)],
+              "no start": [],
+              "start on the slow reference": [(start, 1.0)],
+              "stop before the release": [(8e-9, release - 5e-9)],
+              "two pulses": [(8e-9, 14e-9), (20e-9, 1.0)]}[case]
     waves, pulses = start_waves(enable)
     with pytest.raises(ValueError):
         loop_bench.check_start(waves, 1.8, pulses)
@@ -460,7 +459,7 @@ def test_bad_starts_fail(case):
 
 def test_release_off_its_edge_fails():
     pulses = loop_bench.schedule(0)
-    waves, pulses = start_waves([(slow_start(pulses), 1.0)], release=pulses[loop_bench.RELEASE_PULSE][1] - 2e-9)
+    waves, pulses = start_waves([(8e-9, 1.0)], release=pulses[loop_bench.RELEASE_PULSE][1] - 2e-9)
     with pytest.raises(ValueError):
         loop_bench.check_start(waves, 1.8, pulses)
 

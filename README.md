@@ -67,12 +67,12 @@ nothing is drawn yet.
 | Ring phase noise at 1 MHz offset, at the lock code of N = 12 | | -100.8 dBc/Hz | -97.8 dBc/Hz | -102.5 dBc/Hz | schematic (impulse sensitivity and .noise) (17d2511) |
 | Ring flicker corner | | 239 kHz | 252 kHz | 225 kHz | schematic (impulse sensitivity and .noise) (17d2511) |
 | DCO supply power at the lock code of N = 12 | 3 mW (plan) | 0.95 mW | 0.95 mW | 1.37 mW | schematic (17d2511) |
-| Random jitter at 600 MHz, 10 kHz to 25 MHz (estimate) | <= 15 ps (12 stretch) | 6.58 ps | 8.63 ps | 5.25 ps | model with simulated noise (17d2511) |
-| its TDC, ring, fine-code and reference-path terms | | 3.39, 4.22, 3.75, 0.13 ps | 4.39, 5.95, 4.44, 0.20 ps | 2.58, 3.46, 2.98, 0.10 ps | model with simulated noise (17d2511) |
-| Lock time, worst of 16 cold starts | <= 4 us | 2.68 us | 2.68 us | 2.67 us | model (17d2511) |
-| Closed-loop bandwidth, least over N = 6 to 12 | >= 2 MHz | 3.00 MHz | 2.92 MHz | 2.76 MHz | model (17d2511) |
-| Closed-loop bandwidth, greatest over N | <= 4 MHz | 3.37 MHz | 3.27 MHz | 3.16 MHz | model (17d2511) |
-| Peaking, greatest over N | <= 2 dB | 0.61 dB | 0.61 dB | 0.63 dB | model (17d2511) |
+| Random jitter at 600 MHz, 10 kHz to 25 MHz (estimate) | <= 15 ps (12 stretch) | 6.53 ps | 8.63 ps | 5.24 ps | model with simulated noise (792f6b8) |
+| its TDC, ring, fine-code and reference-path terms | | 3.39, 4.22, 3.65, 0.13 ps | 4.42, 5.93, 4.45, 0.20 ps | 2.59, 3.46, 2.96, 0.10 ps | model with simulated noise (792f6b8) |
+| Lock time, worst of 16 cold starts | <= 4 us | 2.41 us | 2.42 us | 2.73 us | model (792f6b8) |
+| Closed-loop bandwidth, least over N = 6 to 12 | >= 2 MHz | 3.01 MHz | 2.92 MHz | 2.83 MHz | model (792f6b8) |
+| Closed-loop bandwidth, greatest over N | <= 4 MHz | 3.37 MHz | 3.16 MHz | 3.22 MHz | model (792f6b8) |
+| Peaking, greatest over N | <= 2 dB | 0.61 dB | 0.61 dB | 0.62 dB | model (792f6b8) |
 | Model reference steps of 1% failing (left tracking, or no lock flag before the step) | 0 (own row) | 0 of 4 | 0 of 4 | 0 of 4 | model |
 | Logic bench around the model: failed checks, cases run (no corner; model at tt) | 0, at least 6 | 2, 71 | | | RTL with the model (ab0782d) |
 | Reset test in Icarus: output bits unknown after reset (no corner) | 0 | 0 | | | RTL |
@@ -225,7 +225,11 @@ about 420 to 600 s of CPU ahead of each held run. `.ci/run` of c393679, which ho
 80 minutes (4,794 s) and ended SIGNOFF OPEN: install, build and 630 tests under a minute, the
 sign-off's benches 59 minutes (3,521 s) and its three faults 21 minutes (1,233 s). Of 33 spec
 items 26 passed, every failing row is on the pending list, and the rows marked 17d2511 above
-read the same figures in it.
+read the same figures in it. `.ci/run` of 792f6b8, with the logic's sequence repairs, its timing
+restructure and the flow bench, was stopped after 66 minutes, once the held run at ss had given no
+figures (see the failure notes). By then the blocks benches at the three corners, the mismatch
+bench, the logic bench, the reset test and the flow bench had ended, and the rows marked 792f6b8
+above are their figures; the transistor-run rows keep those of 17d2511.
 The whole transistor lock run (`make lock-whole`) has not been made for this revision.
 
 The whole loop deck holds 1,559 device instances (`tests/test_netlist.py`, whose bound is 2,000; a
