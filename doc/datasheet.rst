@@ -185,11 +185,11 @@ At the typical corner they gave:
      - 3.01 to 3.37 MHz, 0.61 dB
      - model, with the logic's calibrated gains (.ci/run of 792f6b8)
    * - held run at N = 12: period jitter, reference spur, power (nine quiet cycles)
-     - 16.93 ps pp, -75.8 dBc, 1.51 mW
-     - held run of 17d2511 with its restore run (development signoff sim run), schematic
+     - 4.43 ps pp, -64.8 dBc, 1.51 mW
+     - development held run with its restore run on the logic of 792f6b8, schematic
    * - held run against the model, +1% reference step
-     - 2.0% (greatest per-cycle difference over the model's peak)
-     - held run of 17d2511 (development signoff sim run), schematic and model
+     - 3.6% (greatest per-cycle difference over the model's peak)
+     - development held run on the logic of 792f6b8, schematic and model
    * - settling run at N = 12 (dco.va and XSPICE divider, other blocks on transistors)
      - lock flag 49 cycles after closure, held to the end
      - settling run of 17d2511 (development signoff sim run)

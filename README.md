@@ -83,12 +83,12 @@ nothing is drawn yet.
 | outbuf rise into the stated load | < 150 ps (plan) | 92 ps | 110 ps | 76 ps | schematic |
 | Lock on transistors (settling run locks and holds, held run counts 12 and corrects the right way) | 1 | 1 | 1 | 1 | settling: dco.va and XSPICE divider with the other blocks on transistors; held: schematic (17d2511) |
 | Settling run: cycles from closure to the lock flag | | 49 | 49 | 50 | settling run (17d2511) |
-| Held run: divided periods without 12 DCO periods, cycles after the step on the wrong side | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 | schematic (17d2511) |
-| Fine-code updates in the held run's nine quiet cycles | at least 2 (plan) | 5 | 5 | 4 | schematic (17d2511) |
-| Period jitter in lock at 600 MHz, noiseless (quiet cycles) | <= 20 ps pp | 16.93 ps | 3.76 ps | 2.42 ps | schematic (17d2511) |
-| Reference spur at 600 MHz from clk_out's edge times (quiet cycles) | <= -33 dBc (-35 stretch) | -75.8 dBc | -68.7 dBc | -67.3 dBc | schematic (17d2511) |
-| Power at 600 MHz with outbuf and the stated load (quiet cycles) | <= 22 mW at tt | 1.51 mW | 1.47 mW | 1.97 mW | schematic (17d2511) |
-| Model against transistors, +1% reference step (held run) | <= 20% | 2.0% | 2.2% | 4.3% | schematic and model (17d2511) |
+| Held run: divided periods without 12 DCO periods, cycles after the step on the wrong side | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 | schematic, development held runs on the logic of 792f6b8 |
+| Fine-code updates in the held run's nine quiet cycles | at least 2 (plan) | 3 | 4 | 4 | schematic, development held runs on the logic of 792f6b8 |
+| Period jitter in lock at 600 MHz, noiseless (quiet cycles) | <= 20 ps pp | 4.43 ps | 3.88 ps | 2.72 ps | schematic, development held runs on the logic of 792f6b8 |
+| Reference spur at 600 MHz from clk_out's edge times (quiet cycles) | <= -33 dBc (-35 stretch) | -64.8 dBc | -76.3 dBc | -69.1 dBc | schematic, development held runs on the logic of 792f6b8 |
+| Power at 600 MHz with outbuf and the stated load (quiet cycles) | <= 22 mW at tt | 1.51 mW | 1.47 mW | 1.96 mW | schematic, development held runs on the logic of 792f6b8 |
+| Model against transistors, +1% reference step (held run) | <= 20% | 3.6% | 2.7% | 3.0% | schematic and model, development held runs on the logic of 792f6b8 |
 
 The fine bank is 255 copies of one one-code cell, so every single-code step, carries included,
 stays within 0.92 to 1.03 of the mean at the swept taps and every corner without mismatch. The
