@@ -1,11 +1,24 @@
-"""Divider and retime benches: divided-period errors, clock-to-q and setup of the retime register."""
+"""Divider and retime benches: divided-period errors, clock-to-q and setup of the retime register.
+
+Run as a command (bench divider), it counts the divider's periods for N = 6 to 12 at each ratio's
+own output frequency, N x 50 MHz, and at 1.15 times the top of the 300 to 600 MHz output range,
+at whatever corner it is given; sign-off gives it fast devices at 125 C and 1.89 V.
+"""
+
+import argparse
+import sys
+import traceback
 
 import numpy as np
 
-from rangecount.spice import SimulationError, run
+from rangecount.spice import Corner, SimulationError, run
 
 RATIOS = range(6, 13)
 PERIODS = 7
+REFERENCE_HZ = 50e6
+# the top of the specification's output range, and the margin over it that the divider bench takes
+TOP_OUTPUT_HZ = 600e6
+SPEED_MARGIN = 1.15
 KIT = "sky130_fd_sc_hd__buf_1"
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
@@ -39,38 +52,63 @@ def rising_edges(time, wave, threshold):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def period_errors(clock_edges, divided_edges, release, end, ratio):
-    """Wrong divided periods after a restart released at time release.
-
-    Each divided edge is given the index of the last clock edge before it, counting the
-    first clock edge after release as 1. The edges must fall on clock edges ratio,
-    2 ratio, 3 ratio and so on: every interval of another length is an error, every
-    edge missing at the end of the record is an error, and so is any divided edge
-    that rose while restart was still high.
-    """
+def _check_records(clock_edges, divided_edges, release, end):
     clock_edges = np.asarray(clock_edges, dtype=float)
     divided_edges = np.asarray(divided_edges, dtype=float)
-    if int(ratio) != ratio or ratio < 2:
-        raise ValueError(f"ratio {ratio} is not a whole number of two or more")
-    if clock_edges.size < 2 * ratio or np.any(np.diff(clock_edges) <= 0):
+    if clock_edges.size < 2 or np.any(np.diff(clock_edges) <= 0):
         raise ValueError("clock edges are too few or out of order")
     if divided_edges.size and np.any(np.diff(divided_edges) <= 0):
         raise ValueError("divided edges are out of order")
     if not clock_edges[0] < release < end <= clock_edges[-1] + 2 * np.median(np.diff(clock_edges)):
         raise ValueError("release and end do not lie inside the clock record")
+    return clock_edges, divided_edges
 
-    errors = int(np.sum(divided_edges <= release))
+
+def divided_periods(clock_edges, divided_edges, release, end):
+    """Clock periods in each divided period after a restart released at time release.
+
+    Each divided edge before end is given the index of the last clock edge before it, counting
+    the first clock edge after release as 1; the first entry is the index of the first divided
+    edge, each later one the difference from the edge before.
+    """
+    clock_edges, divided_edges = _check_records(clock_edges, divided_edges, release, end)
     counted = clock_edges[clock_edges > release]
-    index = np.searchsorted(counted, divided_edges[divided_edges > release])
-    index = index[divided_edges[divided_edges > release] < end]
-    intervals = np.diff(np.concatenate(([0], index)))
-    errors += int(np.sum(intervals != ratio))
+    late = divided_edges[(divided_edges > release) & (divided_edges < end)]
+    index = np.searchsorted(counted, late)
+    return np.diff(np.concatenate(([0], index))).astype(int)
+
+
+def period_errors(clock_edges, divided_edges, release, end, ratio):
+    """Wrong divided periods after a restart released at time release.
+
+    The divided edges must fall on clock edges ratio, 2 ratio, 3 ratio and so on (see
+    divided_periods): every interval of another length is an error, every edge missing at
+    the end of the record is an error, and so is any divided edge that rose while restart
+    was still high.
+    """
+    if int(ratio) != ratio or ratio < 2:
+        raise ValueError(f"ratio {ratio} is not a whole number of two or more")
+    clock_edges, divided_edges = _check_records(clock_edges, divided_edges, release, end)
+    if clock_edges.size < 2 * ratio:
+        raise ValueError("clock edges are too few or out of order")
+    intervals = divided_periods(clock_edges, divided_edges, release, end)
+    errors = int(np.sum(divided_edges <= release)) + int(np.sum(intervals != ratio))
 
     # the last clock edge that can still show its divided edge before end
     period = np.median(np.diff(clock_edges))
-    available = int(np.sum(counted < end - period))
-    errors += max(0, available // ratio - index.size)
+    available = int(np.sum(clock_edges[clock_edges > release] < end - period))
+    errors += max(0, available // ratio - intervals.size)
     return errors
+
+
+def usual_period(intervals):
+    """The most frequent count of clock periods in a divided period, the larger on a tie."""
+    intervals = np.asarray(intervals, dtype=int)
+    if intervals.size < 2:
+        raise ValueError("fewer than two divided periods")
+    # the first interval runs from the release, so it is left out
+    values, counts = np.unique(intervals[1:], return_counts=True)
+    return int(values[counts == counts.max()].max())
 
 
 def setup_time(offsets, captured):
@@ -169,13 +207,16 @@ def divider_deck(corner, frequency, ratios=RATIOS):
     return "\n".join(deck) + "\n", release
 
 
-def divider_errors(corner, frequency, name="divider"):
-    """Wrong divided periods for each N, the divider delay and the restart level of div."""
-    deck, _ = divider_deck(corner, frequency)
-    values, folder = run(corner, name, deck, required=[f"count_{ratio}_done" for ratio in RATIOS])
+def divider_errors(corner, frequency, name="divider", ratios=RATIOS, usual=None):
+    """Wrong divided periods for each N, the divider delay and the restart level of div.
+
+    With a dict as usual, the most frequent count of clock periods in a divided period is also
+    kept there for each N."""
+    deck, _ = divider_deck(corner, frequency, ratios)
+    values, folder = run(corner, name, deck, required=[f"count_{ratio}_done" for ratio in ratios])
     threshold = corner.vdd / 2
     errors, delays, held = {}, [], 0.0
-    for ratio in RATIOS:
+    for ratio in ratios:
         path = folder / f"divide_{ratio}.txt"
         if not path.exists():
             raise SimulationError(f"{name}: no waveform for N = {ratio}")
@@ -190,6 +231,11 @@ def divider_errors(corner, frequency, name="divider"):
             raise SimulationError(f"{name}: restart fell too close to a ck edge for N = {ratio}")
         divided_edges = rising_edges(time, divided, threshold)
         errors[ratio] = period_errors(clock_edges, divided_edges, release, time[-1], ratio)
+        if usual is not None:
+            try:
+                usual[ratio] = usual_period(divided_periods(clock_edges, divided_edges, release, time[-1]))
+            except ValueError as error:
+                raise SimulationError(f"{name}: N = {ratio}: {error}") from error
         hold = (time > 1e-9) & (time < release)
         held = max(held, float(np.max(divided[hold])))
         late = divided_edges[divided_edges > release]
@@ -278,3 +324,48 @@ def div_figures(corner, f_top_mhz):
     figures.update({f"div_errors_n{ratio}": float(count) for ratio, count in errors.items()})
     figures.update(retime_figures(corner))
     return figures
+
+
+def range_figures(corner):
+    """Wrong divided periods for N = 6 to 12, each at its own output frequency N x 50 MHz (one
+    deck each) and all at 1.15 times the top of the output range, with the usual count of
+    clock periods in a divided period for each run."""
+    figures, own_total = {}, 0
+    for ratio in RATIOS:
+        usual = {}
+        errors, _, _ = divider_errors(corner, ratio * REFERENCE_HZ, f"divide_own_n{ratio}", (ratio,), usual)
+        own_total += errors[ratio]
+        figures[f"own_errors_n{ratio}"] = errors[ratio]
+        figures[f"own_periods_n{ratio}"] = usual[ratio]
+    usual = {}
+    errors, _, _ = divider_errors(corner, SPEED_MARGIN * TOP_OUTPUT_HZ, "divide_top", RATIOS, usual)
+    for ratio in RATIOS:
+        figures[f"top_errors_n{ratio}"] = errors[ratio]
+        figures[f"top_periods_n{ratio}"] = usual[ratio]
+    figures["own_errors"] = own_total
+    figures["top_errors"] = sum(errors.values())
+    figures["errors"] = own_total + figures["top_errors"]
+    figures["top_test_mhz"] = SPEED_MARGIN * TOP_OUTPUT_HZ / 1e6
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="divider counts at its own output frequencies and at 1.15 x 600 MHz")
+    parser.add_argument("--corner", help="development corner name; signoff sets the corner otherwise")
+    args = parser.parse_args(argv)
+    try:
+        corner = Corner.from_environment(args.corner)
+        corner = corner.with_workdir(corner.workdir / "divider")
+        print(f"# divider at {corner.name}, {corner.temp:g} C, {corner.vdd:g} V", flush=True)
+        figures = range_figures(corner)
+    except Exception as error:
+        print(f"# FAILED: {error}", flush=True)
+        traceback.print_exc(file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {float(value):.6g}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -86,6 +86,47 @@ def test_garbled_period_input_fails():
         period_errors(CLOCK[:5], divided(6), RELEASE, END, 6)
 
 
+@pytest.mark.parametrize("ratio", [6, 11])
+def test_divided_periods_of_a_clean_division(ratio):
+    intervals = div_bench.divided_periods(CLOCK, divided(ratio), RELEASE, END)
+    assert list(intervals) == [ratio] * (COUNTED // ratio)
+    assert div_bench.usual_period(intervals) == ratio
+
+
+def test_divided_periods_of_a_divider_that_counts_one_more():
+    # an even ratio that divides by N + 1, as the prescaler did at fast devices and 125 C
+    edges = np.array([CLOCK[3 + 7 * j] + 0.3 * PERIOD for j in range(1, 20)])
+    intervals = div_bench.divided_periods(CLOCK, edges, RELEASE, END)
+    assert list(intervals) == [7] * 19
+    assert div_bench.usual_period(intervals) == 7
+    # 19 periods of 7 and the 5 edges of 6 that never came
+    assert period_errors(CLOCK, edges, RELEASE, END, 6) == 24
+
+
+def test_divided_periods_leave_out_edges_after_the_end():
+    intervals = div_bench.divided_periods(CLOCK, divided(8), RELEASE, 40.5 * PERIOD)
+    assert list(intervals) == [8, 8, 8, 8]
+
+
+def test_usual_period_takes_the_most_frequent_in_either_order():
+    # the first entry runs from the release and is left out
+    assert div_bench.usual_period([5, 13, 12, 13]) == 13
+    assert div_bench.usual_period([5, 12, 13, 12]) == 12
+    assert div_bench.usual_period([9, 12, 13]) == 13
+    assert div_bench.usual_period([9, 13, 12]) == 13
+
+
+def test_usual_period_and_divided_periods_reject_garbled_input():
+    with pytest.raises(ValueError):
+        div_bench.usual_period([6])
+    with pytest.raises(ValueError):
+        div_bench.divided_periods(CLOCK, divided(6)[::-1], RELEASE, END)
+    with pytest.raises(ValueError):
+        div_bench.divided_periods(CLOCK[::-1], divided(6), RELEASE, END)
+    with pytest.raises(ValueError):
+        div_bench.divided_periods(CLOCK, divided(6), 300 * PERIOD, 310 * PERIOD)
+
+
 def test_setup_time_takes_the_boundary_in_either_order():
     offsets = [-50, 100, 0, 50]
     assert setup_time(offsets, [False, True, True, True]) == 0
@@ -145,3 +186,9 @@ def test_q3_edge_at_tt(tmp_path):
     print(f"q3 edge at tt {edge * 1e12:.1f} ps")
     # development runs of the divider at tt gave 75 ps rising and 79 ps falling
     assert edge == pytest.approx(77e-12, abs=3e-12)
+
+
+def test_divider_command_fails_at_an_unknown_corner(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert div_bench.main(["--corner", "nokit_corner"]) == 1
+    assert "FAILED" in capsys.readouterr().out
