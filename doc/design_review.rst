@@ -423,3 +423,9 @@ open.
      - bandwidth_high once taps are retimed
      - The model takes d for each N and corner from the update-phase sweep.
      - Not built (``tap_change_in_lock``).
+   * - F39
+     - At ff, 125 C and 1.89 V each even N divided by N + 1: the prescaler's stack nodes shared
+       charge onto its floating first stage.
+     - wrong output frequency
+     - Static mode input moved next to that node.
+     - Bench divider, row divider_fast_hot.

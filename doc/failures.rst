@@ -38,6 +38,18 @@ Extra count after a restart
    edge after release, which clocked the counter once too often. The flop is now reset low and
    the counter flops' resets work while their clock is held high.
 
+Even N divided by N + 1 at fast devices and heat
+   At ff, 125 C and 1.89 V every even N counted one DCO period more (7, 9, 11 and 13 for N = 6, 8,
+   10 and 12) at N x 50 MHz and at 690 MHz, while odd N divided right (signoff sim run of the
+   divider bench on 9a05cce, schematic). The prescaler's mode branch had its static input s at
+   the rail, so with s low its upper devices still joined their stack nodes to xa and charged them
+   while xa was high. With xa left low and floating in the high half of ck, b rising shared that
+   charge onto xa, the evaluate device discharged ya, and a made one divide-by-3 cycle in every
+   output period. The divider bench ran only at the three sign-off corners, whose fast corner is
+   cold. s now sits next to xa, so for even N the stack is cut off from xa, and for odd N the
+   branch is the former stack with one more node on xa. The divider bench runs at that crossing in
+   sign-off (row divider_fast_hot).
+
 DCO
 ---
 
