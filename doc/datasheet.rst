@@ -200,6 +200,8 @@ At the typical corner they gave:
 At ss the random-jitter estimate is 8.63 ps, with the ring at -97.8 dBc/Hz at 1 MHz
 and 0.95 mW, and at ff 5.24 ps (.ci/run of 792f6b8, stopped after these benches had ended). The ring is therefore not widened for noise: it
 meets the specification's stretch figure of 12 ps at every corner.
+At fast devices, 125 C and 1.89 V the divider counts every period right for N = 6 to 12, at
+N x 50 MHz and at 690 MHz (divider bench, schematic, signoff sim run on c67873f).
 
 The bandwidth over N is 2.92 to 3.16 MHz at ss and 2.83 to 3.22 MHz at ff, with at most 0.62 dB
 of peaking, and the worst lock time is 2.42 us at ss and 2.73 us at ff (.ci/run of 792f6b8). Every other row of the Results table is met at every corner or listed in
@@ -344,7 +346,7 @@ run in sign-off: the TDC's consecutive long windows (``make tdc-long``, developm
 the whole transistor lock run for this revision (``make lock-whole``), the 40,000-cycle
 cross-check of the random-jitter estimate, a .noise run of the reference buffer and divider of
 their own, any layout or extraction, and the block benches at the crossings of the
-specification's ranges.
+specification's ranges, but for the divider bench at fast devices, 125 C and 1.89 V.
 The logic's self-checking bench around the model, its reset test in Icarus and the stock
 OpenROAD flow of the logic (bench ``logic_flow``) run in sign-off (see the logic document). A
 signoff sim run of that bench on ab0782d routed the logic with no violation, with a worst setup

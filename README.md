@@ -30,8 +30,8 @@ Verilog-A DCO, and runs the loop bench at the typical corner (46 minutes beside 
 benches in the sign-off run of c1083e9). It
 writes the settling run's lock transient and the DCO tuning curves to `doc/plots/`. `make test`
 runs the unit tests. Sign-off is `make signoff` (`signoff run signoff/rangecount.toml`), which
-runs the block and loop benches at the three corners, the DCO's mismatch bench at tt (eight
-samples), the logic bench around the model (`make logic-bench`), the reset test in Icarus
+runs the block and loop benches at the three corners, the divider alone at fast devices, 125 C
+and 1.89 V (bench `divider`), the DCO's mismatch bench at tt (eight samples), the logic bench around the model (`make logic-bench`), the reset test in Icarus
 (`make logic-reset`) and the logic's stock OpenROAD flow (bench `logic_flow`, `flow/README.md`). `make loop CORNER=NAME` makes the
 transistor runs at any corner, and `make lock-whole` makes the whole transistor lock run, about
 90 minutes of CPU.
@@ -57,6 +57,7 @@ nothing is drawn yet.
 | Least band overlap beside the 600 MHz tap, 8 mismatch samples | >= 0.25 | 0.33 | | | schematic with mismatch |
 | Smallest single-code frequency step over the mean, 8 mismatch samples | >= 0.1 | 0.70 | | | schematic with mismatch |
 | Divider errors at 1.15 x top frequency | 0 | 0 | 0 | 0 | schematic |
+| Divider errors at fast devices, 125 C, 1.89 V: N = 6 to 12 at N x 50 MHz and at 690 MHz | 0 (own row) | | | 0 | schematic, signoff sim run of the divider bench on c67873f |
 | TDC stage delay (trim count) | <= 40 ps at ss (plan) | 29.9 ps (668) | 39.0 ps (513) | 22.9 ps (874) | schematic |
 | TDC windows more than one LSB off or with the wrong leading flag, of 37 (worst window) | 0 (own row) | 0 (0.65 LSB) | 0 (0.91 LSB) | 0 (0.95 LSB) | schematic |
 | TDC reads in the three lock cases that are wrong | 0 (own row) | 0 | 0 | 0 | schematic |
