@@ -184,9 +184,13 @@ At the typical corner they gave:
    * - bandwidth over N = 6 to 12, peaking
      - 3.01 to 3.37 MHz, 0.61 dB
      - model, with the logic's calibrated gains (.ci/run of 792f6b8)
-   * - held run at N = 12: period jitter, reference spur, power (nine quiet cycles)
+   * - held run at N = 12: period jitter over the nine quiet cycles, reference spur, power
      - 4.43 ps pp, -64.8 dBc, 1.51 mW
      - development held run with its restore run on the logic of 792f6b8, schematic
+   * - period jitter across a fine-code carry in lock (quiet code 79 to 81, bit 4 against bits 0
+       to 3); the code changes of the quiet cycles above were not read
+     - 16.9 ps pp
+     - held run of 17d2511 (development signoff sim run), schematic
    * - held run against the model, +1% reference step
      - 3.6% (greatest per-cycle difference over the model's peak)
      - development held run on the logic of 792f6b8, schematic and model
@@ -346,7 +350,9 @@ run in sign-off: the TDC's consecutive long windows (``make tdc-long``, developm
 the whole transistor lock run for this revision (``make lock-whole``), the 40,000-cycle
 cross-check of the random-jitter estimate, a .noise run of the reference buffer and divider of
 their own, any layout or extraction, and the block benches at the crossings of the
-specification's ranges, but for the divider bench at fast devices, 125 C and 1.89 V.
+specification's ranges, but for the divider bench at fast devices, 125 C and 1.89 V. Outside
+the benches, a TDC transfer run at ss, -40 C and 1.71 V read windows of 0.5 to 4.5 ns more than
+one LSB off, so the TDC fails its one-LSB row at that crossing.
 The logic's self-checking bench around the model, its reset test in Icarus and the stock
 OpenROAD flow of the logic (bench ``logic_flow``) run in sign-off (see the logic document). A
 signoff sim run of that bench on ab0782d routed the logic with no violation, with a worst setup

@@ -2,7 +2,8 @@ Logic
 =====
 
 The logic is synthesizable SystemVerilog in ``rtl/``. The top module is ``rangecount_logic``
-(parameter ``TAPS``, 30 by default). ``rangecount_cosim`` packs it into one input and one output
+(parameter ``TAPS``, which must equal the DCO's tap count: 24 for this analog block; the
+default of 30 does not match it). ``rangecount_cosim`` packs it into one input and one output
 vector for d_cosim. Everything runs on the rising edge of ``ref_clk`` except the TDC read (the
 decoded window and phase), the loop filter and the ``tdc_trim`` line, which are clocked on the
 falling edge, and the

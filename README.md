@@ -86,10 +86,15 @@ nothing is drawn yet.
 | Settling run: cycles from closure to the lock flag | | 49 | 49 | 50 | settling run (17d2511) |
 | Held run: divided periods without 12 DCO periods, cycles after the step on the wrong side | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 | schematic, development held runs on the logic of 792f6b8 |
 | Fine-code updates in the held run's nine quiet cycles | at least 2 (plan) | 3 | 4 | 4 | schematic, development held runs on the logic of 792f6b8 |
-| Period jitter in lock at 600 MHz, noiseless (quiet cycles) | <= 20 ps pp | 4.43 ps | 3.88 ps | 2.72 ps | schematic, development held runs on the logic of 792f6b8 |
+| Period jitter over the held run's nine quiet cycles, 600 MHz, noiseless | <= 20 ps pp | 4.43 ps | 3.88 ps | 2.72 ps | schematic, development held runs on the logic of 792f6b8 |
 | Reference spur at 600 MHz from clk_out's edge times (quiet cycles) | <= -33 dBc (-35 stretch) | -64.8 dBc | -76.3 dBc | -69.1 dBc | schematic, development held runs on the logic of 792f6b8 |
 | Power at 600 MHz with outbuf and the stated load (quiet cycles) | <= 22 mW at tt | 1.51 mW | 1.47 mW | 1.96 mW | schematic, development held runs on the logic of 792f6b8 |
 | Model against transistors, +1% reference step (held run) | <= 20% | 3.6% | 2.7% | 3.0% | schematic and model, development held runs on the logic of 792f6b8 |
+
+The period jitter row covers the nine quiet cycles and whatever code changes they held. Across a fine-code
+carry in lock the period jitter is 16.9 ps at tt (held run of 17d2511, whose quiet code moved
+between 79 and 81, across the carry of bit 4 against bits 0 to 3). At ss and ff the code changes
+of the quiet cycles were not read, nor at tt in the held runs on the logic of 792f6b8.
 
 The fine bank is 255 copies of one one-code cell, so every single-code step, carries included,
 stays within 0.92 to 1.03 of the mean at the swept taps and every corner without mismatch. The
