@@ -131,7 +131,7 @@ Results
 
 The figures at the three corners, each with its source, are those of the README's Results
 table, from one sign-off run (``.ci/run`` in a fresh clone of commit c1083e9), except those of
-the transistor loop, which come from development signoff sim runs of the loop bench on 17d2511.
+the transistor loop, which come from ``.ci/run`` of ba682bb.
 At the typical corner they gave:
 
 .. list-table::
@@ -185,21 +185,21 @@ At the typical corner they gave:
      - 3.01 to 3.37 MHz, 0.61 dB
      - model, with the logic's calibrated gains (.ci/run of 792f6b8)
    * - held run at N = 12: period jitter over the nine quiet cycles, reference spur, power
-     - 4.43 ps pp, -64.8 dBc, 1.51 mW
-     - development held run with its restore run on the logic of 792f6b8, schematic
+     - 4.29 ps pp, -67.5 dBc, 1.51 mW
+     - held run with its restore run, schematic (.ci/run of ba682bb)
    * - period jitter across a fine-code carry in lock (quiet code 79 to 81, bit 4 against bits 0
        to 3); the code changes of the quiet cycles above were not read
      - 16.9 ps pp
      - held run of 17d2511 (development signoff sim run), schematic
    * - held run against the model, +1% reference step
-     - 3.6% (greatest per-cycle difference over the model's peak)
-     - development held run on the logic of 792f6b8, schematic and model
+     - 3.8% (greatest per-cycle difference over the model's peak)
+     - held run, schematic and model (.ci/run of ba682bb)
    * - settling run at N = 12 (dco.va and XSPICE divider, other blocks on transistors)
-     - lock flag 49 cycles after closure, held to the end
-     - settling run of 17d2511 (development signoff sim run)
+     - lock flag 50 cycles after closure, held to the end
+     - settling run (.ci/run of ba682bb)
    * - lock on transistors (settling and held runs) at tt, ss and ff
      - 1, 1, 1
-     - settling and held runs of 17d2511 (development signoff sim runs)
+     - settling and held runs (.ci/run of ba682bb)
 
 At ss the random-jitter estimate is 8.63 ps, with the ring at -97.8 dBc/Hz at 1 MHz
 and 0.95 mW, and at ff 5.24 ps (.ci/run of 792f6b8, stopped after these benches had ended). The ring is therefore not widened for noise: it
@@ -207,8 +207,9 @@ meets the specification's stretch figure of 12 ps at every corner.
 At fast devices, 125 C and 1.89 V the divider counts every period right for N = 6 to 12, at
 N x 50 MHz and at 690 MHz (divider bench, schematic, signoff sim run on c67873f).
 
-The bandwidth over N is 2.92 to 3.16 MHz at ss and 2.83 to 3.22 MHz at ff, with at most 0.62 dB
-of peaking, and the worst lock time is 2.42 us at ss and 2.73 us at ff (.ci/run of 792f6b8). Every other row of the Results table is met at every corner or listed in
+The bandwidth over N is 2.94 to 3.16 MHz at ss and 2.83 to 3.22 MHz at ff, and the worst lock
+time is 2.42 us at ss and 2.73 us at ff (.ci/run of ba682bb), with at most 0.62 dB of peaking
+(.ci/run of 792f6b8). Every other row of the Results table is met at every corner or listed in
 ``signoff/pending``.
 
 DCO with mismatch

@@ -40,7 +40,8 @@ transistor runs at any corner, and `make lock-whole` makes the whole transistor 
 
 The figures below come from one sign-off run, `.ci/run` in a fresh clone of commit c1083e9
 (schematic leaves with junction areas and wire estimates, and the behavioural model fitted to
-them). The rows marked 17d2511 come from development `signoff sim` runs of the blocks and loop
+them). The rows marked ba682bb come from `.ci/run` in a fresh clone of that commit, the first with
+the prescaler's mode input next to xa. The rows marked 17d2511 come from development `signoff sim` runs of the blocks and loop
 benches on that commit at each corner, after the DCO law was mended (a3762b6) and with the restore
 run described under Lock on transistors. No figure comes from an extracted layout, because
 nothing is drawn yet.
@@ -70,9 +71,9 @@ nothing is drawn yet.
 | DCO supply power at the lock code of N = 12 | 3 mW (plan) | 0.95 mW | 0.95 mW | 1.37 mW | schematic (17d2511) |
 | Random jitter at 600 MHz, 10 kHz to 25 MHz (estimate) | <= 15 ps (12 stretch) | 6.53 ps | 8.63 ps | 5.24 ps | model with simulated noise (792f6b8) |
 | its TDC, ring, fine-code and reference-path terms | | 3.39, 4.22, 3.65, 0.13 ps | 4.42, 5.93, 4.45, 0.20 ps | 2.59, 3.46, 2.96, 0.10 ps | model with simulated noise (792f6b8) |
-| Lock time, worst of 16 cold starts | <= 4 us | 2.41 us | 2.42 us | 2.73 us | model (792f6b8) |
-| Closed-loop bandwidth, least over N = 6 to 12 | >= 2 MHz | 3.01 MHz | 2.92 MHz | 2.83 MHz | model (792f6b8) |
-| Closed-loop bandwidth, greatest over N | <= 4 MHz | 3.37 MHz | 3.16 MHz | 3.22 MHz | model (792f6b8) |
+| Lock time, worst of 16 cold starts | <= 4 us | 2.41 us | 2.42 us | 2.73 us | model (.ci/run of ba682bb) |
+| Closed-loop bandwidth, least over N = 6 to 12 | >= 2 MHz | 3.01 MHz | 2.94 MHz | 2.83 MHz | model (.ci/run of ba682bb) |
+| Closed-loop bandwidth, greatest over N | <= 4 MHz | 3.37 MHz | 3.16 MHz | 3.22 MHz | model (.ci/run of ba682bb) |
 | Peaking, greatest over N | <= 2 dB | 0.61 dB | 0.61 dB | 0.62 dB | model (792f6b8) |
 | Model reference steps of 1% failing (left tracking, or no lock flag before the step) | 0 (own row) | 0 of 4 | 0 of 4 | 0 of 4 | model |
 | Logic bench around the model: failed checks, cases run (no corner; model at tt) | 0, at least 6 | 2, 71 | | | RTL with the model (ab0782d) |
@@ -82,19 +83,19 @@ nothing is drawn yet.
 | Routed logic: worst hold slack at the slow and fast Liberty | >= 0 | +0.262 ns (slow), +0.080 ns (fast) | | | stock OpenROAD flow, signoff sim run of ab0782d |
 | refbuf delay | < 0.3 ns (plan) | 0.264 ns | 0.306 ns | 0.245 ns | schematic |
 | outbuf rise into the stated load | < 150 ps (plan) | 92 ps | 110 ps | 76 ps | schematic |
-| Lock on transistors (settling run locks and holds, held run counts 12 and corrects the right way) | 1 | 1 | 1 | 1 | settling: dco.va and XSPICE divider with the other blocks on transistors; held: schematic (17d2511) |
-| Settling run: cycles from closure to the lock flag | | 49 | 49 | 50 | settling run (17d2511) |
-| Held run: divided periods without 12 DCO periods, cycles after the step on the wrong side | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 | schematic, development held runs on the logic of 792f6b8 |
-| Fine-code updates in the held run's nine quiet cycles | at least 2 (plan) | 3 | 4 | 4 | schematic, development held runs on the logic of 792f6b8 |
-| Period jitter over the held run's nine quiet cycles, 600 MHz, noiseless | <= 20 ps pp | 4.43 ps | 3.88 ps | 2.72 ps | schematic, development held runs on the logic of 792f6b8 |
-| Reference spur at 600 MHz from clk_out's edge times (quiet cycles) | <= -33 dBc (-35 stretch) | -64.8 dBc | -76.3 dBc | -69.1 dBc | schematic, development held runs on the logic of 792f6b8 |
-| Power at 600 MHz with outbuf and the stated load (quiet cycles) | <= 22 mW at tt | 1.51 mW | 1.47 mW | 1.96 mW | schematic, development held runs on the logic of 792f6b8 |
-| Model against transistors, +1% reference step (held run) | <= 20% | 3.6% | 2.7% | 3.0% | schematic and model, development held runs on the logic of 792f6b8 |
+| Lock on transistors (settling run locks and holds, held run counts 12 and corrects the right way) | 1 | 1 | 1 | 1 | settling: dco.va and XSPICE divider with the other blocks on transistors; held: schematic (.ci/run of ba682bb) |
+| Settling run: cycles from closure to the lock flag | | 50 | 49 | 50 | settling run (.ci/run of ba682bb) |
+| Held run: divided periods without 12 DCO periods, cycles after the step on the wrong side | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 | schematic, held runs of .ci/run of ba682bb |
+| Fine-code updates in the held run's nine quiet cycles | at least 2 (plan) | 3 | 4 | 4 | schematic, held runs of .ci/run of ba682bb |
+| Period jitter over the held run's nine quiet cycles, 600 MHz, noiseless | <= 20 ps pp | 4.29 ps | 3.14 ps | 2.45 ps | schematic, held runs of .ci/run of ba682bb |
+| Reference spur at 600 MHz from clk_out's edge times (quiet cycles) | <= -33 dBc (-35 stretch) | -67.5 dBc | -60.8 dBc | -67.8 dBc | schematic, held runs of .ci/run of ba682bb |
+| Power at 600 MHz with outbuf and the stated load (quiet cycles) | <= 22 mW at tt | 1.51 mW | 1.47 mW | 1.97 mW | schematic, held runs of .ci/run of ba682bb |
+| Model against transistors, +1% reference step (held run) | <= 20% | 3.8% | 3.5% | 1.3% | schematic and model, held runs of .ci/run of ba682bb |
 
 The period jitter row covers the nine quiet cycles and whatever code changes they held. Across a fine-code
 carry in lock the period jitter is 16.9 ps at tt (held run of 17d2511, whose quiet code moved
 between 79 and 81, across the carry of bit 4 against bits 0 to 3). At ss and ff the code changes
-of the quiet cycles were not read, nor at tt in the held runs on the logic of 792f6b8.
+of the quiet cycles were not read, nor at tt in the held run of .ci/run of ba682bb.
 
 The fine bank is 255 copies of one one-code cell, so every single-code step, carries included,
 stays within 0.92 to 1.03 of the mean at the swept taps and every corner without mismatch. The
@@ -241,6 +242,11 @@ held run without the settling run) on the logic of 792f6b8 gave, at tt, ss and f
 sign error, 3, 4 and 4 code updates in the quiet cycles, 4.43, 3.88 and 2.72 ps of period jitter,
 -64.8, -76.3 and -69.1 dBc of spur, 1.51, 1.47 and 1.96 mW, and 3.6%, 2.7% and 3.0% against the
 model (schematic, 1,244, 1,151 and 1,476 s of CPU for the held runs).
+`.ci/run` of ba682bb took about 112 minutes of wall time (install, build and 774 tests about
+3 minutes, the sign-off's benches 5,137 s and its four faults 1,375 s) and ended SIGNOFF OPEN: of
+35 spec items 32 passed and every failing row is on the pending list. Its settling runs took
+3,281, 2,887 and 2,984 s of CPU at tt, ss and ff and its held runs 2,192, 2,110 and 1,911 s, and
+the loop bench at ff, which waited for a free job slot until 35 minutes in, ended last.
 The whole transistor lock run (`make lock-whole`) has not been made for this revision.
 
 The whole loop deck holds 1,559 device instances (`tests/test_netlist.py`, whose bound is 2,000; a
